@@ -1,0 +1,307 @@
+#!/usr/bin/env python3
+"""Quelor lane bench: PRBS7 from the fibre to rx_bits on transistors, at one corner."""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+import numpy as np  # noqa: E402
+
+from quelor import lanemeas, picode, stimulus  # noqa: E402
+
+UI = stimulus.UI
+BIT_RATE = 1.0 / UI
+PERIOD = 2 * UI
+PI_STEP = PERIOD / 64
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# bench I/Q clocks, differential through 50 Ohm a side
+CLOCK_LOW = 0.0
+CLOCK_EDGE = 80e-12
+
+AVERAGE = 10e-6
+SWING = 10e-6
+START = 2e-9
+SETTLE = 12e-9
+COMPARED = 254
+TRIM_MID = 32
+CODE_SEARCH_RUNS = 3
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def subcircuits(text):
+    """Names and text of each .subckt block."""
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, re.S | re.M | re.I):
+        blocks[match.group(1).lower()] = match.group(0)
+    return blocks
+
+
+class Lane:
+    def __init__(self, env, standins=()):
+        self.env = env
+        self.folder = pathlib.Path(env["SIGNOFF_DIR"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.corner = env["SIGNOFF_CORNER"]
+        netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+        cells = subcircuits(netlist)
+        for name in standins:
+            if name not in cells:
+                raise BenchError(f"no cell {name} to stand in for")
+            netlist = netlist.replace(cells[name], "")
+            netlist += (ROOT / "tests" / "standins" / f"{name}.spice").read_text()
+        (self.folder / "lane_cells.spice").write_text(netlist)
+        self.has_stdcells = ".subckt sg13g2_" in netlist.lower()
+        self.write_spiceinit()
+
+    def write_spiceinit(self):
+        models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+        lines = [f"osdi '{models}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def head(self, title):
+        pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        lines = [f"Quelor lane, {title}, {self.corner}",
+                 f".include {self.env['SIGNOFF_HEADER']}",
+                 f".include {self.folder / 'lane_cells.spice'}"]
+        if not self.has_stdcells:
+            lines.append(f".include {pdk / STDCELLS}")
+        lines += [f".include {ROOT / 'cells' / 'postamp.spice'}",
+                  f".include {ROOT / 'cells' / 'lane.spice'}",
+                  "vdd vdd 0 {vdd}",
+                  "iref vdd iref 50u"]
+        return "\n".join(lines) + "\n"
+
+    def frontend(self, current_source):
+        """Photodiode, bond wire, pad and ESD ahead of the lane's pd pin."""
+        return current_source + "\n".join([
+            "cpd pdn 0 0.5p",
+            "lbond pdn pad 1n",
+            "* the kit's bondpad model is an empty placeholder, so the pad is a plain 150 fF",
+            "cpad pad 0 150f",
+            "xesdp vdd pad 0 diodevdd_2kv",
+            "xesdn vdd pad 0 diodevss_2kv",
+        ]) + "\n"
+
+    def clocks(self):
+        high = self.vdd
+        half = PERIOD / 2 - CLOCK_EDGE
+        lines = []
+        for name, delay in (("i", 0.0), ("q", PERIOD / 4)):
+            for side, shift in (("p", 0.0), ("n", PERIOD / 2)):
+                start = delay + shift
+                lines.append(f"v{name}{side} {name}{side}s 0 pulse({CLOCK_LOW} {high} {start:.4e} "
+                             f"{CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {half:.4e} {PERIOD:.4e})")
+                lines.append(f"r{name}{side} {name}{side}s {name}{side} 50")
+        return "\n".join(lines) + "\n"
+
+    def codes(self, data_code, edge_code, dac_code, trims):
+        lines = []
+        for prefix, code in (("pd", data_code), ("pe", edge_code)):
+            for pin, level in picode.pins(code).items():
+                lines.append(f"v{prefix}{pin} {prefix}{pin} 0 {self.vdd if level else 0}")
+        for bit in range(8):
+            lines.append(f"vdac{bit} dac{bit} 0 {self.vdd if dac_code >> bit & 1 else 0}")
+        for slicer, trim in enumerate(trims):
+            for bit in range(6):
+                lines.append(f"vtd{slicer}_{bit} td{slicer}_{bit} 0 {self.vdd if trim >> bit & 1 else 0}")
+        return "\n".join(lines) + "\n"
+
+    def instance(self):
+        pins = ["pad", "ip", "in", "qp", "qn", "iref"]
+        pins += [f"pd{pin}" for pin in picode.PIN_ORDER]
+        pins += [f"pe{pin}" for pin in picode.PIN_ORDER]
+        pins += [f"dac{bit}" for bit in range(8)]
+        pins += [f"td{slicer}_{bit}" for slicer in range(2) for bit in range(6)]
+        pins += [f"rx{bit}" for bit in range(8)] + ["clk500", "vdd", "0"]
+        return "xlane " + " ".join(pins) + " lane\n"
+
+    def run(self, name, body):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(body)
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        # the start-up file beside the deck loads the kit's device models
+        env.pop("SPICE_USERINIT_DIR", None)
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder, env=env,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace") if log.exists() else ""
+        failed = [line for line in text.splitlines()
+                  if re.search(r"^\s*error|fatal|timestep too small|singular matrix|no such", line, re.I)]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"ngspice failed on {deck.name} ({result.returncode}): " + "; ".join(failed[:3]))
+        return text
+
+    def control(self, analysis, vectors, table):
+        return "\n".join([
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "set numdgt=12",
+            analysis,
+            f"wrdata {table} " + " ".join(vectors),
+            ".endc",
+            ".end",
+        ]) + "\n"
+
+    # codes, from block runs at this corner
+    def dac_code(self):
+        """Smallest DAC code whose threshold lies above the average photocurrent.
+
+        A DC operating point of bias, TIA, replica and postamplifier with the
+        average photocurrent; the slicer input is zero at the eye's middle.
+        """
+        def output(code):
+            table = self.folder / f"dac_{code}.txt"
+            body = self.head(f"DAC code {code}")
+            body += self.frontend(f"ipd vdd pdn dc {AVERAGE}\n")
+            body += self.clocks() + self.codes(0, 16, code, [TRIM_MID, TRIM_MID]) + self.instance()
+            body += self.control("op", ["v(xlane.sp)", "v(xlane.sn)"], table)
+            self.run(f"dac_{code}", body)
+            values = lanemeas.read_table(table, ["v(xlane.sp)", "v(xlane.sn)"])
+            return float(values["v(xlane.sp)"][0] - values["v(xlane.sn)"][0])
+
+        low, high = 0, 255
+        if output(low) <= 0 or output(high) >= 0:
+            raise BenchError("the DAC range does not bracket the average photocurrent")
+        while high - low > 1:
+            middle = (low + high) // 2
+            if output(middle) > 0:
+                low = middle
+            else:
+                high = middle
+        return high if abs(output(high)) < abs(output(low)) else low
+
+    def transient(self, name, bits, stop, data_code, edge_code, dac, trims, vectors):
+        t, current = stimulus.photocurrent(bits, AVERAGE, SWING, START)
+        table = self.folder / f"{name}.txt"
+        body = self.head(name)
+        body += self.frontend(stimulus.pwl_text(t, current, "ipd", "vdd", "pdn"))
+        body += self.clocks() + self.codes(data_code, edge_code, dac, trims) + self.instance()
+        body += self.control(f"tran 2p {stop:.4e}", vectors, table)
+        self.run(name, body)
+        return lanemeas.read_table(table, ["time"] + vectors)
+
+    def sampling_phase(self, dac, trims):
+        """Best sampling instant within the UI, from the front end's eye over a short pattern."""
+        bits = stimulus.prbs7(40)
+        stop = START + len(bits) * UI
+        waves = self.transient("eye_scan", bits, stop, 0, 16, dac, trims, ["v(xlane.sp)", "v(xlane.sn)"])
+        t = waves["time"]
+        vdiff = waves["v(xlane.sp)"] - waves["v(xlane.sn)"]
+        best = None
+        for phase in np.arange(0.0, UI, UI / 50):
+            times = START + (np.arange(6, len(bits) - 3) * UI) + phase
+            eye = lanemeas.eye_height(times, t, vdiff, bits)
+            if best is None or eye > best[1]:
+                best = (phase, eye)
+        return best
+
+    def clock_edge(self, code, dac, trims):
+        """Rising crossing of the data clock at vdd/2, modulo one period."""
+        stop = 6e-9
+        waves = self.transient(f"clock_{code}", [1, 0] * 4, stop, code, (code + 16) % 64, dac, trims,
+                               ["v(xlane.ckd)"])
+        edges = lanemeas.crossings(waves["time"], waves["v(xlane.ckd)"], self.vdd / 2, rising=True)
+        edges = edges[edges > stop - 2 * PERIOD]
+        if len(edges) == 0:
+            raise BenchError(f"no data clock edge at code {code}")
+        return edges[-1] % PERIOD
+
+    def data_code(self, target, dac, trims):
+        """Code whose data clock edges fall on the eye's best instant, D0 on the rising edge.
+
+        The first guess assumes ideal 15.6 ps steps from code 0; each further run
+        corrects by the measured error, at most CODE_SEARCH_RUNS runs.
+        """
+        code = 0
+        for _ in range(CODE_SEARCH_RUNS):
+            error = (target - self.clock_edge(code, dac, trims)) % UI
+            if error > UI / 2:
+                error -= UI
+            step = int(round(error / PI_STEP))
+            if step == 0:
+                return code, error
+            code = (code + step) % 64
+        return code, (target - self.clock_edge(code, dac, trims) + UI / 2) % UI - UI / 2
+
+
+VECTORS = [f"v(rx{bit})" for bit in range(8)] + ["v(clk500)", "v(xlane.sp)", "v(xlane.sn)",
+                                                  "v(xlane.ckd)", "v(xlane.ckdb)", "i(vdd)"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--standins", default="", help="cells replaced by tests/standins, comma separated")
+    parser.add_argument("--edge-equals-data", action="store_true",
+                        help="give the edge interpolator the data code and check every E bit equals its D bit")
+    args = parser.parse_args()
+
+    lane = Lane(environment(), [name for name in args.standins.split(",") if name])
+    trims = [TRIM_MID, TRIM_MID]
+
+    dac = lane.dac_code()
+    phase, scan_eye = lane.sampling_phase(dac, trims)
+    data_code, residual = lane.data_code(START + phase, dac, trims)
+    edge_code = data_code if args.edge_equals_data else (data_code + 16) % 64
+    print(f"dac_code = {dac}")
+    print(f"pi_data_code = {data_code}")
+    print(f"pi_edge_code = {edge_code}")
+    print(f"phase_error_ps = {residual * 1e12:.1f}")
+
+    count = int((SETTLE + COMPARED * UI + 16 * UI) / UI) + 8
+    bits = stimulus.prbs7(count)
+    stop = START + count * UI
+    waves = lane.transient("lane", bits, stop, data_code, edge_code, dac, trims, VECTORS)
+    t = waves["time"]
+    level = lane.vdd / 2
+
+    _, words = lanemeas.words_at(t, [waves[f"v(rx{bit})"] for bit in range(8)], waves["v(clk500)"],
+                                 level, START + SETTLE)
+    received = lanemeas.data_bits(words)
+    if len(received) < COMPARED:
+        raise BenchError(f"only {len(received)} bits after settling")
+    _, errors = lanemeas.align(received, bits)
+
+    ckd = waves["v(xlane.ckd)"]
+    instants = np.concatenate([lanemeas.crossings(t, ckd, level, rising=True),
+                               lanemeas.crossings(t, ckd, level, rising=False)])
+    instants = instants[(instants > START + SETTLE) & (instants < stop - 2 * UI)]
+    vdiff = waves["v(xlane.sp)"] - waves["v(xlane.sn)"]
+    eye = lanemeas.eye_height(instants, t, vdiff, bits)
+    energy = lanemeas.energy_pj_per_bit(t, -waves["i(vdd)"], lane.vdd, START + SETTLE, stop, BIT_RATE)
+
+    print(f"errors = {errors}")
+    print(f"bits = {len(received)}")
+    print(f"eye_mv = {eye * 1e3:.2f}")
+    print(f"energy_pj_per_bit = {energy:.3f}")
+    if args.edge_equals_data:
+        mismatches = sum(int(d != e) for d, e in zip(received, lanemeas.edge_bits(words)))
+        print(f"edge_mismatches = {mismatches}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, lanemeas.MeasurementError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,52 @@
+* Quelor analog lane, the level above the leaf cells
+
+.subckt lane pd ip in qp qn iref
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pdsi pdsq
++ pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 pe8 pe9 pe10 pe11 pe12 pe13 pe14 pe15 pesi pesq
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
++ td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5
++ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 clk500 vdd vss
+
+* bias from the 50 uA reference
+xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdd vss bias
+
+* front end
+xtia pd tia_out tia_ref ib_tia vdd vss tia
+xpa tia_ref tia_out sp sn dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 ib_pa1 ib_pa2 ib_pa3 ib_dac vdd vss postamp
+* postamplifier to the four slicers, 150 um of Metal3 a side at 0.2 fF/um
+csp sp vss 30f
+csn sn vss 30f
+
+* interpolators and clock buffers
+xpid ip in qp qn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pdsi pdsq
++ pidp pidn ib_pid vdd vss pi
+xpie ip in qp qn pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 pe8 pe9 pe10 pe11 pe12 pe13 pe14 pe15 pesi pesq
++ piep pien ib_pie vdd vss pi
+xc2cd pidp pidn ckd_in ib_ckd vdd vss c2c
+xc2ce piep pien cke_in ib_cke vdd vss c2c
+xbufd ckd_in ckd ckdb vdd vss clkbuf
+xbufe cke_in cke ckeb vdd vss clkbuf
+
+* slicers; the edge slicers hold their trim at mid-code
+xd0 sp sn ckd td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 qd0 qd0b vdd vss slicer
+xd1 sp sn ckdb td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 qd1 qd1b vdd vss slicer
+xe0 sp sn cke vss vss vss vss vss vdd qe0 qe0b vdd vss slicer
+xe1 sp sn ckeb vss vss vss vss vss vdd qe1 qe1b vdd vss slicer
+
+* retime, 1:2 demux and divide-by-two
+xdm0 qd0 ckd ckdb clk500 rx0 rx1 vdd vss demux_r
+xdm1 qd1 ckd ckdb clk500 rx2 rx3 vdd vss demux_f
+xdm2 qe0 ckd ckdb clk500 rx4 rx5 vdd vss demux_r
+xdm3 qe1 ckd ckdb clk500 rx6 rx7 vdd vss demux_f
+xdiv ckd clk500 clk500b vdd vss div2
+
+* rx_bits to the logic, 200 um of Metal2 each at 0.2 fF/um
+crx0 rx0 vss 40f
+crx1 rx1 vss 40f
+crx2 rx2 vss 40f
+crx3 rx3 vss 40f
+crx4 rx4 vss 40f
+crx5 rx5 vss 40f
+crx6 rx6 vss 40f
+crx7 rx7 vss 40f
+.ends lane

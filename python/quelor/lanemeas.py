@@ -1,0 +1,157 @@
+"""Lane measurements: bit comparison, inner eye height and energy per bit."""
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if rows.size == 0 or rows.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {len(header)} names but rows of {rows.shape[1] if rows.size else 0}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: values that are not numbers")
+    table = {}
+    for name in names:
+        if name not in header:
+            raise MeasurementError(f"{path}: no column {name} (has {', '.join(header)})")
+        table[name] = rows[:, header.index(name)]
+    if np.any(np.diff(table[names[0]]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return table
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in the given direction, by linear interpolation."""
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def sample(t, v, times):
+    return np.interp(times, t, v)
+
+
+def words_at(t, bits, clock, level, start):
+    """rx_bits as integers, read at each rising clock crossing after `start`.
+
+    `bits` lists the waveforms of rx_bits[0], rx_bits[1], ...
+    """
+    edges = crossings(t, clock, level, rising=True)
+    edges = edges[edges > start]
+    if len(edges) == 0:
+        raise MeasurementError("no clock edge after the settling time")
+    words = np.zeros(len(edges), dtype=int)
+    for index, waveform in enumerate(bits):
+        words |= (sample(t, waveform, edges) > level).astype(int) << index
+    return edges, words
+
+
+def slicer_stream(words, older, newer):
+    """One slicer's bits in time order from two rx_bits positions, older first."""
+    stream = []
+    for word in words:
+        stream.append((int(word) >> older) & 1)
+        stream.append((int(word) >> newer) & 1)
+    return stream
+
+
+def interleave(first, second, lag):
+    """Serial order first[n], second[n + lag], first[n + 1], ...
+
+    `lag` is how many slicer periods the second slicer's path is later than the first's.
+    """
+    count = min(len(first), len(second) - lag)
+    if count <= 0:
+        raise MeasurementError("too few words to interleave")
+    serial = []
+    for n in range(count):
+        serial.append(first[n])
+        serial.append(second[n + lag])
+    return serial
+
+
+# D1 and E1 are retimed once more than D0 and E0, so their bits reach rx_bits one data-clock period later
+D1_LAG = 1
+
+
+def data_bits(words):
+    """Received data in time order: rx_bits[0:2] from D0, rx_bits[2:4] from D1."""
+    return interleave(slicer_stream(words, 0, 1), slicer_stream(words, 2, 3), D1_LAG)
+
+
+def edge_bits(words):
+    """Edge samples in time order: rx_bits[4:6] from E0, rx_bits[6:8] from E1."""
+    return interleave(slicer_stream(words, 4, 5), slicer_stream(words, 6, 7), D1_LAG)
+
+
+def align(received, sent):
+    """The shift m with received[j] == sent[j + m] for most j, and its count of mismatches."""
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if len(received) == 0 or len(received) > len(sent):
+        raise MeasurementError(f"{len(received)} received bits against {len(sent)} sent")
+    best = None
+    for shift in range(len(sent) - len(received) + 1):
+        errors = int(np.count_nonzero(received != sent[shift:shift + len(received)]))
+        if best is None or errors < best[1]:
+            best = (shift, errors)
+    return best
+
+
+def inner_eye(values, sent_bits):
+    """Smallest one minus largest zero; negative when the eye is closed."""
+    values = np.asarray(values, dtype=float)
+    sent_bits = np.asarray(sent_bits, dtype=int)
+    if len(values) != len(sent_bits):
+        raise MeasurementError("samples and bits differ in count")
+    ones = values[sent_bits == 1]
+    zeros = values[sent_bits == 0]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise MeasurementError("the eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def eye_height(sample_times, t, vdiff, sent):
+    """Inner eye of vdiff at the data slicers' instants, each sample matched to its sent bit.
+
+    The instants come from both data slicers and are sorted in time, so they
+    follow the serial bit order; the bit each one saw is found by aligning the
+    signs of the samples with the bits sent.
+    """
+    times = np.sort(np.asarray(sample_times))
+    values = sample(t, vdiff, times)
+    shift, _ = align((values > 0).astype(int), sent)
+    bits = np.asarray(sent[shift:shift + len(values)])
+    return inner_eye(values, bits)
+
+
+def mean_over(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal on the simulator's own steps."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s outside the run {t[0]:g} to {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (stop - start))
+
+
+def energy_pj_per_bit(t, supply_current, vdd, start, stop, bit_rate):
+    """Supply energy per bit; supply_current is the current drawn from vdd, positive."""
+    power = vdd * mean_over(t, supply_current, start, stop)
+    if power <= 0:
+        raise MeasurementError("the lane drew no supply current")
+    return power / bit_rate * 1e12

@@ -1,0 +1,20 @@
+* stand-in pi: weighted sum of I and Q, slowed to about 150 ps
+.subckt pi ip in qp qn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 si sq outp outn ib vdd vss
+bq wq vss v = (u(v(s0)-0.6) + u(v(s1)-0.6) + u(v(s2)-0.6) + u(v(s3)-0.6) + u(v(s4)-0.6) + u(v(s5)-0.6)
++ + u(v(s6)-0.6) + u(v(s7)-0.6) + u(v(s8)-0.6) + u(v(s9)-0.6) + u(v(s10)-0.6) + u(v(s11)-0.6)
++ + u(v(s12)-0.6) + u(v(s13)-0.6) + u(v(s14)-0.6) + u(v(s15)-0.6)) / 16
+bsum sum vss v = (1 - 2*u(v(si)-0.6)) * (1 - v(wq)) * (v(ip) - v(in)) + (1 - 2*u(v(sq)-0.6)) * v(wq) * (v(qp) - v(qn))
+rs sum slow 1k
+cs slow vss 150f
+bp op vss v = 0.9 + 0.2 * tanh(3 * v(slow))
+bn on vss v = 0.9 - 0.2 * tanh(3 * v(slow))
+rp op outp 1k
+rn on outn 1k
+cp outp vss 20f
+cn outn vss 20f
+rip ip vss 10k
+rin in vss 10k
+rqp qp vss 10k
+rqn qn vss 10k
+rib ib vss 12k
+.ends pi

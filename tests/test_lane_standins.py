@@ -1,0 +1,54 @@
+"""The lane bench end to end, on the behavioural stand-ins of every cell."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STANDINS = ["tia", "pa_stage", "pa_dac", "bias", "slicer", "pi", "c2c", "clkbuf", "demux_r", "demux_f", "div2"]
+
+
+def run_lane(tmp_path, *extra):
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerDIO.lib dio_tt",
+        ".temp 27",
+        ".param vdd=1.2",
+    ]) + "\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "tests" / "standins" / f"{name}.spice").read_text() for name in STANDINS))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+               SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--standins", ",".join(STANDINS),
+                             *extra], env=env, capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result, figures
+
+
+@pytest.mark.slow
+def test_standin_lane_carries_prbs(tmp_path):
+    result, figures = run_lane(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert int(figures["errors"]) == 0
+    assert int(figures["bits"]) >= 254
+    # 3.3 V/V three times on 10 mVpp, limited at 0.3 V
+    assert 50 < float(figures["eye_mv"]) < 600
+    assert float(figures["energy_pj_per_bit"]) > 0
+
+
+def test_lane_fails_without_corner(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr

@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from quelor import lanemeas, stimulus
+from quelor.lanemeas import MeasurementError
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_read_table_picks_columns(tmp_path):
+    path = tmp_path / "lane.txt"
+    write_table(path, ["time", "v(a)", "v(b)"], [[0, 1, 2], [1e-9, 3, 4]])
+    table = lanemeas.read_table(path, ["time", "v(b)"])
+    assert list(table["v(b)"]) == [2, 4]
+
+
+@pytest.mark.parametrize("content", ["", "time v(a)\n0 1\n1e-9\n", "time v(a)\n0 x\n1e-9 2\n",
+                                     "time v(a)\n1e-9 1\n0 2\n", "time v(a)\n0 nan\n1e-9 2\n"])
+def test_read_table_rejects_garbled(tmp_path, content):
+    path = tmp_path / "lane.txt"
+    path.write_text(content)
+    with pytest.raises(MeasurementError):
+        lanemeas.read_table(path, ["time", "v(a)"])
+
+
+def test_read_table_rejects_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasurementError):
+        lanemeas.read_table(tmp_path / "none.txt", ["time"])
+    path = tmp_path / "lane.txt"
+    write_table(path, ["time", "v(a)"], [[0, 1], [1e-9, 2]])
+    with pytest.raises(MeasurementError):
+        lanemeas.read_table(path, ["time", "v(b)"])
+
+
+def test_crossings_direction_and_time():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert lanemeas.crossings(t, v, 0.25, rising=True) == pytest.approx([0.25])
+    assert lanemeas.crossings(t, v, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def square_words(pattern, period=2e-9, step=10e-12):
+    """Waveforms of eight rx_bits that hold each word for one clk500 period, and the clock."""
+    t = np.arange(0, len(pattern) * period, step)
+    slot = np.minimum((t / period).astype(int), len(pattern) - 1)
+    bits = [np.array([(pattern[k] >> i) & 1 for k in slot], dtype=float) * 1.2 for i in range(8)]
+    # clock rises in the middle of each word
+    clock = np.where((t % period) >= period / 2, 1.2, 0.0)
+    return t, bits, clock
+
+
+def test_words_at_reads_each_word_once():
+    pattern = [0x01, 0x80, 0x5A, 0xA5]
+    t, bits, clock = square_words(pattern)
+    edges, words = lanemeas.words_at(t, bits, clock, 0.6, start=0.0)
+    assert list(words) == pattern
+    assert edges[0] == pytest.approx(1e-9, abs=20e-12)
+
+
+def test_words_at_needs_an_edge():
+    t, bits, clock = square_words([1, 2])
+    with pytest.raises(MeasurementError):
+        lanemeas.words_at(t, bits, clock, 0.6, start=10e-9)
+
+
+def build_words(serial, lag):
+    """rx_bits words from a serial data stream, with D1 `lag` periods late."""
+    d0 = serial[0::2]
+    d1 = [0] * lag + serial[1::2]
+    words = []
+    for w in range(len(d0) // 2):
+        word = d0[2 * w] | d0[2 * w + 1] << 1 | d1[2 * w] << 2 | d1[2 * w + 1] << 3
+        words.append(word)
+    return words
+
+
+def test_data_bits_order_with_d1_lag():
+    serial = stimulus.prbs7(64)
+    words = build_words(serial, lanemeas.D1_LAG)
+    received = lanemeas.data_bits(words)
+    assert received == serial[:len(received)]
+    assert len(received) >= 60
+    # without the lag the same words decode to a different stream
+    assert lanemeas.interleave(lanemeas.slicer_stream(words, 0, 1),
+                               lanemeas.slicer_stream(words, 2, 3), 0) != serial[:len(received)]
+
+
+def test_edge_bits_use_upper_positions():
+    words = [0b01100000, 0b10010000]
+    assert lanemeas.slicer_stream(words, 4, 5) == [0, 1, 1, 0]
+    assert lanemeas.slicer_stream(words, 6, 7) == [1, 0, 0, 1]
+
+
+def test_align_counts_errors():
+    sent = stimulus.prbs7(300)
+    received = list(sent[17:17 + 254])
+    assert lanemeas.align(received, sent) == (17, 0)
+    received[5] ^= 1
+    received[100] ^= 1
+    assert lanemeas.align(received, sent) == (17, 2)
+
+
+def test_align_rejects_empty_and_long():
+    with pytest.raises(MeasurementError):
+        lanemeas.align([], [0, 1])
+    with pytest.raises(MeasurementError):
+        lanemeas.align([0, 1, 0], [0, 1])
+
+
+def test_align_stuck_lane_makes_half_errors():
+    sent = stimulus.prbs7(400)
+    shift, errors = lanemeas.align([0] * 254, sent)
+    assert errors > 100
+
+
+def test_inner_eye_both_orders():
+    assert lanemeas.inner_eye([0.1, -0.05, 0.2, -0.02], [1, 0, 1, 0]) == pytest.approx(0.12)
+    assert lanemeas.inner_eye([-0.02, 0.2, -0.05, 0.1], [0, 1, 0, 1]) == pytest.approx(0.12)
+    # a one sampled below a zero closes the eye
+    assert lanemeas.inner_eye([-0.03, 0.2, 0.01], [1, 1, 0]) == pytest.approx(-0.04)
+
+
+def test_inner_eye_needs_both_levels():
+    with pytest.raises(MeasurementError):
+        lanemeas.inner_eye([0.1, 0.2], [1, 1])
+    with pytest.raises(MeasurementError):
+        lanemeas.inner_eye([0.1], [1, 0])
+
+
+def test_eye_height_of_sampled_nrz():
+    sent = stimulus.prbs7(200)
+    ui = 500e-12
+    t = np.arange(0, 200 * ui, 5e-12)
+    level = np.array([sent[min(int(x / ui), 199)] for x in t], dtype=float)
+    vdiff = 0.15 * (2 * level - 1)
+    # a slower settling that reaches only 80 % by mid-bit would read 0.24
+    times = (np.arange(10, 190) + 0.5) * ui
+    assert lanemeas.eye_height(times, t, vdiff, sent) == pytest.approx(0.30, abs=1e-6)
+
+
+def test_energy_known_current():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(t, 20e-3)
+    current[t > 5e-9] = 40e-3
+    # 1.2 V at 30 mA average over the window 0..10 ns is 36 mW, 18 pJ a bit at 2 Gb/s
+    assert lanemeas.energy_pj_per_bit(t, current, 1.2, 0.0, 10e-9, 2e9) == pytest.approx(18.0, rel=1e-3)
+    assert lanemeas.energy_pj_per_bit(t, current, 1.2, 6e-9, 10e-9, 2e9) == pytest.approx(24.0, rel=1e-3)
+
+
+def test_energy_rejects_bad_window_and_sign():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        lanemeas.energy_pj_per_bit(t, np.ones_like(t), 1.2, 5e-9, 20e-9, 2e9)
+    with pytest.raises(MeasurementError):
+        lanemeas.energy_pj_per_bit(t, -np.ones_like(t), 1.2, 0, 10e-9, 2e9)
+
+
+def test_documented_serial_order():
+    # word w holds, in time order, D1 older, D0 older, D1 newer, D0 newer
+    # (word k starts at serial position 4k - 1)
+    words = [0b0000, 0b0100, 0b0001, 0b1000, 0b0010, 0b0000]
+    serial = lanemeas.data_bits(words)
+    assert [index for index, bit in enumerate(serial) if bit] == [3, 8, 13, 18]
