@@ -21,16 +21,17 @@ PERIOD = 2 * UI
 PI_STEP = PERIOD / 64
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# bench I/Q clocks, differential through 50 Ohm a side
-CLOCK_LOW = 0.0
-CLOCK_EDGE = 80e-12
-
 AVERAGE = 10e-6
 SWING = 10e-6
 START = 2e-9
-SETTLE = 12e-9
+# longer than the lane's latency from photocurrent to rx_bits, about 5 ns
+SETTLE = 8e-9
 COMPARED = 254
 TRIM_MID = 32
+# the fibre's 108 ps sigma leaves nothing between 20 ps points; ngspice takes its own
+# smaller steps on the clock edges
+PWL_STEP = 20e-12
+TIME_STEP = 10e-12
 CODE_SEARCH_RUNS = 3
 
 
@@ -101,15 +102,23 @@ class Lane:
         ]) + "\n"
 
     def clocks(self):
-        high = self.vdd
-        half = PERIOD / 2 - CLOCK_EDGE
+        """Bench I/Q from 0 to vdd with 80 ps edges, through 50 Ohm a side.
+
+        Every wave starts at mid-level, so the operating point has no differential
+        clock and cml2cmos's coupling capacitors start at their running average.
+        The first half period is cut to 357 ps, which puts the interpolators' input
+        filters on their steady swing at once. I rises at 857 ps and then every 1 ns.
+        """
+        high = f"{self.vdd:.4f}"
+        mid = f"{self.vdd / 2:.4f}"
+        rise = f"pwl(0 {mid} 40p {high} 317p {high} 397p 0 817p 0 897p {high} 1317p {high} 1397p 0) r=397p"
+        fall = f"pwl(0 {mid} 40p 0 317p 0 397p {high} 817p {high} 897p 0 1317p 0 1397p {high}) r=397p"
         lines = []
-        for name, delay in (("i", 0.0), ("q", PERIOD / 4)):
-            for side, shift in (("p", 0.0), ("n", PERIOD / 2)):
-                start = delay + shift
-                lines.append(f"v{name}{side} {name}{side}s 0 pulse({CLOCK_LOW} {high} {start:.4e} "
-                             f"{CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {half:.4e} {PERIOD:.4e})")
-                lines.append(f"r{name}{side} {name}{side}s {name}{side} 50")
+        for name, delay in (("i", ""), ("q", " td=250p")):
+            lines.append(f"v{name}p {name}ps 0 {rise}{delay}")
+            lines.append(f"v{name}n {name}ns 0 {fall}{delay}")
+            lines.append(f"r{name}p {name}ps {name}p 50")
+            lines.append(f"r{name}n {name}ns {name}n 50")
         return "\n".join(lines) + "\n"
 
     def codes(self, data_code, edge_code, dac_code, trims):
@@ -191,12 +200,12 @@ class Lane:
         return high if abs(output(high)) < abs(output(low)) else low
 
     def transient(self, name, bits, stop, data_code, edge_code, dac, trims, vectors):
-        t, current = stimulus.photocurrent(bits, AVERAGE, SWING, START)
+        t, current = stimulus.photocurrent(bits, AVERAGE, SWING, START, step=PWL_STEP)
         table = self.folder / f"{name}.txt"
         body = self.head(name)
         body += self.frontend(stimulus.pwl_text(t, current, "ipd", "vdd", "pdn"))
         body += self.clocks() + self.codes(data_code, edge_code, dac, trims) + self.instance()
-        body += self.control(f"tran 2p {stop:.4e}", vectors, table)
+        body += self.control(f"tran {TIME_STEP:.1e} {stop:.4e}", vectors, table)
         self.run(name, body)
         return lanemeas.read_table(table, ["time"] + vectors)
 
@@ -267,7 +276,9 @@ def main():
     print(f"pi_edge_code = {edge_code}")
     print(f"phase_error_ps = {residual * 1e12:.1f}")
 
-    count = int((SETTLE + COMPARED * UI + 16 * UI) / UI) + 8
+    # four data bits a clk500 period, one lost to the D1 lag, and two words to spare
+    words = (COMPARED + 1) // 4 + 3
+    count = int(round((SETTLE + words * 2 * PERIOD) / UI))
     bits = stimulus.prbs7(count)
     stop = START + count * UI
     waves = lane.transient("lane", bits, stop, data_code, edge_code, dac, trims, VECTORS)

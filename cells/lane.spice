@@ -26,6 +26,11 @@ xc2cd pidp pidn ckd_in ib_ckd vdd vss c2c
 xc2ce piep pien cke_in ib_cke vdd vss c2c
 xbufd ckd_in ckd ckdb vdd vss clkbuf
 xbufe cke_in cke ckeb vdd vss clkbuf
+* clock wires at 0.2 fF/um of Metal2: ck 150 um to D0, four demuxes and div2, the others 100 um
+cckd ckd vss 30f
+cckdb ckdb vss 20f
+ccke cke vss 20f
+cckeb ckeb vss 20f
 
 * slicers; the edge slicers hold their trim at mid-code
 xd0 sp sn ckd td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 qd0 qd0b vdd vss slicer

@@ -1,0 +1,42 @@
+tia bench: transimpedance, bandwidth and peaking with the postamplifier's first stage as load
+
+* photodiode, its cathode at vdd, biased at the lane's 10 uA average
+ipd vdd pd dc 10u ac 1
+cpd pd vss 0.5p
+lbond pd pad 1n
+
+* pad: the kit's bondpad model is an empty placeholder, so a plain 150 fF stands for it
+cpad pad vss 150f
+xesd1 vdd pad vss diodevdd_2kv
+xesd2 vdd pad vss diodevss_2kv
+
+* TIA and the first postamplifier stage
+xtia pad out ref ib_tia vdd vss tia
+xpa ref out pa_p pa_n ib_pa vdd vss pa_stage
+
+* stand-ins for the bias block's 50 uA outputs
+itia vdd ib_tia 50u
+ipa vdd ib_pa 50u
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+.control
+set num_threads=1
+ac dec 100 1meg 20g
+
+* Zt is taken on ref - out, the differential input the postamplifier sees, so any
+* signal that reaches the replica through the shared bias lines counts against it.
+let zt = db(mag(v(ref) - v(out)))
+meas ac zt_dbohm find zt at=1meg
+let corner_db = zt_dbohm - 3
+meas ac bw_hz when zt=corner_db fall=1
+let bw_ghz = bw_hz / 1e9
+* Peaking is taken against zt[0], the 1 MHz point itself, because a rounding residue below
+* zero would fail the row for meeting its max only by being negative.
+let peaking_db = vecmax(zt) - zt[0]
+echo "bw_ghz = $&bw_ghz"
+echo "peaking_db = $&peaking_db"
+.endc
+
+.end

@@ -1,0 +1,127 @@
+# TIA and replica
+
+The TIA is a shunt-feedback amplifier built on the topology of the published 1.8 V design
+("2.5 Gb/s CMOS preamplifier for low-cost fiber-optic receivers", section 2). A cascoded
+common-source stage (MIN, MCAS, R1) drives a source-coupled common-drain and common-gate stage
+(MCD, MCG, MTAIL, R2), and the output returns to the input through an rppd feedback resistor with a
+diode-connected level shifter. A cap_cmim across the feedback resistor (CF) is the phantom zero
+that places the closed-loop poles for a flat response. The replica is the same amplifier at a
+quarter scale, and its output reaches `ref` through a 10 MHz low-pass. Main and replica are one
+cell because they are drawn as one matched pair.
+
+Photocurrent flows into `in`, so `out` falls as the light rises. The postamplifier takes `ref`
+as its positive input and `out` as its negative one, and we quote the transimpedance as
+|v(ref) - v(out)| per ampere.
+
+| port | direction | meaning |
+|---|---|---|
+| in | in | photodiode and pad node |
+| out | out | main output, falls by about 0.9 mV per uA of photocurrent |
+| ref | out | replica output after the low-pass, the dark level of `out` |
+| ib | in | 50 uA sourced into the pin by the bias block |
+| vdd, vss | supply | 1.2 V |
+
+## How it works at 1.2 V
+
+The loop holds `in` at one VGS of MIN, about 0.51 V at tt. The output must sit 0.15 to 0.23 V
+higher, so that it stays between 0.65 and 0.85 V at every corner for the postamplifier's pair and
+tail. A bare diode-connected shifter would drop 0.4 to 0.5 V at that point and put the output near
+1 V. We therefore tap the feedback resistor. Its upper 360 Ohm (RSHIFT) carries a 0.55 mA current
+that MSRC feeds into the output and MSINK draws from the tap, which gives a 0.2 V shift that does
+not move with the threshold. MSHIFT, the diode-connected shifter, sits across RSHIFT. At a 0.2 V
+shift it carries only nanoamps, also during power-up, so it would act only if the shift current
+ran high and then bounds the shift near one VGS. The lower 580 Ohm (RF) carries only the
+photocurrent, and the low-frequency transimpedance is close to 940 Ohm.
+
+The stack is set from the bottom up. The cascode gate `vcas` is 0.3 V across RCAS plus the VGS of
+MDCAS, which runs at the current density of MCAS, so MIN keeps about 0.3 V of VDS at every corner.
+The common-gate gate `vcg` sits 0.32 V below vdd. Because the source-coupled pair is roughly
+balanced, the first-stage output follows `vcg`, so the drop across R1 and hence the MIN current are
+set by RCG and the mirror rather than by the supply. MCD is wide so that its VGS stays low and the
+tail keeps 0.15 V at ss_cold.
+
+| node | tt level |
+|---|---|
+| in | 0.51 V |
+| casc (MIN drain) | 0.32 V |
+| stage1 (first-stage output) | 0.73 V |
+| tail | 0.26 V |
+| out | 0.70 V |
+
+Every current comes from the 50 uA at `ib`. MREF mirrors it into the tail and the bias branches,
+and a PMOS mirror (MPREF, MPDIODE) feeds the cascode stack, MSRC and a separate gate line for the
+shift-current sink. The sink has its own line because the tap swings with the signal. On the ib
+line that swing came back through the tail current and bent the response. Every bias line also
+carries a gate-oxide decap of 1 to 6.5 pF for the same reason.
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| MIN | 240/0.13 um, 60 fingers | 1.7 mA at 7 uA/um. Wide for low noise, and its 0.26 pF is a quarter of the input capacitance |
+| MCAS | 96/0.13 um | keeps the Miller capacitance of MIN off the input |
+| R1 | 280 Ohm | first-stage gain near 5 |
+| MCD | 256/0.13 um | low VGS for tail headroom, its Cgs is partly bootstrapped |
+| MCG | 128/0.13 um | half of MCD to keep the output capacitance down |
+| MTAIL | 400/0.26 um | 2.2 mA at tt |
+| R2 | 560 Ohm | 1 mA through MCG at tt, 0.7 to 1.3 mA over the corners |
+| MSRC | 96/0.26 um PMOS | 0.6 mA, supplies the shift current so that R2 carries MCG alone |
+| RSHIFT, RF | 360 and 580 Ohm | 0.2 V shift, 59 dBOhm at tt |
+| MSINK | 20/1 um | 0.55 mA at 0.25 V overdrive. A low gm keeps its noise at the tap small |
+| MSHIFT | 8/0.13 um | bounds the shift near one VGS, about 10 fF on `out` |
+| CF | 8.8 by 8.8 um, 118 fF | phantom zero, flat response over the four corners with a 30 fF load or a postamplifier stage |
+| replica | a quarter of each width, four times each resistor | same levels as the main amplifier at a quarter of the current |
+| CIN_R | 12 by 12 um, 220 fF | a quarter of the photodiode and pad, so the replica loop is damped like the main one |
+| RLP, CLP | 8 kOhm, 2 pF | 10 MHz at tt and 12 MHz at ff, below the 20 MHz ceiling |
+| decaps | 1 to 6.5 pF of NMOS or PMOS gate | keep drain swing off the bias lines |
+
+The replica resistors keep the length of the main ones at a quarter of the width. The replica
+widths keep the finger width of the main devices, so the two halves can be drawn from the same
+unit cells.
+
+## Changes from the published design
+
+The published design places a 43 nH inductor in series with the photodiode as a second phantom
+zero and a shunt-peaking inductor at its output driver. We have neither. The output driver is gone
+because the postamplifier sits on the same die, and the single CF has to do the compensation
+alone. It therefore spans the whole feedback resistor, from `in` to `out`. Placed across RF only,
+with RSHIFT in series, it gave no more than about 28 degrees of lead, and the response dipped and
+peaked.
+
+The supply drops from 1.8 V to 1.2 V, which is why the level shifter became a tapped resistor with
+a mirrored current. The published bias comes from a single resistive divider. Ours is mirrored
+from the 50 uA reference like every bias on the chip, and the cascode gate comes from a stack that
+tracks VGS.
+
+The replica is new. It gives the postamplifier a dark level that tracks the main output over
+process, supply and temperature, and it needs CIN_R because it has no photodiode of its own.
+
+## Results
+
+The figures below come from the hand-run schematic deck, which is `benches/tia.sp` behind the
+corner header with `cells/tia.spice` included. The load is a 30 fF estimate on `out` and `ref` in
+place of the postamplifier stage. The photocurrent is biased at the lane's 10 uA average.
+Supply currents are those of the main amplifier, the replica and the bias branches (the 50 uA into
+`ib` is not included).
+
+| corner | zt_dbohm | bw_ghz | peaking_db | out | ref | main | replica | bias |
+|---|---|---|---|---|---|---|---|---|
+| tt | 58.97 | 1.99 | 0.02 | 0.701 V | 0.709 V | 4.39 mA | 1.10 mA | 0.23 mA |
+| ss | 59.78 | 1.48 | 0.02 | 0.715 V | 0.723 V | 3.96 mA | 0.99 mA | 0.21 mA |
+| ss_cold | 59.76 | 1.94 | 0.02 | 0.769 V | 0.778 V | 3.66 mA | 0.92 mA | 0.20 mA |
+| ff | 58.10 | 2.46 | 0.02 | 0.690 V | 0.697 V | 4.82 mA | 1.21 mA | 0.25 mA |
+
+With no light, `ref` sits 1.2 mV below `out` at tt, which the postamplifier DAC takes out with
+the rest of the dark level. The input-referred noise of the TIA alone, integrated to 2 GHz, is
+0.43 uA rms at tt and 0.48 uA rms at ss.
+
+## Things to watch
+
+CF is the most sensitive size, and its best value depends on the load on `out`. A postamplifier
+stage as load damps the loop less than the 30 fF estimate at ff and more at ss, so CF is set a
+little above the best value for 30 fF. With 20 % less area the peaking at ff rises to 0.4 dB with
+the 30 fF estimate and to 1.1 to 1.6 dB with a postamplifier stage. With 20 % more area the
+bandwidth at ss falls to 1.1 GHz and 1.3 to 1.4 GHz for the same loads. The drawn
+capacitor and the wiring on `out` must therefore be checked on the extracted netlist. Without CF
+the response peaks by 6 to 13 dB at every corner, which is what
+`tests/faults/tia_no_phantom_zero.patch` relies on.
