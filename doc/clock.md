@@ -1,0 +1,146 @@
+# Clock path
+
+Each of the two clock paths is an interpolator (`pi`), a CML-to-CMOS converter (`c2c`) and a
+clock buffer (`clkbuf`). The data path runs at code c and clocks slicers D0 and D1, the demux flops
+and div2. The edge path runs at c + 16, a quarter period later, and clocks E0 and E1.
+
+## Interpolator
+
+The bench I and Q clocks are 1 GHz and differential, each side swinging from 0 to vdd with 80 ps
+edges through 50 Ohm, and Q lags I by 250 ps. Inside `pi` every input first goes through a divider
+towards vdd (6 kOhm from the pin, 4 kOhm to vdd) and a 54 fF cap_cmim. The mixer gates therefore see
+0.4 of the swing around vdd - 0.24 V, low-passed with a time constant near 200 ps.
+
+We slow the inputs on purpose. With 80 ps edges, I and Q each switch the mixer completely in well
+under the 250 ps between them, so their sum jumps from one to the other instead of blending, and
+the steps ranged from a few picoseconds to over 100 (design review finding R2). After the filter
+the two inputs overlap for most of the quarter period and the weighted sum moves smoothly.
+
+The mixer is four NMOS pairs on one pair of 400 Ohm rppd loads: I straight, I crossed, Q straight
+and Q crossed. A sign pin (`si` or `sq`) picks the straight or the crossed pair of its input, and 1
+means inverted. Sixteen unit current cells, mirrored from the 50 uA at `ib`, are each steered to
+the I pairs (`s` = 0) or to the Q pairs (`s` = 1). The units carry 58 to 94 uA, 1.2 mA in all. They
+are not equal, because equal units gave steps from 11.6 ps at the end of a quadrant to 20 ps at
+its start. The first unit is now the smallest, and from the middle of the quadrant on the units
+grow, which brings every step between 13 and 19 ps at all four corners.
+
+### Code mapping
+
+Code c gives a phase near c × 5.625 degrees after I. Each quadrant moves the units over one at a
+time in the order s0, s1, ..., s15, so a one-code step switches exactly one unit cell. A sign
+changes only on the step into a quadrant's first code, where its own pair has just been emptied,
+and the wrap from 63 to 0 is such a step. With k = c mod 16:
+
+| codes | units on Q (`s` = 1) | `si` | `sq` | phase |
+|---|---|---|---|---|
+| 0 to 15 | s0 to s(k-1) | 0 | 0 | I towards Q, 0 to 84 degrees |
+| 16 to 31 | sk to s15 | 1 | 0 | Q towards -I, 90 to 174 degrees |
+| 32 to 47 | s0 to s(k-1) | 1 | 1 | -I towards -Q, 180 to 264 degrees |
+| 48 to 63 | sk to s15 | 0 | 1 | -Q towards I, 270 to 354 degrees |
+
+For example, code 5 sets s0 to s4, code 16 sets all sixteen units with `si` = 1, and code 20 sets
+s4 to s15. Code 63 leaves only s15 on the inverted Q pair, and the step to code 0 moves s15 back to
+I and clears `sq`. `quelor.picode.pins(code)` returns this table for the benches and the logic,
+keyed as the cell's pins.
+
+| port | meaning |
+|---|---|
+| ip, in, qp, qn | bench I and Q, 0 to vdd through 50 Ohm a side |
+| s0 to s15 | unit cells, 1 steers the unit to Q |
+| si, sq | sign of the I and Q pairs, 1 inverts |
+| outp, outn | differential output, about 0.4 V a side |
+| ib | 50 uA sourced into the pin |
+
+## cml2cmos
+
+`c2c` first limits the interpolator output in an NMOS pair with 2.3 kOhm loads, biased at 200 uA
+from `ib`, which also keeps the interpolator load small and equal on both sides. Both preamplifier
+outputs are AC-coupled (216 fF) into a true and a complement inverter path. The inverters' input
+bias comes through 60 kOhm of rhigh from a shorted replica inverter, so each input sits at its
+inverter's threshold. The two paths end in cross-coupled inverters, which average their duty
+errors, and the buffered clock stays within 1.5 % of 50 % duty at every corner. An earlier
+version biased each inverter from its own output and drifted in duty cycle for tens of
+nanoseconds (doc/notes/c2c-self-bias-drift.md).
+
+## Clock buffer
+
+`clkbuf` splits `in` into a true path of four inverters and a complement path of a pass gate and
+three inverters. Cross-coupled inverters tie the two paths at both inner levels and at the
+outputs, so the edges of `ck` and `ckb` line up. The `ck` driver is a third stronger than the `ckb`
+driver, because the data buffer carries about 30 fF more on `ck` than on `ckb`, while the edge
+buffer is loaded equally.
+
+| cell | port | meaning |
+|---|---|---|
+| c2c | inp, inn | interpolator output |
+| c2c | out | full-swing clock, in phase with inp |
+| c2c | ib | 50 uA sourced into the pin |
+| clkbuf | in | clock from c2c |
+| clkbuf | ck, ckb | clock in phase with `in` and its complement |
+
+The bench loads the buffers with the capacitors below.
+
+| net | load | estimate |
+|---|---|---|
+| data ck | 72 fF | slicer D0 15 fF, eight demux flops and div2 at 3 fF a clock pin, 150 um of Metal2 at 0.2 fF/um |
+| data ckb | 41 fF | slicer D1 15 fF, two demux flops, 100 um of Metal2 |
+| edge ck, edge ckb | 25 fF each | slicer E0 or E1 15 fF, 50 um of Metal2 |
+
+## Bench
+
+`benches/pi.sp` builds both paths on one pair of bench clocks and steps the data interpolator
+through codes 0 to 63, with the edge interpolator 16 codes ahead. Every code gets its own 2.2 ns
+transient. The clocks start at mid-level with a shortened first half period, so that the input
+filters and the coupling capacitors begin near their steady state
+(doc/notes/pi-bench-settling.md). For each code the deck writes a line to `pi_phase.txt` in the run
+folder with the pins it set, the last rising and falling crossings of `ck` at vdd/2, the last
+rising crossing of `ckb` and the last rising crossing of the I input.
+
+`benches/pi_post.py` reads that file with `quelor.pimeas`, which rejects a missing or garbled file
+and pins that differ from `picode`. A code's phase is its `ck` crossing after the I crossing,
+modulo 1 ns. The phases are unwrapped along the steps, so the step from 63 to 0 is one step
+forward, and INL is taken against the end-point line through code 0 and its repeat one period
+later. The post prints the worse interpolator's figures:
+
+| figure | meaning | bound |
+|---|---|---|
+| pi.inl_deg | INL, degrees of the 1 GHz period | at most 20 (row interpolator_inl) |
+| pi.reversals | steps that are not positive | 0 (row interpolator_monotonic) |
+| pi.min_step_ps, pi.max_step_ps | smallest and largest step | 9 to 25 ps (goals) |
+| pi.duty_min_pct, pi.duty_max_pct | `ck` duty cycle over all codes | |
+| pi.skew_max_ps | `ckb` rising against `ck` falling | |
+| pi.delay_code0_ps | I to data `ck` at code 0 | |
+
+The deck also prints `pi_ma`, `c2c_ma` and `clkbuf_ma`, the supply currents of both interpolators,
+both converters and both buffers at code 0. A run takes about 4.5 minutes of one CPU at tt and 5 at
+ff.
+
+For a hand run, we put the deck behind a short wrapper in a scratch folder that holds the kit's
+.spiceinit, with PDK=ihp-sg13g2 set:
+
+```
+* pi bench by hand, tt
+.include /tmp/qb/hdr_tt.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include /work/main/cells/pi.spice
+.include /work/main/cells/c2c.spice
+.include /work/main/cells/clkbuf.spice
+.include /work/main/benches/pi.sp
+```
+
+and read the result with `SIGNOFF_DIR=. python3 /work/main/benches/pi_post.py`.
+
+## Results
+
+Schematic, both interpolators through all 64 codes:
+
+| corner | INL (deg) | reversals | steps (ps) | ck duty (%) | skew (ps) | I to ck at code 0 (ps) | pi (mA) | c2c (mA) | clkbuf (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 0 | 14.6 to 16.7 | 49.8 to 51.0 | 2.6 | 561 | 2.75 | 0.90 | 1.01 |
+| ss | 3.3 | 0 | 13.2 to 17.8 | 49.7 to 51.0 | 3.7 | 706 | 2.53 | 0.76 | 0.92 |
+| ss_cold | 3.2 | 0 | 14.2 to 17.8 | 48.8 to 50.2 | 2.5 | 731 | 2.50 | 0.70 | 0.90 |
+| ff | 4.2 | 0 | 13.3 to 19.1 | 49.7 to 51.1 | 1.6 | 458 | 2.94 | 1.12 | 1.11 |
+
+The currents are for both paths together. At tt the interpolators take 2.75 mA of their 3.0 mA
+budget, and the converters and buffers 1.91 mA of theirs. The buffer current includes charging the
+clock loads.
