@@ -12,7 +12,7 @@ xesd2 vdd pad vss diodevss_2kv
 
 * TIA and the first postamplifier stage
 xtia pad out ref ib_tia vdd vss tia
-xpa ref out pa_p pa_n ib_pa vdd vss pa_stage
+xpa ref out pa_p pa_n ib_pa vdd vss pa_stage first=1
 
 * stand-ins for the bias block's 50 uA outputs
 itia vdd ib_tia 50u
