@@ -1,0 +1,73 @@
+# Postamplifier, offset DAC and bias mirrors
+
+The postamplifier takes the TIA output (`inn`) and the filtered replica (`inp`) and brings a 6 to 10 mVpp signal up to the 150 to 200 mVpp the slicers need. It has three resistor-loaded NMOS differential stages, DC-coupled, all from one cell (`pa_stage`). An 8-bit current-steering DAC (`pa_dac`) sets the decision threshold by pulling current out of the stage-1 loads. Every stage and the DAC take a 50 uA bias from the bias block (`bias`), which mirrors the bench's 50 uA reference.
+
+## Gain stage
+
+Each stage is an NMOS pair with a mirrored tail, rppd loads and a PMOS bleed. The load drop is held near 0.29 V so that every output can feed the next pair, and at that drop a plain resistor load gives only about 9 dB. The bleed therefore supplies 0.35 mA of the 0.95 mA per side, which lets the loads be 520 Ohm for the same drop. Cross-coupled cap_cmim (48 fF, about 2.5 times Cgd) from each input to the output of the same sign cancel the Miller capacitance, so the next stage looks almost capacitance-free. The kit's overlap capacitance is large, and without the neutralization the three stages stay below 2.1 GHz at ss.
+
+Stage 1 is the same cell with `first=1`. The TIA holds its output at 0.70 to 0.78 V over the corners, and the 40 um pair needs 0.6 to 0.7 V of VGS, which would leave the tail with almost no voltage. With `first=1` the pair doubles to 80 um (VGS near 0.5 V), a 50 Ohm rppd sits between two split tails to linearize the DAC range, and the neutralization caps shrink to the kit's minimum because in stage 1 they only slowed the output. In stages 2 and 3 the same split tails are joined by 5 Ohm.
+
+| device | size | reason |
+|---|---|---|
+| input pair | 40 um (80 um in stage 1), L = 0.13 um, 4 um fingers | 24 uA/um for gm/Id near 10 at the 0.29 V drop |
+| tails | 2 x 19 units of 16/1 um | 0.95 mA a side, 1 um long so the ratio holds at 0.15 to 0.4 V |
+| loads | rppd 3 x 5.69 um, 520 Ohm | 0.55 mA at 0.29 V |
+| bleed | 32 x PMOS 1/0.13 um a side | 0.35 mA, short because only 0.3 V is left across it |
+| neutralization | cap_cmim 5.6 x 5.6 um (1.14 um in stage 1) | 2.5 times Cgd of the 40 um pair |
+| degeneration | rppd 4 x 0.5 um, 50 Ohm (5 Ohm with m = 10) | keeps stage 1 linear over the DAC range |
+
+The level above (`cells/postamp.spice`) wires the three stages in a row with the DAC on the stage-1 outputs and puts 5 fF on each side of each inner node for 25 um of Metal2. The outputs carry no wire load of their own, because the lane adds 30 fF a side for the run to the slicers. In the bench the outputs see 62 fF a side, which is four slicer inputs at 8 fF (a 6 um StrongARM input pair) plus those 30 fF.
+
+## Offset DAC
+
+Every bit has 2^i unit sources (1/2 um, 1.72 uA each) under unit cascodes (1/0.5 um) and a switch pair that steers the current to `outp` when the bit is 1 and to `outn` when it is 0. A larger code pulls more from `outp`, so the postamplifier needs a larger `inp - inn`, that is a larger `ref - out`, before it says 1. PMOS sources put 213 units into `outn` and 41 into `outp`. That returns the 255 steered units to the loads, so the stage-1 common mode does not move with the code, and the difference of 172 units is the offset that puts code 0 near -19 mV. The reference diode is cascoded like the bits, and the switch sizes are chosen so every cascode node sits near 0.4 V, which keeps the binary weights within 2 %.
+
+The threshold referred to the TIA output is the step times the code less an offset of about 45 codes. The step is twice the unit current over the stage-1 transconductance, so it is smallest at the cold corners, where gm is highest, and it grows by 15 % (ff) to 33 % (ss) from the bottom to the top code as the degenerated pair compresses.
+
+| code | tt (mV) | ss (mV) | ss_cold (mV) | ff (mV) |
+|---|---|---|---|---|
+| 0 | -18.8 | -18.9 | -19.5 | -18.2 |
+| 40 | -1.8 | -1.2 | -3.2 | -2.3 |
+| 64 | 8.5 | 9.5 | 6.6 | 7.3 |
+| 128 | 36.1 | 38.5 | 33.1 | 33.1 |
+| 192 | 64.5 | 68.5 | 60.4 | 59.7 |
+| 255 | 93.9 | 100.2 | 88.8 | 87.1 |
+| first code at or above 10 mV | 68 | 66 | 73 | 71 |
+
+For example, a 10 mV threshold, the balance of 10 uA of average light on a 1 kOhm TIA, takes code 68 at tt and code 73 at ss_cold.
+
+## Bias mirrors
+
+The reference current goes into a 10-unit NMOS diode (4/8 um units, 0.43 V at tt). One unit copies 5 uA into a PMOS diode, and each output is ten PMOS units of 8/4 um. The PMOS diode is 2.5 % wider than an output unit to centre the spread over the corners. Cascodes do not fit, because at ss a 0.75 V load leaves 0.39 V for the source. The long devices hold each output within 1 % over the 0.4 to 0.75 V pin range.
+
+| corner | output at 0.4 V (uA) | output at 0.75 V (uA) | iref pin (V) | block current with iref (uA) |
+|---|---|---|---|---|
+| tt | 50.3 | 49.9 | 0.43 | 508 |
+| ss | 49.2 | 48.7 | 0.47 | 498 |
+| ss_cold | 49.3 | 48.7 | 0.47 | 498 |
+| ff | 51.8 | 51.4 | 0.40 | 522 |
+
+## Results
+
+The figures below come from `benches/postamp.sp` run by hand on the schematic netlists, with the corner's model header, the three cells and `cells/tia.spice` in front of it (`postamp_<corner>.sp` in the scratch run folder). The TIA drives stage 1 at 10 uA of average light, so the input common mode is the TIA's own. The threshold of each code is read where the output rises through zero in one nested DC sweep (an offset source in series with the TIA output, inside the code sweep), and gain and bandwidth are taken with the output balanced at code 40.
+
+| corner | gain (dB) | bandwidth (GHz) | peaking (dB) | input CM (V) | output CM (V) | supply (mA) |
+|---|---|---|---|---|---|---|
+| tt | 28.7 | 2.26 | 0.01 | 0.709 | 0.914 | 5.87 |
+| ss | 28.8 | 2.19 | 0.01 | 0.723 | 0.842 | 5.61 |
+| ss_cold | 32.1 | 2.29 | 0.24 | 0.778 | 0.854 | 5.33 |
+| ff | 28.8 | 2.26 | 0.01 | 0.697 | 0.988 | 6.09 |
+
+| corner | code 0 (mV) | code 255 (mV) | smallest step (mV) | largest step (mV) | monotonic |
+|---|---|---|---|---|---|
+| tt | -18.8 | 93.9 | 0.416 | 0.485 | yes |
+| ss | -18.9 | 100.2 | 0.399 | 0.532 | yes |
+| ss_cold | -19.5 | 88.8 | 0.398 | 0.471 | yes |
+| ff | -18.2 | 87.1 | 0.389 | 0.449 | yes |
+
+Supply is the postamplifier and the DAC, without the 50 uA bias currents. The stage-1 tail sits at 0.16 to 0.18 V over the corners.
+
+## Open points
+
+The gain is 28.7 dB at tt against the 30 dB plan and the bandwidth is 2.19 GHz at ss against 2.5 GHz. The gain is set by the 0.29 V load drop and the bandwidth by the kit's overlap capacitance, and 0.6 mA of the 6.5 mA budget is still unused. The output common mode follows vdd and reaches 0.99 V at ff, above the 0.95 V the slicers were sized for. Stage 1 presents about 120 fF at the TIA output (tt, 0.1 to 1 GHz), and with `first=1` in the TIA bench the TIA bandwidth at ss falls from 1.70 to 1.47 GHz. The bench takes 4 minutes at tt and 8.5 minutes at ss_cold.
