@@ -28,9 +28,10 @@ START = 2e-9
 SETTLE = 8e-9
 COMPARED = 254
 TRIM_MID = 32
-# the fibre's 108 ps sigma leaves nothing between 20 ps points; ngspice takes its own
-# smaller steps on the clock edges
-PWL_STEP = 20e-12
+# Every PWL point is a breakpoint, so the photocurrent is computed on a 5 ps grid and
+# thinned to the points that keep it within 20 nA (0.2 % of the swing).
+PWL_STEP = 5e-12
+PWL_TOLERANCE = 20e-9
 TIME_STEP = 10e-12
 CODE_SEARCH_RUNS = 3
 
@@ -229,6 +230,7 @@ class Lane:
 
     def transient(self, name, bits, stop, block, vectors):
         t, current = stimulus.photocurrent(bits, AVERAGE, SWING, START, step=PWL_STEP)
+        t, current = stimulus.simplify(t, current, PWL_TOLERANCE)
         table = self.folder / f"{name}.txt"
         body = self.head(name)
         body += self.frontend(stimulus.pwl_text(t, current, "ipd", "vdd", "pdn"))

@@ -81,3 +81,18 @@ def test_pwl_text_direction():
     text = stimulus.pwl_text([0.0, 1e-9], [1e-6, 2e-6], name="ipd", plus="vdd", minus="pd")
     assert text.splitlines()[0] == "ipd vdd pd pwl("
     assert "+ 1.000000e-09 2.000000e-06" in text
+
+
+def test_simplify_keeps_shape_within_tolerance():
+    bits = stimulus.prbs7(60)
+    t, current = stimulus.photocurrent(bits, step=5e-12)
+    few_t, few = stimulus.simplify(t, current, 20e-9)
+    assert len(few_t) < len(t) / 4
+    assert few_t[0] == t[0] and few_t[-1] == t[-1]
+    assert np.max(np.abs(np.interp(t, few_t, few) - current)) <= 20e-9 * 1.0001
+
+
+def test_simplify_straight_line_needs_two_points():
+    t = np.linspace(0, 1e-9, 101)
+    few_t, few = stimulus.simplify(t, 3e-6 + 2e3 * t, 1e-12)
+    assert list(few_t) == [0.0, 1e-9]

@@ -80,6 +80,26 @@ def photocurrent(bits, average=10e-6, swing=10e-6, start=2e-9, stop=None,
     return t, average + swing * (filtered - 0.5)
 
 
+def simplify(t, values, tolerance):
+    """Fewest PWL points whose straight segments stay within `tolerance` of every sample.
+
+    Each PWL point is a simulator breakpoint, so dense points on a smooth wave
+    cost time steps and buy nothing.
+    """
+    keep = [0]
+    start = 0
+    end = 2
+    while end < len(t):
+        span = slice(start + 1, end)
+        line = values[start] + (values[end] - values[start]) * (t[span] - t[start]) / (t[end] - t[start])
+        if np.max(np.abs(line - values[span])) > tolerance:
+            keep.append(end - 1)
+            start = end - 1
+        end += 1
+    keep.append(len(t) - 1)
+    return t[keep], values[keep]
+
+
 def pwl_text(t, current, name="ipd", plus="vdd", minus="pd"):
     """An ngspice current source whose current flows from `plus` through it into `minus`."""
     lines = [f"{name} {plus} {minus} pwl("]

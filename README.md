@@ -1,0 +1,54 @@
+# Quelor
+
+Quelor is the receive slice of a short-wave fibre LAN receiver in IHP SG13G2 1.2 V CMOS. It takes
+the photodiode current of a 2 Gb/s NRZ signal and delivers rx_bits, eight bits at 500 MHz, on a
+recovered clock. A phantom-zero shunt-feedback TIA with a matched replica drives a three-stage
+postamplifier with an offset DAC. Four half-rate StrongARM slicers sample its output on clocks from
+two phase interpolators, and 1:2 demuxes with a divide-by-two hand the bits to the logic. The logic
+(deserialiser, calibration, CDR and PRBS7 checker) and the C++ model that trains the lane are the
+next parts to be built.
+
+```
+ PRBS7 -> laser edges -> fibre (Gaussian, -2 dB at 1 GHz) -> photodiode 0.5 pF -> bond 1 nH -> pad 150 fF + ESD
+   -> tia (main + quarter-scale replica + 10 MHz low-pass) -> postamp (3 x pa_stage + pa_dac) -> sp/sn
+ bench I/Q 1 GHz -> pi (data, code c)      -> c2c -> clkbuf -> ck  : D0 slicer   ckb : D1 slicer
+                 -> pi (edge, code c + 16) -> c2c -> clkbuf -> ck  : E0 slicer   ckb : E1 slicer
+ slicers -> demux_r (D0, E0) / demux_f (D1, E1), output register on ck loaded by div2 -> rx_bits[7:0], clk500
+ 50 uA reference -> bias -> every block
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine with the IHP SG13G2 PDK, ngspice and signoff:
+
+| command | what it does |
+|---|---|
+| `make lane` | installs the Python packages and runs the whole transistor lane at tt (about six minutes) |
+| `make test` | installs the Python packages and runs the tests of the measurements and of the lane bench on stand-ins |
+
+Other targets: `make lane-edge` (the lane with the edge code equal to the data code, where every E
+bit must equal its D bit), `make timing`, `make tia`, `make pi` (each at the four corners),
+`make signoff` (the whole sign-off, as CI runs it) and `make plots`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines. CI runs
+`signoff run` on every configuration in `signoff/`, and only a run whose last line reads
+SIGNOFF PASS is signed off. `signoff/quelor.limits.toml` is the locked copy of the specification's
+corners and rows. `signoff/quelor.toml` adds the cells, benches and project rows, and
+`signoff/pending` lists every row and part that is not met or not built yet, each with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a leaf block, plus `postamp.spice` and `lane.spice`, the levels above |
+| benches/ | ngspice decks of the block benches and the lane bench script |
+| python/quelor/ | stimulus (PRBS7, laser edges, fibre) and the lane's measurements |
+| tests/ | pytest tests, behavioural stand-ins of every cell, planted faults |
+| doc/ | design notes of each block, the design review, failure notes and plots |
+| tools/ | plot generators |
