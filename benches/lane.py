@@ -88,6 +88,9 @@ class Lane:
         lines += [f".include {ROOT / 'cells' / 'postamp.spice'}",
                   f".include {ROOT / 'cells' / 'lane.spice'}",
                   "vdd vdd 0 {vdd}",
+                  "* The whole lane's operating point fails to converge at ss_cold without a shunt.",
+                  "* 1 TOhm from every node to ground draws at most about a picoampere.",
+                  ".options rshunt=1e12",
                   "iref vdd iref 50u"]
         return "\n".join(lines) + "\n"
 

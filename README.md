@@ -19,7 +19,27 @@ next parts to be built.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), run by `signoff run
+signoff/quelor.toml` in CI on a clean clone at the four corners of the specification (tt 1.2 V
+27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V -40 C). The lane's bit counts are what one
+transistor run compares, so they prove no low error rate.
+
+| row | limit | tt | ss | ss_cold | ff | status |
+|---|---|---|---|---|---|---|
+LANE_ROWS
+| transimpedance (dBOhm) | at least 56 | 58.97 | 59.77 | 59.75 | 58.09 | met |
+| bandwidth (GHz) | at least 1.2 | 1.86 | 1.47 | 1.78 | 2.24 | met |
+| peaking (dB) | at most 1 | 0 | 0 | 0 | 0 | met |
+| input noise to 2 GHz (uA rms) | at most 0.7 | 0.506 | 0.574 | 0.440 | 0.445 | met |
+| interpolator INL (deg) | at most 20 | 1.82 | 3.31 | 3.21 | 4.24 | met |
+| interpolator reversals | 0 | 0 | 0 | 0 | 0 | met |
+| smallest interpolator step (ps) | at least 9 (project goal) | 14.60 | 13.19 | 14.15 | 13.29 | met |
+| largest interpolator step (ps) | at most 25 (project goal) | 16.68 | 17.80 | 17.81 | 19.08 | met |
+| demux output register setup margin (ps) | at least 0 (project row) | 428 | 168 | 176 | 607 | met |
+DAC_ROWS
+
+Rows that are not met or not built yet (residual offset, the model, the logic and the flow) are
+listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Using it
 
