@@ -26,17 +26,29 @@ transistor run compares, so they prove no low error rate.
 
 | row | limit | tt | ss | ss_cold | ff | status |
 |---|---|---|---|---|---|---|
-LANE_ROWS
+| PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 | met |
+| bits compared after settling | at least 254 | 262 | 262 | 262 | 262 | met |
+| lane energy, clock buffers included (pJ/bit) | at most 24 at tt | 11.12 | 9.64 | 9.15 | 12.76 | met |
+| inner eye at the slicer input (mV) | | 191 | 193 | 306 | 193 | printed |
+| eye agreement with the model (%) | at most 20 | | | | | pending, no model |
 | transimpedance (dBOhm) | at least 56 | 58.97 | 59.77 | 59.75 | 58.09 | met |
 | bandwidth (GHz) | at least 1.2 | 1.86 | 1.47 | 1.78 | 2.24 | met |
 | peaking (dB) | at most 1 | 0 | 0 | 0 | 0 | met |
 | input noise to 2 GHz (uA rms) | at most 0.7 | 0.506 | 0.574 | 0.440 | 0.445 | met |
 | interpolator INL (deg) | at most 20 | 1.82 | 3.31 | 3.21 | 4.24 | met |
 | interpolator reversals | 0 | 0 | 0 | 0 | 0 | met |
-| smallest interpolator step (ps) | at least 9 (project goal) | 14.60 | 13.19 | 14.15 | 13.29 | met |
-| largest interpolator step (ps) | at most 25 (project goal) | 16.68 | 17.80 | 17.81 | 19.08 | met |
+| smallest interpolator step (ps) | at least 9 (project row) | 14.60 | 13.19 | 14.15 | 13.29 | met |
+| largest interpolator step (ps) | at most 25 (project row) | 16.68 | 17.80 | 17.81 | 19.08 | met |
 | demux output register setup margin (ps) | at least 0 (project row) | 428 | 168 | 176 | 607 | met |
-DAC_ROWS
+| DAC threshold at code 0 (mV at the TIA output) | at most -15 (project row) | -18.8 | -18.9 | -19.5 | -18.2 | met |
+| DAC threshold at code 255 (mV at the TIA output) | at least 80 (project row) | 93.9 | 100.2 | 88.8 | 87.1 | met |
+| smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.416 | 0.399 | 0.398 | 0.389 | met |
+
+The lane's codes come from block runs at each corner by the procedure in `doc/lane.md`, not yet
+from the logic on the model. With the edge code equal to the data code (`make lane-edge`, tt) every
+E bit equalled its D bit in 262 compared bits. The eye at the slicer input at tt is in
+`doc/eye_tt.png` (from the same CI run's waveforms), and the fibre's loss in
+`doc/channel_loss.png` (from the stimulus model).
 
 Rows that are not met or not built yet (residual offset, the model, the logic and the flow) are
 listed in `signoff/pending` with their reasons, and CI prints that list.

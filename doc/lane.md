@@ -80,8 +80,15 @@ each step a run of `benches/lane.py` at tt:
 |---|---|---|---|
 | none (all stand-ins) | 0 | 278 | |
 | tia, pi, c2c, clkbuf, demux_r, demux_f, div2 | 0 | 274 | 218 |
-| all cells | see the results in the README | | |
+| all cells (signoff run in CI, also at ss, ss_cold and ff) | 0 | 262 | 191 |
 
 The run with tia, pi, c2c and clkbuf alone found its codes but was stopped in the lane transient
 for its run time (doc/notes/lane-bench-runtime.md), and the run that added the postamplifier,
 DAC and bias with the slicer still a stand-in was stopped for the same reason.
+
+## Edge case
+
+`make lane-edge` gives the edge interpolator the data code, so E0 samples with D0 and E1 with D1,
+and every E bit in rx_bits must equal its D bit. Its run at tt (on the lane decks before they got
+the 1 TOhm shunt of doc/notes/lane-op-ss-cold.md) printed `edge_mismatches = 0` with 0 errors in
+262 compared bits.
