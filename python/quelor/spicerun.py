@@ -1,0 +1,162 @@
+"""ngspice decks of the lane's blocks at one signoff corner."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+from quelor import lanemeas, picode, stimulus
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+TIME_STEP = 10e-12
+# Every PWL point is a breakpoint, so the photocurrent is computed on a 5 ps grid and
+# thinned to the points that keep it within 20 nA (0.2 % of a 10 uA swing).
+PWL_STEP = 5e-12
+PWL_TOLERANCE = 20e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def subcircuits(text):
+    """Names and text of each .subckt block."""
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text, re.S | re.M | re.I):
+        blocks[match.group(1).lower()] = match.group(0)
+    return blocks
+
+
+class Runner:
+    """Writes and runs decks in the corner's run folder, with the cells signoff gave."""
+
+    def __init__(self, env, standins=()):
+        self.env = env
+        self.folder = pathlib.Path(env["SIGNOFF_DIR"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.corner = env["SIGNOFF_CORNER"]
+        netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+        cells = subcircuits(netlist)
+        for name in standins:
+            if name not in cells:
+                raise BenchError(f"no cell {name} to stand in for")
+            netlist = netlist.replace(cells[name], "")
+            netlist += (ROOT / "tests" / "standins" / f"{name}.spice").read_text()
+        (self.folder / "lane_cells.spice").write_text(netlist)
+        self.has_stdcells = ".subckt sg13g2_" in netlist.lower()
+        self.write_spiceinit()
+
+    def write_spiceinit(self):
+        models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+        lines = [f"osdi '{models}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def head(self, title):
+        pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        lines = [f"Quelor lane, {title}, {self.corner}",
+                 f".include {self.env['SIGNOFF_HEADER']}",
+                 f".include {self.folder / 'lane_cells.spice'}"]
+        if not self.has_stdcells:
+            lines.append(f".include {pdk / STDCELLS}")
+        lines += [f".include {ROOT / 'cells' / 'postamp.spice'}",
+                  f".include {ROOT / 'cells' / 'lane.spice'}",
+                  "vdd vdd 0 {vdd}",
+                  "* The whole lane's operating point fails to converge at ss_cold without a shunt.",
+                  "* 1 TOhm from every node to ground draws at most about a picoampere.",
+                  ".options rshunt=1e12",
+                  "iref vdd iref 50u"]
+        return "\n".join(lines) + "\n"
+
+    def frontend(self, current_source):
+        """Photodiode, bond wire, pad and ESD ahead of the pad node."""
+        return current_source + "\n".join([
+            "cpd pdn 0 0.5p",
+            "lbond pdn pad 1n",
+            "* the kit's bondpad model is an empty placeholder, so the pad is a plain 150 fF",
+            "cpad pad 0 150f",
+            "xesdp vdd pad 0 diodevdd_2kv",
+            "xesdn vdd pad 0 diodevss_2kv",
+        ]) + "\n"
+
+    def clocks(self):
+        """Bench I/Q from 0 to vdd with 80 ps edges, through 50 Ohm a side.
+
+        Every wave starts at mid-level, so the operating point has no differential
+        clock and cml2cmos's coupling capacitors start at their running average.
+        The first half period is cut to 357 ps, which puts the interpolators' input
+        filters on their steady swing at once. I rises at 857 ps and then every 1 ns.
+        """
+        high = f"{self.vdd:.4f}"
+        mid = f"{self.vdd / 2:.4f}"
+        rise = f"pwl(0 {mid} 40p {high} 317p {high} 397p 0 817p 0 897p {high} 1317p {high} 1397p 0) r=397p"
+        fall = f"pwl(0 {mid} 40p 0 317p 0 397p {high} 817p {high} 897p 0 1317p 0 1397p {high}) r=397p"
+        lines = []
+        for name, delay in (("i", ""), ("q", " td=250p")):
+            lines.append(f"v{name}p {name}ps 0 {rise}{delay}")
+            lines.append(f"v{name}n {name}ns 0 {fall}{delay}")
+            lines.append(f"r{name}p {name}ps {name}p 50")
+            lines.append(f"r{name}n {name}ns {name}n 50")
+        return "\n".join(lines) + "\n"
+
+    def codes(self, data_code, edge_code, dac_code, trims):
+        """Static code pins: pd*/pe* interpolator selects, dac0..7, td0_*/td1_* trims."""
+        lines = []
+        for prefix, code in (("pd", data_code), ("pe", edge_code)):
+            for pin, level in picode.pins(code).items():
+                lines.append(f"v{prefix}{pin} {prefix}{pin} 0 {self.vdd if level else 0}")
+        for bit in range(8):
+            lines.append(f"vdac{bit} dac{bit} 0 {self.vdd if dac_code >> bit & 1 else 0}")
+        for slicer, trim in enumerate(trims):
+            for bit in range(6):
+                lines.append(f"vtd{slicer}_{bit} td{slicer}_{bit} 0 {self.vdd if trim >> bit & 1 else 0}")
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, body):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(body)
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        # the start-up file beside the deck loads the kit's device models
+        env.pop("SPICE_USERINIT_DIR", None)
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder, env=env,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace") if log.exists() else ""
+        failed = [line for line in text.splitlines()
+                  if re.search(r"^\s*error|fatal|timestep too small|singular matrix|no such", line, re.I)]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"ngspice failed on {deck.name} ({result.returncode}): " + "; ".join(failed[:3]))
+        return text
+
+    def control(self, analysis, vectors, table):
+        return "\n".join([
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "set numdgt=12",
+            analysis,
+            f"wrdata {table} " + " ".join(vectors),
+            ".endc",
+            ".end",
+        ]) + "\n"
+
+    def transient(self, name, bits, stop, block, vectors, average=10e-6, swing=10e-6, start=2e-9):
+        """Photocurrent of bits through the front end, the bench clocks and block; the waves of vectors."""
+        t, current = stimulus.photocurrent(bits, average, swing, start, step=PWL_STEP)
+        t, current = stimulus.simplify(t, current, PWL_TOLERANCE)
+        table = self.folder / f"{name}.txt"
+        body = self.head(name)
+        body += self.frontend(stimulus.pwl_text(t, current, "ipd", "vdd", "pdn"))
+        body += self.clocks() + block
+        body += self.control(f"tran {TIME_STEP:.1e} {stop:.4e}", vectors, table)
+        self.run(name, body)
+        return lanemeas.read_table(table, ["time"] + vectors)
