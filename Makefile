@@ -5,7 +5,7 @@ CORNERS := tt ss ss_cold ff
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test lane lane-edge timing tia pi signoff plots clean
+.PHONY: setup test lane lane-edge timing tia pi signoff params plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -32,8 +32,55 @@ pi: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+# the model's parameter sets from block runs at every corner, two corners at a time
+params: setup
+	printf '%s\n' $(CORNERS) | xargs -P 2 -I{} signoff sim $(CONFIG) model --corner {} --out build/params-{} \
+	  -D model_case="--params-only --write-params=model/params/{}.txt"
+
 plots: setup
 	$(PYTHON) tools/plot_channel.py doc/channel_loss.png
 
+CROSSED := build/crossed/quelor_crossed.toml
+
+.PHONY: crossed
+
+# block benches at the crossed corners of tools/crossed.py, outside CI
+crossed:
+	$(PYTHON) tools/crossed.py $(CROSSED)
+	signoff validate $(CROSSED)
+	signoff sim $(CROSSED) $$($(PYTHON) tools/crossed.py --benches) -j 2 --out build/sim-crossed
+
+RTL := $(sort $(wildcard rtl/*.sv))
+DESER_RTL := rtl/quelor_reset_sync.sv rtl/quelor_clock_div.sv rtl/quelor_deser.sv
+
+.PHONY: lint logic-reset
+
+# Verilator on both tops, then Yosys to a generic netlist that must hold no latch
+lint:
+	mkdir -p build/logic
+	verilator --lint-only -Wall --top-module quelor_logic $(RTL)
+	verilator --lint-only -Wall --top-module quelor_deser $(DESER_RTL)
+	yosys -q -l build/logic/yosys.log -p "read_slang $(RTL) --top quelor_logic; \
+	  hierarchy -check -top quelor_logic; proc; check -assert; \
+	  synth -flatten -top quelor_logic; check -assert; \
+	  select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$sr t:\$$_SR*"
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
+	vvp -n build/logic/reset_tb.vvp
+
+.PHONY: slicer offset
+
+slicer: setup
+	for corner in $(CORNERS); do signoff sim $(CONFIG) slicer --corner $$corner || exit 1; done
+
+# the offset bench's eight mismatch samples at one corner (CORNER=tt by default)
+CORNER ?= tt
+offset: setup model
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 8 -j 2
+
 clean:
 	rm -rf build spec
+
+include model/model.mk

@@ -1,0 +1,12 @@
+// Inner eye with codes held and no noise or jitter
+#pragma once
+
+#include "lane.hpp"
+
+namespace quelor {
+
+// The lane's stimulus from bit 0, data samples of both data slicers, after the
+// pulse response has filled, `count` samples in all.
+Eye held_eye(const Params& params, const StimulusOptions& stimulus, const Codes& codes, int pi_code, long count);
+
+}  // namespace quelor

@@ -1,0 +1,410 @@
+// Logic bench: the Verilated logic with its loops closed around the model
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cli.hpp"
+
+using namespace quelor;
+
+namespace {
+
+const std::vector<std::string> kCorners = {"tt", "ss", "ss_cold", "ff"};
+
+constexpr double kLockLimitUs = 400.0;
+constexpr double kTimeoutLimitUs = 2000.0;
+constexpr long kGuardWords = 32;
+constexpr long kLockCheckWords = 20000;
+constexpr long kShortCheckWords = 4000;
+constexpr long kAfterTimeoutWords = 1000;
+constexpr double kResidualLimitMv = 0.8;
+constexpr long kLoopDelayLimit = 8;  // clk500 periods in two word clocks
+constexpr int kStarts = 8;
+
+long cycles_for(double microseconds) { return static_cast<long>(microseconds * 1e6 / 2000.0); }
+
+struct Result {
+  std::string name;
+  bool pass = false;
+  std::string detail;
+};
+
+class Bench {
+ public:
+  Bench(std::string params_dir, std::string only) : params_dir_(std::move(params_dir)), only_(std::move(only)) {}
+
+  const Params* params(const std::string& corner) {
+    auto found = params_.find(corner);
+    if (found != params_.end()) return &found->second;
+    try {
+      return &params_.emplace(corner, read_params(params_dir_ + "/" + corner + ".txt")).first->second;
+    } catch (const std::exception& error) {
+      errors_[corner] = error.what();
+      return nullptr;
+    }
+  }
+
+  // every case runs inside here, so a crash or a missing file is a failed case and never a pass
+  void check(const std::string& name, const std::string& corner, const std::function<Result(const Params&)>& body) {
+    if (!only_.empty() && name.find(only_) == std::string::npos) return;
+    Result result;
+    result.name = name;
+    const Params* set = params(corner);
+    if (!set) {
+      result.detail = "no parameters: " + errors_[corner];
+    } else {
+      try {
+        result = body(*set);
+        result.name = name;
+      } catch (const std::exception& error) {
+        result.pass = false;
+        result.detail = std::string("could not run: ") + error.what();
+      }
+    }
+    std::printf("case %s: %s, %s\n", result.name.c_str(), result.pass ? "pass" : "FAIL", result.detail.c_str());
+    std::fflush(stdout);
+    results_.push_back(result);
+  }
+
+  void flag_timeout() { ++timeout_flagged_; }
+  const std::vector<Result>& results() const { return results_; }
+  long timeout_flagged() const { return timeout_flagged_; }
+
+ private:
+  std::string params_dir_;
+  std::string only_;
+  std::map<std::string, Params> params_;
+  std::map<std::string, std::string> errors_;
+  std::vector<Result> results_;
+  long timeout_flagged_ = 0;
+};
+
+SessionOptions trained(double amplitude, double average, double ppm, double sj) {
+  SessionOptions options;
+  options.stimulus.amplitude_ua = amplitude;
+  options.stimulus.average_ua = average;
+  options.stimulus.ppm = ppm;
+  options.stimulus.sj_ui_pp = sj;
+  options.stimulus.sj_mhz = 2.0;
+  return options;
+}
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char* pattern, ...) {
+  char text[512];
+  va_list arguments;
+  va_start(arguments, pattern);
+  std::vsnprintf(text, sizeof text, pattern, arguments);
+  va_end(arguments);
+  return text;
+}
+
+struct Checked {
+  bool locked = false;
+  bool timeout = false;
+  double lock_us = 0;
+  long bits = 0;
+  long model_errors = 0;
+  long logic_errors = 0;
+  long drops = 0;
+  double residual[2] = {0, 0};
+};
+
+// reset, lock, then the model's and the logic's error counts over `words`
+Checked lock_and_count(Session& session, long words) {
+  Checked checked;
+  session.reset();
+  Outcome outcome = session.run_until_lock(cycles_for(kLockLimitUs));
+  checked.locked = outcome == Outcome::locked;
+  checked.timeout = session.pins().timeout;
+  if (!checked.locked) return checked;
+  checked.lock_us = session.lock_us();
+
+  session.run_words(kGuardWords);
+  long drops = session.lock_drops();
+  int before = session.pins().prbs_errors;
+  session.set_counting(true);
+  session.run_words(words);
+  session.set_counting(false);
+  checked.bits = session.checked_bits();
+  checked.model_errors = session.bit_errors();
+  checked.logic_errors = session.pins().prbs_errors - before;
+  if (checked.logic_errors < 0) checked.logic_errors = session.pins().prbs_errors;
+  checked.drops = session.lock_drops() - drops;
+  checked.timeout = session.pins().timeout;
+
+  // each data slicer's whole threshold against the middle of the mean levels it saw
+  for (int slicer : {kD0, kD1}) {
+    const LevelSums& levels = session.levels(slicer);
+    if (!levels.count[0] || !levels.count[1]) throw ModelError("a data slicer saw only one level");
+    double centre = 0.5 * (levels.mean(0) + levels.mean(1));
+    checked.residual[slicer] = session.lane().referred_threshold_mv(slicer, session.codes()) - centre;
+  }
+  return checked;
+}
+
+Result judge(const Checked& checked, bool with_residual) {
+  Result result;
+  bool clean = checked.locked && !checked.timeout && checked.model_errors == 0 && checked.logic_errors == 0 &&
+               checked.drops == 0 && checked.bits > 0;
+  double worst = worst_magnitude({checked.residual[0], checked.residual[1]});
+  result.pass = clean && (!with_residual || worst <= kResidualLimitMv);
+  if (!checked.locked) {
+    result.detail = checked.timeout ? "time-out flagged before lock" : "no lock within the limit";
+    return result;
+  }
+  result.detail = format("lock %.1f us, %ld model and %ld checker errors in %ld bits, %ld lock drops, "
+                         "residuals D0 %+.3f D1 %+.3f mV at the TIA output",
+                         checked.lock_us, checked.model_errors, checked.logic_errors, checked.bits, checked.drops,
+                         checked.residual[0], checked.residual[1]);
+  return result;
+}
+
+Result lock_case(const Params& params, SessionOptions options, long words, bool with_residual) {
+  Session session(params, options);
+  return judge(lock_and_count(session, words), with_residual);
+}
+
+// the time-out flag must rise and lock must never be claimed, also for a while after
+Result timeout_case(const Params& params, double amplitude, double average, Bench& bench) {
+  Session session(params, trained(amplitude, average, 0, 0));
+  session.reset();
+  Outcome outcome = session.run_until_lock(cycles_for(kTimeoutLimitUs));
+  Result result;
+  if (outcome != Outcome::timeout) {
+    result.detail = outcome == Outcome::locked ? "claimed lock" : "neither time-out nor lock within the limit";
+    return result;
+  }
+  bench.flag_timeout();
+  double flagged_us = session.cycles() * 2e-3;
+  session.run_words(kAfterTimeoutWords);
+  bool claimed = session.lock_cycle() >= 0;
+  result.pass = !claimed && session.pins().timeout;
+  result.detail = format("time-out flagged at %.1f us, DAC %d, lock %s", flagged_us, session.codes().dac,
+                         claimed ? "claimed afterwards" : "never claimed");
+  return result;
+}
+
+Result reset_case(const Params& params) {
+  Session session(params, trained(12, 10, 100, 0.3));
+  Checked first = lock_and_count(session, kShortCheckWords);
+  Result result;
+  if (!first.locked) {
+    result.detail = "no first lock";
+    return result;
+  }
+
+  session.reset(16);
+  bool dropped = !session.pins().locked;
+  Outcome outcome = session.run_until_lock(cycles_for(kLockLimitUs));
+  if (outcome != Outcome::locked) {
+    result.detail = "no lock after the second reset";
+    return result;
+  }
+  double relock_us = session.lock_us();
+  session.run_words(kGuardWords);
+  long bits = session.checked_bits(), errors = session.bit_errors();
+  int before = session.pins().prbs_errors;
+  session.set_counting(true);
+  session.run_words(kShortCheckWords);
+  long model_errors = session.bit_errors() - errors;
+  long logic_errors = session.pins().prbs_errors - before;
+  result.pass = dropped && model_errors == 0 && logic_errors == 0 && !session.pins().timeout;
+  result.detail = format("locked dropped in reset: %s, relock %.1f us, %ld model and %ld checker errors in %ld bits",
+                         dropped ? "yes" : "no", relock_us, model_errors, logic_errors,
+                         session.checked_bits() - bits);
+  return result;
+}
+
+// Early votes: every data bit differs from the next, and every edge sample equals the bit before it,
+// so the clock samples ahead of the crossings and the code must rise. Late votes are the mirror.
+constexpr uint8_t kVoteEarly = 0x33;
+constexpr uint8_t kVoteLate = 0xC3;
+constexpr uint8_t kMarker = 0x0F;
+
+Result vote_case(const Params& params) {
+  SessionOptions options = trained(12, 10, 0, 0);
+  Result result;
+
+  // where words begin: one group of data ones among zeros, found in the logic's word output
+  const long start = cycles_for(2.0);
+  long boundary = -1;
+  {
+    Session session(params, options);
+    session.reset();
+    if (session.run_until_lock(cycles_for(kLockLimitUs)) != Outcome::locked) {
+      result.detail = "no lock before the forced votes";
+      return result;
+    }
+    // zeros first, so that the words still in flight from the lane are told apart from the marker
+    constexpr long kQuiet = 16;
+    long marker = session.cycles() + start + kQuiet;
+    while (session.cycles() < marker - kQuiet) session.step();
+    bool last_clk125 = session.pins().clk125;
+    bool quiet = false;
+    for (long group = -kQuiet; group < 64 && boundary < 0; ++group) {
+      session.step_forced(group == 0 ? kMarker : 0);
+      bool rising = session.pins().clk125 && !last_clk125;
+      last_clk125 = session.pins().clk125;
+      uint16_t word = session.pins().word;
+      if (!rising || !session.pins().word_valid) continue;
+      if (word == 0) quiet = true;
+      if (!quiet || word == 0) continue;
+      for (int place = 0; place < 4; ++place)
+        if (word == (0xFu << (4 * place))) boundary = ((marker - place) % 4 + 4) % 4;
+      if (boundary < 0) {
+        result.detail = format("marker came out as word 0x%04x", word);
+        return result;
+      }
+    }
+    if (boundary < 0) {
+      result.detail = "marker never came out of the word port";
+      return result;
+    }
+  }
+
+  // two runs from the same state, one voting early and one late, part where the vote acts
+  std::vector<long> codes[2];
+  for (int run = 0; run < 2; ++run) {
+    Session session(params, options);
+    session.reset();
+    session.run_until_lock(cycles_for(kLockLimitUs));
+    long from = session.cycles() + start + 4;
+    while ((from - boundary) % 4 != 0) ++from;
+    while (session.cycles() < from) session.step();
+    for (int group = 0; group < 32; ++group) {
+      session.step_forced(run == 0 ? kVoteEarly : kVoteLate);
+      codes[run].push_back(session.data_code());
+    }
+  }
+
+  long parted = -1;
+  for (size_t index = 0; index < codes[0].size(); ++index)
+    if (codes[0][index] != codes[1][index]) {
+      parted = static_cast<long>(index);
+      break;
+    }
+  if (parted < 0) {
+    result.detail = "the forced votes never moved the code";
+    return result;
+  }
+
+  // the first forced word's last bit is captured on the fourth forced clock
+  long delay = parted - 3;
+  bool rises = codes[0][parted] > codes[1][parted];
+  result.pass = delay >= 0 && delay <= kLoopDelayLimit && rises;
+  result.detail = format("code moved %ld clk500 periods after the word's last bit (limit %ld), %s", delay,
+                         kLoopDelayLimit, rises ? "early votes raise the code" : "early votes lower the code");
+  return result;
+}
+
+// the Icarus reset test, run by its own make target
+bool reset_test(long& unknowns) {
+  FILE* pipe = popen("make -s --no-print-directory logic-reset 2>&1", "r");
+  if (!pipe) return false;
+  char line[512];
+  bool found = false;
+  while (std::fgets(line, sizeof line, pipe)) {
+    long value = 0;
+    if (std::sscanf(line, "reset_unknowns = %ld", &value) == 1) {
+      unknowns = value;
+      found = true;
+    }
+  }
+  int status = pclose(pipe);
+  return found && status == 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  std::string params_dir = "model/params";
+  std::string only;
+  bool with_reset_test = true;
+  for (int index = 1; index < argc; ++index) {
+    std::string option = argv[index];
+    if (option == "--params-dir" && index + 1 < argc) params_dir = argv[++index];
+    else if (option == "--only" && index + 1 < argc) only = argv[++index];
+    else if (option == "--no-reset-test") with_reset_test = false;
+    else {
+      std::cerr << "usage: logic_bench [--params-dir DIR] [--only TEXT] [--no-reset-test]\n";
+      return 2;
+    }
+  }
+
+  Bench bench(params_dir, only);
+
+  // lock and calibration at every corner
+  for (const auto& corner : kCorners)
+    bench.check("lock_" + corner, corner, [](const Params& params) {
+      return lock_case(params, trained(12, 10, 100, 0.3), kLockCheckWords, true);
+    });
+
+  // start phases across one UI
+  for (int start = 0; start < kStarts; ++start)
+    bench.check("start_phase_" + std::to_string(start), "tt", [start](const Params& params) {
+      SessionOptions options = trained(12, 10, 100, 0);
+      options.stimulus.start_ps = start * params.ui_ps / kStarts;
+      return lock_case(params, options, kShortCheckWords, false);
+    });
+
+  // the largest average inside the DAC's range
+  for (const auto& corner : kCorners)
+    bench.check("average_40ua_" + corner, corner, [](const Params& params) {
+      return lock_case(params, trained(12, 40, 0, 0), kShortCheckWords, false);
+    });
+
+  // calibration that cannot succeed
+  for (const auto& corner : kCorners) {
+    bench.check("average_150ua_" + corner, corner,
+                [&bench](const Params& params) { return timeout_case(params, 12, 150, bench); });
+    bench.check("dark_" + corner, corner,
+                [&bench](const Params& params) { return timeout_case(params, 0, 0, bench); });
+  }
+
+  bench.check("reset_relock_tt", "tt", [](const Params& params) { return reset_case(params); });
+
+  // unequal slicer offsets, both ways round
+  for (const auto& corner : kCorners)
+    for (int sign : {1, -1}) {
+      std::string name = std::string("offsets_d0_") + (sign > 0 ? "high_" : "low_") + corner;
+      bench.check(name, corner, [sign](const Params& params) {
+        Params shifted = params;
+        shifted.slicer_offset_mv[kD0] += 15.0 * sign;
+        shifted.slicer_offset_mv[kD1] -= 15.0 * sign;
+        return lock_case(shifted, trained(12, 10, 0, 0), kShortCheckWords, true);
+      });
+    }
+
+  bench.check("forced_vote_tt", "tt", [](const Params& params) { return vote_case(params); });
+
+  std::vector<std::string> failed;
+  for (const auto& result : bench.results())
+    if (!result.pass) failed.push_back(result.name);
+  std::printf("failed cases:");
+  if (failed.empty()) std::printf(" none");
+  for (const auto& name : failed) std::printf(" %s", name.c_str());
+  std::printf("\n");
+  std::printf("failures = %zu\n", failed.size());
+  std::printf("timeout_flagged = %ld\n", bench.timeout_flagged());
+  std::printf("checks = %zu\n", bench.results().size());
+
+  int status = 0;
+  if (with_reset_test) {
+    long unknowns = 0;
+    if (reset_test(unknowns)) {
+      std::printf("reset_unknowns = %ld\n", unknowns);
+    } else {
+      std::printf("reset test: make logic-reset did not run or printed no reset_unknowns line\n");
+      status = 1;
+    }
+  }
+  std::printf("cpu_s = %.1f\n", cpu_seconds());
+  return status;
+}

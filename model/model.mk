@@ -1,0 +1,72 @@
+# C++ model around the Verilated logic, its tests and the logic bench (included by the top Makefile)
+
+MODEL_BUILD := build/model
+MODEL_RTL ?= $(wildcard rtl/*.sv)
+VERILATOR ?= verilator
+MODEL_CXX ?= g++
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
+# no -march=native anywhere, because gcc 12 miscompiles under it on some hosts
+MODEL_OPT := OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2
+MODEL_VROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+MODEL_CORE := params stimulus frontend phase lane eye
+MODEL_LOOP := logic session cli
+MODEL_CORE_OBJ := $(MODEL_CORE:%=$(MODEL_BUILD)/%.o)
+MODEL_LOOP_OBJ := $(MODEL_LOOP:%=$(MODEL_BUILD)/%.o)
+MODEL_TEST_SRC := $(wildcard model/tests/*.cpp)
+MODEL_TEST_OBJ := $(MODEL_TEST_SRC:model/tests/%.cpp=$(MODEL_BUILD)/tests/%.o)
+
+MODEL_LOGIC_LIB := $(MODEL_BUILD)/obj/logic/libVquelor_logic.a
+MODEL_DESER_LIB := $(MODEL_BUILD)/obj/deser/libVquelor_deser.a
+MODEL_RUNTIME := $(MODEL_BUILD)/obj/logic/libverilated.a
+MODEL_INCLUDES = -Imodel -I$(MODEL_BUILD)/obj/logic -I$(MODEL_BUILD)/obj/deser \
+  -isystem $(MODEL_VROOT)/include -isystem $(MODEL_VROOT)/include/vltstd
+
+.PHONY: model model-test logic-bench
+
+model: $(MODEL_BUILD)/quelor_model $(MODEL_BUILD)/logic_bench
+
+$(MODEL_LOGIC_LIB): $(MODEL_RTL)
+	rm -rf $(MODEL_BUILD)/obj/logic && mkdir -p $(MODEL_BUILD)/obj/logic
+	$(VERILATOR) --cc --quiet -Wall -O3 --top-module quelor_logic -Mdir $(MODEL_BUILD)/obj/logic $(MODEL_RTL)
+	$(MAKE) -s -C $(MODEL_BUILD)/obj/logic -f Vquelor_logic.mk $(MODEL_OPT) CXX=$(MODEL_CXX)
+
+$(MODEL_DESER_LIB): $(MODEL_RTL)
+	rm -rf $(MODEL_BUILD)/obj/deser && mkdir -p $(MODEL_BUILD)/obj/deser
+	$(VERILATOR) --cc --quiet -Wall -O3 --top-module quelor_deser -Mdir $(MODEL_BUILD)/obj/deser $(MODEL_RTL)
+	$(MAKE) -s -C $(MODEL_BUILD)/obj/deser -f Vquelor_deser.mk $(MODEL_OPT) CXX=$(MODEL_CXX)
+
+$(MODEL_RUNTIME): $(MODEL_LOGIC_LIB)
+
+$(MODEL_CORE_OBJ): $(MODEL_BUILD)/%.o: model/%.cpp
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel -c -o $@ $<
+
+MODEL_VERILATED_OBJ := $(MODEL_LOOP_OBJ) $(MODEL_BUILD)/main.o $(MODEL_BUILD)/replay.o $(MODEL_BUILD)/logic_bench.o
+$(MODEL_VERILATED_OBJ): $(MODEL_BUILD)/%.o: model/%.cpp | $(MODEL_LOGIC_LIB) $(MODEL_DESER_LIB)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -c -o $@ $<
+
+$(MODEL_BUILD)/tests/%.o: model/tests/%.cpp
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel -c -o $@ $<
+
+$(MODEL_BUILD)/quelor_model: $(MODEL_BUILD)/main.o $(MODEL_BUILD)/replay.o $(MODEL_LOOP_OBJ) $(MODEL_CORE_OBJ) \
+    $(MODEL_LOGIC_LIB) $(MODEL_DESER_LIB) $(MODEL_RUNTIME)
+	$(MODEL_CXX) -o $@ $^ -pthread
+
+$(MODEL_BUILD)/logic_bench: $(MODEL_BUILD)/logic_bench.o $(MODEL_LOOP_OBJ) $(MODEL_CORE_OBJ) \
+    $(MODEL_LOGIC_LIB) $(MODEL_RUNTIME)
+	$(MODEL_CXX) -o $@ $^ -pthread
+
+$(MODEL_BUILD)/model_tests: $(MODEL_TEST_OBJ) $(MODEL_BUILD)/replay.o $(MODEL_BUILD)/cli.o $(MODEL_CORE_OBJ) \
+    $(MODEL_DESER_LIB) $(MODEL_RUNTIME)
+	$(MODEL_CXX) -o $@ $^ -pthread
+
+model-test: $(MODEL_BUILD)/model_tests
+	$(MODEL_BUILD)/model_tests
+
+logic-bench: $(MODEL_BUILD)/logic_bench
+	$(MODEL_BUILD)/logic_bench
+
+-include $(wildcard $(MODEL_BUILD)/*.d $(MODEL_BUILD)/tests/*.d)

@@ -1,0 +1,59 @@
+#include "phase.hpp"
+
+#include <cmath>
+#include <string>
+
+namespace quelor {
+
+InstantTable::InstantTable(const std::vector<double>& instants, double period_ps, const char* name)
+    : period_ps_(period_ps) {
+  if (instants.size() != kPiCodes) throw ModelError(std::string(name) + " needs 64 values");
+
+  // Each code steps to the nearest copy of its instant. A healthy interpolator then winds once
+  // round the period in 64 codes. A broken one may wind zero or several times, and the model
+  // runs it as it is so that its errors show.
+  auto nearest = [period_ps](double value, double previous) {
+    return value + period_ps * std::round((previous - value) / period_ps);
+  };
+  unwrapped_.push_back(std::fmod(std::fmod(instants[0], period_ps) + period_ps, period_ps));
+  for (size_t code = 1; code < instants.size(); ++code)
+    unwrapped_.push_back(nearest(instants[code], unwrapped_.back()));
+  winding_ps_ = nearest(unwrapped_.front(), unwrapped_.back()) - unwrapped_.front();
+}
+
+void InstantTable::align_to(double target) {
+  double shift = period_ps_ * std::round((target - unwrapped_.front()) / period_ps_);
+  for (double& value : unwrapped_) value += shift;
+}
+
+double InstantTable::at(long code) const {
+  long wraps = code >= 0 ? code / kPiCodes : -((-code + kPiCodes - 1) / kPiCodes);
+  long index = code - wraps * kPiCodes;
+  return wraps * winding_ps_ + unwrapped_[index];
+}
+
+long unwrap_code(long previous, int wrapped) {
+  long base = previous - (((previous % kPiCodes) + kPiCodes) % kPiCodes);
+  long candidate = base + wrapped;
+  if (candidate - previous > kPiCodes / 2) candidate -= kPiCodes;
+  if (previous - candidate > kPiCodes / 2) candidate += kPiCodes;
+  return candidate;
+}
+
+void PhaseTracker::update(int data_code, int edge_code) {
+  data_ = unwrap_code(data_, data_code);
+
+  // the edge interpolator is tracked against the data code, as the lane's retiming places its samples
+  long offset = ((edge_code - data_code) % kPiCodes + kPiCodes) % kPiCodes;
+  edge_ = data_ + offset;
+}
+
+double wrapped_mean(const std::vector<long>& codes) {
+  if (codes.empty()) throw ModelError("mean of no codes");
+  double sum = 0;
+  for (long code : codes) sum += code;
+  double mean = sum / codes.size();
+  return mean - kPiCodes * std::floor(mean / kPiCodes);
+}
+
+}  // namespace quelor

@@ -1,0 +1,112 @@
+#include "session.hpp"
+
+namespace quelor {
+
+Session::Session(const Params& params, const SessionOptions& options)
+    : params_(params),
+      options_(options),
+      bits_(options.stimulus, params.ui_ps, options.source),
+      lane_(params, bits_, options.lane),
+      phase_(logic_.pins().data_code),
+      pipeline_(kDemuxLatency, 0) {
+  phase_.update(logic_.pins().data_code, logic_.pins().edge_code);
+  codes_ = {logic_.pins().dac, logic_.pins().trim0, logic_.pins().trim1};
+  const Hold& hold = options_.hold;
+  if (hold.pi >= 0) phase_.hold(hold.pi, hold.pi + 16);
+  if (hold.dac >= 0) codes_.dac = hold.dac;
+  if (hold.trim0 >= 0) codes_.trim0 = hold.trim0;
+  if (hold.trim1 >= 0) codes_.trim1 = hold.trim1;
+}
+
+void Session::reset(int cycles) {
+  logic_.reset(true);
+  in_reset_ = true;
+  for (int cycle = 0; cycle < cycles; ++cycle) step();
+  logic_.reset(false);
+  in_reset_ = false;
+  since_reset_ = 0;
+  words_ = 0;
+  lock_cycle_ = -1;
+  last_locked_ = false;
+  code_history_.clear();
+}
+
+const Group& Session::step() {
+  Codes sampled_with = codes_;
+  last_group_ = lane_.sample_group(group_, phase_.data(), phase_.edge(), codes_);
+  pipeline_.push_back(last_group_.rx);
+  uint8_t rx_bits = pipeline_.front();
+  pipeline_.pop_front();
+
+  clock_logic(rx_bits);
+  account(last_group_, sampled_with);
+  return last_group_;
+}
+
+void Session::step_forced(uint8_t rx_bits) { clock_logic(rx_bits); }
+
+void Session::clock_logic(uint8_t rx_bits) {
+  const LogicPins& pins = logic_.clock(rx_bits);
+  ++group_;
+  if (!in_reset_) ++since_reset_;
+
+  const Hold& hold = options_.hold;
+  if (hold.pi >= 0) phase_.hold(hold.pi, hold.pi + 16);
+  else phase_.update(pins.data_code, pins.edge_code);
+  codes_.dac = hold.dac >= 0 ? hold.dac : pins.dac;
+  codes_.trim0 = hold.trim0 >= 0 ? hold.trim0 : pins.trim0;
+  codes_.trim1 = hold.trim1 >= 0 ? hold.trim1 : pins.trim1;
+
+  if (pins.clk125 && !last_clk125_ && !in_reset_) {
+    ++words_;
+    code_history_.push_back(phase_.data());
+    if (code_history_.size() > kCodeHistory) code_history_.pop_front();
+  }
+  last_clk125_ = pins.clk125;
+
+  if (!in_reset_) {
+    if (pins.locked && lock_cycle_ < 0) lock_cycle_ = since_reset_;
+    if (!pins.locked && last_locked_) ++lock_drops_;
+    last_locked_ = pins.locked;
+  }
+}
+
+void Session::account(const Group& group, const Codes& codes) {
+  if (!counting_ && !estimating_) return;
+  for (int index = 0; index < 4; ++index) {
+    const Sample& sample = group.samples[index];
+    if (sample.bit < 0) continue;
+    if (counting_) {
+      ++checked_bits_;
+      if (sample.decision != (sample.sent == 1)) ++bit_errors_;
+      LevelSums& level = levels_[sample.slicer];
+      level.sum[sample.sent] += sample.signal_mv;
+      ++level.count[sample.sent];
+    }
+    if (estimating_) {
+      probability_sum_ += lane_.error_probability(sample.instant_ps, sample.slicer, sample.sent, codes);
+      ++estimated_bits_;
+    }
+  }
+}
+
+Outcome Session::run_until_lock(long limit_cycles) {
+  long stop = since_reset_ + limit_cycles;
+  while (since_reset_ < stop) {
+    step();
+    if (pins().timeout) return Outcome::timeout;
+    if (pins().locked) return Outcome::locked;
+  }
+  return Outcome::limit;
+}
+
+void Session::run_words(long words) {
+  long stop = words_ + words;
+  long limit = group_ + 8 * words + 64;
+  while (words_ < stop) {
+    if (group_ > limit) throw ModelError("clk125 from the logic has stopped");
+    step();
+  }
+}
+
+}  // namespace quelor
