@@ -89,6 +89,7 @@ Options parse_options(int argc, char** argv) {
     }
     else if (option == "--rx") options.rx_path = value;
     else if (option == "--sent") options.sent_path = value;
+    else if (option == "--trace") options.trace_path = value;
     else if (option == "--lock-limit-us") options.lock_limit_us = number(option, value);
     else throw ModelError("unknown option " + option);
   }

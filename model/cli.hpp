@@ -18,6 +18,7 @@ struct Options {
   bool hold_given = false;
   std::string rx_path;
   std::string sent_path;
+  std::string trace_path;
   double lock_limit_us = 400.0;
 };
 

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <memory>
 
 #include "cli.hpp"
 #include "eye.hpp"
@@ -165,6 +166,8 @@ int replay_mode(const Options& options) {
 int main(int argc, char** argv) {
   try {
     Options options = parse_options(argc, argv);
+    if (!options.trace_path.empty() && (options.mode == "replay" || options.mode == "eye"))
+      throw ModelError("--trace needs a mode that runs the logic");
     if (options.mode == "replay") {
       int status = replay_mode(options);
       figure("cpu_s", cpu_seconds());
@@ -174,6 +177,13 @@ int main(int argc, char** argv) {
     Params params = read_params(options.params_path);
     for (const auto& assignment : options.sets) set_param(params, assignment);
 
+    // open the trace ahead of the run, so a bad path fails at once
+    std::unique_ptr<TraceWriter> trace;
+    if (!options.trace_path.empty()) {
+      trace = std::make_unique<TraceWriter>(options.trace_path);
+      options.session.trace = trace.get();
+    }
+
     int status;
     if (options.mode == "run") status = run_mode(params, options);
     else if (options.mode == "calibrate") status = calibrate_mode(params, options);
@@ -181,6 +191,7 @@ int main(int argc, char** argv) {
     else if (options.mode == "eye") status = eye_mode(params, options);
     else if (options.mode == "ber") status = ber_mode(params, options);
     else throw ModelError("unknown mode '" + options.mode + "'");
+    if (trace) trace->close();
     figure("cpu_s", cpu_seconds());
     return status;
   } catch (const std::exception& error) {

@@ -9,7 +9,7 @@ MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
 MODEL_OPT := OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2
 MODEL_VROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 
-MODEL_CORE := params stimulus frontend phase lane eye
+MODEL_CORE := params stimulus frontend phase lane eye trace
 MODEL_LOOP := logic session cli
 MODEL_CORE_OBJ := $(MODEL_CORE:%=$(MODEL_BUILD)/%.o)
 MODEL_LOOP_OBJ := $(MODEL_LOOP:%=$(MODEL_BUILD)/%.o)
@@ -59,8 +59,8 @@ $(MODEL_BUILD)/logic_bench: $(MODEL_BUILD)/logic_bench.o $(MODEL_LOOP_OBJ) $(MOD
     $(MODEL_LOGIC_LIB) $(MODEL_RUNTIME)
 	$(MODEL_CXX) -o $@ $^ -pthread
 
-$(MODEL_BUILD)/model_tests: $(MODEL_TEST_OBJ) $(MODEL_BUILD)/replay.o $(MODEL_BUILD)/cli.o $(MODEL_CORE_OBJ) \
-    $(MODEL_DESER_LIB) $(MODEL_RUNTIME)
+$(MODEL_BUILD)/model_tests: $(MODEL_TEST_OBJ) $(MODEL_BUILD)/replay.o $(MODEL_LOOP_OBJ) $(MODEL_CORE_OBJ) \
+    $(MODEL_LOGIC_LIB) $(MODEL_DESER_LIB) $(MODEL_RUNTIME)
 	$(MODEL_CXX) -o $@ $^ -pthread
 
 model-test: $(MODEL_BUILD)/model_tests

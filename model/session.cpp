@@ -61,6 +61,7 @@ void Session::clock_logic(uint8_t rx_bits) {
     ++words_;
     code_history_.push_back(phase_.data());
     if (code_history_.size() > kCodeHistory) code_history_.pop_front();
+    if (options_.trace) trace_word(pins);
   }
   last_clk125_ = pins.clk125;
 
@@ -69,6 +70,21 @@ void Session::clock_logic(uint8_t rx_bits) {
     if (!pins.locked && last_locked_) ++lock_drops_;
     last_locked_ = pins.locked;
   }
+}
+
+// The model never drives reg_addr off 0, so reg_rdata always holds the status register. Its
+// state field therefore trails the pins by one word clock.
+void Session::trace_word(const LogicPins& pins) {
+  TraceRow row;
+  row.time_us = since_reset_ * 2.0 * params_.ui_ps * 2.0 * 1e-6;
+  row.dac = pins.dac;
+  row.pi_code = pins.data_code;
+  row.trim0 = pins.trim0;
+  row.trim1 = pins.trim1;
+  row.locked = pins.locked;
+  row.timeout = pins.timeout;
+  row.state = (pins.reg_rdata >> 4) & 0xF;
+  options_.trace->write(row);
 }
 
 void Session::account(const Group& group, const Codes& codes) {

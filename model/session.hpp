@@ -6,6 +6,7 @@
 
 #include "lane.hpp"
 #include "logic.hpp"
+#include "trace.hpp"
 
 namespace quelor {
 
@@ -22,6 +23,7 @@ struct SessionOptions {
   LaneOptions lane;
   Hold hold;
   BitStream::Source source;  // PRBS7 from 0x7F when empty
+  TraceWriter* trace = nullptr;  // one row every word clock from reset when set
 };
 
 enum class Outcome { locked, timeout, limit };
@@ -79,6 +81,7 @@ class Session {
  private:
   void clock_logic(uint8_t rx_bits);
   void account(const Group& group, const Codes& codes);
+  void trace_word(const LogicPins& pins);
 
   const Params& params_;
   SessionOptions options_;

@@ -16,7 +16,8 @@ Options parse(std::vector<std::string> words) {
 
 TEST(cli_reads_options) {
   Options options = parse({"quelor_model", "run", "--params", "p.txt", "--amplitude-ua", "12", "--ppm", "100",
-                           "--sj-ui", "0.3", "--bits", "1000", "--noise", "off", "--set", "pole_ps=40"});
+                           "--sj-ui", "0.3", "--bits", "1000", "--noise", "off", "--set", "pole_ps=40",
+                           "--trace", "t.txt"});
   CHECK(options.mode == "run");
   CHECK(options.params_path == "p.txt");
   CHECK_NEAR(options.session.stimulus.amplitude_ua, 12, 0);
@@ -26,6 +27,7 @@ TEST(cli_reads_options) {
   CHECK(!options.session.lane.noise && options.session.lane.jitter);
   CHECK(options.sets.size() == 1);
   CHECK(!options.hold_given);
+  CHECK(options.trace_path == "t.txt");
 }
 
 TEST(cli_reads_hold) {

@@ -172,20 +172,30 @@ removed from the word register printed 16, and one without the reset of the CDR 
 
 ## Results
 
-These figures are from the model. The model's logic bench (`build/model/logic_bench`) was run on
-hand-made parameter sets of the four corners, which served while the model's own benches were
-being built, and it passed all 34 of its checks. The figures will move with the parameter sets
-from the corners' block runs.
+These figures are from the model. They come from one run of `make logic-bench`, which closes the
+logic's loops around the model with the committed parameter sets `model/params/tt.txt`, `ss.txt`,
+`ss_cold.txt` and `ff.txt` (written by `benches/model.py` from schematic block runs) and the
+default seed. The stimulus of each case is listed with the logic bench in `doc/model.md`. All
+34 cases passed, the time-out was flagged in all 8 cases that must raise it, and the reset test
+printed `reset_unknowns = 0`. A residual offset is a data slicer's threshold minus the centre of
+its own levels, referred to the TIA output.
 
-| case | lock (us) | residual offset, D0 and D1 (mV at the TIA output) | errors |
-|---|---|---|---|
-| nominal, each corner | 14.5 | +0.082, +0.055 | 0 in 320000 bits |
-| eight start phases | 14.5 to 15.9 | within 0.051 | 0 in 64000 bits each |
-| 40 uA average | 15.3 | +0.003, +0.017 | 0 in 64000 bits |
-| D0 at +15 mV, D1 at -15 mV | 17.9 | -0.090, -0.078 | 0 in 64000 bits |
-| D0 at -15 mV, D1 at +15 mV | 16.6 | -0.092, -0.009 | 0 in 64000 bits |
-| 150 uA average, and no light | time-out at 0.2 and 9.2 | | lock never asserted |
-| vote forced after lock | code moves 6 clk500 periods after the word's last bit | | |
+| case | corner | lock (us) | residual offset, D0 and D1 (mV at the TIA output) | errors |
+|---|---|---|---|---|
+| nominal | tt | 14.5 | +0.103, +0.034 | 0 in 320000 bits |
+| nominal | ss | 15.2 | -0.117, -0.025 | 0 in 320000 bits |
+| nominal | ss_cold | 16.6 | -0.160, -0.166 | 0 in 320000 bits |
+| nominal | ff | 15.3 | +0.020, +0.020 | 0 in 320000 bits |
+| eight start phases | tt | 13.8 to 15.9 | within 0.103 | 0 in 64000 bits each |
+| 40 uA average | all | 14.6 to 15.4 | within 0.066 | 0 in 64000 bits each |
+| D0 at +15 mV, D1 at -15 mV | all | 17.3 to 18.6 | within 0.423 (D0 at ff) | 0 in 64000 bits each |
+| D0 at -15 mV, D1 at +15 mV | all | 16.6 to 17.9 | within 0.090 | 0 in 64000 bits each |
+| relock after reset | tt | 15.2 | | 0 in 64000 bits |
+| 150 uA average | all | time-out at 0.2 | | lock never asserted |
+| no light | all | time-out at 7.9 (ff) to 12.6 (tt) | | lock never asserted |
+| vote forced after lock | tt | code moves 6 clk500 periods after the word's last bit | | |
 
-A trim can saturate when a slicer offset and the DAC's rounding add up to more than 32 trim steps.
-The ±15 mV cases do so on these parameter sets, which make a DAC code worth 33 trim steps.
+A trim saturates when a slicer offset and the DAC's rounding together need more than 32 trim
+steps. None does on the committed sets. With the offsets of ±15 mV,
+`quelor_model calibrate --params model/params/CORNER.txt --amplitude-ua 12 --set slicer_offset_mv=15,-15,0,0`
+and its reverse leave the trims between 7 (trim_d0 at ff) and 53 (trim_d0 at ss_cold, reversed).

@@ -156,6 +156,7 @@ over 254 bits after the pulse response has filled, at the slicer input.
 | --hold dac=D,pi=C,trim0=T0,trim1=T1 | | holds codes against the logic's outputs, any subset, and then nothing waits for lock |
 | --lock-limit-us T | 400 | longest run to lock before the program gives up |
 | --rx FILE, --sent FILE | | replay inputs |
+| --trace FILE | | writes the training trace below (not in eye and replay) |
 
 For `replay`, the rx file has one clk500 group a line as a decimal byte and the sent file one bit a
 line. Idle groups run ahead of and behind the stream, so the deserialiser has filled before the
@@ -163,6 +164,41 @@ first group and flushed after the last, and no bit is lost at either end. A mark
 the stream's first serial bit comes out. The received data bits are placed against the sent bits
 at the shift with the fewest mismatches, with every received bit inside the sent ones, so the sent
 file must cover the whole capture. Every edge sample between two equal sent bits must equal them.
+
+## Training trace
+
+`--trace FILE` writes a plain table of the logic's outputs, one row at every rising edge of clk125
+(8 ns) from the release of reset. A missing folder or a failed write stops the program with an
+error. The first line names the columns:
+
+| column | meaning |
+|---|---|
+| time_us | time of the word clock edge after reset release |
+| dac | pa_dac |
+| pi_code | data interpolator code decoded from pi_data_sel and pi_data_sign |
+| pi_unwrapped | the same code unwrapped, starting from the first row |
+| trim_d0, trim_d1 | data slicer trims |
+| locked, timeout | status outputs |
+| state | sequencer state, bits 7:4 of the status register |
+
+The model keeps reg_addr at 0, so reg_rdata always shows the status register and reading it
+changes nothing in the run. The state column therefore trails the other columns by one word clock.
+A run of 200000 bits at tt writes about 14000 rows.
+
+![Training at tt from reset](training_tt.png)
+
+The picture is from the model on the tt parameter set, which `benches/model.py` wrote from
+schematic block runs. It was made by `tools/plot_training.py` (`make training-plot`) from the trace
+of `quelor_model run --params model/params/tt.txt --amplitude-ua 12 --ppm 100 --sj-ui 0.3 --sj-mhz 2
+--bits 200000`, and is committed with that script. The DAC first bisects the two edges of the signal
+(near codes 74 and 48) and goes to the middle code, 61, where the CDR locks by 2.2 us. The three
+density passes follow, the last with the trims at 56 and 8. The short DAC excursions are the
+probes. During each count the proportional path is held, so the code moves on at the learnt rate
+without following the 2 MHz jitter, and the relock after the probe pulls it back onto the data.
+The final codes (DAC 62, trims 35 and 33) are set at 13.7 us, and locked is asserted at 14.50 us
+and stays asserted for the rest of the 115 us run. From lock to the end the unwrapped code rises
+by 642 codes in 100.3 us, which is 6.4 codes a microsecond, as 100 ppm needs at 15.6 ps
+a code.
 
 ## Logic bench
 
@@ -225,4 +261,5 @@ short items), the command line, the picode mapping and its inverse for all 64 co
 across the wrap in both directions, a single pulse and a step through the equations, the slicer
 order in rx_bits, Q through a linear limiter, the estimate falling with amplitude and agreeing
 with counted errors, the eye of a pulse with a closed form, each worst-case pick in both orders,
-and the replay against rx_bits built from known bits.
+the replay against rx_bits built from known bits, and the training trace (a short run from reset
+giving a header and rows 8 ns apart, the unwrapping across the wrap, and a missing folder).
