@@ -144,3 +144,90 @@ Schematic, both interpolators through all 64 codes:
 The currents are for both paths together. At tt the interpolators take 2.75 mA of their 3.0 mA
 budget, and the converters and buffers 1.91 mA of theirs. The buffer current includes charging the
 clock loads.
+
+## Decision instants
+
+The C++ model needs to know when each data slicer actually samples for every interpolator code.
+That instant is not the interpolator output's crossing. The edge still has to pass cml2cmos and the
+clock buffer, and the StrongARM then decides a little after its clock crossing, 350 to 650 ps
+(0.7 to 1.3 UI) after the interpolator output in all. `quelor.clockruns.instants(runner)` measures it at the corner of the runner
+and returns two lists of 64 values, one for D0 on the rising data-clock edge and one for D1 on the
+falling edge. Each value is in ps after a bit boundary of the lane's stimulus, modulo 1 ns. The
+bits start at 2 ns and the bench I clock rises at 857 ps, as in `quelor.spicerun`, so the instants
+share their time zero with the front-end runs. E0 and E1 use the same lists at code c + 16.
+
+We define the instant as the time at which a data step at the slicer input has to cross zero for
+the decision to flip. A step that crosses earlier is seen, and one that crosses later is not.
+
+### Measurement
+
+A slicer run for each code would cost far too much, so the work is split in two.
+
+1. Code sweep. The data clock path (bias, interpolator, cml2cmos, clock buffer with the lane's
+   loads as capacitors) steps through codes 0 to 15 in one transient and through 16 to 31 in
+   another, each starting from its own operating point. The select lines are PWL sources with
+   50 ps edges. Each code is held 2 ns, and we take the last rising and falling crossing of the
+   cml2cmos output that lies at least 100 ps before the next change. The second code of each run
+   is held 3.5 ns, because a unit then returns to a sign branch that has carried no current and
+   takes 2 to 3 ns to settle. Codes 32 to 63 are not swept. Code c + 32 inverts both signs, and
+   the inverted bench clocks are the same clocks half a period later, so it is code c delayed by
+   exactly half a period. A short run at code 48 checks this against code 16 to within 1 ps at
+   the interpolator output, and `instants()` fails when it does not hold.
+2. Decision runs. The same clock path at one code drives D0 on ck and D1 on ckb, each with the
+   retime flop its q drives and the rest of the lane's clock load as capacitors. Each slicer input
+   is driven differentially through 500 Ohm a side with 54 fF per side (the lane's wire and three
+   other slicer inputs), and steps between -20 and +20 mV once a period. One operating point,
+   solved first, starts every run. Three runs of four probes search where the decision flips. The first run spans 40 ps before to 160 ps after the slicer's
+   own clock crossing, ends included, and each later run splits the bracket into five. The last
+   bracket is 2.7 ps wide, and we take its middle plus the median lag of the input crossing
+   behind the source.
+
+The instant of a code is its cml2cmos crossing from the sweep plus the delay from that crossing to
+the flip. We measure from cml2cmos rather than from ck because the buffer's loads barely move its
+input, while the sweep carries capacitors where the decision runs carry real slicers. A failed run,
+a crossing or decision that is missing, a flip outside the first bracket or a decision that flips
+twice raises `BenchError`.
+
+The figures are printed as `name = number` lines:
+
+| figure | meaning |
+|---|---|
+| decision_delay_rise_ps, decision_delay_fall_ps | interpolator output crossing to the decision, D0 and D1 |
+| decision_after_clock_rise_ps, decision_after_clock_fall_ps | decision after the slicer's own clock crossing |
+| instant_rise_step_min_ps, instant_rise_step_max_ps | smallest and largest step of the D0 instants from one code to the next |
+| instant_rise_inl_ps | largest distance of the D0 instants from the end-point line |
+| instant_fall_... | the same for D1 |
+| instant_gap_min_ps, instant_gap_max_ps | D1 instant after the D0 instant of the same code |
+| clock_runs_cpu_s | CPU seconds of the runs |
+
+### Results
+
+Schematic, hand runs of `instants()` at each corner through a driver that sets the corner's model
+header and the cells as `signoff` does:
+
+| corner | interpolator to decision, D0 / D1 (ps) | after ck, D0 / D1 (ps) | D0 steps (ps) | D0 INL (ps) | D1 steps (ps) | D1 after D0 (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 454 / 449 | 32 / 33 | 14.5 to 16.9 | 3.5 | 13.3 to 17.2 | 493 to 497 | 76 |
+| ss | 608 / 595 | 49 / 48 | 13.5 to 18.0 | 8.4 | 13.2 to 18.3 | 489 to 493 | 73 |
+| ss_cold | 644 / 616 | 58 / 53 | 13.9 to 18.6 | 8.3 | 13.3 to 17.7 | 475 to 480 | 84 |
+| ff | 353 / 351 | 22 / 21 | 12.7 to 19.0 | 10.8 | 11.0 to 18.7 | 492 to 498 | 78 |
+
+The CPU times were taken with all eight cores of the machine busy, and the runs need less on a
+quiet one. The smallest and largest D0 steps lie within 0.8 ps of the pi bench's at every corner.
+At ss_cold D1 decides 20 ps short of half a period after D0, so the model keeps the two lists
+apart.
+
+The first code of each sweep run is read 2.5 ns after its operating point, while cml2cmos's
+coupling capacitors are still drifting with their 13 ns time constant. Its crossings can sit up to
+2 ps from the settled value, which shows as the smallest D1 step (codes 31 to 32 and 63 to 0) at
+ff.
+
+E0 and E1 take the same lists at code c + 16, but the edge clock buffer drives only its two
+slicers and 20 fF of wire a side, against the demuxes and div2 on the data clock. In a hand run
+of both buffers at code 5 with their lane loads as capacitors, cke rose 23 ps (tt) and 31 ps
+(ss_cold) sooner after the cml2cmos crossing than ck did, and ckeb 10 and 12 ps sooner than ckb.
+The model's parameter file has one list for each clock edge, so it does not carry this offset.
+
+With the sign pins swapped (`tests/faults/pi_signs_swapped.patch`) the tt sweep gives D0 instants
+of 703 ps at code 15 and 215 ps at code 16, 452 ps at code 31 and 968 ps at code 32, so each
+quadrant boundary jumps by nearly half a period and quadrants 1 and 3 trade places.
