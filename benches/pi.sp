@@ -74,14 +74,15 @@ Xpie ip in qp qn es0 es1 es2 es3 es4 es5 es6 es7 es8 es9 es10 es11 es12 es13 es1
 Xc2ce piep pien c2ce ibcke vddc2c 0 c2c
 Xbufe c2ce cke ckbe vddbuf 0 clkbuf
 
-* clock loads
-* slicer D0 15 fF, eight demux flops and div2 at 3 fF a clock pin, 150 um of Metal2 at 0.2 fF/um
-Cckd ckd 0 72f
-* slicer D1 15 fF, two demux flops, 100 um of Metal2
-Cckbd ckbd 0 41f
-* slicer E0 or E1 15 fF, 50 um of Metal2
-Ccke cke 0 25f
-Cckbe ckbe 0 25f
+* clock loads as in the lane
+* ck: slicer D0, 21 flop clock pins of four demuxes and div2 at 2.8 fF, 24 fF of wire inside the
+* demuxes and 150 um of Metal2 at 0.2 fF/um. ckb: slicer D1, two flop pins, 12 fF and 100 um.
+Cckd ckd 0 126f
+Cckbd ckbd 0 53f
+* The lane gives the edge buffer dummy flops and cap_cmim up to the data buffer's load, so that both
+* paths have the same delay and the edge samples stay a quarter period after the data samples.
+Ccke cke 0 126f
+Cckbe ckbe 0 53f
 
 .control
 set num_threads=1

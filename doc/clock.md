@@ -82,9 +82,15 @@ The bench loads the buffers with the capacitors below.
 
 | net | load | estimate |
 |---|---|---|
-| data ck | 72 fF | slicer D0 15 fF, eight demux flops and div2 at 3 fF a clock pin, 150 um of Metal2 at 0.2 fF/um |
-| data ckb | 41 fF | slicer D1 15 fF, two demux flops, 100 um of Metal2 |
-| edge ck, edge ckb | 25 fF each | slicer E0 or E1 15 fF, 50 um of Metal2 |
+| data ck | 126 fF | slicer D0, 21 flop clock pins of the four demuxes and div2 at 2.8 fF, 24 fF of wire inside the demuxes, 150 um of Metal2 at 0.2 fF/um |
+| data ckb | 53 fF | slicer D1, the ckb pins of the two demux_f, 12 fF of wire inside them, 100 um of Metal2 |
+| edge ck | 126 fF | slicer E0, 100 um of Metal2, 21 dummy flop clock pins and a 34 fF cap_cmim |
+| edge ckb | 53 fF | slicer E1, 100 um of Metal2, two dummy flop clock pins and a 12 fF cap_cmim |
+
+In the lane the edge buffer gets the data buffer's load from dummies, an sg13g2_dfrbp_1 with D held
+low (m=21 on cke, m=2 on ckeb) and a cap_cmim for the extra wire of the data clock. With equal
+loads both buffers have the same delay, so the edge slicers decide a quarter period after the data
+slicers as the model assumes (doc/notes/edge-clock-load.md).
 
 ## Bench
 
