@@ -40,6 +40,12 @@ params: setup
 plots: setup
 	$(PYTHON) tools/plot_channel.py doc/channel_loss.png
 
+.PHONY: training-plot
+
+# the logic's training from reset in one model run at tt
+training-plot: setup model
+	$(PYTHON) tools/plot_training.py doc/training_tt.png
+
 CROSSED := build/crossed/quelor_crossed.toml
 
 .PHONY: crossed

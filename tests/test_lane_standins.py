@@ -10,6 +10,9 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STANDINS = ["tia", "pa_stage", "pa_dac", "bias", "slicer", "pi", "c2c", "clkbuf", "demux_r", "demux_f", "div2"]
+# The model's block runs need the real cells, so the stand-in lane is handed codes that a block-run
+# search found on the stand-ins.
+STANDIN_CODES = "--codes=dac=67,pi=2,trim0=32,trim1=32"
 
 
 def run_lane(tmp_path, *extra):
@@ -37,13 +40,27 @@ def run_lane(tmp_path, *extra):
 
 @pytest.mark.slow
 def test_standin_lane_carries_prbs(tmp_path):
-    result, figures = run_lane(tmp_path)
+    result, figures = run_lane(tmp_path, STANDIN_CODES)
     assert result.returncode == 0, result.stderr
     assert int(figures["errors"]) == 0
     assert int(figures["bits"]) >= 254
     # 3.3 V/V three times on 10 mVpp, limited at 0.3 V
     assert 50 < float(figures["eye_mv"]) < 600
     assert float(figures["energy_pj_per_bit"]) > 0
+    assert int(figures["replay_bits"]) >= 200
+    assert int(figures["replay_errors"]) == 0
+    assert int(figures["replay_edge_checked"]) > 0
+    assert int(figures["replay_edge_errors"]) == 0
+    assert float(figures["cpu_s"]) > 0
+
+
+@pytest.mark.parametrize("codes", ["--codes=dac=67,pi=2", "--codes=dac=67,pi=2,trim0=32,trim1=x",
+                                   "--codes=dac=67,pi=2,trim0=32,trim1=32,gain=3"])
+def test_lane_rejects_garbled_codes(tmp_path, codes):
+    result, figures = run_lane(tmp_path, codes)
+    assert result.returncode != 0
+    assert "--codes" in result.stderr
+    assert "errors" not in figures
 
 
 def test_lane_fails_without_corner(tmp_path):

@@ -166,3 +166,13 @@ def test_documented_serial_order():
     words = [0b0000, 0b0100, 0b0001, 0b1000, 0b0010, 0b0000]
     serial = lanemeas.data_bits(words)
     assert [index for index, bit in enumerate(serial) if bit] == [3, 8, 13, 18]
+
+
+def test_residuals_fold_into_one_ui_with_sign():
+    start, ui = 2e-9, 500e-12
+    instants = start + np.array([3 * ui + 120e-12, 7 * ui + 80e-12, 10 * ui + 490e-12])
+    found = lanemeas.residuals(instants, start, 100e-12, ui)
+    assert found == pytest.approx([20e-12, -20e-12, -110e-12])
+    # a late instant and an early one stay apart in sign
+    assert lanemeas.residuals([start + 350e-12], start, 100e-12, ui)[0] == pytest.approx(250e-12)
+    assert lanemeas.residuals([start + 351e-12], start, 100e-12, ui)[0] == pytest.approx(-249e-12)

@@ -155,3 +155,9 @@ def energy_pj_per_bit(t, supply_current, vdd, start, stop, bit_rate):
     if power <= 0:
         raise MeasurementError("the lane drew no supply current")
     return power / bit_rate * 1e12
+
+
+def residuals(instants, start, predicted, ui):
+    """Each instant less the predicted one, a time after a bit boundary (start + k ui), in (-ui/2, ui/2]."""
+    offsets = np.asarray(instants, dtype=float) - start - predicted
+    return ui / 2 - (ui / 2 - offsets) % ui

@@ -87,6 +87,21 @@ class Runner:
             "xesdn vdd pad 0 diodevss_2kv",
         ]) + "\n"
 
+    def frontend_block(self, dac_pins=None):
+        """Bias, TIA with replica and postamplifier, loaded as in the lane.
+
+        The slicer inputs are 62 fF a side: the lane's 30 fF of wire and four
+        slicer inputs of about 8 fF.
+        """
+        pins = " ".join(dac_pins or [f"dac{bit}" for bit in range(8)])
+        return "\n".join([
+            "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdd 0 bias",
+            "xtia pad tia_out tia_ref ib_tia vdd 0 tia",
+            f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdd 0 postamp",
+            "csp sp 0 62f",
+            "csn sn 0 62f",
+        ]) + "\n"
+
     def clocks(self):
         """Bench I/Q from 0 to vdd with 80 ps edges, through 50 Ohm a side.
 
@@ -144,7 +159,7 @@ class Runner:
             "set wr_vecnames",
             "set numdgt=12",
             analysis,
-            f"wrdata {table} " + " ".join(vectors),
+            *([f"wrdata {table} " + " ".join(vectors)] if vectors else []),
             ".endc",
             ".end",
         ]) + "\n"

@@ -1,0 +1,497 @@
+"""Front-end block runs for the model: pulse response, last-stage curve and pole, DAC table, noise."""
+
+import math
+import re
+import resource
+
+import numpy as np
+
+from quelor import clockruns, lanemeas, slicerruns, stimulus
+from quelor.lanemeas import MeasurementError
+
+UI = stimulus.UI
+GRID = 5e-12
+AVERAGE = 10e-6
+CODES = 256
+DAC_PINS = [f"d{bit}" for bit in range(8)]
+
+# a 1 uA step moves stage 2's output by about 8 mV, well inside its linear range
+STEP_CURRENT = 1e-6
+STEP_START = 2e-9
+PULSE_SPAN = 12 * UI
+
+# The DAC table is kept in photocurrent terms: each entry is zt times the photocurrent at which
+# that code flips the output. The model has no TIA offset, and with this table it flips at the
+# same photocurrent as the circuit.
+TRANSFER_SWEEP = (-40e-6, 130e-6, 2.5e-6)
+END_SWEEP = (-0.08, 0.16, 0.004)
+# each measured code is solved at four inputs around the line through the end codes' thresholds
+WINDOW = (-0.012, -0.004, 0.004, 0.012)
+# Every code step costs Newton iterations, and at the cold corners a third of them fall back to
+# gmin stepping, so only codes 0 to 3 and every fourth code are measured and the rest filled in.
+# On full 256-code tables of the four corners the fill stayed within 0.04 mV.
+STRIDE = 4
+MEASURED = sorted(set(range(STRIDE)) | set(range(0, CODES, STRIDE)) | {CODES - 1})
+
+
+def sweep_order():
+    """MEASURED in the order the sweep takes them: codes 0 to 3, then every fourth code in Gray order.
+
+    Each step then switches one DAC bit, except two between codes 2 and 4, two from 252 to 255 and
+    three from 255 on. A binary count switches up to seven bits at once, and at ss_cold such a step
+    needed source stepping, which made the sweep take three times as long.
+    """
+    order = [0, 1, 3, 2]
+    for count in range(1, CODES // STRIDE):
+        order.append(STRIDE * (count ^ (count >> 1)))
+        if order[-1] == CODES - STRIDE:
+            order.append(CODES - 1)
+    return order
+
+GAIN_SWEEP = (AVERAGE - 1e-6, AVERAGE + 1e-6, 0.5e-6)
+CURVE_SWEEP = (AVERAGE - 50e-6, AVERAGE + 50e-6, 0.2e-6)
+CURVE_SPACING_MV = 2.0
+NOISE_BAND = (100e3, 2e9)
+
+
+# measurements
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y) or np.ptp(x) == 0:
+        raise MeasurementError("a slope needs two or more distinct points")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def rising_crossing(x, y):
+    """The one x at which y rises through zero, by linear interpolation.
+
+    y must start at or below zero, end above it and change sign exactly once.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    positive = y > 0
+    changes = np.nonzero(positive[1:] != positive[:-1])[0]
+    if len(changes) != 1 or positive[0] or not positive[-1]:
+        raise MeasurementError(f"{len(changes)} sign changes where one rising crossing is expected")
+    index = changes[0]
+    return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
+
+
+def serpentine(count, offsets):
+    """Offsets for each step of one sweep through count codes, reversed on odd codes.
+
+    Every step then moves either the input by one offset step or the code by one,
+    never both and never back across the window.
+    """
+    order = []
+    for code in range(count):
+        order.extend(offsets if code % 2 == 0 else offsets[::-1])
+    return np.asarray(order, dtype=float)
+
+
+def window_crossings(centres, offsets, output):
+    """Crossing input of every code from a serpentine sweep of its window."""
+    centres = np.asarray(centres, dtype=float)
+    output = np.asarray(output, dtype=float)
+    width = len(offsets)
+    if len(output) != len(centres) * width:
+        raise MeasurementError(f"{len(output)} sweep points are not {len(centres)} codes of {width}")
+    output = output.reshape(len(centres), width)
+    crossings = []
+    for code, centre in enumerate(centres):
+        values = output[code] if code % 2 == 0 else output[code][::-1]
+        try:
+            crossings.append(rising_crossing(centre + np.asarray(offsets), values))
+        except MeasurementError as error:
+            raise MeasurementError(f"DAC code {code} has no crossing in its window: {error}") from error
+    return np.asarray(crossings)
+
+
+def fill_table(codes, thresholds, count=CODES):
+    """Every code's threshold from those measured at codes, which must hold 0 to the largest gap.
+
+    Between two measured codes a and b, code a + j takes the share of the step from a to b that
+    code j takes of the step from 0 to b - a, so the low bits keep their own weights.
+    """
+    codes = [int(code) for code in codes]
+    at = dict(zip(codes, np.asarray(thresholds, dtype=float)))
+    gaps = np.diff(codes)
+    if len(at) != len(codes) or codes[0] != 0 or codes[-1] != count - 1 or np.any(gaps <= 0):
+        raise MeasurementError("measured codes must rise from 0 to the last code")
+    if any(code not in at for code in range(int(gaps.max()) + 1)):
+        raise MeasurementError(f"codes 0 to {int(gaps.max())} must all be measured")
+    table = np.empty(count)
+    for low, high in zip(codes[:-1], codes[1:]):
+        shape = at[high - low] - at[0]
+        if shape == 0:
+            raise MeasurementError(f"codes 0 and {high - low} set the same threshold")
+        for offset in range(high - low):
+            table[low + offset] = at[low] + (at[high] - at[low]) * (at[offset] - at[0]) / shape
+    table[-1] = at[count - 1]
+    return table
+
+
+def photocurrent_at(transfer_current, transfer_voltage, voltage):
+    """Photocurrents at which the TIA output reaches each voltage, from its DC transfer."""
+    transfer_voltage = np.asarray(transfer_voltage, dtype=float)
+    if np.any(np.diff(transfer_voltage) <= 0):
+        raise MeasurementError("the TIA's DC transfer is not monotonic")
+    voltage = np.asarray(voltage, dtype=float)
+    if np.min(voltage) < transfer_voltage[0] or np.max(voltage) > transfer_voltage[-1]:
+        raise MeasurementError("a DAC threshold lies outside the TIA's swept range")
+    return np.interp(voltage, transfer_voltage, transfer_current)
+
+
+def check_dac_table(table):
+    """Raise unless every code sets a higher threshold than the one below it."""
+    steps = np.diff(np.asarray(table, dtype=float))
+    if len(steps) == 0 or np.any(steps <= 0):
+        codes = np.nonzero(steps <= 0)[0]
+        raise MeasurementError(f"DAC table not monotonic at codes {list(codes[:8])}")
+
+
+def balance_code(table, level):
+    """Code whose threshold lies nearest level."""
+    return int(np.argmin(np.abs(np.asarray(table, dtype=float) - level)))
+
+
+def pulse_from_step(t, v, start, size, grid=GRID, ui=UI, span=PULSE_SPAN):
+    """Pulse response, one UI long from `start`, from the response v to a step of `size` at `start`.
+
+    The baseline is v's mean over the nanosecond before the light begins to move.
+    Returns the pulse on grid from start on, per unit of size, and the largest
+    pulse value before start (the part cut off, because the fibre's kernel is centred).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    early = start - 2 * ui - 1e-9
+    if t[0] > early or t[-1] < start + span:
+        raise MeasurementError(f"the step run covers {t[0]:g} to {t[-1]:g} s, not {early:g} to {start + span:g} s")
+    window = (t >= early) & (t <= start - 2 * ui)
+    baseline = lanemeas.mean_over(t, v, early, start - 2 * ui) if np.count_nonzero(window) else v[0]
+    offsets = np.arange(-int(round(2 * ui / grid)), int(round(span / grid))) * grid
+    step = (np.interp(start + offsets, t, v) - baseline) / size
+    shift = int(round(ui / grid))
+    pulse = step[shift:] - step[:-shift]
+    before = offsets[shift:] < -grid / 2
+    return pulse[~before], float(np.max(np.abs(pulse[before])))
+
+
+def pole_time(frequency, magnitude):
+    """Time constant of the single pole whose -3 dB point matches the response's."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
+        raise MeasurementError("the pole needs a rising frequency axis and a positive magnitude")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0:
+        raise MeasurementError("the response never falls 3 dB")
+    index = below[0]
+    fraction = (magnitude[index - 1] - level) / (magnitude[index - 1] - magnitude[index])
+    log_corner = np.log(frequency[index - 1]) + fraction * (np.log(frequency[index]) - np.log(frequency[index - 1]))
+    return 1.0 / (2 * math.pi * math.exp(log_corner))
+
+
+def limiter_curve(vin, vout, spacing=CURVE_SPACING_MV):
+    """The last stage's static curve, thinned to inputs at least `spacing` apart.
+
+    The input must rise along the sweep and the output must not fall.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(vin) < 3 or len(vin) != len(vout):
+        raise MeasurementError("the static curve needs three or more points")
+    if np.any(np.diff(vin) < 0) or np.any(np.diff(vout) < 0):
+        raise MeasurementError("the static curve is not monotonic")
+    keep = [0]
+    for index in range(1, len(vin)):
+        if vin[index] - vin[keep[-1]] >= spacing:
+            keep.append(index)
+    if len(keep) < 3:
+        raise MeasurementError("the static curve spans too little input")
+    return vin[keep], vout[keep]
+
+
+def printed(log, name):
+    """A value that ngspice's `print` left in the log as `name = value`."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} values of {name} in the log")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasurementError(f"{name} = {found[0]} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} = {found[0]}")
+    return value
+
+
+# decks
+
+def sweep_text(sweep):
+    low, high, step = sweep
+    return f"{low:.4e} {high:.4e} {step:.4e}"
+
+
+def code_sources(vdd, codes):
+    """The DAC pins from the swept source vindex, code codes[i] at index i.
+
+    The bit sources only set static logic levels on the DAC's switch gates.
+    """
+    lines = ["vindex index 0 0"]
+    for bit in range(8):
+        levels = [(int(code) >> bit) & 1 for code in codes]
+        points = [(0, levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                if points[-1][0] < index - 1:
+                    points.append((index - 1, levels[index - 1]))
+                points.append((index, levels[index]))
+        if points[-1][0] < len(levels) - 1:
+            points.append((len(levels) - 1, levels[-1]))
+        pairs = "\n".join(f"+ , {index}, {level * vdd:.4f}" for index, level in points)
+        lines.append(f"bd{bit} d{bit} 0 v = pwl(v(index)\n{pairs}\n+ )")
+    return "\n".join(lines) + "\n"
+
+
+def dac_deck(runner, title, offset_source):
+    """Front end with a source in series with the TIA output, ahead of the postamplifier."""
+    body = runner.head(title)
+    # Stage 1's output moves only 2.4 mV a microampere, so the solution is held to reltol 1e-5.
+    # The higher iteration limit lets most code steps converge by Newton instead of gmin stepping.
+    body += ".options reltol=1e-5 itl2=500\n"
+    body += runner.frontend(f"ipd vdd pdn dc {AVERAGE}\n")
+    return body + offset_source + runner.frontend_block(DAC_PINS).replace(
+        "xpa tia_ref tia_out ", "xpa tia_ref inn ")
+
+
+def dac_ends_run(runner):
+    """The TIA's DC transfer and zt, and the end codes' thresholds at the postamplifier input."""
+    transfer_table = runner.folder / "frontend_transfer.txt"
+    low_table = runner.folder / "frontend_code0.txt"
+    high_table = runner.folder / "frontend_code255.txt"
+    body = dac_deck(runner, "front end, TIA transfer and end codes", "voffset tia_out inn dc 0\n")
+    body += code_sources(runner.vdd, [0, CODES - 1])
+    analysis = "\n".join([
+        f"dc ipd {sweep_text(TRANSFER_SWEEP)}",
+        f"wrdata {transfer_table} v(tia_ref) v(tia_out)",
+        f"dc voffset {sweep_text(END_SWEEP)}",
+        f"wrdata {low_table} v(tia_ref) v(inn) v(xpa.o1p) v(xpa.o1n)",
+        "alter vindex dc = 1",
+        f"dc voffset {sweep_text(END_SWEEP)}",
+        f"wrdata {high_table} v(tia_ref) v(inn) v(xpa.o1p) v(xpa.o1n)",
+    ])
+    body += runner.control(analysis, [], None)
+    runner.run("frontend_dac_ends", body)
+
+    transfer = lanemeas.read_table(transfer_table, ["i-sweep", "v(tia_ref)", "v(tia_out)"])
+    current = transfer["i-sweep"]
+    voltage = transfer["v(tia_ref)"] - transfer["v(tia_out)"]
+    near = np.abs(current - AVERAGE) <= 2.5e-6 + 1e-9
+    zt = slope(current[near], voltage[near])
+    ends = []
+    for path in (low_table, high_table):
+        table = lanemeas.read_table(path, ["v-sweep", "v(tia_ref)", "v(inn)", "v(xpa.o1p)", "v(xpa.o1n)"])
+        ends.append(rising_crossing(table["v(tia_ref)"] - table["v(inn)"], table["v(xpa.o1p)"] - table["v(xpa.o1n)"]))
+    return current, voltage, zt, ends
+
+
+def dac_window_run(runner, ends, tia_level, codes):
+    """Thresholds of codes, in the order given, at the postamplifier input, from one serpentine sweep.
+
+    tia_level is the TIA output's own level at the average photocurrent; the series
+    source adds the rest.
+    """
+    table = runner.folder / "frontend_dac.txt"
+    centres = ends[0] + (ends[1] - ends[0]) * np.asarray(codes) / (CODES - 1)
+    offsets = serpentine(len(codes), list(WINDOW))
+    inputs = np.repeat(centres, len(WINDOW)) + offsets
+    pairs = [f"+ , {index}, {value - tia_level:.6e}" for index, value in enumerate(inputs)]
+    source = "boffset tia_out inn v = pwl(v(index)\n" + "\n".join(pairs) + "\n+ )\n"
+    body = dac_deck(runner, "front end, DAC table", source)
+    body += code_sources(runner.vdd, np.repeat(codes, len(WINDOW)))
+    analysis = "\n".join([
+        f"dc vindex 0 {len(inputs) - 1} 1",
+        "let o1 = v(xpa.o1p) - v(xpa.o1n)",
+    ])
+    body += runner.control(analysis, ["o1"], table)
+    runner.run("frontend_dac", body)
+    values = lanemeas.read_table(table, ["v-sweep", "o1"])
+    return window_crossings(centres, list(WINDOW), values["o1"])
+
+
+def dac_table(runner):
+    """zt, and the DAC table in mV at the TIA output (zt times each code's crossing photocurrent)."""
+    current, voltage, zt, ends = dac_ends_run(runner)
+    tia_level = float(np.interp(AVERAGE, current, voltage))
+    order = sweep_order()
+    measured = dict(zip(order, dac_window_run(runner, ends, tia_level, order)))
+    thresholds = fill_table(MEASURED, [measured[code] for code in MEASURED])
+    return zt, zt * photocurrent_at(current, voltage, thresholds) * 1e3
+
+
+def linear_run(runner, code):
+    """DC gain to stage 2, the last stage's static curve and pole, and the input noise."""
+    gain_table = runner.folder / "frontend_gain.txt"
+    curve_table = runner.folder / "frontend_curve.txt"
+    pole_table = runner.folder / "frontend_pole.txt"
+    body = runner.head("front end, gain, limiter and noise")
+    body += runner.frontend(f"ipd vdd pdn dc {AVERAGE} ac 1\n")
+    body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
+    low, high = NOISE_BAND
+    # noise first, so that its integrated plot is noise2
+    analysis = "\n".join([
+        f"noise v(sp, sn) ipd dec 50 {low:g} {high:g}",
+        "setplot noise2",
+        "print inoise_total",
+        f"dc ipd {sweep_text(GAIN_SWEEP)}",
+        f"wrdata {gain_table} v(tia_ref) v(tia_out) v(xpa.o2p) v(xpa.o2n)",
+        f"dc ipd {sweep_text(CURVE_SWEEP)}",
+        f"wrdata {curve_table} v(xpa.o2p) v(xpa.o2n) v(sp) v(sn)",
+        "ac dec 50 1e7 4e10",
+        "let ratio = mag((v(sp) - v(sn))/(v(xpa.o2p) - v(xpa.o2n)))",
+        "let hertz = real(frequency)",
+        f"wrdata {pole_table} hertz ratio",
+    ])
+    body += runner.control(analysis, [], None)
+    log = runner.run("frontend_linear", body)
+
+    gain = lanemeas.read_table(gain_table, ["i-sweep", "v(tia_ref)", "v(tia_out)", "v(xpa.o2p)", "v(xpa.o2n)"])
+    gain_pre = slope(gain["v(tia_ref)"] - gain["v(tia_out)"], gain["v(xpa.o2p)"] - gain["v(xpa.o2n)"])
+    curve = lanemeas.read_table(curve_table, ["i-sweep", "v(xpa.o2p)", "v(xpa.o2n)", "v(sp)", "v(sn)"])
+    limit_in, limit_out = limiter_curve(1e3 * (curve["v(xpa.o2p)"] - curve["v(xpa.o2n)"]),
+                                        1e3 * (curve["v(sp)"] - curve["v(sn)"]))
+    pole = lanemeas.read_table(pole_table, ["hertz", "ratio"])
+    return {
+        "gain_pre": gain_pre,
+        "limit_in_mv": limit_in,
+        "limit_out_mv": limit_out,
+        "pole_ps": pole_time(pole["hertz"], pole["ratio"]) * 1e12,
+        "noise_input_ua": printed(log, "inoise_total") * 1e6,
+    }
+
+
+def step_current():
+    """A 1 uA light step on the average, its edge centred on STEP_START, through the fibre."""
+    stop = STEP_START + PULSE_SPAN + UI
+    t = np.arange(0.0, stop + GRID / 2, GRID)
+    light = stimulus.nrz([1], t, STEP_START, 80e-12, initial=0.0)
+    light = stimulus.gaussian_lowpass(light, GRID, stimulus.fibre_sigma())
+    return t, AVERAGE - STEP_CURRENT / 2 + STEP_CURRENT * light
+
+
+def step_run(runner, code):
+    """Stage 2's response to the light step, in volts."""
+    t, current = step_current()
+    t, current = stimulus.simplify(t, current, STEP_CURRENT * 1e-3)
+    table = runner.folder / "frontend_step.txt"
+    body = runner.head("front end, step response")
+    body += runner.frontend(stimulus.pwl_text(t, current, "ipd", "vdd", "pdn"))
+    body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
+    body += runner.control(f"tran {GRID:.1e} {t[-1]:.4e}", ["v(xpa.o2p)", "v(xpa.o2n)"], table)
+    runner.run("frontend_step", body)
+    waves = lanemeas.read_table(table, ["time", "v(xpa.o2p)", "v(xpa.o2n)"])
+    return waves["time"], waves["v(xpa.o2p)"] - waves["v(xpa.o2n)"]
+
+
+def measure(runner):
+    """Parameter items of the front end at the runner's corner, and figures to print."""
+    zt, dac_mv = dac_table(runner)
+    if zt <= 0:
+        raise MeasurementError(f"zt = {zt:g} Ohm")
+    check_dac_table(dac_mv)
+    code = balance_code(dac_mv, zt * AVERAGE * 1e3)
+
+    items = {"zt_ohm": zt}
+    items.update(linear_run(runner, code))
+    t, stage2 = step_run(runner, code)
+    pulse, precursor = pulse_from_step(t, stage2, STEP_START, STEP_CURRENT * 1e6)
+    # mV at stage 2 per uA, referred back to the TIA output
+    items["pulse_mv"] = pulse * 1e3 / items["gain_pre"]
+    items["dac_mv"] = dac_mv
+
+    ui_samples = int(round(UI / GRID))
+    pulse_sum = max(np.sum(items["pulse_mv"][phase::ui_samples]) for phase in range(ui_samples))
+    figures = {
+        "zt_ohm": zt,
+        "gain_pre": items["gain_pre"],
+        "pole_ps": items["pole_ps"],
+        "noise_input_ua": items["noise_input_ua"],
+        "dac_low_mv": dac_mv[0],
+        "dac_high_mv": dac_mv[-1],
+        "dac_step_min_mv": float(np.min(np.diff(dac_mv))),
+        "dac_balance_code": code,
+        "pulse_peak_mv": float(np.max(items["pulse_mv"])),
+        # the pulse summed over every UI gives back zt, less what the 12 UI window leaves out
+        "pulse_dc_error_pct": 100 * (pulse_sum / (zt * 1e-3) - 1),
+        "pulse_precursor_pct": 100 * precursor * 1e3 / items["gain_pre"] / float(np.max(items["pulse_mv"])),
+    }
+    return items, figures
+
+
+# parameter file
+
+UI_PS = UI * 1e12
+GRID_PS = GRID * 1e12
+# stated assumptions, not measured
+NOISE_SLICER_MV = 0.5
+JITTER_RMS_PS = 2.0
+ORDER = ["corner", "ui_ps", "grid_ps", "zt_ohm", "pulse_mv", "gain_pre", "limit_in_mv", "limit_out_mv",
+         "pole_ps", "dac_mv", "trim_step_mv", "slicer_offset_mv", "instant_rise_ps", "instant_fall_ps",
+         "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps"]
+LENGTHS = {"dac_mv": CODES, "slicer_offset_mv": 4, "instant_rise_ps": 64, "instant_fall_ps": 64}
+
+
+def parameter_text(items, source="schematic"):
+    """The model's parameter file, one item a line in a fixed order."""
+    missing = [key for key in ORDER if key not in items]
+    extra = [key for key in items if key not in ORDER]
+    if missing or extra:
+        raise MeasurementError(f"parameter items missing {missing}, unknown {extra}")
+    lines = [f"# generated by benches/model.py at corner {items['corner']} ({source}); do not edit"]
+    for key in ORDER:
+        value = items[key]
+        if key == "noise_slicer_mv":
+            lines.append("# stated assumptions, not measured")
+        if key == "corner":
+            lines.append(f"corner {value}")
+            continue
+        values = np.atleast_1d(np.asarray(value, dtype=float))
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{key} holds a value that is not a number")
+        if key in LENGTHS and len(values) != LENGTHS[key]:
+            raise MeasurementError(f"{key} has {len(values)} values, not {LENGTHS[key]}")
+        lines.append(f"{key} " + " ".join(f"{number:.6g}" for number in values))
+    return "\n".join(lines) + "\n"
+
+
+def model_parameters(runner, report=print):
+    """Every parameter item of the model at the runner's corner, from the block runs.
+
+    report gets the figures of the runs as `name = value` lines.
+    """
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    items, figures = measure(runner)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["frontend_runs_cpu_s"] = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
+    for name, value in figures.items():
+        report(f"{name} = {value:.6g}")
+    rise_ps, fall_ps = clockruns.instants(runner, report=report)
+    trim_step = slicerruns.trim_step_mv(runner)
+    report(f"trim_step_mv = {trim_step:.4g}")
+    items.update({
+        "corner": runner.corner,
+        "ui_ps": UI_PS,
+        "grid_ps": GRID_PS,
+        "trim_step_mv": trim_step,
+        "slicer_offset_mv": [0.0, 0.0, 0.0, 0.0],
+        "instant_rise_ps": rise_ps,
+        "instant_fall_ps": fall_ps,
+        "noise_slicer_mv": NOISE_SLICER_MV,
+        "jitter_rms_ps": JITTER_RMS_PS,
+    })
+    return items

@@ -1,10 +1,23 @@
 # Lane bench
 
 The lane bench (`benches/lane.py`) carries a PRBS7 from the fibre to rx_bits on transistors at one
-corner. signoff runs it as the command bench `lane`, with every leaf cell listed, and it builds its
-decks from the corner's header (`$SIGNOFF_HEADER`), the cells' netlists (`$SIGNOFF_NETLIST`), the
-kit's standard cells and the two levels above the cells, `cells/postamp.spice` and
-`cells/lane.spice`. Every deck it writes stays in the run folder with its log.
+corner, with the codes that the logic found on the model at the same corner. signoff runs it as the
+command bench `lane`, with every leaf cell listed, and it builds its decks from the corner's header
+(`$SIGNOFF_HEADER`), the cells' netlists (`$SIGNOFF_NETLIST`), the kit's standard cells and the two
+levels above the cells, `cells/postamp.spice` and `cells/lane.spice`. Every deck it writes stays in
+the run folder with its log, and so do the parameter file and the replay's input files.
+
+A run has four steps:
+
+1. The block runs of the model bench (below) measure the model's parameters at the corner and
+   write `params.txt`.
+2. `quelor_model codes` trains the logic on the model with the lane's own stimulus and nominal
+   offsets, and hands over the DAC code, both trims and the data interpolator code. The
+   interpolator code is the mean of the unwrapped phase over the last 256 words, wrapped once,
+   so a dither over 62, 63, 0 and 1 gives 63.5 and not 31.5. The edge code is the data code
+   plus 16. `quelor_model eye` then predicts the eye at those held codes with noise and jitter off.
+3. The whole transistor lane runs with those codes.
+4. Its rx_bits go back through the Verilated deserialiser (`quelor_model replay`).
 
 ## Stimulus
 
@@ -23,58 +36,159 @@ current sits at its average before the first bit, so the operating point is the 
 photocurrent is computed on a 5 ps grid and then thinned to the fewest PWL points that stay
 within 20 nA of it (0.2 % of the swing), because every PWL point is a simulator breakpoint.
 
-## Codes
+## Model parameters
 
-The logic and the model are not built yet, so the codes come from block runs at the same corner,
-in this order:
+The model bench (`benches/model.py`) and the lane bench both run the same block runs, because
+benches share no results. Every run is biased from the bias cell and loaded as in the lane. The
+front-end runs are in `python/quelor/frontend.py`, the decision instants in
+`python/quelor/clockruns.py` and the trim step in `python/quelor/slicerruns.py`.
 
-1. DAC. A DC operating point of bias, TIA, replica and postamplifier with 10 uA of photocurrent.
-   A binary search finds the code at which the slicer input is nearest zero, which is the
-   threshold at the eye's middle for a balanced pattern.
-2. Sampling instant. A 40-bit transient of the front end with that code. For 50 phases across the UI
-   the inner eye at the slicer input is taken over the pattern, and the phase with the widest eye
-   is the target.
-3. Interpolator. Short runs of the data clock path (bias, interpolator, cml2cmos and clock
-   buffer, with capacitors for its loads) measure the data clock's rising edge. The first run is at code 0,
-   and each further run moves the code by the measured error over 15.6 ps, at most three runs.
-   D0 samples on the rising edge and D1 on the falling one, so the target is taken modulo one UI.
-   The edge code is the data code plus 16.
-4. Trims. Both data slicers stay at mid-code (32), which is zero offset for the symmetric nominal
-   netlist. The edge slicers are held at mid-code in `cells/lane.spice`.
+| item | how it is measured |
+|---|---|
+| zt_ohm | DC slope of tia_ref - tia_out against photocurrent at 10 uA |
+| gain_pre | DC slope of stage 2's output (o2p - o2n) against tia_ref - tia_out |
+| pulse_mv | stage 2's response to a 1 uA light step (laser edge and fibre included), differenced one UI apart and divided by gain_pre |
+| limit_in_mv, limit_out_mv | stage 2's output against the slicer input over a DC sweep of the photocurrent from -40 to 60 uA |
+| pole_ps | the -3 dB point of the slicer input over stage 2's output, in an ac run |
+| dac_mv | zt times the photocurrent at which each code flips the output |
+| noise_input_ua | .noise from the photocurrent to the slicer input, input-referred and integrated to 2 GHz |
+| instant_rise_ps, instant_fall_ps | each code's cml2cmos crossing plus one measured delay to the decision for each edge |
+| trim_step_mv | the slicer's threshold at trims 0 and 63 |
 
-The front-end runs load the slicer inputs with 62 fF a side (the lane's wire and four slicer
-inputs), and the clock runs load ck and ckb as the pi bench does. The sampling instant is taken at
-the clock's 50 % crossing and does not include the slicer's aperture delay. The lane run itself
-prints the mean error of its data clock edges against the target (`phase_error_ps`).
+Apart from the DAC table, every run holds the DAC code nearest balance at 10 uA, so no stage but
+the last is limiting. The DAC table is kept in photocurrent terms because the model has no TIA
+offset. With the table as zt times each code's flipping photocurrent, the model flips at the same
+photocurrent as the circuit, whatever the TIA's offset. It therefore reads 1.2 mV higher than a
+table referred to tia_ref - tia_out, such as the postamp bench's, because tia_ref - tia_out is
+-1.2 mV at zero photocurrent at all four corners.
+
+For the table we measure codes 0 to 3 and every fourth code up to 252, and code 255, in an order
+that switches one DAC bit a step, because steps that switch many bits at once are slow to converge
+at the cold corners. Each is swept over four inputs at the TIA output around the line through the
+end codes' thresholds, and the threshold is the zero crossing of stage 1's output. By symmetry that is where the final output
+crosses too. At tt ten codes checked against a 0.05 mV sweep of the final output agreed within
+0.02 mV. The codes in between are filled in with the low bits' own weights, taken from codes 0 to
+4. On the full 256-code tables of the first `make params` runs at the four corners, the fill stayed
+within 0.04 mV of every measured code (doc/notes/frontend-dac-table-sweep.md). The bench fails if
+the table is not monotonic, and it prints dac_low_mv and dac_high_mv for the project rows on its
+span.
+
+noise_input_ua holds the devices' own noise. The photocurrent's shot noise (0.08 uA rms over 2 GHz
+at 10 uA) is not in it and would add under 0.01 uA in quadrature.
+
+The pulse starts at the bit boundary, which is the middle of the laser edge. The fibre's kernel
+is centred, so a little of the response comes before it and is left out (pulse_precursor_pct).
+The step also keeps creeping for tens of nanoseconds, and the 12 UI the pulse covers hold about
+98 % of zt (pulse_dc_error_pct). Noise at the slicer (0.5 mV rms) and random sampling jitter
+(2 ps rms) are stated assumptions, written in the parameter file as such.
+
+`make params` runs these block runs at the four corners through `signoff sim` and writes
+`model/params/{tt,ss,ss_cold,ff}.txt`, which the logic bench reads. They must be made again whenever
+a cell changes. The figures of the committed sets, from those runs on the schematic:
+
+| figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| zt_ohm | 888.3 | 973.8 | 971.7 | 804.7 |
+| gain_pre | 8.67 | 8.69 | 11.12 | 8.90 |
+| pole_ps | 58.4 | 66.3 | 68.0 | 51.9 |
+| noise_input_ua | 0.508 | 0.579 | 0.442 | 0.444 |
+| dac_low_mv | -17.63 | -17.78 | -18.41 | -17.03 |
+| dac_high_mv | 95.17 | 100.05 | 88.94 | 89.82 |
+| trim_step_mv | 0.93 | 0.84 | 0.68 | 1.06 |
+| decision delay from the interpolator, rising and falling (ps) | 454, 449 | 608, 595 | 644, 616 | 353, 351 |
+| CPU of the front-end runs (s) | 35 | 28 | 78 | 79 |
+| CPU of all block runs (s) | 151 | 139 | 198 | 187 |
+
+On these sets, `quelor_model codes` (model, lane stimulus, nominal offsets) hands over:
+
+| code or figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| dac_code | 62 | 62 | 69 | 62 |
+| pi_data_code | 9 | 1 | 62 | 14 |
+| trim_d0, trim_d1 | 31, 32 | 36, 36 | 38, 38 | 31, 31 |
+| eye_mv at the held codes | 197.0 | 197.9 | 313.0 | 199.0 |
+| margin_mv | 97.6 | 98.9 | 155.7 | 98.8 |
+
+The model bench then runs the logic on the model from reset at 12 uApp with 0.3 UIpp of sinusoidal
+jitter at 2 MHz and 100 ppm, over 10^6 checked bits, and estimates the BER at 16 uApp with the
+stated noise and jitter. One run of `signoff sim signoff/quelor.toml model` at each corner, on these
+parameter sets (model figures, parameters from the schematic):
+
+| figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| errors in 10^6 bits | 0 | 0 | 0 | 0 |
+| lock_us | 15.2 | 15.2 | 16.6 | 15.3 |
+| ber_estimate at 16 uApp | 3.6e-37 | 1.2e-25 | 6.7e-45 | 8.5e-53 |
 
 ## Measurements
 
 After an 8 ns settling time, rx_bits are read at every rising edge of clk500 and decoded in the
 order of `doc/logic_plan.md` (D1 and E1 one data-clock period behind D0 and E0). The received
-stream is aligned with the bits sent by the shift with the fewest mismatches, and the bench prints:
+stream is aligned with the bits sent by the shift with the fewest mismatches. The lane's decision
+instants are the crossings of its own data interpolator output (pidp - pidn), rising for D0 and
+falling for D1, plus the delay to the decision that the clock runs measured for each edge. That
+puts the lane's eye and the model's on the same instants.
 
 | figure | meaning |
 |---|---|
 | errors | mismatches after alignment |
 | bits | data bits compared |
-| eye_mv | inner eye at the slicer input (sp - sn) at the data clock's edges, each sample matched to its bit |
+| eye_mv | inner eye at the slicer input (sp - sn) at the lane's decision instants, each sample matched to its bit |
+| eye_model_mv | the model's eye at the same codes, noise and jitter off |
+| eye_error_pct | 100 \|eye_model_mv - eye_mv\| / eye_mv |
+| margin_mv | the inner-eye margin that the model predicts for the codes it hands over |
+| phase_error_ps, phase_error_max_ps | mean and largest residual of the lane's decision instants against the model's instant for the code |
 | energy_pj_per_bit | mean supply current of the whole lane times vdd, over 2 Gb/s, after settling |
-| dac_code, pi_data_code, pi_edge_code, phase_error_ps | the codes used and the residual phase error of the search |
+| dac_code, pi_data_code, pi_edge_code, trim_d0, trim_d1 | the codes used |
+| replay_bits, replay_errors | data bits compared by the replay, and those that differ from the bits sent |
+| replay_edge_checked, replay_edge_errors | edge samples between two equal data bits, and those that differ from them |
+| cpu_s | CPU seconds of the bench and every simulation it ran |
 
-With `--edge-equals-data` (make lane-edge) the edge interpolator gets the data code, and the bench
-also prints `edge_mismatches`, the E bits that differ from their D bits. The measurement code is in
+The replay writes the settled rx_bits words (one decimal value a line) and the bits sent (one 0
+or 1 a line). The deserialiser is flushed with idle groups on both sides and does not wait for
+lock, so it compares every settled bit, a few more than the lane's own count. With
+`--edge-equals-data` (make lane-edge) the edge interpolator gets the data code, and the bench also
+prints `edge_mismatches`, the E bits that differ from their D bits. The measurement code is in
 `python/quelor/lanemeas.py` and is tested in `tests/test_lanemeas.py`.
+
+## Results
+
+One run at tt, `signoff sim signoff/quelor.toml lane --corner tt`, on the schematic with every
+cell on transistors. The logic on the model handed over DAC code 62, interpolator codes 9 and 25
+and trims 31 and 32. The run was made before the edge clock got its dummy loads
+(doc/notes/edge-clock-load.md), which move the edge samples and the energy.
+The 262 bits of one transient prove no low error rate.
+
+| figure | tt |
+|---|---|
+| errors | 0 |
+| bits | 262 |
+| eye_mv | 183.9 |
+| eye_model_mv | 197.0 |
+| eye_error_pct | 7.1 |
+| margin_mv | 97.7 |
+| phase_error_ps, phase_error_max_ps | -1.2, 2.1 |
+| energy_pj_per_bit | 11.13 |
+| replay_bits, replay_errors | 264, 0 |
+| replay_edge_checked, replay_edge_errors | 132, 0 |
+| cpu_s | 1681 |
+
+The model's eye is 7 % above the lane's, inside the 20 % that the specification allows. The lane's
+decision instants sit within 2.1 ps of the model's. The other corners run in CI.
 
 ## Stand-ins
 
 Every cell has a behavioural stand-in in `tests/standins/`, with the same ports. The stand-ins are
 never part of the signed-off deck. `tests/test_lane_standins.py` runs the whole bench on them, and
-`--standins NAMES` swaps any cells for theirs while debugging.
+`--standins NAMES` swaps any cells for theirs while debugging. The block runs need the real cells,
+so the stand-in test passes `--codes dac=67,pi=2,trim0=32,trim1=32`, which skips the block runs and
+the model's codes and eye. Those codes were found on the stand-ins by the block-run search that the
+lane used before the model existed. The replay still runs.
 
 ## Bring-up
 
 The lane was closed on the stand-ins first and then moved to transistors a few cells at a time,
-each step a run of `benches/lane.py` at tt:
+each step a run of `benches/lane.py` at tt with codes from block-run searches:
 
 | cells on transistors | errors | bits | eye (mV) |
 |---|---|---|---|
@@ -84,11 +198,12 @@ each step a run of `benches/lane.py` at tt:
 
 The run with tia, pi, c2c and clkbuf alone found its codes but was stopped in the lane transient
 for its run time (doc/notes/lane-bench-runtime.md), and the run that added the postamplifier,
-DAC and bias with the slicer still a stand-in was stopped for the same reason.
+DAC and bias with the slicer still a stand-in was stopped for the same reason. Those eyes were taken
+at the data clock's edges, not at the decision instants.
 
 ## Edge case
 
 `make lane-edge` gives the edge interpolator the data code, so E0 samples with D0 and E1 with D1,
-and every E bit in rx_bits must equal its D bit. Its run at tt (on the lane decks before they got
-the 1 TOhm shunt of doc/notes/lane-op-ss-cold.md) printed `edge_mismatches = 0` with 0 errors in
-262 compared bits.
+and every E bit in rx_bits must equal its D bit. Its run at tt, with codes from the block-run
+search and on the lane decks before they got the 1 TOhm shunt of doc/notes/lane-op-ss-cold.md,
+printed `edge_mismatches = 0` with 0 errors in 262 compared bits.
