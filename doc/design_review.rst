@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported only faults they could show. A second reading of the plan
-and the specification added three cases (S1 to S3). The plan was changed as each fix says and no
-requirement was eased. The last column names the test or run that covers the finding, or says that
-the part is not built yet, in which case the finding also stands in ``signoff/pending``.
+and the specification added three cases (S1 to S3). After the first transistor lane the changed
+calibration and model were read again (R10 to R14), and that lane's own review added L1 to L6. E1
+was found while the model's decision instants were measured. The plan was changed as each fix says
+and no requirement was eased. The last column names the test or run that covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,10 @@ the part is not built yet, in which case the finding also stands in ``signoff/pe
      - blocker
      - The model's sampling instant for each code is measured where a slicer's decision flips for a
        data step at its input, rising and falling edges apart.
-     - Pending: the model is not built. Until it is, the lane bench times its data clock against
-       the front end's eye at the same corner (``benches/lane.py``, ``data_code``).
+     - Model bench: ``python/quelor/clockruns.py`` measures the interpolator phase of every code
+       and one delay to the decision for each edge (0.7 to 1.3 UI, longer than the plan's 0.4 to
+       0.8). Lane bench: margin_mv and phase_error_ps against the model's instant, and the rows
+       prbs_lane and eye_agreement at four corners.
    * - R2
      - With 80 ps bench I/Q edges the interpolator's sum steps from I to Q instead of blending.
        INL is about 24 degrees and steps range from 3 to 143 ps.
@@ -46,7 +49,7 @@ the part is not built yet, in which case the finding also stands in ``signoff/pe
      - major
      - Agreement is taken against a model run with noise and jitter off and the codes held. The
        lane gets the mean interpolator code of the last 256 words.
-     - Pending: eye_agreement needs the model.
+     - eye_agreement at four corners (``benches/lane.py`` against ``quelor_model eye``).
    * - R5
      - E1 decides about 1.17 ns after the data clock's rising edge at ss, after the next rising
        edge, so half the edge votes near lock would be stale.
@@ -59,24 +62,28 @@ the part is not built yet, in which case the finding also stands in ``signoff/pe
      - A loop delay of three to four word clocks gives a limit cycle of 95 to 118 ps.
      - minor
      - The whole loop delay is at most two word clocks.
-     - Pending: the logic is not built.
+     - Logic bench, forced-vote case: the interpolator pins move 6 clk500 periods after the
+       word's last bit, against 8 (two word clocks). model_jitter_tolerance at four corners.
    * - R7
      - During the 25 % and 75 % threshold searches a threshold on one level biases the edge votes
        and drags the phase.
      - minor
      - Lock at the coarse threshold first, hold the proportional path during the searches, release
        after the midpoint is set. S1 below refines this.
-     - Pending: the logic is not built.
+     - Logic bench: lock at every corner with 100 ppm and 0.3 UIpp of sinusoidal jitter, and eight
+       start phases over one UI, each checking the final threshold against the model's centre.
    * - R8
      - An 8-bit DAC at 0.3 mV a code spans 76.5 mV, short of the range needed at ss_cold.
      - minor
      - Span -15 to +80 mV at the TIA output, smallest step at least 0.37 mV.
-     - postamp bench prints the DAC span and steps. The logic bench case at 40 uA is pending.
+     - postamp bench prints the DAC span and steps, the model bench its own table's span. Logic
+       bench: 40 uA average locks without the time-out flag at every corner.
    * - R9
      - A 6-bit trim at 1.5 mV a code spans +-47 mV, not +-20 mV.
      - minor
      - 0.65 mV a code.
-     - slicer bench prints the trim step and span. The offset bench is pending.
+     - slicer bench rows trim_span_low, trim_span_high and trim_step at four corners; offset bench
+       (residual_offset).
    * - S1
      - Calibration stops at the first DAC code that gives both ones and zeros, which lies on a
        signal level where the edge votes are biased. With the proportional path held, an unlearnt
@@ -86,8 +93,9 @@ the part is not built yet, in which case the finding also stands in ``signoff/pe
      - Calibration finds both codes at which the data become constant and locks at their middle
        with the full loop. The integral value is frozen only during each short density count, and
        the threshold returns to the middle to relock between counts.
-     - Pending: the logic and the model are not built. The rule is part of the logic's description
-       in ``doc/logic_plan.md``.
+     - Logic bench: lock and calibration cases at every corner and from eight start phases, with
+       the residual threshold error held to 0.8 mV at the TIA output. ``doc/training_tt.png``
+       shows the sequence at tt.
    * - S2
      - The port table gave rx_bits without bit positions or which sample is older. The lane bench
        decoded the demux's own order and the logic bench took its bits from the model, so a
@@ -96,7 +104,8 @@ the part is not built yet, in which case the finding also stands in ``signoff/pe
      - Each rx_bits index is defined by slicer and age (``doc/demux.md``). The lane bench decodes
        exactly that order, and the edge case checks E against D in every position. Replaying the
        lane's rx_bits through the Verilated deserialiser is pending with the logic.
-     - ``make lane-edge`` and the lane at tt. The replay is pending.
+     - Lane bench at four corners: the replay through the Verilated deserialiser (rows
+       replay_errors, replay_edge_errors, replay_bits). ``make lane-edge``.
    * - S3
      - The model and lane use the nominal netlist's slicer offsets, which are near zero, so a trim
        with its sign reversed or its scale off by the postamplifier's gain would pass every row.
@@ -104,5 +113,89 @@ the part is not built yet, in which case the finding also stands in ``signoff/pe
      - The model runs with unequal mismatch offsets in all four slicers, in both orders, and the
        logic's codes are applied to the same mismatched transistor circuits, holding the residual
        offset and error limits there.
-     - Pending: the logic, the model and the offset bench are not built. The rule is part of the
-       logic's description in ``doc/logic_plan.md``.
+     - Logic bench: D0 at +15 mV and D1 at -15 mV and the reverse, at every corner. Offset bench:
+       eight mismatch samples a corner, trimmed by the logic on the model and measured on the same
+       transistors (residual_offset).
+   * - R10
+     - The DAC table was to come from a DC sweep at a fixed photocurrent. Beyond about nine codes
+       from balance the output sits on its ceiling and gives no threshold, so calibration at 40 uA
+       would time out on the model.
+     - blocker
+     - At each code the input is swept and the output's zero crossing taken.
+     - Model bench: ``python/quelor/frontend.py`` sweeps the photocurrent at every fourth code
+       (within 0.04 mV of the full table), checks the table is monotonic, and prints its ends
+       (rows model_dac_low and model_dac_high).
+   * - R11
+     - Noise added behind the limiter carries the full small-signal gain against a signal held at
+       its ceiling, so the model's Q is capped near 6 to 8 whatever the input.
+     - major
+     - Front-end noise is added ahead of the limiting stage and only the slicer's own after it.
+       The last stage's pole stays behind the static curve.
+     - ``make model-test``: with the curve made linear the Q at the slicer equals the input Q, and
+       the sensitivity falls monotonically with amplitude.
+   * - R12
+     - The lane bench repeats the model bench's block runs, and the offset bench comes on top, so
+       CI would run well past 30 minutes.
+     - major
+     - Block runs take a few minutes of one core: the interpolator phase of 32 codes from two
+       transients with the other half by symmetry, one delay to the decision per edge, and the
+       DAC table at every fourth code. Every bench prints cpu_s.
+     - CI wall time and each bench's CPU seconds (README).
+   * - R13
+     - The plain mean of the last 256 interpolator codes over a dither across the wrap gives 41
+       instead of 62.5.
+     - major
+     - The mean is taken of the unwrapped phase and wrapped once at the end.
+     - ``make model-test``: a dither over 62, 63, 0 and 1 gives 63.5.
+   * - R14
+     - The replay loses up to two words to its word boundary and pipeline, and fewer bits are
+       compared if word_valid waits for lock.
+     - minor
+     - The replay is flushed with idle cycles, does not wait for lock, and prints its bit count.
+     - Lane bench: row replay_bits (at least 200).
+   * - L1
+     - The slicer had no bench, so its decision time, trim step, span and kickback were unmeasured.
+     - major
+     - A slicer bench with the slicer loaded by its demux flop and driven through the
+       postamplifier's output resistance.
+     - slicer bench at four corners (trim rows, slicer_decision at ss, kickback printed).
+   * - L2
+     - The postamp bench's operating point converged only through ngspice's transient fallback.
+     - minor
+     - The node was found and its cause fixed in the circuit (``doc/notes/pa-dac-startup-loop.md``).
+     - postamp bench at four corners with no fallback note.
+   * - L3
+     - The postamplifier limits, so a linear pulse response would overstate the eye at 12 and
+       16 uApp and miss the agreement row at the cold corner.
+     - major
+     - The model keeps the front end linear up to stage 2 and applies stage 3's static curve and
+       then its pole.
+     - eye_agreement at four corners.
+   * - L4
+     - The lane's own phase search left 10 to 27 ps of residual phase error.
+     - minor
+     - The lane takes its codes from the logic on the model.
+     - Lane bench prints phase_error_ps against the model's instant (-1.2 ps at tt, the lane run
+       of the model bench's codes).
+   * - L5
+     - The noise bench biased the TIA and postamplifier from ideal noiseless sources, and the
+       photocurrent carried no shot noise.
+     - minor
+     - The noise bench biases both from the bias cell and gives the photocurrent its shot noise
+       (``doc/notes/noise-shot-source.md``).
+     - input_noise at four corners.
+   * - L6
+     - The lane took about 21 minutes a corner in CI, and new benches could push CI far past
+       30 minutes.
+     - minor
+     - Block runs kept short, as R12. Every bench prints cpu_s.
+     - CI wall time and each bench's CPU seconds (README).
+   * - E1
+     - The edge clock buffer drove only its two slicers, so at the same code the edge decision came
+       12 to 43 ps before a quarter period after the data decision, and the CDR would have
+       centred the data samples off the model's instant.
+     - major
+     - Dummy flops and cap_cmim on cke and ckeb match the data clock's loads
+       (``doc/notes/edge-clock-load.md``).
+     - Scratch runs at four corners (edge decision within 3.1 ps of a quarter period), pi bench at
+       four corners.
