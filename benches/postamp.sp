@@ -3,15 +3,15 @@ postamp bench: gain, bandwidth, offset DAC thresholds and supply of the postampl
 .include cells/postamp.spice
 
 * supplies
-* The TIA and the bias pins have rails of their own, so supply_ma is the postamplifier alone.
+* The TIA and the bias block have rails of their own, so supply_ma is the postamplifier alone.
 vdd vdd 0 {vdd}
 vtia vddt 0 {vdd}
 vbias vb 0 {vdd}
-iibt vb ibt 50u
-iib1 vb ib1 50u
-iib2 vb ib2 50u
-iib3 vb ib3 50u
-iibd vb ibdac 50u
+
+* bias block from the 50 uA reference, as in the lane
+* The four clock-path outputs have no load here, so they are sunk to ground.
+iref vb iref 50u
+xbias iref ibt ib1 ib2 ib3 ibdac 0 0 0 0 vb 0 bias
 
 * The TIA drives stage 1, so the input common mode is the TIA's own at each corner.
 ipd vddt pd dc 10u ac 1u

@@ -13,6 +13,11 @@ xpdiode pg pg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xpcas casg pg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feeds the cascode-gate diode
 xcasdiode casg casg vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow and long, leaves 0.3 V across the unit sources
 
+* start-up
+* casg and pg close a positive loop through xbiascas and xpcas, which also holds with no current.
+* Without this trickle the DAC sat in that dead state for 2.6 us after power-up at ss_cold.
+xstart casg vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.3 to 0.9 uA into the cascode-gate diode, raises casg by about 12 mV
+
 * fixed PMOS sources
 * They return the steered current to both loads and add the offset that puts code 40 near
 * zero threshold, so the stage-1 common mode does not move with the code.

@@ -115,6 +115,40 @@ With no light, `ref` sits 1.2 mV below `out` at tt, which the postamplifier DAC 
 the rest of the dark level. The input-referred noise of the TIA alone, integrated to 2 GHz, is
 0.43 uA rms at tt and 0.48 uA rms at ss.
 
+## Noise
+
+The noise bench (`benches/noise.sp`) runs .noise from the bench photodiode to the slicer input
+(`sp - sn`) through the TIA and all three postamplifier stages, and refers the output noise back
+to the photocurrent. The front end is biased as in the lane. The bias block takes a 50 uA
+reference and feeds the TIA, the stages and the DAC, and the DAC sits at code 66 so that no stage
+limits. The integral to 2 GHz counts:
+
+- the kit's own noise models of every device, which covers the transistors of the TIA, replica,
+  postamplifier, DAC and bias block, the rppd resistors and the ESD diodes at the pad;
+- the shot noise of the 10 uA average photocurrent, 2qI or 1.79 pA/sqrt(Hz), which is 0.080 uA rms
+  over 2 GHz.
+
+The 50 uA reference is noiseless, because it stands for the chip's bandgap. The photodiode
+capacitance, bond wire and pad capacitor are ideal elements and add no noise.
+
+ngspice has no independent noise current source, so we take the shot noise from a plain diode. A
+current source holds the diode at 10 uA at every temperature, a 1 uF capacitor returns its noise
+current through a zero-volt source, and a current-controlled source copies that current into the
+photodiode node. The diode model has no flicker noise and no series resistance, so it adds exactly
+2qI and no DC current.
+
+| corner | input noise (uA rms) | output offset at code 66 (mV) |
+|---|---|---|
+| tt | 0.513 | -46.8 |
+| ss | 0.582 | -44.6 |
+| ss_cold | 0.450 | 51.4 |
+| ff | 0.451 | -48.5 |
+
+These are from `signoff sim signoff/quelor.toml noise` at each corner on the schematic, against the
+specification's 0.7 uA rms. With ideal noiseless bias currents and no shot noise the same bench
+gave 0.506 uA rms at tt. In quadrature the shot noise adds 0.08 uA rms, which raises the total by
+about 0.007 uA rms, and the bias block raises it by about 0.0001 uA rms.
+
 ## Things to watch
 
 CF is the most sensitive size, and its best value depends on the load on `out`. A postamplifier
