@@ -81,10 +81,10 @@ logic-reset:
 slicer: setup
 	for corner in $(CORNERS); do signoff sim $(CONFIG) slicer --corner $$corner || exit 1; done
 
-# the offset bench's eight mismatch samples at one corner (CORNER=tt by default)
-CORNER ?= tt
+# the offset bench's eight mismatch samples at one corner (OFFSET_CORNER=tt by default)
+OFFSET_CORNER ?= tt
 offset: setup model
-	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 8 -j 2
+	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNER) --samples 8 -j 2
 
 clean:
 	rm -rf build spec
