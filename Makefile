@@ -10,7 +10,8 @@ export PYTHONPATH := $(CURDIR)/python
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: setup
+# the lane's stand-in test replays through the model program, so the model is built first
+test: setup model model-test
 	$(PYTHON) -m pytest -q tests
 
 lane: setup

@@ -67,8 +67,10 @@ nanoseconds (doc/notes/c2c-self-bias-drift.md).
 `clkbuf` splits `in` into a true path of four inverters and a complement path of a pass gate and
 three inverters. Cross-coupled inverters tie the two paths at both inner levels and at the
 outputs, so the edges of `ck` and `ckb` line up. The `ck` driver is a third stronger than the `ckb`
-driver, because the data buffer carries about 30 fF more on `ck` than on `ckb`, while the edge
-buffer is loaded equally.
+driver, because the data buffer was sized with about 30 fF more on `ck` than on `ckb`. The lane
+now has about 73 fF more on `ck`, and the edge buffer carries dummy loads that match the data
+buffer's, so both buffers see the same unequal load and the ck to ckb skew grew to 9 ps at ss_cold
+(pi bench).
 
 | cell | port | meaning |
 |---|---|---|
@@ -138,7 +140,9 @@ and read the result with `SIGNOFF_DIR=. python3 /work/main/benches/pi_post.py`.
 
 ## Results
 
-Schematic, both interpolators through all 64 codes:
+Schematic, both interpolators through all 64 codes, with the clock loads of 72 fF on ck and 41 fF
+on ckb that the bench had before the edge dummy loads (the runs with today's 126 and 53 fF are in
+`doc/notes/edge-clock-load.md` and the README):
 
 | corner | INL (deg) | reversals | steps (ps) | ck duty (%) | skew (ps) | I to ck at code 0 (ps) | pi (mA) | c2c (mA) | clkbuf (mA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -228,11 +232,11 @@ coupling capacitors are still drifting with their 13 ns time constant. Its cross
 2 ps from the settled value, which shows as the smallest D1 step (codes 31 to 32 and 63 to 0) at
 ff.
 
-E0 and E1 take the same lists at code c + 16, but the edge clock buffer drives only its two
-slicers and 20 fF of wire a side, against the demuxes and div2 on the data clock. In a hand run
-of both buffers at code 5 with their lane loads as capacitors, cke rose 23 ps (tt) and 31 ps
-(ss_cold) sooner after the cml2cmos crossing than ck did, and ckeb 10 and 12 ps sooner than ckb.
-The model's parameter file has one list for each clock edge, so it does not carry this offset.
+E0 and E1 take the same lists at code c + 16. That holds because the edge clock buffer carries
+dummy loads equal to the data clock's demuxes and div2 (`doc/notes/edge-clock-load.md`). Without
+them, in a hand run of both buffers at code 5, cke rose 23 ps (tt) and 31 ps (ss_cold) sooner after
+the cml2cmos crossing than ck did, and the model's single list for each clock edge would not have
+carried that offset.
 
 With the sign pins swapped (`tests/faults/pi_signs_swapped.patch`) the tt sweep gives D0 instants
 of 703 ps at code 15 and 215 ps at code 16, 452 ps at code 31 and 968 ps at code 32, so each

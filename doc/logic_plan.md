@@ -1,8 +1,7 @@
-# Logic and model, as planned
+# Logic and model rules
 
-The logic and the C++ model are not built yet. This page holds the rules they must keep, so that
-they are designed in from the start. Each rule also stands as a row in `signoff/pending` until the
-part that keeps it exists.
+Three rules bind the logic (`doc/logic.md`) and the C++ model (`doc/model.md`) together, and the
+lane bench decodes rx_bits by the same order. The logic bench and the offset bench hold them.
 
 ## Calibration with the loop closed
 
@@ -40,5 +39,5 @@ The model runs with unequal offsets in all four slicers (for example D0 at +15 m
 mismatched transistor circuits, where the residual offset and the error count are held to their
 limits. A trim whose sign is reversed then doubles the offsets instead of removing them and fails.
 The trim correction is computed from the difference of postamplifier DAC codes, scaled by the
-trim step measured at the corner, because one DAC code is worth 18 to 27 trim steps depending on
-the corner's gain.
+trim step measured at the corner, because one DAC code is worth 11 to 24 trim steps depending on
+the corner's gain (ff and ss_cold, from the DAC step, gain and trim step in `model/params`).

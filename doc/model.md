@@ -124,8 +124,9 @@ agree within 15 % (test `estimate_matches_counted_errors`).
 ## Modes
 
 `quelor_model MODE --params FILE [options]` prints `name = number` lines and ends with `cpu_s`.
-It exits non-zero on any error, and `codes` and `ber` also when the logic never locks. A `run` that
-never locks prints `bits = 0` and counts every bit it was to check as an error.
+It exits non-zero on any error, and `codes` also when the logic never locks. A `run` that never
+locks prints `bits = 0` and counts every bit it was to check as an error, and a `ber` that never
+locks prints an estimate of one half, because the receiver then decides at random.
 
 | mode | what it does | prints |
 |---|---|---|

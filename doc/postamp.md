@@ -50,7 +50,10 @@ The reference current goes into a 10-unit NMOS diode (4/8 um units, 0.43 V at tt
 
 ## Results
 
-The figures below come from `benches/postamp.sp` run by hand on the schematic netlists, with the corner's model header, the three cells and `cells/tia.spice` in front of it (`postamp_<corner>.sp` in the scratch run folder). The TIA drives stage 1 at 10 uA of average light, so the input common mode is the TIA's own. The threshold of each code is read where the output rises through zero in one nested DC sweep (an offset source in series with the TIA output, inside the code sweep), and gain and bandwidth are taken with the output balanced at code 40.
+The DAC figures in the second table were taken again after the DAC's start-up device went in
+and the bench took its bias from the bias cell (`doc/notes/pa-dac-startup-loop.md`), with
+`signoff sim signoff/quelor.toml postamp` at each corner. The first table is from before that
+change. The figures below come from `benches/postamp.sp` run by hand on the schematic netlists, with the corner's model header, the three cells and `cells/tia.spice` in front of it (`postamp_<corner>.sp` in the scratch run folder). The TIA drives stage 1 at 10 uA of average light, so the input common mode is the TIA's own. The threshold of each code is read where the output rises through zero in one nested DC sweep (an offset source in series with the TIA output, inside the code sweep), and gain and bandwidth are taken with the output balanced at code 40.
 
 | corner | gain (dB) | bandwidth (GHz) | peaking (dB) | input CM (V) | output CM (V) | supply (mA) |
 |---|---|---|---|---|---|---|
@@ -59,12 +62,12 @@ The figures below come from `benches/postamp.sp` run by hand on the schematic ne
 | ss_cold | 32.1 | 2.29 | 0.24 | 0.778 | 0.854 | 5.33 |
 | ff | 28.8 | 2.26 | 0.01 | 0.697 | 0.988 | 6.09 |
 
-| corner | code 0 (mV) | code 255 (mV) | smallest step (mV) | largest step (mV) | monotonic |
+| corner | code 0 (mV) | code 255 (mV) | smallest step (mV) | largest step (mV), not printed by the bench | monotonic |
 |---|---|---|---|---|---|
-| tt | -18.8 | 93.9 | 0.416 | 0.485 | yes |
-| ss | -18.9 | 100.2 | 0.399 | 0.532 | yes |
-| ss_cold | -19.5 | 88.8 | 0.398 | 0.471 | yes |
-| ff | -18.2 | 87.1 | 0.389 | 0.449 | yes |
+| tt | -18.78 | 94.33 | 0.417 | | yes |
+| ss | -18.86 | 99.37 | 0.395 | | yes |
+| ss_cold | -19.50 | 88.09 | 0.394 | | yes |
+| ff | -18.23 | 88.78 | 0.395 | | yes |
 
 Supply is the postamplifier and the DAC, without the 50 uA bias currents. The stage-1 tail sits at 0.16 to 0.18 V over the corners.
 
