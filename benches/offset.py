@@ -4,7 +4,6 @@
 import argparse
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from quelor import lanemeas, offsetmeas, slicerruns, spicerun  # noqa: E402
+from quelor import lanemeas, modelrun, offsetmeas, slicerruns, spicerun  # noqa: E402
 from quelor.lanemeas import MeasurementError  # noqa: E402
 from quelor.spicerun import BenchError  # noqa: E402
 
@@ -255,9 +254,7 @@ def main():
     print(f"residual_d0_mv = {each[0]:.4f}")
     print(f"residual_d1_mv = {each[1]:.4f}")
     print(f"residual_mv = {worst:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {modelrun.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

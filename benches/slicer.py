@@ -2,13 +2,12 @@
 """Slicer bench: trim step and span, decision time for 5 mV and kickback, at one corner."""
 
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from quelor import slicerruns, spicerun  # noqa: E402
+from quelor import modelrun, slicerruns, spicerun  # noqa: E402
 from quelor.lanemeas import MeasurementError  # noqa: E402
 from quelor.spicerun import BenchError  # noqa: E402
 
@@ -60,9 +59,7 @@ def main():
     print(f"decision_ps = {delays.max() * 1e12:.1f}")
     print(f"decision_min_ps = {delays.min() * 1e12:.1f}")
     print(f"kickback_mv = {kick * 1e3:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {modelrun.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import math
-import os
 import pathlib
 import re
 import types
@@ -7,8 +6,10 @@ import types
 import numpy as np
 import pytest
 
+import standin_corner
 from quelor import clockruns, picode, spicerun
 from quelor.clockruns import BenchError
+from standin_corner import STANDINS
 
 PS = 1e-12
 NS = 1e-9
@@ -310,27 +311,11 @@ def test_figures_keep_edges_apart():
 
 
 # the whole measurement on the behavioural stand-ins
-STANDINS = ["tia", "pa_stage", "pa_dac", "bias", "slicer", "pi", "c2c", "clkbuf", "demux_r", "demux_f", "div2"]
 
 
 @pytest.mark.slow
 def test_instants_on_standins(tmp_path, capsys):
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerDIO.lib dio_tt",
-        ".temp 27",
-        ".param vdd=1.2",
-    ]) + "\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / "tests" / "standins" / f"{name}.spice").read_text() for name in STANDINS))
-    folder = tmp_path / "run"
-    folder.mkdir()
-    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
-           "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"}
+    env = standin_corner.environment(tmp_path)
     runner = spicerun.Runner(env, STANDINS)
     rise, fall = clockruns.instants(runner)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))

@@ -8,30 +8,17 @@ import sys
 
 import pytest
 
+import standin_corner
+from standin_corner import STANDINS
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-STANDINS = ["tia", "pa_stage", "pa_dac", "bias", "slicer", "pi", "c2c", "clkbuf", "demux_r", "demux_f", "div2"]
 # The model's block runs need the real cells, so the stand-in lane is handed codes that a block-run
 # search found on the stand-ins.
 STANDIN_CODES = "--codes=dac=67,pi=2,trim0=32,trim1=32"
 
 
 def run_lane(tmp_path, *extra):
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerDIO.lib dio_tt",
-        ".temp 27",
-        ".param vdd=1.2",
-    ]) + "\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / "tests" / "standins" / f"{name}.spice").read_text() for name in STANDINS))
-    folder = tmp_path / "run"
-    folder.mkdir()
-    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
-               SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
+    env = dict(os.environ, **standin_corner.environment(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--standins", ",".join(STANDINS),
                              *extra], env=env, capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))

@@ -141,17 +141,10 @@ def slicer_block(runner):
 def common_mode(runner):
     """The postamplifier's output common mode at this corner, with the average photocurrent."""
     table = runner.folder / "slicer_common_mode.txt"
-    pins = " ".join(f"dac{bit}" for bit in range(8))
     body = runner.head("postamplifier common mode")
     body += runner.frontend(f"ipd vdd pdn dc {AVERAGE}\n")
     body += runner.codes(0, 16, DAC_BALANCE, [TRIM_MID, TRIM_MID])
-    body += "\n".join([
-        "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdd 0 bias",
-        "xtia pad tia_out tia_ref ib_tia vdd 0 tia",
-        f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdd 0 postamp",
-        "csp sp 0 62f",
-        "csn sn 0 62f",
-    ]) + "\n"
+    body += runner.frontend_block()
     body += runner.control("op", ["v(sp)", "v(sn)"], table)
     runner.run("slicer_common_mode", body)
     values = lanemeas.read_table(table, ["v(sp)", "v(sn)"])
