@@ -55,16 +55,26 @@ listed in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine with the IHP SG13G2 PDK, ngspice and signoff:
+The machine needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Verilator, Icarus Verilog, Yosys
+(with read_slang), g++ and signoff. `.ci/run` installs the missing compilers and simulators from
+Debian's packages.
 
 | command | what it does |
 |---|---|
-| `make lane` | installs the Python packages and runs the whole transistor lane at tt (about six minutes) |
-| `make test` | installs the Python packages and runs the tests of the measurements and of the lane bench on stand-ins |
+| `make test` | installs the Python packages, builds the model around the Verilated logic, runs its C++ tests and the pytest tests (measurements, block runs on stand-ins, the lane bench on stand-ins) |
+| `make lint` | Verilator -Wall on the logic and on the deserialiser alone, and Yosys to a latch-free netlist |
+| `make model` | builds `build/model/quelor_model` and `build/model/logic_bench` |
+| `make logic-bench` | the logic's self-checking bench around the model with every corner's parameter set, then the Icarus reset test |
+| `make lane` | the whole transistor lane at tt, with its block runs and the codes the logic found on the model (about 25 CPU minutes) |
+| `make signoff` | the whole sign-off, as CI runs it |
 
-Other targets: `make lane-edge` (the lane with the edge code equal to the data code, where every E
-bit must equal its D bit), `make timing`, `make tia`, `make pi` (each at the four corners),
-`make signoff` (the whole sign-off, as CI runs it) and `make plots`.
+Other targets: `make params` (the model's parameter sets in `model/params/` from block runs at the
+four corners, about six minutes on two cores, to be run again whenever a cell changes),
+`make logic-reset`, `make model-test`, `make lane-edge` (the lane with the edge code equal to the
+data code, where every E bit must equal its D bit), `make timing`, `make tia`, `make pi`,
+`make slicer` (each at the four corners), `make offset` (eight mismatch samples at one corner),
+`make crossed` (the block benches at the crossed corners of `doc/crossed_corners.md`),
+`make training-plot` and `make plots`.
 
 ## Sign-off
 
@@ -79,8 +89,10 @@ corners and rows. `signoff/quelor.toml` adds the cells, benches and project rows
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a leaf block, plus `postamp.spice` and `lane.spice`, the levels above |
-| benches/ | ngspice decks of the block benches and the lane bench script |
-| python/quelor/ | stimulus (PRBS7, laser edges, fibre) and the lane's measurements |
-| tests/ | pytest tests, behavioural stand-ins of every cell, planted faults |
-| doc/ | design notes of each block, the design review, failure notes and plots |
-| tools/ | plot generators |
+| benches/ | ngspice decks of the block benches, and the scripts of the model, lane, slicer and offset benches |
+| rtl/ | the SystemVerilog logic (`doc/logic.md`) |
+| model/ | the C++ model around the Verilated logic, its tests, the logic bench and the parameter sets of the four corners (`doc/model.md`) |
+| python/quelor/ | stimulus, deck writing, block runs and the measurements |
+| tests/ | pytest tests, the Icarus reset test, behavioural stand-ins of every cell, planted faults |
+| doc/ | datasheet, design notes of each block, the design review, failure notes and plots |
+| tools/ | plot generators and the crossed-corner configuration writer |

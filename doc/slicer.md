@@ -85,7 +85,7 @@ From `signoff sim signoff/quelor.toml slicer --corner CORNER` on the schematic, 
 | threshold at code 63 (mV from code 32) | 30.4 | 25.6 | 21.2 | 36.4 | at least 20 |
 | threshold at code 32 (mV) | 0.05 | -0.19 | 0.18 | -0.07 | |
 | decision time for 5 mV (ps) | 222 | 324 | 374 | 158 | at most 350 at ss, 400 at every corner |
-| kickback (mV) | 3.33 | 2.48 | 2.69 | 4.54 | printed |
+| kickback (mV) | 3.33 | 2.48 | 2.69 | 4.54 | at most 7.5 |
 | input common mode (V) | 0.913 | 0.845 | 0.857 | 0.982 | |
 | CPU (s) | 102 | 111 | 120 | 106 | |
 
