@@ -33,14 +33,13 @@ ccke cke vss 20f
 cckeb ckeb vss 20f
 
 * dummy loads on the edge clock
-* cke and ckeb carry dummy flops and cap_cmim up to the loads of ckd and ckdb, so that both buffers
-* have the same delay. Bare, the edge buffer ran 6 to 33 ps ahead of the data buffer and the edge
-* samples left the quarter period after the data samples that the model and the CDR assume. The
-* dummy flops all hold D low, so one instance with m stands for each group.
-xdummy_cke cke_dummy_q cke_dummy_q_b cke vss vdd vdd vss sg13g2_dfrbp_1 m=21     $ clock pins of the four demuxes and div2
-xdummy_ckeb ckeb_dummy_q ckeb_dummy_q_b ckeb vss vdd vdd vss sg13g2_dfrbp_1 m=2  $ ckb pins of the two demux_f
-xwire_cke cke vss cap_cmim w=4.7u l=4.7u     $ 34 fF, demux wire and the 50 um more of clock wire on ckd
-xwire_ckeb ckeb vss cap_cmim w=2.8u l=2.8u   $ 12 fF, ckb wire inside the two demux_f
+* cke and ckeb carry cap_cmim up to the loads of ckd and ckdb, so that both buffers have the same
+* delay. Bare, the edge buffer ran 6 to 33 ps ahead of the data buffer and the edge samples left the
+* quarter period after the data samples that the model and the CDR assume. Each flop clock pin
+* counts as its Liberty capacitance, 2.8 fF. A subcircuit multiplier on the kit's flop is refused by
+* ngspice as signoff netlists it, and 23 real flops would slow the lane transient.
+xdummy_cke cke vss cap_cmim w=7.86u l=7.86u    $ 93 fF, 21 clock pins of the demuxes and div2 and 34 fF of wire
+xdummy_ckeb ckeb vss cap_cmim w=3.42u l=3.42u  $ 18 fF, the two ckb pins of the demux_f and 12 fF of wire
 
 * slicers; the edge slicers hold their trim at mid-code
 xd0 sp sn ckd td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 qd0 qd0b vdd vss slicer

@@ -86,11 +86,11 @@ The bench loads the buffers with the capacitors below.
 |---|---|---|
 | data ck | 126 fF | slicer D0, 21 flop clock pins of the four demuxes and div2 at 2.8 fF, 24 fF of wire inside the demuxes, 150 um of Metal2 at 0.2 fF/um |
 | data ckb | 53 fF | slicer D1, the ckb pins of the two demux_f, 12 fF of wire inside them, 100 um of Metal2 |
-| edge ck | 126 fF | slicer E0, 100 um of Metal2, 21 dummy flop clock pins and a 34 fF cap_cmim |
-| edge ckb | 53 fF | slicer E1, 100 um of Metal2, two dummy flop clock pins and a 12 fF cap_cmim |
+| edge ck | 126 fF | slicer E0, 100 um of Metal2 and a 93 fF cap_cmim (21 flop clock pins and 34 fF of wire) |
+| edge ckb | 53 fF | slicer E1, 100 um of Metal2 and an 18 fF cap_cmim (two flop clock pins and 12 fF of wire) |
 
-In the lane the edge buffer gets the data buffer's load from dummies, an sg13g2_dfrbp_1 with D held
-low (m=21 on cke, m=2 on ckeb) and a cap_cmim for the extra wire of the data clock. With equal
+In the lane the edge buffer gets the data buffer's load from a dummy cap_cmim on each output, sized
+for the flop clock pins at their Liberty capacitance and the extra wire of the data clock. With equal
 loads both buffers have the same delay, so the edge slicers decide a quarter period after the data
 slicers as the model assumes (doc/notes/edge-clock-load.md).
 

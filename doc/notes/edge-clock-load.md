@@ -23,16 +23,17 @@ picoseconds sooner after its clock.
 cke and ckeb now carry dummy loads in `cells/lane.spice` that bring them to the loads of ck and
 ckb:
 
-| net | dummies |
+| net | dummy |
 |---|---|
-| cke | sg13g2_dfrbp_1 with m=21 (the demux and div2 clock pins), 34 fF cap_cmim (demux wire and the extra 50 um of clock wire) |
-| ckeb | sg13g2_dfrbp_1 with m=2 (the ckb pins of the two demux_f), 12 fF cap_cmim (ckb wire in the demux_f) |
+| cke | 93 fF cap_cmim: 21 flop clock pins (the demuxes and div2) at 2.8 fF and 34 fF of demux wire and the extra 50 um of clock wire |
+| ckeb | 18 fF cap_cmim: the two ckb pins of the demux_f at 2.8 fF and 12 fF of ckb wire in the demux_f |
 
-The dummy flops hold D low with their reset released, so their clock pins load the buffer just as
-the real flops do. They all see the same inputs, so one instance with a multiplier stands for each
-group and costs the lane the simulation time of one flop. The wire difference is a cap_cmim,
-because the data clock's wire is an estimated capacitance too. The dummies add about 110 fF to the
-edge clock, switched at 1 GHz.
+The first fix used sg13g2_dfrbp_1 dummies with a multiplier (m=21 and m=2), which gave the figures
+below in the scratch runs. ngspice refused the multiplier on the kit's flop in the lane as signoff
+netlists it ("0 formal but 1 actual params"), and 23 separate flops would slow the lane transient,
+so the flop pins became part of the cap_cmim at their Liberty capacitance. A flop's clock pin is a
+gate, so its load varies a little along the edge, which the linear capacitor does not follow. The
+dummies add about 110 fF to the edge clock, switched at 1 GHz.
 
 `benches/pi.sp` now loads both buffers with the lane's loads, 126 fF on ck and 53 fF on ckb, in
 place of the older estimates of 72 fF and 41 fF.
