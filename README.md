@@ -4,9 +4,11 @@ Quelor is the receive slice of a short-wave fibre LAN receiver in IHP SG13G2 1.2
 the photodiode current of a 2 Gb/s NRZ signal and delivers rx_bits, eight bits at 500 MHz, on a
 recovered clock. A phantom-zero shunt-feedback TIA with a matched replica drives a three-stage
 postamplifier with an offset DAC. Four half-rate StrongARM slicers sample its output on clocks from
-two phase interpolators, and 1:2 demuxes with a divide-by-two hand the bits to the logic. The logic
-(deserialiser, calibration, CDR and PRBS7 checker) and the C++ model that trains the lane are the
-next parts to be built.
+two phase interpolators, and 1:2 demuxes with a divide-by-two hand the bits to the logic. The
+SystemVerilog logic deserialises them to 16-bit words at 125 MHz, calibrates the postamplifier DAC
+and the data-slicer trims on live data, recovers the clock with a bang-bang CDR on the interpolator
+codes and checks PRBS7. A C++ model around the Verilated logic trains the lane on parameters from
+block runs at each corner, and the transistor lane runs on the codes that the logic found there.
 
 ```
  PRBS7 -> laser edges -> fibre (Gaussian, -2 dB at 1 GHz) -> photodiode 0.5 pF -> bond 1 nH -> pad 150 fF + ESD
@@ -19,39 +21,71 @@ next parts to be built.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), run by `signoff run
-signoff/quelor.toml` in CI on a clean clone at the four corners of the specification (tt 1.2 V
-27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V -40 C). The lane's bit counts are what one
-transistor run compares, so they prove no low error rate.
+Every figure below comes from one `signoff run signoff/quelor.toml` in CI on a clean clone, at the
+four corners of the specification (tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V
+-40 C). The last column says whether a figure is from the schematic (no block is drawn yet), from
+the model on parameters from schematic block runs, or both. The lane's bit counts are what one
+noiseless transistor run compares, so they prove no low error rate, and the model's BER is an
+estimate under the noise and jitter that `doc/datasheet.md` states.
 
-| row | limit | tt | ss | ss_cold | ff | status |
+| row | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
-| PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 | met |
-| bits compared after settling | at least 254 | 262 | 262 | 262 | 262 | met |
-| lane energy, clock buffers included (pJ/bit) | at most 24 at tt | 11.12 | 9.64 | 9.15 | 12.76 | met |
-| inner eye at the slicer input (mV) | | 191 | 193 | 306 | 193 | printed |
-| eye agreement with the model (%) | at most 20 | | | | | pending, no model |
-| transimpedance (dBOhm) | at least 56 | 58.97 | 59.77 | 59.75 | 58.09 | met |
-| bandwidth (GHz) | at least 1.2 | 1.86 | 1.47 | 1.78 | 2.24 | met |
-| peaking (dB) | at most 1 | 0 | 0 | 0 | 0 | met |
-| input noise to 2 GHz (uA rms) | at most 0.7 | 0.506 | 0.574 | 0.440 | 0.445 | met |
-| interpolator INL (deg) | at most 20 | 1.82 | 3.31 | 3.21 | 4.24 | met |
-| interpolator reversals | 0 | 0 | 0 | 0 | 0 | met |
-| smallest interpolator step (ps) | at least 9 (project row) | 14.60 | 13.19 | 14.15 | 13.29 | met |
-| largest interpolator step (ps) | at most 25 (project row) | 16.68 | 17.80 | 17.81 | 19.08 | met |
-| demux output register setup margin (ps) | at least 0 (project row) | 428 | 168 | 176 | 607 | met |
-| DAC threshold at code 0 (mV at the TIA output) | at most -15 (project row) | -18.8 | -18.9 | -19.5 | -18.2 | met |
-| DAC threshold at code 255 (mV at the TIA output) | at least 80 (project row) | 93.9 | 100.2 | 88.8 | 87.1 | met |
-| smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.416 | 0.399 | 0.398 | 0.389 | met |
+| PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 | schematic |
+| bits compared after settling | at least 254 | 262 | 262 | 262 | 262 | schematic |
+| lane energy, clock buffers included (pJ/bit) | at most 24 at tt | 11.22 | 9.68 | 9.23 | 12.87 | schematic |
+| inner eye at the slicer input, lane (mV) |  | 184.8 | 186.2 | 291.2 | 176.5 | schematic |
+| inner eye at the slicer input, model with the codes held (mV) |  | 197.0 | 197.9 | 313.0 | 199.0 | model |
+| eye agreement, model against lane (%) | at most 20 | 6.62 | 6.29 | 7.46 | 12.79 | model and schematic |
+| model's predicted margin at the handed codes (mV) |  | 97.6 | 98.9 | 155.7 | 98.8 | model |
+| lane's data clock against the model's instant (ps) |  | -1.2 | -1.6 | 0.5 | 11.3 | schematic |
+| replayed data bits compared | at least 200 (project row) | 264 | 264 | 264 | 264 | schematic and logic |
+| replayed data errors | 0 (project rows) | 0 | 0 | 0 | 0 | schematic and logic |
+| replayed edge errors | 0 (project row) | 0 | 0 | 0 | 0 | schematic and logic |
+| codes from the logic: DAC |  | 62 | 62 | 69 | 62 | model |
+| codes from the logic: data interpolator |  | 9 | 1 | 62 | 14 | model |
+| codes from the logic: trim D0 |  | 31 | 36 | 38 | 31 | model |
+| codes from the logic: trim D1 |  | 32 | 36 | 38 | 31 | model |
+| transimpedance (dBOhm) | at least 56 | 58.97 | 59.77 | 59.75 | 58.09 | schematic |
+| bandwidth (GHz) | at least 1.2 | 1.86 | 1.47 | 1.78 | 2.24 | schematic |
+| peaking (dB) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | schematic |
+| input noise to 2 GHz (uA rms) | at most 0.7 | 0.513 | 0.582 | 0.450 | 0.451 | schematic |
+| residual offset after trim, worst of 8 samples (mV at the TIA output) | at most 0.8 | 0.198 | 0.171 | 0.171 | 0.300 | schematic |
+| interpolator INL (deg) | at most 20 | 1.83 | 3.30 | 3.22 | 4.21 | schematic |
+| interpolator reversals | 0 | 0 | 0 | 0 | 0 | schematic |
+| smallest interpolator step (ps) | at least 9 (project row) | 14.63 | 13.19 | 14.22 | 13.36 | schematic |
+| largest interpolator step (ps) | at most 25 (project row) | 16.72 | 17.77 | 17.90 | 19.07 | schematic |
+| demux output register setup margin (ps) | at least 0 (project row) | 428 | 168 | 176 | 607 | schematic |
+| DAC threshold at code 0 (mV at the TIA output) | at most -15 (project row) | -18.8 | -18.9 | -19.5 | -18.2 | schematic |
+| DAC threshold at code 255 (mV at the TIA output) | at least 80 (project row) | 94.3 | 99.4 | 88.1 | 88.8 | schematic |
+| smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.417 | 0.395 | 0.394 | 0.395 | schematic |
+| model's DAC table at code 0 (mV) | at most -15 (project row) | -17.6 | -17.8 | -18.4 | -17.0 | schematic |
+| model's DAC table at code 255 (mV) | at least 80 (project row) | 95.2 | 100.0 | 88.9 | 89.8 | schematic |
+| slicer trim step (mV a code) | 0.4 to 1.2 (project row) | 0.927 | 0.819 | 0.679 | 1.054 | schematic |
+| slicer trim at code 0 (mV) | at most -20 (project row) | -28.0 | -26.0 | -21.6 | -30.0 | schematic |
+| slicer trim at code 63 (mV) | at least 20 (project row) | 30.4 | 25.6 | 21.2 | 36.4 | schematic |
+| slicer decision for 5 mV (ps) | at most 350 at ss, 400 elsewhere (project rows) | 222 | 324 | 374 | 158 | schematic |
+| slicer kickback (mV) | at most 7.5 (project row) | 3.33 | 2.48 | 2.69 | 4.54 | schematic |
+| model errors in 10^6 bits, 12 uApp, 0.3 UIpp at 2 MHz, 100 ppm | 0 | 0 | 0 | 0 | 0 | model |
+| model bits checked | at least 10^6 | 1000000 | 1000000 | 1000000 | 1000000 | model |
+| model BER estimate at 16 uApp (stretch) | at most 1e-12 | 3.6e-37 | 1.2e-25 | 6.7e-45 | 8.5e-53 | model |
+| lock from reset, calibration included (us, stretch) | at most 20 | 15.19 | 15.19 | 16.57 | 15.27 | model |
 
-The lane's codes come from block runs at each corner by the procedure in `doc/lane.md`, not yet
-from the logic on the model. With the edge code equal to the data code (`make lane-edge`, tt) every
-E bit equalled its D bit in 262 compared bits. The eye at the slicer input at tt is in
-`doc/eye_tt.png` (from the same CI run's waveforms), and the fibre's loss in
-`doc/channel_loss.png` (from the stimulus model).
+The lane bench runs the model bench's block runs, asks the logic on the model for its codes with the
+lane's own stimulus, and then runs the whole transistor lane on them (`doc/lane.md`). The residual
+offset is the worst of eight mismatch samples at each corner, each trimmed by the logic on the model
+and measured on the same transistors (`doc/offset.md`). The logic bench (`make logic-bench`) passed
+all 34 of its cases with 8 time-outs flagged and no unknown output bit after reset (`doc/logic.md`).
+The eye at the slicer input at tt is in `doc/eye_tt.png` (from the same CI run's lane waveforms), the
+training sequence at tt in `doc/training_tt.png` (model), and the fibre's loss in
+`doc/channel_loss.png` (stimulus model). The crossed corners, run outside CI, are in
+`doc/crossed_corners.md`.
 
-Rows that are not met or not built yet (residual offset, the model, the logic and the flow) are
-listed in `signoff/pending` with their reasons, and CI prints that list.
+CPU seconds in this CI run, as each bench printed them: lane 1597 to 1698 a corner, model bench 146
+to 198 a corner, slicer bench 76 to 86 a corner, offset bench 85 to 220 a mismatch sample (3798 for
+all 32), logic bench 63. The plain ngspice decks print none (`signoff/pending`).
+
+What is not met or not built yet (the flow, the TIA layout and three shortfalls) is listed in
+`signoff/pending` with its reason, and CI prints that list.
 
 ## Using it
 

@@ -2,8 +2,10 @@
 
 Quelor's analog lane turns the photocurrent of a 2 Gb/s NRZ signal into rx_bits, eight bits at
 500 MHz, and the recovered clock clk500. It runs from one 1.2 V supply (1.14 to 1.26 V, -40 to
-85 C) and one 50 uA bias reference, and it takes 1 GHz I and Q clocks from the bench. Every figure
-on this page is from the schematic with estimated wire loads, because no block is drawn yet.
+85 C) and one 50 uA bias reference, and it takes 1 GHz I and Q clocks from the bench. The logic
+(`doc/logic.md`) trains it: it calibrates the DAC and both data-slicer trims on live data and runs a
+second-order bang-bang CDR on the interpolator codes. Every transistor figure on this page is from
+the schematic with estimated wire loads, because no block is drawn yet. Model figures say so.
 
 ## Ports of the lane (`cells/lane.spice`)
 
@@ -22,15 +24,18 @@ on this page is from the schematic with estimated wire loads, because no block i
 
 ## Performance
 
-The rows of the specification, with their figures at each corner, are in the README. The lane
-carries PRBS7 at 10 uApp on a 10 uA average with no error in 262 compared bits at tt, which is a
-functional result and no error rate.
+The rows of the specification, with their figures at each corner, are in the README. On the codes
+that the logic found on the model, the lane carries PRBS7 at 10 uApp on a 10 uA average with no
+error in 262 compared bits at each of the four corners (CI's signoff run), which is a functional
+result and no error rate. The model carries 10^6 bits at 12 uApp with 0.3 UIpp of sinusoidal jitter
+at 2 MHz and 100 ppm with no error at every corner, and locks from reset in 15.2 to 16.6 us.
 
 ## Supply current at tt
 
-The lane draws 11.1 pJ a bit at 2 Gb/s, 22.2 mW or 18.5 mA, against the specification's 24 pJ a
-bit (lane bench at tt, all supply current including the clock buffers). The split below comes from
-each block's own bench at tt, run by hand on the schematic, and the slicers' share is what remains.
+The lane draws 11.2 pJ a bit at 2 Gb/s, 22.4 mW or 18.7 mA, against the specification's 24 pJ a
+bit (lane bench at tt in CI's signoff run, all supply current including the clock buffers and the
+edge clock's dummy loads). The split below comes from each block's own bench at tt, run by hand on
+the schematic before the dummy loads went in, and the slicers' share is what remained then.
 
 | block | current (mA) | budget (mA) | from |
 |---|---|---|---|
@@ -51,8 +56,23 @@ instead of dropping a full diode voltage, the phantom-zero capacitor spans the w
 resistor, the series inductor at the photodiode is gone, and a quarter-scale replica sets the
 reference. `doc/tia.md` gives the reasons.
 
+## Model and its assumptions
+
+The C++ model (`doc/model.md`) carries the logic's loops over millions of bits with parameters from
+block runs at each corner. Its error counts and BER are estimates, and they hold only under these
+assumptions:
+
+| item | value | from |
+|---|---|---|
+| front-end noise, input-referred | 0.44 to 0.58 uA rms by corner | .noise of TIA and postamplifier, biased from the bias cell, with the photocurrent's shot noise (`doc/tia.md`) |
+| slicer's own noise | 0.5 mV rms at its input | assumption |
+| random sampling jitter | 2 ps rms | assumption |
+| sinusoidal jitter, frequency offset | 0.3 UIpp at 2 MHz, 100 ppm | the specification's jitter-tolerance case |
+
+Front-end noise is added ahead of the postamplifier's last stage, which limits, and the slicer's
+noise after it. The figures at each corner are in the README, from the model bench in CI.
+
 ## Not yet characterised
 
-Residual offset after trim under mismatch, the slicer's decision time on its own bench, the
-extracted TIA, and the model's sensitivity and jitter-tolerance curves. `signoff/pending` lists
-each with its reason.
+The extracted TIA, the logic through the OpenROAD flow, and the model's sensitivity and
+jitter-tolerance curves. `signoff/pending` lists each with its reason.
