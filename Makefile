@@ -5,7 +5,7 @@ CORNERS := tt ss ss_cold ff
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test lane lane-edge timing tia pi signoff params plots clean
+.PHONY: setup test lane lane-edge timing tia pi signoff params plots clean layout layout-plot tia-compare
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -86,6 +86,24 @@ slicer: setup
 OFFSET_CORNER ?= tt
 offset: setup model
 	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNER) --samples 8 -j 2
+
+# drawn blocks, written under build/gds for signoff
+PYTHON_EXE ?= python3
+layout: build/gds/tia.gds
+
+build/gds/tia.gds: layout/tia.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/tia.py $@
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/tia.gds doc/tia_layout.png
+
+# the TIA's figures on its schematic and on its extracted layout, at every corner
+tia-compare: layout
+	signoff run signoff/tia.toml --only drc,lvs,pex
+	signoff sim $(CONFIG) tia noise --corner tt,ss,ss_cold,ff --schematic -j 4 --out build/tia-compare/schematic
+	signoff sim $(CONFIG) tia noise --corner tt,ss,ss_cold,ff -j 4 --out build/tia-compare/extracted
+	$(PYTHON) tools/tia_compare.py build/tia-compare --report build/signoff/tia/report.json
 
 clean:
 	rm -rf build spec

@@ -10,8 +10,12 @@ cpad pad vss 150f
 xesd1 vdd pad vss diodevdd_2kv
 xesd2 vdd pad vss diodevss_2kv
 
-* TIA and the first postamplifier stage
-xtia pad out ref ib_tia vdd vss tia
+* TIA and the first postamplifier stage. The stage is included here as the TIA's load,
+* so that the TIA's own configuration, which lists the TIA alone, simulates the same deck.
+.include cells/pa_stage.spice
+* The TIA has its own supply source, so that its current is read apart from the stage's.
+xtia pad out ref ib_tia vdd_tia vss tia
+vtia vdd vdd_tia 0
 xpa ref out pa_p pa_n ib_pa vdd vss pa_stage first=1
 
 * stand-ins for the bias block's 50 uA outputs
@@ -23,6 +27,16 @@ vgnd vss 0 0
 
 .control
 set num_threads=1
+
+* levels and the TIA's supply current, its 50 uA bias input included
+op
+let out_v = v(out)
+let ref_v = v(ref)
+let supply_ma = (i(vtia) + 50e-6) * 1e3
+echo "out_v = $&out_v"
+echo "ref_v = $&ref_v"
+echo "supply_ma = $&supply_ma"
+
 ac dec 100 1meg 20g
 
 * Zt is taken on ref - out, the differential input the postamplifier sees, so any
