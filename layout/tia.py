@@ -113,9 +113,9 @@ class Mos:
                 low, high = band
             drains = self.columns[1::2]
             for column in drains:
-                box = self.box('m1', column - 0.145, low, column + 0.145, high)
+                box = self.box('m1', column - 0.105, low, column + 0.105, high)
                 cut_array('v1', box.left, box.bottom, box.right, box.top)
-            self.strap = self.box('m2', drains[0] - 0.145, low, drains[-1] + 0.145, high)
+            self.strap = self.box('m2', drains[0] - 0.105, low, drains[-1] + 0.105, high)
 
         # poly bar, contacts and the gate strap
         centres = [x + 0.34 + length / 2 + i * self.pitch for i in range(fingers)]
@@ -159,9 +159,11 @@ def capacitor(side, x, y):
 
 
 # core rows: main devices end at the bias channel, replicas start after it
-# The straps of the 4 um rows cover only the middle 2 um of the fingers. That keeps M2 off most
-# of the opposite terminal's columns, which is wiring capacitance on tail, casc and stage1.
-BAND = (1.0, 3.0)
+# The straps of the 4 um rows and of MSRC cover only the middle 0.8 um of the fingers, with
+# drain pads no wider than Via1 needs. Strap over the other terminal's columns is wiring
+# capacitance on tail, casc, stage1 and out. The tail straps are tied every 4 um, so no
+# segment of them carries much current.
+BAND = (1.6, 2.4)
 CHANNEL, REPLICA = 64.0, 70.0
 BASE = 38.0
 TAIL_B = BASE + 1.5
@@ -225,9 +227,10 @@ dev['MDCAS'] = Mos('nmos', 2.4, 0.13, 1, 56.0, BIAS)
 
 # PMOS block: one well, sources on the ntap ring
 PMOS_A, PMOS_B = 82.2, 88.2
-dev.update(row([('MSRC', 'pmos', 4, 0.26, 24, {'gap': 6.0}), ('MPDIODE', 'pmos', 4, 0.26, 2, {}),
-                ('MPCAS', 'pmos', 4, 0.26, 2, {}), ('MPSINK', 'pmos', 4, 0.26, 2, {'gap': 6.0}),
-                ('MSRC_R', 'pmos', 4, 0.26, 6, {})], 24.0, PMOS_A, True, bus=1.4))
+dev.update(row([('MSRC', 'pmos', 4, 0.26, 24, {'gap': 6.0, 'band': BAND}),
+                ('MPDIODE', 'pmos', 4, 0.26, 2, {}), ('MPCAS', 'pmos', 4, 0.26, 2, {}),
+                ('MPSINK', 'pmos', 4, 0.26, 2, {'gap': 6.0}),
+                ('MSRC_R', 'pmos', 4, 0.26, 6, {'band': BAND})], 24.0, PMOS_A, True, bus=1.4))
 dev['MDEC_PB'] = Mos('pmos', 10, 3.0, 10, 27.0, PMOS_B, flip=True, bus=1.4, strap=False)
 WELL = db.DBox(21.5, PMOS_A - 2.08, 64.24, PMOS_B + 10 + 2.1)
 rect('nwell', WELL.left, WELL.bottom, WELL.right, WELL.top)
@@ -253,7 +256,7 @@ res = {
 }
 capacitor(8.8, 5.0, 67.2)
 capacitor(4.4, 87.0, 72.0)
-capacitor(12, 86.5, 58.0)
+capacitor(12, 72.0, 86.5)
 capacitor(36.5, 1.6, 1.6)
 
 # ptap rings around the input pairs (the row buses close them below, the sink rows above)
@@ -349,20 +352,27 @@ rect('m4', 25.8, 25.9, 26.4, head.top)
 via('m1', 'm4', head.left - 0.14, head.bottom, head.right + 0.16, head.top)
 
 # tail: three straps tied by Metal3 columns
-rect('m2', 29.4, 54.1, 31.1, 56.1)
-for x in (37.0, 41.0, 45.0, 49.0, 53.0, 57.0, 61.0):
-    rect('m3', x - 0.4, 40.5, x + 0.4, 56.1)
-    for low, high in ((40.5, 42.5), (46.5, 48.5), (54.1, 56.1)):
-        via('m2', 'm3', x - 0.4, low, x + 0.4, high)
-rect('m2', 77.9, 54.1, 79.6, 56.1)
-for x in (71.0, 74.0):
-    rect('m3', x - 0.4, 40.5, x + 0.4, 56.1)
-    for low, high in ((40.5, 42.5), (46.5, 48.5), (54.1, 56.1)):
+def strap_span(name):
+    strap = dev[name].strap
+    return strap.bottom, strap.top
+
+
+def join_straps(left, right):
+    rect('m2', dev[left].strap.right - 0.3, dev[left].strap.bottom, dev[right].strap.left + 0.3,
+         dev[left].strap.top)
+
+
+TIES = [strap_span(name) for name in ('MTAIL_B', 'MTAIL_A', 'MCD')]
+join_straps('MCG', 'MCD')
+join_straps('MCD_R', 'MCG_R')
+for x in (37.0, 41.0, 45.0, 49.0, 53.0, 57.0, 61.0, 71.0, 74.0):
+    rect('m3', x - 0.4, TIES[0][0], x + 0.4, TIES[2][1])
+    for low, high in TIES:
         via('m2', 'm3', x - 0.4, low, x + 0.4, high)
 
 # casc: input pair drain to cascode source
-rect('m2', 48.4, 60.9, 51.5, 62.9)
-rect('m2', 72.8, 60.9, 75.9, 62.9)
+join_straps('MIN', 'MCAS')
+join_straps('MCAS_R', 'MIN_R')
 
 # stage1: cascode drain, follower gate, R1
 rect('m1', 51.0, 57.38, 63.5, 59.6)
@@ -417,12 +427,10 @@ via('m1', 'm5', 1.9, 33.05, 2.87, 33.95)
 rect('m1', 77.98, 38.0, 80.6, 39.2)
 rect('m1', 78.62, 49.8, 80.6, 51.0)
 rect('m1', 77.2, 65.2, 80.6, 66.4)
-rect('m3', 79.2, 0.3, 80.6, 65.9)
+rect('m3', 79.2, 0.3, 80.6, 87.0)
 for low, high in ((0.3, 0.9), (38.3, 38.9), (50.1, 50.7), (58.7, 59.3), (65.5, 66.1)):
     via('m1', 'm3', 79.2, low, 80.6, high)
-via('m3', 'm4', 79.6, 59.7, 80.2, 60.3)
-rect('m4', 79.6, 59.7, 86.8, 60.3)
-via('m4', 'm5', 86.0, 59.6, 86.8, 60.4)
+via('m3', 'm5', 79.3, 86.2, 80.5, 87.0)
 
 # in: MIN gate, RF, CF top plate
 via('m1', 'm2', 18.2, 64.18, 18.7, 64.52)
@@ -465,11 +473,13 @@ rect('m2', 29.5, 69.6, 37.8, 70.4)
 rect('m2', 36.98, 66.95, 37.8, 70.4)
 
 # replica: in_r on the capacitor plates, MIN_R gate and RF_R
-rect('tm1', 87.5, 69.6, 90.9, 72.5)
-rect('tm1', 83.3, 62.0, 87.2, 63.64)
-via('m5', 'tm1', 83.3, 62.0, 84.94, 63.64)
-via('m2', 'm5', 83.8, 62.5, 84.4, 63.1)
-rect('m2', 83.8, 62.5, 84.4, 76.8)
+rect('tm1', 87.5, 76.0, 89.14, 91.64)
+rect('tm1', 83.3, 90.0, 89.14, 91.64)
+rect('tm1', 77.0, 83.3, 78.64, 87.2)
+via('m5', 'tm1', 77.0, 83.3, 78.64, 84.94)
+via('m2', 'm5', 77.5, 83.8, 78.1, 84.4)
+rect('m2', 77.5, 83.8, 84.4, 84.4)
+rect('m2', 83.8, 64.1, 84.4, 84.4)
 via('m1', 'm2', 82.8, 64.18, 83.3, 64.52)
 rect('m2', 82.8, 64.1, 84.4, 64.6)
 via('m1', 'm2', 80.7, 76.28, 81.3, 76.58)
@@ -495,6 +505,7 @@ via('m1', 'm2', 78.45, d.gate.bottom, 78.85, d.gate.top)
 via('m3', 'm4', 85.0, 82.6, 85.6, 83.2)
 rect('m4', 59.4, 82.6, 85.6, 83.2)
 via('m2', 'm4', 59.4, 82.6, 60.0, 83.2)
+rect('m2', 59.4, 82.6, 60.0, dev['MSRC_R'].strap.bottom)
 
 # replica: tap_r
 rect('m1', 79.2, 67.07, 83.48, 67.37)
