@@ -70,7 +70,7 @@ def model_codes(lane):
         lines.append(line)
 
     items = frontend.model_parameters(lane, report=report)
-    params = modelrun.write_parameters(items, [lane.folder / "params.txt"])
+    params = modelrun.write_parameters(items, [lane.folder / "params.txt"], lane.source)
     found = modelrun.run("codes", ["--params", params], CODE_FIGURES)
     codes = {"dac": int(found["dac_code"]), "pi": int(found["pi_data_code"]),
              "trim0": int(found["trim_d0"]), "trim1": int(found["trim_d1"])}

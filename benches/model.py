@@ -27,7 +27,7 @@ def main():
     paths = [runner.folder / "params.txt"]
     if args.write_params:
         paths.append(args.write_params if args.write_params.is_absolute() else ROOT / args.write_params)
-    params = modelrun.write_parameters(frontend.model_parameters(runner), paths)
+    params = modelrun.write_parameters(frontend.model_parameters(runner), paths, runner.source)
 
     if not args.params_only:
         jitter = modelrun.run("run", ["--params", params, *JITTER_RUN], ["errors", "bits"])

@@ -58,9 +58,9 @@ def run(mode, arguments=(), want=(), program=MODEL):
     return figures
 
 
-def write_parameters(items, paths):
+def write_parameters(items, paths, source="schematic"):
     """The parameter file of items, written to every path; the first path is returned."""
-    text = frontend.parameter_text(items)
+    text = frontend.parameter_text(items, source)
     for path in paths:
         path = pathlib.Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -36,6 +36,18 @@ def subcircuits(text):
     return blocks
 
 
+def extracted_cells(text):
+    """Cells of a signoff netlist that came from a layout, by their '* NAME, extracted' title line."""
+    return sorted({name.lower() for name in re.findall(r"^\*\s*(\w+), extracted\b", text, re.M)})
+
+
+def netlist_source(cells):
+    """Where a run's blocks come from, in the words of the parameter file's header."""
+    if not cells:
+        return "schematic"
+    return "extracted " + ", ".join(cells) + ", schematic elsewhere"
+
+
 class Runner:
     """Writes and runs decks in the corner's run folder, with the cells signoff gave."""
 
@@ -46,6 +58,7 @@ class Runner:
         self.corner = env["SIGNOFF_CORNER"]
         netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
         cells = subcircuits(netlist)
+        self.source = netlist_source(extracted_cells(netlist))
         for name in standins:
             if name not in cells:
                 raise BenchError(f"no cell {name} to stand in for")
