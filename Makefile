@@ -34,9 +34,15 @@ signoff: setup
 	signoff run $(CONFIG)
 
 # the model's parameter sets from block runs at every corner, two corners at a time
+# The model bench stops after the block runs, so signoff reports its model rows as not measured
+# and exits non-zero. The target checks for a fresh parameter file instead.
 params: setup
-	printf '%s\n' $(CORNERS) | xargs -P 2 -I{} signoff sim $(CONFIG) model --corner {} --out build/params-{} \
-	  -D model_case="--params-only --write-params=model/params/{}.txt"
+	mkdir -p build
+	printf '%s\n' $(CORNERS) | xargs -P 2 -I{} sh -c 'rm -f build/params-{}.txt; \
+	  signoff sim $(CONFIG) model --corner {} --out build/params-{} \
+	  -D model_case="--params-only --write-params=build/params-{}.txt" >build/params-{}.log; \
+	  test -s build/params-{}.txt || { echo "no parameters at {}: build/params-{}.log"; exit 1; }'
+	for corner in $(CORNERS); do cp build/params-$$corner.txt model/params/$$corner.txt; done
 
 plots: setup
 	$(PYTHON) tools/plot_channel.py doc/channel_loss.png
@@ -96,7 +102,7 @@ build/gds/tia.gds: layout/tia.py
 	$(PYTHON_EXE) layout/tia.py $@
 
 layout-plot: layout
-	$(PYTHON_EXE) tools/plot_layout.py build/gds/tia.gds doc/tia_layout.png
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/tia.gds doc/tia_layout.png --width 600
 
 # the TIA's figures on its schematic and on its extracted layout, at every corner
 tia-compare: layout

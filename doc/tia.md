@@ -96,7 +96,7 @@ tracks VGS.
 The replica is new. It gives the postamplifier a dark level that tracks the main output over
 process, supply and temperature, and it needs CIN_R because it has no photodiode of its own.
 
-## Results
+## Schematic results
 
 The figures below come from the hand-run schematic deck, which is `benches/tia.sp` behind the
 corner header with `cells/tia.spice` included. The load is a 30 fF estimate on `out` and `ref` in
@@ -114,6 +114,66 @@ Supply currents are those of the main amplifier, the replica and the bias branch
 With no light, `ref` sits 1.2 mV below `out` at tt, which the postamplifier DAC takes out with
 the rest of the dark level. The input-referred noise of the TIA alone, integrated to 2 GHz, is
 0.43 uA rms at tt and 0.48 uA rms at ss.
+
+## Layout
+
+`layout/tia.py` draws the cell from the kit's PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) and
+hand-placed wires, and `make layout` writes it to `build/gds/tia.gds`. The cell is 9147 um2, about
+91 by 100 um (`doc/tia_layout.png`, made by `make layout-plot` from the built GDS).
+
+![TIA layout](tia_layout.png)
+
+The main amplifier sits on the left and the replica on the right, row for row, in the same
+orientation and from the same unit fingers (4 um fingers for the input, cascode, follower and tail
+devices, 1 um at 1 um length for the sinks). The five bias lines run on Metal3 down a channel
+between the two halves, so each mirror gate is reached from the same side. MTAIL is two cells of 50
+fingers and MTAIL_R 13 plus 12 fingers, which LVS merges into the schematic's devices. A ptap ring
+on vss surrounds MIN and MIN_R, and an ntap ring on vdd surrounds the one NWell that holds every
+PMOS device. The decaps sit along the bottom edge beside the ends of the bias lines they
+decouple, and CLP's 2 pF is stacked over them.
+
+The input node is short. It joins the MIN gate bar, RF's lower head and CF's top plate on Metal2
+and TopMetal1 and stays away from the supply rails. CF sits beside RF and RSHIFT with its
+top plate on `in` and its Metal5 bottom plate on `out`, as in the schematic. Extraction puts 21 fF
+on `in`, 42 fF on `out`, 35 fF on `stage1`, 100 fF on `tail` and 14 fF on `ref`, 740 fF of
+wiring in all.
+
+Most of the capacitance on `tail`, `stage1` and `casc` is the drain strap of each wide device lying
+over its own source columns. The straps of the 4 um rows therefore cover only the middle 0.8 um of
+the fingers. That took the peaking at ff from 0.76 dB on the first layout to 0.64 dB. What is left
+is mostly the Metal1 columns that the PCells draw themselves, so a further cut would need other
+device sizes (`doc/notes/tia-layout-ff-peaking.md`).
+
+`signoff run signoff/tia.toml` checks the cell on its own: no error in the kit's KLayout DRC deck
+(antenna and density rules are not run on a cell), an LVS match of all 44 devices and 6 ports,
+and the bench's transimpedance on the extracted netlist at the four corners. The planted fault
+`tests/faults/tia_layout_cf_top_open.patch` leaves out the TopMetal1 strap from CF to `in`, and
+LVS finds the floating plate. In `signoff/quelor.toml` the TIA has its layout key, so every row
+that uses it, the lane included, simulates the extracted netlist.
+
+## Schematic against extracted layout
+
+Made by `make tia-compare`, which runs the tia and noise benches of `signoff/quelor.toml` at each
+corner with `--schematic` and without, and prints this table. Both columns load the TIA with the
+first postamplifier stage (tia bench) or the whole postamplifier (noise bench), on the schematic.
+The supply current counts the 50 uA into `ib`.
+
+| figure | tt sch / ext | ss sch / ext | ss_cold sch / ext | ff sch / ext |
+|---|---|---|---|---|
+| transimpedance (dBOhm) | 58.97 / 58.97 | 59.77 / 59.77 | 59.75 / 59.75 | 58.09 / 58.09 |
+| bandwidth (GHz) | 1.86 / 1.79 | 1.47 / 1.48 | 1.78 / 1.72 | 2.24 / 2.10 |
+| peaking (dB) | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.64 |
+| input noise (uA rms) | 0.513 / 0.528 | 0.582 / 0.611 | 0.450 / 0.465 | 0.451 / 0.458 |
+| out level (V) | 0.701 / 0.701 | 0.715 / 0.715 | 0.769 / 0.769 | 0.690 / 0.690 |
+| ref level (V) | 0.709 / 0.709 | 0.723 / 0.723 | 0.778 / 0.778 | 0.697 / 0.697 |
+| supply current (mA) | 5.77 / 5.77 | 5.21 / 5.21 | 4.83 / 4.83 | 6.32 / 6.32 |
+
+Cell area 9147 um2, wiring capacitance 740 fF (extracted).
+
+The levels and currents do not move, because extraction adds capacitance only. The wiring
+capacitance on the second stage costs 4 to 6 % of bandwidth at tt, ss_cold and ff and gives the
+0.64 dB of peaking at ff, which leaves 0.36 dB to the specification's 1 dB. The noise at ss
+rises by 5 %, to 0.611 uA rms against 0.7.
 
 ## Noise
 
@@ -155,7 +215,8 @@ CF is the most sensitive size, and its best value depends on the load on `out`. 
 stage as load damps the loop less than the 30 fF estimate at ff and more at ss, so CF is set a
 little above the best value for 30 fF. With 20 % less area the peaking at ff rises to 0.4 dB with
 the 30 fF estimate and to 1.1 to 1.6 dB with a postamplifier stage. With 20 % more area the
-bandwidth at ss falls to 1.1 GHz and 1.3 to 1.4 GHz for the same loads. The drawn
-capacitor and the wiring on `out` must therefore be checked on the extracted netlist. Without CF
-the response peaks by 6 to 13 dB at every corner, which is what
-`tests/faults/tia_no_phantom_zero.patch` relies on.
+bandwidth at ss falls to 1.1 GHz and 1.3 to 1.4 GHz for the same loads. On the extracted
+layout the wiring on the second stage brings the peaking at ff to 0.64 dB, so CF must not be cut
+without a new extraction. Without CF the response peaks by 6 to 13 dB at every corner, which is
+what `tests/faults/tia_no_phantom_zero.patch` relies on. It drops CF from the schematic and the
+layout together, so that LVS still matches and the peaking row sees the extracted loop.
