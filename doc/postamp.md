@@ -53,7 +53,9 @@ The reference current goes into a 10-unit NMOS diode (4/8 um units, 0.43 V at tt
 The DAC figures in the second table were taken again after the DAC's start-up device went in
 and the bench took its bias from the bias cell (`doc/notes/pa-dac-startup-loop.md`), with
 `signoff sim signoff/quelor.toml postamp` at each corner. The first table is from before that
-change. The figures below come from `benches/postamp.sp` run by hand on the schematic netlists, with the corner's model header, the three cells and `cells/tia.spice` in front of it (`postamp_<corner>.sp` in the scratch run folder). The TIA drives stage 1 at 10 uA of average light, so the input common mode is the TIA's own. The threshold of each code is read where the output rises through zero in one nested DC sweep (an offset source in series with the TIA output, inside the code sweep), and gain and bandwidth are taken with the output balanced at code 40.
+change. The figures below come from `benches/postamp.sp` run by hand on the schematic netlists, with the corner's model header, the three cells and `cells/tia.spice` in front of it (`postamp_<corner>.sp` in the scratch run folder). The TIA drives stage 1 at 10 uA of average light, so the input common mode is the TIA's own. The threshold of each code was then read where the output rises through zero in one nested DC sweep (an offset source in series with the TIA output, inside the code sweep), and gain and bandwidth are taken with the output balanced at code 40.
+
+Since the TIA is drawn, the bench sees its extracted netlist, whose 450 finger devices made the nested sweep take over 30 minutes at ss_cold. The bench now reads the end codes with a short nested sweep, then walks every code with six inputs at 3 mV about the line through them, in one serpentine sweep of an index. During both sweeps the postamplifier's inputs are held at the TIA's own levels from the first operating point and the TIA is switched off, and the TIA drives stage 1 again for the gain and bandwidth. The DAC figures agree with the nested sweep's within 5 uV at tt, ss and ff (`doc/notes/postamp-bench-extracted-tia.md`).
 
 | corner | gain (dB) | bandwidth (GHz) | peaking (dB) | input CM (V) | output CM (V) | supply (mA) |
 |---|---|---|---|---|---|---|
