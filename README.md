@@ -21,76 +21,81 @@ block runs at each corner, and the transistor lane runs on the codes that the lo
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/quelor.toml` in CI on a clean clone, at the
+Every figure below comes from `signoff sim` runs of the benches of `signoff/quelor.toml` at the
 four corners of the specification (tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V
--40 C). The last column says whether a figure is from the schematic (no block is drawn yet), from
-the model on parameters from schematic block runs, or both. The lane's bit counts are what one
-noiseless transistor run compares, so they prove no low error rate, and the model's BER is an
-estimate under the noise and jitter that `doc/datasheet.md` states.
+-40 C), on the netlists of this commit. The TIA and its replica are simulated from their extracted
+layout (capacitance only) and every other block from its schematic with estimated wire loads. The
+last column says which. Model figures come from the model on parameters from those block runs. The
+lane's bit counts are what one noiseless transistor run compares, so they prove no low error rate,
+and the model's BER is an estimate under the noise and jitter that `doc/datasheet.md` states.
 
 | row | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
-| PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 | schematic |
-| bits compared after settling | at least 254 | 262 | 262 | 262 | 262 | schematic |
-| lane energy, clock buffers included (pJ/bit) | at most 24 at tt | 11.22 | 9.68 | 9.23 | 12.87 | schematic |
-| inner eye at the slicer input, lane (mV) |  | 184.8 | 186.2 | 291.2 | 176.5 | schematic |
-| inner eye at the slicer input, model with the codes held (mV) |  | 197.0 | 197.9 | 313.0 | 199.0 | model |
-| eye agreement, model against lane (%) | at most 20 | 6.62 | 6.29 | 7.46 | 12.79 | model and schematic |
-| model's predicted margin at the handed codes (mV) |  | 97.6 | 98.9 | 155.7 | 98.8 | model |
-| lane's data clock against the model's instant (ps) |  | -1.2 | -1.6 | 0.5 | 11.3 | schematic |
-| replayed data bits compared | at least 200 (project row) | 264 | 264 | 264 | 264 | schematic and logic |
-| replayed data errors | 0 (project rows) | 0 | 0 | 0 | 0 | schematic and logic |
-| replayed edge errors | 0 (project row) | 0 | 0 | 0 | 0 | schematic and logic |
+| PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 | extracted TIA |
+| bits compared after settling | at least 254 | 262 | 262 | 262 | 262 | extracted TIA |
+| lane energy, clock buffers included (pJ/bit) | at most 24 at tt | 11.22 | 9.70 | 9.23 | 12.87 | extracted TIA |
+| inner eye at the slicer input, lane (mV) |  | 197.8 | 197.8 | 311.0 | 188.6 | extracted TIA |
+| inner eye at the slicer input, model with the codes held (mV) |  | 204.2 | 211.7 | 313.0 | 202.0 | model |
+| eye agreement, model against lane (%) | at most 20 | 3.25 | 7.04 | 0.62 | 7.10 | model and extracted TIA |
+| model's predicted margin at the handed codes (mV) |  | 101.4 | 105.0 | 156.2 | 99.7 | model |
+| lane's data clock against the model's instant (ps) |  | 0.3 | -2.3 | 0.5 | 11.3 | extracted TIA |
+| replayed data bits compared | at least 200 (project row) | 264 | 264 | 264 | 264 | extracted TIA and logic |
+| replayed data errors | 0 (project rows) | 0 | 0 | 0 | 0 | extracted TIA and logic |
+| replayed edge errors | 0 (project row) | 0 | 0 | 0 | 0 | extracted TIA and logic |
 | codes from the logic: DAC |  | 62 | 62 | 69 | 62 | model |
-| codes from the logic: data interpolator |  | 9 | 1 | 62 | 14 | model |
-| codes from the logic: trim D0 |  | 31 | 36 | 38 | 31 | model |
-| codes from the logic: trim D1 |  | 32 | 36 | 38 | 31 | model |
-| transimpedance (dBOhm) | at least 56 | 58.97 | 59.77 | 59.75 | 58.09 | schematic |
-| bandwidth (GHz) | at least 1.2 | 1.86 | 1.47 | 1.78 | 2.24 | schematic |
-| peaking (dB) | at most 1 | 0.00 | 0.00 | 0.00 | 0.00 | schematic |
-| input noise to 2 GHz (uA rms) | at most 0.7 | 0.513 | 0.582 | 0.450 | 0.451 | schematic |
-| residual offset after trim, worst of 8 samples (mV at the TIA output) | at most 0.8 | 0.198 | 0.171 | 0.171 | 0.300 | schematic |
+| codes from the logic: data interpolator |  | 10 | 2 | 63 | 14 | model |
+| codes from the logic: trim D0 |  | 31 | 37 | 37 | 29 | model |
+| codes from the logic: trim D1 |  | 33 | 37 | 36 | 29 | model |
+| transimpedance (dBOhm) | at least 56 | 58.97 | 59.77 | 59.75 | 58.09 | extracted TIA |
+| bandwidth (GHz) | at least 1.2 | 1.79 | 1.48 | 1.72 | 2.10 | extracted TIA |
+| peaking (dB) | at most 1 | 0.00 | 0.00 | 0.00 | 0.64 | extracted TIA |
+| input noise to 2 GHz (uA rms) | at most 0.7 | 0.528 | 0.611 | 0.465 | 0.458 | extracted TIA |
+| residual offset after trim, worst of 8 samples (mV at the TIA output) | at most 0.8 | 0.198 | 0.268 | 0.195 | 0.402 | extracted TIA |
 | interpolator INL (deg) | at most 20 | 1.83 | 3.30 | 3.22 | 4.21 | schematic |
 | interpolator reversals | 0 | 0 | 0 | 0 | 0 | schematic |
 | smallest interpolator step (ps) | at least 9 (project row) | 14.63 | 13.19 | 14.22 | 13.36 | schematic |
 | largest interpolator step (ps) | at most 25 (project row) | 16.72 | 17.77 | 17.90 | 19.07 | schematic |
 | demux output register setup margin (ps) | at least 0 (project row) | 428 | 168 | 176 | 607 | schematic |
-| DAC threshold at code 0 (mV at the TIA output) | at most -15 (project row) | -18.8 | -18.9 | -19.5 | -18.2 | schematic |
-| DAC threshold at code 255 (mV at the TIA output) | at least 80 (project row) | 94.3 | 99.4 | 88.1 | 88.8 | schematic |
-| smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.417 | 0.395 | 0.394 | 0.395 | schematic |
-| model's DAC table at code 0 (mV) | at most -15 (project row) | -17.6 | -17.8 | -18.4 | -17.0 | schematic |
-| model's DAC table at code 255 (mV) | at least 80 (project row) | 95.2 | 100.0 | 88.9 | 89.8 | schematic |
-| slicer trim step (mV a code) | 0.4 to 1.2 (project row) | 0.927 | 0.819 | 0.679 | 1.054 | schematic |
-| slicer trim at code 0 (mV) | at most -20 (project row) | -28.0 | -26.0 | -21.6 | -30.0 | schematic |
-| slicer trim at code 63 (mV) | at least 20 (project row) | 30.4 | 25.6 | 21.2 | 36.4 | schematic |
-| slicer decision for 5 mV (ps) | at most 350 at ss, 400 elsewhere (project rows) | 222 | 324 | 374 | 158 | schematic |
-| slicer kickback (mV) | at most 7.5 (project row) | 3.33 | 2.48 | 2.69 | 4.54 | schematic |
+| DAC threshold at code 0 (mV at the TIA output) | at most -15 (project row) | -18.8 | -18.9 | -19.5 | -18.2 | extracted TIA |
+| DAC threshold at code 255 (mV at the TIA output) | at least 80 (project row) | 94.3 | 99.4 | 88.1 | 88.8 | extracted TIA |
+| smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.417 | 0.395 | 0.395 | 0.395 | extracted TIA |
+| model's DAC table at code 0 (mV) | at most -15 (project row) | -17.6 | -17.8 | -18.4 | -17.0 | extracted TIA |
+| model's DAC table at code 255 (mV) | at least 80 (project row) | 95.2 | 100.1 | 88.9 | 89.8 | extracted TIA |
+| slicer trim step (mV a code) | 0.4 to 1.2 (project row) | 0.927 | 0.819 | 0.679 | 1.054 | extracted TIA |
+| slicer trim at code 0 (mV) | at most -20 (project row) | -28.0 | -26.0 | -21.6 | -30.0 | extracted TIA |
+| slicer trim at code 63 (mV) | at least 20 (project row) | 30.4 | 25.6 | 21.2 | 36.4 | extracted TIA |
+| slicer decision for 5 mV (ps) | at most 350 at ss, 400 elsewhere (project rows) | 222 | 324 | 374 | 158 | extracted TIA |
+| slicer kickback (mV) | at most 7.5 (project row) | 3.33 | 2.48 | 2.69 | 4.54 | extracted TIA |
 | model errors in 10^6 bits, 12 uApp, 0.3 UIpp at 2 MHz, 100 ppm | 0 | 0 | 0 | 0 | 0 | model |
 | model bits checked | at least 10^6 | 1000000 | 1000000 | 1000000 | 1000000 | model |
-| model BER estimate at 16 uApp (stretch) | at most 1e-12 | 3.6e-37 | 1.2e-25 | 6.7e-45 | 8.5e-53 | model |
-| lock from reset, calibration included (us, stretch) | at most 20 | 15.19 | 15.19 | 16.57 | 15.27 | model |
+| model BER estimate at 16 uApp (stretch) | at most 1e-12 | 1.1e-35 | 7.0e-25 | 1.4e-45 | 1.6e-51 | model |
+| lock from reset, calibration included (us, stretch) | at most 20 | 15.19 | 15.19 | 15.19 | 15.27 | model |
 
 The lane bench runs the model bench's block runs, asks the logic on the model for its codes with the
 lane's own stimulus, and then runs the whole transistor lane on them (`doc/lane.md`). The residual
 offset is the worst of eight mismatch samples at each corner, each trimmed by the logic on the model
-and measured on the same transistors (`doc/offset.md`). The logic bench (`make logic-bench`) passed
-all 34 of its cases with 8 time-outs flagged and no unknown output bit after reset (`doc/logic.md`).
-The eye at the slicer input at tt is in `doc/eye_tt.png` (from the same CI run's lane waveforms), the
-training sequence at tt in `doc/training_tt.png` (model), and the fibre's loss in
-`doc/channel_loss.png` (stimulus model). The crossed corners, run outside CI, are in
+and measured on the same transistors (`doc/offset.md`). The slicer bench takes its input common mode
+from the front end, so its rows name the extracted TIA too. The TIA on its schematic against its
+extracted layout, with the cell's area and wiring, is in `doc/tia.md`, and its layout in
+`doc/tia_layout.png`. `signoff/tia.toml` signs the cell off on its own (DRC, LVS and the
+transimpedance at the four corners). The logic bench (`make logic-bench`) passed all 34 of its cases
+with 8 time-outs flagged and no unknown output bit after reset (`doc/logic.md`). The eye at the
+slicer input at tt is in `doc/eye_tt.png` (from the lane run above), the training sequence at tt in
+`doc/training_tt.png` (model), and the fibre's loss in `doc/channel_loss.png` (stimulus model). The
+crossed corners, run on the schematic before the TIA was drawn and outside CI, are in
 `doc/crossed_corners.md`.
 
-CPU seconds in this CI run, as each bench printed them: lane 1597 to 1698 a corner, model bench 146
-to 198 a corner, slicer bench 76 to 86 a corner, offset bench 85 to 220 a mismatch sample (3798 for
-all 32), logic bench 63. The plain ngspice decks print none (`signoff/pending`).
+CPU seconds in these runs, as each bench printed them: lane 1478 to 1802 a corner, model bench
+157 to 375 a corner, slicer bench 70 to 76 a corner, offset bench 137 to 389 a mismatch
+sample (5961 for all 32). The plain ngspice decks print none (`signoff/pending`).
 
-What is not met or not built yet (the flow, the TIA layout and three shortfalls) is listed in
-`signoff/pending` with its reason, and CI prints that list.
+What is not met or not built yet (the flow and three shortfalls) is listed in `signoff/pending`
+with its reason, and CI prints that list.
 
 ## Using it
 
 The machine needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Verilator, Icarus Verilog, Yosys
-(with read_slang), g++ and signoff. `.ci/run` installs the missing compilers and simulators from
+(with read_slang), g++, a Python with KLayout's module (`PYTHON_EXE`) and signoff. `.ci/run` installs the missing compilers and simulators from
 Debian's packages.
 
 | command | what it does |
@@ -100,7 +105,8 @@ Debian's packages.
 | `make model` | builds `build/model/quelor_model` and `build/model/logic_bench` |
 | `make logic-bench` | the logic's self-checking bench around the model with every corner's parameter set, then the Icarus reset test |
 | `make lane` | the whole transistor lane at tt, with its block runs and the codes the logic found on the model (about 25 CPU minutes) |
-| `make signoff` | the whole sign-off, as CI runs it |
+| `make layout` | draws the TIA and its replica with `layout/tia.py` into `build/gds/tia.gds`, which signoff extracts |
+| `make signoff` | the whole sign-off of the lane, as CI runs it |
 
 Other targets: `make params` (the model's parameter sets in `model/params/` from block runs at the
 four corners, about six minutes on two cores, to be run again whenever a cell changes),
@@ -108,21 +114,24 @@ four corners, about six minutes on two cores, to be run again whenever a cell ch
 data code, where every E bit must equal its D bit), `make timing`, `make tia`, `make pi`,
 `make slicer` (each at the four corners), `make offset` (eight mismatch samples at one corner),
 `make crossed` (the block benches at the crossed corners of `doc/crossed_corners.md`),
-`make training-plot` and `make plots`.
+`make tia-compare` (the TIA's table of schematic against extracted figures in `doc/tia.md`),
+`make layout-plot`, `make training-plot` and `make plots`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. CI runs
 `signoff run` on every configuration in `signoff/`, and only a run whose last line reads
 SIGNOFF PASS is signed off. `signoff/quelor.limits.toml` is the locked copy of the specification's
-corners and rows. `signoff/quelor.toml` adds the cells, benches and project rows, and
-`signoff/pending` lists every row and part that is not met or not built yet, each with its reason.
+corners and rows. `signoff/quelor.toml` adds the cells, benches and project rows,
+`signoff/tia.toml` signs the drawn TIA off as a block of its own, and `signoff/pending` lists every
+row and part that is not met or not built yet, each with its reason.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a leaf block, plus `postamp.spice` and `lane.spice`, the levels above |
+| layout/ | one KLayout script a drawn block, run with the Python that has the klayout module (`PYTHON_EXE`) |
 | benches/ | ngspice decks of the block benches, and the scripts of the model, lane, slicer and offset benches |
 | rtl/ | the SystemVerilog logic (`doc/logic.md`) |
 | model/ | the C++ model around the Verilated logic, its tests, the logic bench and the parameter sets of the four corners (`doc/model.md`) |
