@@ -53,6 +53,30 @@ plots: setup
 training-plot: setup model
 	$(PYTHON) tools/plot_training.py doc/training_tt.png
 
+CURVES := build/curves
+
+.PHONY: sensitivity jtol bathtub eye-ss
+
+# datasheet curves from the model, outside CI
+sensitivity: setup model
+	$(PYTHON) tools/curves.py sensitivity --corner ss --out $(CURVES)/sensitivity_ss.json
+	$(PYTHON) tools/curves.py plot-sensitivity $(CURVES)/sensitivity_ss.json doc/sensitivity_ss.png
+
+jtol: setup model
+	$(PYTHON) tools/curves.py jtol --corner ss --out $(CURVES)/jtol_ss.json
+	$(PYTHON) tools/curves.py jtol --corner tt --out $(CURVES)/jtol_tt.json
+	$(PYTHON) tools/curves.py plot-jtol $(CURVES)/jtol_ss.json $(CURVES)/jtol_tt.json doc/jtol.png
+
+bathtub: setup model
+	$(PYTHON) tools/curves.py bathtub --corner ss --out $(CURVES)/bathtub_ss.json
+	$(PYTHON) tools/curves.py bathtub --corner tt --out $(CURVES)/bathtub_tt.json
+	$(PYTHON) tools/curves.py plot-bathtub $(CURVES)/bathtub_ss.json $(CURVES)/bathtub_tt.json doc/bathtub_ss.png
+
+# the transistor lane at ss on the extracted TIA, about 30 CPU minutes
+eye-ss: setup layout model
+	signoff sim $(CONFIG) lane --corner ss --out $(CURVES)/eye-ss
+	$(PYTHON) tools/plot_eye.py $$(dirname $$(find $(CURVES)/eye-ss -name lane.txt | head -n 1)) doc/eye_ss.png "ss, lane on the extracted TIA"
+
 CROSSED := build/crossed/quelor_crossed.toml
 
 .PHONY: crossed
@@ -69,11 +93,15 @@ DESER_RTL := rtl/quelor_reset_sync.sv rtl/quelor_clock_div.sv rtl/quelor_deser.s
 .PHONY: lint logic-reset
 
 # Verilator on both tops, then Yosys to a generic netlist that must hold no latch
+# Yosys defines SYNTHESIS, so the clock root cells come in as the kit's blackboxes.
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 lint:
 	mkdir -p build/logic
 	verilator --lint-only -Wall --top-module quelor_logic $(RTL)
 	verilator --lint-only -Wall --top-module quelor_deser $(DESER_RTL)
-	yosys -q -l build/logic/yosys.log -p "read_slang $(RTL) --top quelor_logic; \
+	yosys -q -l build/logic/yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
+	  read_slang $(RTL) --top quelor_logic; \
 	  hierarchy -check -top quelor_logic; proc; check -assert; \
 	  synth -flatten -top quelor_logic; check -assert; \
 	  select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$sr t:\$$_SR*"
@@ -82,6 +110,16 @@ logic-reset:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
 	vvp -n build/logic/reset_tb.vvp
+
+.PHONY: flow flow-plot
+
+# the logic through the stock OpenROAD flow into build/flow, and its figures
+flow:
+	rm -rf build/flow
+	$(PYTHON) benches/flow.py --work build/flow
+
+flow-plot:
+	$(PYTHON_EXE) tools/plot_layout.py build/flow/results/ihp-sg13g2/quelor/base/6_final.gds doc/flow_routed.png --width 400
 
 .PHONY: slicer offset
 

@@ -58,6 +58,7 @@ module quelor_calib #(
   localparam logic [3:0] S_FINAL    = 4'd12;
   localparam logic [3:0] S_LOCKED   = 4'd13;
   localparam logic [3:0] S_FAIL     = 4'd14;
+  localparam logic [3:0] S_CHECK    = 4'd15;
 
   localparam logic [2:0] P_IDLE   = 3'd0;
   localparam logic [2:0] P_SETTLE = 3'd1;
@@ -109,7 +110,8 @@ module quelor_calib #(
   logic        slicer;
   logic        divide_started;
   logic [12:0] cross25_0, cross25_1, cross75_0, cross75_1, shifted0, shifted1;
-  logic [7:0]  dac_final;
+  logic [7:0]  dac_final, dac_centre;
+  logic        eye_ok;
   logic [11:0] diff0, diff1;
   logic [5:0]  lock_count;
   logic [7:0]  lock_sum;
@@ -123,7 +125,7 @@ module quelor_calib #(
       S_TOP, S_BOTTOM, S_HIGH, S_LOW:         step_limit = LIMIT_BRACKET;
       S_LOCK, S_FINAL:                        step_limit = LIMIT_LOCK;
       S_MID, S_SETUP, S_SEARCH, S_FRACTION:   step_limit = LIMIT_PASS;
-      S_COMPUTE, S_TRIM:                      step_limit = LIMIT_COMPUTE;
+      S_COMPUTE, S_CHECK, S_TRIM:             step_limit = LIMIT_COMPUTE;
       default:                                step_limit = 11'd0;
     endcase
 
@@ -241,8 +243,8 @@ module quelor_calib #(
     else                                         clamp_diff = value[11:0];
   endfunction
 
-  assign diff_full0    = {3'd0, dac_rounded[7:0], 5'd0} - {3'd0, cross25_0} - {3'd0, cross75_0};
-  assign diff_full1    = {3'd0, dac_rounded[7:0], 5'd0} - {3'd0, cross25_1} - {3'd0, cross75_1};
+  assign diff_full0    = {3'd0, dac_centre, 5'd0} - {3'd0, cross25_0} - {3'd0, cross75_0};
+  assign diff_full1    = {3'd0, dac_centre, 5'd0} - {3'd0, cross25_1} - {3'd0, cross75_1};
   assign diff_trim     = slicer ? diff1 : diff0;
   assign diff_size     = diff_trim[11] ? -diff_trim : diff_trim;
   assign scaled_diff   = 16'(TRIM_SHIFT) * {4'd0, diff_size};
@@ -312,6 +314,8 @@ module quelor_calib #(
       shifted0        <= '0;
       shifted1        <= '0;
       dac_final       <= '0;
+      dac_centre      <= '0;
+      eye_ok          <= 1'b0;
       worth           <= '0;
       diff0           <= '0;
       diff1           <= '0;
@@ -567,12 +571,20 @@ module quelor_calib #(
             end
 
           // DAC from the mean centre, and the trim worth from the shifted pass
+          // The checks and the distances take a word clock of their own, because the sums
+          // behind them do not fit one word clock at the slow corner.
           S_COMPUTE: begin
-            dac_final <= dac_rounded[8] ? 8'd255 : dac_rounded[7:0];
-            worth     <= delta;
-            diff0     <= clamp_diff(diff_full0);
-            diff1     <= clamp_diff(diff_full1);
-            if (!eye_open || (delta[15] ? -delta : delta) < 16'(WORTH_MIN)) begin
+            dac_final  <= dac_rounded[8] ? 8'd255 : dac_rounded[7:0];
+            dac_centre <= dac_rounded[7:0];
+            worth      <= delta;
+            eye_ok     <= eye_open;
+            state      <= S_CHECK;
+          end
+
+          S_CHECK: begin
+            diff0 <= clamp_diff(diff_full0);
+            diff1 <= clamp_diff(diff_full1);
+            if (!eye_ok || worth_size < 16'(WORTH_MIN)) begin
               state   <= S_FAIL;
               timeout <= 1'b1;
             end else begin

@@ -14,8 +14,16 @@ module quelor_clock_div (
     else        count <= count + 2'd1;
 
   // Each clock is a register output, so it cannot glitch
+  assign phase = count[0];
+
+  // In synthesis each clock leaves through a buffer cell, which is where the flow's SDC defines it,
+  // because the clock-tree builder fails on a generated clock set on a register's own output.
+`ifdef SYNTHESIS
+  sg13g2_buf_2 u_clk250_root (.A(count[0]), .X(clk250));
+  sg13g2_buf_2 u_clk125_root (.A(count[1]), .X(clk125));
+`else
   assign clk250 = count[0];
   assign clk125 = count[1];
-  assign phase  = count[0];
+`endif
 
 endmodule

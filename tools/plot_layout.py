@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Small PNG of a drawn cell, read from its built GDS with the kit's layer colours.
+"""Small PNG of a layout, read from its GDS with the kit's layer colours.
 
-usage: plot_layout.py CELL.gds OUTPUT.png [--width 900]   (run with $PYTHON_EXE)
+usage: plot_layout.py LAYOUT.gds OUTPUT.png [--width 900]   (run with $PYTHON_EXE)
 """
 
 import argparse
@@ -21,7 +21,7 @@ def main():
 
     gds = pathlib.Path(args.gds)
     if not gds.exists():
-        sys.exit(f"plot_layout: no layout {gds} (make layout)")
+        sys.exit(f"plot_layout: no layout {gds} (make layout, or make flow)")
     colours = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if not colours.exists():
         sys.exit(f"plot_layout: no layer properties {colours}")

@@ -51,27 +51,115 @@ TIA's row is from its bench on the extracted layout (`doc/tia.md`).
 
 ## Changes from the published 1.8 V design
 
-The TIA keeps the topology of "2.5 Gb/s CMOS preamplifier for low-cost fiber-optic receivers"
-(Section 2) but runs at 1.2 V. The level shifter taps the feedback resistor with a mirrored current
-instead of dropping a full diode voltage, the phantom-zero capacitor spans the whole feedback
-resistor, the series inductor at the photodiode is gone, and a quarter-scale replica sets the
-reference. `doc/tia.md` gives the reasons.
+The TIA keeps the amplifier of "2.5 Gb/s CMOS preamplifier for low-cost fiber-optic receivers"
+(Section 2). A cascoded common-source stage drives a source-coupled common-drain and common-gate
+stage, and the output returns to the input through a feedback resistor in series with a level
+shifter, with a capacitor across the resistor as a phantom zero. Everything around that core was
+worked out again for a 1.2 V supply and for a TIA that drives a postamplifier on the same die
+instead of a 50 Ohm test port. `doc/tia.md` has the full reasoning, and the main points are these.
+
+- The supply drops from 1.8 V to 1.2 V. The input sits one VGS of MIN up (about 0.51 V at tt),
+  and the output must stay between 0.65 and 0.85 V for the postamplifier's pair and tail. That
+  leaves 0.15 to 0.23 V for the level shifter, where a diode-connected shifter like the paper's
+  drops 0.4 to 0.5 V. We therefore tap the feedback resistor and pass a mirrored 0.55 mA through
+  its upper 360 Ohm (RSHIFT), which gives a 0.2 V shift that does not move with the threshold
+  (`doc/notes/tia-level-shift.md`). The diode-connected MSHIFT stays across RSHIFT and only bounds
+  the shift.
+- The paper simulated three open-loop poles (900 MHz, 1.5 GHz and 2.9 GHz) and placed two phantom
+  zeros, a MIM capacitor across the feedback resistor and an SMD inductor in series with the
+  photodiode, with a second inductor as shunt peaking at its output driver (Section 2.3). The
+  specification allows no series inductor, and without a driver there is nothing to peak, so CF
+  compensates alone. It spans the whole feedback resistor from `in` to `out`. Across the lower
+  580 Ohm only, with RSHIFT in series, it gave at most about 28 degrees of lead and the response
+  dipped and peaked (`doc/notes/tia-phantom-zero-placement.md`).
+- The 50 Ohm output driver is gone, because the postamplifier sits on the die. The TIA is
+  loaded by the first postamplifier stage instead.
+- The quarter-scale replica is new. Through a 10 MHz low-pass it gives the postamplifier a dark
+  level that tracks the main output over process, supply and temperature, and a 220 fF CIN_R
+  stands in for the photodiode that it does not have.
+- The paper's bias voltages come from one resistive divider (Section 3). Ours are mirrored from
+  the 50 uA reference like every bias on the chip, and the cascode gate comes from a stack that
+  tracks VGS.
+- The input device is wider and runs at less current (MIN at 240/0.13 um and 1.7 mA, against
+  80/0.18 um and 2.5 mA in Section 2.2). It is sized for low noise, and its 0.26 pF is a quarter
+  of the input capacitance.
+
+The published figures below are typed from the paper's text, with the section each comes from
+and whether the paper measured or simulated it. Quelor's figures are from the README's results
+table (tia and noise benches on the extracted TIA at tt, with the range over the four corners in
+parentheses). The supply current and the cell area are from `doc/tia.md` (tia bench on the
+extracted TIA, and the drawn cell).
+
+| item | published design | in the paper | Quelor |
+|---|---|---|---|
+| process | 0.18 um CMOS | Section 3 | SG13G2 CMOS, sg13_lv devices |
+| supply | 1.8 V | Section 3 | 1.2 V (1.14 to 1.26 V, -40 to 85 C) |
+| feedback resistor | high-resistivity resistor of the order of 1 kOhm | Sections 2 and 2.1 | 940 Ohm of rppd (RSHIFT 360 Ohm and RF 580 Ohm) |
+| level shift | diode-connected ML (45/0.18 um) biased by ML2 (70/0.18 um) and R3 (420 Ohm) | Section 2 | 0.55 mA through RSHIFT for 0.2 V, with MSHIFT (8/0.13 um) as a bound |
+| phantom zero | 0.2 pF MIM across R_F, and 43 nH in series with the photodiode | Section 2.3 | CF, 118 fF of cap_cmim from `in` to `out`, and no inductor |
+| output | 50 Ohm driver MD (80/0.18 um) with 8.2 nH of shunt peaking | Sections 2 and 2.3 | first postamplifier stage, on the die |
+| reference | none | | quarter-scale replica with a 10 MHz low-pass to `ref` |
+| photodiode | 0.5 pF on the PCB with a 2 kOhm resistor as V-I converter, 72 fF of ESD diodes | Section 3 | 0.5 pF, 1 nH bond wire, 150 fF pad, the kit's ESD diodes |
+| transimpedance | 58 dBOhm, measured on a second test circuit and matching simulation | Section 3 | 58.97 dBOhm (58.09 to 59.77) |
+| bandwidth | 1.5 GHz, measured through the driver, bondpad and PCB and matching simulation. About 2.2 GHz without the driver, inferred from that match | Section 3 | 1.79 GHz (1.48 to 2.10), peaking 0.00 dB (up to 0.64 dB at ff) |
+| noise | 267 and 261 uV rms at the output for a 0 and a 1, measured at 2.5 Gb/s with 30 uA of input current | Section 3 | 0.528 uA rms input-referred for TIA and postamplifier, integrated to 2 GHz (0.458 to 0.611) |
+| power | 23.7 mW (24 mW in Table 1), from the experimental results | Sections 3 and 4 | 5.77 mA or 6.9 mW at 1.2 V for TIA, replica, low-pass and TIA bias, the 50 uA into `ib` included (4.83 to 6.32 mA) |
+| data rate and sensitivity | 2.5 Gb/s, BER of 1e-12 at an input current amplitude of 8.5 uA or more, measured. Also 1.25 Gb/s (5.5 uA) and 3 Gb/s (9.5 uA) | Section 3 | 2 Gb/s, model BER estimate of 1.1e-35 at 16 uApp at tt and 7.0e-25 at ss, the worst corner, under the assumptions below |
+| active area | 0.017 mm2 (130 by 136 um) | Section 3 | 9147 um2 for TIA and replica |
+
+Note that the paper's bandwidth includes its driver and board, so our TIA, which drives a
+postamplifier stage, is better compared with the 2.2 GHz estimate, and that estimate is not a
+measurement. The noise figures are different quantities. The paper gives output voltage at its
+test port, and we give input-referred current through the postamplifier, so the two do not
+compare directly. Our power is that of the TIA cell alone, and the whole lane draws 22.4 mW at tt
+(above).
 
 ## Model and its assumptions
 
-The C++ model (`doc/model.md`) carries the logic's loops over millions of bits with parameters from
-block runs at each corner. Its error counts and BER are estimates, and they hold only under these
-assumptions:
+The C++ model (`doc/model.md`) runs the logic's loops over millions of bits on parameters from
+block runs at each corner. Its error counts and BER estimates hold only under the assumptions in
+the table. The measured values are those of `model/params/{tt,ss,ss_cold,ff}.txt`, written by
+the model bench's block runs at each corner on the extracted TIA and the other blocks'
+schematics. These are the sets that the model and lane rows of the README ran on. Where a cell
+gives four values, they are for tt, ss, ss_cold and ff in that order.
 
 | item | value | from |
 |---|---|---|
-| front-end noise, input-referred | 0.45 to 0.61 uA rms by corner | .noise of TIA and postamplifier, biased from the bias cell, with the photocurrent's shot noise (`doc/tia.md`) |
-| slicer's own noise | 0.5 mV rms at its input | assumption |
-| random sampling jitter | 2 ps rms | assumption |
-| sinusoidal jitter, frequency offset | 0.3 UIpp at 2 MHz, 100 ppm | the specification's jitter-tolerance case |
+| corner conditions | tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V -40 C, fixed for the whole run | the specification's corners |
+| bit period, table step | 500 ps, 5 ps | the specification's 2 Gb/s |
+| data | PRBS7 (x^7 + x^6 + 1) from state 0x7F in every mode, so no run is longer than seven equal bits | the lane's stimulus |
+| photocurrent | swing and average given directly in uA, with raised-cosine laser edges of 80 ps (10 to 90 %) | the lane's stimulus |
+| fibre | Gaussian low-pass with 2 dB of loss at 1 GHz (sigma 108 ps), centred, so its delay is left out | the specification |
+| photodiode and package | ideal current source with 0.5 pF, 1 nH bond wire, 150 fF pad and the kit's ESD diodes, inside every front-end run | the specification's bench photodiode |
+| front end up to the last postamplifier stage | linear. The signal is the sum of pulse responses to a 1 uA one-UI pulse, scaled to the swing. The pulse is taken from a 1 uA light step about the 10 uA average and covers 12 UI, which hold 97.8 to 98.2 % of zt. What comes before the bit boundary is dropped, at most 0.5 to 1.3 % of the pulse's peak | front-end transient at the corner (model bench's pulse figures) |
+| DC transimpedance zt | 888, 974, 972, 805 Ohm | DC slope of `ref - out` at 10 uA (model bench) |
+| average photocurrent | adds zt times the average and nothing else. The pulse, gain and noise taken at 10 uA also serve the logic bench's 40 and 150 uA cases | assumption |
+| gain to the last stage's input | 8.67, 8.69, 11.12, 8.90 | DC slope from the TIA output to stage 2's output at 10 uA (model bench) |
+| last stage | its static curve, input rising, with no hysteresis and held flat beyond its ends (output ±672 to ±727 mV), followed by one pole of 58.4, 66.3, 68.0, 51.9 ps | DC sweep of the photocurrent over 10 ± 50 uA, and the -3 dB point of an ac run (model bench) |
+| DAC table | 256 thresholds at the TIA output, zt times the photocurrent at which each code flips the output. Codes 0 to 3, every fourth code and 255 are measured and the rest filled from the low bits' weights. The ends are -17.6 and 95.2, -17.8 and 100.1, -18.4 and 88.9, -17.0 and 89.8 mV | postamplifier sweep of the model bench at the corner |
+| slicer trim | linear, a threshold of offset plus trim_step_mv times (trim - 32), with trim_step_mv 0.933, 0.838, 0.679, 1.060 mV. Edge slicers hold trim 32 | mean step from trims 0 and 63 in the slicer run (model bench) |
+| slicer offsets | 0 mV for D0, D1, E0 and E1 | nominal netlist. The offset bench's mismatch samples and the logic bench's ±15 mV cases set them with `--set` |
+| slicer | an ideal comparator at its instant, with no metastability, no slower decision on a small input, no kickback and no hysteresis | assumption |
+| sampling instants | every code of the data interpolator (codes 0 to 31 swept through cml2cmos and the clock buffer as loaded in the lane, codes 32 to 63 half a period later), plus one decision delay for each edge, measured with a 20 mV step: 454 and 449, 608 and 595, 644 and 616, 353 and 351 ps (rising and falling) | clock block runs at the corner (model bench) |
+| edge slicers | the same instant tables at the data code plus 16, so the edge path is taken as equal to the data path | assumption, backed by the edge clock's dummy loads (`doc/notes/edge-clock-load.md`) |
+| code changes | a code from the logic applies to the whole next clk500 group at once, with no settling of the interpolator or DAC | assumption |
+| front-end noise | Gaussian, input-referred 0.523, 0.608, 0.458, 0.451 uA rms. It is drawn once for each decision, independent from one decision to the next, held over the pole's window and added ahead of the last stage. Only the devices' noise is counted, and the photocurrent's shot noise (0.08 uA rms at 10 uA) is left out | .noise from the photocurrent to the slicer input, 100 kHz to 2 GHz, at the DAC code nearest balance (model bench) |
+| slicer noise | Gaussian, 0.5 mV rms at the slicer input, independent for every decision | assumption |
+| random jitter | Gaussian, 2 ps rms on every decision instant, independent for every decision | assumption |
+| sinusoidal jitter and frequency offset | on the data, 0.3 UIpp at 2 MHz and 100 ppm in the 10^6-bit run. The BER estimate runs with neither | the specification's jitter-tolerance case |
+| signal levels | 12 uApp for the error count, 16 uApp for the BER estimate and 10 uApp for the handed codes and the eye, each on a 10 uA average | the specification's rows |
+| logic | the Verilated RTL, clocked once a clk500 period with no gate delay, reset for 8 periods, and rx_bits one period late as through the demux register | `rtl/` |
+| error count | the larger of the model's own check and the PRBS7 checker's count, seed 1 | `quelor_model run` |
+| BER estimate | Gaussian tail probabilities summed over 4096 data decisions (256 words) after lock and 32 guard words, with the jitter averaged over seven Gauss-Hermite points | `quelor_model ber` |
 
-Front-end noise is added ahead of the postamplifier's last stage, which limits, and the slicer's
-noise after it. The figures at each corner are in the README, from the model bench in CI.
+The model leaves out supply and ground noise, coupling from the clock path or the substrate into
+the front end, and any drift of temperature or supply during a run. Device mismatch enters only as
+the slicer offsets above, and in the offset bench also as a DAC table shifted and tilted onto each
+sample. The interpolator, the TIA against its replica and the edge slicers are all nominal. Nothing of the photodiode beyond its capacitance is modelled (no
+dark current or responsivity), nor laser intensity noise or fibre modal noise, nor patterns longer
+than PRBS7, nor a response tail beyond 12 UI. Two rows of the README check the signal path
+against the transistors at the handed codes. The eye agreement is 0.62 to 7.10 % against the
+specification's 20 %, and the lane's data clock lies -2.3 to 11.3 ps from the model's instant.
 
 ## Not yet characterised
 

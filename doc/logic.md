@@ -114,7 +114,7 @@ m is that slicer's midpoint. This trims out the DAC's rounding too.
 | all-ones code | 4 | bisection done, span of at least 4 codes | 256 |
 | lock at the middle | 5 | lock detector | 1024 |
 | 25 %, 75 % and shifted passes | 6 to 9 | bisection and fractions done | 1024 each |
-| compute | 10, 11 | eye and trim worth checked, trims divided | 64 |
+| compute | 10, 15, 11 | sums registered, then eye and trim worth checked, trims divided | 64 each |
 | lock at the final codes | 12 | lock detector | 1024 |
 | locked | 13 | | |
 | time-out | 14 | restart | |

@@ -1,0 +1,107 @@
+# Logic through the OpenROAD flow
+
+The logic (`rtl/`, top `quelor_logic`) goes through the stock ihp-sg13g2 flow of
+OpenROAD-flow-scripts in `$FLOW_HOME`, unchanged, from SystemVerilog to a routed and filled GDS.
+The design folder `flow/` holds what the flow needs and nothing else:
+
+| file | contents |
+|---|---|
+| config.mk | design, Verilog, SDC, corners and the few settings below |
+| constraint.sdc | clocks, derate, port delays |
+| tracks.tcl | routing tracks on the cells' grid |
+| fastroute.tcl | global-routing layer adjustment |
+| flow.sh | runs the flow's Makefile with this folder as DESIGN_CONFIG, in a work folder of its own |
+
+`make flow` runs `flow/flow.sh` into `build/flow` through `benches/flow.py`, which then prints the
+figures below from the flow's own reports. In CI the same bench runs as the `flow` bench of
+`signoff/quelor.toml`, in its signoff run folder.
+
+## Settings
+
+Synthesis reads the RTL with Yosys's slang front end, which defines SYNTHESIS, and keeps Yosys's
+own adder mapping (`SYNTH_ARGS = -noabc`). The flow repairs and times both Liberty corners,
+slow_1p08V_125C and fast_1p32V_m40C (`CORNERS = slow fast`), with a hold margin of 50 ps. Core
+utilisation is 45 % and the placement density 0.60. The clock tree uses clusters of at most 8
+sinks, because the Liberty fanout limit of 8 binds the tree too, with a buffer every 100 um.
+Routing tracks follow the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5), since the
+platform's tracks miss it, and global routing keeps back 30 % of each layer, so detailed routing
+converges in a few iterations. Fill uses sg13g2_fill_1 and _2 only, because the decap cells break
+rule M1.b. Only inputs get port buffers (`BUFFER_PORTS_ARGS = -inputs`), as explained under
+clocks. OR_SEED is 1.
+
+## Clocks and constraints
+
+clk500 comes from div2 in the lane. The logic divides it into clk250 and clk125 with its own
+2-bit counter (`u_deser.u_div`), and clk125 also leaves the block as a port. In synthesis each
+divided clock leaves the counter through a buffer cell (`u_clk250_root`, `u_clk125_root`), and the
+SDC defines the generated clocks on those cells' outputs. A generated clock on the register's own
+output crashed the clock-tree builder (notes/flow-clock-root.md).
+
+| clock | defined at | waveform (ns) |
+|---|---|---|
+| clk500 | port clk500 | period 2.0, rising at 0 |
+| clk250 | u_deser.u_div.u_clk250_root/X | clk500 edges 1, 3, 5: period 4.0, rising at 0 |
+| clk125 | u_deser.u_div.u_clk125_root/X | clk500 edges 3, 7, 11: period 8.0, rising at 2 |
+
+The counter starts from 0 out of reset, so clk250 rises on every other clk500 edge and clk125
+rises where clk250 falls. That places each clk125 edge 2 ns after the clk250 edge that loads
+`quad`, which is the path the deserialiser is built around. A plain `-divide_by 4` would put
+clk125 in phase with clk250 and time that path against the wrong edge.
+
+`pair` is written only on the clk500 edges where clk250 falls, and the reset release reaches the
+divided domains while the counter still holds their clocks low. No clk500 edge therefore launches
+data into a divided clock's edge of the same instant, and the SDC moves the hold check from clk500
+to clk250 and clk125 one clk500 period back (`set_multicycle_path -hold 1 -start`). Without it the
+flow saw false hold misses of about a nanosecond on every `pair` bit (notes/flow-divided-clocks.md).
+
+| constraint | value | reason |
+|---|---|---|
+| clock uncertainty | 50 ps on every clock | |
+| timing derate | 0.95 early, 1.05 late, on cells and nets | specification |
+| rx_bits input delay | 0.90 min, 1.10 max against clk500 | the demux output register changes rx_bits 0.94 to 1.01 ns after a clk500 rising edge (timing bench at the four corners, `doc/demux.md`) |
+| reg_addr, reg_wdata, reg_we input delay | 0.2 min, 2.0 max against clk125 | register block on the word clock |
+| codes, word and status output delay | -0.2 min, 2.0 max against clk125 | leaves 6 ns of the word clock for the interpolator decoders, DAC and trims, and the reader of word |
+| rst_n | false path | asserted asynchronously, released through the reset synchronisers |
+| port drive and load | sg13g2_buf_2, 20 fF | |
+
+The clk125 port is not buffered by the flow. A port buffer there sits on the word clock's own net,
+where the clock-tree builder takes it for a finished tree and builds none, which left 635 flops on
+one unbuffered net (notes/flow-word-clock-tree.md).
+
+## Results
+
+From `make flow` on the RTL of this commit (build/flow), which the CI run of the `flow` bench
+repeats. The slacks are the flow's final report after routing, with parasitics from OpenRCX, at
+both Liberty corners with the 5 % derate.
+
+| figure | value | row |
+|---|---|---|
+| worst setup slack | +0.56 ns (slow corner, clk125, `u_deser.data_word` to `u_prbs.errors`) | flow_setup, at least 0 |
+| worst hold slack | +0.07 ns (fast corner, the reset synchronisers of clk125 and clk500) | flow_hold, at least 0 |
+| violations after detailed routing | 0 | flow_routing, 0 |
+| derate applied | 5 % early and late, read back from the flow's final SDC | flow_derate, at least 5 |
+| cells, fill left out | 6908 | |
+| standard-cell area | 103606 um2 | |
+| utilisation | 48.6 % of a 213167 um2 core | |
+| flops | 721 | |
+| clock buffers and inverters | 213 and 64 | |
+| timing-repair buffers | 619 | |
+
+| clock | fmax in the flow's report (MHz) | latencies of the worst-skew pair of flops (ns) |
+|---|---|---|
+| clk500 | 710 | 0.34 and 0.31 |
+| clk250 | 518 | 1.58 and 0.74 |
+| clk125 | 134 | 2.15 and 1.14 |
+
+The clk125 figure is the word clock's own paths, 7.44 ns against its 8 ns period. The tightest
+path runs from `data_word` through the PRBS checker's bit count into its error counter. The
+calibration's final sums were tighter still before they got a word clock of their own
+(notes/logic-compute-timing.md). The flow takes about 13 minutes on four threads, of which
+detailed routing is 9 (2347 violations after the first of its seven iterations, none after the last).
+
+![Routed logic block](flow_routed.png)
+
+The picture is the flow's `6_final.gds`, drawn by `tools/plot_layout.py` (`make flow-plot`). The
+flow's own LVS target fails as installed, so no LVS of the routed block was run, and the kit's
+KLayout DRC was not run on it either. The routing violations above are the detailed router's own
+count.
