@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import subprocess
 
 import numpy as np
 
@@ -15,12 +14,8 @@ PERIOD_PS = 1000.0
 UI_PS = 500.0
 
 
-def parse_figures(text, want, what="quelor_model"):
-    """The `name = number` lines of a model run, every name in want present and finite."""
-    try:
-        figures = modelrun.figures_of(text, what)
-    except BenchError as error:
-        raise MeasurementError(str(error)) from error
+def checked(figures, want, what):
+    """figures, once every name in want is there and finite."""
     missing = [name for name in want if name not in figures]
     if missing:
         raise MeasurementError(f"{what} printed no {', '.join(missing)}")
@@ -30,16 +25,20 @@ def parse_figures(text, want, what="quelor_model"):
     return figures
 
 
+def parse_figures(text, want, what="quelor_model"):
+    """The `name = number` lines of a model run, every name in want present and finite."""
+    try:
+        return checked(modelrun.figures_of(text, what), want, what)
+    except BenchError as error:
+        raise MeasurementError(str(error)) from error
+
+
 def run_model(mode, arguments, want, program=modelrun.MODEL):
-    """Figures of one model run, which must exit 0 and print every name in want."""
-    if not pathlib.Path(program).exists():
-        raise MeasurementError(f"{program} is not built (make model)")
-    result = subprocess.run([str(program), mode, *map(str, arguments)], capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    what = f"quelor_model {mode}"
-    if result.returncode != 0:
-        raise MeasurementError(f"{what} exited {result.returncode}: {result.stderr.strip()[-400:]}")
-    return parse_figures(result.stdout, want, what)
+    """Figures of one model run, which must exit 0 and print every name in want, finite."""
+    try:
+        return checked(modelrun.run(mode, arguments, (), program), want, f"quelor_model {mode}")
+    except BenchError as error:
+        raise MeasurementError(str(error)) from error
 
 
 def parameter_list(text, key, count=None):

@@ -104,7 +104,7 @@ extracted TIA, and the drawn cell).
 | bandwidth | 1.5 GHz, measured through the driver, bondpad and PCB and matching simulation. About 2.2 GHz without the driver, inferred from that match | Section 3 | 1.79 GHz (1.48 to 2.10), peaking 0.00 dB (up to 0.64 dB at ff) |
 | noise | 267 and 261 uV rms at the output for a 0 and a 1, measured at 2.5 Gb/s with 30 uA of input current | Section 3 | 0.528 uA rms input-referred for TIA and postamplifier, integrated to 2 GHz (0.458 to 0.611) |
 | power | 23.7 mW (24 mW in Table 1), from the experimental results | Sections 3 and 4 | 5.77 mA or 6.9 mW at 1.2 V for TIA, replica, low-pass and TIA bias, the 50 uA into `ib` included (4.83 to 6.32 mA) |
-| data rate and sensitivity | 2.5 Gb/s, BER of 1e-12 at an input current amplitude of 8.5 uA or more, measured. Also 1.25 Gb/s (5.5 uA) and 3 Gb/s (9.5 uA) | Section 3 | 2 Gb/s, model BER estimate of 1.1e-35 at 16 uApp at tt and 7.0e-25 at ss, the worst corner, under the assumptions below |
+| data rate and sensitivity | 2.5 Gb/s, BER of 1e-12 at an input current amplitude of 8.5 uA or more, measured. Also 1.25 Gb/s (5.5 uA) and 3 Gb/s (9.5 uA) | Section 3 | 2 Gb/s, model BER estimate of 1e-12 at 10.41 uApp at ss, the worst corner, and 7.0e-25 there at 16 uApp, under the assumptions below |
 | active area | 0.017 mm2 (130 by 136 um) | Section 3 | 9147 um2 for TIA and replica |
 
 Note that the paper's bandwidth includes its driver and board, so our TIA, which drives a
@@ -161,7 +161,32 @@ than PRBS7, nor a response tail beyond 12 UI. Two rows of the README check the s
 against the transistors at the handed codes. The eye agreement is 0.62 to 7.10 % against the
 specification's 20 %, and the lane's data clock lies -2.3 to 11.3 ps from the model's instant.
 
-## Not yet characterised
+## Curves
 
-The logic through the OpenROAD flow, and the model's sensitivity and jitter-tolerance curves.
-`signoff/pending` lists each with its reason.
+`doc/curves.md` has the curves, the runs that made them and their make targets, all from the
+model on the committed parameter sets except the eye. Every rate is an estimate under the noise
+and jitter above (0.608 uA rms of input noise at ss, 0.523 at tt).
+
+| curve | result | picture |
+|---|---|---|
+| sensitivity at ss, 6 to 16 uApp on a 10 uA average | BER estimate of 1e-12 at 10.41 uApp, 7.0e-25 at 16 uApp | `sensitivity_ss.png` |
+| jitter tolerance at 12 uApp and 100 ppm, no error in 10^6 bits | 0.805 UIpp at 2 MHz at ss and 0.859 at tt, against 0.3 UIpp. 12.6 UIpp at 0.1 MHz, falling to 0.42 to 0.52 UIpp from 5 to 20 MHz | `jtol.png` |
+| bathtub of the data phase at 12 uApp | open 0.323 UI at 1e-12 at ss and 0.503 UI at tt, with the trained code within 0.01 UI of the middle | `bathtub_ss.png` |
+| eye at the slicer input at ss, transistor lane on the extracted TIA | 197.8 mV inner eye, 0 errors in 262 bits | `eye_ss.png` |
+
+The jitter tolerance dips at 1 MHz (0.84 UIpp at ss, 0.68 at tt), where the first failing run
+never locks. The lock detector's 512 ns window is half a period of the jitter there, and we take
+that to be the cause. Note that the dip still leaves more than twice the specified amplitude.
+
+## Stretch rows
+
+Both stretch rows are met at every corner (model bench, README). The BER estimate at 16 uApp is
+1.1e-35, 7.0e-25, 1.4e-45 and 1.6e-51 at tt, ss, ss_cold and ff, against 1e-12, and lock from
+reset, calibration included, takes 15.19 to 15.27 us against 20 us.
+
+## Logic
+
+The logic goes through the stock OpenROAD flow of the kit with a 5 % derate (`doc/flow.md`). After
+routing it has 6908 cells on 103606 um2 (48.6 % utilisation), no routing violation, and +0.56 ns
+of setup and +0.07 ns of hold slack, the worst over the slow and fast corners. Its
+self-checking bench around the model passes every case (`doc/logic.md`).
