@@ -59,6 +59,9 @@ noise v(sp, sn) ipd dec 50 100k 2g
 setplot noise2
 let input_ua_rms = inoise_total * 1e6
 print input_ua_rms
+
+* CPU seconds from /proc, because ngspice's rusage gives only elapsed time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

@@ -157,6 +157,9 @@ while code lt 64
   setplot const
   let code = code + 1
 end
+
+* CPU seconds from /proc, because ngspice's rusage gives only elapsed time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

@@ -18,7 +18,7 @@ ipd vddt pd dc 10u ac 1u
 xtia pd tout tref ibt vddt 0 tia
 
 * For the DAC sweeps the inputs are held at the TIA's own levels and the TIA is switched off.
-* Solved with the stages at each of the 1,700 points, its 450 extracted finger devices made every
+* Solved with the stages at each of the 3,300 points, its 450 extracted finger devices made every
 * fallback to gmin stepping at ss_cold and ff far slower.
 rlinkp tref inp 1m
 rlinkn tout ref_n 1m
@@ -27,35 +27,72 @@ vholdn holdn 0 dc 0
 rholdp holdp inp 1e15
 rholdn holdn ref_n 1e15
 
-* vth and the window source shift inn below the TIA output; at the output crossing, inp - inn is
+* vth and the sweep source shift inn below the TIA output; at the output crossing, inp - inn is
 * the threshold
 vth ref_n mid dc 0
-bwin mid inn v = v(en)*(v(line0) + (v(line1) - v(line0))*v(wincode)/255 + (1 - 2*v(winodd))*(0.003*v(winstep) - 0.0075))
+bwin mid inn v = v(en)*(v(line0) + (v(line1) - v(line0))*v(wincode)/255 + (1 - 2*v(winodd))*(0.003*v(winstep) - 0.0075)) + v(endmode)*v(endin)
 
-* Window sweep: one index walks every code in turn, six inputs a code at 3 mV about the line
-* through the end codes' thresholds, upwards on even codes and downwards on odd ones. Each point
-* then moves the input by 3 mV or the code by one, which Newton takes in a few iterations.
+* One index drives both sweeps, the end codes' with endmode set and the window sweep with en set.
 vidx idx 0 dc 0
 ven en 0 dc 0
+vendmode endmode 0 dc 0
+
+* End sweep: code 0 from -35 to +105 mV in 2 mV steps, six points that take the DAC to code 255,
+* and code 255 back down
+bendin endin 0 v = min(min(-0.035 + 0.002*v(idx), 0.105), 0.105 - 0.002*(v(idx) - 77))
+
+* Window sweep: every code in turn, twelve points a code. The first six take the DAC from the
+* previous code to this one, and the last six are inputs at 3 mV about the line through the end
+* codes' thresholds, upwards on even codes and downwards on odd ones.
 vline0 line0 0 dc 0
 vline1 line1 0 dc 0
-bwincode wincode 0 v = floor((v(idx) + 0.5)/6)
-bwinstep winstep 0 v = floor(v(idx) + 0.5) - 6*v(wincode)
+bwincode wincode 0 v = floor((v(idx) + 0.5)/12)
+bwinpoint winpoint 0 v = floor(v(idx) + 0.5) - 12*v(wincode)
+bwinstep winstep 0 v = max(v(winpoint) - 6, 0)
 bwinodd winodd 0 v = v(wincode) - 2*floor(v(wincode)/2 + 0.25)
 
-* DAC code from vcode, or from the window sweep's index
+* DAC code from vcode or from either sweep, and the code it comes from
 vcode codeset 0 0
-bcode code 0 v = v(codeset) + v(en)*v(wincode)
-bd0 d0 0 v = {vdd}*(floor(floor(v(code)+0.5)/1) - 2*floor(floor(v(code)+0.5)/2))
-bd1 d1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
-bd2 d2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))
-bd3 d3 0 v = {vdd}*(floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16))
-bd4 d4 0 v = {vdd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
-bd5 d5 0 v = {vdd}*(floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64))
-bd6 d6 0 v = {vdd}*(floor(floor(v(code)+0.5)/64) - 2*floor(floor(v(code)+0.5)/128))
-bd7 d7 0 v = {vdd}*(floor(floor(v(code)+0.5)/128) - 2*floor(floor(v(code)+0.5)/256))
+bcode code 0 v = v(codeset) + v(en)*v(wincode) + v(endmode)*(v(idx) > 70.5 ? 255 : 0)
+bprev prev 0 v = v(endmode) > 0.5 ? 0 : max(v(code) - v(en), 0)
+.func bitof(c, weight) = floor(floor(c + 0.5)/weight) - 2*floor(floor(c + 0.5)/(2*weight))
+
+* code steps
+* A switch pair whose gates jump by much more than 0.2 V in one step sends Newton into a cycle
+* that no iteration limit ends, and ngspice then solves the whole deck again from scratch, which
+* at the cold corners often needs its transient fallback. So the bits that change move in five
+* steps of a sixth of vdd, and meanwhile a 10 mS hold ties each inverter output in the DAC to the
+* complement of its bit, because the inverter alone would still flip its switch gate in one step.
+* One more point settles the new code with the hold on. The hold is zero wherever a threshold is read.
+bramp ramp 0 v = v(endmode) > 0.5 ? min(max(v(idx) - 70, 0)/6, 1) : 1 - v(en)*max(5 - v(winpoint), 0)/6
+bhold hold 0 v = v(endmode)*(abs(v(idx) - 73.5) < 3.1 ? 1 : 0) + v(en)*(v(winpoint) < 5.5 ? 1 : 0)
+bd0 d0 0 v = {vdd}*(bitof(v(prev), 1) + v(ramp)*(bitof(v(code), 1) - bitof(v(prev), 1)))
+bd1 d1 0 v = {vdd}*(bitof(v(prev), 2) + v(ramp)*(bitof(v(code), 2) - bitof(v(prev), 2)))
+bd2 d2 0 v = {vdd}*(bitof(v(prev), 4) + v(ramp)*(bitof(v(code), 4) - bitof(v(prev), 4)))
+bd3 d3 0 v = {vdd}*(bitof(v(prev), 8) + v(ramp)*(bitof(v(code), 8) - bitof(v(prev), 8)))
+bd4 d4 0 v = {vdd}*(bitof(v(prev), 16) + v(ramp)*(bitof(v(code), 16) - bitof(v(prev), 16)))
+bd5 d5 0 v = {vdd}*(bitof(v(prev), 32) + v(ramp)*(bitof(v(code), 32) - bitof(v(prev), 32)))
+bd6 d6 0 v = {vdd}*(bitof(v(prev), 64) + v(ramp)*(bitof(v(code), 64) - bitof(v(prev), 64)))
+bd7 d7 0 v = {vdd}*(bitof(v(prev), 128) + v(ramp)*(bitof(v(code), 128) - bitof(v(prev), 128)))
+bgate0 xpa.xdac.dn0 0 i = v(hold)*10m*(v(xpa.xdac.dn0) - ({vdd} - v(d0)))
+bgate1 xpa.xdac.dn1 0 i = v(hold)*10m*(v(xpa.xdac.dn1) - ({vdd} - v(d1)))
+bgate2 xpa.xdac.dn2 0 i = v(hold)*10m*(v(xpa.xdac.dn2) - ({vdd} - v(d2)))
+bgate3 xpa.xdac.dn3 0 i = v(hold)*10m*(v(xpa.xdac.dn3) - ({vdd} - v(d3)))
+bgate4 xpa.xdac.dn4 0 i = v(hold)*10m*(v(xpa.xdac.dn4) - ({vdd} - v(d4)))
+bgate5 xpa.xdac.dn5 0 i = v(hold)*10m*(v(xpa.xdac.dn5) - ({vdd} - v(d5)))
+bgate6 xpa.xdac.dn6 0 i = v(hold)*10m*(v(xpa.xdac.dn6) - ({vdd} - v(d6)))
+bgate7 xpa.xdac.dn7 0 i = v(hold)*10m*(v(xpa.xdac.dn7) - ({vdd} - v(d7)))
 
 xpa inp inn outp outn d0 d1 d2 d3 d4 d5 d6 d7 ib1 ib2 ib3 ibdac vdd 0 postamp
+
+* starting guesses for the bias lines, the PMOS gate lines below vdd
+* Every analysis, and every sweep point that Newton cannot reach from the last one, starts with a
+* solve from scratch. Without these guesses that solve needed source stepping or the transient
+* fallback at ss_cold, depending on the solution it started from. The solution does not depend on them.
+.nodeset v(iref)=0.44 v(ibt)=0.44 v(ib1)=0.39 v(ib2)=0.39 v(ib3)=0.39 v(ibdac)=0.39
++ v(xbias.pg)={vdd - 0.6} v(xpa.x1.pg)={vdd - 0.63} v(xpa.x2.pg)={vdd - 0.63} v(xpa.x3.pg)={vdd - 0.63}
++ v(xpa.xdac.casg)=0.69 v(xpa.xdac.pg)={vdd - 0.67}
++ v(xtia.pbias)={vdd - 0.6} v(xtia.vcas)=0.94 v(xtia.vcg)={vdd - 0.4} v(xtia.vsink)=0.67
 
 * four slicer inputs at 8 fF each, and the lane's 150 um of Metal3 at 0.2 fF/um
 cslp outp 0 62f
@@ -86,26 +123,28 @@ alter rlinkn = 1e15
 alter vtia dc = 0
 alter ipd dc = 0
 
-* end codes first, vth swept at codes 0 and 255
-dc vth -0.035 0.105 0.002 vcode 0 255 255
+* end codes first
+alter vendmode dc = 1
+dc vidx 0 147 1
 let vd = v(outp) - v(outn)
-meas dc end_low when vd=0 rise=1
-meas dc end_high when vd=0 rise=2
+meas dc end_low find v(endin) when vd=0 cross=1
+meas dc end_high find v(endin) when vd=0 cross=2
+alter vendmode dc = 0
 alter vline0 dc = $&end_low
 alter vline1 dc = $&end_high
 alter ven dc = 1
 
 * Every code's output crosses zero once, in code order, so crossing n belongs to code n - 1.
-* A crossing found outside its code's six points means the window missed, and no DAC figure
-* is printed.
-dc vidx 0 1535 1
+* A crossing found outside its code's six window points means the window missed, and no DAC
+* figure is printed.
+dc vidx 0 3071 1
 let vd = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 while code_now < 256
   let cross_number = code_now + 1
   meas dc at_index when vd=0 cross=$&cross_number
   meas dc level find vin when vd=0 cross=$&cross_number
-  if floor((at_index + 0.5)/6) <> code_now
+  if (at_index < 12*code_now + 6) or (at_index > 12*code_now + 11)
     let misses[0] = misses + 1
   end
   let threshold[code_now] = level*1000
@@ -154,6 +193,9 @@ meas ac gain_max max gain
 let bw_ghz = corner/1e9
 let peaking_db = gain_max - gain_db
 print bw_ghz peaking_db
+
+* CPU seconds from /proc, because ngspice's rusage gives only elapsed time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

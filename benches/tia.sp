@@ -51,6 +51,9 @@ let bw_ghz = bw_hz / 1e9
 let peaking_db = vecmax(zt) - zt[0]
 echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"
+
+* CPU seconds from /proc, because ngspice's rusage gives only elapsed time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

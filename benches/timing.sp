@@ -317,6 +317,9 @@ else
   echo "bits_checked = $&bits_checked"
   echo "demux_current_ua = $&demux_current_ua"
 end
+
+* CPU seconds from /proc, because ngspice's rusage gives only elapsed time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

@@ -54,6 +54,14 @@ def test_project_files():
     assert rows["transimpedance"]["min"] == 56
     assert rows["input_noise"]["max"] == 0.7
     assert "prbs_lane" not in rows and "residual_offset" not in rows
+    assert result["cell"] == project["cell"]
+
+
+def test_drawn_cells_carried():
+    drawn = dict(config(), cell=[{"name": "amp", "layout": "build/gds/amp.gds"}])
+    result = tomllib.loads(crossed.crossed_config(limits(), drawn, CORNERS, ["amp"]))
+    assert result["cell"] == [{"name": "amp", "layout": "build/gds/amp.gds"}]
+    assert "cell" not in tomllib.loads(crossed.crossed_config(limits(), config(), CORNERS, ["amp"]))
 
 
 def test_locked_corner_name_fails():

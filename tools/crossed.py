@@ -58,8 +58,8 @@ def bench_of(row):
 
 
 def crossed_config(limits, config, corners=CORNERS, wanted=BENCHES):
-    """The configuration's text: the locked kind and kit, the crossed corners, and every row
-    that the chosen benches print, with its limit as it is written."""
+    """The configuration's text: the locked kind and kit, the drawn cells, the crossed corners, and
+    every row that the chosen benches print, with its limit as it is written."""
     for key in ("kind", "kit", "corner", "spec"):
         if key not in limits:
             raise CrossedError(f"locked limits have no {key}")
@@ -85,6 +85,9 @@ def crossed_config(limits, config, corners=CORNERS, wanted=BENCHES):
     for key in ("vars", "library", "spice"):
         if key in config:
             parts.append(table_text(f"[{key}]", config[key]))
+
+    # drawn cells, so the crossings simulate their extracted netlists too
+    parts += [table_text("[[cell]]", cell) for cell in config.get("cell", [])]
     parts += [table_text("[[corner]]", corner) for corner in corners]
     parts += [table_text("[[bench]]", bench) for bench in benches]
     parts += [table_text("[[spec]]", row) for row in rows]

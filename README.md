@@ -95,7 +95,8 @@ with its reason, and CI prints that list.
 ## Using it
 
 The machine needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, Verilator, Icarus Verilog, Yosys
-(with read_slang), g++, a Python with KLayout's module (`PYTHON_EXE`) and signoff. `.ci/run` installs the missing compilers and simulators from
+(with read_slang), g++, OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform under
+`FLOW_HOME`, a Python with KLayout's module (`PYTHON_EXE`) and signoff. `.ci/run` installs the missing compilers and simulators from
 Debian's packages.
 
 | command | what it does |
@@ -106,6 +107,7 @@ Debian's packages.
 | `make logic-bench` | the logic's self-checking bench around the model with every corner's parameter set, then the Icarus reset test |
 | `make lane` | the whole transistor lane at tt, with its block runs and the codes the logic found on the model (about 25 CPU minutes) |
 | `make layout` | draws the TIA and its replica with `layout/tia.py` into `build/gds/tia.gds`, which signoff extracts |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow`, and its slacks, routing violations, derate, cells and area (about 13 minutes on four threads, `doc/flow.md`) |
 | `make signoff` | the whole sign-off of the lane, as CI runs it |
 
 Other targets: `make params` (the model's parameter sets in `model/params/` from block runs at the
@@ -115,7 +117,8 @@ data code, where every E bit must equal its D bit), `make timing`, `make tia`, `
 `make slicer` (each at the four corners), `make offset` (eight mismatch samples at one corner),
 `make crossed` (the block benches at the crossed corners of `doc/crossed_corners.md`),
 `make tia-compare` (the TIA's table of schematic against extracted figures in `doc/tia.md`),
-`make layout-plot`, `make training-plot` and `make plots`.
+`make layout-plot`, `make flow-plot`, `make training-plot` and `make plots`. The datasheet's curves
+come from `make sensitivity`, `make jtol`, `make bathtub` and `make eye-ss` (`doc/curves.md`).
 
 ## Sign-off
 
@@ -132,10 +135,11 @@ row and part that is not met or not built yet, each with its reason.
 |---|---|
 | cells/ | one SPICE subcircuit a leaf block, plus `postamp.spice` and `lane.spice`, the levels above |
 | layout/ | one KLayout script a drawn block, run with the Python that has the klayout module (`PYTHON_EXE`) |
-| benches/ | ngspice decks of the block benches, and the scripts of the model, lane, slicer and offset benches |
+| benches/ | ngspice decks of the block benches, and the scripts of the model, lane, slicer, offset and flow benches |
 | rtl/ | the SystemVerilog logic (`doc/logic.md`) |
+| flow/ | the design folder of the logic for the stock OpenROAD flow, and the script that runs it (`doc/flow.md`) |
 | model/ | the C++ model around the Verilated logic, its tests, the logic bench and the parameter sets of the four corners (`doc/model.md`) |
 | python/quelor/ | stimulus, deck writing, block runs and the measurements |
 | tests/ | pytest tests, the Icarus reset test, behavioural stand-ins of every cell, planted faults |
 | doc/ | datasheet, design notes of each block, the design review, failure notes and plots |
-| tools/ | plot generators and the crossed-corner configuration writer |
+| tools/ | plot and curve generators, and the crossed-corner configuration writer |

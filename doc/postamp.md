@@ -50,29 +50,41 @@ The reference current goes into a 10-unit NMOS diode (4/8 um units, 0.43 V at tt
 
 ## Results
 
-The DAC figures in the second table were taken again after the DAC's start-up device went in
-and the bench took its bias from the bias cell (`doc/notes/pa-dac-startup-loop.md`), with
-`signoff sim signoff/quelor.toml postamp` at each corner. The first table is from before that
-change. The figures below come from `benches/postamp.sp` run by hand on the schematic netlists, with the corner's model header, the three cells and `cells/tia.spice` in front of it (`postamp_<corner>.sp` in the scratch run folder). The TIA drives stage 1 at 10 uA of average light, so the input common mode is the TIA's own. The threshold of each code was then read where the output rises through zero in one nested DC sweep (an offset source in series with the TIA output, inside the code sweep), and gain and bandwidth are taken with the output balanced at code 40.
+The figures below come from `signoff sim signoff/quelor.toml postamp` at each corner, with the TIA
+from its extracted layout and the postamplifier, DAC and bias cell from their schematics. The TIA
+drives stage 1 at 10 uA of average light, so the input common mode is the TIA's own. Gain and
+bandwidth are taken with the output balanced at code 40.
 
-Since the TIA is drawn, the bench sees its extracted netlist, whose 450 finger devices made the nested sweep take over 30 minutes at ss_cold. The bench now reads the end codes with a short nested sweep, then walks every code with six inputs at 3 mV about the line through them, in one serpentine sweep of an index. During both sweeps the postamplifier's inputs are held at the TIA's own levels from the first operating point and the TIA is switched off, and the TIA drives stage 1 again for the gain and bandwidth. The DAC figures agree with the nested sweep's within 5 uV at tt, ss and ff (`doc/notes/postamp-bench-extracted-tia.md`).
+The threshold of a code is the input `inp - inn` at which the postamplifier output crosses
+zero. The extracted TIA's 450 finger devices made a nested sweep of every code take over 30
+minutes at ss_cold, so the bench reads the end codes in one short sweep and then walks every
+code in one serpentine sweep of an index, with twelve points a code. Six of them take the DAC from
+the previous code, with the bits that change ramped in steps of a sixth of vdd and the DAC's
+inverter outputs held at the complement of their bits. The other six are inputs at 3 mV about the
+line through the end codes. Without the ramp and the hold, Newton could not step to a code that
+changes three or more bits at the cold corners, and ngspice fell back to its transient operating
+point (`doc/notes/postamp-bench-operating-point.md`). During both sweeps the postamplifier's
+inputs are held at the TIA's own levels from the first operating point and the TIA is switched
+off. The TIA drives stage 1 again for the gain and bandwidth. The DAC figures agree with a nested
+0.5 mV sweep within 5 uV at tt, ss and ff (`doc/notes/postamp-bench-extracted-tia.md`), and the
+ramp and hold moved no DAC figure by more than 0.01 uV. A corner takes 1.2 to 1.4 minutes.
 
 | corner | gain (dB) | bandwidth (GHz) | peaking (dB) | input CM (V) | output CM (V) | supply (mA) |
 |---|---|---|---|---|---|---|
-| tt | 28.7 | 2.26 | 0.01 | 0.709 | 0.914 | 5.87 |
-| ss | 28.8 | 2.19 | 0.01 | 0.723 | 0.842 | 5.61 |
-| ss_cold | 32.1 | 2.29 | 0.24 | 0.778 | 0.854 | 5.33 |
-| ff | 28.8 | 2.26 | 0.01 | 0.697 | 0.988 | 6.09 |
+| tt | 28.7 | 2.26 | 0.01 | 0.710 | 0.912 | 5.90 |
+| ss | 28.7 | 2.18 | 0.01 | 0.721 | 0.845 | 5.53 |
+| ss_cold | 31.9 | 2.28 | 0.19 | 0.775 | 0.857 | 5.25 |
+| ff | 29.2 | 2.29 | 0.01 | 0.703 | 0.981 | 6.30 |
 
-| corner | code 0 (mV) | code 255 (mV) | smallest step (mV) | largest step (mV), not printed by the bench | monotonic |
+| corner | code 0 (mV) | code 255 (mV) | smallest step (mV) | largest step (mV) | monotonic |
 |---|---|---|---|---|---|
-| tt | -18.78 | 94.33 | 0.417 | | yes |
-| ss | -18.86 | 99.37 | 0.395 | | yes |
-| ss_cold | -19.50 | 88.09 | 0.394 | | yes |
-| ff | -18.23 | 88.78 | 0.395 | | yes |
+| tt | -18.78 | 94.33 | 0.417 | 0.487 | yes |
+| ss | -18.86 | 99.37 | 0.395 | 0.529 | yes |
+| ss_cold | -19.50 | 88.10 | 0.395 | 0.468 | yes |
+| ff | -18.23 | 88.78 | 0.395 | 0.457 | yes |
 
 Supply is the postamplifier and the DAC, without the 50 uA bias currents. The stage-1 tail sits at 0.16 to 0.18 V over the corners.
 
 ## Open points
 
-The gain is 28.7 dB at tt against the 30 dB plan and the bandwidth is 2.19 GHz at ss against 2.5 GHz. The gain is set by the 0.29 V load drop and the bandwidth by the kit's overlap capacitance, and 0.6 mA of the 6.5 mA budget is still unused. The output common mode follows vdd and reaches 0.99 V at ff, above the 0.95 V the slicers were sized for. Stage 1 presents about 120 fF at the TIA output (tt, 0.1 to 1 GHz), and with `first=1` in the TIA bench the TIA bandwidth at ss falls from 1.70 to 1.47 GHz. The bench takes 4 minutes at tt and 8.5 minutes at ss_cold.
+The gain is 28.7 dB at tt against the 30 dB plan and the bandwidth is 2.18 GHz at ss against 2.5 GHz. The gain is set by the 0.29 V load drop and the bandwidth by the kit's overlap capacitance, and 0.6 mA of the 6.5 mA budget is still unused. The output common mode follows vdd and reaches 0.98 V at ff, above the 0.95 V the slicers were sized for. Stage 1 presents about 120 fF at the TIA output (tt, 0.1 to 1 GHz), and with `first=1` in the TIA bench the TIA bandwidth at ss falls from 1.70 to 1.47 GHz.
