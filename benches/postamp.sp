@@ -18,7 +18,7 @@ ipd vddt pd dc 10u ac 1u
 xtia pd tout tref ibt vddt 0 tia
 
 * For the DAC sweeps the inputs are held at the TIA's own levels and the TIA is switched off.
-* Solved with the stages at each of the 3,300 points, its 450 extracted finger devices made every
+* Solved with the stages at each of the 3,200 points, its 450 extracted finger devices made every
 * fallback to gmin stepping at ss_cold and ff far slower.
 rlinkp tref inp 1m
 rlinkn tout ref_n 1m

@@ -14,11 +14,7 @@ We also tried taking the cascode out of the `pg` branch, which breaks the loop a
 The postamp bench now takes its bias from the bias block with a 50 uA reference, as the lane does, in place of five ideal 50 uA sources on the bias pins. With the new DAC it is also the only one of the decks we tried that finished at ss_cold.
 
 ## What is left
-The sweep still falls back to the transient operating point 14 times at ss_cold and 4 times at ff, out of 256 code steps. Each fallback ends on a converged point, so every threshold is still read, but signoff notes the bench at those two corners. We found no floating node behind it. With 1 GOhm from every node to ground no node of the settled point moved by more than 0.65 mV. The points that fail are solves of the whole deck with all three stages driven to their rails. One such solve at ss_cold (code 72, vth at the bottom of its window) needed the transient fallback, but it needed only gmin stepping with the TIA replaced by two fixed sources, and also with the DAC left out.
 
-Two other sweeps did not help. A nested sweep with vth going up on even codes and down on odd ones, so that the stages keep their rail from one code to the next, needed as much stepping over codes 0 to 31 at ss_cold. A single sweep variable that walked the whole table that way, with every DAC bit moved gradually while the stages sat on their rails, still fell back 9 times in the first part of the table at ss_cold_high and ran slower, so the bench keeps its nested sweep.
-
-At two crossed corners, ss_cold_high and fs_cold_low (`doc/crossed_corners.md`), one of these points failed outright. The direct solve, gmin stepping, source stepping and the transient operating point all failed with "trouble with node iref", and the sweep stopped at code 232 and at code 176.
-
-## Runs
-Hand runs of the postamp bench's operating point at tt, ss, ss_cold and ff with the old and new DAC, with gmin and source stepping on and off. A 5 us power-up transient of the same deck at tt and ss_cold. The whole bench at ss_cold with ideal bias sources and the old DAC (20 fallbacks), ideal bias and the new DAC (28, and the sweep stopped at code 244 on `ibdac`), and the bias block and the new DAC (14). Then `signoff sim signoff/quelor.toml postamp` at the four corners on the schematic.
+Nothing of this note. The fallbacks that remained after this fix, and the two crossed corners where
+the sweep stopped, were traced to code steps that change several DAC bits at once and were fixed in
+the bench (`postamp-bench-operating-point.md`).

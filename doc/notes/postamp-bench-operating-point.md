@@ -47,13 +47,13 @@ the complement of its bit during the ramp and for one more point that settles th
 switch gates also move in steps of a sixth of vdd. The conductance is zero at every point where a
 threshold is read. On the small deck this ran with no failure at ss_cold and ff, at two input
 levels each, where holds over one to three points still failed at ff. The end codes are now read
-the same way: one sweep goes up at code 0, takes the DAC to code 255 over six points and comes back
+the same way. One sweep goes up at code 0, takes the DAC to code 255 over six points and comes back
 down, in place of the nested sweep whose jump from code 0 to code 255 fell back once at
 ss_cold_high. The `.nodeset` guesses for the bias block, the stage and DAC bias lines and the TIA's
 bias lines (the PMOS gate lines given below vdd, so they follow the supply) let every solve from
 scratch converge by direct Newton, except the first points of the two sweeps, which need dynamic
-gmin stepping at some corners. A crossing outside its code's six window points is still counted as a miss,
-and now a crossing among the ramp points counts too.
+gmin stepping at some corners. A crossing outside its code's six window points is still counted
+as a miss, and now a crossing among the ramp points counts too.
 
 ## Result
 
@@ -68,12 +68,24 @@ and now a crossing among the ramp points counts too.
 
 Every DAC figure came out the same to the digits printed (ss_cold: -19.496 and 88.096 mV at the
 end codes, smallest step 0.39452 mV), and so did the gain, bandwidth, supply and common modes. The
-largest step at ff moved by 0.01 uV and the peaking at tt and ff by 0.01 mdB. Before the change
-was made, ss was not run again. Its figures match those in `doc/postamp.md`.
+largest step at ff moved by 0.01 uV and the peaking at tt and ff by 0.01 mdB. ss was not run
+before the change, and its figures match those in `doc/postamp.md`.
+
+At the eight crossed corners (`make crossed`, `doc/crossed_corners.md`) no sweep point failed and
+no solve needed the transient fallback, including ss_cold_high and fs_cold_low, where the nested
+sweep on the schematic TIA had stopped. The solves that start each analysis needed gmin stepping at
+most crossings, and source stepping for the two operating points at ss_cold_bcs.
 
 ## What is left
 
 The hold reaches into the DAC by net name, so a drawn DAC must keep `dn0` to `dn7` as labelled
-nets, or its extracted netlist must have the hold moved. The starting guesses are set once for
-every corner. If a corner's bias moves by much more than 50 mV from them, the solves from scratch
-may need stepping again, which the bench's log shows.
+nets, or the hold must move with its extracted netlist. The starting guesses are one set for every
+corner. Where a corner's bias lines sit far from them, as at ss_cold_bcs, the solves from scratch
+fall back to stepping again, which the bench's log shows.
+
+## Runs
+
+Hand runs of the bench's ss_cold deck from signoff's run folder, with `trace` on the sweep index,
+over codes 48 to 127 and at single code steps. The small deck at ss_cold and ff at two input levels.
+Then `signoff sim signoff/quelor.toml postamp` at the four corners before and after, and
+`make crossed`.
