@@ -21,9 +21,10 @@ block runs at each corner, and the transistor lane runs on the codes that the lo
 
 ## Results
 
-Every figure below comes from `signoff sim` runs of the benches of `signoff/quelor.toml` at the
-four corners of the specification (tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V
--40 C), on the netlists of this commit. The TIA and its replica are simulated from their extracted
+Every figure below comes from one run of `signoff run signoff/quelor.toml --release` in a clean
+clone of this design (the commit before this README's figures, with the same netlists, RTL and
+benches), at the four corners of the specification (tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V
+-40 C, ff 1.26 V -40 C). It ended SIGNOFF PASS, with all 39 rows and the 3 planted faults passed. The TIA and its replica are simulated from their extracted
 layout (capacitance only) and every other block from its schematic with estimated wire loads. The
 last column says which. Model figures come from the model on parameters from those block runs. The
 lane's bit counts are what one noiseless transistor run compares, so they prove no low error rate,
@@ -69,7 +70,21 @@ and the model's BER is an estimate under the noise and jitter that `doc/datashee
 | model errors in 10^6 bits, 12 uApp, 0.3 UIpp at 2 MHz, 100 ppm | 0 | 0 | 0 | 0 | 0 | model |
 | model bits checked | at least 10^6 | 1000000 | 1000000 | 1000000 | 1000000 | model |
 | model BER estimate at 16 uApp (stretch) | at most 1e-12 | 1.1e-35 | 7.0e-25 | 1.4e-45 | 1.6e-51 | model |
-| lock from reset, calibration included (us, stretch) | at most 20 | 15.19 | 15.19 | 15.19 | 15.27 | model |
+| lock from reset, calibration included (us, stretch) | at most 20 | 15.20 | 15.20 | 15.20 | 15.28 | model |
+
+The logic's rows hold at one corner each. The flow times the routed block at the slow and fast
+Liberty corners in one run, and the logic bench carries every corner's parameter set.
+
+| row | limit | figure | from |
+|---|---|---|---|
+| logic bench, failed checks | 0 | 0 of 34 | logic on the model |
+| logic bench, time-out cases that raised the flag | at least 1 | 8 | logic on the model |
+| reset test, unknown output bits after reset | 0 | 0 | RTL in Icarus |
+| flow, worst setup slack at slow and fast (ns) | at least 0 | +0.56 (slow) | routed logic, OpenRCX |
+| flow, worst hold slack at slow and fast (ns) | at least 0 | +0.07 (fast) | routed logic, OpenRCX |
+| flow, violations after detailed routing | 0 | 0 | routed logic |
+| flow, timing derate applied early and late (%) | at least 5 | 5 | the flow's final SDC |
+| flow, cells without fill, area, utilisation (project figures) | | 6908, 103606 um2, 48.6 % | routed logic |
 
 The lane bench runs the model bench's block runs, asks the logic on the model for its codes with the
 lane's own stimulus, and then runs the whole transistor lane on them (`doc/lane.md`). The residual
@@ -82,15 +97,18 @@ transimpedance at the four corners). The logic bench (`make logic-bench`) passed
 with 8 time-outs flagged and no unknown output bit after reset (`doc/logic.md`). The eye at the
 slicer input at tt is in `doc/eye_tt.png` (from the lane run above), the training sequence at tt in
 `doc/training_tt.png` (model), and the fibre's loss in `doc/channel_loss.png` (stimulus model). The
-crossed corners, run on the schematic before the TIA was drawn and outside CI, are in
-`doc/crossed_corners.md`.
+crossed corners, run outside CI on the extracted TIA with every row met at all eight, are in
+`doc/crossed_corners.md`. The datasheet's curves (sensitivity, jitter tolerance and bathtub from
+the model, and the lane's eye at ss) are in `doc/curves.md`, and the logic's flow in `doc/flow.md`
+with the routed block in `doc/flow_routed.png`.
 
-CPU seconds in these runs, as each bench printed them: lane 1478 to 1802 a corner, model bench
-157 to 375 a corner, slicer bench 70 to 76 a corner, offset bench 137 to 389 a mismatch
-sample (5961 for all 32). The plain ngspice decks print none (`signoff/pending`).
+CPU seconds in that run, as each bench printed them, per corner: lane 1420 to 1751, model bench
+150 to 409, pi 153 to 186, postamp 79 to 91, slicer 64 to 75, timing 45 to 63, noise 7 to 24 and
+tia 4 to 6. The offset bench took 109 to 385 a mismatch sample (5720 for all 32), the flow 2092 on
+four threads and the logic bench 37. The run took 56 minutes of wall time.
 
-What is not met or not built yet (the flow and three shortfalls) is listed in `signoff/pending`
-with its reason, and CI prints that list.
+Nothing is pending. `signoff/pending` would list every row or part not met or not built, with its
+reason, and CI prints that list.
 
 ## Using it
 

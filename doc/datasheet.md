@@ -182,7 +182,7 @@ that to be the cause. Note that the dip still leaves more than twice the specifi
 
 Both stretch rows are met at every corner (model bench, README). The BER estimate at 16 uApp is
 1.1e-35, 7.0e-25, 1.4e-45 and 1.6e-51 at tt, ss, ss_cold and ff, against 1e-12, and lock from
-reset, calibration included, takes 15.19 to 15.27 us against 20 us.
+reset, calibration included, takes 15.20 to 15.28 us against 20 us (release run of the README).
 
 ## Logic
 

@@ -84,41 +84,42 @@ The step also keeps creeping for tens of nanoseconds, and the 12 UI the pulse co
 
 `make params` runs these block runs at the four corners through `signoff sim` and writes
 `model/params/{tt,ss,ss_cold,ff}.txt`, which the logic bench reads. They must be made again whenever
-a cell changes. The figures of the committed sets, from those runs on the schematic:
+a cell changes. The figures of the committed sets, as the model bench printed them in the
+README's release run (TIA and replica extracted, every other block on its schematic):
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | zt_ohm | 888.3 | 973.8 | 971.7 | 804.7 |
 | gain_pre | 8.67 | 8.69 | 11.12 | 8.90 |
 | pole_ps | 58.4 | 66.3 | 68.0 | 51.9 |
-| noise_input_ua | 0.508 | 0.579 | 0.442 | 0.444 |
+| noise_input_ua | 0.523 | 0.608 | 0.458 | 0.451 |
 | dac_low_mv | -17.63 | -17.78 | -18.41 | -17.03 |
 | dac_high_mv | 95.17 | 100.05 | 88.94 | 89.82 |
 | trim_step_mv | 0.93 | 0.84 | 0.68 | 1.06 |
 | decision delay from the interpolator, rising and falling (ps) | 454, 449 | 608, 595 | 644, 616 | 353, 351 |
-| CPU of the front-end runs (s) | 35 | 28 | 78 | 79 |
-| CPU of all block runs (s) | 151 | 139 | 198 | 187 |
+| CPU of the front-end runs (s) | 120 | 69 | 146 | 304 |
+| CPU of the clock runs (s) | 50 | 47 | 48 | 47 |
 
 On these sets, `quelor_model codes` (model, lane stimulus, nominal offsets) hands over:
 
 | code or figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | dac_code | 62 | 62 | 69 | 62 |
-| pi_data_code | 9 | 1 | 62 | 14 |
-| trim_d0, trim_d1 | 31, 32 | 36, 36 | 38, 38 | 31, 31 |
-| eye_mv at the held codes | 197.0 | 197.9 | 313.0 | 199.0 |
-| margin_mv | 97.6 | 98.9 | 155.7 | 98.8 |
+| pi_data_code | 10 | 2 | 63 | 14 |
+| trim_d0, trim_d1 | 31, 33 | 37, 37 | 37, 36 | 29, 29 |
+| eye_mv at the held codes | 204.2 | 211.7 | 313.0 | 202.0 |
+| margin_mv | 101.4 | 105.0 | 156.2 | 99.7 |
 
 The model bench then runs the logic on the model from reset at 12 uApp with 0.3 UIpp of sinusoidal
 jitter at 2 MHz and 100 ppm, over 10^6 checked bits, and estimates the BER at 16 uApp with the
-stated noise and jitter. One run of `signoff sim signoff/quelor.toml model` at each corner, on these
-parameter sets (model figures, parameters from the schematic):
+stated noise and jitter. The model bench in the README's release run, on these parameter sets
+(model figures):
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | errors in 10^6 bits | 0 | 0 | 0 | 0 |
-| lock_us | 15.2 | 15.2 | 16.6 | 15.3 |
-| ber_estimate at 16 uApp | 3.6e-37 | 1.2e-25 | 6.7e-45 | 8.5e-53 |
+| lock_us | 15.2 | 15.2 | 15.2 | 15.28 |
+| ber_estimate at 16 uApp | 1.1e-35 | 7.0e-25 | 1.5e-45 | 1.6e-51 |
 
 ## Measurements
 

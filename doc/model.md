@@ -188,17 +188,17 @@ A run of 200000 bits at tt writes about 14000 rows.
 
 ![Training at tt from reset](training_tt.png)
 
-The picture is from the model on the tt parameter set, which `benches/model.py` wrote from
-schematic block runs. It was made by `tools/plot_training.py` (`make training-plot`) from the trace
+The picture is from the model on the tt parameter set, which `benches/model.py` wrote from block
+runs with the TIA and its replica extracted. It was made by `tools/plot_training.py` (`make training-plot`) from the trace
 of `quelor_model run --params model/params/tt.txt --amplitude-ua 12 --ppm 100 --sj-ui 0.3 --sj-mhz 2
 --bits 200000`, and is committed with that script. The DAC first bisects the two edges of the signal
 (near codes 74 and 48) and goes to the middle code, 61, where the CDR locks by 2.2 us. The three
 density passes follow, the last with the trims at 56 and 8. The short DAC excursions are the
 probes. During each count the proportional path is held, so the code moves on at the learnt rate
 without following the 2 MHz jitter, and the relock after the probe pulls it back onto the data.
-The final codes (DAC 62, trims 35 and 33) are set at 13.7 us, and locked is asserted at 14.50 us
+The final codes (DAC 62, trims 36 and 33) are set at 14.44 us, and locked is asserted at 15.20 us
 and stays asserted for the rest of the 115 us run. From lock to the end the unwrapped code rises
-by 642 codes in 100.3 us, which is 6.4 codes a microsecond, as 100 ppm needs at 15.6 ps
+by 638 codes in 100.3 us, which is 6.4 codes a microsecond, as 100 ppm needs at 15.6 ps
 a code.
 
 ## Logic bench
@@ -229,23 +229,24 @@ dither before it cancels out.
 ## Results
 
 These figures are from the model, with the parameter sets in `model/params/`, which
-`benches/model.py` wrote from schematic block runs at each corner. The error counts come from
+`benches/model.py` wrote from block runs at each corner with the TIA and its replica extracted. They
+were printed by the model and lane benches in the README's release run. The error counts come from
 `quelor_model run --amplitude-ua 12 --ppm 100 --sj-ui 0.3 --sj-mhz 2 --bits 1000000`, the estimate
 from `quelor_model ber --amplitude-ua 16`, and the codes, eye and margin from `quelor_model codes`,
 each with its corner's file and the default seed. A million bits without an error proves no low
 error rate, and the estimate holds only for the noise and jitter printed beside it (the noise bench's
 input noise, 0.5 mV of slicer noise and 2 ps of jitter).
 
-| corner | errors in 10^6 bits | lock (us) | estimate at 16 uApp | DAC, pi code | eye (mV) | margin (mV) | CPU of the run (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 14.5 | 1.3e-36 | 62, 9 | 197 | 98 | 15.1 |
-| ss | 0 | 15.2 | 1.1e-25 | 62, 1 | 198 | 98 | 12.2 |
-| ss_cold | 0 | 16.6 | 5.4e-45 | 69, 62 | 313 | 155 | 19.3 |
-| ff | 0 | 15.3 | 1.0e-52 | 62, 13 | 200 | 99 | 11.3 |
+| corner | errors in 10^6 bits | lock (us) | estimate at 16 uApp | DAC, pi code | eye (mV) | margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 15.2 | 1.1e-35 | 62, 10 | 204 | 101 |
+| ss | 0 | 15.2 | 7.0e-25 | 62, 2 | 212 | 105 |
+| ss_cold | 0 | 15.2 | 1.5e-45 | 69, 63 | 313 | 156 |
+| ff | 0 | 15.28 | 1.6e-51 | 62, 14 | 202 | 100 |
 
 The eye and margin are at the slicer input with the codes held. The eye of the lane on transistors
-(schematic) at the same corners was 191, 193, 306 and 193 mV in the CI run recorded in the README,
-on codes found by block runs rather than by the logic.
+at the same corners and codes was 197.8, 197.8, 311.0 and 188.6 mV in the same run, with the TIA
+extracted.
 
 `make logic-bench` with the same parameter sets passed all 34 cases, flagged the time-out in all
 8 cases that must raise it, and printed `reset_unknowns = 0`, in 46 s of CPU. The largest residual
