@@ -249,10 +249,10 @@ at the same corners and codes was 197.8, 197.8, 311.0 and 188.6 mV in the same r
 extracted.
 
 `make logic-bench` with the same parameter sets passed all 34 cases, flagged the time-out in all
-8 cases that must raise it, and printed `reset_unknowns = 0`, in 46 s of CPU. The largest residual
-threshold error was 0.42 mV at the TIA output (D0 at ff with D0 at +15 mV and D1 at -15 mV), the
-longest lock 18.6 us (ss_cold with unequal offsets), and a forced vote moved the code 6 clk500
-periods after the word's last bit. With `tests/faults/vote_reversed.patch` applied to a copy, 26 of
+8 cases that must raise it, and printed `reset_unknowns = 0`, in 30 to 37 s of CPU. The largest
+residual threshold error was 0.31 mV at the TIA output (D0 at ff with D0 at +15 mV and D1 at
+-15 mV), the longest lock 18.0 us (tt with D0 at -15 mV and D1 at +15 mV), and a forced vote moved
+the code 6 clk500 periods after the word's last bit. With `tests/faults/vote_reversed.patch` applied to a copy, 26 of
 the 34 cases failed, every one except the eight time-out cases.
 
 ## Tests
