@@ -1,5 +1,4 @@
 import math
-import stat
 
 import numpy as np
 import pytest
@@ -22,17 +21,10 @@ def test_parse_figures_rejects_missing_and_garbled_output(text):
         curves.parse_figures(text, ["ber_estimate"])
 
 
-def fake_model(tmp_path, body):
-    program = tmp_path / "quelor_model"
-    program.write_text("#!/bin/sh\n" + body + "\n")
-    program.chmod(program.stat().st_mode | stat.S_IXUSR)
-    return program
-
-
-def test_run_model_checks_exit_status_and_program(tmp_path):
-    good = fake_model(tmp_path, 'echo "errors = 0"\necho "bits = $#"')
+def test_run_model_checks_exit_status_and_program(tmp_path, fake_model):
+    good = fake_model('echo "errors = 0"\necho "bits = $#"')
     assert curves.run_model("run", ["--bits", 10], ["errors", "bits"], good)["bits"] == 3
-    bad = fake_model(tmp_path, 'echo "errors = 0"\necho "no lock" >&2\nexit 1')
+    bad = fake_model('echo "errors = 0"\necho "no lock" >&2\nexit 1')
     with pytest.raises(MeasurementError, match="no lock"):
         curves.run_model("run", [], ["errors"], bad)
     with pytest.raises(MeasurementError, match="not built"):

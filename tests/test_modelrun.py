@@ -1,5 +1,3 @@
-import stat
-
 import pytest
 
 from quelor import frontend, modelrun, spicerun
@@ -24,22 +22,15 @@ def test_number_text_keeps_whole_numbers():
     assert modelrun.number_text(2.5e-13) == "2.5e-13"
 
 
-def fake_model(tmp_path, body):
-    program = tmp_path / "quelor_model"
-    program.write_text("#!/bin/sh\n" + body + "\n")
-    program.chmod(program.stat().st_mode | stat.S_IXUSR)
-    return program
-
-
-def test_run_passes_arguments_and_checks_names(tmp_path):
-    program = fake_model(tmp_path, 'echo "mode = 1"\necho "count = $#"')
+def test_run_passes_arguments_and_checks_names(tmp_path, fake_model):
+    program = fake_model('echo "mode = 1"\necho "count = $#"')
     assert modelrun.run("codes", ["--params", tmp_path / "p.txt"], ["count"], program) == {"mode": 1, "count": 3}
     with pytest.raises(BenchError, match="printed no margin_mv"):
         modelrun.run("codes", [], ["margin_mv"], program)
 
 
-def test_run_fails_on_exit_status_and_missing_program(tmp_path):
-    program = fake_model(tmp_path, 'echo "errors = 0"\necho "bad parameter" >&2\nexit 2')
+def test_run_fails_on_exit_status_and_missing_program(tmp_path, fake_model):
+    program = fake_model('echo "errors = 0"\necho "bad parameter" >&2\nexit 2')
     with pytest.raises(BenchError, match="bad parameter"):
         modelrun.run("run", [], ["errors"], program)
     with pytest.raises(BenchError, match="not built"):

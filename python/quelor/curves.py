@@ -160,21 +160,19 @@ def unwrapped_table(table_ps, period_ps=PERIOD_PS):
     return unwrapped
 
 
-def code_phase_ui(tables_ps, code, centre, period_ps=PERIOD_PS, ui_ps=UI_PS):
-    """Shift of the data samples at code from those at centre, in UI, averaged over the tables.
+def code_instant_ps(unwrapped, code, period_ps=PERIOD_PS):
+    """Instant of a code on an unwrapped table, one period further for every CODES codes past its ends."""
+    turns, index = divmod(code, len(unwrapped))
+    return unwrapped[index] + turns * period_ps
 
-    Codes run on past either end of the table, one period further for every CODES codes.
-    """
+
+def code_phase_ui(tables_ps, code, centre, period_ps=PERIOD_PS, ui_ps=UI_PS):
+    """Shift of the data samples at code from those at centre, in UI, averaged over the tables."""
     shifts = []
     for table in tables_ps:
         unwrapped = unwrapped_table(table, period_ps)
-        count = len(unwrapped)
-
-        def instant(value):
-            turns, index = divmod(value, count)
-            return unwrapped[index] + turns * period_ps
-
-        shifts.append(instant(code) - instant(centre))
+        shifts.append(code_instant_ps(unwrapped, code, period_ps)
+                      - code_instant_ps(unwrapped, centre, period_ps))
     return float(np.mean(shifts)) / ui_ps
 
 
@@ -193,20 +191,14 @@ def same_bit_offsets(tables_ps, centre, centre_ps, offsets, period_ps=PERIOD_PS,
     The model compares a sample with the bit whose pulse centre lies nearest, so a code more than
     half a UI from that centre is judged against the neighbouring bit. Every table must agree.
     """
-    kept = []
-    for offset in offsets:
-        same = True
-        for table in tables_ps:
-            unwrapped = unwrapped_table(table, period_ps)
+    unwrapped = [unwrapped_table(table, period_ps) for table in tables_ps]
 
-            def bit(code):
-                turns, index = divmod(code, len(unwrapped))
-                position = unwrapped[index] + turns * period_ps - centre_ps
-                return math.floor(position / ui_ps + 0.5)
+    def bit(table, code):
+        position = code_instant_ps(table, code, period_ps) - centre_ps
+        return math.floor(position / ui_ps + 0.5)
 
-            same = same and bit(centre + offset) == bit(centre)
-        if same:
-            kept.append(offset)
+    kept = [offset for offset in offsets
+            if all(bit(table, centre + offset) == bit(table, centre) for table in unwrapped)]
     if not kept or kept != list(range(kept[0], kept[-1] + 1)) or 0 not in kept:
         raise MeasurementError(f"the codes of one bit are not a run around the centre: {kept}")
     return kept

@@ -83,7 +83,7 @@ def route_violations(log):
     counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", log)
     if not counts:
         raise ReportError("the routing log states no number of violations")
-    if "Complete detail routing" not in log and "[INFO DRT-0198] Complete detail routing" not in log:
+    if "[INFO DRT-0198] Complete detail routing" not in log:
         raise ReportError("the routing log does not reach the end of detailed routing")
     return int(counts[-1])
 
