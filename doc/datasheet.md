@@ -25,11 +25,12 @@ schematics with estimated wire loads. Model figures say so.
 
 ## Performance
 
-The rows of the specification, with their figures at each corner, are in the README. On the codes
-that the logic found on the model, the lane carries PRBS7 at 10 uApp on a 10 uA average with no
-error in 262 compared bits at each of the four corners (lane bench on the extracted TIA), which is
-a functional result and no error rate. The model carries 10^6 bits at 12 uApp with 0.3 UIpp of sinusoidal jitter
-at 2 MHz and 100 ppm with no error at every corner, and locks from reset in 15.2 to 15.3 us.
+The rows of the specification, with their figures at each corner, are in the README, from its
+release run. On the codes that the logic found on the model, the lane carries PRBS7 at 10 uApp on a
+10 uA average with no error in 262 compared bits at each of the four corners (lane bench of that
+run, on the extracted TIA), which is a functional result and no error rate. The model carries 10^6
+bits at 12 uApp with 0.3 UIpp of sinusoidal jitter at 2 MHz and 100 ppm with no error at every
+corner, and locks from reset in 15.20 to 15.28 us (model bench of that run).
 
 ## Supply current at tt
 
@@ -186,7 +187,7 @@ reset, calibration included, takes 15.20 to 15.28 us against 20 us (release run 
 
 ## Logic
 
-The logic goes through the stock OpenROAD flow of the kit with a 5 % derate (`doc/flow.md`). After
-routing it has 6908 cells on 103606 um2 (48.6 % utilisation), no routing violation, and +0.56 ns
+The logic goes through the stock OpenROAD flow of the kit with a 5 % derate (`doc/flow.md`). In the
+flow bench of the README's release run, after routing it has 6908 cells on 103606 um2 (48.6 % utilisation), no routing violation, and +0.56 ns
 of setup and +0.07 ns of hold slack, the worst over the slow and fast corners. Its
-self-checking bench around the model passes every case (`doc/logic.md`).
+self-checking bench around the model passes every case in the same run (`doc/logic.md`).
