@@ -9,6 +9,9 @@ from quelor import lanemeas, picode, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# levels above the leaf cells, and the bench's package
+LEVELS = ["postamp.spice", "supply.spice", "lane.spice"]
+PACKAGE = ROOT / "benches" / "package.spice"
 TIME_STEP = 10e-12
 # Every PWL point is a breakpoint, so the photocurrent is computed on a 5 ps grid and
 # thinned to the points that keep it within 20 nA (0.2 % of a 10 uA swing).
@@ -73,31 +76,47 @@ class Runner:
         lines = [f"osdi '{models}/osdi/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def head(self, title):
+    # block runs carry the on-chip supply network; a whole lane holds its own
+    onchip = True
+
+    def head(self, title, board=None):
+        """Models, cells, the board's supplies through the package, and the 50 uA reference.
+
+        board maps "a" and "c" to the source text of the analog and clock board supplies
+        (default: dc at the corner's vdd).
+        """
         pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        board = dict({"a": "dc {vdd}", "c": "dc {vdd}"}, **(board or {}))
         lines = [f"Quelor lane, {title}, {self.corner}",
                  f".include {self.env['SIGNOFF_HEADER']}",
                  f".include {self.folder / 'lane_cells.spice'}"]
         if not self.has_stdcells:
             lines.append(f".include {pdk / STDCELLS}")
-        lines += [f".include {ROOT / 'cells' / 'postamp.spice'}",
-                  f".include {ROOT / 'cells' / 'lane.spice'}",
-                  "vdd vdd 0 {vdd}",
-                  "* The whole lane's operating point fails to converge at ss_cold without a shunt.",
+        lines += [f".include {ROOT / 'cells' / name}" for name in LEVELS]
+        lines += [f".include {PACKAGE}",
+                  f"vboarda vdda_board 0 {board['a']}",
+                  f"vboardc vddc_board 0 {board['c']}",
+                  "xpackage vdda_board vddc_board vdda vssa vddc vssc package"]
+        if self.onchip:
+            lines.append("xsupply vdda vssa vddc vssc vdda_tia pdbias supply")
+        lines += ["* The whole lane's operating point fails to converge at ss_cold without a shunt.",
                   "* 1 TOhm from every node to ground draws at most about a picoampere.",
                   ".options rshunt=1e12",
-                  "iref vdd iref 50u"]
+                  "iref vdda iref 50u"]
         return "\n".join(lines) + "\n"
 
     def frontend(self, current_source):
-        """Photodiode, bond wire, pad and ESD ahead of the pad node."""
+        """Photodiode from pdbias to pdn, bond wire, pad and ESD ahead of the pad node.
+
+        current_source is the photocurrent, from pdbias into pdn.
+        """
         return current_source + "\n".join([
-            "cpd pdn 0 0.5p",
+            "cpd pdbias pdn 0.5p",
             "lbond pdn pad 1n",
             "* the kit's bondpad model is an empty placeholder, so the pad is a plain 150 fF",
-            "cpad pad 0 150f",
-            "xesdp vdd pad 0 diodevdd_2kv",
-            "xesdn vdd pad 0 diodevss_2kv",
+            "cpad pad vssa 150f",
+            "xesdp vdda pad vssa diodevdd_2kv",
+            "xesdn vdda pad vssa diodevss_2kv",
         ]) + "\n"
 
     def frontend_block(self, dac_pins=None):
@@ -108,11 +127,11 @@ class Runner:
         """
         pins = " ".join(dac_pins or [f"dac{bit}" for bit in range(8)])
         return "\n".join([
-            "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdd 0 bias",
-            "xtia pad tia_out tia_ref ib_tia vdd 0 tia",
-            f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdd 0 postamp",
-            "csp sp 0 62f",
-            "csn sn 0 62f",
+            "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdda vssa bias",
+            "xtia pad tia_out tia_ref ib_tia vdda_tia vssa tia",
+            f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa postamp",
+            "csp sp vssa 62f",
+            "csn sn vssa 62f",
         ]) + "\n"
 
     def clocks(self):
@@ -183,7 +202,7 @@ class Runner:
         t, current = stimulus.simplify(t, current, PWL_TOLERANCE)
         table = self.folder / f"{name}.txt"
         body = self.head(name)
-        body += self.frontend(stimulus.pwl_text(t, current, "ipd", "vdd", "pdn"))
+        body += self.frontend(stimulus.pwl_text(t, current, "ipd", "pdbias", "pdn"))
         body += self.clocks() + block
         body += self.control(f"tran {TIME_STEP:.1e} {stop:.4e}", vectors, table)
         self.run(name, body)
