@@ -5,7 +5,7 @@ import re
 import resource
 import subprocess
 
-from quelor import frontend
+from quelor import frontend, provenance
 from quelor.spicerun import BenchError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -60,7 +60,8 @@ def run(mode, arguments=(), want=(), program=MODEL):
 
 def write_parameters(items, paths, source="schematic"):
     """The parameter file of items, written to every path; the first path is returned."""
-    text = frontend.parameter_text(items, source)
+    title, rest = frontend.parameter_text(items, source).split("\n", 1)
+    text = f"{title}\n{provenance.header()}\n{rest}"
     for path in paths:
         path = pathlib.Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
