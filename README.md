@@ -22,8 +22,7 @@ block runs at each corner, and the transistor lane runs on the codes that the lo
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/quelor.toml --release` in a clean
-clone of this design (the commit before this README's figures, with the same netlists, RTL and
-benches), at the four corners of the specification (tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V
+clone of commit 9a17a4c, at the four corners of the specification (tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V
 -40 C, ff 1.26 V -40 C). It ended SIGNOFF PASS, with all 39 rows and the 3 planted faults passed. The TIA and its replica are simulated from their extracted
 layout (capacitance only) and every other block from its schematic with estimated wire loads. The
 last column says which. Model figures come from the model on parameters from those block runs. The

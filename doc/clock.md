@@ -114,7 +114,7 @@ later. The post prints the worse interpolator's figures:
 |---|---|---|
 | pi.inl_deg | INL, degrees of the 1 GHz period | at most 20 (row interpolator_inl) |
 | pi.reversals | steps that are not positive | 0 (row interpolator_monotonic) |
-| pi.min_step_ps, pi.max_step_ps | smallest and largest step | 9 to 25 ps (goals) |
+| pi.min_step_ps, pi.max_step_ps | smallest and largest step | 9 to 25 ps (project rows pi_min_step and pi_max_step) |
 | pi.duty_min_pct, pi.duty_max_pct | `ck` duty cycle over all codes | |
 | pi.skew_max_ps | `ckb` rising against `ck` falling | |
 | pi.delay_code0_ps | I to data `ck` at code 0 | |
@@ -123,20 +123,23 @@ The deck also prints `pi_ma`, `c2c_ma` and `clkbuf_ma`, the supply currents of b
 both converters and both buffers at code 0. A run takes about 4.5 minutes of one CPU at tt and 5 at
 ff.
 
-For a hand run, we put the deck behind a short wrapper in a scratch folder that holds the kit's
-.spiceinit, with PDK=ihp-sg13g2 set:
+For a hand run, we put the deck behind a short wrapper in a scratch folder two levels below the
+repository (such as `build/pi-hand`). The folder holds the kit's .spiceinit, with PDK=ihp-sg13g2
+set, a copy of the corner's header that `signoff sim` wrote into one of its run folders, and a copy
+of the kit's standard-cell netlist (`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` under
+`PDK_ROOT`):
 
 ```
 * pi bench by hand, tt
-.include /tmp/qb/hdr_tt.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include /work/main/cells/pi.spice
-.include /work/main/cells/c2c.spice
-.include /work/main/cells/clkbuf.spice
-.include /work/main/benches/pi.sp
+.include header_tt.sp
+.include sg13g2_stdcell.spice
+.include ../../cells/pi.spice
+.include ../../cells/c2c.spice
+.include ../../cells/clkbuf.spice
+.include ../../benches/pi.sp
 ```
 
-and read the result with `SIGNOFF_DIR=. python3 /work/main/benches/pi_post.py`.
+The result is read in the same folder with `SIGNOFF_DIR=. python3 ../../benches/pi_post.py`.
 
 ## Results
 

@@ -74,13 +74,25 @@ and uses the flip search of `python/quelor/slicerruns.py`.
 
 ## Results
 
-From `signoff sim signoff/quelor.toml offset --corner CORNER --samples 8` on the schematic, with
-the model parameter sets in `model/params/` and `build/model/quelor_model` as they stood at the
-run (build/sim-offset-tt, -ss, -ssc and -ff). Every sample of every corner met the row.
+The figures of record come from the last release run, `signoff run signoff/quelor.toml --release`
+on a clean clone of commit 9a17a4c, with the TIA extracted and the other blocks on their
+schematics. They are the README's figures. Every sample of every corner met the row.
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | samples | 8 | 8 | 8 | 8 |
+| largest residual (mV) | 0.198 | 0.268 | 0.195 | 0.402 |
+
+The largest residual, 0.402 mV at ff, is half the row's 0.8 mV. A sample took 109 to 385 CPU
+seconds in that run, and the row's 32 samples took 5720 CPU seconds.
+
+The release run prints no more than the row, so the spread of the other figures is known only from
+an earlier run on the schematic TIA, `signoff sim signoff/quelor.toml offset --corner CORNER
+--samples 8` with the model parameter sets and `build/model/quelor_model` of that time. Its
+residuals are not the ones of record.
+
+| figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
 | largest residual (mV) | 0.198 | 0.171 | 0.171 | 0.300 |
 | smallest residual (mV) | 0.042 | 0.025 | 0.048 | 0.056 |
 | TIA level at 10 uA (mV) | 2.3 to 14.6 | 3.1 to 15.4 | 3.7 to 15.8 | 1.5 to 14.2 |
@@ -89,13 +101,9 @@ run (build/sim-offset-tt, -ss, -ssc and -ff). Every sample of every corner met t
 | trims found | 16 to 45 | 19 to 45 | 17 to 49 | 18 to 43 |
 | CPU a sample (s) | 103 to 134 | 77 to 106 | 120 to 198 | 77 to 245 |
 
-The TIA level at 10 uA spreads by about 4 mV (one sigma) over the samples, which is the TIA's
-own offset, and the postamplifier adds its own. The calibration takes both out with the DAC,
+In that run the TIA level at 10 uA spread by about 4 mV (one sigma) over the samples, which is the
+TIA's own offset, and the postamplifier added its own. The calibration takes both out with the DAC,
 which is why the DAC codes found spread over 45 codes. The slicers' own offsets are small at the
-TIA output (under 0.7 mV) and the trims take them out.
-
-The largest residual (ff sample 3, 0.30 mV) comes from a sample whose D0 flipped 0.67 mV above
-the postamplifier's zero before trim, about three sigma of a slicer's offset, and it was the
-only sample that needed the wider ramp. Every residual is under half the 0.8 mV of the row. A
-sample costs 77 to 245 CPU seconds, ss_cold being the slowest corner, so the row's 32 samples
-take about 70 CPU minutes.
+TIA output (under 0.7 mV) and the trims take them out. Its largest residual (ff sample 3, 0.30 mV)
+came from a sample whose D0 flipped 0.67 mV above the postamplifier's zero before trim, about three
+sigma of a slicer's offset, and it was the only sample that needed the wider ramp.

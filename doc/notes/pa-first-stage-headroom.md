@@ -10,4 +10,4 @@ The TIA settles its output at 0.70 V (ff), 0.71 V (tt), 0.72 V (ss) and 0.78 V (
 pa_stage got a parameter, first=1 for stage 1, which doubles the pair to 80 um so the VGS falls to about 0.5 V, and degenerates it with 50 Ohm between split tails (see pa-dac-range-compression.md). The neutralization caps shrink to the kit's minimum in stage 1, because at 2.5 times Cgd they cut the overall bandwidth from 2.37 to 2.06 GHz at tt.
 
 ## Runs
-Hand run of the TIA alone at the four corners (out and ref at 0 and 10 uA), and the postamplifier threshold sweep at tt and ss with /work/main/cells/tia.spice as the driver.
+Hand run of the TIA alone at the four corners (out and ref at 0 and 10 uA), and the postamplifier threshold sweep at tt and ss with `cells/tia.spice` as the driver.
