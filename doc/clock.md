@@ -126,7 +126,7 @@ ff.
 For a hand run, we put the deck behind a short wrapper in a scratch folder two levels below the
 repository (such as `build/pi-hand`). The folder holds the kit's .spiceinit, with PDK=ihp-sg13g2
 set, a copy of the corner's header that `signoff sim` wrote into one of its run folders, and a copy
-of the kit's standard-cell netlist (`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` under
+of the kit's standard-cell netlist (`ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` under
 `PDK_ROOT`):
 
 ```
