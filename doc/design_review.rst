@@ -5,8 +5,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases through it by hand and reported only faults they could show. A second reading of the plan
 and the specification added three cases (S1 to S3). After the first transistor lane the changed
 calibration and model were read again (R10 to R14), and that lane's own review added L1 to L6. E1
-was found while the model's decision instants were measured. The plan was changed as each fix says
-and no requirement was eased. The last column names the test or run that covers the finding.
+was found while the model's decision instants were measured. The signed-off lane was then read as a
+designer reads it and its sign-off audited against the specification (L7 to L12). The plan's new
+sections on the supply and package, the simulation cost and the quarter-rate variant at 3.2 Gb/s
+were reviewed after that (R15 to R19). The plan was changed as each fix says and no requirement was
+eased. The last column names the test or run that covers the finding. L10, L11, R15 and R18 are
+open until the quarter-rate variant's model and clock path are built.
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +38,16 @@ and no requirement was eased. The last column names the test or run that covers 
      - blocker
      - Each interpolator slows its inputs to a time constant near 200 ps before the mixer. Every
        step must lie between 9 and 25 ps at every corner.
-     - pi bench at four corners: rows interpolator_inl and interpolator_monotonic, goals
-       pi.min_step_ps and pi.max_step_ps.
+     - pi bench at four corners: rows interpolator_inl and interpolator_monotonic, project rows
+       pi_min_step and pi_max_step.
    * - R3
      - A demux register clocked by clk500 samples bits launched by the same data-clock edge that
        makes clk500. Setup is missed by 8 ps at ss.
      - major
      - The demux output register is clocked by the data clock and loaded on the div2 enable, on the
        cycle opposite the logic's capture edge.
-     - timing bench at four corners (goal timing.setup_ps at least 0, ``make timing``), and the
-       lane at tt.
+     - timing bench at four corners (project row demux_setup, ``make timing``), and the lane at
+       tt.
    * - R4
      - Eye agreement compared a model with noise and dither against a noiseless lane at one code.
      - major
@@ -199,3 +203,99 @@ and no requirement was eased. The last column names the test or run that covers 
        (``doc/notes/edge-clock-load.md``).
      - Scratch runs at four corners (edge decision within 3.1 ps of a quarter period), pi bench at
        four corners.
+   * - L7
+     - One ideal 1.2 V source fed every block of the lane and every bench, with no bond wire,
+       package or decap. Neither the clock edges' supply current nor the board's ripple reached the
+       single-ended TIA, whose reference is low-passed at 10 MHz, and the bench photodiode's 0.5 pF
+       went to ground while its cathode sat on the supply.
+     - major
+     - The lane has an analog domain (vdda, vssa) and a clock domain (vddc, vssc), each on bond
+       wires of 1 nH and 0.1 Ohm with damped decaps (``cells/supply.spice``,
+       ``benches/package.spice``). The photodiode sits between its anode and pdbias, which is
+       low-passed from vdda near 5 MHz.
+     - Supply bench: project row supply_rejection, at most 0.2 uA/mV referred to the input from
+       1 MHz to 1 GHz, through vdda's resonance. Lane bench on the package model at four corners,
+       and the rows prbs_lane_ripple and prbs_lane_ripple_bits at ss.
+   * - L8
+     - The tia and pi benches took their 50 uA from ideal current sources, so transimpedance,
+       bandwidth, peaking and the interpolator rows were judged on a bias of infinite output
+       impedance.
+     - minor
+     - Every bench biases its blocks from the bias cell and the 50 uA reference.
+     - tia and pi rows at four corners, with the bias cell in both benches.
+   * - L9
+     - The offset and logic benches run the logic on the committed parameter sets in
+       ``model/params/``, which only ``make params`` renews. A changed cell or layout left them
+       stale without notice.
+     - minor
+     - Each set records a SHA-256 of the path names and contents of every ``cells/*.spice``,
+       ``benches/package.spice`` and ``layout/tia.py``, written with the set
+       (``python/quelor/provenance.py``).
+     - ``tests/test_provenance.py``: test_committed_parameter_sets_match_present_sources fails,
+       with the reason, when a committed set's hash differs from the present files'.
+   * - L10
+     - The model's slicer offsets are a written zero. The instants of codes 32 to 63 are taken as
+       those of codes 0 to 31 plus half a period, which was checked at one code ahead of cml2cmos.
+     - minor
+     - Slicer offsets come from a slicer run in the model bench. The half period is checked at the
+       slicer's decision for one code in each quadrant, or every code is simulated.
+     - Open. The model bench covers it once the quarter-rate variant's model and clock path are
+       built.
+   * - L11
+     - The model leaves out the slicers' kickback, the clock path's supply sensitivity and the
+       edge slicers' metastability, so its BER and jitter-tolerance curves are optimistic.
+     - minor
+     - Each is taken into the model from a block run, or stated with its figure in the datasheet's
+       list of assumptions.
+     - Open, as L10. The model bench and the datasheet's list of assumptions.
+   * - L12
+     - Two documents carried machine paths, several row descriptions said schematic where the
+       bench simulates the extracted TIA, the offset results were stale, and the README named its
+       run only as the commit before its figures.
+     - minor
+     - Paths relative to the repository, descriptions that say what each bench simulates, offset
+       results from the release run, and the run named by its commit (9a17a4c).
+     - Reading.
+   * - R15
+     - With 128 codes an edge code of c + 16 sits half a quadrant from the data code. The mixer's
+       INL repeats every quadrant and changes sign at its middle, so data and edge carry opposite
+       errors. The built cell's 1.8 to 4.2 degrees would give 12.5 to 29 ps of spacing error at
+       800 MHz against a limit of 16 ps.
+     - major
+     - All four interpolators of the variant run on one code. The bench supplies 0, 45, 90 and
+       135 degrees, and the edge pair mixes 45 and 135.
+     - Open. The pi32 bench prints the spacing of the eight decision instants at eight codes once
+       the variant's clock path is built.
+   * - R16
+     - vdda's one pin pair and 100 pF resonate at 356 MHz. The TIA's loop gain falls from about
+       180 MHz, so there it passes about twice its low-frequency share of the ripple, about
+       0.65 uA/mV at the input against 0.2. A split low-pass capacitor alone gives about 0.5, and
+       an RC filter alone would cost about 80 mV of the TIA's headroom.
+     - major
+     - The TIA and its replica sit behind one RC filter (vdda_tia, corner at or below 30 MHz, at
+       most 40 mV dropped at ss_cold), and the replica's low-pass capacitor is split against the
+       filtered node. The limit is locked only once the supply bench has measured it.
+     - Supply bench, evaluated through the resonance (supply_rejection). TIA rows at four corners
+       on the filtered supply.
+   * - R17
+     - The front end's noise, 0.61 uA rms to 2 GHz at ss, grows to about 0.85 to 0.9 uA at
+       3.2 GHz, because the input device's part rises with the cube of the bandwidth. A limit of
+       1.0 uA would leave almost no margin.
+     - major
+     - The noise bench prints the input noise to 3.2 GHz on the drawn TIA, and the variant's limit
+       is set from that figure.
+     - Noise bench at four corners: input noise integrated to 3.2 GHz on the extracted TIA, a
+       printed figure.
+   * - R18
+     - The variant's dither budget used the nominal step of 9.8 ps. Three of the largest 15 ps
+       steps make 45 ps (0.14 UI), not 30 ps.
+     - minor
+     - The dither is budgeted at 45 ps in the variant's timing.
+     - Open. The model's margin at the handed code, once the variant's model is built.
+   * - R19
+     - The model was to take the vddc ripple that the lane bench measures, but the model runs
+       first in that bench because the lane needs its codes, and benches share no results.
+     - minor
+     - The model assumes 10 mVpp on vddc and states it. The lane bench prints the measured ripple
+       against that figure.
+     - Lane bench at four corners prints the on-chip ripple of both domains.
