@@ -81,10 +81,10 @@ def clock_path(loads):
     """Bias, data interpolator, cml2cmos and clock buffer as wired in the lane, on pins pd*."""
     pins = " ".join(f"pd{pin}" for pin in picode.PIN_ORDER)
     return "\n".join([
-        "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdd 0 bias",
-        f"xpid ip in qp qn {pins} pidp pidn ib_pid vdd 0 pi",
-        "xc2cd pidp pidn ckd_in ib_ckd vdd 0 c2c",
-        "xbufd ckd_in ckd ckdb vdd 0 clkbuf",
+        "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdda vssa bias",
+        f"xpid ip in qp qn {pins} pidp pidn ib_pid vddc vssc pi",
+        "xc2cd pidp pidn ckd_in ib_ckd vddc vssc c2c",
+        "xbufd ckd_in ckd ckdb vddc vssc clkbuf",
         loads,
     ]) + "\n"
 
@@ -96,8 +96,8 @@ CKD_REST = "110f"
 CKDB_REST = "35f"
 LANE_LOADS = "\n".join([
     "* D0, D1, four demuxes, div2 and the clock wires of the lane",
-    "cckd ckd 0 126f",
-    "cckdb ckdb 0 53f",
+    "cckd ckd vssc 126f",
+    "cckdb ckdb vssc 53f",
 ])
 
 
@@ -207,14 +207,14 @@ def check_symmetry(runner, interpolator):
 def decision_loads():
     """D0 and D1 with the retime flop each drives, the rest of the lane's clock loads as capacitors."""
     return "\n".join([
-        "xd0 d0p d0n ckd 0 0 0 0 0 vdd qd0 qd0b vdd 0 slicer",
-        "xd1 d1p d1n ckdb 0 0 0 0 0 vdd qd1 qd1b vdd 0 slicer",
-        "xretime0 r0 r0b ckd qd0 reset_b vdd 0 sg13g2_dfrbp_1",
-        "xretime1 r1 r1b ckdb qd1 reset_b vdd 0 sg13g2_dfrbp_1",
-        "cqd0 qd0 0 10f",
-        "cqd1 qd1 0 10f",
-        "cckd_rest ckd 0 " + CKD_REST,
-        "cckdb_rest ckdb 0 " + CKDB_REST,
+        "xd0 d0p d0n ckd vssc vssc vssc vssc vssc vddc qd0 qd0b vddc vssc slicer",
+        "xd1 d1p d1n ckdb vssc vssc vssc vssc vssc vddc qd1 qd1b vddc vssc slicer",
+        "xretime0 r0 r0b ckd qd0 reset_b vddc vssc sg13g2_dfrbp_1",
+        "xretime1 r1 r1b ckdb qd1 reset_b vddc vssc sg13g2_dfrbp_1",
+        "cqd0 qd0 vssc 10f",
+        "cqd1 qd1 vssc 10f",
+        "cckd_rest ckd vssc " + CKD_REST,
+        "cckdb_rest ckdb vssc " + CKDB_REST,
     ])
 
 
@@ -236,7 +236,7 @@ def step_source(name, node, common, steps):
     return "\n".join([
         f"v{name} {name}_src 0 pwl({text})",
         f"r{name} {name}_src {node} {SOURCE_OHM}",
-        f"c{name} {node} 0 54f",
+        f"c{name} {node} vssa 54f",
     ])
 
 
