@@ -120,21 +120,21 @@ def slicer_block(runner):
     """
     return "\n".join([
         "* the head's reference current needs its mirror",
-        "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdd 0 bias",
+        "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdda vssa bias",
         "vck ck_src 0 pulse(0 {vdd} 0.2n 80p 80p 420p 1n)",
         "rck ck_src ck_in 50",
-        "xclk ck_in ck ckb vdd 0 clkbuf",
+        "xclk ck_in ck ckb vddc vssc clkbuf",
         "* the rest of the lane load on ck (the other demux flops, div2, wire) and on ckb (slicer D1, flops, wire)",
-        "cck ck 0 50f",
-        "cckb ckb 0 41f",
-        "xrp sp_src sp 0 rppd w=3u l=5.69u b=0",
-        "xrn sn_src sn 0 rppd w=3u l=5.69u b=0",
-        "csp sp 0 62f",
-        "csn sn 0 62f",
-        "xdut sp sn ck t0 t1 t2 t3 t4 t5 q qb vdd 0 slicer",
+        "cck ck vssc 50f",
+        "cckb ckb vssc 41f",
+        "xrp sp_src sp vssa rppd w=3u l=5.69u b=0",
+        "xrn sn_src sn vssa rppd w=3u l=5.69u b=0",
+        "csp sp vssa 62f",
+        "csn sn vssa 62f",
+        "xdut sp sn ck t0 t1 t2 t3 t4 t5 q qb vddc vssc slicer",
         "* q drives the retime flop of demux_r and its 10 fF of wire, and nothing else of the cell",
-        "xretime retimed retimed_b ck q vdd vdd 0 sg13g2_dfrbp_1",
-        "cq q 0 10f",
+        "xretime retimed retimed_b ck q vddc vddc vssc sg13g2_dfrbp_1",
+        "cq q vssc 10f",
     ]) + "\n"
 
 
@@ -142,7 +142,7 @@ def common_mode(runner):
     """The postamplifier's output common mode at this corner, with the average photocurrent."""
     table = runner.folder / "slicer_common_mode.txt"
     body = runner.head("postamplifier common mode")
-    body += runner.frontend(f"ipd vdd pdn dc {AVERAGE}\n")
+    body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE}\n")
     body += runner.codes(0, 16, DAC_BALANCE, [TRIM_MID, TRIM_MID])
     body += runner.frontend_block()
     body += runner.control("op", ["v(sp)", "v(sn)"], table)
