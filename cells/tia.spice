@@ -55,7 +55,8 @@ XCIN_R in_r vss cap_cmim w=12u l=12u $ a quarter of the photodiode and pad, so t
 
 * replica low-pass, 10 MHz
 XRLP out_r ref vss rppd w=1u l=30.5u b=0 $ 8 kOhm
-XCLP ref vss cap_cmim w=36.5u l=36.5u $ 2 pF, 12 MHz at the fast corner
+XCLP_A ref vdd cap_cmim w=17.1u l=17.1u $ 0.44 pF to vdd, so above the corner ref carries the 22 % of a vdd ripple that out carries from 10 to 100 MHz
+XCLP_B ref vss cap_cmim w=32.25u l=32.25u $ 1.56 pF, the rest of the 2 pF that sets 12 MHz at the fast corner
 
 * bias decoupling
 * Every bias line carries a gate-oxide decap. Drain swing couples into the lines through Cgd

@@ -257,7 +257,8 @@ res = {
 capacitor(8.8, 5.0, 67.2)
 capacitor(4.4, 87.0, 72.0)
 capacitor(12, 72.0, 86.5)
-capacitor(36.5, 1.6, 1.6)
+capacitor(32.25, 1.6, 1.6)
+capacitor(17.1, 35.6, 1.6)
 
 # ptap rings around the input pairs (the row buses close them below, the sink rows above)
 place_tap('ptap1', 16.5, 58.52, 17.56, 64.9)
@@ -384,7 +385,7 @@ rect('m3', 70.6, 58.5, 71.4, 69.87)
 via('m1', 'm3', 70.6, 58.5, 71.4, 59.5)
 via('m1', 'm3', 70.6, 69.27, 71.4, 69.87)
 
-# vdd: ring, R1 and R1_R, follower drains, R2 and RCG
+# vdd: ring, R1 and R1_R, follower drains, R2, RCG and the CLP_A bottom plate
 rect('m1', 52.02, 78.48, 59.98, 80.9)
 via('m1', 'm2', 30.6, 51.7, 63.4, 52.7)
 for x1, x2 in ((22.08, 22.92), (62.82, 63.66)):
@@ -409,6 +410,9 @@ rect('m3', 0.8, 35.52, 2.0, 81.8)
 via('m3', 'm4', 0.8, 80.6, 2.0, 81.8)
 rect('m4', 0.8, 80.6, 23.0, 81.8)
 via('m1', 'm4', 22.0, 80.6, 23.0, 81.8)
+rect('m3', 34.0, 8.0, 35.0, 51.8)
+rect('m3', 34.0, 8.0, 37.4, 10.0)
+via('m3', 'm5', 35.4, 8.0, 37.4, 10.0)
 
 # vss: main and replica columns, decap and bias buses, capacitor plates
 rect('m3', 29.8, 0.3, 31.8, 65.9)
@@ -515,11 +519,13 @@ rect('m2', 76.6, 66.95, 77.2, 70.4)
 rect('m2', 76.6, 69.8, 79.2, 70.4)
 via('m1', 'm2', 78.6, 69.8, 79.2, 70.4)
 
-# ref: RLP to the CLP top plate
-rect('tm1', 37.0, 19.4, 41.14, 21.04)
-via('m5', 'tm1', 39.5, 19.4, 41.14, 21.04)
-via('m4', 'm5', 39.9, 19.8, 40.7, 20.6)
-rect('m4', 39.9, 19.8, 91.4, 20.6)
+# ref: RLP to the top plates of CLP_B and CLP_A
+rect('tm1', 33.0, 8.0, 36.5, 9.64)
+rect('tm1', 51.0, 17.08, 55.64, 18.72)
+rect('tm1', 54.0, 17.08, 55.64, 21.04)
+via('m5', 'tm1', 54.0, 19.4, 55.64, 21.04)
+via('m4', 'm5', 54.4, 19.8, 55.2, 20.6)
+rect('m4', 54.4, 19.8, 91.4, 20.6)
 rect('m4', 90.6, 19.8, 91.4, 24.6)
 via('m1', 'm4', 90.6, 23.9, 91.4, 24.5)
 

@@ -6,7 +6,8 @@ common-source stage (MIN, MCAS, R1) drives a source-coupled common-drain and com
 (MCD, MCG, MTAIL, R2), and the output returns to the input through an rppd feedback resistor with a
 diode-connected level shifter. A cap_cmim across the feedback resistor (CF) is the phantom zero
 that places the closed-loop poles for a flat response. The replica is the same amplifier at a
-quarter scale, and its output reaches `ref` through a 10 MHz low-pass. Main and replica are one
+quarter scale, and its output reaches `ref` through a 10 MHz low-pass whose capacitor is split
+between vdd and vss, so that `ref` follows a supply ripple as `out` does. Main and replica are one
 cell because they are drawn as one matched pair.
 
 Photocurrent flows into `in`, so `out` falls as the light rises. The postamplifier takes `ref`
@@ -72,7 +73,8 @@ carries a gate-oxide decap of 1 to 6.5 pF for the same reason.
 | CF | 8.8 by 8.8 um, 118 fF | phantom zero, flat response over the four corners with a 30 fF load or a postamplifier stage |
 | replica | a quarter of each width, four times each resistor | same levels as the main amplifier at a quarter of the current |
 | CIN_R | 12 by 12 um, 220 fF | a quarter of the photodiode and pad, so the replica loop is damped like the main one |
-| RLP, CLP | 8 kOhm, 2 pF | 10 MHz at tt and 12 MHz at ff, below the 20 MHz ceiling |
+| RLP, CLP_A + CLP_B | 8 kOhm, 2 pF | 10 MHz at tt, 8 MHz at ss and 12 MHz at ff, below the 20 MHz ceiling |
+| CLP_A, CLP_B | 17.1 and 32.25 um square, 0.44 and 1.56 pF | 22 % of the low-pass capacitance to vdd, the rest to vss, for the supply ripple |
 | decaps | 1 to 6.5 pF of NMOS or PMOS gate | keep drain swing off the bias lines |
 
 The replica resistors keep the length of the main ones at a quarter of the width. The replica
@@ -115,6 +117,46 @@ With no light, `ref` sits 1.2 mV below `out` at tt, which the postamplifier DAC 
 the rest of the dark level. The input-referred noise of the TIA alone, integrated to 2 GHz, is
 0.43 uA rms at tt and 0.48 uA rms at ss.
 
+## Supply ripple and the replica low-pass
+
+The TIA is single-ended, so a ripple on vdd that reaches `out` but not `ref` arrives at the
+postamplifier as a signal. Below the low-pass corner `ref` follows the replica output, which moves
+with vdd as `out` does. Above the corner `ref` takes the ripple through the low-pass capacitor
+instead. We therefore split it: CLP_A goes to vdd and CLP_B to vss, and above the corner `ref`
+carries CLP_A / (CLP_A + CLP_B) of the ripple. In the lane, vdd is `vdda_tia`, the RC-filtered
+supply of the TIA and its replica, and both capacitors sit on that node.
+
+The ratio is 0.22. It is the mean real part of v(out)/v(vdd) from 10 to 100 MHz, above the
+low-pass corner and where the supply filter attenuates least, and the four corners give 0.218 to
+0.226. In that band |v(out)/v(vdd)| lies between 0.20 and 0.27 and its phase between -3 and 33
+degrees, and the replica output stays within 0.03 of `out`. The total of 2 pF is unchanged, so the
+corner still lies between 8 and 12.5 MHz.
+
+Above 100 MHz the loop gain falls and `out` takes a growing share of the ripple with a phase lead,
+which no capacitor ratio can follow (0.58 at 51 degrees at 356 MHz and 1.5 at 1 GHz at tt). The
+RC filter ahead of `vdda_tia` has to cover that range.
+
+The table gives the input-referred supply sensitivity of the TIA alone, before the split (one 2 pF
+capacitor to vss) and after it. It is |v(ref) - v(out)| for 1 V on the TIA's vdd pin, divided by
+the transimpedance |v(ref) - v(out)| per ampere at the same frequency, in uA/mV. We ran it as a
+hand-run AC deck on the extracted netlist behind each corner's header. The bench photodiode, bond
+wire, pad, ESD diodes and the first postamplifier stage load the TIA as in `benches/tia.sp`, and
+everything except the TIA's vdd pin sits on a quiet supply. The lane's figure, with the package
+and the supply filter, comes from the supply bench.
+
+| frequency | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| 1 MHz | 0.020 / 0.005 | 0.023 / 0.005 | 0.024 / 0.004 | 0.017 / 0.005 |
+| 10 MHz | 0.205 / 0.036 | 0.204 / 0.036 | 0.209 / 0.040 | 0.199 / 0.035 |
+| 30 MHz | 0.230 / 0.018 | 0.216 / 0.026 | 0.208 / 0.005 | 0.248 / 0.012 |
+| 100 MHz | 0.278 / 0.144 | 0.274 / 0.152 | 0.241 / 0.129 | 0.285 / 0.135 |
+| 356 MHz | 0.650 / 0.534 | 0.677 / 0.557 | 0.599 / 0.493 | 0.628 / 0.515 |
+| 1 GHz | 1.726 / 1.517 | 1.807 / 1.580 | 1.609 / 1.409 | 1.656 / 1.466 |
+
+On a quiet supply both capacitors are grounded for the signal, and the tia bench on the
+extracted layout gives the same transimpedance, bandwidth and peaking at the four corners as with
+the single capacitor (the ff peaking moved from 0.643 to 0.644 dB).
+
 ## Layout
 
 `layout/tia.py` draws the cell from the kit's PCells (nmos, pmos, rppd, cmim, ptap1, ntap1) and
@@ -130,12 +172,15 @@ between the two halves, so each mirror gate is reached from the same side. MTAIL
 fingers and MTAIL_R 13 plus 12 fingers, which LVS merges into the schematic's devices. A ptap ring
 on vss surrounds MIN and MIN_R, and an ntap ring on vdd surrounds the one NWell that holds every
 PMOS device. The decaps sit along the bottom edge beside the ends of the bias lines they
-decouple, and CLP's 2 pF is stacked over them.
+decouple, and the low-pass capacitors are stacked over them, CLP_B on the left and CLP_A beside
+it. CLP_B's Metal5 bottom plate lands on the vss column. CLP_A's lands on a vdd Metal3 column that
+comes down from the vdd strip above the follower rows. The two top plates are joined on TopMetal1
+and reach RLP on Metal4.
 
 The input node is short. It joins the MIN gate bar, RF's lower head and CF's top plate on Metal2
 and TopMetal1 and stays away from the supply rails. CF sits beside RF and RSHIFT with its
 top plate on `in` and its Metal5 bottom plate on `out`, as in the schematic. Extraction puts 21 fF
-on `in`, 42 fF on `out`, 35 fF on `stage1`, 100 fF on `tail` and 14 fF on `ref`, 740 fF of
+on `in`, 42 fF on `out`, 35 fF on `stage1`, 100 fF on `tail` and 15 fF on `ref`, 749 fF of
 wiring in all.
 
 Most of the capacitance on `tail`, `stage1` and `casc` is the drain strap of each wide device lying
@@ -145,7 +190,7 @@ is mostly the Metal1 columns that the PCells draw themselves, so a further cut w
 device sizes (`doc/notes/tia-layout-ff-peaking.md`).
 
 `signoff run signoff/tia.toml` checks the cell on its own: no error in the kit's KLayout DRC deck
-(antenna and density rules are not run on a cell), an LVS match of all 44 devices and 6 ports,
+(antenna and density rules are not run on a cell), an LVS match of all 45 devices and 6 ports,
 and the bench's transimpedance on the extracted netlist at the four corners. The planted fault
 `tests/faults/tia_layout_cf_top_open.patch` leaves out the TopMetal1 strap from CF to `in`, and
 LVS finds the floating plate. In `signoff/quelor.toml` the TIA has its layout key, so every row
