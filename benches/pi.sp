@@ -4,12 +4,12 @@
 Vpi vddpi 0 {vdd}
 Vc2c vddc2c 0 {vdd}
 Vbuf vddbuf 0 {vdd}
+Vbias vddbias 0 {vdd}
 
-* bias currents from the bias block
-Iibpid 0 ibpid 50u
-Iibpie 0 ibpie 50u
-Iibckd 0 ibckd 50u
-Iibcke 0 ibcke 50u
+* bias block from the 50 uA reference, as in the lane
+* The front end's five outputs have no load here, so they are sunk to ground.
+Iref vddbias iref 50u
+Xbias iref 0 0 0 0 0 ibpid ibpie ibckd ibcke vddbias 0 bias
 
 * bench I/Q, 1 GHz, 80 ps edges, each side from 0 to vdd
 * Every wave starts at mid-level, so the operating point has no differential input and the
