@@ -47,30 +47,30 @@ class OffsetBench(spicerun.Runner):
         """Front end, both data slicers and their retime flops; the control section alters the DC sources."""
         ramp_end = RAMP_START + cycles * PERIOD
         body = self.head("offset")
-        body += self.frontend(f"iavg vdd pdn dc {AVERAGE}\n"
-                              f"iramp vdd pdn pwl(0 0 {RAMP_START:.4e} 0 {ramp_end:.4e} {span:.4e})\n")
+        body += self.frontend(f"iavg pdbias pdn dc {AVERAGE}\n"
+                              f"iramp pdbias pdn pwl(0 0 {RAMP_START:.4e} 0 {ramp_end:.4e} {span:.4e})\n")
         pins = " ".join(f"dac{bit}" for bit in range(8))
         body += "\n".join([
-            "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdd 0 bias",
-            "xtia pad tia_out tia_ref ib_tia vdd 0 tia",
-            f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdd 0 postamp",
+            "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdda vssa bias",
+            "xtia pad tia_out tia_ref ib_tia vdda_tia vssa tia",
+            f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa postamp",
             "* 150 um of wire a side and the edge slicers' inputs",
-            "csp sp 0 46f",
-            "csn sn 0 46f",
+            "csp sp vssa 46f",
+            "csn sn vssa 46f",
             "vck ck_src 0 pulse(0 {vdd} 0.2n 80p 80p 420p 1n)",
             "rck ck_src ck_in 50",
-            "xclk ck_in ck ckb vdd 0 clkbuf",
+            "xclk ck_in ck ckb vddc vssc clkbuf",
             "* the edge slicers' demuxes, div2 and wire on ck; wire on ckb",
-            "cck ck 0 40f",
-            "cckb ckb 0 20f",
-            "xd0 sp sn ck td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 qd0 qd0b vdd 0 slicer",
-            "xd1 sp sn ckb td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 qd1 qd1b vdd 0 slicer",
+            "cck ck vssc 40f",
+            "cckb ckb vssc 20f",
+            "xd0 sp sn ck td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 qd0 qd0b vddc vssc slicer",
+            "xd1 sp sn ckb td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 qd1 qd1b vddc vssc slicer",
             "* Each q drives its demux's first flop and 10 fF of wire and nothing else. The rest of",
             "* the demuxes would double the run time and never reach a slicer.",
-            "xretime0 retimed0 retimed0_b ck qd0 vdd vdd 0 sg13g2_dfrbp_1",
-            "xretime1 retimed1 retimed1_b ckb qd1 vdd vdd 0 sg13g2_dfrbp_1",
-            "cqd0 qd0 0 10f",
-            "cqd1 qd1 0 10f",
+            "xretime0 retimed0 retimed0_b ck qd0 vddc vddc vssc sg13g2_dfrbp_1",
+            "xretime1 retimed1 retimed1_b ckb qd1 vddc vddc vssc sg13g2_dfrbp_1",
+            "cqd0 qd0 vssc 10f",
+            "cqd1 qd1 vssc 10f",
         ]) + "\n"
         for bit in range(8):
             body += f"vdac{bit} dac{bit} 0 {self.vdd if dac >> bit & 1 else 0}\n"
