@@ -114,24 +114,28 @@ class LaneRunner(spicerun.Runner):
         return body + self.instance()
 
 
-def operating_point(runner, codes=None):
-    """Node voltages of the lane's operating point at the average photocurrent, as .nodeset lines.
+def operating_point(runner, name, body):
+    """An .include of .nodeset lines from the operating point of body, a deck without its control.
 
     The whole lane's operating point needs about a minute of gmin and source stepping, and ngspice
-    solves it again for every analysis. Started from these voltages it converges at once.
+    solves it again for every analysis. Started from these voltages it converges at once. The pad's
+    ESD diodes are left out of this one solution, because at ss_cold every stepping method fails
+    on them, while they carry only leakage at the operating point.
     """
-    path = runner.folder / "supply_op.ic"
-    body = runner.static_lane(f"ipd pdbias pdn dc {AVERAGE}\n", codes=codes)
-    body += runner.control(f"op\nwrnodev {path}", [], None)
-    runner.run("supply_op", body)
+    lines = body.splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("xesd")]
+    if len(lines) - len(kept) != 2:
+        raise MeasurementError(f"{name}: expected the two ESD diodes of the pad in the deck")
+    path = runner.folder / f"{name}.ic"
+    runner.run(name, "".join(kept) + runner.control(f"op\nwrnodev {path}", [], None))
     try:
-        lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
+        voltages = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
     except OSError as error:
         raise MeasurementError(f"no operating point: {error}") from error
-    if len(lines) < 100:
-        raise MeasurementError(f"the operating point holds {len(lines)} nodes")
-    nodeset = runner.folder / "supply_op.nodeset"
-    nodeset.write_text("".join(".nodeset" + line[3:] + "\n" for line in lines))
+    if not voltages:
+        raise MeasurementError(f"{path.name} holds no node voltage")
+    nodeset = runner.folder / f"{name}.nodeset"
+    nodeset.write_text("".join(".nodeset" + line[3:] + "\n" for line in voltages))
     return f".include {nodeset}\n"
 
 
@@ -166,7 +170,7 @@ def ac_runs(runner, per_decade=PER_DECADE, impedance=True, codes=None):
 
     Each AC run in the one deck drives one source and holds the others at ac 0.
     """
-    nodeset = operating_point(runner, codes)
+    nodeset = operating_point(runner, "supply_op", runner.static_lane(f"ipd pdbias pdn dc {AVERAGE}\n", codes=codes))
     current = balance_current(runner, nodeset, codes)
     board = {"a": "dc {vdd} ac 0", "c": "dc {vdd} ac 0"}
     body = runner.static_lane(f"ipd pdbias pdn dc {current:.6e} ac 0\n", board, codes) + nodeset
