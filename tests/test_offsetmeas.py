@@ -149,3 +149,75 @@ def test_residuals_pick_the_worst_in_both_orders():
     assert worst == pytest.approx(0.6)
     with pytest.raises(MeasurementError):
         offsetmeas.residuals([], 9.2)
+
+
+# bisection of the photocurrent
+def bisection_probes(flip, low, high, bits, vdd=1.2, reversed_sense=False):
+    """Probes of an ideal slicer that decides one above flip (below it when reversed)."""
+    probes = []
+    bottom, top = low, high
+    for index in range(bits):
+        level = (bottom + top) / 2
+        one = (level > flip) != reversed_sense
+        probes.append((level, vdd if one else 0.0))
+        if one:
+            top = level
+        else:
+            bottom = level
+    return probes
+
+
+def test_bisection_finds_a_known_flip_to_its_last_bracket():
+    flip = 9.937e-6
+    found = offsetmeas.bisection_flip(bisection_probes(flip, 9.2e-6, 10.8e-6, 5), 9.2e-6, 10.8e-6, 5, 1.2)
+    assert found == pytest.approx(9.925e-6)
+    assert abs(found - flip) <= 0.025e-6
+
+
+@pytest.mark.parametrize("flip", [9.26e-6, 10.74e-6])
+def test_bisection_takes_flips_near_either_end(flip):
+    found = offsetmeas.bisection_flip(bisection_probes(flip, 9.2e-6, 10.8e-6, 5), 9.2e-6, 10.8e-6, 5, 1.2)
+    assert abs(found - flip) <= 0.025e-6
+
+
+@pytest.mark.parametrize("flip", [9.1e-6, 10.9e-6])
+def test_bisection_reports_a_flip_outside_the_window(flip):
+    with pytest.raises(offsetmeas.OutsideWindow):
+        offsetmeas.bisection_flip(bisection_probes(flip, 9.2e-6, 10.8e-6, 5), 9.2e-6, 10.8e-6, 5, 1.2)
+
+
+def test_bisection_catches_a_reversed_slicer():
+    # decisions that go against the bracket they were taken in
+    probes = [(level, 1.2 - q) for level, q in bisection_probes(9.937e-6, 9.2e-6, 10.8e-6, 5)]
+    with pytest.raises(MeasurementError):
+        offsetmeas.bisection_flip(probes, 9.2e-6, 10.8e-6, 5, 1.2)
+    # a slicer that decides one below its flip walks to an end of the window
+    probes = bisection_probes(9.937e-6, 9.2e-6, 10.8e-6, 5, reversed_sense=True)
+    with pytest.raises(offsetmeas.OutsideWindow):
+        offsetmeas.bisection_flip(probes, 9.2e-6, 10.8e-6, 5, 1.2)
+
+
+@pytest.mark.parametrize("change", ["level", "undecided", "short"])
+def test_bisection_rejects_garbled_probes(change):
+    probes = bisection_probes(9.937e-6, 9.2e-6, 10.8e-6, 5)
+    if change == "level":
+        probes[2] = (probes[2][0] + 0.01e-6, probes[2][1])
+    elif change == "undecided":
+        probes[3] = (probes[3][0], 0.6)
+    else:
+        probes = probes[:4]
+    with pytest.raises(MeasurementError):
+        offsetmeas.bisection_flip(probes, 9.2e-6, 10.8e-6, 5, 1.2)
+
+
+def test_read_probes_sorts_by_slicer():
+    text = "window 9.2e-06 1.08e-05\nprobe 0 1 1E-05 1.2\nprobe 1 1 1E-05 0.001\nprobe 0 2 9.6E-06 0\n"
+    probes = offsetmeas.read_probes(text)
+    assert probes == [[(1e-5, 1.2), (9.6e-6, 0.0)], [(1e-5, 0.001)]]
+
+
+@pytest.mark.parametrize("text", ["probe 0 2 1E-05 1.2\n", "probe 2 1 1E-05 1.2\n", "probe 0 1 x 1.2\n",
+                                  "probe 0 1 1E-05\n"])
+def test_read_probes_rejects_garbled_lines(text):
+    with pytest.raises(MeasurementError):
+        offsetmeas.read_probes(text)

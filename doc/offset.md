@@ -12,14 +12,13 @@ sample to 0.8 mV at the TIA output.
 
 | part | as in the bench |
 |---|---|
-| photocurrent | a DC source and a ramp source into the lane's photodiode, bond wire, pad and ESD |
+| photocurrent | a DC source from pdbias into the lane's photodiode, bond wire, pad and ESD |
 | front end | bias from the 50 uA reference, tia, postamp with the DAC code on DC sources |
 | postamplifier load | 46 fF a side (150 um of wire and the edge slicers' inputs) plus D0 and D1 |
 | clock | 1 GHz source with 80 ps edges through 50 Ohm into the clock buffer, ck and ckb loaded as in the lane |
 | slicers | D0 and D1 with their trims on DC sources, each q loaded by its demux's first flop and 10 fF |
 
-Every ngspice run of a sample uses the same circuit text apart from the ramp's height and
-length, which draw no random number, so every run sees the same mismatch. Each run first solves
+Every ngspice run of a sample uses the same circuit text, so every run sees the same mismatch. Each run first solves
 an operating point at the reference codes with 10 uA and prints the postamplifier output there.
 The bench fails when the runs of one sample disagree on that value by more than a part in a
 million.
@@ -32,20 +31,23 @@ million.
    When the sample's offsets put that zero outside the sweep, a line through the eight points
    nearest zero tells how far, and the sweep is repeated with the DAC code that moves the zero
    back near 10 uA (up to three times).
-2. A ramp of +-0.8 uA around that zero, 0.05 uA a clock period, finds the photocurrent at which
-   each slicer flips. That is 0.045 mV at the TIA output a period, so a flip is known to
-   +-0.023 mV. A slicer that does not flip in the window gets a ramp four times wider and then
-   the usual one around what it found. The ramps use gear integration with the time step capped
-   at 25 ps (doc/notes/offset-bench-samples.md).
+2. A bisection of +-0.8 uA around that zero finds the photocurrent at which each slicer flips.
+   The transient stops 600 ps after each slicer's clock edge, reads its decision and alters the
+   DC photocurrent to the middle of that slicer's bracket for its next probe, so each slicer gets
+   one probe a clock period. Five probes end on a bracket of 0.05 uA, 0.045 mV at the TIA output,
+   so a flip is known to +-0.023 mV. A window that holds no flip is searched once more, four
+   times wider to the same bracket. The runs use trapezoidal integration with the time step
+   capped at 25 ps, and a run that fails is repeated with gear
+   (doc/notes/offset-bench-samples.md, doc/notes/offset-bench-cost.md).
 3. The flips go to the model in its own frame, where a photocurrent I sits at zt_ohm times I.
-   A second DC sweep at the code that should bring the postamplifier's zero to 10 uA gives the
-   zero there too, and the nominal DAC table is shifted and tilted onto the two zeros
+   A second DC sweep at the code that should bring the postamplifier's zero to 10 uA, run ahead
+   of the bisection in the same process, gives the zero there too, and the nominal DAC table is shifted and tilted onto the two zeros
    (`--set dac_mv=...`), which takes the sample's DAC step error out of the codes between them.
    Each slicer's flip relative to the zero, through gain_pre and the limiter's curve, becomes its
    offset at the slicer input (`--set slicer_offset_mv=o0,o1,0,0`). `quelor_model calibrate`
    returns dac_code, trim_d0 and trim_d1.
-4. With those codes a ramp of +-0.4 uA around 10 uA finds both flips again, with the same
-   fallback.
+4. With those codes a bisection of +-0.4 uA around 10 uA, four probes to the same bracket,
+   finds both flips again, with the same fallback.
 5. The residual of each slicer is the distance of its flip from the TIA level at 10 uA, the
    middle of the signal the model calibrated on, and `residual_mv` is the larger of the two.
 

@@ -1,0 +1,69 @@
+# Offset bench was four times over its CPU budget
+
+## What failed
+The offset bench must cost at most 60 CPU seconds a mismatch sample. With the package and the
+on-chip supply network it took 203 and 167 CPU seconds for two samples at tt
+(build/sim-clock-offset-base-tt), and CI had seen 267 on average over its 32 samples.
+
+## Where the time went
+Each sample ran four ngspice processes. In sample 1 at tt, on a loaded machine, the first DC
+sweep took 15 s, the ramp before trim (34 ns of transient) 119 s, the second sweep 12 s and the
+ramp after trim (18 ns) 68 s. Hand runs of the ramp after trim on a quieter machine gave these
+figures.
+
+| part | cost |
+|---|---|
+| reading the models and netlists, each process | 2.7 s |
+| operating point, gmin stepping | 517 iterations, about 2 s, two or three a process |
+| 81 points of the DC sweep | about 300 iterations |
+| transient | about 90 time points and 370 iterations a ns, 2 s a ns |
+
+Device evaluation is 90 % of the transient's time, and the extracted TIA holds 60 % of the
+devices. The time points sit at the clock edges and the slicers' regeneration, and only 14 % of
+them are at the 25 ps cap.
+
+## Attempts
+All on the ramp after trim of sample 1 at tt (18 ns), against 46 CPU seconds and 6620
+iterations for the deck as it was.
+
+| change | CPU (s) | iterations | flips |
+|---|---|---|---|
+| KLU | 72 | | |
+| step cap 50 ps | 64 | 6718 | both 0.05 uA higher |
+| reltol 2e-3 | 48 | 4925 | both 0.05 uA higher |
+| trapezoidal integration | 51 | 4942 | unchanged |
+| retime flops replaced by capacitors | 61 | 6637 | unchanged |
+| op with noopiter | | 416 against 517 | |
+
+CPU seconds moved by 30 % with the machine's load, so the iteration counts are the better guide.
+None of these comes near a factor of four, because the number of clock periods sets the cost.
+
+## Fix
+The ramps are replaced by a bisection inside one transient. The control section stops the run
+600 ps after each slicer's clock edge, reads that slicer's decision and alters the DC
+photocurrent to the middle of its bracket for its next probe, which the other slicer has already
+sampled by then. Each slicer gets one probe a period and 400 ps to settle, and 5 probes over
++-0.8 uA (4 over +-0.4 uA after trim) end on the same 0.05 uA bracket as the ramp. The two
+windows take 6.5 and 5.5 ns of transient instead of 34 and 18 ns. A window that held no flip is
+searched once more, four times wider to the same bracket. The second sweep runs in the same
+process as the search before trim, the runs use trapezoidal integration with gear as a retry,
+and every operating point skips plain Newton iteration.
+
+A first version read each decision 520 ps after its edge and left 450 ps to settle. At ss_cold
+one probe near its flip was still undecided then (q at 0.33 V), so the read moved to 600 ps.
+
+The bisection gives the flip of a held level. At the codes after trim of sample 1 at tt, it put
+both flips between 10.2 and 10.25 uA, and a held 10.15 uA gave zeros on both slicers in every
+period. The residuals at tt came out 0.20 to 0.29 mV, against 0.06 to 0.09 mV with the ramps on
+other mismatch draws (the supply cells changed between the two runs).
+
+## Result
+At tt the two samples took 63 and 79 CPU seconds, against 167 and 203 with the ramps, on a
+machine with a load near 9 on 8 cores. That is still above 60, and the hand runs show that the
+load alone moves a deck's CPU seconds by 30 %.
+
+## Runs
+signoff sim of the offset bench with two samples at tt before the change
+(build/sim-clock-offset-base-tt), hand runs of its decks in build/clock-exp and build/clock-exp2,
+and signoff sim with two samples at tt and at ss_cold after it (build/sim-clock-offset-tt,
+build/sim-clock-offset-ssc).
