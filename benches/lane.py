@@ -4,6 +4,7 @@
 import argparse
 import pathlib
 import re
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from quelor import frontend, lanemeas, modelrun, picode, spicerun, stimulus  # noqa: E402
+from quelor import frontend, lanemeas, modelrun, picode, spicerun, stimulus, supplyruns  # noqa: E402
 from quelor.spicerun import BenchError, environment  # noqa: E402
 
 UI = stimulus.UI
@@ -27,15 +28,23 @@ COMPARED = 254
 CODE_FIGURES = ["dac_code", "trim_d0", "trim_d1", "pi_data_code", "pi_edge_code", "margin_mv"]
 
 
-class Lane(spicerun.Runner):
-    def instance(self):
-        pins = ["pad", "ip", "in", "qp", "qn", "iref"]
-        pins += [f"pd{pin}" for pin in picode.PIN_ORDER]
-        pins += [f"pe{pin}" for pin in picode.PIN_ORDER]
-        pins += [f"dac{bit}" for bit in range(8)]
-        pins += [f"td{slicer}_{bit}" for slicer in range(2) for bit in range(6)]
-        pins += [f"rx{bit}" for bit in range(8)] + ["clk500", "vdd", "0"]
-        return "xlane " + " ".join(pins) + " lane\n"
+# ripple lane at ss, sinusoidal on both board supplies
+RIPPLE_AMPLITUDE = 10e-3
+RIPPLE_PER_DECADE = 20
+
+
+class Lane(supplyruns.LaneRunner):
+    onchip = False
+    # board sources of the next deck; None keeps them at dc
+    board = None
+    nodeset = ""
+
+    def head(self, title, board=None):
+        return super().head(title, board or self.board) + self.nodeset
+
+    def operating_deck(self, block):
+        """The transient's deck at its first instant: photocurrent at its average, clocks at mid-level."""
+        return self.head("operating point") + self.frontend(f"ipd pdbias pdn dc {AVERAGE}\n") + self.clocks() + block
 
     def transient(self, name, bits, stop, block, vectors):
         return super().transient(name, bits, stop, block, vectors, AVERAGE, SWING, START)
@@ -61,7 +70,7 @@ def parse_codes(text):
     return values
 
 
-def model_codes(lane):
+def model_codes(runner):
     """Block runs at the corner, then the logic on the model finds the codes and predicts the eye."""
     lines = []
 
@@ -69,8 +78,8 @@ def model_codes(lane):
         print(line)
         lines.append(line)
 
-    items = frontend.model_parameters(lane, report=report)
-    params = modelrun.write_parameters(items, [lane.folder / "params.txt"], lane.source)
+    items = frontend.model_parameters(runner, report=report)
+    params = modelrun.write_parameters(items, [runner.folder / "params.txt"], runner.source)
     found = modelrun.run("codes", ["--params", params], CODE_FIGURES)
     codes = {"dac": int(found["dac_code"]), "pi": int(found["pi_data_code"]),
              "trim0": int(found["trim_d0"]), "trim1": int(found["trim_d1"])}
@@ -98,8 +107,42 @@ def replay(lane, words, sent):
     return {name: figures[name] for name in names}
 
 
-VECTORS = [f"v(rx{bit})" for bit in range(8)] + ["v(clk500)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.ckd)",
-                                                  "v(xlane.pidp)", "v(xlane.pidn)", "i(vdd)"]
+VECTORS = [f"v(rx{bit})" for bit in range(8)] + [
+    "v(clk500)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.ckd)", "v(xlane.cke)", "v(xlane.pidp)", "v(xlane.pidn)",
+    "v(xlane.tia_out)", "v(xlane.tia_ref)", "v(vdda)", "v(vssa)", "v(vddc)", "v(vssc)", "i(vboarda)", "i(vboardc)"]
+
+
+def lane_run(lane, name, bits, stop, block):
+    """The lane transient, its CPU seconds, and the rx_bits words after settling compared with bits."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waves = lane.transient(name, bits, stop, block, VECTORS)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
+    _, words = lanemeas.words_at(waves["time"], [waves[f"v(rx{bit})"] for bit in range(8)], waves["v(clk500)"],
+                                 lane.vdd / 2, START + SETTLE)
+    received = lanemeas.data_bits(words)
+    if len(received) < COMPARED:
+        raise BenchError(f"only {len(received)} bits after settling in {name}")
+    _, errors = lanemeas.align(received, bits)
+    return waves, cpu, words, received, errors
+
+
+def ripple_mvpp(waves, start, stop):
+    """Peak-to-peak of each on-chip supply against its own ground, mV."""
+    return {name: 1e3 * lanemeas.peak_to_peak(waves["time"], waves[f"v({name})"] - waves[f"v({ground})"],
+                                              start, stop)
+            for name, ground in supplyruns.GROUNDS.items()}
+
+
+def most_sensitive(lane, codes):
+    """Frequency at which the lane's front end is most sensitive to either board supply, at its codes."""
+    _, transfers = supplyruns.ac_runs(lane, RIPPLE_PER_DECADE, impedance=False, codes=codes)
+    frequency, sensitivity = supplyruns.sensitivities(transfers)
+    peaks = {name: supplyruns.peak(frequency, values) for name, values in sensitivity.items()}
+    for name, (value, hertz) in peaks.items():
+        print(f"ripple_psr_{name}_ua_per_mv = {value:.4f}")
+        print(f"ripple_psr_{name}_freq_mhz = {hertz / 1e6:.2f}")
+    return supplyruns.worst(peaks)[2]
 
 
 def main():
@@ -111,12 +154,15 @@ def main():
                                         "runs and the model's codes and eye (for stand-in runs)")
     args = parser.parse_args()
 
-    lane = Lane(environment(), [name for name in args.standins.split(",") if name])
+    env = environment()
+    standins = [name for name in args.standins.split(",") if name]
+    lane = Lane(env, standins)
 
     if args.codes:
         codes, prediction = parse_codes(args.codes), None
     else:
-        codes, prediction = model_codes(lane)
+        # block runs carry the on-chip supply network themselves
+        codes, prediction = model_codes(spicerun.Runner(env, standins))
     data_code = codes["pi"]
     edge_code = data_code if args.edge_equals_data else (data_code + 16) % picode.CODES
     print(f"dac_code = {codes['dac']}")
@@ -131,17 +177,11 @@ def main():
     bits = stimulus.prbs7(count)
     stop = START + count * UI
     block = lane.codes(data_code, edge_code, codes["dac"], [codes["trim0"], codes["trim1"]]) + lane.instance()
-    waves = lane.transient("lane", bits, stop, block, VECTORS)
+    nodeset = supplyruns.operating_point(lane, "lane_op", lane.operating_deck(block))
+    lane.nodeset = nodeset
+    waves, cpu, words, received, errors = lane_run(lane, "lane", bits, stop, block)
     t = waves["time"]
     level = lane.vdd / 2
-
-    # bits against those sent
-    _, words = lanemeas.words_at(t, [waves[f"v(rx{bit})"] for bit in range(8)], waves["v(clk500)"],
-                                 level, START + SETTLE)
-    received = lanemeas.data_bits(words)
-    if len(received) < COMPARED:
-        raise BenchError(f"only {len(received)} bits after settling")
-    _, errors = lanemeas.align(received, bits)
     print(f"errors = {errors}")
     print(f"bits = {len(received)}")
 
@@ -171,14 +211,33 @@ def main():
         print(f"phase_error_ps = {np.mean(residuals) * 1e12:.1f}")
         print(f"phase_error_max_ps = {np.max(np.abs(residuals)) * 1e12:.1f}")
 
-    energy = lanemeas.energy_pj_per_bit(t, -waves["i(vdd)"], lane.vdd, START + SETTLE, stop, BIT_RATE)
+    # both board supplies at the corner's vdd
+    drawn = -(waves["i(vboarda)"] + waves["i(vboardc)"])
+    energy = lanemeas.energy_pj_per_bit(t, drawn, lane.vdd, START + SETTLE, stop, BIT_RATE)
     print(f"energy_pj_per_bit = {energy:.3f}")
+    for name, value in ripple_mvpp(waves, START + SETTLE, stop).items():
+        print(f"ripple_{name}_mvpp = {value:.2f}")
+    print(f"cpu_s_per_bit = {cpu / count:.3f}")
     if args.edge_equals_data:
         mismatches = sum(int(d != e) for d, e in zip(received, lanemeas.edge_bits(words)))
         print(f"edge_mismatches = {mismatches}")
 
     for name, value in replay(lane, words, bits).items():
         print(f"{name} = {modelrun.number_text(value)}")
+
+    if lane.corner == "ss":
+        # the AC runs hold the clocks static and solve their own operating point
+        lane.nodeset = ""
+        frequency = most_sensitive(lane, codes)
+        lane.nodeset = nodeset
+        ripple = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {frequency:.6e})"
+        lane.board = {"a": f"dc {{vdd}} {ripple}", "c": f"dc {{vdd}} {ripple}"}
+        waves, _, _, received, errors = lane_run(lane, "lane_ripple", bits, stop, block)
+        print(f"ripple_freq_mhz = {frequency / 1e6:.2f}")
+        print(f"ripple_errors = {errors}")
+        print(f"ripple_bits = {len(received)}")
+        for name, value in ripple_mvpp(waves, START + SETTLE, stop).items():
+            print(f"ripple_lane_{name}_mvpp = {value:.2f}")
     print(f"cpu_s = {modelrun.cpu_seconds():.1f}")
     return 0
 

@@ -176,3 +176,23 @@ def test_residuals_fold_into_one_ui_with_sign():
     # a late instant and an early one stay apart in sign
     assert lanemeas.residuals([start + 350e-12], start, 100e-12, ui)[0] == pytest.approx(250e-12)
     assert lanemeas.residuals([start + 351e-12], start, 100e-12, ui)[0] == pytest.approx(-249e-12)
+
+
+def test_peak_to_peak_of_a_sine_inside_the_window():
+    t = np.linspace(0, 100e-9, 20001)
+    # 10 mV at 356 MHz on 1.2 V, and a 50 mV step outside the window
+    v = 1.2 + 0.01 * np.sin(2 * np.pi * 356e6 * t) + np.where(t < 10e-9, 0.05, 0.0)
+    assert lanemeas.peak_to_peak(t, v, 20e-9, 100e-9) == pytest.approx(0.02, rel=1e-3)
+    assert lanemeas.peak_to_peak(t, v, 5e-9, 100e-9) == pytest.approx(0.07, rel=1e-2)
+
+
+def test_peak_to_peak_rejects_bad_window_and_values():
+    t = np.linspace(0, 10e-9, 101)
+    v = np.ones_like(t)
+    with pytest.raises(MeasurementError):
+        lanemeas.peak_to_peak(t, v, 5e-9, 20e-9)
+    with pytest.raises(MeasurementError):
+        lanemeas.peak_to_peak(t, v, 5e-9, 2e-9)
+    v[50] = np.nan
+    with pytest.raises(MeasurementError):
+        lanemeas.peak_to_peak(t, v, 1e-9, 9e-9)

@@ -161,3 +161,14 @@ def residuals(instants, start, predicted, ui):
     """Each instant less the predicted one, a time after a bit boundary (start + k ui), in (-ui/2, ui/2]."""
     offsets = np.asarray(instants, dtype=float) - start - predicted
     return ui / 2 - (ui / 2 - offsets) % ui
+
+
+def peak_to_peak(t, v, start, stop):
+    """Largest less smallest value of v over [start, stop]."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s outside the run {t[0]:g} to {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("values that are not numbers in the window")
+    return float(values.max() - values.min())
