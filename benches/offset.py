@@ -47,6 +47,9 @@ STEP_LIMIT = "5p {stop:.4e} 0 25p"
 
 
 class OffsetBench(spicerun.Runner):
+    # .nodeset lines from the first run's operating point
+    nodesets = ""
+
     def circuit(self, dac, trims):
         """Front end, both data slicers and their retime flops; the control section alters the DC sources."""
         body = self.head("offset")
@@ -79,7 +82,7 @@ class OffsetBench(spicerun.Runner):
         for slicer, trim in enumerate(trims):
             for bit in range(6):
                 body += f"vtd{slicer}_{bit} td{slicer}_{bit} 0 {self.vdd if trim >> bit & 1 else 0}\n"
-        return body
+        return body + self.nodesets
 
     def alters(self, dac, trims, average):
         lines = [f"alter iavg dc = {average:.6e}"]
@@ -97,9 +100,7 @@ class OffsetBench(spicerun.Runner):
         The check (postamplifier output at the reference codes and 10 uA) shows it.
         Returns the check value and the log.
         """
-        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                   "* plain Newton iteration never finds the operating point, so go straight to gmin stepping",
-                   "option noopiter"]
+        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
         control += self.alters(*reference, AVERAGE)
         control += ["op", "let check_mv = (v(sp) - v(sn))*1000", "print check_mv"]
         control += analysis + [".endc", ".end"]
@@ -108,6 +109,26 @@ class OffsetBench(spicerun.Runner):
         if not match:
             raise BenchError(f"{name}: no check value in the log")
         return float(match.group(1)), log
+
+    def settle(self, reference):
+        """The operating point at the reference codes, kept as .nodeset lines for every later run.
+
+        Gmin stepping took about 1600 iterations an operating point at ss_cold, and each run
+        solves two or three. From these nodesets most take a few. Every later run has the same
+        nodesets, so their check values agree exactly. This run's check is not compared,
+        because its operating point starts from nothing.
+        """
+        listing = self.folder / "offset_op.txt"
+        self.run_sample("offset_op", reference, [f"print all > {listing}"])
+        values = {}
+        for line in listing.read_text().splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=" and "#" not in words[0] and words[0] != "check_mv":
+                values[words[0]] = float(words[2])
+        if len(values) < 100:
+            raise BenchError(f"{listing.name} holds {len(values)} node voltages")
+        self.nodesets = "".join(f".nodeset v({name})={value:.9g}\n"
+                                for name, value in offsetmeas.start_levels(values).items())
 
     def sweep_lines(self, table, dac):
         return self.alters(dac, (TRIM_MID, TRIM_MID), AVERAGE) + [
@@ -239,6 +260,8 @@ def main():
     # the code nearest the average level, on the nominal DAC table
     code = offsetmeas.nearest_code(params["dac_mv"], params["zt_ohm"] * AVERAGE * 1e3)
     reference = (code, (TRIM_MID, TRIM_MID))
+
+    bench.settle(reference)
 
     # TIA level and postamplifier zero
     check, current, level, output = bench.sweep("offset_sweep", reference, code)

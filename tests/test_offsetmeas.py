@@ -221,3 +221,23 @@ def test_read_probes_sorts_by_slicer():
 def test_read_probes_rejects_garbled_lines(text):
     with pytest.raises(MeasurementError):
         offsetmeas.read_probes(text)
+
+
+# start levels for later operating points
+def test_start_levels_balance_postamplifier_pairs_and_drop_code_nodes():
+    values = {"xpa.o1p": 0.94, "xpa.o1n": 0.92, "sp": 0.90, "sn": 1.00, "xtia.tail": 0.2,
+              "xd0.outp": 1.1, "xd0.outn": 1.0, "xpa.xdac.dn3": 1.1, "xpa.xdac.casg": 0.7,
+              "xd1.trimp4": 0.6, "xd0.t5b": 0.0}
+    levels = offsetmeas.start_levels(values)
+    assert levels["xpa.o1p"] == levels["xpa.o1n"] == pytest.approx(0.93)
+    assert levels["sp"] == levels["sn"] == pytest.approx(0.95)
+    # slicer nodes and the rest keep their own levels
+    assert levels["xd0.outp"] == 1.1 and levels["xd0.outn"] == 1.0 and levels["xtia.tail"] == 0.2
+    assert levels["xpa.xdac.casg"] == 0.7
+    assert not {"xpa.xdac.dn3", "xd1.trimp4", "xd0.t5b"} & set(levels)
+
+
+@pytest.mark.parametrize("values", [{}, {"xtia.tail": float("nan")}])
+def test_start_levels_reject_a_missing_operating_point(values):
+    with pytest.raises(MeasurementError):
+        offsetmeas.start_levels(values)

@@ -198,3 +198,24 @@ def residuals(flips_mv, intended_mv):
     if len(each) == 0 or not np.all(np.isfinite(each)):
         raise MeasurementError("no flip levels to judge")
     return each, float(each.max())
+
+
+def start_levels(values):
+    """Node voltages of the reference operating point that serve as a start at any code.
+
+    With the reference code's own levels on the DAC's bit nodes and the postamplifier's
+    outputs, the operating point at another code went through gmin and source stepping
+    (over 3000 iterations at ss_cold). So the bit nodes of the DAC and the trims are left
+    out, and each pair of postamplifier nodes starts balanced at the pair's mean.
+    """
+    if not values or not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("no operating point to start from")
+    chosen = {}
+    for name, value in values.items():
+        if re.fullmatch(r"xpa\.xdac\.(dn|cas|src)\d|xd[01]\.(trim[np]\d|t\db)", name):
+            continue
+        partner = name[:-1] + {"p": "n", "n": "p"}.get(name[-1:], "")
+        if (name.startswith("xpa.") or name in ("sp", "sn")) and partner != name and partner in values:
+            value = (value + values[partner]) / 2
+        chosen[name] = value
+    return chosen

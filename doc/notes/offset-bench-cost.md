@@ -46,11 +46,22 @@ sampled by then. Each slicer gets one probe a period and 400 ps to settle, and 5
 +-0.8 uA (4 over +-0.4 uA after trim) end on the same 0.05 uA bracket as the ramp. The two
 windows take 6.5 and 5.5 ns of transient instead of 34 and 18 ns. A window that held no flip is
 searched once more, four times wider to the same bracket. The second sweep runs in the same
-process as the search before trim, the runs use trapezoidal integration with gear as a retry,
-and every operating point skips plain Newton iteration.
+process as the search before trim, and the runs use trapezoidal integration with gear as a retry.
 
 A first version read each decision 520 ps after its edge and left 450 ps to settle. At ss_cold
 one probe near its flip was still undecided then (q at 0.33 V), so the read moved to 600 ps.
+
+With the transients cut, the operating points cost most at ss_cold, where gmin stepping took
+about 1600 iterations and sometimes fell through to source stepping. A first run now solves the
+operating point at the reference codes once and prints every node, and each later run starts
+from those levels as nodesets. The nodesets of the reference code alone sent the operating
+point at another DAC code through gmin and source stepping (3211 iterations at ss_cold), and
+leaving out the postamplifier's nodes made the reference code itself need gmin stepping at tt.
+The DAC's bit nodes and the trim nodes are therefore left out, and each pair of postamplifier
+nodes starts balanced at its mean. Both cases then took about 250 iterations. Every later run
+has the same nodesets, so their check values still agree exactly. Skipping plain Newton
+iteration (noopiter) saved 20 % of a gmin operating point but made gmin stepping fail from
+nodesets, so it is not used.
 
 The bisection gives the flip of a held level. At the codes after trim of sample 1 at tt, it put
 both flips between 10.2 and 10.25 uA, and a held 10.15 uA gave zeros on both slicers in every
@@ -58,12 +69,19 @@ period. The residuals at tt came out 0.20 to 0.29 mV, against 0.06 to 0.09 mV wi
 other mismatch draws (the supply cells changed between the two runs).
 
 ## Result
-At tt the two samples took 63 and 79 CPU seconds, against 167 and 203 with the ramps, on a
-machine with a load near 9 on 8 cores. That is still above 60, and the hand runs show that the
-load alone moves a deck's CPU seconds by 30 %.
+| run | tt | ss_cold |
+|---|---|---|
+| ramps, CPU a sample (s) | 203, 167 | |
+| bisection and nodesets, CPU a sample (s) | 64.5, 58.9 | 80.8, 65.4 |
+| bisection and nodesets, residual (mV) | 0.200, 0.199 | 0.219, 0.169 |
+
+These figures came from a machine with a load near 8 on 8 cores. The ramp deck that took 46 CPU
+seconds in the hand runs above took 72 beside them, so the same samples would take about two
+thirds as long on a quiet machine. The first operating point of ss_cold sample 1 alone took
+27 s, because it started from nothing and went through source stepping.
 
 ## Runs
 signoff sim of the offset bench with two samples at tt before the change
-(build/sim-clock-offset-base-tt), hand runs of its decks in build/clock-exp and build/clock-exp2,
-and signoff sim with two samples at tt and at ss_cold after it (build/sim-clock-offset-tt,
-build/sim-clock-offset-ssc).
+(build/sim-clock-offset-base-tt), hand runs of its decks in build/clock-exp to build/clock-exp5,
+and signoff sim with two samples at tt and at ss_cold after each step (build/sim-clock-offset-tt,
+build/sim-clock-offset-ssc, build/sim-clock-offset-tt1, build/sim-clock-offset-ssc1).
