@@ -3,7 +3,7 @@
 ## What failed
 The offset bench must cost at most 60 CPU seconds a mismatch sample. With the package and the
 on-chip supply network it took 203 and 167 CPU seconds for two samples at tt
-(build/sim-clock-offset-base-tt), and CI had seen 267 on average over its 32 samples.
+(build/sim-clock-offset-base-tt), and the last full run of its 32 samples had taken 8560.
 
 ## Where the time went
 Each sample ran four ngspice processes. In sample 1 at tt, on a loaded machine, the first DC
