@@ -1,0 +1,154 @@
+# Lane simulation cost
+
+The whole transistor lane is one transient of 142 ns that carries 280 bits of PRBS7, of which the
+bench compares 262. The deck runs `tran 1.0e-11 STOP`, so ngspice never takes a step longer than
+10 ps. With the extracted TIA this costs 4.6 CPU seconds a bit at tt and at ss_cold, and the lane
+must cost at most 2.
+
+## What failed
+
+We tried the levers that the analysis offers, one at a time against the present run at tt and
+ss_cold: the largest time step, the tolerances, the integration method and ngspice's KLU solver.
+None of them, nor either of the two combinations we ran, brings the lane to 2 CPU seconds a bit while keeping the
+data clock's instants within 1 ps of the present run. A 20 ps step gives 3.3 CPU seconds a bit but
+moves the instants late by 0.8 to 1.9 ps. A 50 ps step costs more than 10 ps. The tolerances move
+the cost by 2 % or less. KLU saves no time on the whole lane at tt, and at ss_cold its
+operating point fails.
+
+## Where the time goes
+
+ngspice's own split of the baseline transient, from `rusage all` after the analysis:
+
+| part | tt | ss_cold |
+|---|---|---|
+| time points, all accepted | 17625 | 17625 |
+| rejected time points | 0 | 0 |
+| Newton iterations | 68713 | 67768 |
+| iterations a point | 3.9 | 3.8 |
+| device load, share of the transient | 87 % | 86 % |
+| matrix factor and solve, share | 9 % | 10 % |
+| truncation error, share | 2 % | 2 % |
+
+Nearly all the time is spent evaluating the PSP transistors, every device at every iteration. No
+point was rejected, so the 10 ps cap and not the truncation error sets the step. The 142 ns need
+14200 points at 10 ps, and the other 3400 or so sit on the breakpoints of the PWL
+sources (2344 points in the photocurrent and 8 corners a nanosecond in the bench clocks).
+
+The lane holds 1967 MOS devices:
+
+| cell | instances | MOS devices |
+|---|---|---|
+| demux_r and demux_f | 4 | 844 |
+| tia, extracted | 1 | 478 |
+| pi | 2 | 194 |
+| slicer | 4 | 220 |
+| postamp | 1 | 85 |
+| clkbuf, c2c, div2, bias | 6 | 146 |
+
+The four demuxes, built from the kit's standard cells, hold 43 % of the devices and the extracted
+TIA a quarter.
+
+At the same settings the transient costs the same at tt and at ss_cold (1293 and 1300 CPU s), with
+the same number of points and nearly the same number of iterations. Both operating points fail
+gmin stepping and finish by source stepping. The lane bench at ss_cold therefore costs more than
+at tt because of the block runs ahead of the transient (the model bench alone took 150 to 409 CPU s
+a corner in the release run), not because of the lane's own transient. We did not rerun the block
+runs here.
+
+## Trials
+
+Full runs are the lane bench with fixed codes (`--codes`, which skips the block runs), tt on
+dac=62, pi=10, trim0=31, trim1=33 and ss_cold on dac=69, pi=63, trim0=37, trim1=36. CPU seconds are
+the bench's own `cpu_s` (getrusage of the bench and every process it waited for) divided by the 280
+bits simulated. The shift is the largest difference of any crossing of `v(xlane.ckd)` at vdd/2,
+rising or falling, from the baseline's, over the compared window from 10 ns to 141 ns (131 rising
+and 131 falling edges). The eye is the bench's `eye_mv`, taken at those crossings.
+
+| setting | corner | CPU s a bit | eye_mv | eye change | largest shift (ps) | errors |
+|---|---|---|---|---|---|---|
+| baseline, `tran 1.0e-11 STOP` | tt | 4.62 | 197.19 | | | 0 |
+| baseline | ss_cold | 4.64 | 286.98 | | | 0 |
+| step at most 20 ps | tt | 3.30 | 197.15 | -0.02 % | 1.58 | 0 |
+| step at most 20 ps | ss_cold | 3.22 | 287.80 | +0.29 % | 1.95 | 0 |
+| step at most 50 ps | tt, ss_cold | over 4.7, stopped | | | | |
+| step at most 50 ps, trtol=1 | tt, ss_cold | over 4.3, stopped | | | | |
+| KLU | tt | 5.36 | 197.19 | 0.00 % | 0.00 | 0 |
+| KLU | ss_cold | no transient, operating point failed | | | | |
+| step at most 15 ps | tt, ss_cold | over 4.7, stopped | | | | |
+| step at most 15 ps, KLU | tt | over 5.6, stopped | | | | |
+
+The 50 ps and 15 ps runs were stopped after 22 CPU minutes, more than the whole baseline, the 50 ps
+run with trtol=1 after 20 CPU minutes and the 15 ps run with KLU after 26. The KLU runs at ss_cold stopped before the transient. Dynamic and
+true gmin stepping, source stepping and the transient fallback all failed, with singular matrices
+at clk500 and inside the demux output flops.
+
+The 20 ps shift is systematic. At tt the rising edges come 1.27 ps late on average (spread
+0.12 ps) and the falling edges 0.79 ps, and at ss_cold 1.90 and 1.50 ps. A longer step slows the
+simulated clock path a little, so the lane's decision instants move as a whole.
+
+Screens, at tt only, ran the first 22 ns of the tt baseline deck (the start and 40 bits) with one change each,
+by hand with `ngspice -b`. Their CPU seconds (from `/usr/bin/time`) include the operating point.
+The shift is over the 11 rising and 11 falling edges from 10 ns to 21 ns.
+
+| setting | CPU s | points | rejected | iterations | largest shift (ps) |
+|---|---|---|---|---|---|
+| baseline | 341 | 2745 | 0 | 10670 | |
+| abstol=1e-10 | 342 | 2745 | 0 | 10536 | 0.00 |
+| reltol=2e-3 | 335 | 2745 | 0 | 10466 | 0.00 |
+| method=gear | 335 | 2745 | 0 | 10748 | 1.07 |
+| klu | 302 | 2745 | 0 | 10670 | 0.00 |
+| step at most 15 ps | 351 | 3050 | 0 | 11266 | 0.74 |
+| step at most 20 ps, trtol=1 | 444 | 4267 | 585 | 15379 | 0.43 |
+| step at most 50 ps | 335 | 2759 | 145 | 10578 | 3.98 |
+
+The tolerances that set Newton's convergence (abstol, reltol) save at most 2 % of the iterations,
+which is within the spread of CPU seconds on the shared machine, and leave the instants where they
+were. The Newton loop needs close to four iterations a point whatever they are. Gear integration
+costs the same and moves the instants by 1.07 ps. A tighter trtol brings the 20 ps step back within
+0.43 ps, but the truncation control then rejects points and the run costs more than the 10 ps cap.
+A larger cap pays only near 20 ps, and 15 ps cost more than 10 ps in both the screen and the full run. Beyond that the truncation error holds the step near
+10 ps on every clock edge, and the rejected points and breakpoints eat the rest. The first 22 ns
+hold the start-up, so the screens judge the instants well but the cost of a larger step poorly.
+
+KLU gives the same waves to the last digit (identical iterations, eye and instants). On the whole
+tt lane it cut the factor and solve time from 124 s to 54 s by ngspice's count, but the device load
+rose from 1139 s to 1336 s and the bench took 1500 CPU s against 1293. The 20 ns screen had shown
+it 11 % cheaper, so the gain on the matrix (at most the 9 % it takes) is lost in the load and in the
+spread of the shared machine. At ss_cold KLU could not find the operating point at all, as in
+lane-op-ss-cold.md.
+
+## Fix
+
+We keep the present analysis, `tran 1.0e-11 STOP` with the default solver and tolerances. It is the
+only setting tried that keeps the instants where they are and runs at ss_cold, and none of the
+others is cheaper by more than the 20 ps step, which fails the 1 ps limit.
+
+The 2 CPU seconds a bit must come from the circuit that each point evaluates and from the number of
+points, not from the analysis. We did not try either here. The candidates we see are the four
+demuxes (43 % of the devices, most of them standard cells whose internal nodes the lane does not
+measure) and the breakpoints of the photocurrent PWL, about 2300 of the 17625 points.
+
+## Run order in signoff
+
+signoff's spec check makes one list of runs, a bench at a corner or a mismatch sample each, in the
+order of the rows that first name each bench. It hands the list in that order to a pool of as many
+threads as cores (`Job.each`), and each command bench takes one core. The configuration merges the
+locked limits file ahead of the project's file, so the locked rows always come first. With
+quelor.toml the list holds 66 runs. The four lanes lead, followed by tia, noise, the 32 offset
+samples, pi and model at every corner and the logic bench. The flow is the 54th run, ahead only of
+timing, postamp and slicer, whose rows are the project's own. On 8 cores it starts once 46 runs
+have ended.
+
+Nothing in quelor.toml can move it. A project row that names the flow still comes after every
+locked row, no bench key (minutes, no_corners, cell) sets an order or a priority, and `-j` changes
+only how many runs go side by side. The flow would start beside the lanes only if the locked file
+listed the flow rows right after the lane rows, which is a change to the lock. Note that the flow
+runs OpenROAD on four threads while signoff counts it as one core, so started beside four lanes it
+would load the machine with three threads more than signoff allows for.
+
+## Runs
+
+Full lane runs with `signoff sim signoff/quelor.toml lane --corner CORNER -D lane_case=--codes=...`
+in a clone of the signed-off lane (the transient analysis set from the environment for each trial),
+and the screens above. Other benches shared the eight cores throughout, so a run's CPU seconds
+vary by a few percent with the load.
