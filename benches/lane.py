@@ -145,6 +145,33 @@ def most_sensitive(lane, codes):
     return supplyruns.worst(peaks)[2]
 
 
+def eye_at(waves, prediction, bits, stop, level):
+    """Inner eye at the slicer input and, with a prediction, the decision instants' residuals.
+
+    With a prediction the instants are the data interpolator's crossings plus the measured delay
+    to the decision, and without one the data clock's crossings.
+    """
+    t = waves["time"]
+    vdiff = waves["v(xlane.sp)"] - waves["v(xlane.sn)"]
+    settled = (START + SETTLE, stop - 2 * UI)
+    residuals = None
+    if prediction:
+        mixer = waves["v(xlane.pidp)"] - waves["v(xlane.pidn)"]
+        rising = lanemeas.crossings(t, mixer, 0.0, rising=True) + prediction["delay_rise"]
+        falling = lanemeas.crossings(t, mixer, 0.0, rising=False) + prediction["delay_fall"]
+        rising = rising[(rising > settled[0]) & (rising < settled[1])]
+        falling = falling[(falling > settled[0]) & (falling < settled[1])]
+        residuals = np.concatenate([lanemeas.residuals(rising, START, prediction["instant_rise"], UI),
+                                    lanemeas.residuals(falling, START, prediction["instant_fall"], UI)])
+        instants = np.concatenate([rising, falling])
+    else:
+        ckd = waves["v(xlane.ckd)"]
+        instants = np.concatenate([lanemeas.crossings(t, ckd, level, rising=True),
+                                   lanemeas.crossings(t, ckd, level, rising=False)])
+        instants = instants[(instants > settled[0]) & (instants < settled[1])]
+    return lanemeas.eye_height(instants, t, vdiff, bits), residuals
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", default="", help="cells replaced by tests/standins, comma separated")
@@ -185,24 +212,7 @@ def main():
     print(f"errors = {errors}")
     print(f"bits = {len(received)}")
 
-    # eye at the decision instants
-    vdiff = waves["v(xlane.sp)"] - waves["v(xlane.sn)"]
-    settled = (START + SETTLE, stop - 2 * UI)
-    if prediction:
-        mixer = waves["v(xlane.pidp)"] - waves["v(xlane.pidn)"]
-        rising = lanemeas.crossings(t, mixer, 0.0, rising=True) + prediction["delay_rise"]
-        falling = lanemeas.crossings(t, mixer, 0.0, rising=False) + prediction["delay_fall"]
-        rising = rising[(rising > settled[0]) & (rising < settled[1])]
-        falling = falling[(falling > settled[0]) & (falling < settled[1])]
-        residuals = np.concatenate([lanemeas.residuals(rising, START, prediction["instant_rise"], UI),
-                                    lanemeas.residuals(falling, START, prediction["instant_fall"], UI)])
-        instants = np.concatenate([rising, falling])
-    else:
-        ckd = waves["v(xlane.ckd)"]
-        instants = np.concatenate([lanemeas.crossings(t, ckd, level, rising=True),
-                                   lanemeas.crossings(t, ckd, level, rising=False)])
-        instants = instants[(instants > settled[0]) & (instants < settled[1])]
-    eye = lanemeas.eye_height(instants, t, vdiff, bits)
+    eye, residuals = eye_at(waves, prediction, bits, stop, level)
     print(f"eye_mv = {eye * 1e3:.2f}")
     if prediction:
         print(f"eye_model_mv = {prediction['eye_mv']:.2f}")
@@ -236,6 +246,7 @@ def main():
         print(f"ripple_freq_mhz = {frequency / 1e6:.2f}")
         print(f"ripple_errors = {errors}")
         print(f"ripple_bits = {len(received)}")
+        print(f"ripple_eye_mv = {eye_at(waves, prediction, bits, stop, lane.vdd / 2)[0] * 1e3:.2f}")
         for name, value in ripple_mvpp(waves, START + SETTLE, stop).items():
             print(f"ripple_lane_{name}_mvpp = {value:.2f}")
     print(f"cpu_s = {modelrun.cpu_seconds():.1f}")
