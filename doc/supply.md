@@ -1,0 +1,178 @@
+# Supply and package
+
+The lane runs from two supplies, each with pads of its own. The analog supply feeds the bias
+block, the TIA with its replica, and the postamplifier with its DAC. The clock supply feeds both
+interpolators, cml2cmos, the clock buffers, the slicers, the demuxes and div2. The logic has its
+own supply outside the lane. Every lane deck and every block run of the lane's blocks sees the
+board through the package model, and the on-chip network of decaps and filters sits in the level
+`supply` (`cells/supply.spice`), which the lane instantiates itself.
+
+## Domains and pins
+
+| on-chip net | pins | feeds |
+|---|---|---|
+| vdda, vssa | one pair | bias, postamplifier and DAC, and through `vdda_tia` the TIA and its replica |
+| vddc, vssc | two pairs | interpolators, cml2cmos, clock buffers, slicers, demuxes, div2 |
+| pdbias | one | the photodiode's cathode, from vdda through a 5 MHz low-pass |
+| pd | one | the photodiode's anode, into the TIA input |
+
+Every pin is a bond wire of 1 nH and 0.1 Ohm (`benches/package.spice`). The board's supplies
+(`vboarda`, `vboardc`) are ideal sources at the corner's vdd, and the board ground is node 0. The
+clock supply has two pin pairs in parallel, because it carries the edge currents. The two grounds
+meet in the substrate, which the package model represents as 10 Ohm between vssa and vssc. A
+block run writes the board sources, the package and the supply network in its head
+(`Runner.head`), while a deck of the whole lane writes only the board sources and the package,
+because the lane holds its own supply network.
+
+The photodiode sits between `pdbias` and its anode, which reaches the pad through the bond wire.
+The pad is a plain 150 fF capacitor, because the kit's bondpad model is an empty placeholder, and
+it carries the kit's diodevdd_2kv and diodevss_2kv to vdda and vssa.
+
+## Decoupling
+
+Each decap is the leaf cell `decap` (`cells/decap.spice`), gate-oxide capacitance of a 3 um long
+NMOS behind strips of rppd in parallel. A lossless decap on a bond wire resonates with a Q above
+5 and amplifies the board's ripple there, so most of the decoupling is damped near sqrt(L/C) of
+its domain's pins.
+
+| instance | between | value | purpose |
+|---|---|---|---|
+| xdeca | vdda, vssa | 100 pF at 4.6 Ohm | analog decoupling, damped for the one pin pair's 2 nH loop |
+| xdecc_fast | vddc, vssc | 45 pF at 0.6 Ohm | charge for the clock edges, faster than a damped decap |
+| xdecc | vddc, vssc | 114 pF at 3.5 Ohm | clock decoupling, damped beside the fast part |
+| xrtia, xdectia | vdda to vdda_tia, vssa | 5.75 Ohm and 1.2 nF | the TIA's RC filter, 23 MHz |
+| xrpd, xdecpd | vdda to pdbias, vssa | 700 Ohm and 45 pF | the photodiode bias, near 5 MHz |
+
+A clock edge takes about 150 fC in some 40 ps, and a damped decap cannot deliver that in time, so
+part of the clock decoupling is left nearly undamped (`doc/notes/vddc-decap-edges.md`). That
+costs damping, and the clock domain's impedance peak is therefore higher than the analog one's.
+
+## TIA filter and photodiode bias
+
+The TIA is single-ended, and its reference comes from the replica through a 10 MHz low-pass.
+Above that corner a ripple on the TIA's supply reaches `tia_out` but not `tia_ref`, so the
+postamplifier sees it as a signal. Two measures deal with that. The replica's low-pass capacitor
+is split between its supply and vss in the ratio of the main TIA's own supply transfer, so `tia_ref`
+follows the ripple up to about 100 MHz (`doc/notes/tia-replica-lowpass-supply.md`). Above that the
+TIA passes more of the ripple as its loop gain falls, and the RC filter ahead of `vdda_tia` takes
+over. Its resistor drops 29 mV at ss_cold against the 40 mV that the TIA's headroom allows.
+
+The photodiode's 0.5 pF would inject 31 uA into the input for 10 mV of ripple at 1 GHz on its
+cathode, so the cathode is fed through its own low-pass. The capacitor is a hundred times the
+photodiode's, because the two divide the signal above the corner. The resistor leaves 0.51 V
+across the photodiode at 40 uA at ss_cold, against at least 0.3 V needed.
+
+## Supply bench
+
+The supply bench (`benches/supply.py`, runs in `python/quelor/supplyruns.py`) is a command bench
+with the lane's cells. It runs the whole lane, so every path from the supplies to the slicer input
+is present, with the clocks held static (I and Q at their positive level through 50 Ohm) and the
+lane's nominal codes (DAC 66, data code 10, edge code 26, both trims 32). A DC sweep first finds
+the photocurrent at which the slicer input sits at zero, 8.6 to 12.1 uA over the corners, and the
+AC runs are made there, so that no stage is limiting. One deck then holds five AC runs from 1 MHz
+to 1 GHz at 50 points a decade, each driving one source with ac 1:
+
+| run | source | measured |
+|---|---|---|
+| vdda | vboarda | v(sp) - v(sn) |
+| vddc | vboardc | v(sp) - v(sn) |
+| photo | the photocurrent | v(sp) - v(sn) |
+| zvdda | a test current from vssa into vdda | v(vdda) - v(vssa) |
+| zvddc | a test current from vssc into vddc | v(vddc) - v(vssc) |
+
+The supply's transfer at each frequency is divided by the photocurrent's transfer at the same
+frequency and operating point, which gives the input-referred sensitivity in uA/mV. For example,
+6 V/V from the supply against 30 kOhm from the photocurrent is 0.2 uA/mV. The bench fails if a
+sweep misses 1 MHz or 1 GHz or has fewer than 20 points a decade.
+
+| figure | meaning |
+|---|---|
+| psr_ua_per_mv, psr_freq_mhz | the worst sensitivity of both supplies from 1 MHz to 1 GHz, and where (the project row supply_rejection, at most 0.2) |
+| psr_vdda_ua_per_mv, psr_vdda_freq_mhz | the worst of vdda alone, and where |
+| psr_vddc_ua_per_mv, psr_vddc_freq_mhz | the worst of vddc alone, and where |
+| psr_vdda_low_ua_per_mv, psr_vdda_high_ua_per_mv | vdda at 1 MHz and at 1 GHz, and the same for vddc |
+| zpeak_vdda_ohm, zpeak_vdda_mhz | the peak of vdda's on-chip impedance, and where |
+| zpeak_vddc_ohm, zpeak_vddc_mhz | the same for vddc |
+| balance_ua | the photocurrent of the operating point |
+| cpu_s | CPU seconds of the bench and its simulations |
+
+Note that the slicers are held in one clock phase, so a path that only exists while the clock
+moves (the clock path's delay on vddc, for example) is not in these figures. The lane bench sees
+those in its transient runs.
+
+The whole lane's operating point is slow to find, and ngspice solves it again for every analysis.
+The bench therefore solves it once, without the pad's ESD diodes, which stall every stepping
+method at ss_cold, and every analysis on the full deck starts from those node voltages
+(`doc/notes/supply-bench-operating-point.md`, `doc/notes/esd-operating-point-ss-cold.md`).
+
+The planted fault `tests/faults/tia_supply_unfiltered.patch` connects the TIA and its replica to
+vdda ahead of their filter, and the supply bench must fail supply_rejection with it.
+
+## Ripple lane
+
+The lane bench (`doc/lane.md`) prints the on-chip ripple of both domains, each against its own
+ground, over the window in which it compares bits (`ripple_vdda_mvpp`, `ripple_vddc_mvpp`). At ss
+it also runs the AC runs above at 20 points a decade with the lane's own codes, takes the
+frequency where the front end is most sensitive to either supply, and runs the lane a second time
+with 10 mV of sinusoidal amplitude (20 mVpp) on both board supplies at that frequency, with the
+same bits and codes. It prints `ripple_freq_mhz`, `ripple_errors`, `ripple_bits`, the inner eye
+of that run at the same decision instants as the quiet lane (`ripple_eye_mv`) and its on-chip
+ripple (`ripple_lane_vdda_mvpp`, `ripple_lane_vddc_mvpp`). The locked rows
+prbs_lane_ripple and prbs_lane_ripple_bits ask for no error in at least 254 bits.
+
+`tools/plot_supply.py RUN_FOLDER OUTPUT.png LABEL` plots both on-chip supplies and the data clock
+from a lane run's waves (`lane.txt`, or `lane_ripple.txt` as a fourth argument), as in
+`doc/supply_ss.png`.
+
+## Results
+
+The supply bench at the four corners, one `signoff sim signoff/quelor.toml supply --corner C` each,
+with the TIA extracted and every other block on its schematic:
+
+| figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| psr_ua_per_mv (at most 0.2) | 0.060 | 0.115 | 0.065 | 0.049 |
+| psr_freq_mhz | 398 | 363 | 417 | 380 |
+| vdda at 1 MHz, at 1 GHz (uA/mV) | 0.0070, 0.057 | 0.0096, 0.098 | 0.0053, 0.063 | 0.0072, 0.048 |
+| psr_vddc_ua_per_mv, at 1 GHz | 0.024 | 0.032 | 0.026 | 0.020 |
+| zpeak_vdda_ohm, zpeak_vdda_mhz | 2.95 at 331 | 3.07 at 363 | 3.05 at 363 | 2.81 at 316 |
+| zpeak_vddc_ohm, zpeak_vddc_mhz | 4.25 at 479 | 4.43 at 501 | 4.38 at 501 | 4.08 at 457 |
+| balance_ua | 11.90 | 11.66 | 8.61 | 12.05 |
+| cpu_s | 98 | 97 | 125 | 99 |
+
+vdda sets the figure at every corner, near its resonance with the one pin pair. ss is about twice
+the other corners there. vddc's sensitivity still rises at 1 GHz, the top of the band, and stays
+below a third of vdda's. With the planted fault the same bench gave 0.297 uA/mV at 347 MHz (tt),
+0.287 at 1 GHz (ss), 0.282 at 380 MHz (ss_cold) and 0.275 at 316 MHz (ff), each against 0.2.
+
+The lane bench at ss, one `signoff sim signoff/quelor.toml lane --corner ss`, with the codes that
+the logic found on the model (DAC 62, interpolator codes 3 and 19, trims 37 and 38):
+
+| figure | quiet board | 20 mVpp on both board supplies |
+|---|---|---|
+| errors, bits | 0, 262 | 0, 262 |
+| inner eye at the slicer input (mV) | 193.9 | 139.8 |
+| on-chip ripple, vdda and vddc (mVpp) | 1.03, 6.79 | 16.55, 38.41 |
+| energy_pj_per_bit | 9.62 | |
+| cpu_s_per_bit | 5.79 | |
+
+The ripple ran at 354.8 MHz, where the bench's own AC runs found 0.115 uA/mV from vdda (vddc 0.032
+at 1 GHz). The bench printed every figure above except the ripple lane's eye, which was computed
+after the run from its saved waves with the bench's own eye code (`eye_at`, which the bench now
+prints as `ripple_eye_mv`). In the same run the quiet lane's eye was 5.8 % below the model's, and
+the replay compared 264 bits without an error. The self-made ripple on vddc, 6.8 mVpp, is within
+the 10 mVpp that the model assumes. With the board ripple vddc carried 38 mVpp, nearly twice the
+board's, which fits the rise of the clock domain's transfer below its resonance near 500 MHz. The
+eye still kept 140 mV. The lane costs
+5.8 CPU seconds a bit against a budget of 2. `doc/supply_ss.png` shows the quiet run's supplies and
+data clock over 20 ns.
+
+The lane bench has not been run on the package at tt, ss_cold or ff. Its figures there are to be
+filled from such runs:
+
+| figure | tt | ss_cold | ff |
+|---|---|---|---|
+| errors, bits | not run | not run | not run |
+| on-chip ripple, vdda and vddc (mVpp) | not run | not run | not run |
+| energy_pj_per_bit | not run | not run | not run |
+| cpu_s_per_bit | not run | not run | not run |
