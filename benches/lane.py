@@ -4,8 +4,8 @@
 import argparse
 import pathlib
 import re
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
@@ -114,17 +114,14 @@ VECTORS = [f"v(rx{bit})" for bit in range(8)] + [
 
 def lane_run(lane, name, bits, stop, block):
     """The lane transient, its CPU seconds, and the rx_bits words after settling compared with bits."""
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves = lane.transient(name, bits, stop, block, VECTORS)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
     _, words = lanemeas.words_at(waves["time"], [waves[f"v(rx{bit})"] for bit in range(8)], waves["v(clk500)"],
                                  lane.vdd / 2, START + SETTLE)
     received = lanemeas.data_bits(words)
     if len(received) < COMPARED:
         raise BenchError(f"only {len(received)} bits after settling in {name}")
     _, errors = lanemeas.align(received, bits)
-    return waves, cpu, words, received, errors
+    return waves, lane.cpu_seconds[name], words, received, errors
 
 
 def ripple_mvpp(waves, start, stop):
@@ -204,9 +201,23 @@ def main():
     bits = stimulus.prbs7(count)
     stop = START + count * UI
     block = lane.codes(data_code, edge_code, codes["dac"], [codes["trim0"], codes["trim1"]]) + lane.instance()
+
+    # at ss the ripple lane runs beside the quiet one, at the front end's most sensitive frequency
+    rippled = None
+    if lane.corner == "ss":
+        frequency = most_sensitive(lane, codes)
+        rippled = Lane(env, standins)
+        ripple = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {frequency:.6e})"
+        rippled.board = {"a": f"dc {{vdd}} {ripple}", "c": f"dc {{vdd}} {ripple}"}
+
     nodeset = supplyruns.operating_point(lane, "lane_op", lane.operating_deck(block))
     lane.nodeset = nodeset
-    waves, cpu, words, received, errors = lane_run(lane, "lane", bits, stop, block)
+    with ThreadPoolExecutor(2) as pool:
+        quiet_run = pool.submit(lane_run, lane, "lane", bits, stop, block)
+        if rippled:
+            rippled.nodeset = nodeset
+            ripple_run = pool.submit(lane_run, rippled, "lane_ripple", bits, stop, block)
+    waves, cpu, words, received, errors = quiet_run.result()
     t = waves["time"]
     level = lane.vdd / 2
     print(f"errors = {errors}")
@@ -235,14 +246,8 @@ def main():
     for name, value in replay(lane, words, bits).items():
         print(f"{name} = {modelrun.number_text(value)}")
 
-    if lane.corner == "ss":
-        # the AC runs hold the clocks static and solve their own operating point
-        lane.nodeset = ""
-        frequency = most_sensitive(lane, codes)
-        lane.nodeset = nodeset
-        ripple = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {frequency:.6e})"
-        lane.board = {"a": f"dc {{vdd}} {ripple}", "c": f"dc {{vdd}} {ripple}"}
-        waves, _, _, received, errors = lane_run(lane, "lane_ripple", bits, stop, block)
+    if rippled:
+        waves, _, _, received, errors = ripple_run.result()
         print(f"ripple_freq_mhz = {frequency / 1e6:.2f}")
         print(f"ripple_errors = {errors}")
         print(f"ripple_bits = {len(received)}")

@@ -69,6 +69,7 @@ class Runner:
             netlist += (ROOT / "tests" / "standins" / f"{name}.spice").read_text()
         (self.folder / "lane_cells.spice").write_text(netlist)
         self.has_stdcells = ".subckt sg13g2_" in netlist.lower()
+        self.cpu_seconds = {}
         self.write_spiceinit()
 
     def write_spiceinit(self):
@@ -174,13 +175,17 @@ class Runner:
         env = dict(os.environ, PDK="ihp-sg13g2")
         # the start-up file beside the deck loads the kit's device models
         env.pop("SPICE_USERINIT_DIR", None)
-        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder, env=env,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder, env=env,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        # reaped here for the run's own CPU seconds, which hold when two runs go side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace") if log.exists() else ""
         failed = [line for line in text.splitlines()
                   if re.search(r"^\s*error|fatal|timestep too small|singular matrix|no such", line, re.I)]
-        if result.returncode != 0 or failed:
-            raise BenchError(f"ngspice failed on {deck.name} ({result.returncode}): " + "; ".join(failed[:3]))
+        if process.returncode != 0 or failed:
+            raise BenchError(f"ngspice failed on {deck.name} ({process.returncode}): " + "; ".join(failed[:3]))
         return text
 
     def control(self, analysis, vectors, table):
