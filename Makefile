@@ -30,6 +30,17 @@ tia:
 pi: setup
 	for corner in $(CORNERS); do signoff sim $(CONFIG) pi --corner $$corner || exit 1; done
 
+.PHONY: supply supply-plot
+
+# input-referred supply rejection and on-chip impedance at every corner
+supply: setup
+	for corner in $(CORNERS); do signoff sim $(CONFIG) supply --corner $$corner || exit 1; done
+
+# the lane at ss on the package, with the ripple lane beside it, and its on-chip supplies
+supply-plot: setup layout model
+	signoff sim $(CONFIG) lane --corner ss --out build/supply-ss
+	$(PYTHON) tools/plot_supply.py $$(dirname $$(find build/supply-ss -name lane.txt | head -n 1)) doc/supply_ss.png "ss, lane bench on the package with a quiet board"
+
 signoff: setup
 	signoff run $(CONFIG)
 
