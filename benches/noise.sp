@@ -1,51 +1,60 @@
-noise bench: input-referred noise of TIA and postamplifier, integrated to 2 GHz
+noise bench: input-referred noise of TIA and postamplifier, integrated to 2 GHz and to 3.2 GHz
 
-* photodiode, its cathode at vdd, at the lane's 10 uA average
-ipd vdd pd dc 10u ac 1
-cpd pd vss 0.5p
-lbond pd pad 1n
+* levels, package and the cells around the front end
+.include benches/package.spice
+.include cells/supply.spice
+.include cells/decap.spice
+.include cells/bias.spice
+.include cells/postamp.spice
+
+* board supplies through the package, and the on-chip network
+vboarda vdda_board 0 dc {vdd}
+vboardc vddc_board 0 dc {vdd}
+xpackage vdda_board vddc_board vdda vssa vddc vssc package
+xsupply vdda vssa vddc vssc vdda_tia pdbias supply
+
+* photodiode between its bias pin and the bond wire, at the lane's 10 uA average
+ipd pdbias pdn dc 10u ac 1
+cpd pdbias pdn 0.5p
+lbond pdn pad 1n
 
 * photocurrent shot noise
 * ngspice has no noise current source, so a plain diode makes it. ishot holds the diode at the
 * 10 uA average at every temperature, its shot noise of 2qI returns through cshot and vshot,
-* and fshot copies that current into the photodiode node. The diode model has no flicker
-* noise and no series resistance, so 2qI is all it adds.
-ishot vss shot dc 10u
-dshot shot vss shotdiode
+* and fshot copies that current into the photodiode. The diode model has no flicker noise and
+* no series resistance, so 2qI is all it adds.
+ishot 0 shot dc 10u
+dshot shot 0 shotdiode
 .model shotdiode d
 cshot shot shot_return 1u
-vshot shot_return vss 0
-fshot vdd pd vshot 1
+vshot shot_return 0 0
+fshot pdbias pdn vshot 1
 
 * pad: the kit's bondpad model is an empty placeholder, so a plain 150 fF stands for it
-cpad pad vss 150f
-xesd1 vdd pad vss diodevdd_2kv
-xesd2 vdd pad vss diodevss_2kv
+cpad pad vssa 150f
+xesd1 vdda pad vssa diodevdd_2kv
+xesd2 vdda pad vssa diodevss_2kv
 
 * bias block from the 50 uA reference, as in the lane
-iref vdd iref 50u
-* The four clock-path outputs have no load here, so they are sunk to vss.
-xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac vss vss vss vss vdd vss bias
+iref vdda iref 50u
+* The four clock-path outputs have no load here, so they are sunk to vssa.
+xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac vssa vssa vssa vssa vdda vssa bias
 
-* TIA and postamplifier, loaded by four slicer inputs and their wire
-.include cells/postamp.spice
-xtia pad out ref ib_tia vdd vss tia
-xpa ref out sp sn d0 d1 d2 d3 d4 d5 d6 d7 ib_pa1 ib_pa2 ib_pa3 ib_dac vdd vss postamp
-csp sp vss 60f
-csn sn vss 60f
+* TIA on its filtered supply, postamplifier loaded by four slicer inputs and their wire
+xtia pad out ref ib_tia vdda_tia vssa tia
+xpa ref out sp sn d0 d1 d2 d3 d4 d5 d6 d7 ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa postamp
+csp sp vssa 60f
+csn sn vssa 60f
 
 * DAC at code 66, within 2 mV of balance at 10 uA on every corner, so no stage is limiting
-vd0 d0 vss 0
-vd1 d1 vss {vdd}
-vd2 d2 vss 0
-vd3 d3 vss 0
-vd4 d4 vss 0
-vd5 d5 vss 0
-vd6 d6 vss {vdd}
-vd7 d7 vss 0
-
-vsup vdd 0 {vdd}
-vgnd vss 0 0
+vd0 d0 0 0
+vd1 d1 0 {vdd}
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 0
+vd6 d6 0 {vdd}
+vd7 d7 0 0
 
 .control
 set num_threads=1
@@ -55,10 +64,17 @@ op
 let out_offset_mv = (v(sp) - v(sn))*1000
 print out_offset_mv
 
+* Each noise run leaves a spectrum plot and then an integrated one, so the second run's
+* totals are in noise4.
 noise v(sp, sn) ipd dec 50 100k 2g
 setplot noise2
 let input_ua_rms = inoise_total * 1e6
 print input_ua_rms
+
+noise v(sp, sn) ipd dec 50 100k 3.2g
+setplot noise4
+let input_3g2_ua_rms = inoise_total * 1e6
+print input_3g2_ua_rms
 
 * CPU seconds from /proc, because ngspice's rusage gives only elapsed time
 shell sh $ROOT/benches/cpu_seconds.sh

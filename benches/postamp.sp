@@ -1,21 +1,40 @@
 postamp bench: gain, bandwidth, offset DAC thresholds and supply of the postamplifier
 
+.include benches/package.spice
+.include cells/supply.spice
 .include cells/postamp.spice
 
-* supplies
-* The TIA and the bias block have rails of their own, so supply_ma is the postamplifier alone.
-vdd vdd 0 {vdd}
-vtia vddt 0 {vdd}
-vbias vb 0 {vdd}
+* board supplies through the package, and the on-chip network
+vboarda vdda_board 0 dc {vdd}
+vboardc vddc_board 0 dc {vdd}
+xpackage vdda_board vddc_board vdda vssa vddc vssc package
+xsupply vdda vssa vddc vssc vdda_tia pdbias supply
 
 * bias block from the 50 uA reference, as in the lane
-* The four clock-path outputs have no load here, so they are sunk to ground.
-iref vb iref 50u
-xbias iref ibt ib1 ib2 ib3 ibdac 0 0 0 0 vb 0 bias
+* The four clock-path outputs have no load here, so they are sunk to vssa.
+iref vdda iref 50u
+xbias iref ibt ib1 ib2 ib3 ibdac vssa vssa vssa vssa vdda vssa bias
 
 * The TIA drives stage 1, so the input common mode is the TIA's own at each corner.
-ipd vddt pd dc 10u ac 1u
-xtia pd tout tref ibt vddt 0 tia
+ipd pdbias pdn dc 10u ac 1u
+cpd pdbias pdn 0.5p
+lbond pdn pd 1n
+* pad: the kit's bondpad model is an empty placeholder, so a plain 150 fF stands for it
+cpad pd vssa 150f
+xesd1 vdda pd vssa diodevdd_2kv
+xesd2 vdda pd vssa diodevss_2kv
+xtia pd tout tref ibt tia_supply vssa tia
+
+* TIA supply from its filter, switched off for the DAC sweeps
+* While the TIA is off, itiaload draws its current from the filter in its place, so vdda and
+* the postamplifier's own supply stay where the running TIA holds them.
+vtia vdda_tia tia_feed 0
+rtialink tia_feed tia_supply 1m
+rtiaoff tia_supply vssa 1e15
+itiaload vdda_tia vssa dc 0
+
+* vpa reads the postamplifier's current alone
+vpa vdda pa_supply 0
 
 * For the DAC sweeps the inputs are held at the TIA's own levels and the TIA is switched off.
 * Solved with the stages at each of the 3,200 points, its 450 extracted finger devices made every
@@ -64,8 +83,10 @@ bprev prev 0 v = v(endmode) > 0.5 ? 0 : max(v(code) - v(en), 0)
 * steps of a sixth of vdd, and meanwhile a 10 mS hold ties each inverter output in the DAC to the
 * complement of its bit, because the inverter alone would still flip its switch gate in one step.
 * One more point settles the new code with the hold on. The hold is zero wherever a threshold is read.
+* Code 0 opens the window sweep with no bit to move, so it has no hold. Held there, the sweep's
+* first solve from scratch failed at ss_cold once the ESD diodes sat on the pad.
 bramp ramp 0 v = v(endmode) > 0.5 ? min(max(v(idx) - 70, 0)/6, 1) : 1 - v(en)*max(5 - v(winpoint), 0)/6
-bhold hold 0 v = v(endmode)*(abs(v(idx) - 73.5) < 3.1 ? 1 : 0) + v(en)*(v(winpoint) < 5.5 ? 1 : 0)
+bhold hold 0 v = v(endmode)*(abs(v(idx) - 73.5) < 3.1 ? 1 : 0) + v(en)*(v(winpoint) < 5.5 && v(wincode) > 0.5 ? 1 : 0)
 bd0 d0 0 v = {vdd}*(bitof(v(prev), 1) + v(ramp)*(bitof(v(code), 1) - bitof(v(prev), 1)))
 bd1 d1 0 v = {vdd}*(bitof(v(prev), 2) + v(ramp)*(bitof(v(code), 2) - bitof(v(prev), 2)))
 bd2 d2 0 v = {vdd}*(bitof(v(prev), 4) + v(ramp)*(bitof(v(code), 4) - bitof(v(prev), 4)))
@@ -83,7 +104,7 @@ bgate5 xpa.xdac.dn5 0 i = v(hold)*10m*(v(xpa.xdac.dn5) - ({vdd} - v(d5)))
 bgate6 xpa.xdac.dn6 0 i = v(hold)*10m*(v(xpa.xdac.dn6) - ({vdd} - v(d6)))
 bgate7 xpa.xdac.dn7 0 i = v(hold)*10m*(v(xpa.xdac.dn7) - ({vdd} - v(d7)))
 
-xpa inp inn outp outn d0 d1 d2 d3 d4 d5 d6 d7 ib1 ib2 ib3 ibdac vdd 0 postamp
+xpa inp inn outp outn d0 d1 d2 d3 d4 d5 d6 d7 ib1 ib2 ib3 ibdac pa_supply vssa postamp
 
 * starting guesses for the bias lines, the PMOS gate lines below vdd
 * Every analysis, and every sweep point that Newton cannot reach from the last one, starts with a
@@ -95,8 +116,8 @@ xpa inp inn outp outn d0 d1 d2 d3 d4 d5 d6 d7 ib1 ib2 ib3 ibdac vdd 0 postamp
 + v(xtia.pbias)={vdd - 0.6} v(xtia.vcas)=0.94 v(xtia.vcg)={vdd - 0.4} v(xtia.vsink)=0.67
 
 * four slicer inputs at 8 fF each, and the lane's 150 um of Metal3 at 0.2 fF/um
-cslp outp 0 62f
-csln outn 0 62f
+cslp outp vssa 62f
+csln outn vssa 62f
 
 .control
 set num_threads=1
@@ -106,21 +127,23 @@ let threshold = vector(256)
 let tia_offset = 0
 let code_now = 0
 let misses = 0
-let tia_supply = 0
+let tia_current = 0
 
 * TIA levels at 10 uA, then the TIA off and its levels held
 op
 let tia_offset[0] = v(tref) - v(tout)
 let level_p = v(tref)
 let level_n = v(tout)
-let tia_supply[0] = v(vddt)
+let tia_current[0] = i(vtia)
 alter vholdp dc = $&level_p
 alter vholdn dc = $&level_n
 alter rholdp = 1m
 alter rholdn = 1m
 alter rlinkp = 1e15
 alter rlinkn = 1e15
-alter vtia dc = 0
+alter rtialink = 1e15
+alter rtiaoff = 1m
+alter itiaload dc = $&tia_current
 alter ipd dc = 0
 
 * end codes first
@@ -173,13 +196,15 @@ alter rlinkp = 1m
 alter rlinkn = 1m
 alter rholdp = 1e15
 alter rholdn = 1e15
-alter vtia dc = $&tia_supply
+alter rtialink = 1m
+alter rtiaoff = 1e15
+alter itiaload dc = 0
 alter ipd dc = 10u
 alter vcode dc = 40
 let balance = threshold[40]/1000 - tia_offset
 alter vth dc = $&balance
 op
-let supply_ma = -i(vdd)*1000
+let supply_ma = i(vpa)*1000
 let out_cm_v = (v(outp) + v(outn))/2
 let in_cm_v = v(tref)
 print supply_ma out_cm_v in_cm_v

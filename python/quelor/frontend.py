@@ -264,7 +264,7 @@ def dac_deck(runner, title, offset_source):
     # Stage 1's output moves only 2.4 mV a microampere, so the solution is held to reltol 1e-5.
     # The higher iteration limit lets most code steps converge by Newton instead of gmin stepping.
     body += ".options reltol=1e-5 itl2=500\n"
-    body += runner.frontend(f"ipd vdd pdn dc {AVERAGE}\n")
+    body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE}\n")
     return body + offset_source + runner.frontend_block(DAC_PINS).replace(
         "xpa tia_ref tia_out ", "xpa tia_ref inn ")
 
@@ -340,7 +340,7 @@ def linear_run(runner, code):
     curve_table = runner.folder / "frontend_curve.txt"
     pole_table = runner.folder / "frontend_pole.txt"
     body = runner.head("front end, gain, limiter and noise")
-    body += runner.frontend(f"ipd vdd pdn dc {AVERAGE} ac 1\n")
+    body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE} ac 1\n")
     body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
     low, high = NOISE_BAND
     # noise first, so that its integrated plot is noise2
@@ -390,7 +390,7 @@ def step_run(runner, code):
     t, current = stimulus.simplify(t, current, STEP_CURRENT * 1e-3)
     table = runner.folder / "frontend_step.txt"
     body = runner.head("front end, step response")
-    body += runner.frontend(stimulus.pwl_text(t, current, "ipd", "vdd", "pdn"))
+    body += runner.frontend(stimulus.pwl_text(t, current, "ipd", "pdbias", "pdn"))
     body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
     body += runner.control(f"tran {GRID:.1e} {t[-1]:.4e}", ["v(xpa.o2p)", "v(xpa.o2n)"], table)
     runner.run("frontend_step", body)
