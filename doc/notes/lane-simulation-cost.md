@@ -152,3 +152,105 @@ Full lane runs with `signoff sim signoff/quelor.toml lane --corner CORNER -D lan
 in a clone of the signed-off lane (the transient analysis set from the environment for each trial),
 and the screens above. Other benches shared the eight cores throughout, so a run's CPU seconds
 vary by a few percent with the load.
+
+## Further attempts
+
+These runs changed the circuit that each point evaluates and the number of points, as the fix
+above proposed. They used the same lane bench, codes and comparison as the trials above, in the same
+clone. The run-to-run spread of CPU seconds on the shared machine turned out larger than we had
+assumed, so the counts of points and iterations are the firmer measure. The run with a coarser
+photocurrent did 1 % more points and iterations than the baseline and still took 19 % more CPU
+seconds.
+
+| setting | corner | CPU s a bit | points | iterations | eye_mv | eye change | largest shift (ps) | errors |
+|---|---|---|---|---|---|---|---|---|
+| baseline | tt | 4.62 | 17625 | 68713 | 197.19 | | | 0 |
+| baseline | ss_cold | 4.64 | 17625 | 67768 | 286.98 | | | 0 |
+| photocurrent thinned to 100 nA | tt | 5.52 | 17808 | 69234 | 194.64 | -1.29 % | 0.11 | 0 |
+| photocurrent thinned to 100 nA | ss_cold | 5.54 | 17808 | 68290 | 283.07 | -1.36 % | 0.19 | 0 |
+| TIA fingers merged with ng | tt | 4.10 | 17625 | 68771 | 187.09 | -5.12 % | 0.01 | 0 |
+| TIA fingers merged with ng | ss_cold | stopped | | | | | | |
+| TIA fingers merged with m | tt | 4.48 | 17625 | 68712 | 197.19 | 0.00 % | 0.00 | 0 |
+| TIA fingers merged with m | ss_cold | 4.47 | 17625 | 67769 | 286.98 | 0.00 % | 0.00 | 0 |
+| merged with m, clocks without breakpoints | tt | 3.78 | 14214 | 58788 | 197.28 | +0.05 % | 0.36 | 0 |
+| merged with m, clocks without breakpoints | ss_cold | 2.92 | 14214 | 57719 | 286.85 | -0.05 % | 0.13 | 0 |
+| the same, step at most 20 ps | tt | 1.82 | 7306 | 35518 | 197.34 | +0.08 % | 2.97 | 0 |
+| the same, step at most 20 ps | ss_cold | 1.75 | 7119 | 34192 | 287.98 | +0.35 % | 2.00 | 0 |
+| the same, step at most 20 ps, trtol=3 | tt | over 2.1, stopped | | | | | | |
+| the same, step at most 20 ps, reltol=5e-4 | tt | over 2.1, stopped | | | | | | |
+
+### Breakpoints
+
+The photocurrent is not what adds the points. Only 141 of the 2344 points of the present
+photocurrent PWL fall on a time point of the baseline, while 1134 of the 1144 corners of the bench
+clocks do, and 1144 steps shorter than 1.5 ps follow them. ngspice stops on each corner of a clock
+PWL and then restarts at a tenth of the step, so every corner costs about three points. Thinning
+the photocurrent to 100 nA left 1025 of its points and changed nothing in the step pattern, while the
+eye moved by 1.3 %. We keep the 20 nA tolerance.
+
+A pulse source sets the same breakpoints as the PWL, so it would cost the same. We instead wrote the
+four clock sources as behavioural sources whose voltage is the same trapezoid as a function of time
+(levels 0 and vdd, 80 ps edges, the same start at mid-level, the same 357 ps first half period and the
+same 250 ps for Q), each still behind its 50 Ohm. Such a source sets no breakpoint. In a short check
+of the clock sources alone the two forms agreed within 10 fV at every time point. In the lane the
+points fell from 17625 to 14214, which is the 142 ns at 10 ps and little more, and the iterations by
+14 %. The instants moved by at most 0.36 ps at tt and 0.13 ps at ss_cold, because ngspice now samples the
+corners of the ramps on its own 10 ps grid instead of stopping on them. The two corners ran the same
+number of points, yet ss_cold took 23 % fewer CPU seconds than tt, which is the spread of the machine
+again.
+
+### Merged TIA fingers
+
+Magic extracts the TIA as 478 MOS devices, almost every one a single finger. A small script merges
+the devices that are exactly parallel (same model, gate, bulk, l and w, and the same two channel nets
+in either order) into one device and keeps every capacitor and resistor as extracted. The TIA then
+holds 29 MOS devices and the lane 1518 instead of 1967. signoff accepts the file through the cell's
+`extracted` key. It compares it with the schematic by netgen ("Circuits match uniquely", no property
+error) and runs the lane on it with the title "tia, extracted by the project".
+
+The first version summed w and the areas and perimeters and gave the device ng fingers. That cost the
+eye 5 % at tt. The kit's PSP does not treat ng fingers as the same number of separate devices. For
+four fingers of 4 um by 0.13 um at 0.6 V, four devices give 19.6 fF from the gate and 10.8 fF from
+the drain at 1 GHz, while one device with ng=4 gives 14.8 fF and 8.4 fF. With that netlist the TIA
+alone in an AC check had a bandwidth of 1.80 GHz against 1.89 GHz for Magic's netlist. We stopped its
+ss_cold run. Note that the schematic (cells/tia.spice) is written with ng, so it has the same lower
+capacitance against the extraction.
+
+The fix keeps each finger a finger and counts them with m. The merged device has the finger's w and
+l and the mean of the fingers' areas and perimeters, so the junctions add up to the same totals. m
+is exact in the kit's model. Four devices and one device with m=4 give the same gate and drain
+current to the last digit, the TIA alone gives the same bandwidth (1.888 GHz) and the same operating
+point, and the lane gives the same eye and instants as the baseline at both corners. The device load
+time fell from 1139 s to 1041 s at tt by ngspice's count, less than the 23 % fewer MOS devices would
+suggest, and the whole run cost 3 % less.
+
+### Combination with a 20 ps step
+
+Thinning the photocurrent brought nothing, so the combination is the merged TIA (with m) and the
+clocks without breakpoints. With the step at most 20 ps as well, the points fall to 7306 at tt and
+7119 at ss_cold and the lane costs 1.82 and 1.75 CPU seconds a bit, below the limit of 2. The eye
+stays within 0.35 %, but the instants move late by 2.3 to 3.0 ps at tt and 1.7 to 2.0 ps at ss_cold,
+as a whole (all within 0.7 ps of each other). That is more than the 20 ps step moved them with the PWL clocks at tt
+(0.6 to 1.6 ps), because ngspice then stopped on every clock corner and now crosses each 80 ps ramp
+in about four steps. It fails the 1 ps limit.
+
+With trtol=3 or reltol=5e-4 added, the two tt runs had used 10 CPU minutes each when we stopped
+them, already more than 2 CPU seconds a bit for the transient alone, so neither can meet the limit.
+Their instants were not measured, and neither was run at ss_cold.
+
+### What to adopt
+
+The merged TIA with m and the clocks without breakpoints both keep the waves, and together they cut
+the points by 19 % and the iterations by 14 % at the 10 ps step. The lane then costs 2.9 to 3.8 CPU
+seconds a bit on the shared machine, so still above 2. Only the 20 ps step brings it below 2, and with
+these clocks it moves the instants by up to 3 ps. The remaining levers are the demuxes, which we have
+not tried, and a clock edge that the 20 ps step can follow, for example a longer or smoother edge,
+which changes the bench stimulus and must then be judged against the lane's own limits rather than
+against the present run.
+
+### Runs of these attempts
+
+Every row is one full lane bench by `signoff sim` with fixed codes, in a clone of the signed-off lane
+whose signoff/quelor.toml pointed the tia cell's `extracted` at the merged file. The merged netlists
+came from Magic's netlist of `signoff extract`. The capacitance and device checks of the fingers
+and of the TIA alone were small ngspice decks at tt, by hand.
