@@ -46,6 +46,9 @@ class Lane(supplyruns.LaneRunner):
         """The transient's deck at its first instant: photocurrent at its average, clocks at mid-level."""
         return self.head("operating point") + self.frontend(f"ipd pdbias pdn dc {AVERAGE}\n") + self.clocks() + block
 
+    def clocks(self):
+        return self.smooth_clocks()
+
     def transient(self, name, bits, stop, block, vectors):
         return super().transient(name, bits, stop, block, vectors, AVERAGE, SWING, START)
 

@@ -155,6 +155,26 @@ class Runner:
             lines.append(f"r{name}n {name}ns {name}n 50")
         return "\n".join(lines) + "\n"
 
+    def smooth_clocks(self):
+        """The same trapezoids as clocks(), written as functions of time.
+
+        A PWL corner is a breakpoint, and the bench clocks' 1144 corners forced a time point
+        each in the lane's transient. These waves set none and cost the lane about a fifth
+        fewer points, with its data clock within 0.4 ps of the PWL clocks'.
+        """
+        lines = []
+        for name, delay in (("i", 0.0), ("q", 250e-12)):
+            t = f"max(time-{delay:g},0)"
+            phase = f"({t}-397e-12-1e-9*floor(({t}-397e-12)/1e-9))"
+            level = f"min(1,max(0,min(({phase}-420e-12)/80e-12,(1000e-12-{phase})/80e-12)))"
+            start = f"(0.5+0.5*{t}/40e-12)"
+            wave = f"({t}<40e-12 ? {start} : {level})"
+            lines.append(f"b{name}p {name}ps 0 v={self.vdd:.4f}*{wave}")
+            lines.append(f"b{name}n {name}ns 0 v={self.vdd:.4f}*(1-{wave})")
+            lines.append(f"r{name}p {name}ps {name}p 50")
+            lines.append(f"r{name}n {name}ns {name}n 50")
+        return "\n".join(lines) + "\n"
+
     def codes(self, data_code, edge_code, dac_code, trims):
         """Static code pins: pd*/pe* interpolator selects, dac0..7, td0_*/td1_* trims."""
         lines = []
