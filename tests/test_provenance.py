@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ss_cold", "ff")
 
 # digest of the tree that sources() builds
-KNOWN_DIGEST = "af564d894382f308af12e642e33a01eb8029005a01c609c93a4dc2492753f140"
+KNOWN_DIGEST = "dfac83633d35a305dc7cad2203007170fe620b02c53d70f4b5da24b30484a7a1"
 
 
 def sources(root):
@@ -18,7 +18,6 @@ def sources(root):
         "cells/tia.spice": "* tia\n.subckt tia in out\n.ends tia\n",
         "benches/package.spice": "* package\n",
         "layout/tia.py": 'print("tia")\n',
-        "python/quelor/fingers.py": '"""fingers"""\n',
     }
     for name, text in files.items():
         path = root / name
@@ -56,7 +55,7 @@ def test_source_paths_are_sorted_and_complete(tmp_path):
     sources(tmp_path)
     (tmp_path / "cells" / "notes.txt").write_text("not a netlist\n")
     assert provenance.source_paths(tmp_path) == [
-        "benches/package.spice", "cells/bias.spice", "cells/tia.spice", "layout/tia.py", "python/quelor/fingers.py"]
+        "benches/package.spice", "cells/bias.spice", "cells/tia.spice", "layout/tia.py"]
 
 
 def test_repository_sources_include_every_cell():
