@@ -150,15 +150,6 @@ build/gds/tia.gds: layout/tia.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/tia.py $@
 
-# the drawn TIA as the lane simulates it: Magic's extraction with parallel fingers merged
-.PHONY: merged
-merged: build/merged/tia.spice
-
-build/merged/tia.spice: build/gds/tia.gds python/quelor/fingers.py
-	signoff extract signoff/tia.toml tia
-	mkdir -p build/merged
-	$(PYTHON) -m quelor.fingers build/extracted/tia.spice $@
-
 layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/gds/tia.gds doc/tia_layout.png --width 600
 

@@ -7,7 +7,7 @@ import re
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # files the block runs read besides cells/*.spice
-OTHER_SOURCES = ("benches/package.spice", "layout/tia.py", "python/quelor/fingers.py")
+OTHER_SOURCES = ("benches/package.spice", "layout/tia.py")
 
 LABEL = "# sources sha256"
 PATTERN = re.compile(r"# sources sha256 ([0-9a-f]{64})")
