@@ -7,8 +7,8 @@ xrtia vdda vdda_tia vssa rppd w=20u l=1.5u b=0 m=4 $ 5.75 Ohm, 29 mV of drop at 
 xdectia vdda_tia vssa decap units=105 strips=500 $ 1.2 nF, its strips under 0.1 Ohm so the filter keeps falling past 1 GHz
 
 * photodiode bias, 5 MHz
-* The photodiode's 0.5 pF and this decap divide the signal above the corner, so the decap is a
-* hundred times the photodiode. With 20 pF the TIA lost 0.2 dB of its high band.
+* The photodiode's 0.5 pF and this decap divide the signal above the corner, so the decap is 90
+* times the photodiode. With 23 pF the TIA lost 0.2 dB of its high band.
 xrpd vdda pdbias vssa rppd w=4u l=10.5u b=0 $ 700 Ohm, leaves 0.51 V across the photodiode at 40 uA at ss_cold
 xdecpd pdbias vssa decap units=4 strips=20 $ 45 pF
 

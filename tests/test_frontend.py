@@ -99,6 +99,42 @@ def test_code_sources_set_the_bits_of_each_index():
             assert sum(bit << position for position, bit in enumerate(bits)) == code
 
 
+def test_code_steps_ramp_the_changed_bits_under_the_hold():
+    levels, hold, window = frontend.code_steps([0, 1, 3], 2)
+    lead = frontend.LEAD
+    assert len(levels) == len(hold) == len(window) == 3 * (lead + 2)
+    assert list(window) == ([False] * lead + [True] * 2) * 3
+    assert list(hold) == [0] * (lead + 2) + ([1] * lead + [0] * 2) * 2
+    # code 1: bit 0 rises a sixth at a time; code 3: bit 1 follows while bit 0 stays high
+    assert levels[lead + 2:2 * lead + 2, 0] == pytest.approx(np.arange(1, lead + 1) / lead)
+    assert np.all(levels[2 * lead + 4:3 * lead + 4, 0] == 1)
+    assert levels[2 * lead + 4:3 * lead + 4, 1] == pytest.approx(np.arange(1, lead + 1) / lead)
+    codes = [sum(int(bit) << position for position, bit in enumerate(row)) for row in levels[window]]
+    assert codes == [0, 0, 1, 1, 3, 3]
+
+
+def test_code_steps_fall_as_well_as_rise():
+    levels, hold, window = frontend.code_steps([2, 0], 1)
+    lead = frontend.LEAD
+    assert levels[lead + 1:2 * lead + 1, 1] == pytest.approx(1 - np.arange(1, lead + 1) / lead)
+    assert list(hold[lead + 1:]) == [1] * lead + [0]
+
+
+@pytest.mark.parametrize("codes", [[], [0, 256], [-1, 3]])
+def test_code_steps_reject_missing_or_garbled_codes(codes):
+    with pytest.raises(MeasurementError):
+        frontend.code_steps(codes, 4)
+
+
+def test_hold_sources_follow_the_hold_and_reach_every_inverter():
+    text = frontend.hold_sources([0, 0, 1, 1, 0])
+    index, level = pwl_levels(text, "bhold")
+    assert np.interp([0, 1, 2, 3, 4], index, level) == pytest.approx([0, 0, 1, 1, 0])
+    for bit in range(8):
+        assert f"bgate{bit} xpa.xdac.dn{bit} vssa" in text
+        assert f"v(d{bit})" in text
+
+
 def test_fill_table_keeps_low_bit_weights():
     # bit 1 weighs 2.2 units and bit 0 one, on a slope that grows with the code
     def threshold(code):

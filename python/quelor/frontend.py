@@ -32,6 +32,12 @@ WINDOW = (-0.012, -0.004, 0.004, 0.012)
 # On full 256-code tables of the four corners the fill stayed within 0.04 mV.
 STRIDE = 4
 MEASURED = sorted(set(range(STRIDE)) | set(range(0, CODES, STRIDE)) | {CODES - 1})
+# Code steps. On the package a bit that flipped in one step sent Newton into a cycle at ss_cold,
+# and the solve from scratch that followed fell back to the transient operating point. So the
+# changed bit moves over LEAD points ahead of each window while a 10 mS hold ties each DAC
+# inverter output to its bit's complement, as the postamp bench does. The hold is off at every
+# point that is read.
+LEAD = 6
 
 
 def sweep_order():
@@ -47,6 +53,16 @@ def sweep_order():
         if order[-1] == CODES - STRIDE:
             order.append(CODES - 1)
     return order
+
+# Starting guesses for the bias lines and the TIA's levels, the PMOS gate lines given below vdd.
+# On the package the linear run's first solve at ss_cold failed every stepping method and the
+# transient fallback without them. The solution does not depend on them.
+GUESSES = """.nodeset v(iref)=0.44 v(ib_tia)=0.44 v(ib_pa1)=0.39 v(ib_pa2)=0.39 v(ib_pa3)=0.39 v(ib_dac)=0.39
++ v(xbias.pg)={vdd - 0.6} v(xpa.x1.pg)={vdd - 0.63} v(xpa.x2.pg)={vdd - 0.63} v(xpa.x3.pg)={vdd - 0.63}
++ v(xpa.xdac.casg)=0.69 v(xpa.xdac.pg)={vdd - 0.67}
++ v(xtia.pbias)={vdd - 0.6} v(xtia.vcas)=0.94 v(xtia.vcg)={vdd - 0.4} v(xtia.vsink)=0.67
++ v(pad)=0.6 v(tia_out)=0.75 v(tia_ref)=0.75
+"""
 
 GAIN_SWEEP = (AVERAGE - 1e-6, AVERAGE + 1e-6, 0.5e-6)
 CURVE_SWEEP = (AVERAGE - 50e-6, AVERAGE + 50e-6, 0.2e-6)
@@ -237,24 +253,74 @@ def sweep_text(sweep):
     return f"{low:.4e} {high:.4e} {step:.4e}"
 
 
-def code_sources(vdd, codes):
-    """The DAC pins from the swept source vindex, code codes[i] at index i.
+def pwl_rows(levels):
+    """Index and value pairs of one swept pwl, with a point only where the value moves."""
+    points = [(0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            if points[-1][0] < index - 1:
+                points.append((index - 1, levels[index - 1]))
+            points.append((index, levels[index]))
+    if points[-1][0] < len(levels) - 1:
+        points.append((len(levels) - 1, levels[-1]))
+    return points
 
-    The bit sources only set static logic levels on the DAC's switch gates.
+
+def level_sources(vdd, levels):
+    """The DAC pins from the swept source vindex, each bit at levels[i][bit] times vdd at index i.
+
+    The bit sources only set static logic levels, or the steps between them, on the DAC's switch gates.
     """
+    levels = np.asarray(levels, dtype=float)
     lines = ["vindex index 0 0"]
     for bit in range(8):
-        levels = [(int(code) >> bit) & 1 for code in codes]
-        points = [(0, levels[0])]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                if points[-1][0] < index - 1:
-                    points.append((index - 1, levels[index - 1]))
-                points.append((index, levels[index]))
-        if points[-1][0] < len(levels) - 1:
-            points.append((len(levels) - 1, levels[-1]))
-        pairs = "\n".join(f"+ , {index}, {level * vdd:.4f}" for index, level in points)
+        pairs = "\n".join(f"+ , {index}, {level * vdd:.4f}" for index, level in pwl_rows(list(levels[:, bit])))
         lines.append(f"bd{bit} d{bit} 0 v = pwl(v(index)\n{pairs}\n+ )")
+    return "\n".join(lines) + "\n"
+
+
+def code_bits(code):
+    return [(int(code) >> bit) & 1 for bit in range(8)]
+
+
+def code_sources(vdd, codes):
+    """The DAC pins from the swept source vindex, code codes[i] at index i."""
+    return level_sources(vdd, [code_bits(code) for code in codes])
+
+
+def code_steps(codes, width, lead=LEAD):
+    """Bit levels, hold and window flags of every point of a sweep through codes.
+
+    Each code has `lead` points and then `width` window points. Over the lead points the bits
+    that change move in steps of 1/lead, and the hold is on wherever a bit changes.
+    """
+    if len(codes) == 0 or any(not 0 <= int(code) < CODES for code in codes):
+        raise MeasurementError(f"codes must be 0 to {CODES - 1}, not {list(codes)[:8]}")
+    levels, hold, window = [], [], []
+    previous = code_bits(codes[0])
+    for code in codes:
+        target = code_bits(code)
+        moving = target != previous
+        for step in range(1, lead + 1):
+            levels.append([old + (new - old) * step / lead for old, new in zip(previous, target)])
+            hold.append(1 if moving else 0)
+            window.append(False)
+        for _ in range(width):
+            levels.append(target)
+            hold.append(0)
+            window.append(True)
+        previous = target
+    return np.asarray(levels, dtype=float), np.asarray(hold), np.asarray(window)
+
+
+def hold_sources(hold):
+    """A 10 mS hold of each DAC inverter output at its bit's complement while hold is on."""
+    pairs = "\n".join(f"+ , {index}, {level}" for index, level in pwl_rows(list(hold)))
+    lines = [f"bhold hold 0 v = pwl(v(index)\n{pairs}\n+ )"]
+    for bit in range(8):
+        node = f"xpa.xdac.dn{bit}"
+        complement = f"v(vdda) - (v(vdda) - v(vssa))*v(d{bit})/{{vdd}}"
+        lines.append(f"bgate{bit} {node} vssa i = v(hold)*10m*(v({node}) - ({complement}))")
     return "\n".join(lines) + "\n"
 
 
@@ -263,7 +329,7 @@ def dac_deck(runner, title, offset_source):
     body = runner.head(title)
     # Stage 1's output moves only 2.4 mV a microampere, so the solution is held to reltol 1e-5.
     # The higher iteration limit lets most code steps converge by Newton instead of gmin stepping.
-    body += ".options reltol=1e-5 itl2=500\n"
+    body += ".options reltol=1e-5 itl2=500\n" + GUESSES
     body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE}\n")
     return body + offset_source + runner.frontend_block(DAC_PINS).replace(
         "xpa tia_ref tia_out ", "xpa tia_ref inn ")
@@ -304,16 +370,18 @@ def dac_window_run(runner, ends, tia_level, codes):
     """Thresholds of codes, in the order given, at the postamplifier input, from one serpentine sweep.
 
     tia_level is the TIA output's own level at the average photocurrent; the series
-    source adds the rest.
+    source adds the rest. Each code's lead points sit at its first window input.
     """
     table = runner.folder / "frontend_dac.txt"
     centres = ends[0] + (ends[1] - ends[0]) * np.asarray(codes) / (CODES - 1)
-    offsets = serpentine(len(codes), list(WINDOW))
-    inputs = np.repeat(centres, len(WINDOW)) + offsets
+    offsets = serpentine(len(codes), list(WINDOW)).reshape(len(codes), len(WINDOW))
+    inputs = np.concatenate([np.concatenate([np.full(LEAD, centre + row[0]), centre + row])
+                             for centre, row in zip(centres, offsets)])
+    levels, hold, window = code_steps(codes, len(WINDOW))
     pairs = [f"+ , {index}, {value - tia_level:.6e}" for index, value in enumerate(inputs)]
     source = "boffset tia_out inn v = pwl(v(index)\n" + "\n".join(pairs) + "\n+ )\n"
     body = dac_deck(runner, "front end, DAC table", source)
-    body += code_sources(runner.vdd, np.repeat(codes, len(WINDOW)))
+    body += level_sources(runner.vdd, levels) + hold_sources(hold)
     analysis = "\n".join([
         f"dc vindex 0 {len(inputs) - 1} 1",
         "let o1 = v(xpa.o1p) - v(xpa.o1n)",
@@ -321,7 +389,9 @@ def dac_window_run(runner, ends, tia_level, codes):
     body += runner.control(analysis, ["o1"], table)
     runner.run("frontend_dac", body)
     values = lanemeas.read_table(table, ["v-sweep", "o1"])
-    return window_crossings(centres, list(WINDOW), values["o1"])
+    if len(values["o1"]) != len(window):
+        raise MeasurementError(f"{len(values['o1'])} sweep points where {len(window)} were run")
+    return window_crossings(centres, list(WINDOW), values["o1"][window])
 
 
 def dac_table(runner):
@@ -339,7 +409,7 @@ def linear_run(runner, code):
     gain_table = runner.folder / "frontend_gain.txt"
     curve_table = runner.folder / "frontend_curve.txt"
     pole_table = runner.folder / "frontend_pole.txt"
-    body = runner.head("front end, gain, limiter and noise")
+    body = runner.head("front end, gain, limiter and noise") + GUESSES
     body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE} ac 1\n")
     body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
     low, high = NOISE_BAND
@@ -389,7 +459,7 @@ def step_run(runner, code):
     t, current = step_current()
     t, current = stimulus.simplify(t, current, STEP_CURRENT * 1e-3)
     table = runner.folder / "frontend_step.txt"
-    body = runner.head("front end, step response")
+    body = runner.head("front end, step response") + GUESSES
     body += runner.frontend(stimulus.pwl_text(t, current, "ipd", "pdbias", "pdn"))
     body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
     body += runner.control(f"tran {GRID:.1e} {t[-1]:.4e}", ["v(xpa.o2p)", "v(xpa.o2n)"], table)
