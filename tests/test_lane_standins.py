@@ -41,6 +41,22 @@ def test_standin_lane_carries_prbs(tmp_path):
     assert float(figures["cpu_s"]) > 0
 
 
+@pytest.mark.slow
+def test_standin_lane_at_ss_runs_the_ripple_lane(tmp_path):
+    env = dict(os.environ, **dict(standin_corner.environment(tmp_path), SIGNOFF_CORNER="ss"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "--standins", ",".join(STANDINS),
+                             STANDIN_CODES], env=env, capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert result.returncode == 0, result.stderr
+    assert int(figures["errors"]) == 0
+    assert int(figures["ripple_errors"]) == 0
+    assert int(figures["ripple_bits"]) >= 254
+    assert 1 <= float(figures["ripple_freq_mhz"]) <= 1000
+    # 20 mVpp on both board supplies shows on chip, far above the quiet lane's own ripple
+    assert float(figures["ripple_lane_vdda_mvpp"]) > 2 * float(figures["ripple_vdda_mvpp"])
+    assert float(figures["ripple_lane_vddc_mvpp"]) > 2 * float(figures["ripple_vddc_mvpp"])
+
+
 @pytest.mark.parametrize("codes", ["--codes=dac=67,pi=2", "--codes=dac=67,pi=2,trim0=32,trim1=x",
                                    "--codes=dac=67,pi=2,trim0=32,trim1=32,gain=3"])
 def test_lane_rejects_garbled_codes(tmp_path, codes):
