@@ -3,8 +3,9 @@
 The lane bench (`benches/lane.py`) carries a PRBS7 from the fibre to rx_bits on transistors at one
 corner, with the codes that the logic found on the model at the same corner. signoff runs it as the
 command bench `lane`, with every leaf cell listed, and it builds its decks from the corner's header
-(`$SIGNOFF_HEADER`), the cells' netlists (`$SIGNOFF_NETLIST`), the kit's standard cells and the two
-levels above the cells, `cells/postamp.spice` and `cells/lane.spice`. Every deck it writes stays in
+(`$SIGNOFF_HEADER`), the cells' netlists (`$SIGNOFF_NETLIST`), the kit's standard cells, the
+levels above the cells (`cells/postamp.spice`, `cells/supply.spice` and `cells/lane.spice`) and the
+package (`benches/package.spice`). Every deck it writes stays in
 the run folder with its log, and so do the parameter file and the replay's input files.
 
 A run has four steps:
@@ -26,15 +27,23 @@ A run has four steps:
 | data | PRBS7 (x^7 + x^6 + 1), 2 Gb/s, 10 uApp on a 10 uA average |
 | laser | raised-cosine edges, 80 ps from 10 to 90 % |
 | fibre | Gaussian low-pass with 2 dB of loss at 1 GHz (sigma 108 ps), applied to the photocurrent |
-| photodiode | PWL current source from vdd into the anode, 0.5 pF |
-| package | 1 nH bond wire, 150 fF pad capacitor, the kit's diodevdd_2kv and diodevss_2kv at the pad |
-| clocks | bench I and Q, 1 GHz from 0 to vdd with 80 ps edges, through 50 Ohm a side |
+| photodiode | PWL current source from pdbias into the anode, 0.5 pF across it |
+| package | 1 nH bond wire to a 150 fF pad capacitor with the kit's diodevdd_2kv and diodevss_2kv, and every supply pin through 1 nH and 0.1 Ohm to the board (`doc/supply.md`) |
+| supplies | ideal board sources `vboarda` and `vboardc` at the corner's vdd, at ss also with 20 mVpp of ripple in a second run |
+| clocks | bench I and Q, 1 GHz from 0 to vdd with 80 ps edges, through 50 Ohm a side, written as functions of time |
 | bias | 50 uA reference into the bias cell |
 
 The kit's bondpad model is an empty placeholder, which is why the pad is a plain capacitor. The
 current sits at its average before the first bit, so the operating point is the settled one. The
 photocurrent is computed on a 5 ps grid and then thinned to the fewest PWL points that stay
-within 20 nA of it (0.2 % of the swing), because every PWL point is a simulator breakpoint.
+within 20 nA of it (0.2 % of the swing), because every PWL point is a simulator breakpoint. The
+bench clocks are the same trapezoids as the block runs' PWL clocks, written as behavioural sources
+of time, because their 1144 corners would each force a time point (`doc/notes/lane-simulation-cost.md`).
+
+At ss the bench first runs the supply bench's AC analysis on the lane, at its codes, and takes the
+frequency where the front end is most sensitive to either board supply. The ripple lane then runs
+beside the quiet one, with 10 mV of sine at that frequency on both board supplies, on the same bits
+and codes.
 
 ## Model parameters
 
@@ -139,7 +148,11 @@ puts the lane's eye and the model's on the same instants.
 | eye_error_pct | 100 \|eye_model_mv - eye_mv\| / eye_mv |
 | margin_mv | the inner-eye margin that the model predicts for the codes it hands over |
 | phase_error_ps, phase_error_max_ps | mean and largest residual of the lane's decision instants against the model's instant for the code |
-| energy_pj_per_bit | mean supply current of the whole lane times vdd, over 2 Gb/s, after settling |
+| energy_pj_per_bit | mean current of both board supplies times vdd, over 2 Gb/s, after settling |
+| ripple_vdda_mvpp, ripple_vddc_mvpp | peak-to-peak of each on-chip supply against its own ground, after settling |
+| cpu_s_per_bit | CPU seconds of the lane transient over the bits it simulated |
+| ripple_freq_mhz, ripple_errors, ripple_bits, ripple_eye_mv | at ss, the ripple lane's frequency, errors, bits compared and inner eye |
+| ripple_lane_vdda_mvpp, ripple_lane_vddc_mvpp | at ss, the on-chip ripple of the ripple lane |
 | dac_code, pi_data_code, pi_edge_code, trim_d0, trim_d1 | the codes used |
 | replay_bits, replay_errors | data bits compared by the replay, and those that differ from the bits sent |
 | replay_edge_checked, replay_edge_errors | edge samples between two equal data bits, and those that differ from them |
@@ -153,6 +166,9 @@ prints `edge_mismatches`, the E bits that differ from their D bits. The measurem
 `python/quelor/lanemeas.py` and is tested in `tests/test_lanemeas.py`.
 
 ## Results
+
+The figures on the package at every corner are in the README and `doc/supply.md`. The table below
+is an earlier run on one ideal supply.
 
 One run at tt, `signoff sim signoff/quelor.toml lane --corner tt`, on the schematic with every
 cell on transistors. The logic on the model handed over DAC code 62, interpolator codes 9 and 25
