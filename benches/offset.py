@@ -24,36 +24,31 @@ PERIOD = slicerruns.PERIOD
 SWEEP = (2e-6, 18e-6, 0.2e-6)
 RECENTRE_TRIES = 3
 
-# Both slicers' flips come from a bisection of the photocurrent, one probe a clock period for
-# each. The window before trim, +-0.8 uA about the postamplifier's zero, holds three sigma of a
-# slicer's own offset (6 mV at the slicer input, 0.22 mV at the TIA output), and the one after
-# trim, +-0.4 uA about 10 uA, residuals up to 0.36 mV. Both end on a bracket of 0.05 uA, about
-# 0.045 mV at the TIA output, so a flip is known to +-0.023 mV.
-HALF_BEFORE = 0.8e-6
-BITS_BEFORE = 5
-HALF_AFTER = 0.4e-6
-BITS_AFTER = 4
-# a window without a flip is searched once more, this many times wider to the same bracket
+# Photocurrent ramp: 0.05 uA a clock period is about 0.045 mV at the TIA output, so a flip is
+# found to +-0.023 mV. Both data slicers decide on every ramp, D0 on ck and D1 on ckb. Before
+# trim the window of +-0.8 uA holds three sigma of a slicer's own offset (6 mV at the slicer
+# input, 0.22 mV at the TIA output). After trim +-0.4 uA holds residuals up to 0.36 mV.
+RAMP_START = 1e-9
+RAMP_RATE = 0.05e-6
+SPAN_BEFORE = 1.6e-6
+SPAN_AFTER = 0.8e-6
+CYCLES_BEFORE = round(SPAN_BEFORE / RAMP_RATE)
+# a slicer that flips outside the window gets a ramp this many times wider, then the usual one again
 WIDE = 4
-WIDE_BITS = 2
-# A slicer's decision is read this long after its clock edge, and its next level is set then.
-# Near its flip a slicer took over 520 ps at ss_cold, and the level still settles for 400 ps.
-READ_AFTER = 600e-12
-FIRST_STOP = 1.25e-9
-# Trapezoidal integration takes a quarter fewer iterations than gear. It once stopped on a time
-# step too small at the pad's ESD diode, so a run that fails is repeated with gear.
-METHODS = ("trap", "gear")
-STEP_LIMIT = "5p {stop:.4e} 0 25p"
+# A 25 ps step cap halves the run time against the slicer bench's 5 ps. It leaves the threshold
+# at trim code 32 as it is and moves those of the end codes by 0.5 to 3 mV, at most 0.1 mV at
+# the TIA output. Gear, because trapezoidal integration stopped on a time step too small at the
+# pad's ESD diode in one sample at tt.
+ANALYSIS = "option method=gear\ntran 5p {stop:.4e} 0 25p"
 
 
 class OffsetBench(spicerun.Runner):
-    # .nodeset lines from the first run's operating point
-    nodesets = ""
-
-    def circuit(self, dac, trims):
+    def circuit(self, dac, trims, span=SPAN_BEFORE, cycles=CYCLES_BEFORE):
         """Front end, both data slicers and their retime flops; the control section alters the DC sources."""
+        ramp_end = RAMP_START + cycles * PERIOD
         body = self.head("offset")
-        body += self.frontend(f"iavg pdbias pdn dc {AVERAGE}\n")
+        body += self.frontend(f"iavg pdbias pdn dc {AVERAGE}\n"
+                              f"iramp pdbias pdn pwl(0 0 {RAMP_START:.4e} 0 {ramp_end:.4e} {span:.4e})\n")
         pins = " ".join(f"dac{bit}" for bit in range(8))
         body += "\n".join([
             "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdda vssa bias",
@@ -82,7 +77,7 @@ class OffsetBench(spicerun.Runner):
         for slicer, trim in enumerate(trims):
             for bit in range(6):
                 body += f"vtd{slicer}_{bit} td{slicer}_{bit} 0 {self.vdd if trim >> bit & 1 else 0}\n"
-        return body + self.nodesets
+        return body
 
     def alters(self, dac, trims, average):
         lines = [f"alter iavg dc = {average:.6e}"]
@@ -93,139 +88,74 @@ class OffsetBench(spicerun.Runner):
                 lines.append(f"alter vtd{slicer}_{bit} dc = {self.vdd if trim >> bit & 1 else 0}")
         return lines
 
-    def run_sample(self, name, reference, analysis):
+    def run_sample(self, name, reference, analysis, span=SPAN_BEFORE, cycles=CYCLES_BEFORE):
         """One ngspice run of the bench circuit; it first prints the reference check value.
 
-        Every run has the same circuit text, so every run sees the same mismatch.
-        The check (postamplifier output at the reference codes and 10 uA) shows it.
-        Returns the check value and the log.
+        The runs' circuits differ in the ramp's height alone, which draws no random
+        number, so every run sees the same mismatch. The check (postamplifier
+        output at the reference codes and 10 uA) shows it.
         """
         control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
         control += self.alters(*reference, AVERAGE)
         control += ["op", "let check_mv = (v(sp) - v(sn))*1000", "print check_mv"]
         control += analysis + [".endc", ".end"]
-        log = self.run(name, self.circuit(*reference) + "\n".join(control) + "\n")
+        log = self.run(name, self.circuit(*reference, span, cycles) + "\n".join(control) + "\n")
         match = re.search(r"^check_mv\s*=\s*(\S+)", log, re.M)
         if not match:
             raise BenchError(f"{name}: no check value in the log")
-        return float(match.group(1)), log
+        return float(match.group(1))
 
-    def settle(self, reference):
-        """The operating point at the reference codes, kept as .nodeset lines for every later run.
-
-        Gmin stepping took about 1600 iterations an operating point at ss_cold, and each run
-        solves two or three. From these nodesets most take a few. Every later run has the same
-        nodesets, so their check values agree exactly. This run's check is not compared,
-        because its operating point starts from nothing.
-        """
-        listing = self.folder / "offset_op.txt"
-        self.run_sample("offset_op", reference, [f"print all > {listing}"])
-        values = {}
-        for line in listing.read_text().splitlines():
-            words = line.split()
-            if len(words) == 3 and words[1] == "=" and "#" not in words[0] and words[0] != "check_mv":
-                values[words[0]] = float(words[2])
-        if len(values) < 100:
-            raise BenchError(f"{listing.name} holds {len(values)} node voltages")
-        self.nodesets = "".join(f".nodeset v({name})={value:.9g}\n"
-                                for name, value in offsetmeas.start_levels(values).items())
-
-    def sweep_lines(self, table, dac):
-        return self.alters(dac, (TRIM_MID, TRIM_MID), AVERAGE) + [
-            f"dc iavg {SWEEP[0]:.4e} {SWEEP[1]:.4e} {SWEEP[2]:.4e}",
-            f"wrdata {table} v(tia_ref) v(tia_out) v(sp) v(sn)"]
-
-    @staticmethod
-    def read_sweep(table):
+    def sweep(self, name, reference, dac):
+        table = self.folder / f"{name}.txt"
+        analysis = self.alters(dac, (TRIM_MID, TRIM_MID), AVERAGE)
+        analysis += [f"dc iavg {SWEEP[0]:.4e} {SWEEP[1]:.4e} {SWEEP[2]:.4e}",
+                     f"wrdata {table} v(tia_ref) v(tia_out) v(sp) v(sn)"]
+        check = self.run_sample(name, reference, analysis)
         rows = lanemeas.read_table(table, ["i-sweep", "v(tia_ref)", "v(tia_out)", "v(sp)", "v(sn)"])
         current = rows["i-sweep"]
         level = (rows["v(tia_ref)"] - rows["v(tia_out)"]) * 1e3
         output = (rows["v(sp)"] - rows["v(sn)"]) * 1e3
-        return current, level, output
+        return check, current, level, output
 
-    def sweep(self, name, reference, dac):
+    def ramp(self, name, reference, dac, trims, low, span, cycles):
+        """Both slicers' flip photocurrents on a ramp from low over span, in so many clock periods."""
         table = self.folder / f"{name}.txt"
-        check, _ = self.run_sample(name, reference, self.sweep_lines(table, dac))
-        return (check, *self.read_sweep(table))
-
-    def bisection_lines(self, probes_file, low, high, bits, method):
-        """Control lines that bisect low to high for D0 and D1 at once, one probe a period each.
-
-        The transient stops READ_AFTER past each slicer's clock edge, reads its
-        decision and sets the level of its next probe, which the other slicer
-        has already sampled by then. The first period only settles the clock.
-        """
-        stop = FIRST_STOP + (bits + 1.5) * PERIOD
-        half = self.vdd / 2
-        lines = [f"alter iavg dc = {(low + high) / 2:.9e}",
-                 f"option method={method}",
-                 f"echo window {low:.9e} {high:.9e} > {probes_file}",
-                 f"stop when time > {FIRST_STOP:.4e}",
-                 "tran " + STEP_LIMIT.format(stop=stop),
-                 "* slicer clock edges of the first period"
-                 ]
-        lines += [f"meas tran edge0 when v(ck)={half:.4f} rise=1",
-                  f"meas tran edge1 when v(ckb)={half:.4f} rise=1"]
-        for slicer in range(2):
-            lines += [f"let low{slicer} = {low:.9e}", f"let high{slicer} = {high:.9e}",
-                      f"let level{slicer} = {(low + high) / 2:.9e}"]
-        lines += ["let probe = 1", f"while probe le {bits}"]
-        for slicer in range(2):
-            lines += [f"  let stoptime = edge{slicer} + probe*{PERIOD:.4e} + {READ_AFTER:.4e}",
-                      "  delete all",
-                      "  stop when time > $&stoptime",
-                      "  resume",
-                      f"  let q = v(qd{slicer})[length(v(qd{slicer}))-1]",
-                      f"  echo probe {slicer} $&probe $&level{slicer} $&q >> {probes_file}",
-                      f"  if q gt {half:.4f}",
-                      f"    let high{slicer} = level{slicer}",
-                      "  else",
-                      f"    let low{slicer} = level{slicer}",
-                      "  end",
-                      f"  let level{slicer} = (low{slicer} + high{slicer})/2",
-                      f"  alter iavg dc = $&level{slicer}"]
-        lines += ["  let probe = probe + 1", "end"]
-        return lines
-
-    def bisect(self, name, reference, dac, trims, centre, half, bits, before=()):
-        """Flip photocurrents of D0 and D1 within centre +- half, None for a slicer outside.
-
-        before holds control lines run ahead of the search in the same process.
-        """
-        probes_file = self.folder / f"{name}_probes.txt"
-        low, high = centre - half, centre + half
-        for method in METHODS:
-            analysis = list(before) + self.alters(dac, trims, centre)
-            analysis += self.bisection_lines(probes_file, low, high, bits, method)
-            try:
-                check, _ = self.run_sample(f"{name}_{method}", reference, analysis)
-                break
-            except BenchError as error:
-                if method == METHODS[-1]:
-                    raise
-                print(f"{name}: {error}; again with {METHODS[-1]}", file=sys.stderr)
-        probes = offsetmeas.read_probes(probes_file.read_text())
+        stop = RAMP_START + cycles * PERIOD + PERIOD
+        analysis = self.alters(dac, trims, low)
+        analysis += [ANALYSIS.format(stop=stop), f"wrdata {table} v(ck) v(ckb) v(qd0) v(qd1)"]
+        check = self.run_sample(name, reference, analysis, span, cycles)
+        waves = lanemeas.read_table(table, ["time", "v(ck)", "v(ckb)", "v(qd0)", "v(qd1)"])
         flips = []
-        for slicer in range(2):
+        for clock, q in (("v(ck)", "v(qd0)"), ("v(ckb)", "v(qd1)")):
+            edges, bits = slicerruns.decisions(waves["time"], waves[clock], waves[q], self.vdd / 2)
+            fraction = np.clip((edges - RAMP_START) / (cycles * PERIOD), 0, 1)
+            inside = (fraction > 0) & (fraction < 1)
             try:
-                flips.append(offsetmeas.bisection_flip(probes[slicer], low, high, bits, self.vdd))
-            except offsetmeas.OutsideWindow:
+                flips.append(offsetmeas.flip_current(low + span * fraction[inside], bits[inside]))
+            except MeasurementError:
                 flips.append(None)
         return check, flips
 
-    def flips(self, name, reference, dac, trims, centre, half, bits, before=()):
-        """Flip photocurrents of D0 and D1 near centre, searching once more in a wider window for a miss."""
-        check, found = self.bisect(name, reference, dac, trims, centre, half, bits, before)
+    def flips(self, name, reference, dac, trims, centre, span):
+        """Flip photocurrents of D0 and D1 near centre, widening once for a slicer outside the window."""
+        cycles = round(span / RAMP_RATE)
+        check, found = self.ramp(name, reference, dac, trims, centre - span / 2, span, cycles)
         checks = [check]
-        if None in found:
-            check, wide = self.bisect(f"{name}_wide", reference, dac, trims, centre, WIDE * half, bits + WIDE_BITS)
+        for slicer in range(2):
+            if found[slicer] is not None:
+                continue
+            wide = WIDE * span
+            check, coarse = self.ramp(f"{name}_wide{slicer}", reference, dac, trims, centre - wide / 2, wide, cycles)
             checks.append(check)
-            for slicer in range(2):
-                if found[slicer] is None:
-                    if wide[slicer] is None:
-                        raise MeasurementError(f"{name}: slicer D{slicer} does not flip within "
-                                               f"{WIDE * half * 1e6:.1f} uA of {centre * 1e6:.2f} uA")
-                    found[slicer] = wide[slicer]
+            if coarse[slicer] is None:
+                raise MeasurementError(f"{name}: slicer D{slicer} does not flip within "
+                                       f"{wide / 2 * 1e6:.1f} uA of {centre * 1e6:.2f} uA")
+            check, fine = self.ramp(f"{name}_fine{slicer}", reference, dac, trims,
+                                    coarse[slicer] - span / 2, span, cycles)
+            checks.append(check)
+            if fine[slicer] is None:
+                raise MeasurementError(f"{name}: slicer D{slicer} lost its flip on the fine ramp")
+            found[slicer] = fine[slicer]
         return checks, found
 
 
@@ -261,8 +191,6 @@ def main():
     code = offsetmeas.nearest_code(params["dac_mv"], params["zt_ohm"] * AVERAGE * 1e3)
     reference = (code, (TRIM_MID, TRIM_MID))
 
-    bench.settle(reference)
-
     # TIA level and postamplifier zero
     check, current, level, output = bench.sweep("offset_sweep", reference, code)
     checks = [check]
@@ -280,21 +208,18 @@ def main():
         check, current, level, output = bench.sweep(f"offset_sweep_recentred{attempt}", reference, code)
         checks.append(check)
 
+    # offsets at that code
+    more, before = bench.flips("offset_before", reference, code, (TRIM_MID, TRIM_MID), pa_zero, SPAN_BEFORE)
+    checks += more
+
     # The model sees levels as zt_ohm times the photocurrent. The zero at a second code, the
-    # one that should bring it to 10 uA, tilts the DAC table to this sample's step. Its sweep
-    # runs in the same process as the search before trim.
+    # one that should bring it to 10 uA, tilts the DAC table to this sample's step.
     zt = params["zt_ohm"] * 1e3
     codes, zeros = [code], [zt * pa_zero]
     second = offsetmeas.nearest_code(params["dac_mv"], params["dac_mv"][code] + zt * (AVERAGE - pa_zero))
-    second_table = bench.folder / "offset_sweep_second.txt"
-    ahead = bench.sweep_lines(second_table, second) if second != code else []
-
-    # offsets at that code
-    more, before = bench.flips("offset_before", reference, code, (TRIM_MID, TRIM_MID), pa_zero,
-                               HALF_BEFORE, BITS_BEFORE, ahead)
-    checks += more
-    if ahead:
-        second_current, _, second_output = bench.read_sweep(second_table)
+    if second != code:
+        check, second_current, _, second_output = bench.sweep("offset_sweep_second", reference, second)
+        checks.append(check)
         codes.append(second)
         zeros.append(zt * offsetmeas.zero_crossing(second_current, second_output))
 
@@ -304,7 +229,7 @@ def main():
     dac, trim0, trim1 = calibrate(options.model, params_path, offsets, table)
 
     # the codes back on the same transistors
-    more, after = bench.flips("offset_after", reference, dac, (trim0, trim1), AVERAGE, HALF_AFTER, BITS_AFTER)
+    more, after = bench.flips("offset_after", reference, dac, (trim0, trim1), AVERAGE, SPAN_AFTER)
     checks += more
     spread = max(checks) - min(checks)
     if spread > 1e-6 * max(1.0, abs(checks[0])):

@@ -87,59 +87,6 @@ def flip_current(currents, bits):
     return slicerruns.flip_level(currents, bits)
 
 
-class OutsideWindow(MeasurementError):
-    pass
-
-
-def read_probes(text, slicers=2):
-    """Levels (A) and q voltages of each slicer's probes from `probe SLICER INDEX LEVEL Q` lines."""
-    probes = [[] for _ in range(slicers)]
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "probe":
-            continue
-        try:
-            slicer, index, level, q = int(words[1]), int(words[2]), float(words[3]), float(words[4])
-        except (IndexError, ValueError) as error:
-            raise MeasurementError(f"garbled probe line {line!r}") from error
-        if not 0 <= slicer < slicers or index != len(probes[slicer]) + 1:
-            raise MeasurementError(f"probe line out of order: {line!r}")
-        probes[slicer].append((level, q))
-    return probes
-
-
-def bisection_flip(probes, low, high, bits, vdd):
-    """Photocurrent at which a slicer flips, from the probes of a bisection of low to high.
-
-    Each probe must sit in the middle of the bracket that the decisions before it
-    left, and every decision must have settled near a rail. A one (more light than
-    the threshold) moves the top of the bracket down. The flip is the middle of the
-    last bracket. A window that held no flip raises OutsideWindow.
-    """
-    if len(probes) != bits:
-        raise MeasurementError(f"{len(probes)} probes for a bisection of {bits}")
-    bottom, top = low, high
-    # levels come back from ngspice with six digits
-    tolerance = (high - low) / 2 ** bits / 100
-    ones = 0
-    for level, q in probes:
-        if abs(level - (bottom + top) / 2) > tolerance:
-            raise MeasurementError(f"probe at {level * 1e6:.5f} uA is off the bracket's middle "
-                                   f"{(bottom + top) / 2 * 1e6:.5f} uA")
-        if 0.2 * vdd < q < 0.8 * vdd:
-            raise MeasurementError(f"undecided at {level * 1e6:.5f} uA (q at {q:.3f} V)")
-        if q >= 0.8 * vdd:
-            top = level
-            ones += 1
-        else:
-            bottom = level
-    if ones == 0 or ones == bits:
-        side = "above" if ones == 0 else "below"
-        raise OutsideWindow(f"every decision is {int(ones > 0)}, so the flip may lie {side} "
-                            f"{low * 1e6:.3f} to {high * 1e6:.3f} uA")
-    return (bottom + top) / 2
-
-
 def model_offsets(params, flips_mv, pa_zero_mv):
     """Slicer offsets at the slicer input (mV) that put the model's flips where the transistors' are.
 
@@ -198,24 +145,3 @@ def residuals(flips_mv, intended_mv):
     if len(each) == 0 or not np.all(np.isfinite(each)):
         raise MeasurementError("no flip levels to judge")
     return each, float(each.max())
-
-
-def start_levels(values):
-    """Node voltages of the reference operating point that serve as a start at any code.
-
-    With the reference code's own levels on the DAC's bit nodes and the postamplifier's
-    outputs, the operating point at another code went through gmin and source stepping
-    (over 3000 iterations at ss_cold). So the bit nodes of the DAC and the trims are left
-    out, and each pair of postamplifier nodes starts balanced at the pair's mean.
-    """
-    if not values or not all(np.isfinite(value) for value in values.values()):
-        raise MeasurementError("no operating point to start from")
-    chosen = {}
-    for name, value in values.items():
-        if re.fullmatch(r"xpa\.xdac\.(dn|cas|src)\d|xd[01]\.(trim[np]\d|t\db)", name):
-            continue
-        partner = name[:-1] + {"p": "n", "n": "p"}.get(name[-1:], "")
-        if (name.startswith("xpa.") or name in ("sp", "sn")) and partner != name and partner in values:
-            value = (value + values[partner]) / 2
-        chosen[name] = value
-    return chosen

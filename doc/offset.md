@@ -12,21 +12,17 @@ sample to 0.8 mV at the TIA output.
 
 | part | as in the bench |
 |---|---|
-| photocurrent | a DC source from pdbias into the lane's photodiode, bond wire, pad and ESD |
+| photocurrent | a DC source and a ramp source into the lane's photodiode, bond wire, pad and ESD |
 | front end | bias from the 50 uA reference, tia, postamp with the DAC code on DC sources |
 | postamplifier load | 46 fF a side (150 um of wire and the edge slicers' inputs) plus D0 and D1 |
 | clock | 1 GHz source with 80 ps edges through 50 Ohm into the clock buffer, ck and ckb loaded as in the lane |
 | slicers | D0 and D1 with their trims on DC sources, each q loaded by its demux's first flop and 10 fF |
 
-Every ngspice run of a sample uses the same circuit text, so every run sees the same mismatch.
-Each run first solves an operating point at the reference codes with 10 uA and prints the
-postamplifier output there.
+Every ngspice run of a sample uses the same circuit text apart from the ramp's height and
+length, which draw no random number, so every run sees the same mismatch. Each run first solves
+an operating point at the reference codes with 10 uA and prints the postamplifier output there.
 The bench fails when the runs of one sample disagree on that value by more than a part in a
-million. A first run solves that operating point from nothing and prints every node, and every
-later run starts its operating points from those levels as nodesets, with the DAC's bit nodes
-and the trim nodes left out and each pair of postamplifier nodes balanced at its mean. The later
-runs share the nodesets, so their check values agree exactly, and the first run's value is not
-compared.
+million.
 
 ## Steps
 
@@ -36,31 +32,27 @@ compared.
    When the sample's offsets put that zero outside the sweep, a line through the eight points
    nearest zero tells how far, and the sweep is repeated with the DAC code that moves the zero
    back near 10 uA (up to three times).
-2. A bisection of +-0.8 uA around that zero finds the photocurrent at which each slicer flips.
-   The transient stops 600 ps after each slicer's clock edge, reads its decision and alters the
-   DC photocurrent to the middle of that slicer's bracket for its next probe, so each slicer gets
-   one probe a clock period. Five probes end on a bracket of 0.05 uA, 0.045 mV at the TIA output,
-   so a flip is known to +-0.023 mV. A window that holds no flip is searched once more, four
-   times wider to the same bracket. The runs use trapezoidal integration with the time step
-   capped at 25 ps, and a run that fails is repeated with gear
-   (doc/notes/offset-bench-samples.md, doc/notes/offset-bench-cost.md).
+2. A ramp of +-0.8 uA around that zero, 0.05 uA a clock period, finds the photocurrent at which
+   each slicer flips. That is 0.045 mV at the TIA output a period, so a flip is known to
+   +-0.023 mV. A slicer that does not flip in the window gets a ramp four times wider and then
+   the usual one around what it found. The ramps use gear integration with the time step capped
+   at 25 ps (doc/notes/offset-bench-samples.md).
 3. The flips go to the model in its own frame, where a photocurrent I sits at zt_ohm times I.
-   A second DC sweep at the code that should bring the postamplifier's zero to 10 uA, run ahead
-   of the bisection in the same process, gives the zero there too, and the nominal DAC table is
-   shifted and tilted onto the two zeros (`--set dac_mv=...`), which takes the sample's DAC step
-   error out of the codes between them.
+   A second DC sweep at the code that should bring the postamplifier's zero to 10 uA gives the
+   zero there too, and the nominal DAC table is shifted and tilted onto the two zeros
+   (`--set dac_mv=...`), which takes the sample's DAC step error out of the codes between them.
    Each slicer's flip relative to the zero, through gain_pre and the limiter's curve, becomes its
    offset at the slicer input (`--set slicer_offset_mv=o0,o1,0,0`). `quelor_model calibrate`
    returns dac_code, trim_d0 and trim_d1.
-4. With those codes a bisection of +-0.4 uA around 10 uA, four probes to the same bracket,
-   finds both flips again, with the same fallback.
+4. With those codes a ramp of +-0.4 uA around 10 uA finds both flips again, with the same
+   fallback.
 5. The residual of each slicer is the distance of its flip from the TIA level at 10 uA, the
    middle of the signal the model calibrated on, and `residual_mv` is the larger of the two.
 
-For example, in sample 1 at tt of the bisection run the postamplifier crossed zero 0.16 mV above
-the 10 uA level at code 62, D0 flipped 0.067 mV above that zero and D1 0.156 mV above it, which
-the model took as +1.8 and +4.2 mV at the slicer input. The logic chose DAC code 61 with trims 40
-and 37, and both flips then sat 0.200 mV above the 10 uA level.
+For example, in sample 1 at tt the postamplifier crossed zero 0.53 mV below the 10 uA level at
+code 62, D0 flipped 0.45 mV below that zero and D1 0.02 mV above it, which the model took as
+-12.2 and +0.5 mV at the slicer input. The logic chose DAC code 64 with trims 34 and 23, and
+the flips then sat 0.003 mV (D0) and 0.064 mV (D1) from the 10 uA level.
 
 ## Figures
 
@@ -93,12 +85,6 @@ schematics. They are the README's figures. Every sample of every corner met the 
 
 The largest residual, 0.402 mV at ff, is half the row's 0.8 mV. A sample took 109 to 385 CPU
 seconds in that run, and the row's 32 samples took 5720 CPU seconds.
-
-With the bisection and the nodesets, `signoff sim signoff/quelor.toml offset --corner CORNER
---samples 2` gave residuals of 0.200 and 0.199 mV at tt and 0.219 and 0.169 mV at ss_cold, and a
-sample took 59 to 65 CPU seconds at tt and 65 to 81 at ss_cold on a machine with a load near 8
-on 8 cores (doc/notes/offset-bench-cost.md). These runs had other mismatch draws than the
-release run, because the supply cells changed in between.
 
 The release run prints no more than the row, so the spread of the other figures is known only from
 an earlier run on the schematic TIA, `signoff sim signoff/quelor.toml offset --corner CORNER

@@ -1,4 +1,4 @@
-# Offset bench was four times over its CPU budget
+# Offset bench was over its CPU budget, and the bisection that cut it was wrong
 
 ## What failed
 The offset bench must cost at most 60 CPU seconds a mismatch sample. With the package and the
@@ -85,3 +85,16 @@ signoff sim of the offset bench with two samples at tt before the change
 (build/sim-clock-offset-base-tt), hand runs of its decks in build/clock-exp to build/clock-exp5,
 and signoff sim with two samples at tt and at ss_cold after each step (build/sim-clock-offset-tt,
 build/sim-clock-offset-ssc, build/sim-clock-offset-tt1, build/sim-clock-offset-ssc1).
+
+## Bisection withdrawn
+The first full run of 32 samples with the bisection (the clean-clone run of commit 36d5685) gave
+residuals of 0.02 to 1.31 mV at tt and up to 1.14 mV at ss_cold against the 0.8 mV limit, and
+seven samples ended with no flip inside the window after trim or an undecided probe. In tt sample 6
+it measured the slicers' offsets before trim as -1.1 and +0.6 mV at the TIA output, and the logic
+answered with trims of 53 and 2. The ramps on the same netlist, parameter sets and samples gave
+trims of 47 and 26 there, and residuals of 0.09 to 0.24 mV over samples 1 to 6 and 8 at tt, each
+at 175 to 212 CPU seconds (signoff sim of the offset bench with eight samples at tt, ramps restored
+in a worktree). A DC step inside the transient leaves the front end too little time to settle
+before the next probe, we think, now that the TIA sits behind its supply filter and the replica's
+low-pass capacitor is tied to that filtered node. The bench is back on its ramps, and the offset
+bench's cost stays over its limit.
