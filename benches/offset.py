@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from quelor import lanemeas, modelrun, offsetmeas, slicerruns, spicerun  # noqa: E402
+from quelor import lanemeas, modelrun, offsetmeas, slicerruns, spicerun, supplyruns  # noqa: E402
 from quelor.lanemeas import MeasurementError  # noqa: E402
 from quelor.spicerun import BenchError  # noqa: E402
 
@@ -88,6 +88,9 @@ class OffsetBench(spicerun.Runner):
                 lines.append(f"alter vtd{slicer}_{bit} dc = {self.vdd if trim >> bit & 1 else 0}")
         return lines
 
+    # node levels that every run starts from
+    nodeset = ""
+
     def run_sample(self, name, reference, analysis, span=SPAN_BEFORE, cycles=CYCLES_BEFORE):
         """One ngspice run of the bench circuit; it first prints the reference check value.
 
@@ -99,7 +102,7 @@ class OffsetBench(spicerun.Runner):
         control += self.alters(*reference, AVERAGE)
         control += ["op", "let check_mv = (v(sp) - v(sn))*1000", "print check_mv"]
         control += analysis + [".endc", ".end"]
-        log = self.run(name, self.circuit(*reference, span, cycles) + "\n".join(control) + "\n")
+        log = self.run(name, self.circuit(*reference, span, cycles) + self.nodeset + "\n".join(control) + "\n")
         match = re.search(r"^check_mv\s*=\s*(\S+)", log, re.M)
         if not match:
             raise BenchError(f"{name}: no check value in the log")
@@ -190,6 +193,10 @@ def main():
     # the code nearest the average level, on the nominal DAC table
     code = offsetmeas.nearest_code(params["dac_mv"], params["zt_ohm"] * AVERAGE * 1e3)
     reference = (code, (TRIM_MID, TRIM_MID))
+
+    # On the package the pad's ESD diodes stall every stepping method at ss_cold, so the runs
+    # start from the reference codes' operating point solved without them.
+    bench.nodeset = supplyruns.operating_point(bench, "offset_op", bench.circuit(*reference))
 
     # TIA level and postamplifier zero
     check, current, level, output = bench.sweep("offset_sweep", reference, code)
