@@ -11,103 +11,113 @@ codes and checks PRBS7. A C++ model around the Verilated logic trains the lane o
 block runs at each corner, and the transistor lane runs on the codes that the logic found there.
 
 ```
- PRBS7 -> laser edges -> fibre (Gaussian, -2 dB at 1 GHz) -> photodiode 0.5 pF -> bond 1 nH -> pad 150 fF + ESD
+ PRBS7 -> laser edges -> fibre (Gaussian, -2 dB at 1 GHz) -> photodiode 0.5 pF on pdbias -> bond 1 nH -> pad 150 fF + ESD
    -> tia (main + quarter-scale replica + 10 MHz low-pass) -> postamp (3 x pa_stage + pa_dac) -> sp/sn
  bench I/Q 1 GHz -> pi (data, code c)      -> c2c -> clkbuf -> ck  : D0 slicer   ckb : D1 slicer
                  -> pi (edge, code c + 16) -> c2c -> clkbuf -> ck  : E0 slicer   ckb : E1 slicer
  slicers -> demux_r (D0, E0) / demux_f (D1, E1), output register on ck loaded by div2 -> rx_bits[7:0], clk500
  50 uA reference -> bias -> every block
+ board -> bond wires -> vdda/vssa (bias, postamp; RC filter -> tia), vddc/vssc (clock path, slicers, demuxes)
 ```
+
+The lane runs from two supplies with pads of their own, an analog one and a clock one, through bond
+wires and damped decaps. The TIA and its replica sit behind an RC filter, and the replica's
+low-pass capacitor is split between the TIA's supply and ground so that its reference follows a
+supply ripple as the TIA's output does (`doc/supply.md`).
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/quelor.toml --release` in a clean
-clone of commit 9a17a4c, at the four corners of the specification (tt 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V
--40 C, ff 1.26 V -40 C). It ended SIGNOFF PASS, with all 39 rows and the 3 planted faults passed. The TIA and its replica are simulated from their extracted
-layout (capacitance only) and every other block from its schematic with estimated wire loads. The
-last column says which. Model figures come from the model on parameters from those block runs. The
-lane's bit counts are what one noiseless transistor run compares, so they prove no low error rate,
-and the model's BER is an estimate under the noise and jitter that `doc/datasheet.md` states.
+The figures below come from one run of `.ci/run` (and so `signoff run signoff/quelor.toml`) in a
+clean clone of commit 36d5685 with an empty HOME, at the four corners of the specification (tt
+1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V -40 C). Every lane deck and block run
+of that commit has the two supply domains, the package and the on-chip supply network
+(`doc/supply.md`). In that run 41 of the 42 rows passed and residual_offset failed, because the
+offset bench then measured the slicers' offsets by a bisection that turned out wrong on the
+filtered TIA supply (`doc/notes/offset-bench-cost.md`). The bench is back on its ramps, and its
+row below comes from separate runs of it, named there. The TIA and its replica are simulated from
+their extracted layout (capacitance only) and every other block from its schematic with estimated
+wire loads. Model figures come from the model on parameters from those block runs. The lane's bit
+counts are what one noiseless transistor run compares, so they prove no low error rate, and the
+model's BER is an estimate under the noise and jitter that `doc/datasheet.md` states.
 
 | row | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
 | PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 | extracted TIA |
 | bits compared after settling | at least 254 | 262 | 262 | 262 | 262 | extracted TIA |
-| lane energy, clock buffers included (pJ/bit) | at most 24 at tt | 11.22 | 9.70 | 9.23 | 12.87 | extracted TIA |
-| inner eye at the slicer input, lane (mV) |  | 197.8 | 197.8 | 311.0 | 188.6 | extracted TIA |
-| inner eye at the slicer input, model with the codes held (mV) |  | 204.2 | 211.7 | 313.0 | 202.0 | model |
-| eye agreement, model against lane (%) | at most 20 | 3.25 | 7.04 | 0.62 | 7.10 | model and extracted TIA |
-| model's predicted margin at the handed codes (mV) |  | 101.4 | 105.0 | 156.2 | 99.7 | model |
-| lane's data clock against the model's instant (ps) |  | 0.3 | -2.3 | 0.5 | 11.3 | extracted TIA |
+| PRBS7 errors with 20 mVpp of ripple on both board supplies (bits) | 0 at ss | | 0 | | | extracted TIA |
+| bits compared with board ripple | at least 254 at ss | | 262 | | | extracted TIA |
+| ripple frequency, the front end's most sensitive (MHz) | | | 354.8 | | | extracted TIA |
+| inner eye with board ripple (mV) | | | 139.8 | | | extracted TIA |
+| lane energy, both supplies, clock buffers included (pJ/bit) | at most 24 at tt | 11.15 | 9.62 | 9.15 | 12.83 | extracted TIA |
+| on-chip ripple of vdda, quiet board (mVpp) | | 1.27 | 1.03 | 1.03 | 1.65 | extracted TIA |
+| on-chip ripple of vddc, quiet board (mVpp) | 10 (budget) | 9.86 | 6.79 | 7.43 | 10.76 | extracted TIA |
+| on-chip ripple of vdda and vddc with board ripple (mVpp) | | | 16.6, 38.4 | | | extracted TIA |
+| supply rejection, worst of both board supplies, 1 MHz to 1 GHz (uA/mV) | at most 0.2 (project row) | 0.060 | 0.115 | 0.065 | 0.049 | extracted TIA |
+| frequency of that worst (MHz, from vdda) | | 398 | 363 | 417 | 380 | extracted TIA |
+| supply rejection from vddc, at 1 GHz (uA/mV) | | 0.024 | 0.032 | 0.026 | 0.020 | extracted TIA |
+| peak on-chip impedance of vdda (Ohm at MHz) | | 2.95 at 331 | 3.07 at 363 | 3.05 at 363 | 2.81 at 316 | extracted TIA |
+| peak on-chip impedance of vddc (Ohm at MHz) | | 4.25 at 479 | 4.43 at 501 | 4.38 at 501 | 4.08 at 457 | extracted TIA |
+| drop across the TIA's supply filter (mV) | at most 40 at ss_cold (budget) | 32.4 | 31.1 | 28.7 | 33.5 | extracted TIA |
+| photodiode bias at 10 uA (V) | | 0.68 | 0.60 | 0.54 | 0.75 | extracted TIA |
+| inner eye at the slicer input, lane (mV) |  | 191.2 | 194.0 | 300.0 | 184.7 | extracted TIA |
+| inner eye at the slicer input, model with the codes held (mV) |  | 201.1 | 205.2 | 307.7 | 195.9 | model |
+| eye agreement, model against lane (%) | at most 20 | 5.21 | 5.73 | 2.58 | 6.10 | model and extracted TIA |
+| model's predicted margin at the handed codes (mV) |  | 100.5 | 102.1 | 153.1 | 96.4 | model |
+| lane's data clock against the model's instant (ps) |  | 0.6 | -2.4 | 0.9 | 11.7 | extracted TIA |
 | replayed data bits compared | at least 200 (project row) | 264 | 264 | 264 | 264 | extracted TIA and logic |
-| replayed data errors | 0 (project rows) | 0 | 0 | 0 | 0 | extracted TIA and logic |
-| replayed edge errors | 0 (project row) | 0 | 0 | 0 | 0 | extracted TIA and logic |
-| codes from the logic: DAC |  | 62 | 62 | 69 | 62 | model |
-| codes from the logic: data interpolator |  | 10 | 2 | 63 | 14 | model |
-| codes from the logic: trim D0 |  | 31 | 37 | 37 | 29 | model |
-| codes from the logic: trim D1 |  | 33 | 37 | 36 | 29 | model |
-| transimpedance (dBOhm) | at least 56 | 58.97 | 59.77 | 59.75 | 58.09 | extracted TIA |
-| bandwidth (GHz) | at least 1.2 | 1.79 | 1.48 | 1.72 | 2.10 | extracted TIA |
-| peaking (dB) | at most 1 | 0.00 | 0.00 | 0.00 | 0.64 | extracted TIA |
-| input noise to 2 GHz (uA rms) | at most 0.7 | 0.528 | 0.611 | 0.465 | 0.458 | extracted TIA |
-| residual offset after trim, worst of 8 samples (mV at the TIA output) | at most 0.8 | 0.198 | 0.268 | 0.195 | 0.402 | extracted TIA |
-| interpolator INL (deg) | at most 20 | 1.83 | 3.30 | 3.22 | 4.21 | schematic |
+| replayed data errors, edge errors | 0 (project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted TIA and logic |
+| codes from the logic: DAC, data interpolator, trims D0 and D1 |  | 62, 10, 33, 33 | 62, 3, 37, 38 | 69, 63, 37, 37 | 62, 15, 30, 31 | model |
+| transimpedance (dBOhm) | at least 56 | 58.93 | 59.72 | 59.71 | 58.08 | extracted TIA |
+| bandwidth (GHz) | at least 1.2 | 1.73 | 1.41 | 1.64 | 2.08 | extracted TIA |
+| peaking (dB) | at most 1 | 0.00 | 0.00 | 0.00 | 0.53 | extracted TIA |
+| input noise to 2 GHz (uA rms) | at most 0.7 | 0.541 | 0.633 | 0.478 | 0.466 | extracted TIA |
+| input noise to 3.2 GHz (uA rms) | (printed for the 3.2 Gb/s variant) | 1.102 | 1.448 | 1.016 | 0.853 | extracted TIA |
+| residual offset after trim (mV at the TIA output) | at most 0.8 | see below | | | | extracted TIA |
+| interpolator INL (deg) | at most 20 | 1.80 | 3.20 | 3.14 | 4.24 | schematic |
 | interpolator reversals | 0 | 0 | 0 | 0 | 0 | schematic |
-| smallest interpolator step (ps) | at least 9 (project row) | 14.63 | 13.19 | 14.22 | 13.36 | schematic |
-| largest interpolator step (ps) | at most 25 (project row) | 16.72 | 17.77 | 17.90 | 19.07 | schematic |
+| smallest, largest interpolator step (ps) | 9 to 25 (project rows) | 14.68, 16.69 | 13.21, 17.63 | 14.11, 17.70 | 13.33, 19.11 | schematic |
 | demux output register setup margin (ps) | at least 0 (project row) | 428 | 168 | 176 | 607 | schematic |
-| DAC threshold at code 0 (mV at the TIA output) | at most -15 (project row) | -18.8 | -18.9 | -19.5 | -18.2 | extracted TIA |
-| DAC threshold at code 255 (mV at the TIA output) | at least 80 (project row) | 94.3 | 99.4 | 88.1 | 88.8 | extracted TIA |
-| smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.417 | 0.395 | 0.395 | 0.395 | extracted TIA |
-| model's DAC table at code 0 (mV) | at most -15 (project row) | -17.6 | -17.8 | -18.4 | -17.0 | extracted TIA |
-| model's DAC table at code 255 (mV) | at least 80 (project row) | 95.2 | 100.1 | 88.9 | 89.8 | extracted TIA |
-| slicer trim step (mV a code) | 0.4 to 1.2 (project row) | 0.927 | 0.819 | 0.679 | 1.054 | extracted TIA |
-| slicer trim at code 0 (mV) | at most -20 (project row) | -28.0 | -26.0 | -21.6 | -30.0 | extracted TIA |
-| slicer trim at code 63 (mV) | at least 20 (project row) | 30.4 | 25.6 | 21.2 | 36.4 | extracted TIA |
-| slicer decision for 5 mV (ps) | at most 350 at ss, 400 elsewhere (project rows) | 222 | 324 | 374 | 158 | extracted TIA |
-| slicer kickback (mV) | at most 7.5 (project row) | 3.33 | 2.48 | 2.69 | 4.54 | extracted TIA |
+| DAC threshold at codes 0 and 255 (mV at the TIA output) | -15 and 80 (project rows) | -18.9, 94.5 | -19.0, 99.8 | -19.6, 88.3 | -18.3, 88.9 | extracted TIA |
+| smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.418 | 0.395 | 0.395 | 0.395 | extracted TIA |
+| model's DAC table at codes 0 and 255 (mV) | -15 and 80 (project rows) | -17.8, 95.3 | -17.9, 100.4 | -18.5, 89.1 | -17.1, 89.9 | extracted TIA |
+| slicer trim step (mV a code) | 0.4 to 1.2 (project row) | 0.927 | 0.819 | 0.679 | 1.048 | extracted TIA |
+| slicer trim at codes 0 and 63 (mV) | -20 and 20 (project rows) | -28.0, 30.4 | -26.0, 25.6 | -21.6, 21.2 | -30.0, 36.0 | extracted TIA |
+| slicer decision for 5 mV (ps) | at most 350 at ss, 400 elsewhere (project rows) | 222 | 325 | 374 | 158 | extracted TIA |
+| slicer kickback (mV) | at most 7.5 (project row) | 3.33 | 2.48 | 2.70 | 4.53 | extracted TIA |
 | model errors in 10^6 bits, 12 uApp, 0.3 UIpp at 2 MHz, 100 ppm | 0 | 0 | 0 | 0 | 0 | model |
-| model bits checked | at least 10^6 | 1000000 | 1000000 | 1000000 | 1000000 | model |
-| model BER estimate at 16 uApp (stretch) | at most 1e-12 | 1.1e-35 | 7.0e-25 | 1.4e-45 | 1.6e-51 | model |
-| lock from reset, calibration included (us, stretch) | at most 20 | 15.20 | 15.20 | 15.20 | 15.28 | model |
+| model BER estimate at 16 uApp (stretch) | at most 1e-12 | 2.6e-33 | 3.7e-23 | 4.1e-40 | 7.2e-48 | model |
+| lock from reset, calibration included (us, stretch) | at most 20 | 14.51 | 15.20 | 15.20 | 15.28 | model |
 
-The logic's rows hold at one corner each. The flow times the routed block at the slow and fast
-Liberty corners in one run, and the logic bench carries every corner's parameter set.
+The residual offset in that run came from the bisection and is not a figure of the design. With
+the bench back on its ramps and starting from an operating point solved without the pad's ESD
+diodes (commit 978a98a), `signoff sim` of the offset bench in a worktree of that commit gave the
+worst residual of two samples at tt as 0.15 mV and at ss_cold as 0.12 mV, at 154 to 175 CPU
+seconds a sample. Before the ESD-free start, the ramps gave 0.09 to 0.24 mV over seven samples at
+tt, 0.025 mV over two at ss and 0.24 mV over two at ff, and one ss_cold sample stopped on its
+operating point.
+
+The logic's rows hold at one corner each, in the same run.
 
 | row | limit | figure | from |
 |---|---|---|---|
 | logic bench, failed checks | 0 | 0 of 34 | logic on the model |
 | logic bench, time-out cases that raised the flag | at least 1 | 8 | logic on the model |
 | reset test, unknown output bits after reset | 0 | 0 | RTL in Icarus |
-| flow, worst setup slack at slow and fast (ns) | at least 0 | +0.56 (slow) | routed logic, OpenRCX |
-| flow, worst hold slack at slow and fast (ns) | at least 0 | +0.07 (fast) | routed logic, OpenRCX |
+| flow, worst setup slack at slow and fast (ns) | at least 0 | +0.56 | routed logic, OpenRCX |
+| flow, worst hold slack at slow and fast (ns) | at least 0 | +0.07 | routed logic, OpenRCX |
 | flow, violations after detailed routing | 0 | 0 | routed logic |
 | flow, timing derate applied early and late (%) | at least 5 | 5 | the flow's final SDC |
-| flow, cells without fill, area, utilisation (project figures) | | 6908, 103606 um2, 48.6 % | routed logic |
+| flow, cells without fill, area, utilisation (project figures) | | 6908, 103606 um2, 49 % | routed logic |
 
-The lane bench runs the model bench's block runs, asks the logic on the model for its codes with the
-lane's own stimulus, and then runs the whole transistor lane on them (`doc/lane.md`). The residual
-offset is the worst of eight mismatch samples at each corner, each trimmed by the logic on the model
-and measured on the same transistors (`doc/offset.md`). The slicer bench takes its input common mode
-from the front end, so its rows name the extracted TIA too. The TIA on its schematic against its
-extracted layout, with the cell's area and wiring, is in `doc/tia.md`, and its layout in
-`doc/tia_layout.png`. `signoff/tia.toml` signs the cell off on its own (DRC, LVS and the
-transimpedance at the four corners). The logic bench (`make logic-bench`) passed all 34 of its cases
-with 8 time-outs flagged and no unknown output bit after reset (`doc/logic.md`). The eye at the
-slicer input at tt is in `doc/eye_tt.png` (from the lane run above), the training sequence at tt in
-`doc/training_tt.png` (model), and the fibre's loss in `doc/channel_loss.png` (stimulus model). The
-crossed corners, run outside CI on the extracted TIA with every row met at all eight, are in
-`doc/crossed_corners.md`. The datasheet's curves (sensitivity, jitter tolerance and bathtub from
-the model, and the lane's eye at ss) are in `doc/curves.md`, and the logic's flow in `doc/flow.md`
-with the routed block in `doc/flow_routed.png`.
+CPU seconds in that run, as each bench printed them, per corner: lane 1370 to 1437 (2499 at ss,
+with the ripple lane beside the quiet one), lane transient 3.93 to 4.20 a bit, model bench 157 to
+192, pi 145 to 147, postamp 87 to 117, slicer 85 to 94, supply 82 to 109, timing 45 to 60, noise
+6 to 9 and tia 3 to 5. The flow took 2130 and the logic bench 37. The offset bench's ramps take
+170 to 212 a sample.
 
-CPU seconds in that run, as each bench printed them, per corner: lane 1420 to 1751, model bench
-150 to 409, pi 153 to 186, postamp 79 to 91, slicer 64 to 75, timing 45 to 63, noise 7 to 24 and
-tia 4 to 6. The offset bench took 109 to 385 a mismatch sample (5720 for all 32), the flow 2092 on
-four threads and the logic bench 37. The run took 56 minutes of wall time.
-
-Nothing is pending. `signoff/pending` would list every row or part not met or not built, with its
-reason, and CI prints that list.
+`signoff/pending` lists what is not met: the lane's simulation cost (about 4 CPU seconds a bit
+against 2) and the offset bench's (about 190 a sample against 60), each with its attempts in
+`doc/notes/`. CI prints that list.
 
 ## Using it
 
@@ -128,10 +138,12 @@ Debian's packages.
 | `make signoff` | the whole sign-off of the lane, as CI runs it |
 
 Other targets: `make params` (the model's parameter sets in `model/params/` from block runs at the
-four corners, about six minutes on two cores, to be run again whenever a cell changes),
+four corners, about six minutes on two cores, to be run again whenever a cell changes, which
+`tests/test_provenance.py` checks by a hash of the netlists and the layout script),
 `make logic-reset`, `make model-test`, `make lane-edge` (the lane with the edge code equal to the
 data code, where every E bit must equal its D bit), `make timing`, `make tia`, `make pi`,
-`make slicer` (each at the four corners), `make offset` (eight mismatch samples at one corner),
+`make slicer`, `make supply` (each at the four corners), `make supply-plot` (the lane at ss and
+`doc/supply_ss.png`), `make offset` (eight mismatch samples at one corner),
 `make crossed` (the block benches at the crossed corners of `doc/crossed_corners.md`),
 `make tia-compare` (the TIA's table of schematic against extracted figures in `doc/tia.md`),
 `make layout-plot`, `make flow-plot`, `make training-plot` and `make plots`. The datasheet's curves

@@ -1,8 +1,9 @@
 # Quelor analog lane, datasheet
 
 Quelor's analog lane turns the photocurrent of a 2 Gb/s NRZ signal into rx_bits, eight bits at
-500 MHz, and the recovered clock clk500. It runs from one 1.2 V supply (1.14 to 1.26 V, -40 to
-85 C) and one 50 uA bias reference, and it takes 1 GHz I and Q clocks from the bench. The logic
+500 MHz, and the recovered clock clk500. It runs from two 1.2 V supplies (1.14 to 1.26 V, -40 to
+85 C), an analog one and a clock one with pads of their own, and one 50 uA bias reference, and it
+takes 1 GHz I and Q clocks from the bench. The logic
 (`doc/logic.md`) trains it: it calibrates the DAC and both data-slicer trims on live data and runs a
 second-order bang-bang CDR on the interpolator codes. The TIA and its replica are drawn, and every
 figure that involves them is from their extracted layout (capacitance only). The other blocks are
@@ -13,6 +14,7 @@ schematics with estimated wire loads. Model figures say so.
 | port | direction | meaning |
 |---|---|---|
 | pd | in | photodiode anode at the pad, photocurrent flows into the pin |
+| pdbias | out | photodiode cathode bias, vdda through a 5 MHz low-pass |
 | ip, in, qp, qn | in | I and Q clocks, 1 GHz, 0 to vdd |
 | iref | in | 50 uA bias reference, sourced into the pin |
 | pd0 to pd15, pdsi, pdsq | in | data interpolator code (`python/quelor/picode.py`) |
@@ -21,34 +23,42 @@ schematics with estimated wire loads. Model figures say so.
 | td0_0 to td0_5, td1_0 to td1_5 | in | trims of data slicers D0 and D1 |
 | rx0 to rx7 | out | rx_bits, ordered by slicer and age (`doc/logic_plan.md`) |
 | clk500 | out | recovered clock, data clock divided by two |
-| vdd, vss | supply | 1.2 V |
+| vdda, vssa | supply | analog, 1.2 V, one pin pair: bias, TIA and replica (through their RC filter), postamplifier and DAC |
+| vddc, vssc | supply | clock, 1.2 V, two pin pairs: interpolators, cml2cmos, clock buffers, slicers, demuxes, div2 |
+
+The supply network, the package model and the supply bench are described in `doc/supply.md`.
 
 ## Performance
 
-The rows of the specification, with their figures at each corner, are in the README, from its
-release run. On the codes that the logic found on the model, the lane carries PRBS7 at 10 uApp on a
-10 uA average with no error in 262 compared bits at each of the four corners (lane bench of that
-run, on the extracted TIA), which is a functional result and no error rate. The model carries 10^6
-bits at 12 uApp with 0.3 UIpp of sinusoidal jitter at 2 MHz and 100 ppm with no error at every
-corner, and locks from reset in 15.20 to 15.28 us (model bench of that run).
+The rows of the specification, with their figures at each corner, are in the README, from the
+clean-clone CI run of commit 36d5685 on the two supplies and the package. On the codes that the
+logic found on the model, the lane carries PRBS7 at 10 uApp on a 10 uA average with no error in
+262 compared bits at each of the four corners, and at ss also with 20 mVpp of ripple at 355 MHz on
+both board supplies (lane bench of that run, on the extracted TIA), which is a functional result
+and no error rate. The model carries 10^6 bits at 12 uApp with 0.3 UIpp of sinusoidal jitter at
+2 MHz and 100 ppm with no error at every corner, and locks from reset in 14.51 to 15.28 us (model
+bench of that run).
 
 ## Supply current at tt
 
-The lane draws 11.2 pJ a bit at 2 Gb/s, 22.4 mW or 18.7 mA, against the specification's 24 pJ a
-bit (lane bench at tt on the extracted TIA, all supply current including the clock buffers and the
-edge clock's dummy loads). The split below comes from each block's own bench at tt, run by hand on
-the schematic before the dummy loads went in, and the slicers' share is what remained then. The
-TIA's row is from its bench on the extracted layout (`doc/tia.md`).
+The lane draws 11.15 pJ a bit at 2 Gb/s, 22.3 mW or 18.6 mA, against the specification's 24 pJ a
+bit (lane bench at tt in the clean-clone CI run of commit 36d5685, on the package with the
+extracted TIA, both board supplies counted). Of that, vdda carries 12.05 mA (the 50 uA reference
+included) and vddc 6.53 mA, averaged over the compared bits of the same run's saved waves (ss
+11.00 and 5.88, ss_cold 10.35 and 5.70, ff 13.18 and 7.18 mA). The split below comes
+from each block's own bench at tt, run by hand on the schematic before the package and the edge
+clock's dummy loads went in, and the slicers' share is what remained then. The TIA's row is from
+its bench on the extracted layout (`doc/tia.md`).
 
-| block | current (mA) | budget (mA) | from |
-|---|---|---|---|
-| TIA, replica, low-pass and TIA bias | 5.77 | 6.3 | tia bench on the extracted TIA, the 50 uA into `ib` included |
-| postamplifier and DAC | 5.87 | 6.5 | postamp bench, hand run |
-| two interpolators | 2.75 | 3.0 | pi bench |
-| cml2cmos and clock buffers | 1.91 | 3.0 | pi bench, with capacitors for the clock loads |
-| demuxes and div2 | 0.95 | 2.0 with the slicers | timing bench |
-| four slicers | about 0.8 | | the lane total less the rest |
-| bias mirrors | 0.51 | 0.5 | postamp bench, hand run |
+| block | domain | current (mA) | budget (mA) | from |
+|---|---|---|---|---|
+| TIA, replica, low-pass and TIA bias | vdda (vdda_tia) | 5.77 | 6.3 | tia bench on the extracted TIA, the 50 uA into `ib` included |
+| postamplifier and DAC | vdda | 5.87 | 6.5 | postamp bench, hand run |
+| two interpolators | vddc | 2.75 | 3.0 | pi bench |
+| cml2cmos and clock buffers | vddc | 1.91 | 3.0 | pi bench, with capacitors for the clock loads |
+| demuxes and div2 | vddc | 0.95 | 2.0 with the slicers | timing bench |
+| four slicers | vddc | about 0.8 | | the lane total less the rest |
+| bias mirrors | vdda | 0.51 | 0.5 | postamp bench, hand run |
 
 ## Changes from the published 1.8 V design
 
@@ -86,9 +96,10 @@ instead of a 50 Ohm test port. `doc/tia.md` has the full reasoning, and the main
   of the input capacitance.
 
 The published figures below are typed from the paper's text, with the section each comes from
-and whether the paper measured or simulated it. Quelor's figures are from the README's results
-table (tia and noise benches on the extracted TIA at tt, with the range over the four corners in
-parentheses). The supply current and the cell area are from `doc/tia.md` (tia bench on the
+and whether the paper measured or simulated it. Quelor's figures are from the release run of
+commit 9a17a4c, on one ideal supply before the package went in (tia and noise benches on the
+extracted TIA at tt, with the range over the four corners in parentheses). On the package and the
+TIA's supply filter the README gives 58.93 dBOhm, 1.73 GHz and 0.541 uA rms at tt. The supply current and the cell area are from `doc/tia.md` (tia bench on the
 extracted TIA, and the drawn cell).
 
 | item | published design | in the paper | Quelor |
@@ -121,8 +132,10 @@ The C++ model (`doc/model.md`) runs the logic's loops over millions of bits on p
 block runs at each corner. Its error counts and BER estimates hold only under the assumptions in
 the table. The measured values are those of `model/params/{tt,ss,ss_cold,ff}.txt`, written by
 the model bench's block runs at each corner on the extracted TIA and the other blocks'
-schematics. These are the sets that the model and lane rows of the README ran on. Where a cell
-gives four values, they are for tt, ss, ss_cold and ff in that order.
+schematics. The values in the table were read from the sets of the release run of commit
+9a17a4c, on one ideal supply. The committed sets were made again on the two supplies and the
+package, and their figures moved by a few percent (the README's model rows ran on them). Where a
+cell gives four values, they are for tt, ss, ss_cold and ff in that order.
 
 | item | value | from |
 |---|---|---|
@@ -160,7 +173,10 @@ sample. The interpolator, the TIA against its replica and the edge slicers are a
 dark current or responsivity), nor laser intensity noise or fibre modal noise, nor patterns longer
 than PRBS7, nor a response tail beyond 12 UI. Two rows of the README check the signal path
 against the transistors at the handed codes. The eye agreement is 0.62 to 7.10 % against the
-specification's 20 %, and the lane's data clock lies -2.3 to 11.3 ps from the model's instant.
+specification's 20 %, and the lane's data clock lies -2.3 to 11.3 ps from the model's instant. The clock path's delay moves by about 0.3 ps for each mV on vddc, and
+the model assumes no ripple there. The lane bench prints the ripple it measures instead (on the
+package, 6.8 to 10.8 mVpp on vddc over the four corners of the same run, which is up to about
+3 ps of deterministic jitter that the model does not carry).
 
 ## Curves
 
@@ -182,12 +198,13 @@ that to be the cause. Note that the dip still leaves more than twice the specifi
 ## Stretch rows
 
 Both stretch rows are met at every corner (model bench, README). The BER estimate at 16 uApp is
-1.1e-35, 7.0e-25, 1.4e-45 and 1.6e-51 at tt, ss, ss_cold and ff, against 1e-12, and lock from
-reset, calibration included, takes 15.20 to 15.28 us against 20 us (release run of the README).
+2.6e-33, 3.7e-23, 4.1e-40 and 7.2e-48 at tt, ss, ss_cold and ff, against 1e-12, and lock from
+reset, calibration included, takes 14.51 to 15.28 us against 20 us (the README's run of commit
+36d5685).
 
 ## Logic
 
 The logic goes through the stock OpenROAD flow of the kit with a 5 % derate (`doc/flow.md`). In the
-flow bench of the README's release run, after routing it has 6908 cells on 103606 um2 (48.6 % utilisation), no routing violation, and +0.56 ns
+flow bench of the README's run, after routing it has 6908 cells on 103606 um2 (48.6 % utilisation), no routing violation, and +0.56 ns
 of setup and +0.07 ns of hold slack, the worst over the slow and fast corners. Its
 self-checking bench around the model passes every case in the same run (`doc/logic.md`).

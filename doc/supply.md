@@ -167,12 +167,18 @@ eye still kept 140 mV. The lane costs
 5.8 CPU seconds a bit against a budget of 2. `doc/supply_ss.png` shows the quiet run's supplies and
 data clock over 20 ns.
 
-The lane bench has not been run on the package at tt, ss_cold or ff. Its figures there are to be
-filled from such runs:
+In the clean-clone CI run of commit 36d5685 the lane bench ran at every corner on the package
+(the ripple lane at ss running beside the quiet one, on the bench clocks written as functions of
+time). Its ss figures there equal those above, except the CPU seconds.
 
-| figure | tt | ss_cold | ff |
-|---|---|---|---|
-| errors, bits | not run | not run | not run |
-| on-chip ripple, vdda and vddc (mVpp) | not run | not run | not run |
-| energy_pj_per_bit | not run | not run | not run |
-| cpu_s_per_bit | not run | not run | not run |
+| figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| errors, bits | 0, 262 | 0, 262 | 0, 262 | 0, 262 |
+| ripple lane errors, bits, eye (mV) | | 0, 262, 139.8 | | |
+| on-chip ripple, vdda and vddc (mVpp) | 1.27, 9.86 | 1.03, 6.79 | 1.03, 7.43 | 1.65, 10.76 |
+| energy_pj_per_bit | 11.15 | 9.62 | 9.15 | 12.83 |
+| vdda and vddc current (mA), from the saved waves | 12.05, 6.53 | 11.00, 5.88 | 10.35, 5.70 | 13.18, 7.18 |
+| cpu_s_per_bit | 4.08 | 3.93 | 4.05 | 4.20 |
+
+The self-made ripple on vddc reaches 10.8 mVpp at ff, just over the 10 mVpp of the budget, because
+the edges are fastest there. The supply bench's figures in the same run equal the table above.
