@@ -72,7 +72,7 @@ model's BER is an estimate under the noise and jitter that `doc/datasheet.md` st
 | peaking (dB) | at most 1 | 0.00 | 0.00 | 0.00 | 0.53 | extracted TIA |
 | input noise to 2 GHz (uA rms) | at most 0.7 | 0.541 | 0.633 | 0.478 | 0.466 | extracted TIA |
 | input noise to 3.2 GHz (uA rms) | (printed for the 3.2 Gb/s variant) | 1.102 | 1.448 | 1.016 | 0.853 | extracted TIA |
-| residual offset after trim (mV at the TIA output) | at most 0.8 | see below | | | | extracted TIA |
+| residual offset after trim, worst of 8 samples (mV at the TIA output) | at most 0.8 | 0.241 | 0.219 | 0.145 | 0.300 | extracted TIA (separate run, below) |
 | interpolator INL (deg) | at most 20 | 1.80 | 3.20 | 3.14 | 4.24 | schematic |
 | interpolator reversals | 0 | 0 | 0 | 0 | 0 | schematic |
 | smallest, largest interpolator step (ps) | 9 to 25 (project rows) | 14.68, 16.69 | 13.21, 17.63 | 14.11, 17.70 | 13.33, 19.11 | schematic |
@@ -90,11 +90,10 @@ model's BER is an estimate under the noise and jitter that `doc/datasheet.md` st
 
 The residual offset in that run came from the bisection and is not a figure of the design. With
 the bench back on its ramps and starting from an operating point solved without the pad's ESD
-diodes (commit 978a98a), `signoff sim` of the offset bench in a worktree of that commit gave the
-worst residual of two samples at tt as 0.15 mV and at ss_cold as 0.12 mV, at 154 to 175 CPU
-seconds a sample. Before the ESD-free start, the ramps gave 0.09 to 0.24 mV over seven samples at
-tt, 0.025 mV over two at ss and 0.24 mV over two at ff, and one ss_cold sample stopped on its
-operating point.
+diodes (commit 978a98a), `signoff sim signoff/quelor.toml offset --corner tt,ss,ss_cold,ff
+--samples 8` in a worktree of that commit met the row in all 32 samples. The worst residuals were
+0.241, 0.219, 0.145 and 0.300 mV at tt, ss, ss_cold and ff (mV at the TIA output, limit 0.8), at
+120 to 297 CPU seconds a sample.
 
 The logic's rows hold at one corner each, in the same run.
 
@@ -113,10 +112,10 @@ CPU seconds in that run, as each bench printed them, per corner: lane 1370 to 14
 with the ripple lane beside the quiet one), lane transient 3.93 to 4.20 a bit, model bench 157 to
 192, pi 145 to 147, postamp 87 to 117, slicer 85 to 94, supply 82 to 109, timing 45 to 60, noise
 6 to 9 and tia 3 to 5. The flow took 2130 and the logic bench 37. The offset bench's ramps take
-170 to 212 a sample.
+120 to 297 a sample.
 
 `signoff/pending` lists what is not met: the lane's simulation cost (about 4 CPU seconds a bit
-against 2) and the offset bench's (about 190 a sample against 60), each with its attempts in
+against 2), the offset bench's (120 to 297 a sample against 60) and CI's wall time, each with its attempts in
 `doc/notes/`. CI prints that list.
 
 ## Using it
