@@ -1,11 +1,12 @@
 # Quelor receive slice
 
 CONFIG := signoff/quelor.toml
+CONFIG32 := signoff/quelor32.toml
 CORNERS := tt ss ss_cold ff
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test lane lane-edge timing tia pi signoff params plots clean layout layout-plot tia-compare
+.PHONY: setup test lane lane-edge lane32 timing tia pi pi32 signoff params plots clean layout layout-plot tia-compare
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,26 +15,35 @@ setup:
 test: setup model model-test
 	$(PYTHON) -m pytest -q tests
 
-lane: setup
+# Every bench simulates the extracted TIA, so every bench target builds the layout first, and the
+# benches that run the model program build it too.
+lane: setup layout model
 	signoff sim $(CONFIG) lane --corner tt
 
 # edge code equal to the data code: every E bit must equal its D bit
-lane-edge: setup
+lane-edge: setup layout model
 	signoff sim $(CONFIG) lane --corner tt -D lane_case=--edge-equals-data
 
-timing:
+timing: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) timing --corner $$corner || exit 1; done
 
-tia:
+tia: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) tia --corner $$corner || exit 1; done
 
-pi: setup
+pi: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) pi --corner $$corner || exit 1; done
+
+# the 3.2 Gb/s variant's lane at tt and its interpolator at every corner
+lane32: setup layout model
+	signoff sim $(CONFIG32) lane --corner tt
+
+pi32: setup layout
+	for corner in $(CORNERS); do signoff sim $(CONFIG32) pi --corner $$corner || exit 1; done
 
 .PHONY: supply supply-plot
 
 # input-referred supply rejection and on-chip impedance at every corner
-supply: setup
+supply: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) supply --corner $$corner || exit 1; done
 
 # the lane at ss on the package, with the ripple lane beside it, and its on-chip supplies
@@ -41,13 +51,13 @@ supply-plot: setup layout model
 	signoff sim $(CONFIG) lane --corner ss --out build/supply-ss
 	$(PYTHON) tools/plot_supply.py $$(dirname $$(find build/supply-ss -name lane.txt | head -n 1)) doc/supply_ss.png "ss, lane bench on the package with a quiet board"
 
-signoff: setup
+signoff: setup layout model
 	signoff run $(CONFIG)
 
 # the model's parameter sets from block runs at every corner, two corners at a time
 # The model bench stops after the block runs, so signoff reports its model rows as not measured
 # and exits non-zero. The target checks for a fresh parameter file instead.
-params: setup
+params: setup layout model
 	mkdir -p build
 	printf '%s\n' $(CORNERS) | xargs -P 2 -I{} sh -c 'rm -f build/params-{}.txt; \
 	  signoff sim $(CONFIG) model --corner {} --out build/params-{} \
@@ -93,7 +103,7 @@ CROSSED := build/crossed/quelor_crossed.toml
 .PHONY: crossed
 
 # block benches at the crossed corners of tools/crossed.py, outside CI
-crossed:
+crossed: setup layout
 	$(PYTHON) tools/crossed.py $(CROSSED)
 	signoff validate $(CROSSED)
 	signoff sim $(CROSSED) $$($(PYTHON) tools/crossed.py --benches) -j 2 --out build/sim-crossed
@@ -134,12 +144,12 @@ flow-plot:
 
 .PHONY: slicer offset
 
-slicer: setup
+slicer: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) slicer --corner $$corner || exit 1; done
 
 # the offset bench's eight mismatch samples at one corner (OFFSET_CORNER=tt by default)
 OFFSET_CORNER ?= tt
-offset: setup model
+offset: setup layout model
 	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNER) --samples 8 -j 2
 
 # drawn blocks, written under build/gds for signoff
@@ -154,10 +164,11 @@ layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/gds/tia.gds doc/tia_layout.png --width 600
 
 # the TIA's figures on its schematic and on its extracted layout, at every corner
-tia-compare: layout
+TIA_COMPARE_JOBS ?= 4
+tia-compare: setup layout
 	signoff run signoff/tia.toml --only drc,lvs,pex
-	signoff sim $(CONFIG) tia noise --corner tt,ss,ss_cold,ff --schematic -j 4 --out build/tia-compare/schematic
-	signoff sim $(CONFIG) tia noise --corner tt,ss,ss_cold,ff -j 4 --out build/tia-compare/extracted
+	signoff sim $(CONFIG) tia noise --corner tt,ss,ss_cold,ff --schematic -j $(TIA_COMPARE_JOBS) --out build/tia-compare/schematic
+	signoff sim $(CONFIG) tia noise --corner tt,ss,ss_cold,ff -j $(TIA_COMPARE_JOBS) --out build/tia-compare/extracted
 	$(PYTHON) tools/tia_compare.py build/tia-compare --report build/signoff/tia/report.json
 
 clean:

@@ -18,7 +18,9 @@ xdeca vdda vssa decap units=9 strips=10 $ 100 pF at 4.6 Ohm, sqrt(L/C) of the on
 * clock decoupling
 * Each clock edge takes about 150 fC in some 40 ps, faster than a damped decap can give it, so
 * 45 pF is left nearly undamped. With all 150 pF damped, vddc rippled 30 mVpp under such edges.
-xdecc_fast vddc vssc decap units=4 strips=80 $ 45 pF at 0.6 Ohm, 26 ps
+* Its 1 um fingers keep the channel's own resistance near 0.07 Ohm (0.5 Ohm with 3 um fingers),
+* which the quasi-static runs leave out (doc/notes/vddc-decap-channel-resistance.md).
+xdecc_fast vddc vssc decap units=4 strips=80 finger=1 fingers=1 $ 45 pF at 0.6 Ohm, 26 ps
 xdecc vddc vssc decap units=10 strips=13 $ 114 pF at 3.5 Ohm, the least peaking beside the fast part
 
 .ends supply

@@ -9,7 +9,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ss_cold", "ff")
 
 # digest of the tree that sources() builds
-KNOWN_DIGEST = "dfac83633d35a305dc7cad2203007170fe620b02c53d70f4b5da24b30484a7a1"
+KNOWN_DIGEST = "a18eb15a50824b10a2a612cdbeff70a6a9f67471be7867258b2031f0524a11ea"
+
+
+RUN_SCRIPTS = [
+    "benches/model.py", "python/quelor/clockruns.py", "python/quelor/frontend.py",
+    "python/quelor/modelrun.py", "python/quelor/picode.py", "python/quelor/slicerruns.py",
+    "python/quelor/spicerun.py", "python/quelor/stimulus.py"]
 
 
 def sources(root):
@@ -17,8 +23,10 @@ def sources(root):
         "cells/bias.spice": "* bias\n.subckt bias a b\n.ends bias\n",
         "cells/tia.spice": "* tia\n.subckt tia in out\n.ends tia\n",
         "benches/package.spice": "* package\n",
+        "benches/rate2g.spice": ".param bit_rate=2e9\n",
         "layout/tia.py": 'print("tia")\n',
     }
+    files.update({name: f"load_ff = 62e-15  # {name}\n" for name in RUN_SCRIPTS})
     for name, text in files.items():
         path = root / name
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -54,8 +62,8 @@ def test_committed_parameter_sets_match_present_sources():
 def test_source_paths_are_sorted_and_complete(tmp_path):
     sources(tmp_path)
     (tmp_path / "cells" / "notes.txt").write_text("not a netlist\n")
-    assert provenance.source_paths(tmp_path) == [
-        "benches/package.spice", "cells/bias.spice", "cells/tia.spice", "layout/tia.py"]
+    assert provenance.source_paths(tmp_path) == sorted([
+        "benches/package.spice", "benches/rate2g.spice", "cells/bias.spice", "cells/tia.spice", "layout/tia.py", *RUN_SCRIPTS])
 
 
 def test_repository_sources_include_every_cell():
@@ -63,6 +71,9 @@ def test_repository_sources_include_every_cell():
     assert names == sorted(names)
     assert "cells/tia.spice" in names and "cells/lane.spice" in names
     assert "layout/tia.py" in names and "benches/package.spice" in names
+    assert "benches/rate2g.spice" in names
+    assert set(RUN_SCRIPTS) <= set(names)
+    assert all((ROOT / name).is_file() for name in names)
 
 
 def test_digest_known_answer(tmp_path):
@@ -73,6 +84,15 @@ def test_one_changed_byte_changes_the_digest(tmp_path):
     root = sources(tmp_path)
     path = root / "cells" / "tia.spice"
     path.write_text(path.read_text().replace("out", "oUt"))
+    assert provenance.digest(root) != KNOWN_DIGEST
+
+
+# the front-end deck's 62 fF slicer load, changed by one byte in each script in turn
+@pytest.mark.parametrize("name", RUN_SCRIPTS)
+def test_one_changed_byte_in_a_run_script_changes_the_digest(tmp_path, name):
+    root = sources(tmp_path)
+    path = root / name
+    path.write_text(path.read_text().replace("62e-15", "63e-15"))
     assert provenance.digest(root) != KNOWN_DIGEST
 
 
@@ -89,7 +109,7 @@ def test_bytes_moved_between_files_change_the_digest(tmp_path):
     assert provenance.digest(root) != KNOWN_DIGEST
 
 
-@pytest.mark.parametrize("name", ["layout/tia.py", "benches/package.spice"])
+@pytest.mark.parametrize("name", ["layout/tia.py", "benches/package.spice", "python/quelor/spicerun.py"])
 def test_missing_source_fails(tmp_path, name):
     root = sources(tmp_path)
     (root / name).unlink()

@@ -21,7 +21,7 @@ ROWS = [
     ("tia", "zt_dbohm", "transimpedance (dBOhm)", "{:.2f}"),
     ("tia", "bw_ghz", "bandwidth (GHz)", "{:.2f}"),
     ("tia", "peaking_db", "peaking (dB)", "{:.2f}"),
-    ("noise", "input_ua_rms", "input noise (uA rms)", "{:.3f}"),
+    ("noise", "input_ua_rms", "input noise to 2 GHz (uA rms)", "{:.3f}"),
     ("tia", "out_v", "out level (V)", "{:.3f}"),
     ("tia", "ref_v", "ref level (V)", "{:.3f}"),
     ("tia", "supply_ma", "supply current (mA)", "{:.2f}"),

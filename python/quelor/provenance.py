@@ -7,7 +7,19 @@ import re
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # files the block runs read besides cells/*.spice
-OTHER_SOURCES = ("benches/package.spice", "layout/tia.py")
+OTHER_SOURCES = ("benches/package.spice", "benches/rate2g.spice", "layout/tia.py")
+
+# scripts that write and measure the block-run decks
+RUN_SOURCES = (
+    "benches/model.py",
+    "python/quelor/clockruns.py",
+    "python/quelor/frontend.py",
+    "python/quelor/modelrun.py",
+    "python/quelor/picode.py",
+    "python/quelor/slicerruns.py",
+    "python/quelor/spicerun.py",
+    "python/quelor/stimulus.py",
+)
 
 LABEL = "# sources sha256"
 PATTERN = re.compile(r"# sources sha256 ([0-9a-f]{64})")
@@ -18,12 +30,12 @@ class ProvenanceError(Exception):
 
 
 def source_paths(root=None):
-    """Every netlist and layout script behind a parameter set, relative to root, sorted."""
+    """Every netlist, script and layout script behind a parameter set, relative to root, sorted."""
     root = pathlib.Path(root or ROOT)
     cells = [path.relative_to(root).as_posix() for path in (root / "cells").glob("*.spice")]
     if not cells:
         raise ProvenanceError(f"no netlists in {root / 'cells'}")
-    return sorted([*cells, *OTHER_SOURCES])
+    return sorted([*cells, *OTHER_SOURCES, *RUN_SOURCES])
 
 
 def digest(root=None, paths=None):

@@ -48,11 +48,12 @@ included) and vddc 6.53 mA, averaged over the compared bits of the same run's sa
 11.00 and 5.88, ss_cold 10.35 and 5.70, ff 13.18 and 7.18 mA). The split below comes
 from each block's own bench at tt, run by hand on the schematic before the package and the edge
 clock's dummy loads went in, and the slicers' share is what remained then. The TIA's row is from
-its bench on the extracted layout (`doc/tia.md`).
+its bench on the extracted layout behind its supply filter (`make tia-compare` on the cells of
+commit b3f39dc, `doc/tia.md`).
 
 | block | domain | current (mA) | budget (mA) | from |
 |---|---|---|---|---|
-| TIA, replica, low-pass and TIA bias | vdda (vdda_tia) | 5.77 | 6.3 | tia bench on the extracted TIA, the 50 uA into `ib` included |
+| TIA, replica, low-pass and TIA bias | vdda (vdda_tia) | 5.66 | 6.3 | tia bench on the extracted TIA, the 50 uA into `ib` included |
 | postamplifier and DAC | vdda | 5.87 | 6.5 | postamp bench, hand run |
 | two interpolators | vddc | 2.75 | 3.0 | pi bench |
 | cml2cmos and clock buffers | vddc | 1.91 | 3.0 | pi bench, with capacitors for the clock loads |
@@ -99,8 +100,10 @@ The published figures below are typed from the paper's text, with the section ea
 and whether the paper measured or simulated it. Quelor's figures are from the release run of
 commit 9a17a4c, on one ideal supply before the package went in (tia and noise benches on the
 extracted TIA at tt, with the range over the four corners in parentheses). On the package and the
-TIA's supply filter the README gives 58.93 dBOhm, 1.73 GHz and 0.541 uA rms at tt. The supply current and the cell area are from `doc/tia.md` (tia bench on the
-extracted TIA, and the drawn cell).
+TIA's supply filter the README gives 58.93 dBOhm, 1.73 GHz and 0.541 uA rms at tt. The supply
+current is from the tia bench on the extracted TIA behind its supply filter (`make tia-compare` on
+the cells of commit b3f39dc, `doc/tia.md`), the cell area from the drawn cell, and the
+sensitivity from the curve of commit 8b6281f on the release run's parameter sets.
 
 | item | published design | in the paper | Quelor |
 |---|---|---|---|
@@ -115,7 +118,7 @@ extracted TIA, and the drawn cell).
 | transimpedance | 58 dBOhm, measured on a second test circuit and matching simulation | Section 3 | 58.97 dBOhm (58.09 to 59.77) |
 | bandwidth | 1.5 GHz, measured through the driver, bondpad and PCB and matching simulation. About 2.2 GHz without the driver, inferred from that match | Section 3 | 1.79 GHz (1.48 to 2.10), peaking 0.00 dB (up to 0.64 dB at ff) |
 | noise | 267 and 261 uV rms at the output for a 0 and a 1, measured at 2.5 Gb/s with 30 uA of input current | Section 3 | 0.528 uA rms input-referred for TIA and postamplifier, integrated to 2 GHz (0.458 to 0.611) |
-| power | 23.7 mW (24 mW in Table 1), from the experimental results | Sections 3 and 4 | 5.77 mA or 6.9 mW at 1.2 V for TIA, replica, low-pass and TIA bias, the 50 uA into `ib` included (4.83 to 6.32 mA) |
+| power | 23.7 mW (24 mW in Table 1), from the experimental results | Sections 3 and 4 | 5.66 mA or 6.8 mW at 1.2 V for TIA, replica, low-pass and TIA bias, the 50 uA into `ib` included (4.65 to 6.31 mA) |
 | data rate and sensitivity | 2.5 Gb/s, BER of 1e-12 at an input current amplitude of 8.5 uA or more, measured. Also 1.25 Gb/s (5.5 uA) and 3 Gb/s (9.5 uA) | Section 3 | 2 Gb/s, model BER estimate of 1e-12 at 10.41 uApp at ss, the worst corner, and 7.0e-25 there at 16 uApp, under the assumptions below |
 | active area | 0.017 mm2 (130 by 136 um) | Section 3 | 9147 um2 for TIA and replica |
 
@@ -123,7 +126,7 @@ Note that the paper's bandwidth includes its driver and board, so our TIA, which
 postamplifier stage, is better compared with the 2.2 GHz estimate, and that estimate is not a
 measurement. The noise figures are different quantities. The paper gives output voltage at its
 test port, and we give input-referred current through the postamplifier, so the two do not
-compare directly. Our power is that of the TIA cell alone, and the whole lane draws 22.4 mW at tt
+compare directly. Our power is that of the TIA cell alone, and the whole lane draws 22.3 mW at tt
 (above).
 
 ## Model and its assumptions
@@ -172,24 +175,28 @@ the slicer offsets above, and in the offset bench also as a DAC table shifted an
 sample. The interpolator, the TIA against its replica and the edge slicers are all nominal. Nothing of the photodiode beyond its capacitance is modelled (no
 dark current or responsivity), nor laser intensity noise or fibre modal noise, nor patterns longer
 than PRBS7, nor a response tail beyond 12 UI. Two rows of the README check the signal path
-against the transistors at the handed codes. The eye agreement is 0.62 to 7.10 % against the
-specification's 20 %, and the lane's data clock lies -2.3 to 11.3 ps from the model's instant. The clock path's delay moves by about 0.3 ps for each mV on vddc, and
+against the transistors at the handed codes. In the CI run of commit 36d5685 the eye agreement is
+2.58 to 6.10 % against the specification's 20 %, and the lane's data clock lies -2.4 to 11.7 ps
+from the model's instant. The clock path's delay moves by about 0.3 ps for each mV on vddc, and
 the model assumes no ripple there. The lane bench prints the ripple it measures instead (on the
 package, 6.8 to 10.8 mVpp on vddc over the four corners of the same run, which is up to about
 3 ps of deterministic jitter that the model does not carry).
 
 ## Curves
 
-`doc/curves.md` has the curves, the runs that made them and their make targets, all from the
-model on the committed parameter sets except the eye. Every rate is an estimate under the noise
-and jitter above (0.608 uA rms of input noise at ss, 0.523 at tt).
+`doc/curves.md` has the curves, the runs that made them and their make targets. They were run at
+commit 8b6281f, on one ideal supply before the package went in. The model curves used the
+parameter sets of that time, whose input noise was 0.608 uA rms at ss and 0.523 at tt, against
+0.630 and 0.536 in the sets made on the package (commit 36d5685). Every rate is an estimate under
+the noise and jitter above. The README's model rows give the present sets' figures, for example
+3.7e-23 at 16 uApp at ss.
 
 | curve | result | picture |
 |---|---|---|
 | sensitivity at ss, 6 to 16 uApp on a 10 uA average | BER estimate of 1e-12 at 10.41 uApp, 7.0e-25 at 16 uApp | `sensitivity_ss.png` |
 | jitter tolerance at 12 uApp and 100 ppm, no error in 10^6 bits | 0.805 UIpp at 2 MHz at ss and 0.859 at tt, against 0.3 UIpp. 12.6 UIpp at 0.1 MHz, falling to 0.42 to 0.52 UIpp from 5 to 20 MHz | `jtol.png` |
 | bathtub of the data phase at 12 uApp | open 0.323 UI at 1e-12 at ss and 0.503 UI at tt, with the trained code within 0.01 UI of the middle | `bathtub_ss.png` |
-| eye at the slicer input at ss, transistor lane on the extracted TIA | 197.8 mV inner eye, 0 errors in 262 bits | `eye_ss.png` |
+| eye at the slicer input at ss, transistor lane on the extracted TIA | 197.8 mV inner eye, 0 errors in 262 bits (194.0 mV on the package in the README's run) | `eye_ss.png` |
 
 The jitter tolerance dips at 1 MHz (0.84 UIpp at ss, 0.68 at tt), where the first failing run
 never locks. The lock detector's 512 ns window is half a period of the jitter there, and we take

@@ -49,7 +49,8 @@ million.
 5. The residual of each slicer is the distance of its flip from the TIA level at 10 uA, the
    middle of the signal the model calibrated on, and `residual_mv` is the larger of the two.
 
-For example, in sample 1 at tt the postamplifier crossed zero 0.53 mV below the 10 uA level at
+For example, in sample 1 at tt of the earlier run on the schematic TIA (commit d5331a6, the last
+table below) the postamplifier crossed zero 0.53 mV below the 10 uA level at
 code 62, D0 flipped 0.45 mV below that zero and D1 0.02 mV above it, which the model took as
 -12.2 and +0.5 mV at the slicer input. The logic chose DAC code 64 with trims 34 and 23, and
 the flips then sat 0.003 mV (D0) and 0.064 mV (D1) from the 10 uA level.
@@ -74,22 +75,28 @@ and uses the flip search of `python/quelor/slicerruns.py`.
 
 ## Results
 
-The figures of record come from the last release run, `signoff run signoff/quelor.toml --release`
-on a clean clone of commit 9a17a4c, with the TIA extracted and the other blocks on their
-schematics. They are the README's figures. Every sample of every corner met the row.
+The figures of record are the README's. They come from `signoff sim signoff/quelor.toml offset
+--corner tt,ss,ss_cold,ff --samples 8` in a worktree of commit 978a98a, with the bench on its
+ramps, the two supplies and the package, the TIA extracted and the other blocks on their
+schematics. Every sample of every corner met the row.
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | samples | 8 | 8 | 8 | 8 |
-| largest residual (mV) | 0.198 | 0.268 | 0.195 | 0.402 |
+| largest residual (mV) | 0.241 | 0.219 | 0.145 | 0.300 |
 
-The largest residual, 0.402 mV at ff, is half the row's 0.8 mV. A sample took 109 to 385 CPU
-seconds in that run, and the row's 32 samples took 5720 CPU seconds.
+The largest residual, 0.300 mV at ff, is under half the row's 0.8 mV. A sample took 120 to 297
+CPU seconds in those runs, against the project's 60 (`signoff/pending`).
 
-The release run prints no more than the row, so the spread of the other figures is known only from
-an earlier run on the schematic TIA, `signoff sim signoff/quelor.toml offset --corner CORNER
---samples 8` with the model parameter sets and `build/model/quelor_model` of that time. Its
-residuals are not the ones of record.
+The last release run, `signoff run signoff/quelor.toml --release` on a clean clone of commit
+9a17a4c, ran on one ideal supply before the package went in. It met the row at every sample with
+largest residuals of 0.198, 0.268, 0.195 and 0.402 mV at tt, ss, ss_cold and ff, at 109 to 385
+CPU seconds a sample and 5720 CPU seconds for its 32 samples.
+
+The README keeps only the row's figure and the CPU time of those runs, so the spread of the other
+figures is known only from an earlier run on the schematic TIA and one ideal supply, `signoff sim
+signoff/quelor.toml offset --corner CORNER --samples 8` at commit d5331a6 with the model parameter
+sets and `build/model/quelor_model` of that time. Its residuals are not the ones of record.
 
 | figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|

@@ -30,15 +30,15 @@ it carries the kit's diodevdd_2kv and diodevss_2kv to vdda and vssa.
 
 ## Decoupling
 
-Each decap is the leaf cell `decap` (`cells/decap.spice`), gate-oxide capacitance of a 3 um long
-NMOS behind strips of rppd in parallel. A lossless decap on a bond wire resonates with a Q above
-5 and amplifies the board's ripple there, so most of the decoupling is damped near sqrt(L/C) of
-its domain's pins.
+Each decap is the leaf cell `decap` (`cells/decap.spice`), gate-oxide capacitance of NMOS fingers
+10 um wide and 3 um long behind strips of rppd in parallel. A lossless decap on a bond wire
+resonates with a Q above 5 and amplifies the board's ripple there, so most of the decoupling is
+damped near sqrt(L/C) of its domain's pins.
 
 | instance | between | value | purpose |
 |---|---|---|---|
 | xdeca | vdda, vssa | 100 pF at 4.6 Ohm | analog decoupling, damped for the one pin pair's 2 nH loop |
-| xdecc_fast | vddc, vssc | 45 pF at 0.6 Ohm | charge for the clock edges, faster than a damped decap |
+| xdecc_fast | vddc, vssc | 45 pF at 0.6 Ohm, 1 um fingers | charge for the clock edges, faster than a damped decap |
 | xdecc | vddc, vssc | 114 pF at 3.5 Ohm | clock decoupling, damped beside the fast part |
 | xrtia, xdectia | vdda to vdda_tia, vssa | 5.75 Ohm and 1.2 nF | the TIA's RC filter, 23 MHz |
 | xrpd, xdecpd | vdda to pdbias, vssa | 700 Ohm and 45 pF | the photodiode bias, near 5 MHz |
@@ -46,6 +46,13 @@ its domain's pins.
 A clock edge takes about 150 fC in some 40 ps, and a damped decap cannot deliver that in time, so
 part of the clock decoupling is left nearly undamped (`doc/notes/vddc-decap-edges.md`). That
 costs damping, and the clock domain's impedance peak is therefore higher than the analog one's.
+
+The kit's MOS model is quasi-static at its default rfmode=0, so no run sees a decap's channel
+resistance, which grows with the square of the finger length. It matters only for the fast part,
+whose fingers are therefore 1 um long at the same gate area. With the kit's rfmode=1 the fast
+decap alone is 0.68 to 0.82 Ohm over the four corners, where the runs see 0.53 to 0.63 Ohm, and
+it was 4.2 to 4.6 Ohm with 3 um fingers in ten-finger instances
+(`doc/notes/vddc-decap-channel-resistance.md`).
 
 ## TIA filter and photodiode bias
 

@@ -198,27 +198,37 @@ that uses it, the lane included, simulates the extracted netlist.
 
 ## Schematic against extracted layout
 
-Made by `make tia-compare`, which runs the tia and noise benches of `signoff/quelor.toml` at each
-corner with `--schematic` and without, and prints this table. Both columns load the TIA with the
-first postamplifier stage (tia bench) or the whole postamplifier (noise bench), on the schematic.
-The supply current counts the 50 uA into `ib`.
+`make tia-compare` runs the tia and noise benches of `signoff/quelor.toml` at each corner with
+`--schematic` and without, and prints this table. Both benches run on the package, with the TIA
+behind its supply filter and the photodiode on `pdbias`. The tia bench loads the TIA with the
+first postamplifier stage and the noise bench with the whole postamplifier, both on their
+schematics. The supply current is the TIA's own, the 50 uA into `ib` included. The table is from
+`make tia-compare TIA_COMPARE_JOBS=1` on the cells of commit b3f39dc, and its extracted column
+equals the README's figures from the CI run of commit 36d5685.
 
 | figure | tt sch / ext | ss sch / ext | ss_cold sch / ext | ff sch / ext |
 |---|---|---|---|---|
-| transimpedance (dBOhm) | 58.97 / 58.97 | 59.77 / 59.77 | 59.75 / 59.75 | 58.09 / 58.09 |
-| bandwidth (GHz) | 1.86 / 1.79 | 1.47 / 1.48 | 1.78 / 1.72 | 2.24 / 2.10 |
-| peaking (dB) | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.64 |
-| input noise (uA rms) | 0.513 / 0.528 | 0.582 / 0.611 | 0.450 / 0.465 | 0.451 / 0.458 |
-| out level (V) | 0.701 / 0.701 | 0.715 / 0.715 | 0.769 / 0.769 | 0.690 / 0.690 |
-| ref level (V) | 0.709 / 0.709 | 0.723 / 0.723 | 0.778 / 0.778 | 0.697 / 0.697 |
-| supply current (mA) | 5.77 / 5.77 | 5.21 / 5.21 | 4.83 / 4.83 | 6.32 / 6.32 |
+| transimpedance (dBOhm) | 58.93 / 58.93 | 59.72 / 59.72 | 59.71 / 59.71 | 58.08 / 58.08 |
+| bandwidth (GHz) | 1.79 / 1.73 | 1.39 / 1.41 | 1.68 / 1.64 | 2.21 / 2.08 |
+| peaking (dB) | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.53 |
+| input noise to 2 GHz (uA rms) | 0.525 / 0.541 | 0.600 / 0.633 | 0.461 / 0.478 | 0.459 / 0.466 |
+| out level (V) | 0.697 / 0.697 | 0.707 / 0.707 | 0.762 / 0.762 | 0.691 / 0.691 |
+| ref level (V) | 0.704 / 0.704 | 0.716 / 0.716 | 0.770 / 0.770 | 0.698 / 0.698 |
+| supply current (mA) | 5.66 / 5.66 | 5.02 / 5.02 | 4.65 / 4.65 | 6.31 / 6.31 |
 
-Cell area 9147 um2, wiring capacitance 740 fF (extracted).
+Cell area 9147 um2, wiring capacitance 749 fF (extracted).
 
 The levels and currents do not move, because extraction adds capacitance only. The wiring
-capacitance on the second stage costs 4 to 6 % of bandwidth at tt, ss_cold and ff and gives the
-0.64 dB of peaking at ff, which leaves 0.36 dB to the specification's 1 dB. The noise at ss
-rises by 5 %, to 0.611 uA rms against 0.7.
+capacitance on the second stage costs 2 to 6 % of bandwidth at tt, ss_cold and ff and gives the
+0.53 dB of peaking at ff, which leaves 0.47 dB to the specification's 1 dB. The noise at ss rises
+by 5 %, to 0.633 uA rms against 0.7. Before the supply filter went in (the release run of commit
+9a17a4c), the levels sat up to 8 mV higher and the currents up to 4 % higher.
+
+The target took 241 s of wall time and 263 CPU seconds with one job: the DRC, LVS and extraction
+of the TIA's own configuration, then 29 CPU seconds for the eight schematic runs and 178 for the
+eight extracted ones, as the benches printed them. The extracted noise runs at ss_cold and ff took
+62 and 57 CPU seconds on a loaded machine, where the operating point at ss_cold needed source
+stepping after gmin stepping failed.
 
 ## Noise
 
@@ -261,7 +271,7 @@ stage as load damps the loop less than the 30 fF estimate at ff and more at ss, 
 little above the best value for 30 fF. With 20 % less area the peaking at ff rises to 0.4 dB with
 the 30 fF estimate and to 1.1 to 1.6 dB with a postamplifier stage. With 20 % more area the
 bandwidth at ss falls to 1.1 GHz and 1.3 to 1.4 GHz for the same loads. On the extracted
-layout the wiring on the second stage brings the peaking at ff to 0.64 dB, so CF must not be cut
+layout the wiring on the second stage brings the peaking at ff to 0.53 dB, so CF must not be cut
 without a new extraction. Without CF the response peaks by 6 to 13 dB at every corner, which is
 what `tests/faults/tia_no_phantom_zero.patch` relies on. It drops CF from the schematic and the
 layout together, so that LVS still matches and the peaking row sees the extracted loop.
