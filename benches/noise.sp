@@ -1,4 +1,4 @@
-noise bench: input-referred noise of TIA and postamplifier, integrated to 2 GHz and to 3.2 GHz
+noise bench: input-referred noise of TIA and postamplifier to 2 GHz and 3.2 GHz, front-end response and output noise
 
 * levels, package and the cells around the front end
 .include benches/package.spice
@@ -40,11 +40,11 @@ iref vdda iref 50u
 * The four clock-path outputs have no load here, so they are sunk to vssa.
 xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac vssa vssa vssa vssa vdda vssa bias
 
-* TIA on its filtered supply, postamplifier loaded by four slicer inputs and their wire
+* TIA on its filtered supply, postamplifier loaded by the rate's slicer inputs at 8 fF each and their wire
 xtia pad out ref ib_tia vdda_tia vssa tia
-xpa ref out sp sn d0 d1 d2 d3 d4 d5 d6 d7 ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa postamp
-csp sp vssa 60f
-csn sn vssa 60f
+xpa ref out sp sn d0 d1 d2 d3 d4 d5 d6 d7 ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa postamp drive={pa_drive}
+csp sp vssa {slicer_loads*8f + slicer_wire}
+csn sn vssa {slicer_loads*8f + slicer_wire}
 
 * DAC at code 66, within 2 mV of balance at 10 uA on every corner, so no stage is limiting
 vd0 d0 0 0
@@ -58,6 +58,9 @@ vd7 d7 0 0
 
 .control
 set num_threads=1
+
+* the front end's gain lives in the constants plot, so the whole-band noise run can read it
+let frontend_gain = 0
 
 * output balance, which must stay far inside the last stage's swing
 op
@@ -73,8 +76,28 @@ print input_ua_rms
 
 noise v(sp, sn) ipd dec 50 100k 3.2g
 setplot noise4
-let input_3g2_ua_rms = inoise_total * 1e6
-print input_3g2_ua_rms
+let input_ua_rms_3g2 = inoise_total * 1e6
+print input_ua_rms_3g2
+
+* front end from photocurrent to slicer input
+ac dec 50 1meg 20g
+let zt = db(v(sp) - v(sn))
+meas ac frontend_dbohm find zt at=1meg
+let drop = zt - frontend_dbohm + 3
+meas ac frontend_corner when drop=0 fall=1
+let frontend_bw_ghz = frontend_corner/1e9
+let frontend_peaking_db = vecmax(zt) - frontend_dbohm
+let frontend_gain[0] = 10^(frontend_dbohm/20)
+print frontend_bw_ghz frontend_peaking_db
+
+* Output noise over the whole band, referred to the input by the low-frequency gain. Most of
+* the power in the input-referred figure to 3.2 GHz lies above the front end's corner, where
+* the slicer never sees it, so the model takes this figure instead.
+noise v(sp, sn) ipd dec 50 100k 50g
+setplot noise6
+let output_uv_rms = onoise_total * 1e6
+let input_ua_rms_output_referred = onoise_total / frontend_gain * 1e6
+print output_uv_rms input_ua_rms_output_referred
 
 * CPU seconds from /proc, because ngspice's rusage gives only elapsed time
 shell sh $ROOT/benches/cpu_seconds.sh

@@ -104,7 +104,7 @@ bgate5 xpa.xdac.dn5 0 i = v(hold)*10m*(v(xpa.xdac.dn5) - ({vdd} - v(d5)))
 bgate6 xpa.xdac.dn6 0 i = v(hold)*10m*(v(xpa.xdac.dn6) - ({vdd} - v(d6)))
 bgate7 xpa.xdac.dn7 0 i = v(hold)*10m*(v(xpa.xdac.dn7) - ({vdd} - v(d7)))
 
-xpa inp inn outp outn d0 d1 d2 d3 d4 d5 d6 d7 ib1 ib2 ib3 ibdac pa_supply vssa postamp
+xpa inp inn outp outn d0 d1 d2 d3 d4 d5 d6 d7 ib1 ib2 ib3 ibdac pa_supply vssa postamp drive={pa_drive}
 
 * starting guesses for the bias lines, the PMOS gate lines below vdd
 * Every analysis, and every sweep point that Newton cannot reach from the last one, starts with a
@@ -115,9 +115,9 @@ xpa inp inn outp outn d0 d1 d2 d3 d4 d5 d6 d7 ib1 ib2 ib3 ibdac pa_supply vssa p
 + v(xpa.xdac.casg)=0.69 v(xpa.xdac.pg)={vdd - 0.67}
 + v(xtia.pbias)={vdd - 0.6} v(xtia.vcas)=0.94 v(xtia.vcg)={vdd - 0.4} v(xtia.vsink)=0.67
 
-* four slicer inputs at 8 fF each, and the lane's 150 um of Metal3 at 0.2 fF/um
-cslp outp vssa 62f
-csln outn vssa 62f
+* the rate's slicer inputs at 8 fF each (a 6 um StrongARM pair) and their wire
+cslp outp vssa {slicer_loads*8f + slicer_wire}
+csln outn vssa {slicer_loads*8f + slicer_wire}
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ Stage 1 is the same cell with `first=1`. The TIA holds its output at 0.70 to 0.7
 | neutralization | cap_cmim 5.6 x 5.6 um (1.14 um in stage 1) | 2.5 times Cgd of the 40 um pair |
 | degeneration | rppd 4 x 0.5 um, 50 Ohm (5 Ohm with m = 10) | keeps stage 1 linear over the DAC range |
 
-The level above (`cells/postamp.spice`) wires the three stages in a row with the DAC on the stage-1 outputs and puts 5 fF on each side of each inner node for 25 um of Metal2. The outputs carry no wire load of their own, because the lane adds 30 fF a side for the run to the slicers. In the bench the outputs see 62 fF a side, which is four slicer inputs at 8 fF (a 6 um StrongARM input pair) plus those 30 fF.
+The level above (`cells/postamp.spice`) wires the three stages in a row with the DAC on the stage-1 outputs and puts 5 fF on each side of each inner node for 25 um of Metal2. The outputs carry no wire load of their own, because the lane adds the run to the slicers. The postamplifier and noise benches take the load from the rate file that each configuration includes (`slicer_loads` inputs at 8 fF, a 6 um StrongARM input pair, plus `slicer_wire`). That is 62 fF a side at 2 Gb/s (four slicers and 30 fF) and 124 fF in the 3.2 Gb/s variant (eight slicers and 60 fF). The level's `drive` parameter goes to stage 3 alone and is 1 at 2 Gb/s (see below).
 
 ## Offset DAC
 
@@ -85,6 +85,42 @@ ramp and hold moved no DAC figure by more than 0.01 uV. A corner takes 1.2 to 1.
 
 Supply is the postamplifier and the DAC, without the 50 uA bias currents. The stage-1 tail sits at 0.16 to 0.18 V over the corners.
 
+## Last stage at 3.2 Gb/s
+
+In the 3.2 Gb/s variant stage 3 drives eight slicer inputs and 60 fF of wire, twice the 2 Gb/s load. The `drive` parameter of `pa_stage` scales the stage for it. With drive D the tails and bleeds get D times as many units off the same 50 uA reference (rounded to whole units), and the pair fingers, the loads, the degeneration and the neutralization caps get D times as wide. The transconductance grows with D at the same current density and the load resistance falls by D, so the gain and the 0.29 V load drop stay where they are. The stage's own output capacitance also grows with D, but the slicer load does not, so the output pole moves up. Stage 2 sees D times the input capacitance of stage 3, which the neutralization keeps small.
+
+The front end (photocurrent to slicer input) is slowest at ss. We swept the drive on the noise bench with the variant's eight loads. Unscaled, the front end keeps 1.23 GHz at ss, which is only 2 % above the variant's 1.2 GHz budget, and the postamplifier's own wiring is not drawn yet (extraction cost the TIA 2 to 6 % of its bandwidth).
+
+| drive at ss | 1 | 1.2 | 1.25 | 1.3 | 1.4 | 1.5 |
+|---|---|---|---|---|---|---|
+| front-end bandwidth (GHz) | 1.228 | 1.309 | 1.327 | 1.342 | 1.376 | 1.407 |
+
+For comparison, the 2 Gb/s front end with four loads has 1.319 GHz at ss. We chose `pa_drive=1.25` (in `benches/rate3g2.spice`). It gives the variant the same front end at ss as the 2 Gb/s lane, 10 % above the budget. Beyond it each 0.1 of drive buys about 0.03 GHz for another 0.2 mA, because the TIA sets the rest of the response, and the whole-band noise at the slicer input grows with the bandwidth. At drive 1.25 the tails have 24 units a side (19 at drive 1) and the bleeds 40 (32).
+
+The figures below come from `signoff sim signoff/quelor32.toml postamp --corner C` and `signoff sim signoff/quelor32.toml noise --corner C` at each corner, on the working tree of 21 December 2026 over commit 0808f04, with the TIA from its extracted layout and the postamplifier, DAC and bias cell from their schematics. The columns at drive 1 and the sweep above are the same decks run by hand with ngspice, with the rate file's line replaced by the same parameters at the other drive.
+
+| corner | front-end bandwidth, drive 1 / 1.25 (GHz) | front-end transimpedance, drive 1 / 1.25 (dBOhm) | postamplifier gain, drive 1 / 1.25 (dB) | postamplifier bandwidth, drive 1 / 1.25 (GHz) | postamplifier peaking at 1.25 (dB) | supply, drive 1 / 1.25 (mA) |
+|---|---|---|---|---|---|---|
+| tt | 1.463 / 1.546 | 87.60 / 87.72 | 28.72 / 28.84 | 1.90 / 2.07 | 0.01 | 5.89 / 6.38 |
+| ss | 1.228 / 1.327 | 88.29 / 88.41 | 28.65 / 28.77 | 1.83 / 1.99 | 0.01 | 5.52 / 5.97 |
+| ss_cold | 1.475 / 1.585 | 91.53 / 91.65 | 31.89 / 32.01 | 1.93 / 2.08 | 0.45 | 5.24 / 5.67 |
+| ff | 1.720 / 1.785 | 87.20 / 87.33 | 29.18 / 29.30 | 1.92 / 2.08 | 0.01 | 6.29 / 6.81 |
+
+The front end shows no peaking at any corner at drive 1.25. The gain rises by 0.12 dB and the output common mode falls by 5 mV, which is about what the rounding gives, since 24 tail units for 23.75 put 1.7 % more current into the loads. The DAC figures do not move. The drive costs 0.49 mA at tt (0.43 to 0.52 mA over the corners), which is 0.18 pJ/bit at 3.2 Gb/s on 1.2 V.
+
+### Noise in the variant
+
+The noise bench prints `input_ua_rms_3g2`, the input-referred noise integrated to 3.2 GHz that the variant's input_noise row reads (at most 1.6 uA rms). Beside it the bench prints the output noise at the slicer input over the whole band (100 kHz to 50 GHz) and refers it to the input by the front end's transimpedance at 1 MHz (`input_ua_rms_output_referred`). Most of the power of the 3.2 GHz input-referred figure lies above the front end's corner, where the slicer never sees it, so the model takes the second figure as its front-end noise. Integrating to 100 GHz instead of 50 GHz moves it by less than 0.01 %.
+
+| corner | input noise to 3.2 GHz (uA rms) | output noise, whole band (uV rms) | referred to the input (uA rms) |
+|---|---|---|---|
+| tt | 1.110 | 10595 | 0.436 |
+| ss | 1.458 | 11209 | 0.426 |
+| ss_cold | 1.024 | 14615 | 0.382 |
+| ff | 0.858 | 10095 | 0.434 |
+
+These are from the same noise runs at drive 1.25. Because every source reaches the slicer input through the output node, the load and the drive barely move the input-referred figure (1.455 uA rms at ss with drive 1). At 2 Gb/s the same bench gives 0.541 uA rms to 2 GHz and 1.102 to 3.2 GHz at tt (`signoff sim signoff/quelor.toml noise --corner tt`), as before the drive went in.
+
 ## Open points
 
-The gain is 28.7 dB at tt against the 30 dB plan and the bandwidth is 2.18 GHz at ss against 2.5 GHz. The gain is set by the 0.29 V load drop and the bandwidth by the kit's overlap capacitance, and 0.6 mA of the 6.5 mA budget is still unused. The output common mode follows vdd and reaches 0.98 V at ff, above the 0.95 V the slicers were sized for. Stage 1 presents about 120 fF at the TIA output (tt, 0.1 to 1 GHz), and with `first=1` in the TIA bench the TIA bandwidth at ss falls from 1.70 to 1.47 GHz.
+The gain is 28.7 dB at tt against the 30 dB plan and the bandwidth is 2.18 GHz at ss against 2.5 GHz. The gain is set by the 0.29 V load drop and the bandwidth by the kit's overlap capacitance, and 0.6 mA of the 6.5 mA budget is still unused. The output common mode follows vdd and reaches 0.98 V at ff, above the 0.95 V the slicers were sized for. Stage 1 presents about 120 fF at the TIA output (tt, 0.1 to 1 GHz), and with `first=1` in the TIA bench the TIA bandwidth at ss falls from 1.70 to 1.47 GHz. The variant's drive was chosen on the schematic postamplifier, so once the postamplifier is drawn, the front end at ss must be checked against 1.2 GHz again.
