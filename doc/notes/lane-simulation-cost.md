@@ -254,3 +254,73 @@ Every row is one full lane bench by `signoff sim` with fixed codes, in a clone o
 whose signoff/quelor.toml pointed the tia cell's `extracted` at the merged file. The merged netlists
 came from Magic's netlist of `signoff extract`. The capacitance and device checks of the fingers
 and of the TIA alone were small ngspice decks at tt, by hand.
+
+## Step cap against a 5 ps reference
+
+The trials above judged each step cap by how far it moved the data clock from the 10 ps run, which
+is not converged either. Here the reference is the same lane at a 5 ps cap (`tran 5.0e-12 STOP`), run
+at tt and ss_cold. A larger cap is adopted if, at both corners, the decision instants stay within
+0.01 UI (5 ps at 2 Gb/s) of the reference and the inner eye within 2 %, with no error. Otherwise the
+cap stays at 10 ps.
+
+The decision instants are the crossings at vdd/2 of the data clock at the data slicers (`ckd`, which
+clocks D0 on its rising and, as `ckdb`, D1 on its falling edge) and of the data slicers' outputs
+(`qd0` and `qd1`, the SR latches, which switch whenever a decision differs from the one before).
+Every crossing of the reference in the bench's settled window (10 ns to 2 UI before the end) is
+matched with the nearest crossing in the same direction in the run. A partner farther than a
+quarter UI, or a crossing left without one, counts as unmatched. No run left a crossing unmatched,
+with 262 of `ckd` and 131 of `qd0` and `qd1` together at each corner. `tools/stepcompare.py` reads
+the runs' folders and prints the table below.
+
+| cap (ps) | corner | errors | bits | eye_mv | eye change | ckd, largest shift (ps) | qd0/qd1, largest shift (ps) | points | CPU s a bit | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 5 | tt | 0 | 262 | 188.97 | reference | | | 35434 | 9.16 | 2643 |
+| 10 | tt | 0 | 262 | 189.07 | +0.05 % | +0.77 | +1.38 | 14214 | 4.55 | 1344 |
+| 15 | tt | 0 | 262 | 188.84 | -0.07 % | +2.00 | +3.35 | 16656 | 4.63 | 1362 |
+| 20 | tt | 0 | 262 | 189.68 | +0.38 % | +3.52 | +7.95 | 7174 | 2.89 | 888 |
+| 5 | ss_cold | 0 | 262 | 271.50 | reference | | | 35434 | 9.11 | 2630 |
+| 10 | ss_cold | 0 | 262 | 271.72 | +0.08 % | +0.59 | +1.11 | 14214 | 4.19 | 1252 |
+| 15 | ss_cold | 0 | 262 | 271.34 | -0.06 % | +1.79 | +2.61 | 16656 | 4.74 | 1398 |
+| 20 | ss_cold | 0 | 262 | 272.35 | +0.31 % | +2.75 | +5.11 | 7117 | 2.57 | 799 |
+
+Every shift is late, so a longer step slows the simulated clock path and the latches alike. The
+slicer outputs move about twice as far as the clock, and their rising crossings most (at 20 ps and
+tt, 5.1 to 8.0 ps rising against 2.9 to 4.8 ps falling). We take it that the latches'
+regeneration, the fastest edge in the lane, suffers most from a coarse step. At 10 ps the shift is
+nearly a constant offset (every `ckd` crossing within 0.15 ps of the mean at tt). At 15 ps it wanders from crossing to
+crossing, between 0.1 and 3.4 ps for the latches at tt.
+
+The 20 ps cap fails. Its decisions come up to 7.95 ps late at tt and 5.11 ps at ss_cold, though the
+clock alone (3.5 ps) and the eye would pass. The 15 ps cap meets the rule at both corners, with the
+decisions within 3.35 ps and the eye within 0.07 %. It saves nothing, however. It takes 17 % more
+time points than 10 ps and as many CPU seconds or more (4.63 against 4.55 a bit at tt, 4.74 against
+4.19 at ss_cold). At 15 ps every one of the photocurrent's 2344 PWL corners fell on a time point, and the
+run took 2347 steps shorter than 2 ps. At 10 ps 1349 corners fell on a time point, at 20 ps 5, and
+neither run took more than 9 such steps. We have not found out why ngspice treats the caps so
+differently. We keep the 10 ps cap. It holds the decisions within 1.4 ps and the eye within 0.1 %
+of the reference, and a larger cap that met the rule would have to avoid the photocurrent's
+breakpoints to cost less.
+
+None of the caps brings this lane to 2 CPU seconds a bit. The TIA here is Magic's netlist with
+every finger a device, not the merged one of the attempts above, and the 20 ps cap, which failed,
+gave 2.6 to 2.9.
+
+The runs were made on the lane with the kit's sg13g2_dfrbp_1 flops in the demuxes, and the retime
+and demux flops are being replaced by a flop of our own. The flops load `ckd`, `ckdb` and the slicer
+outputs but drive none of the compared nets, and the step's error comes from the analog and clock
+edges, which the new flop keeps, so the choice of cap carries over. A pair of runs at 5 and
+10 ps with `tools/stepcompare.py` will confirm it on the new lane.
+
+### Runs of the step comparison
+
+Every row is one lane bench, `signoff sim signoff/quelor.toml lane --corner CORNER --out
+build/sim-step-CORNER-CAP -D lane_case="--codes CODES --time-step CAPe-12"`, on commit b3f39dc with
+a `--time-step` option added to `benches/lane.py` and two more saved vectors (`xlane.qd0`,
+`xlane.qd1`), working tree on 2026-12-21. The TIA was extracted by signoff from its layout and the
+other blocks were schematics, with the breakpoint-free bench clocks. The codes were held at tt on
+dac=62, pi=10, trim0=33, trim1=33 and at ss_cold on dac=69, pi=63, trim0=37, trim1=37. The table
+comes from `python3 tools/stepcompare.py build/sim-step-CORNER-5 build/sim-step-CORNER-10 ...`.
+Points are the rows that ngspice wrote, one a time point. CPU seconds are the bench's own `cpu_s`
+and `cpu_s_per_bit`. Three lanes ran side by side with other benches on the eight cores, so they
+vary by several percent with the load. The figures belong to this commit and are not comparable
+with the tables above, which came from an earlier lane.
