@@ -7,6 +7,7 @@ timing bench: retime, 1:2 demux and div2 at 1 GHz, with the slicers' latest outp
 
 vsupclk vddclk 0 {vdd}
 vsupdig vdddig 0 {vdd}
+vsupdut vdddut 0 {vdd}
 
 * bench clock, 1 GHz with 80 ps edges through 50 Ohm
 vck ck_src 0 pulse({vdd} 0 0.46n 80p 80p 420p 1n)
@@ -19,9 +20,10 @@ xclk ck_in ck ckb vddclk 0 clkbuf
 * D0 and D1 slicer clock inputs, about 15 fF each
 cslck ck 0 15f
 cslckb ckb 0 15f
-* clock routes, 250 um (ck) and 150 um (ckb) of Metal2 at 0.2 fF/um
-cwck ck 0 50f
-cwckb ckb 0 30f
+* clock routes, 250 um of Metal2 each at 0.2 fF/um, less the 8 fF or so that the four flops under
+* test below put on each clock
+cwck ck 0 42f
+cwckb ckb 0 42f
 
 * slicer outputs
 * Every slicer is taken to settle q 400 ps after its clock edge, later than its own budget of
@@ -75,30 +77,190 @@ crx5 rx5 0 45f
 crx6 rx6 0 45f
 crx7 rx7 0 45f
 
+* flops under test
+* Each flop on ck and ckb takes its d through 1 kOhm and 10 fF, as a slicer output reaches the
+* retime flop. Its next stage is a flop whose master is held open, the heavier load of the two
+* states. The setup pair makes one transition towards the tested edge, the hold pair makes one
+* well ahead of it and returns after it. td places each transition for a probe run.
+vsetr setr_src 0 pwl(0 0 1.0n 0 1.06n {vdd}) td=0
+vsetf setf_src 0 pwl(0 {vdd} 1.0n {vdd} 1.06n 0) td=0
+vholr holr_src 0 pwl(0 0 1.0n 0 1.06n {vdd} 1.5n {vdd} 1.56n 0) td=0.45n
+vholf holf_src 0 pwl(0 {vdd} 1.0n {vdd} 1.06n 0 1.5n 0 1.56n {vdd}) td=0.45n
+rsetr setr_src dsetr 1k
+rsetf setf_src dsetf 1k
+rholr holr_src dholr 1k
+rholf holf_src dholf 1k
+cdsetr dsetr 0 10f
+cdsetf dsetf 0 10f
+cdholr dholr 0 10f
+cdholf dholf 0 10f
+xsetr dsetr ck ckb qsetr qsetr_b vdddut 0 dff
+xsetf dsetf ck ckb qsetf qsetf_b vdddut 0 dff
+xholr dholr ck ckb qholr qholr_b vdddut 0 dff
+xholf dholf ck ckb qholf qholf_b vdddut 0 dff
+xnsetr qsetr 0 vdddut nsetr nsetr_b vdddut 0 dff
+xnsetf qsetf 0 vdddut nsetf nsetf_b vdddut 0 dff
+xnholr qholr 0 vdddut nholr nholr_b vdddut 0 dff
+xnholf qholf 0 vdddut nholf nholf_b vdddut 0 dff
+* wire to the next stage, 30 um of Metal2
+cqsetr qsetr 0 6f
+cqsetf qsetf 0 6f
+cqholr qholr 0 6f
+cqholf qholf 0 6f
+
 .control
 set num_threads=1
-let missing = 0
+save ck ckb clk500 vdddig vsupdig#branch rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 qd0 qd1 qe0 qe1
+save xdm0.load0 xdm0.load1 xdm1.load0 xdm1.load1 xdm2.load0 xdm2.load1 xdm3.load0 xdm3.load1
+save xdm1.half xdm3.half xdm0.retimed xdm1.retimed xdm2.retimed xdm3.retimed xdiv.state_b
+save dsetr dsetf dholr dholf qsetr qsetf qholr qholf
 
-* first ck edge at the cells
-tran 10p 1.2n
-let vh = v(vdddig)[0] / 2
-let tfirst = -1
-meas tran tfirst when v(ck)=$&vh rise=1 > /dev/null
+* figures kept across runs
+* These vectors live in the constants plot, which every later run can read. They are updated
+* element by element, because a plain let would make a new vector in the run's own plot.
+let missing = 0
+let supply = 0
+let vh = 0
+let tfirst = 0
+let tedge = 0
+let tcq = vector(4)
+let failing = vector(4)
+let passing = vector(4)
+let best = vector(4)
+let dff_setup = 0
+let dff_hold = 0
+let dff_clk_to_q = 0
+
+* first run: ck edges and clock-to-q with ample setup and hold
+tran 10p 2.4n
+let supply[0] = v(vdddig)[0]
+let vh[0] = supply / 2
+let tx = -1
+meas tran tx when v(ck)=$&vh rise=1 > /dev/null
+let tfirst[0] = tx
+let tx = -1
+meas tran tx when v(ck)=$&vh rise=2 > /dev/null
+let tedge[0] = tx
 if tfirst < 0
-  let missing = missing + 1
+  let missing[0] = missing + 1
 end
+if tedge < 0
+  let missing[0] = missing + 1
+end
+let tfrom = tedge - 100e-12
+let tlate = tedge + 450e-12
+
+* The flops under test are probed on the second ck edge, tedge. Index 0 and 1 are the setup pair
+* (d rises, d falls), 2 and 3 the hold pair.
+set flops = ( setr setf holr holf )
+set finals = ( 1 0 1 0 )
+let i = 0
+foreach flop $flops
+  let tq = -1
+  let tdata = -1
+  meas tran tq when v(q$flop)=$&vh cross=1 from=$&tfrom > /dev/null
+  if i < 2
+    meas tran tdata when v(d$flop)=$&vh cross=1 > /dev/null
+    let passing[i] = tedge - 1.03e-9
+    let failing[i] = -100e-12
+    let best[i] = tedge - tdata
+  else
+    meas tran tdata when v(d$flop)=$&vh cross=2 > /dev/null
+    let passing[i] = 1.98e-9 - tedge
+    let failing[i] = -250e-12
+    let best[i] = tdata - tedge
+  end
+  if tq < 0
+    let missing[0] = missing + 1
+  end
+  if tdata < 0
+    let missing[0] = missing + 1
+  end
+  let tcq[i] = tq - tedge
+  let i = i + 1
+end
+
+* setup and hold by bisection
+* A probe passes when q is past vdd/2 towards its new level 10 % later than the clock-to-q with
+* ample margin, and stays there until tlate. The setup search moves the d transition towards
+* the edge, the hold search moves the return of d back towards it. best keeps the d crossing of
+* the last pass.
+repeat 8
+  let i = 0
+  foreach flop $flops
+    let probe = (failing[i] + passing[i]) / 2
+    if i < 2
+      let delay = tedge - probe - 1.03e-9
+    else
+      let delay = tedge + probe - 1.53e-9
+    end
+    alter v$flop td = $&delay
+    let i = i + 1
+  end
+  tran 10p 2.4n
+  let tlate = tedge + 450e-12
+  let i = 0
+  foreach flop $flops
+    let k = i + 1
+    set final = $finals[$&k]
+    let probe = (failing[i] + passing[i]) / 2
+    let tcheck = tedge + 1.1 * tcq[i]
+    let tdata = -1
+    let qcheck = -10
+    let qlow = -10
+    let qhigh = -10
+    meas tran qcheck find v(q$flop) at=$&tcheck > /dev/null
+    meas tran qlow min v(q$flop) from=$&tcheck to=$&tlate > /dev/null
+    meas tran qhigh max v(q$flop) from=$&tcheck to=$&tlate > /dev/null
+    if i < 2
+      meas tran tdata when v(d$flop)=$&vh cross=1 > /dev/null
+    else
+      meas tran tdata when v(d$flop)=$&vh cross=2 > /dev/null
+    end
+    if tdata < 0
+      let missing[0] = missing + 1
+    end
+    if qlow < -5
+      let missing[0] = missing + 1
+    end
+    let pass = 1
+    if (qcheck > vh) ne $final
+      let pass = 0
+    end
+    if $final
+      if qlow < vh
+        let pass = 0
+      end
+    else
+      if qhigh > vh
+        let pass = 0
+      end
+    end
+    if pass
+      let passing[i] = probe
+      if i < 2
+        let best[i] = tedge - tdata
+      else
+        let best[i] = tdata - tedge
+      end
+    else
+      let failing[i] = probe
+    end
+    let i = i + 1
+  end
+end
+let dff_setup[0] = max(best[0], best[1])
+let dff_hold[0] = max(best[2], best[3])
+let dff_clk_to_q[0] = vecmax(tcq)
+
+* slicer streams from the first ck edge
 alter vsd0 td = $&tfirst
 alter vsd1 td = $&tfirst
 alter vse0 td = $&tfirst
 alter vse1 td = $&tfirst
 
 * main run
-save ck ckb clk500 vdddig vsupdig#branch rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 qd0 qd1 qe0 qe1
-save xdm0.load0 xdm0.load1 xdm1.load0 xdm1.load1 xdm2.load0 xdm2.load1 xdm3.load0 xdm3.load1
-save xdm1.half_b xdm3.half_b xdm0.retimed xdm1.retimed xdm2.retimed xdm3.retimed xdiv.state_b
 tran 50p 18n
-let supply = v(vdddig)[0]
-let vh = supply / 2
 let period = 1e-9
 let tref = -1
 meas tran tref when v(ck)=$&vh rise=1 > /dev/null
@@ -108,25 +270,13 @@ end
 let tstart = 3.5e-9
 let tend = 16.8e-9
 
-* sg13g2_dfrbp_1 setup and hold
-* Setup is the Liberty value at the table's smallest slews, worse of rise and fall, from the
-* corner nearest in supply: slow_1p08V_125C for ss and ss_cold, typ_1p20V_25C for tt and
-* fast_1p32V_m40C for ff. Hold is taken as zero, above what the tables give for clock edges
-* under 130 ps.
-let thold = 0
-if supply < 1.17
-  let tsu = 188e-12
-else
-  if supply > 1.23
-    let tsu = 73e-12
-  else
-    let tsu = 115e-12
-  end
-end
+* setup and hold of the flops under test
+let tsu = dff_setup
+let thold = dff_hold
 
 * flop inputs and their clocks
 * groups: 1 output register, 2 retime, 3 shift, 4 enable, 5 div2
-set nodes = ( xdm0.load0 xdm0.load1 xdm1.load0 xdm1.load1 xdm2.load0 xdm2.load1 xdm3.load0 xdm3.load1 qd0 qe0 qd1 qe1 xdm1.half_b xdm3.half_b xdm0.retimed xdm1.retimed xdm2.retimed xdm3.retimed clk500 xdiv.state_b )
+set nodes = ( xdm0.load0 xdm0.load1 xdm1.load0 xdm1.load1 xdm2.load0 xdm2.load1 xdm3.load0 xdm3.load1 qd0 qe0 qd1 qe1 xdm1.half xdm3.half xdm0.retimed xdm1.retimed xdm2.retimed xdm3.retimed clk500 xdiv.state_b )
 set clocks = ( ck ck ck ck ck ck ck ck ck ck ckb ckb ck ck ck ck ck ck ck ck )
 set groups = ( 1 1 1 1 1 1 1 1 2 2 2 2 2 2 3 3 3 3 4 5 )
 
@@ -243,7 +393,7 @@ let bit_errors = 0
 let bits_checked = 0
 let high = v(clk500) gt vh
 let n = length(high)
-let count = floor(mean(abs(high[1,n-1] - high[0,n-2])) * (n - 1) / 2 + 0.5)
+let count = floor(mean(high[1,n-1] gt high[0,n-2]) * (n - 1) + 0.5)
 let k = 1
 while k <= count
   let tword = -1
@@ -305,6 +455,9 @@ else
   let capture_ps = worst_capture * 1e12
   let capture_hold_ps = worst_capture_hold * 1e12
   let demux_current_ua = -idig * 1e6
+  let dff_clk_to_q_ps = dff_clk_to_q * 1e12
+  let dff_setup_ps = dff_setup * 1e12
+  let dff_hold_ps = dff_hold * 1e12
   echo "setup_ps = $&setup_ps"
   echo "retime_setup_ps = $&retime_setup_ps"
   echo "shift_setup_ps = $&shift_setup_ps"
@@ -316,6 +469,9 @@ else
   echo "bit_errors = $&bit_errors"
   echo "bits_checked = $&bits_checked"
   echo "demux_current_ua = $&demux_current_ua"
+  echo "dff_clk_to_q_ps = $&dff_clk_to_q_ps"
+  echo "dff_setup_ps = $&dff_setup_ps"
+  echo "dff_hold_ps = $&dff_hold_ps"
 end
 
 * CPU seconds from /proc, because ngspice's rusage gives only elapsed time

@@ -30,12 +30,12 @@ XMk3bn z1 z2 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 m=1 as=0.765p ad=0.765p p
 XMk3bp z1 z2 vdd vdd sg13_lv_pmos w=3.375u l=0.13u ng=1 m=1 as=1.148p ad=1.148p ps=7.43u pd=7.43u $ as XMk3ap
 
 * drivers
-* The ck driver is a third stronger than the ckb driver. The data clock carries about 30 fF more on
-* ck than on ckb, the edge clock the same on both, and this ratio splits the skew between them.
-XMa4n ck z1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 70 fF in 40 ps, 20 to 80 %
+* The two drivers are equal, because every demux flop loads ck and ckb alike and the edge clock
+* carries dummy loads up to the data clock's. Both outputs see about 120 fF.
+XMa4n ck z1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 120 fF in 48 to 66 ps at tt, 20 to 80 %
 XMa4p ck z1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ with XMa4n
-XMb4n ckb z2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 m=1 as=1.59p ad=1.14p ps=11.12u pd=7.52u $ 3/4 of XMa4n
-XMb4p ckb z2 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 m=1 as=2.385p ad=1.71p ps=15.62u pd=10.52u $ 3/4 of XMa4p
+XMb4n ckb z2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ as XMa4n
+XMb4p ckb z2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ as XMa4p
 XMk4an ckb ck vss vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ pulls the later output along
 XMk4ap ckb ck vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 m=1 as=1.53p ad=0.855p ps=10.36u pd=5.26u $ with XMk4an
 XMk4bn ck ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ as XMk4an

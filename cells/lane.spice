@@ -29,20 +29,21 @@ xc2cd pidp pidn ckd_in ib_ckd vddc vssc c2c
 xc2ce piep pien cke_in ib_cke vddc vssc c2c
 xbufd ckd_in ckd ckdb vddc vssc clkbuf
 xbufe cke_in cke ckeb vddc vssc clkbuf
-* clock wires at 0.2 fF/um of Metal2: ck 150 um to D0, four demuxes and div2, the others 100 um
+* clock wires at 0.2 fF/um of Metal2: ck and ckb 150 um to D0 or D1, the four demuxes and div2,
+* the edge clocks 100 um
 cckd ckd vssc 30f
-cckdb ckdb vssc 20f
+cckdb ckdb vssc 30f
 ccke cke vssc 20f
 cckeb ckeb vssc 20f
 
 * dummy loads on the edge clock
 * cke and ckeb carry cap_cmim up to the loads of ckd and ckdb, so that both buffers have the same
 * delay. Bare, the edge buffer ran 6 to 33 ps ahead of the data buffer and the edge samples left the
-* quarter period after the data samples that the model and the CDR assume. Each flop clock pin
-* counts as its Liberty capacitance, 2.8 fF. A subcircuit multiplier on the kit's flop is refused by
-* ngspice as signoff netlists it, and 23 real flops would slow the lane transient.
-xdummy_cke cke vssc cap_cmim w=7.86u l=7.86u    $ 93 fF, 21 clock pins of the demuxes and div2 and 34 fF of wire
-xdummy_ckeb ckeb vssc cap_cmim w=3.42u l=3.42u  $ 18 fF, the two ckb pins of the demux_f and 12 fF of wire
+* quarter period after the data samples that the model and the CDR assume. Each capacitor is the
+* one that gave the same buffer delay as the data clock at tt, measured with the demux cells, div2
+* and the slicers in place (doc/notes/retime-flop.md).
+xdummy_cke cke vssc cap_cmim w=7.5u l=7.5u    $ 84 fF, the demuxes and div2 on ckd and 10 fF of extra wire
+xdummy_ckeb ckeb vssc cap_cmim w=7.3u l=7.3u  $ 80 fF, the demuxes on ckdb and 10 fF of extra wire
 
 * slicers; the edge slicers hold their trim at mid-code
 xd0 sp sn ckd td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 qd0 qd0b vddc vssc slicer

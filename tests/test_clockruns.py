@@ -137,9 +137,16 @@ def test_first_round_must_bracket_the_flip(early):
         clockruns.narrow([0.0, 10.0, 20.0, 30.0], early, 0.0, 30.0, True)
 
 
-def test_a_second_flip_fails():
+def test_a_second_flip_fails_in_the_first_round():
     with pytest.raises(BenchError):
-        clockruns.narrow([10.0, 20.0, 30.0, 40.0], [True, False, True, False], 0.0, 50.0, False)
+        clockruns.narrow([10.0, 20.0, 30.0, 40.0], [True, False, True, False], 0.0, 50.0, True)
+
+
+def test_a_later_round_takes_a_second_flip_by_the_count_of_early_probes():
+    offsets = [10.0, 20.0, 30.0, 40.0]
+    assert clockruns.narrow(offsets, [True, False, True, False], 0.0, 50.0, False) == (20.0, 30.0)
+    assert clockruns.narrow(offsets, [False, True, False, False], 0.0, 50.0, False) == (10.0, 20.0)
+    assert clockruns.narrow(offsets, [True, True, False, True], 0.0, 50.0, False) == (30.0, 40.0)
 
 
 def fake_slicers(flips, lag=25 * PS):

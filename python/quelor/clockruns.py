@@ -41,7 +41,6 @@ ROUNDS = 3
 APERTURE = (-40e-12, 160e-12)
 EARLIEST = 1e-9
 READ_AFTER = 950e-12
-RESET_RELEASE = 500e-12
 # D0 decides on the rising edge of the data clock, D1 on the falling one
 SLICERS = ("d0", "d1")
 
@@ -89,15 +88,16 @@ def clock_path(loads):
     ]) + "\n"
 
 
-# Lane loads on the data clock beyond D0 and D1 and their retime flops: 20 flop clock pins at
-# 2.8 fF, 24 fF of demux wire and 30 fF of clock wire on ck, one flop, 12 fF and 20 fF on ckb.
-# The sweep adds about 16 fF for each slicer.
-CKD_REST = "110f"
-CKDB_REST = "35f"
+# Lane loads on the data clock: the demuxes and div2 load ck like 74 fF and ckb like 70 fF with
+# their own wire (doc/notes/retime-flop.md), the lane's clock wire is 30 fF a side, and each
+# slicer about 16 fF. The decision runs hold D0, D1 and their first flops, which load each clock
+# like about 2 fF.
+CKD_REST = "100f"
+CKDB_REST = "96f"
 LANE_LOADS = "\n".join([
     "* D0, D1, four demuxes, div2 and the clock wires of the lane",
-    "cckd ckd vssc 126f",
-    "cckdb ckdb vssc 53f",
+    "cckd ckd vssc 120f",
+    "cckdb ckdb vssc 116f",
 ])
 
 
@@ -205,12 +205,12 @@ def check_symmetry(runner, interpolator):
 
 # decision runs
 def decision_loads():
-    """D0 and D1 with the retime flop each drives, the rest of the lane's clock loads as capacitors."""
+    """D0 and D1 with the first flop each drives, the rest of the lane's clock loads as capacitors."""
     return "\n".join([
         "xd0 d0p d0n ckd vssc vssc vssc vssc vssc vddc qd0 qd0b vddc vssc slicer",
         "xd1 d1p d1n ckdb vssc vssc vssc vssc vssc vddc qd1 qd1b vddc vssc slicer",
-        "xretime0 r0 r0b ckd qd0 reset_b vddc vssc sg13g2_dfrbp_1",
-        "xretime1 r1 r1b ckdb qd1 reset_b vddc vssc sg13g2_dfrbp_1",
+        "xretime0 qd0 ckd ckdb r0 r0b vddc vssc dff",
+        "xretime1 qd1 ckdb ckd r1 r1b vddc vssc dff",
         "cqd0 qd0 vssc 10f",
         "cqd1 qd1 vssc 10f",
         "cckd_rest ckd vssc " + CKD_REST,
@@ -262,11 +262,14 @@ def outcomes(decisions, count):
 def narrow(offsets, early, low, high, first):
     """Bracket of the flip after one round: the last early and the first late offset.
 
-    Early probes must all come before late ones. The first round probes the ends of its bracket
-    too, so there it must see both an early and a late probe.
+    Early probes must all come before late ones in the first round, which probes the ends of its
+    bracket too and so must see both an early and a late probe. In the later rounds the probes lie
+    a few picoseconds apart, and at ss_cold a slicer's decision there can depend on the decision
+    before it. A late probe between early ones is then taken by the count of early probes, as if
+    the early ones had all come first.
     """
     early = list(early)
-    if any(later and not earlier for earlier, later in zip(early, early[1:])):
+    if first and any(later and not earlier for earlier, later in zip(early, early[1:])):
         raise BenchError("the decision flips more than once across the probes: " +
                          " ".join("E" if flag else "L" for flag in early))
     count = sum(early)
@@ -335,9 +338,7 @@ class DecisionDeck:
                 sources.append(step_source(f"{slicer}{side}", f"{slicer}{side}", common, times))
         block = static_codes(runner, self.code) + "\n".join(sources) + "\n" + clock_path(decision_loads())
         # With their clock at mid-level the flops' latches sent the operating point through source
-        # stepping, which took longer than the transient. The flops are held in reset until
-        # RESET_RELEASE and cml2cmos starts low instead.
-        block += f"vreset reset_b 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + PIN_EDGE:.3e} {runner.vdd})\n"
+        # stepping, which took longer than the transient, so cml2cmos starts low.
         return block + ".nodeset v(ckd_in)=0\n"
 
     def operating_point(self):
@@ -357,7 +358,7 @@ class DecisionDeck:
             words = line.split()
             if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
                 values.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
-        if len(values) < 100:
+        if len(values) < 50:
             raise BenchError(f"{listing.name} holds {len(values)} node voltages")
         return "\n".join(values) + "\n"
 

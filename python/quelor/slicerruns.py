@@ -125,15 +125,15 @@ def slicer_block(runner):
         "rck ck_src ck_in 50",
         "xclk ck_in ck ckb vddc vssc clkbuf",
         "* the rest of the lane load on ck (the other demux flops, div2, wire) and on ckb (slicer D1, flops, wire)",
-        "cck ck vssc 50f",
-        "cckb ckb vssc 41f",
+        "cck ck vssc 102f",
+        "cckb ckb vssc 114f",
         "xrp sp_src sp vssa rppd w=3u l=5.69u b=0",
         "xrn sn_src sn vssa rppd w=3u l=5.69u b=0",
         "csp sp vssa 62f",
         "csn sn vssa 62f",
         "xdut sp sn ck t0 t1 t2 t3 t4 t5 q qb vddc vssc slicer",
         "* q drives the retime flop of demux_r and its 10 fF of wire, and nothing else of the cell",
-        "xretime retimed retimed_b ck q vddc vddc vssc sg13g2_dfrbp_1",
+        "xretime q ck ckb retimed retimed_b vddc vssc dff",
         "cq q vssc 10f",
     ]) + "\n"
 

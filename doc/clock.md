@@ -66,11 +66,10 @@ nanoseconds (doc/notes/c2c-self-bias-drift.md).
 
 `clkbuf` splits `in` into a true path of four inverters and a complement path of a pass gate and
 three inverters. Cross-coupled inverters tie the two paths at both inner levels and at the
-outputs, so the edges of `ck` and `ckb` line up. The `ck` driver is a third stronger than the `ckb`
-driver, because the data buffer was sized with about 30 fF more on `ck` than on `ckb`. The lane
-now has about 73 fF more on `ck`, and the edge buffer carries dummy loads that match the data
-buffer's, so both buffers see the same unequal load and the ck to ckb skew grew to 9 ps at ss_cold
-(pi bench).
+outputs, so the edges of `ck` and `ckb` line up. The two drivers are equal, because every flop of
+the demuxes takes both `ck` and `ckb` (`cells/dff.spice`), so the data clock carries about 120 fF on
+`ck` and 116 fF on `ckb`. The edge buffer carries cap_cmim dummy loads up to the data buffer's, and
+the two buffers' edges agree within 4 ps at the four corners (`doc/notes/retime-flop.md`).
 
 | cell | port | meaning |
 |---|---|---|
@@ -84,31 +83,29 @@ The bench loads the buffers with the capacitors below.
 
 | net | load | estimate |
 |---|---|---|
-| data ck | 126 fF | slicer D0, 21 flop clock pins of the four demuxes and div2 at 2.8 fF, 24 fF of wire inside the demuxes, 150 um of Metal2 at 0.2 fF/um |
-| data ckb | 53 fF | slicer D1, the ckb pins of the two demux_f, 12 fF of wire inside them, 100 um of Metal2 |
-| edge ck | 126 fF | slicer E0, 100 um of Metal2 and a 93 fF cap_cmim (21 flop clock pins and 34 fF of wire) |
-| edge ckb | 53 fF | slicer E1, 100 um of Metal2 and an 18 fF cap_cmim (two flop clock pins and 12 fF of wire) |
+| data ck, edge ck | 120 fF | slicer, the clock pins of the four demuxes and div2 with their wire, 150 um of Metal2 at 0.2 fF/um |
+| data ckb, edge ckb | 116 fF | slicer, the clock pins of the four demuxes with their wire, 150 um of Metal2 |
 
-In the lane the edge buffer gets the data buffer's load from a dummy cap_cmim on each output, sized
-for the flop clock pins at their Liberty capacitance and the extra wire of the data clock. With equal
+In the lane the edge buffer gets the data buffer's load from a dummy cap_cmim on each output (84 fF
+on cke, 80 fF on ckeb), sized by a scratch deck of both buffers wired as in the lane. With equal
 loads both buffers have the same delay, so the edge slicers decide a quarter period after the data
-slicers as the model assumes (doc/notes/edge-clock-load.md).
+slicers as the model assumes (doc/notes/edge-clock-load.md, doc/notes/retime-flop.md).
 
 ## Bench
 
-`benches/pi.sp` builds both paths on one pair of bench clocks and steps the data interpolator
-through codes 0 to 63, with the edge interpolator 16 codes ahead. Every code gets its own 2.2 ns
-transient. The clocks start at mid-level with a shortened first half period, so that the input
-filters and the coupling capacitors begin near their steady state
+`benches/pi.py --rate 2` writes one deck that builds both paths on one pair of bench clocks and
+steps the data interpolator through codes 0 to 63, with the edge interpolator 16 codes ahead. Every
+code gets its own 2.2 ns transient. The clocks start at mid-level with a shortened first half
+period, so that the input filters and the coupling capacitors begin near their steady state
 (doc/notes/pi-bench-settling.md). For each code the deck writes a line to `pi_phase.txt` in the run
 folder with the pins it set, the last rising and falling crossings of `ck` at vdd/2, the last
 rising crossing of `ckb` and the last rising crossing of the I input.
 
-`benches/pi_post.py` reads that file with `quelor.pimeas`, which rejects a missing or garbled file
-and pins that differ from `picode`. A code's phase is its `ck` crossing after the I crossing,
-modulo 1 ns. The phases are unwrapped along the steps, so the step from 63 to 0 is one step
-forward, and INL is taken against the end-point line through code 0 and its repeat one period
-later. The post prints the worse interpolator's figures:
+The script then reads that file with `quelor.pimeas`, which rejects a missing or garbled file and
+pins that differ from `picode`. A code's phase is its `ck` crossing after the I crossing, modulo
+1 ns. The phases are unwrapped along the steps, so the step from 63 to 0 is one step forward, and
+INL is taken against the end-point line through code 0 and its repeat one period later. It prints
+the worse interpolator's figures:
 
 | figure | meaning | bound |
 |---|---|---|
@@ -120,31 +117,13 @@ later. The post prints the worse interpolator's figures:
 | pi.delay_code0_ps | I to data `ck` at code 0 | |
 
 The deck also prints `pi_ma`, `c2c_ma` and `clkbuf_ma`, the supply currents of both interpolators,
-both converters and both buffers at code 0. A run takes about 4.5 minutes of one CPU at tt and 5 at
-ff.
-
-For a hand run, we put the deck behind a short wrapper in a scratch folder two levels below the
-repository (such as `build/pi-hand`). The folder holds the kit's .spiceinit, with PDK=ihp-sg13g2
-set, a copy of the corner's header that `signoff sim` wrote into one of its run folders, and a copy
-of the kit's standard-cell netlist (`ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` under
-`PDK_ROOT`):
-
-```
-* pi bench by hand, tt
-.include header_tt.sp
-.include sg13g2_stdcell.spice
-.include ../../cells/pi.spice
-.include ../../cells/c2c.spice
-.include ../../cells/clkbuf.spice
-.include ../../benches/pi.sp
-```
-
-The result is read in the same folder with `SIGNOFF_DIR=. python3 ../../benches/pi_post.py`.
+both converters and both buffers at code 0. A run takes about 3 minutes of one CPU at each corner.
+The same script with `--rate 3.2` runs the variant's 128-code interpolator (`doc/pi32.md`).
 
 ## Results
 
 Schematic, both interpolators through all 64 codes, with the clock loads of 72 fF on ck and 41 fF
-on ckb that the bench had before the edge dummy loads (the runs with today's 126 and 53 fF are in
+on ckb that the bench had before the edge dummy loads (the runs with the later loads are in
 `doc/notes/edge-clock-load.md` and the README):
 
 | corner | INL (deg) | reversals | steps (ps) | ck duty (%) | skew (ps) | I to ck at code 0 (ps) | pi (mA) | c2c (mA) | clkbuf (mA) |
@@ -199,7 +178,9 @@ The instant of a code is its cml2cmos crossing from the sweep plus the delay fro
 the flip. We measure from cml2cmos rather than from ck because the buffer's loads barely move its
 input, while the sweep carries capacitors where the decision runs carry real slicers. A failed run,
 a crossing or decision that is missing, a flip outside the first bracket or a decision that flips
-twice raises `BenchError`.
+twice in the first run raises `BenchError`. In the later runs the probes lie a few picoseconds
+apart, and at ss_cold a slicer's decision there can depend on the one before it, so a late probe
+between early ones is taken by the count of early probes.
 
 The figures are printed as `name = number` lines:
 

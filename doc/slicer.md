@@ -47,7 +47,7 @@ and about 10 fF of wire.
 ## Bench
 
 The slicer bench (`benches/slicer.py`, signoff bench `slicer`) runs one slicer with the load that
-q has in the lane, the retime flop of demux_r (sg13g2_dfrbp_1) and 10 fF of wire. The clock is a
+q has in the lane, the first flop of demux_r (`cells/dff.spice`) and 10 fF of wire. The clock is a
 1 GHz source with 80 ps edges through 50 Ohm into the clock buffer, and ck and ckb carry the rest
 of their lane load as capacitors. Each input comes through one rppd of the postamplifier's load
 geometry (520 Ohm) with 62 fF, from a source at the postamplifier's output common mode, which an
