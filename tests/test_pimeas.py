@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 import pytest
 
 from quelor import picode, pimeas
@@ -140,3 +142,127 @@ def test_garbled_file(tmp_path, how):
     path.write_text(garble(path.read_text(), how))
     with pytest.raises(PhaseFileError):
         pimeas.read_phase_file(path)
+
+
+# 3.2 Gb/s: 128 codes over 1.25 ns, and the eight decision instants
+
+PERIOD_3G2 = 1250.0
+
+
+def rows_of(phase_ps, reference_ps=2347.5):
+    return {code: {"rise": reference_ps + value, "ref": reference_ps} for code, value in enumerate(phase_ps)}
+
+
+def test_128_codes_over_the_period():
+    phase = [(1200.0 + code * PERIOD_3G2 / 128) % PERIOD_3G2 for code in range(128)]
+    values = pimeas.step_figures({"data": rows_of(phase), "dataq": rows_of(phase)}, PERIOD_3G2)
+    assert values["reversals"] == 0
+    assert values["inl_deg"] == pytest.approx(0, abs=1e-6)
+    assert values["min_step_ps"] == pytest.approx(9.765625, abs=1e-6)
+    assert values["max_step_ps"] == pytest.approx(9.765625, abs=1e-6)
+
+
+def test_128_code_inl_is_in_degrees_of_the_longer_period():
+    phase = [100.0 + code * PERIOD_3G2 / 128 + 5.0 * math.sin(2 * math.pi * code / 32) for code in range(128)]
+    # 5 ps of 1250 ps is 1.44 degrees
+    assert pimeas.inl_deg(phase, PERIOD_3G2) == pytest.approx(1.44, abs=1e-3)
+
+
+@pytest.mark.parametrize("worse", ["data", "dataq"])
+def test_the_worse_of_the_pair_wins(worse):
+    good = [100.0 + code * PERIOD_3G2 / 128 for code in range(128)]
+    bad = list(good)
+    bad[70], bad[71] = bad[71], bad[70]
+    table = {"data": rows_of(bad if worse == "data" else good), "dataq": rows_of(good if worse == "data" else bad)}
+    values = pimeas.step_figures(table, PERIOD_3G2)
+    assert values["reversals"] == 1
+    assert values["min_step_ps"] == pytest.approx(-9.765625, abs=1e-6)
+    assert values["max_step_ps"] == pytest.approx(2 * 9.765625, abs=1e-6)
+
+
+def grid(offset_ps=300.0):
+    return [offset_ps + index * PERIOD_3G2 / 8 for index in range(8)]
+
+
+def test_spacing_of_a_perfect_grid_is_zero_wherever_it_sits():
+    assert pimeas.spacing_error_ps(grid(), PERIOD_3G2) == pytest.approx(0, abs=1e-9)
+    # instants taken in different periods still sit on the grid
+    instants = grid(1100.0)
+    instants[5] -= PERIOD_3G2
+    instants[2] += 2 * PERIOD_3G2
+    assert pimeas.spacing_error_ps(instants, PERIOD_3G2) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", range(8))
+def test_one_late_instant(late):
+    instants = grid()
+    instants[late] += 16.0
+    # the grid's offset moves by 2 ps, so the late one is 14 ps off
+    assert pimeas.spacing_error_ps(instants, PERIOD_3G2) == pytest.approx(14.0, abs=1e-9)
+
+
+def test_the_largest_error_wins_in_either_order():
+    instants = grid()
+    instants[1] += 10.0
+    instants[6] -= 4.0
+    assert pimeas.spacing_error_ps(instants, PERIOD_3G2) == pytest.approx(10.0 - 0.75, abs=1e-9)
+    instants = grid()
+    instants[1] += 4.0
+    instants[6] -= 10.0
+    assert pimeas.spacing_error_ps(instants, PERIOD_3G2) == pytest.approx(10.0 - 0.75, abs=1e-9)
+
+
+def test_swapped_quadrature_instants_are_a_ui_off():
+    instants = grid()
+    instants[2], instants[4] = instants[4], instants[2]
+    assert pimeas.spacing_error_ps(instants, PERIOD_3G2) == pytest.approx(312.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("instants", [grid()[:7], grid() + [0.0], grid()[:7] + [math.nan], []])
+def test_spacing_needs_eight_numbers(instants):
+    with pytest.raises(PhaseFileError):
+        pimeas.spacing_error_ps(instants, PERIOD_3G2)
+
+
+def clock(rises, stop, step=1e-12):
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + 400e-12)] = 1.2
+    return t, v
+
+
+def test_one_rise_per_window():
+    t, v = clock([0.3e-9, 1.55e-9, 2.81e-9], 3.5e-9)
+    found = pimeas.last_rise_per_window(t, v, 0.6, [0.0, 1.0e-9, 2.2e-9, 3.5e-9], [1, 1, 1], 100e-12)
+    assert found == pytest.approx([0.3e-9, 1.55e-9, 2.81e-9], abs=1.1e-12)
+
+
+def test_a_held_code_gives_its_last_rise():
+    t, v = clock([0.3e-9, 1.3e-9, 2.3e-9, 3.31e-9], 4.0e-9)
+    found = pimeas.last_rise_per_window(t, v, 0.6, [0.0, 0.5e-9, 2.5e-9, 4.0e-9], [1, 2, 1], 100e-12)
+    assert found == pytest.approx([0.3e-9, 2.3e-9, 3.31e-9], abs=1.1e-12)
+
+
+@pytest.mark.parametrize("rises", [[0.3e-9, 2.81e-9], [0.3e-9, 1.55e-9, 2.0e-9, 2.81e-9], [0.3e-9, 1.05e-9, 2.81e-9]])
+def test_a_window_without_one_settled_rise_fails(rises):
+    t, v = clock(rises, 3.5e-9)
+    with pytest.raises(PhaseFileError):
+        pimeas.last_rise_per_window(t, v, 0.6, [0.0, 1.0e-9, 2.2e-9, 3.5e-9], [1, 1, 1], 100e-12)
+
+
+def test_window_counts_must_match():
+    t, v = clock([0.3e-9, 1.55e-9, 2.81e-9], 3.5e-9)
+    with pytest.raises(PhaseFileError):
+        pimeas.last_rise_per_window(t, v, 0.6, [0.0, 1.0e-9, 2.2e-9, 3.5e-9], [1, 1], 100e-12)
+
+
+def test_log_figures():
+    text = "Circuit\npi_ma = 2.4123\nc2c_ma = 0.51\nclkbuf_ma = 1.2e+00\n"
+    assert pimeas.log_figures(text, ["pi_ma", "clkbuf_ma"]) == {"pi_ma": 2.4123, "clkbuf_ma": 1.2}
+
+
+@pytest.mark.parametrize("text", ["c2c_ma = 0.5\n", "pi_ma = 1\npi_ma = 2\n", "pi_ma = x\n", "pi_ma = nan\n"])
+def test_log_figures_missing_or_garbled(text):
+    with pytest.raises(PhaseFileError):
+        pimeas.log_figures(text, ["pi_ma"])

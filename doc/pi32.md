@@ -1,0 +1,156 @@
+# pi32: the 3.2 Gb/s interpolator
+
+pi32 is the leaf cell of the quarter-rate lane that makes its sampling clocks. It is pi's
+current-steering mixer with twice the units: 32 unit currents are steered between an I pair and a
+Q pair, and each pair has a sign switch, so 128 codes cover the 800 MHz period in 9.77 ps steps
+(0.031 UI, the same fraction of a UI as pi's 64 codes at 2 Gb/s). The lane uses four of them, all
+on one code, and each drives cml2cmos and a clock buffer.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| ip, in | in | first input pair, full-swing bench phase |
+| qp, qn | in | second input pair, 90 degrees after the first |
+| s0 to s31 | in | unit selects, 1 steers the unit to the second pair |
+| si, sq | in | sign of the first and second pair, 1 inverts |
+| outp, outn | out | CML output, 0.4 V single-ended swing, to cml2cmos |
+| ib | in | bias line, 25 uA into the cell's own diode |
+| vdd, vss | supply | vddc in the lane |
+
+The subcircuit line is
+
+```
+.subckt pi32 ip in qp qn s0 s1 ... s31 si sq outp outn ib vdd vss
+```
+
+## Circuit
+
+Every input is divided to 0.4 of its swing and low-passed to about 250 ps (2.4 kOhm into 74 fF of
+cap_cmim and 30 fF of mixer gates) before the mixer. At 800 MHz adjacent inputs are 312 ps apart,
+and sharp edges would step from one to the other instead of blending. The time constant is pi's
+200 ps scaled by the period, so the filtered inputs have the same shape in fractions of a period as
+in pi. The mixer, the sign switches and the 400 Ohm loads are pi's, at the same 1.2 mA.
+
+The units are not equal. pi's 16 units were fitted so that the steps are even against the bench at
+all four corners, and each of them is split here into two units of half its current (29 to 47 uA),
+because the inputs have the same shape. The walk over the units is pi's (`quelor.picode.pins(code,
+32)`): each quadrant moves one unit a code from unit 0 up, and a sign changes only at the quadrant
+boundary where its own pair has just been emptied. Codes 0, 32, 64 and 96 sit on the I, Q, -I and
+-Q inputs.
+
+The four interpolators share two bias outputs of the bias block: data and data-Q share `ib_pid`,
+edge and edge-Q share `ib_pie`. Each cell's diode is half of pi's (25 uA), so the two diodes on one
+line form pi's gate line and every unit mirrors it at pi's current density. Each cell draws 1.2 mA
+in its units, 4.8 mA for the four, which is the variant's budget.
+
+A quadrature interpolator is the same cell with its inputs rotated by 90 degrees: the later phase
+on its first pair and the earlier one inverted on its second. With the bench phases at 0, 45, 90
+and 135 degrees:
+
+| interpolator | first pair | second pair | slicers on ck, ckb |
+|---|---|---|---|
+| data | 0 | 90 | D0, D2 |
+| data-Q | 90 | 180 (0 inverted) | D1, D3 |
+| edge | 45 | 135 | E0, E2 |
+| edge-Q | 135 | 225 (45 inverted) | E1, E3 |
+
+## Testbench
+
+`benches/pi.py` is the interpolator bench of both rates (`--rate 2` in signoff/quelor.toml,
+`--rate 3.2` in signoff/quelor32.toml). At 3.2 Gb/s the bench clocks are four 800 MHz phases with
+80 ps edges through 50 Ohm, and the bias comes from the bias block and its 50 uA reference. The
+clock loads are named once at the top of the script: 200 fF on every ck and 183 fF on every ckb
+(the data clock's demuxes, div2 and wire, and dummies up to that on the others), besides a slicer.
+At 2 Gb/s the script writes the deck that `benches/pi.sp` used to be, both 64-code interpolators
+with the edge code 16 ahead and an operating point for every code, and reads it with the same
+`pimeas` functions (doc/clock.md).
+
+The code sweep holds the data interpolator with cml2cmos and a clock buffer, and a copy of the
+quadrature interpolator's bias diode on its bias line. A first run at code 0 finds where the clock
+rises, and one transient then steps the code a little after each rising edge, so that the next
+edge has more than 900 ps to settle. The two codes after each quadrant boundary are held for six
+and three periods, because the first unit that enters an empty pair takes a few nanoseconds to pull
+its tail node down (doc/notes/pi32-sweep-tail-settling.md). A code's phase is its ck rising
+crossing of vdd/2 after the 0 degree input, and INL is taken as at 2 Gb/s, against the end-point
+line through code 0 and its repeat one period later.
+
+The spacing runs hold all four paths, each interpolator through cml2cmos and a clock buffer with
+the same loads, and the eight slicers (trim at mid-code) on their clock pins. The slicer inputs come
+from 0.29 V below vdd through 520 Ohm, as from the postamplifier's loads, with 10 mV between them.
+Eight codes (0, 16, ..., 112) each get their own operating point and a 3.7 ns transient, because
+a code stepped in from its neighbour has not settled a period later (doc/notes/pi32-bench-cost.md).
+The deck carries a 1 TOhm shunt on every node, as the lane does, without which the operating point
+fails at ss_cold. A slicer
+decides on the rising edge of its own clock pin, so its decision instant is taken as that pin's
+rising crossing of vdd/2. The StrongARM's aperture after that crossing is the same for the eight
+slicers and drops out of the spacing. The instants are taken in the order D0, E0, D1, E1, D2, E2, D3,
+E3, and each is compared with a grid of half a UI (156.25 ps) whose offset is the mean of the eight
+errors, so a delay common to all eight does not count.
+
+| figure | meaning | bound |
+|---|---|---|
+| pi.inl_deg | INL of the data interpolator, degrees of the 800 MHz period | at most 10 (row interpolator_inl) |
+| pi.reversals | steps that are not positive | 0 (row interpolator_monotonic) |
+| pi.min_step_ps, pi.max_step_ps | smallest and largest step | budget 5.5 to 15 ps |
+| pi.spacing_ps | largest error of the eight decision instants, worst of the eight codes | at most 16 (row sampling_spacing) |
+| pi.spacing_code | the code where it was found | |
+| pi.duty_min_pct, pi.duty_max_pct | ck duty cycle of the four paths at the eight codes | |
+| pi.skew_max_ps | ckb rising against ck falling | |
+| pi.delay_code0_ps | 0 degree input to data ck at code 0 | |
+| pi.pi_ma, pi.c2c_ma, pi.clkbuf_ma | supply currents of the four interpolators, converters and buffers at code 0 | |
+
+The measurements are in `python/quelor/pimeas.py` and tested in `tests/test_pimeas.py`. The planted
+fault `tests/faults/pi32_unit_steering_swapped.patch` exchanges the steering gates of unit 20, so
+the phase steps back wherever the walk reaches that unit.
+
+## Results
+
+Schematic, working tree on 2026-12-21, each corner run alone with
+`signoff sim signoff/quelor32.toml pi --corner CORNER --out build/sim-pi32-RUN`:
+
+| corner (run) | INL (deg) | reversals | steps (ps) | spacing (ps, code) | ck duty (%) | skew (ps) | 0 deg to ck at code 0 (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt (tt-d) | 2.46 | 0 | 6.9 to 14.1 | 4.6 (48) | 49.1 to 50.1 | 7.8 | 642 | 628 |
+| ss (ss-b) | 2.58 | 0 | 7.8 to 16.6 | 4.0 (32) | 48.6 to 49.8 | 10.9 | 817 | 620 |
+| ss_cold (ss_cold-b) | 3.19 | 0 | 6.9 to 17.4 | 7.4 (16) | 48.2 to 49.4 | 7.7 | 836 | 648 |
+| ff (ff-b) | 5.20 | 0 | 6.2 to 13.5 | 5.8 (48) | 49.5 to 50.6 | 3.6 | 515 | 615 |
+
+All three rows are met at the four corners. The largest step is a quadrant boundary step, which the
+one-period sweep reads up to 6 ps too large, so the 15 ps budget is exceeded by the bench figure at
+ss and ss_cold but not by the cell. From their own operating points, codes 31 to 32 and 127 to 0 step
+10.7 and 11.3 ps at ss_cold (doc/notes/pi32-sweep-tail-settling.md).
+
+The spacing error comes mostly from the complement clocks. At ss_cold, ckb rises up to 15 ps
+(code 16) before the place half a period after ck, so D2, E2, D3 and E3 sit early against D0, E0,
+D1 and E1, while at codes 64 to 96 they agree within 1 ps. The data and edge instants of one code
+agree within 0.9 ps at tt and ss_cold, because the edge paths are the data paths 45 degrees later.
+The last two rises of a pin differ by up to 1.4 ps from one period to the next, which is about the
+settling error of the figure.
+
+The supply currents of the four paths at code 0, with the clock loads, are:
+
+| corner | four pi32 (mA) | four cml2cmos (mA) | four clock buffers (mA) |
+|---|---|---|---|
+| tt | 5.53 | 1.66 | 3.22 |
+| ss | 5.01 | 1.39 | 2.97 |
+| ss_cold | 4.94 | 1.27 | 2.91 |
+| ff | 6.04 | 2.07 | 3.48 |
+
+The pi32 current includes the inputs' dividers (sixteen 4 kOhm resistors from vdd) besides the
+units. The buffers' current includes charging the clock loads and the slicers' clock pins.
+
+The planted fault at tt (the tree with the patch applied, same command, run `sim-pi32-fault-tt` in
+that copy) gives 4 reversals, one a quadrant, with the smallest step at -10.8 ps and INL at
+7.3 degrees, so the row interpolator_monotonic fails.
+
+The 2 Gb/s rows through `benches/pi.py --rate 2` (`signoff sim signoff/quelor.toml pi`, runs
+`build/sim-pi32-pi2g-tt` and `build/sim-pi32-pi2g-corners`, same tree) repeat the figures of
+doc/clock.md:
+
+| corner | INL (deg) | reversals | steps (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt | 1.80 | 0 | 14.66 to 16.70 | 171 |
+| ss | 3.21 | 0 | 13.19 to 17.63 | 180 |
+| ss_cold | 3.13 | 0 | 14.09 to 17.68 | 180 |
+| ff | 4.24 | 0 | 13.32 to 19.11 | 211 |
