@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Quelor lane bench: PRBS7 from the fibre to rx_bits on transistors, at one corner, on the model's codes."""
+"""Quelor lane bench: PRBS7 from the fibre to rx_bits on transistors, at one corner and rate.
+
+At 2 Gb/s the codes come from the model, at 3.2 Gb/s from block runs at the corner.
+"""
 
 import argparse
 import pathlib
@@ -12,20 +15,47 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from quelor import frontend, lanemeas, modelrun, picode, spicerun, stimulus, supplyruns  # noqa: E402
+from quelor import coderuns, frontend, lanemeas, modelrun, picode, spicerun, stimulus, supplyruns  # noqa: E402
 from quelor.spicerun import BenchError, environment  # noqa: E402
 
 UI = stimulus.UI
-BIT_RATE = 1.0 / UI
-PERIOD = 2 * UI
 
 AVERAGE = 10e-6
 SWING = 10e-6
+# the quarter-rate lane's rows are at 16 uApp
+SWINGS = {"2": SWING, "3.2": 16e-6}
 START = 2e-9
 # longer than the lane's latency from photocurrent to rx_bits, about 5 ns
 SETTLE = 8e-9
 COMPARED = 254
 CODE_FIGURES = ["dac_code", "trim_d0", "trim_d1", "pi_data_code", "pi_edge_code", "margin_mv"]
+
+
+class Layout:
+    """Word clock, rx_bits and data clocks of one rate.
+
+    Slicers are given in sampling order as (older, newer, lag) of their rx_bits positions and
+    their lag in data-clock periods. Each data slicer samples on the rising crossing of its
+    own clock, and its decision follows the crossing by the delay of its clock's sense
+    (ckd's for the true clocks, ckdb's for the complements).
+    """
+
+    def __init__(self, word_clock, width, data, edge, clocks):
+        self.word_clock = word_clock
+        self.width = width
+        self.data = data
+        self.edge = edge
+        self.clocks = clocks
+
+
+LAYOUTS = {
+    "2": Layout("clk500", 8, [(0, 1, 0), (2, 3, lanemeas.D1_LAG)], [(4, 5, 0), (6, 7, lanemeas.D1_LAG)],
+                [("ckd", 0), ("ckdb", 1)]),
+    # rx_bits by slicer, D0 D1 D2 D3 E0 E1 E2 E3; E2, D3 and E3 go through the falling edge first
+    "3.2": Layout("clk400", 16, [(0, 1, 0), (2, 3, 0), (4, 5, 0), (6, 7, 1)],
+                  [(8, 9, 0), (10, 11, 0), (12, 13, 1), (14, 15, 1)],
+                  [("ckd", 0), ("ckq", 0), ("ckdb", 1), ("ckqb", 1)]),
+}
 
 
 # ripple lane at ss, sinusoidal on both board supplies
@@ -44,13 +74,29 @@ class Lane(supplyruns.LaneRunner):
 
     def operating_deck(self, block):
         """The transient's deck at its first instant: photocurrent at its average, clocks at mid-level."""
-        return self.head("operating point") + self.frontend(f"ipd pdbias pdn dc {AVERAGE}\n") + self.clocks() + block
+        body = self.head("operating point") + self.frontend(f"ipd pdbias pdn dc {AVERAGE}\n") + self.clocks() + block
+        return body + (quarter_guesses(self) if self.rate.name != "2" else "")
 
     def clocks(self):
-        return self.smooth_clocks()
+        return self.smooth_clocks() if self.rate.name == "2" else self.phase_clocks()
 
     def transient(self, name, bits, stop, block, vectors):
-        return super().transient(name, bits, stop, block, vectors, AVERAGE, SWING, START)
+        return super().transient(name, bits, stop, block, vectors, AVERAGE, SWINGS[self.rate.name], START)
+
+    @property
+    def layout(self):
+        return LAYOUTS[self.rate.name]
+
+
+def quarter_guesses(lane):
+    """The front end's starting guesses on the lane's own nodes, and every cml2cmos output low.
+
+    Without them the quarter-rate lane's operating point at tt failed in every stepping method
+    (doc/notes/lane32-operating-point.md).
+    """
+    guesses = re.sub(r"v\((?!iref\)|pad\))", "v(xlane.", coderuns.guesses(lane))
+    clocks = " ".join(f"v(xlane.{name}_in)=0" for name in ("ckd", "ckq", "cke", "ckeq"))
+    return guesses + f".nodeset {clocks}\n"
 
 
 def reported(lines, name):
@@ -61,13 +107,15 @@ def reported(lines, name):
     return float(found[0])
 
 
-def parse_codes(text):
-    """DAC, interpolator and trim codes from dac=D,pi=C,trim0=T0,trim1=T1."""
+def parse_codes(text, trims=2):
+    """DAC, interpolator and trim codes from dac=D,pi=C,trim0=T0,trim1=T1 (and trim2, trim3 with four trims)."""
+    names = ["dac", "pi"] + [f"trim{slicer}" for slicer in range(trims)]
     try:
         codes = dict(item.split("=") for item in text.split(","))
-        values = {name: int(codes.pop(name)) for name in ("dac", "pi", "trim0", "trim1")}
+        values = {name: int(codes.pop(name)) for name in names}
     except (KeyError, ValueError) as error:
-        raise BenchError(f"--codes needs dac=D,pi=C,trim0=T0,trim1=T1, not {text!r}") from error
+        form = ",".join(f"{name}={name[0].upper()}{name[4:]}" for name in names)
+        raise BenchError(f"--codes needs {form}, not {text!r}") from error
     if codes:
         raise BenchError(f"--codes has unknown items {', '.join(codes)}")
     return values
@@ -93,8 +141,8 @@ def model_codes(runner):
         "eye_mv": eye["eye_mv"],
         "instant_rise": items["instant_rise_ps"][codes["pi"]] * 1e-12,
         "instant_fall": items["instant_fall_ps"][codes["pi"]] * 1e-12,
-        "delay_rise": reported(lines, "decision_delay_rise_ps") * 1e-12,
-        "delay_fall": reported(lines, "decision_delay_fall_ps") * 1e-12,
+        "delay_rise": reported(lines, "decision_after_clock_rise_ps") * 1e-12,
+        "delay_fall": reported(lines, "decision_after_clock_fall_ps") * 1e-12,
     }
     return codes, prediction
 
@@ -110,17 +158,22 @@ def replay(lane, words, sent):
     return {name: figures[name] for name in names}
 
 
-VECTORS = [f"v(rx{bit})" for bit in range(8)] + [
-    "v(clk500)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.ckd)", "v(xlane.cke)", "v(xlane.pidp)", "v(xlane.pidn)",
-    "v(xlane.tia_out)", "v(xlane.tia_ref)", "v(vdda)", "v(vssa)", "v(vddc)", "v(vssc)", "i(vboarda)", "i(vboardc)"]
+def vectors(layout):
+    names = [f"v(rx{bit})" for bit in range(layout.width)] + [f"v({layout.word_clock})", "v(xlane.sp)", "v(xlane.sn)"]
+    names += [f"v(xlane.{clock})" for clock, _ in layout.clocks]
+    if layout.word_clock == "clk500":
+        names += ["v(xlane.cke)", "v(xlane.pidp)", "v(xlane.pidn)"]
+    return names + ["v(xlane.tia_out)", "v(xlane.tia_ref)", "v(vdda)", "v(vssa)", "v(vddc)", "v(vssc)",
+                    "i(vboarda)", "i(vboardc)"]
 
 
 def lane_run(lane, name, bits, stop, block):
     """The lane transient, its CPU seconds, and the rx_bits words after settling compared with bits."""
-    waves = lane.transient(name, bits, stop, block, VECTORS)
-    _, words = lanemeas.words_at(waves["time"], [waves[f"v(rx{bit})"] for bit in range(8)], waves["v(clk500)"],
-                                 lane.vdd / 2, START + SETTLE)
-    received = lanemeas.data_bits(words)
+    layout = lane.layout
+    waves = lane.transient(name, bits, stop, block, vectors(layout))
+    _, words = lanemeas.words_at(waves["time"], [waves[f"v(rx{bit})"] for bit in range(layout.width)],
+                                 waves[f"v({layout.word_clock})"], lane.vdd / 2, START + SETTLE)
+    received = lanemeas.serial(words, layout.data)
     if len(received) < COMPARED:
         raise BenchError(f"only {len(received)} bits after settling in {name}")
     _, errors = lanemeas.align(received, bits)
@@ -145,71 +198,97 @@ def most_sensitive(lane, codes):
     return supplyruns.worst(peaks)[2]
 
 
-def eye_at(waves, prediction, bits, stop, level):
-    """Inner eye at the slicer input and, with a prediction, the decision instants' residuals.
+def settled(times, stop):
+    times = np.asarray(times)
+    return times[(times > START + SETTLE) & (times < stop - 2 * UI)]
 
-    With a prediction the instants are the data interpolator's crossings plus the measured delay
-    to the decision, and without one the data clock's crossings.
+
+def clock_crossings(waves, layout, level, stop):
+    """Rising crossings of each data slicer's own clock in the settled window, by clock name."""
+    return {clock: settled(lanemeas.crossings(waves["time"], waves[f"v(xlane.{clock})"], level, rising=True), stop)
+            for clock, _ in layout.clocks}
+
+
+def clock_jitter(waves, layout, level, stop, period):
+    """Peak-to-peak deviation of ckd's and ckdb's crossings from their own grids, in seconds."""
+    crossings = clock_crossings(waves, layout, level, stop)
+    return lanemeas.clock_jitter([crossings["ckd"], crossings["ckdb"]], period)
+
+
+def eye_at(waves, layout, delays, prediction, bits, stop, level, ui):
+    """Inner eye at the slicer input at the data slicers' decision instants, and their residuals.
+
+    Each instant is a rising crossing of the slicer's own clock plus the decision delay of
+    that clock's sense (none for stand-ins). With a prediction the residuals against the
+    model's instants come back too.
     """
     t = waves["time"]
     vdiff = waves["v(xlane.sp)"] - waves["v(xlane.sn)"]
-    settled = (START + SETTLE, stop - 2 * UI)
+    crossings = clock_crossings(waves, layout, level, stop)
+    instants = {clock: crossings[clock] + delays[sense] for clock, sense in layout.clocks}
     residuals = None
     if prediction:
-        mixer = waves["v(xlane.pidp)"] - waves["v(xlane.pidn)"]
-        rising = lanemeas.crossings(t, mixer, 0.0, rising=True) + prediction["delay_rise"]
-        falling = lanemeas.crossings(t, mixer, 0.0, rising=False) + prediction["delay_fall"]
-        rising = rising[(rising > settled[0]) & (rising < settled[1])]
-        falling = falling[(falling > settled[0]) & (falling < settled[1])]
-        residuals = np.concatenate([lanemeas.residuals(rising, START, prediction["instant_rise"], UI),
-                                    lanemeas.residuals(falling, START, prediction["instant_fall"], UI)])
-        instants = np.concatenate([rising, falling])
-    else:
-        ckd = waves["v(xlane.ckd)"]
-        instants = np.concatenate([lanemeas.crossings(t, ckd, level, rising=True),
-                                   lanemeas.crossings(t, ckd, level, rising=False)])
-        instants = instants[(instants > settled[0]) & (instants < settled[1])]
-    return lanemeas.eye_height(instants, t, vdiff, bits), residuals
+        residuals = np.concatenate([lanemeas.residuals(instants["ckd"], START, prediction["instant_rise"], ui),
+                                    lanemeas.residuals(instants["ckdb"], START, prediction["instant_fall"], ui)])
+    return lanemeas.eye_height(np.concatenate(list(instants.values())), t, vdiff, bits), residuals
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", default="2", choices=list(stimulus.RATES), help="bit rate in Gb/s")
     parser.add_argument("--standins", default="", help="cells replaced by tests/standins, comma separated")
     parser.add_argument("--edge-equals-data", action="store_true",
-                        help="give the edge interpolator the data code and check every E bit equals its D bit")
-    parser.add_argument("--codes", help="dac=D,pi=C,trim0=T0,trim1=T1: use these codes and skip the block "
-                                        "runs and the model's codes and eye (for stand-in runs)")
+                        help="give the edge interpolator the data code and check every E bit equals its D bit "
+                             "(2 Gb/s)")
+    parser.add_argument("--codes", help="dac=D,pi=C,trim0=T0,trim1=T1 (and trim2, trim3 at 3.2 Gb/s): use these "
+                                        "codes and skip the block runs and the model's codes and eye (for "
+                                        "stand-in runs)")
     args = parser.parse_args()
 
+    rate = stimulus.rate(args.rate)
+    quarter = rate.name != "2"
+    if quarter and args.edge_equals_data:
+        raise BenchError("--edge-equals-data needs the two interpolator codes of the 2 Gb/s lane")
     env = environment()
     standins = [name for name in args.standins.split(",") if name]
-    lane = Lane(env, standins)
+    lane = Lane(env, standins, rate)
+    layout = lane.layout
+    ui = rate.ui
+    period = rate.clock_period
 
+    delays = (0.0, 0.0)
+    prediction = None
     if args.codes:
-        codes, prediction = parse_codes(args.codes), None
+        codes = parse_codes(args.codes, len(layout.data))
+    elif quarter:
+        codes, delays = coderuns.search(spicerun.Runner(env, standins, rate))
     else:
         # block runs carry the on-chip supply network themselves
         codes, prediction = model_codes(spicerun.Runner(env, standins))
+        delays = (prediction["delay_rise"], prediction["delay_fall"])
     data_code = codes["pi"]
-    edge_code = data_code if args.edge_equals_data else (data_code + 16) % picode.CODES
+    edge_code = data_code if args.edge_equals_data or quarter else (data_code + 16) % picode.CODES
     print(f"dac_code = {codes['dac']}")
     print(f"pi_data_code = {data_code}")
     print(f"pi_edge_code = {edge_code}")
-    print(f"trim_d0 = {codes['trim0']}")
-    print(f"trim_d1 = {codes['trim1']}")
+    for slicer in range(len(layout.data)):
+        print(f"trim_d{slicer} = {codes[f'trim{slicer}']}")
 
-    # four data bits a clk500 period, one lost to the D1 lag, and two words to spare
-    words = (COMPARED + 1) // 4 + 3
-    count = int(round((SETTLE + words * 2 * PERIOD) / UI))
+    # data bits of a word, less those lost to the lags, and two words to spare
+    words = (COMPARED + 1) // (2 * rate.bits_per_period) + 3
+    count = int(round((SETTLE + words * 2 * period) / ui))
     bits = stimulus.prbs7(count)
-    stop = START + count * UI
-    block = lane.codes(data_code, edge_code, codes["dac"], [codes["trim0"], codes["trim1"]]) + lane.instance()
+    stop = START + count * ui
+    if quarter:
+        block = lane.lane_codes(codes) + lane.instance()
+    else:
+        block = lane.codes(data_code, edge_code, codes["dac"], [codes["trim0"], codes["trim1"]]) + lane.instance()
 
     # at ss the ripple lane runs beside the quiet one, at the front end's most sensitive frequency
     rippled = None
     if lane.corner == "ss":
         frequency = most_sensitive(lane, codes)
-        rippled = Lane(env, standins)
+        rippled = Lane(env, standins, rate)
         ripple = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {frequency:.6e})"
         rippled.board = {"a": f"dc {{vdd}} {ripple}", "c": f"dc {{vdd}} {ripple}"}
 
@@ -222,11 +301,13 @@ def main():
             ripple_run = pool.submit(lane_run, rippled, "lane_ripple", bits, stop, block)
     waves, cpu, words, received, errors = quiet_run.result()
     t = waves["time"]
+    # the deck's stop is printed to five digits, and the last time point can fall short by a rounding
+    stop = min(stop, float(t[-1]))
     level = lane.vdd / 2
     print(f"errors = {errors}")
     print(f"bits = {len(received)}")
 
-    eye, residuals = eye_at(waves, prediction, bits, stop, level)
+    eye, residuals = eye_at(waves, layout, delays, prediction, bits, stop, level, ui)
     print(f"eye_mv = {eye * 1e3:.2f}")
     if prediction:
         print(f"eye_model_mv = {prediction['eye_mv']:.2f}")
@@ -237,26 +318,29 @@ def main():
 
     # both board supplies at the corner's vdd
     drawn = -(waves["i(vboarda)"] + waves["i(vboardc)"])
-    energy = lanemeas.energy_pj_per_bit(t, drawn, lane.vdd, START + SETTLE, stop, BIT_RATE)
+    energy = lanemeas.energy_pj_per_bit(t, drawn, lane.vdd, START + SETTLE, stop, rate.bit_rate)
     print(f"energy_pj_per_bit = {energy:.3f}")
     for name, value in ripple_mvpp(waves, START + SETTLE, stop).items():
         print(f"ripple_{name}_mvpp = {value:.2f}")
+    print(f"clock_jitter_ps = {clock_jitter(waves, layout, level, stop, period) * 1e12:.2f}")
     print(f"cpu_s_per_bit = {cpu / count:.3f}")
     if args.edge_equals_data:
-        mismatches = sum(int(d != e) for d, e in zip(received, lanemeas.edge_bits(words)))
+        mismatches = sum(int(d != e) for d, e in zip(received, lanemeas.serial(words, layout.edge)))
         print(f"edge_mismatches = {mismatches}")
 
-    for name, value in replay(lane, words, bits).items():
-        print(f"{name} = {modelrun.number_text(value)}")
+    if not quarter:
+        for name, value in replay(lane, words, bits).items():
+            print(f"{name} = {modelrun.number_text(value)}")
 
     if rippled:
         waves, _, _, received, errors = ripple_run.result()
         print(f"ripple_freq_mhz = {frequency / 1e6:.2f}")
         print(f"ripple_errors = {errors}")
         print(f"ripple_bits = {len(received)}")
-        print(f"ripple_eye_mv = {eye_at(waves, prediction, bits, stop, lane.vdd / 2)[0] * 1e3:.2f}")
+        print(f"ripple_eye_mv = {eye_at(waves, layout, delays, prediction, bits, stop, level, ui)[0] * 1e3:.2f}")
         for name, value in ripple_mvpp(waves, START + SETTLE, stop).items():
             print(f"ripple_lane_{name}_mvpp = {value:.2f}")
+        print(f"ripple_clock_jitter_ps = {clock_jitter(waves, layout, level, stop, period) * 1e12:.2f}")
     print(f"cpu_s = {modelrun.cpu_seconds():.1f}")
     return 0
 
@@ -264,6 +348,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, lanemeas.MeasurementError) as error:
+    except (BenchError, lanemeas.MeasurementError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
 """Supply bench: board supply ripple at the slicer input, referred to the photocurrent, at one corner."""
 
+import argparse
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from quelor import modelrun, supplyruns  # noqa: E402
+from quelor import modelrun, stimulus, supplyruns  # noqa: E402
 from quelor.lanemeas import MeasurementError  # noqa: E402
 from quelor.spicerun import BenchError, environment  # noqa: E402
 
 
 def main():
-    runner = supplyruns.LaneRunner(environment())
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", default="2", choices=list(stimulus.RATES), help="bit rate in Gb/s")
+    args = parser.parse_args()
+
+    runner = supplyruns.LaneRunner(environment(), rate=stimulus.rate(args.rate))
     current, transfers = supplyruns.ac_runs(runner)
     frequency, sensitivity = supplyruns.sensitivities(transfers)
 

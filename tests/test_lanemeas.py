@@ -196,3 +196,123 @@ def test_peak_to_peak_rejects_bad_window_and_values():
     v[50] = np.nan
     with pytest.raises(MeasurementError):
         lanemeas.peak_to_peak(t, v, 1e-9, 9e-9)
+
+
+# quarter-rate serial order
+def test_serial_order_of_four_slicers_with_a_lag():
+    # slicers D0 D1 D2 D3 on rx_bits 0..7, D3 one period late; a one in D1's newer sample of word 1
+    # and in D3's older sample of word 2 (its own period 4, so serial period 3)
+    layout = [(0, 1, 0), (2, 3, 0), (4, 5, 0), (6, 7, 1)]
+    words = [0, 1 << 3, 1 << 6, 0]
+    bits = lanemeas.serial(words, layout)
+    assert len(bits) == 4 * 7
+    assert [index for index, bit in enumerate(bits) if bit] == [4 * 3 + 1, 4 * 3 + 3]
+
+
+def test_serial_matches_the_half_rate_order():
+    words = [0b0000, 0b0100, 0b0001, 0b1000, 0b0010, 0b0000]
+    assert lanemeas.serial(words, [(0, 1, 0), (2, 3, lanemeas.D1_LAG)]) == lanemeas.data_bits(words)
+
+
+def test_serial_rejects_no_slicer_negative_lag_and_few_words():
+    with pytest.raises(MeasurementError):
+        lanemeas.serial([1, 2], [])
+    with pytest.raises(MeasurementError):
+        lanemeas.serial([1, 2], [(0, 1, 0), (2, 3, -1)])
+    with pytest.raises(MeasurementError):
+        lanemeas.serial([1], [(0, 1, 0), (2, 3, 2)])
+
+
+# clock jitter against the ideal grid
+def test_grid_deviation_of_a_known_wander():
+    period = 1.25e-9
+    wander = np.array([0.0, 3e-12, -2e-12, 1e-12, 0.0])
+    times = 2e-9 + period * np.arange(5) + wander
+    deviation = lanemeas.grid_deviation(times, period)
+    assert deviation == pytest.approx(wander - wander.mean(), abs=1e-16)
+    # one crossing missing keeps the others on their slots
+    kept = np.delete(times, 2)
+    assert np.ptp(lanemeas.grid_deviation(kept, period)) == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_grid_deviation_rejects_the_wrong_period_and_garbled_times():
+    times = 2e-9 + 1.25e-9 * np.arange(6)
+    with pytest.raises(MeasurementError):
+        lanemeas.grid_deviation(times, 1.0e-9)
+    with pytest.raises(MeasurementError):
+        lanemeas.grid_deviation(times, 2.5e-9)
+    with pytest.raises(MeasurementError):
+        lanemeas.grid_deviation(times[::-1], 1.25e-9)
+    with pytest.raises(MeasurementError):
+        lanemeas.grid_deviation(times[:1], 1.25e-9)
+    with pytest.raises(MeasurementError):
+        lanemeas.grid_deviation(np.append(times, np.nan), 1.25e-9)
+
+
+def test_clock_jitter_is_the_worst_set_in_both_orders():
+    period = 1.25e-9
+    grid = 2e-9 + period * np.arange(8)
+    quiet = grid + 1e-12 * np.array([0, 1, 0, 1, 0, 1, 0, 1])
+    noisy = grid + 0.6e-9 + 1e-12 * np.array([0, 4, -4, 0, 0, 0, 0, 0])
+    assert lanemeas.clock_jitter([quiet, noisy], period) == pytest.approx(8e-12, abs=1e-16)
+    assert lanemeas.clock_jitter([noisy, quiet], period) == pytest.approx(8e-12, abs=1e-16)
+    with pytest.raises(MeasurementError):
+        lanemeas.clock_jitter([], period)
+
+
+# pulse centre and interpolator code
+def test_pulse_centre_of_an_isolated_bit():
+    step = 1e-12
+    ui = 312.5e-12
+    sigma = stimulus.fibre_sigma(0.5)
+    t = np.arange(0, 3e-9, step)
+    pulse = stimulus.gaussian_lowpass(((t >= 1e-9) & (t < 1e-9 + ui)).astype(float), step, sigma)
+    # a symmetric pulse is centred on the middle of its bit, half a sample late from the grid
+    assert lanemeas.pulse_centre(t, pulse) == pytest.approx(1e-9 + ui / 2 - step / 2, abs=1.5e-12)
+
+
+def test_pulse_centre_ignores_a_later_lobe_and_needs_both_sides():
+    t = np.arange(0, 10.0, 0.01)
+    pulse = np.exp(-((t - 3.0) ** 2)) + 0.45 * np.exp(-((t - 7.0) ** 2))
+    assert lanemeas.pulse_centre(t, pulse) == pytest.approx(3.0, abs=0.01)
+    with pytest.raises(MeasurementError):
+        lanemeas.pulse_centre(t[t < 3.2], pulse[t < 3.2])
+    with pytest.raises(MeasurementError):
+        lanemeas.pulse_centre(t, -pulse)
+
+
+def test_code_at_instant_interpolates_and_wraps():
+    ui, span, count = 312.5e-12, 32, 128
+    codes = [2, 10, 18, 26]
+    # 9.8 ps a code, code 2 at 100 ps past a bit boundary
+    instants = [100e-12 + (code - 2) * ui / span for code in codes]
+    assert lanemeas.code_at_instant(codes, instants, 4 * ui + 100e-12 + 6 * ui / span, ui, span, count) == 8
+    # a target just before code 2's instant is taken one UI later, at code 32 rather than 0
+    assert lanemeas.code_at_instant(codes, instants, 100e-12 - 2 * ui / span, ui, span, count) == 32
+    # instants that wrap past a UI inside the measured codes are unwrapped
+    wrapped = [(instant + 200e-12) % ui for instant in instants]
+    assert lanemeas.code_at_instant(codes, wrapped, 300e-12 + 6 * ui / span, ui, span, count) == 8
+
+
+def test_code_at_instant_rejects_falling_instants_and_bad_codes():
+    ui = 312.5e-12
+    with pytest.raises(MeasurementError):
+        lanemeas.code_at_instant([2, 10, 18], [100e-12, 80e-12, 60e-12], 0.0, ui, 32, 128)
+    with pytest.raises(MeasurementError):
+        lanemeas.code_at_instant([2, 40], [100e-12, 200e-12], 0.0, ui, 32, 128)
+    with pytest.raises(MeasurementError):
+        lanemeas.code_at_instant([2], [100e-12], 0.0, ui, 32, 128)
+
+
+def test_sign_change_and_nearest_zero_in_both_slopes():
+    codes = [0, 16, 32, 48]
+    assert lanemeas.sign_change(codes, [-3.0, -1.0, 2.0, 5.0]) == (16, 32)
+    assert lanemeas.nearest_zero(codes, [-3.0, -1.0, 2.0, 5.0]) == 16
+    assert lanemeas.nearest_zero(codes, [3.0, 0.5, -2.0, -5.0]) == 16
+    assert lanemeas.nearest_zero(codes, [3.0, 2.0, -0.5, -5.0]) == 32
+    with pytest.raises(MeasurementError):
+        lanemeas.sign_change(codes, [1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(MeasurementError):
+        lanemeas.sign_change(codes, [-1.0, 2.0, -3.0, 4.0])
+    with pytest.raises(MeasurementError):
+        lanemeas.sign_change([0, 32, 16, 48], [-3.0, -1.0, 2.0, 5.0])

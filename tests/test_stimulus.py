@@ -96,3 +96,45 @@ def test_simplify_straight_line_needs_two_points():
     t = np.linspace(0, 1e-9, 101)
     few_t, few = stimulus.simplify(t, 3e-6 + 2e3 * t, 1e-12)
     assert list(few_t) == [0.0, 1e-9]
+
+
+def test_quarter_rate_fibre_loses_half_a_decibel_at_one_gigahertz():
+    sigma = stimulus.fibre_sigma(stimulus.rate("3.2").fibre_loss_db)
+    # 150 m against 300 m: half the sigma of the 2 Gb/s fibre
+    assert sigma == pytest.approx(stimulus.fibre_sigma() / 2, rel=1e-6)
+    loss = lambda frequency: 20 * math.log10(math.e) * 2 * math.pi ** 2 * sigma ** 2 * frequency ** 2  # noqa: E731
+    assert loss(1e9) == pytest.approx(0.5, rel=1e-6)
+    assert loss(1.6e9) == pytest.approx(1.28, abs=0.01)
+    with pytest.raises(ValueError):
+        stimulus.fibre_sigma(0.0)
+
+
+def test_rates_and_their_clocks():
+    half, quarter = stimulus.rate("2"), stimulus.rate("3.2")
+    assert half.clock_period == pytest.approx(1e-9)
+    assert quarter.clock_period == pytest.approx(1.25e-9)
+    assert quarter.bit_rate == pytest.approx(3.2e9)
+    with pytest.raises(ValueError):
+        stimulus.rate("3")
+
+
+def evaluate(text, t):
+    return eval(text, {"min": np.minimum, "max": np.maximum, "floor": np.floor, "time": t})
+
+
+def test_clock_wave_crossings_and_edges():
+    period, delay = 1.25e-9, 0.5e-9 + 1.25e-9 * 45 / 360
+    t = np.arange(0, 6e-9, 0.5e-12)
+    wave = evaluate(stimulus.clock_wave(period, delay), t)
+    rising = t[1:][(wave[:-1] < 0.5) & (wave[1:] >= 0.5)]
+    falling = t[1:][(wave[:-1] >= 0.5) & (wave[1:] < 0.5)]
+    assert rising[1] == pytest.approx(delay + period, abs=1e-12)
+    assert falling[falling > rising[1]][0] - rising[1] == pytest.approx(period / 2, abs=1e-12)
+    # 80 ps from 0 to 1, so 64 ps from 10 to 90 %
+    edge = t[(t > rising[1] - 100e-12) & (t < rising[1] + 100e-12)]
+    level = wave[(t > rising[1] - 100e-12) & (t < rising[1] + 100e-12)]
+    assert np.interp(0.9, level, edge) - np.interp(0.1, level, edge) == pytest.approx(64e-12, abs=1e-12)
+    # it starts from mid-level
+    assert wave[0] == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        stimulus.clock_wave(period, delay, edge=period)

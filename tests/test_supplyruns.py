@@ -6,6 +6,7 @@ import sys
 import numpy as np
 import pytest
 
+import standin_corner
 from quelor import supplyruns
 from quelor.lanemeas import MeasurementError
 
@@ -139,3 +140,33 @@ def test_zero_crossing_either_slope():
 def test_zero_crossing_needs_exactly_one(y):
     with pytest.raises(MeasurementError):
         supplyruns.zero_crossing(np.arange(10.0), y)
+
+
+def run_bench(tmp_path, rate):
+    tmp_path.mkdir()
+    env = dict(os.environ, **standin_corner.environment(tmp_path, rate))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "supply.py"), "--rate", rate], env=env,
+                            capture_output=True, text=True)
+    return result, dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+@pytest.mark.slow
+def test_standin_bench_at_both_rates(tmp_path):
+    half, half_figures = run_bench(tmp_path / "2", "2")
+    quarter, quarter_figures = run_bench(tmp_path / "3.2", "3.2")
+    assert half.returncode == 0, half.stderr
+    assert quarter.returncode == 0, quarter.stderr
+    for figures in (half_figures, quarter_figures):
+        assert 0 < float(figures["psr_ua_per_mv"]) < 0.2
+        assert 5 < float(figures["balance_ua"]) < 15
+    # the quarter-rate lane's 103 pF more on vddc pulls its resonance down by about sqrt(2.4 / 1.5)
+    ratio = float(half_figures["zpeak_vddc_mhz"]) / float(quarter_figures["zpeak_vddc_mhz"])
+    assert 1.2 < ratio < 1.7
+
+
+def test_bench_refuses_an_unknown_rate(tmp_path):
+    env = dict(os.environ, **standin_corner.environment(tmp_path, "2"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "supply.py"), "--rate", "4"], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "psr_ua_per_mv" not in result.stdout

@@ -97,6 +97,24 @@ def edge_bits(words):
     return interleave(slicer_stream(words, 4, 5), slicer_stream(words, 6, 7), D1_LAG)
 
 
+def serial(words, slicers):
+    """Bits in time order from slicers given in sampling order as (older, newer, lag).
+
+    older and newer are the slicer's two rx_bits positions, and lag is how many of its own
+    periods the slicer's path reaches rx_bits later than the first slicer's.
+    """
+    if not slicers:
+        raise MeasurementError("no slicer to read")
+    streams = [slicer_stream(words, older, newer) for older, newer, _ in slicers]
+    lags = [lag for _, _, lag in slicers]
+    if any(lag < 0 for lag in lags):
+        raise MeasurementError(f"slicer lags must not be negative, not {lags}")
+    count = min(len(stream) - lag for stream, lag in zip(streams, lags))
+    if count <= 0:
+        raise MeasurementError("too few words to interleave")
+    return [stream[n + lag] for n in range(count) for stream, lag in zip(streams, lags)]
+
+
 def align(received, sent):
     """The shift m with received[j] == sent[j + m] for most j, and its count of mismatches."""
     received = np.asarray(received, dtype=int)
@@ -172,3 +190,106 @@ def peak_to_peak(t, v, start, stop):
     if not np.all(np.isfinite(values)):
         raise MeasurementError("values that are not numbers in the window")
     return float(values.max() - values.min())
+
+
+def grid_deviation(times, period):
+    """Each crossing less its place on the least-squares grid of the nominal period.
+
+    Each crossing is given the grid slot nearest its distance from the first, so a missing
+    crossing leaves a gap, while two crossings in one slot or a crossing near half a slot
+    off (a wrong period or the other edge) are refused.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) < 2 or not np.all(np.isfinite(times)) or not period > 0:
+        raise MeasurementError("the grid needs two or more finite crossings and a positive period")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("the crossings must rise")
+    slots = np.round((times - times[0]) / period)
+    if np.any(np.diff(slots) == 0):
+        raise MeasurementError("two crossings fall in one period")
+    offsets = times - slots * period
+    deviation = offsets - offsets.mean()
+    if np.max(np.abs(deviation)) > period / 4:
+        raise MeasurementError(f"a crossing lies {np.max(np.abs(deviation)) * 1e12:.1f} ps off the grid, "
+                               "over a quarter period")
+    return deviation
+
+
+def clock_jitter(crossing_sets, period):
+    """Largest peak-to-peak deviation from its own grid among sets of crossings, in seconds."""
+    if not crossing_sets:
+        raise MeasurementError("no clock crossings")
+    return max(float(np.ptp(grid_deviation(times, period))) for times in crossing_sets)
+
+
+def pulse_centre(t, pulse):
+    """Middle of the span over which a pulse response stays above half its peak.
+
+    The span must close on both sides within the record, and only the lobe around the
+    peak counts.
+    """
+    t = np.asarray(t, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if t.ndim != 1 or len(t) != len(pulse) or len(t) < 3 or not np.all(np.isfinite(pulse)):
+        raise MeasurementError("the pulse needs three or more finite samples on its time axis")
+    peak = int(np.argmax(pulse))
+    half = pulse[peak] / 2
+    if pulse[peak] <= 0:
+        raise MeasurementError("the pulse has no positive peak")
+    below = np.nonzero(pulse < half)[0]
+    before = below[below < peak]
+    after = below[below > peak]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasurementError("the pulse does not fall to half its peak on both sides")
+    low, high = before[-1], after[0]
+    rise = t[low] + (half - pulse[low]) * (t[low + 1] - t[low]) / (pulse[low + 1] - pulse[low])
+    fall = t[high - 1] + (half - pulse[high - 1]) * (t[high] - t[high - 1]) / (pulse[high] - pulse[high - 1])
+    return float(0.5 * (rise + fall))
+
+
+def code_at_instant(codes, instants, target, ui, span, count):
+    """Interpolator code, of count, whose instant lies nearest target modulo one UI.
+
+    instants are those of the measured codes, which lie within one UI of codes (span); code
+    c + span is taken to be code c one UI later. The code is interpolated between the
+    measured ones and rounded.
+    """
+    codes = np.asarray(codes, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if len(codes) < 2 or len(codes) != len(instants) or not np.all(np.isfinite(instants)):
+        raise MeasurementError("the instants need two or more codes, one instant each")
+    if np.any(np.diff(codes) <= 0) or codes[-1] - codes[0] >= span:
+        raise MeasurementError("the measured codes must rise within one UI of codes")
+    steps = (np.diff(instants) + ui / 2) % ui - ui / 2
+    unwrapped = instants[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    if np.any(steps <= 0) or unwrapped[-1] - unwrapped[0] >= ui:
+        raise MeasurementError("the instants do not advance within one UI along the codes")
+    codes = np.append(codes, codes[0] + span)
+    unwrapped = np.append(unwrapped, unwrapped[0] + ui)
+    place = unwrapped[0] + (target - unwrapped[0]) % ui
+    return int(round(float(np.interp(place, unwrapped, codes)))) % count
+
+
+def sign_change(x, y):
+    """The pair of neighbouring x between which y changes sign, which it must do exactly once."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or len(x) != len(y) or len(x) < 2 or not np.all(np.isfinite(y)):
+        raise MeasurementError("a sign change needs two or more finite values, one for each x")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError("x must rise")
+    positive = y > 0
+    changes = np.nonzero(positive[1:] != positive[:-1])[0]
+    if len(changes) != 1:
+        raise MeasurementError(f"the values change sign {len(changes)} times, not once")
+    index = changes[0]
+    return x[index].item(), x[index + 1].item()
+
+
+def nearest_zero(codes, values):
+    """Of the two codes on either side of the one sign change, the one with the smaller value."""
+    low, high = sign_change(codes, values)
+    codes = list(np.asarray(codes).tolist())
+    values = np.asarray(values, dtype=float)
+    below, above = codes.index(low), codes.index(high)
+    return int(low if abs(values[below]) <= abs(values[above]) else high)

@@ -11,8 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # levels above the leaf cells, and the bench's package
 LEVELS = ["postamp.spice", "supply.spice", "lane.spice"]
+# The quarter-rate lane's leaf flop is dff, so the demuxes and div2 are levels there. A level
+# whose subcircuit the netlist already holds (a listed cell or a stand-in) is left out.
+LEVELS_32 = ["postamp.spice", "supply.spice", "demux_r.spice", "demux_f.spice", "div2.spice", "lane32.spice"]
 PACKAGE = ROOT / "benches" / "package.spice"
 TIME_STEP = 10e-12
+END_MARGIN = 2.5e-12
 # Every PWL point is a breakpoint, so the photocurrent is computed on a 5 ps grid and
 # thinned to the points that keep it within 20 nA (0.2 % of a 10 uA swing).
 PWL_STEP = 5e-12
@@ -21,6 +25,16 @@ PWL_TOLERANCE = 20e-9
 
 class BenchError(Exception):
     pass
+
+
+def levels(rate):
+    return LEVELS if rate.name == "2" else LEVELS_32
+
+
+# bench clock phases of the quarter-rate lane, in degrees of its 800 MHz clock
+PHASES_32 = (0, 45, 90, 135)
+UNITS_32 = 32
+CODES_32 = 4 * UNITS_32
 
 
 def environment():
@@ -39,6 +53,24 @@ def subcircuits(text):
     return blocks
 
 
+def missing_stdcells(texts, defined):
+    """The kit's subcircuits of the standard cells that instances in texts use and defined lacks."""
+    used = set()
+    for text in texts:
+        for line in text.splitlines():
+            if line[:1].lower() == "x":
+                used.update(name.lower() for name in re.findall(r"\b(sg13g2_\w+)", line.split("$")[0], re.I))
+    wanted = sorted(used - set(defined))
+    if not wanted:
+        return ""
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    library = subcircuits((pdk / STDCELLS).read_text())
+    absent = [name for name in wanted if name not in library]
+    if absent:
+        raise BenchError(f"no standard cell {', '.join(absent)} in the kit")
+    return "".join(library[name] for name in wanted)
+
+
 def extracted_cells(text):
     """Cells of a signoff netlist that came from a layout, by their '* NAME, extracted' title line."""
     return sorted({name.lower() for name in re.findall(r"^\*\s*(\w+), extracted\b", text, re.M)})
@@ -54,8 +86,9 @@ def netlist_source(cells):
 class Runner:
     """Writes and runs decks in the corner's run folder, with the cells signoff gave."""
 
-    def __init__(self, env, standins=()):
+    def __init__(self, env, standins=(), rate=stimulus.RATES["2"]):
         self.env = env
+        self.rate = rate
         self.folder = pathlib.Path(env["SIGNOFF_DIR"])
         self.vdd = float(env["SIGNOFF_VDD"])
         self.corner = env["SIGNOFF_CORNER"]
@@ -67,8 +100,14 @@ class Runner:
                 raise BenchError(f"no cell {name} to stand in for")
             netlist = netlist.replace(cells[name], "")
             netlist += (ROOT / "tests" / "standins" / f"{name}.spice").read_text()
-        (self.folder / "lane_cells.spice").write_text(netlist)
         self.has_stdcells = ".subckt sg13g2_" in netlist.lower()
+        defined = subcircuits(netlist)
+        self.levels = [name for name in levels(rate) if pathlib.Path(name).stem not in defined]
+        # signoff copies only the standard cells of the listed cells, and a level may use others
+        if self.has_stdcells:
+            netlist += missing_stdcells([(ROOT / "cells" / name).read_text() for name in self.levels], defined)
+        (self.folder / "lane_cells.spice").write_text(netlist)
+        self.standin_cells = {name.lower() for name in re.findall(r"^\*\s*stand-in (\w+)", netlist, re.M)}
         self.cpu_seconds = {}
         self.write_spiceinit()
 
@@ -93,7 +132,7 @@ class Runner:
                  f".include {self.folder / 'lane_cells.spice'}"]
         if not self.has_stdcells:
             lines.append(f".include {pdk / STDCELLS}")
-        lines += [f".include {ROOT / 'cells' / name}" for name in LEVELS]
+        lines += [f".include {ROOT / 'cells' / name}" for name in self.levels]
         lines += [f".include {PACKAGE}",
                   f"vboarda vdda_board 0 {board['a']}",
                   f"vboardc vddc_board 0 {board['c']}",
@@ -120,19 +159,19 @@ class Runner:
             "xesdn vdda pad vssa diodevss_2kv",
         ]) + "\n"
 
-    def frontend_block(self, dac_pins=None):
+    def frontend_block(self, dac_pins=None, load="62f", postamp="postamp"):
         """Bias, TIA with replica and postamplifier, loaded as in the lane.
 
         The slicer inputs are 62 fF a side: the lane's 30 fF of wire and four
-        slicer inputs of about 8 fF.
+        slicer inputs of about 8 fF. postamp is the instance's cell and parameters.
         """
         pins = " ".join(dac_pins or [f"dac{bit}" for bit in range(8)])
         return "\n".join([
             "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pid ib_pie ib_ckd ib_cke vdda vssa bias",
             "xtia pad tia_out tia_ref ib_tia vdda_tia vssa tia",
-            f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa postamp",
-            "csp sp vssa 62f",
-            "csn sn vssa 62f",
+            f"xpa tia_ref tia_out sp sn {pins} ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa {postamp}",
+            f"csp sp vssa {load}",
+            f"csn sn vssa {load}",
         ]) + "\n"
 
     def clocks(self):
@@ -173,6 +212,32 @@ class Runner:
             lines.append(f"b{name}n {name}ns 0 v={self.vdd:.4f}*(1-{wave})")
             lines.append(f"r{name}p {name}ps {name}p 50")
             lines.append(f"r{name}n {name}ns {name}n 50")
+        return "\n".join(lines) + "\n"
+
+    def phase_clocks(self):
+        """The quarter-rate lane's four bench phases, 0 to vdd with 80 ps edges, through 50 Ohm a side.
+
+        Phase 0 rises through mid-level at 0.5 ns and the others follow 45 degrees apart,
+        on waves without breakpoints that swing out from mid-level over the first 40 ps.
+        """
+        period = self.rate.clock_period
+        lines = []
+        for degrees in PHASES_32:
+            wave = stimulus.clock_wave(period, 0.5e-9 + period * degrees / 360)
+            lines.append(f"bc{degrees}p c{degrees}ps 0 v={self.vdd:.4f}*{wave}")
+            lines.append(f"bc{degrees}n c{degrees}ns 0 v={self.vdd:.4f}*(1-{wave})")
+            lines.append(f"rc{degrees}p c{degrees}ps c{degrees}p 50")
+            lines.append(f"rc{degrees}n c{degrees}ns c{degrees}n 50")
+        return "\n".join(lines) + "\n"
+
+    def codes_32(self, code, dac_code, trims, prefix="p"):
+        """Static code pins of the quarter-rate lane: one interpolator code, dac0..7, td0_* to td3_*."""
+        lines = [f"v{prefix}{pin} {prefix}{pin} 0 {self.vdd if level else 0}" for pin, level in picode.pins(code, UNITS_32).items()]
+        for bit in range(8):
+            lines.append(f"vdac{bit} dac{bit} 0 {self.vdd if dac_code >> bit & 1 else 0}")
+        for slicer, trim in enumerate(trims):
+            for bit in range(6):
+                lines.append(f"vtd{slicer}_{bit} td{slicer}_{bit} 0 {self.vdd if trim >> bit & 1 else 0}")
         return "\n".join(lines) + "\n"
 
     def codes(self, data_code, edge_code, dac_code, trims):
@@ -223,12 +288,15 @@ class Runner:
 
     def transient(self, name, bits, stop, block, vectors, average=10e-6, swing=10e-6, start=2e-9):
         """Photocurrent of bits through the front end, the bench clocks and block; the waves of vectors."""
-        t, current = stimulus.photocurrent(bits, average, swing, start, step=PWL_STEP)
+        t, current = stimulus.photocurrent(bits, average, swing, start, step=PWL_STEP, ui=self.rate.ui,
+                                           loss_db=self.rate.fibre_loss_db)
         t, current = stimulus.simplify(t, current, PWL_TOLERANCE)
         table = self.folder / f"{name}.txt"
         body = self.head(name)
         body += self.frontend(stimulus.pwl_text(t, current, "ipd", "pdbias", "pdn"))
         body += self.clocks() + block
-        body += self.control(f"tran {TIME_STEP:.1e} {stop:.4e}", vectors, table)
+        # The photocurrent's last breakpoint falls on stop, and a run that ends there too can be left
+        # a step of 1e-20 s short of it, which ngspice refuses as too small. So it runs on a little.
+        body += self.control(f"tran {TIME_STEP:.1e} {stop + END_MARGIN:.6e}", vectors, table)
         self.run(name, body)
         return lanemeas.read_table(table, ["time"] + vectors)

@@ -1,8 +1,10 @@
 """Supply runs of the whole lane: board supply to the slicer input, referred to the photocurrent."""
 
+import re
+
 import numpy as np
 
-from quelor import lanemeas, picode, spicerun
+from quelor import frontend, lanemeas, picode, spicerun
 from quelor.lanemeas import MeasurementError
 
 BAND = (1e6, 1e9)
@@ -11,6 +13,7 @@ MIN_PER_DECADE = 20
 AVERAGE = 10e-6
 # the lane's nominal codes; the photocurrent is then moved to the one that balances the slicer input
 NOMINAL = {"dac": 66, "pi": 10, "trim0": 32, "trim1": 32}
+NOMINAL_32 = {"dac": 66, "pi": 20, "trim0": 32, "trim1": 32, "trim2": 32, "trim3": 32}
 BALANCE_SWEEP = (0.0, 30e-6, 0.5e-6)
 SUPPLIES = {"vdda": "vboarda", "vddc": "vboardc"}
 GROUNDS = {"vdda": "vssa", "vddc": "vssc"}
@@ -87,6 +90,8 @@ class LaneRunner(spicerun.Runner):
     onchip = False
 
     def instance(self, dac_pins=None):
+        if self.rate.name != "2":
+            return self.instance_32(dac_pins)
         pins = ["pad", "ip", "in", "qp", "qn", "iref"]
         pins += [f"pd{pin}" for pin in picode.PIN_ORDER]
         pins += [f"pe{pin}" for pin in picode.PIN_ORDER]
@@ -95,8 +100,30 @@ class LaneRunner(spicerun.Runner):
         pins += [f"rx{bit}" for bit in range(8)] + ["clk500", "vdda", "vssa", "vddc", "vssc", "pdbias"]
         return "xlane " + " ".join(pins) + " lane\n"
 
+    def instance_32(self, dac_pins=None):
+        pins = ["pad"] + [f"c{degrees}{side}" for degrees in spicerun.PHASES_32 for side in "pn"] + ["iref"]
+        pins += [f"p{pin}" for pin in picode.pin_order(spicerun.UNITS_32)]
+        pins += dac_pins or [f"dac{bit}" for bit in range(8)]
+        pins += [f"td{slicer}_{bit}" for slicer in range(4) for bit in range(6)]
+        pins += [f"rx{bit}" for bit in range(16)] + ["clk400", "vdda", "vssa", "vddc", "vssc", "pdbias"]
+        return "xlane " + " ".join(pins) + " lane32\n"
+
+    def nominal(self):
+        return NOMINAL if self.rate.name == "2" else NOMINAL_32
+
+    def lane_codes(self, codes):
+        """Static code pins from codes given as dac, pi and trim0, trim1, ... (the edge code is pi + 16 at 2 Gb/s)."""
+        trims = [codes[f"trim{slicer}"] for slicer in range(2 if self.rate.name == "2" else 4)]
+        if self.rate.name == "2":
+            return self.codes(codes["pi"], (codes["pi"] + 16) % picode.CODES, codes["dac"], trims)
+        return self.codes_32(codes["pi"], codes["dac"], trims)
+
     def static_clocks(self):
-        """I and Q held at their positive level through 50 Ohm a side."""
+        """I and Q (every bench phase at 3.2 Gb/s) held at their positive level through 50 Ohm a side."""
+        if self.rate.name != "2":
+            names = [f"c{degrees}" for degrees in spicerun.PHASES_32]
+            return "".join(f"v{name}p {name}ps 0 {self.vdd:.4f}\nv{name}n {name}ns 0 0\n"
+                           f"r{name}p {name}ps {name}p 50\nr{name}n {name}ns {name}n 50\n" for name in names)
         lines = []
         for name in ("i", "q"):
             lines += [f"v{name}p {name}ps 0 {self.vdd:.4f}", f"v{name}n {name}ns 0 0",
@@ -104,14 +131,26 @@ class LaneRunner(spicerun.Runner):
         return "\n".join(lines) + "\n"
 
     def static_lane(self, current_source, board=None, codes=None):
-        """The lane with held clocks, on codes given as dac, pi, trim0 and trim1 (default NOMINAL)."""
-        codes = codes or NOMINAL
+        """The lane with held clocks, on codes given as dac, pi and trims (default the rate's nominal codes)."""
+        codes = codes or self.nominal()
         body = self.head("supply", board)
         body += self.frontend(current_source)
         body += self.static_clocks()
-        body += self.codes(codes["pi"], (codes["pi"] + 16) % picode.CODES, codes["dac"],
-                           [codes["trim0"], codes["trim1"]])
+        body += self.lane_codes(codes)
         return body + self.instance()
+
+
+def lane_guesses(runner, body):
+    """The front end's starting guesses on the lane's own nodes, unless the deck has them already.
+
+    With the lane's own flops the held-clock lane at ss failed in every stepping method without
+    them, and converged by gmin stepping with them.
+    """
+    if "xlane " not in body or "v(xlane.ib_tia)" in body:
+        return ""
+    if runner.standin_cells & {"tia", "bias", "pa_stage", "pa_dac"}:
+        return ""
+    return re.sub(r"v\((?!iref\)|pad\))", "v(xlane.", frontend.GUESSES)
 
 
 def operating_point(runner, name, body):
@@ -126,6 +165,7 @@ def operating_point(runner, name, body):
     kept = [line for line in lines if not line.startswith("xesd")]
     if len(lines) - len(kept) != 2:
         raise MeasurementError(f"{name}: expected the two ESD diodes of the pad in the deck")
+    kept.append(lane_guesses(runner, body))
     path = runner.folder / f"{name}.ic"
     runner.run(name, "".join(kept) + runner.control(f"op\nwrnodev {path}", [], None))
     try:

@@ -135,9 +135,11 @@ stated noise and jitter. The model bench in the README's release run, on these p
 After an 8 ns settling time, rx_bits are read at every rising edge of clk500 and decoded in the
 order of `doc/logic_plan.md` (D1 and E1 one data-clock period behind D0 and E0). The received
 stream is aligned with the bits sent by the shift with the fewest mismatches. The lane's decision
-instants are the crossings of its own data interpolator output (pidp - pidn), rising for D0 and
-falling for D1, plus the delay to the decision that the clock runs measured for each edge. That
-puts the lane's eye and the model's on the same instants.
+instants are the crossings of its own data clock at the slicers, rising ckd for D0 and rising ckdb
+for D1, plus the delay from the slicer's clock crossing to its decision that the clock runs
+measured for each edge. Taking the lane's own clock crossings keeps cml2cmos and the clock buffer,
+whose delay moves with vddc, inside the instants, and the spread of those crossings about their
+ideal grid is printed as the clock jitter.
 
 | figure | meaning |
 |---|---|
@@ -150,9 +152,10 @@ puts the lane's eye and the model's on the same instants.
 | phase_error_ps, phase_error_max_ps | mean and largest residual of the lane's decision instants against the model's instant for the code |
 | energy_pj_per_bit | mean current of both board supplies times vdd, over 2 Gb/s, after settling |
 | ripple_vdda_mvpp, ripple_vddc_mvpp | peak-to-peak of each on-chip supply against its own ground, after settling |
+| clock_jitter_ps | peak-to-peak deviation of ckd's and ckdb's crossings from their ideal grids, after settling |
 | cpu_s_per_bit | CPU seconds of the lane transient over the bits it simulated |
 | ripple_freq_mhz, ripple_errors, ripple_bits, ripple_eye_mv | at ss, the ripple lane's frequency, errors, bits compared and inner eye |
-| ripple_lane_vdda_mvpp, ripple_lane_vddc_mvpp | at ss, the on-chip ripple of the ripple lane |
+| ripple_lane_vdda_mvpp, ripple_lane_vddc_mvpp, ripple_clock_jitter_ps | at ss, the on-chip ripple and the clock jitter of the ripple lane |
 | dac_code, pi_data_code, pi_edge_code, trim_d0, trim_d1 | the codes used |
 | replay_bits, replay_errors | data bits compared by the replay, and those that differ from the bits sent |
 | replay_edge_checked, replay_edge_errors | edge samples between two equal data bits, and those that differ from them |

@@ -104,8 +104,11 @@ sweep misses 1 MHz or 1 GHz or has fewer than 20 points a decade.
 | cpu_s | CPU seconds of the bench and its simulations |
 
 Note that the slicers are held in one clock phase, so a path that only exists while the clock
-moves (the clock path's delay on vddc, for example) is not in these figures. The lane bench sees
-those in its transient runs.
+moves (the clock path's delay on vddc, for example) is not in these figures. The lane bench
+measures that path in its transient runs. It takes the data clock's crossings at the slicers and
+prints their peak-to-peak deviation from the ideal grid, `clock_jitter_ps` in the quiet lane and
+`ripple_clock_jitter_ps` in the ripple lane at ss, and it places the eye's instants on those
+crossings. The model has no term for it yet (`signoff/pending`).
 
 The whole lane's operating point is slow to find, and ngspice solves it again for every analysis.
 The bench therefore solves it once, without the pad's ESD diodes, which stall every stepping

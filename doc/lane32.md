@@ -1,0 +1,187 @@
+# Quarter-rate lane at 3.2 Gb/s
+
+`cells/lane32.spice` is the 3.2 Gb/s lane. It takes the 2 Gb/s lane's TIA, postamplifier, slicer,
+cml2cmos, clock buffer, demux cells, div2, bias and supply network, with only the postamplifier's
+last stage scaled for its load, and samples the data with eight slicers on an 800 MHz clock, four
+data slicers one UI (312.5 ps) apart and four edge slicers half a UI after each of them. The clocks
+come from four pi32 interpolators on one code. Every slicer output is retimed onto the data clock's
+rising edge and split 1:2 by its own demux cell, which gives rx_bits[15:0] at 400 MHz with clk400.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| pd | in | photodiode anode, through the bond wire and pad |
+| c0p, c0n ... c135p, c135n | in | bench phases at 0, 45, 90 and 135 degrees of 800 MHz, full swing |
+| iref | in | 50 uA bias reference |
+| p0 to p31, psi, psq | in | interpolator code, shared by all four interpolators (`quelor.picode.pins(code, 32)`) |
+| dac0 to dac7 | in | offset DAC code |
+| td0_0 to td3_5 | in | trims of D0 to D3, six bits each |
+| rx0 to rx15 | out | rx_bits |
+| clk400 | out | word clock, div2's output |
+| vdda, vssa, vddc, vssc | supply | the two domains, from the package |
+| pdbias | out | photodiode bias from the supply network |
+
+The edge slicers hold their trims at mid-code.
+
+## Sampling phases
+
+The four interpolators run on the same code, so they carry the same INL and their spacing depends
+only on mismatch and load. The data interpolator mixes the 0 and 90 degree phases and the edge
+interpolator 45 and 135. Each quadrature interpolator is the same cell with its inputs rotated by
+90 degrees, the later phase on its first pair and the earlier one inverted on its second, so it
+runs exactly one UI (90 degrees) behind its partner. Each interpolator drives a cml2cmos and a
+clock buffer, and the buffer's ck and ckb outputs clock two slicers half a period apart.
+
+| interpolator | inputs (degrees) | clock | slicer on ck | slicer on ckb |
+|---|---|---|---|---|
+| data | 0, 90 | ckd, ckdb | D0 at 0 UI | D2 at 2 UI |
+| data-Q | 90, 180 | ckq, ckqb | D1 at 1 UI | D3 at 3 UI |
+| edge | 45, 135 | cke, ckeb | E0 at 0.5 UI | E2 at 2.5 UI |
+| edge-Q | 135, 225 | ckeq, ckeqb | E1 at 1.5 UI | E3 at 3.5 UI |
+
+The data clock drives the eight demux cells and div2 besides its two slicers, about 150 fF on ckd
+and 140 fF on ckdb, and its wire runs 250 um past the demuxes. The other three buffers each carry
+a cap_cmim dummy that brings them to the data clock's load, because on the 2 Gb/s lane a lighter
+edge buffer ran up to 43 ps ahead (doc/notes/edge-clock-load.md). The bias block has two clock
+outputs and the lane needs four cml2cmos currents, so a second bias block fed from the first
+gives them. Two interpolators share one bias output.
+
+## Retiming and demux
+
+A slicer that samples t UI after the data clock's rising edge holds its decision from about
+t + 1.1 UI (350 ps at ss) until t + 4 UI. The next rising edge of ckd, at 4 UI, therefore takes
+D0, E0, D1, E1 and D2 with 0.9 UI or more of setup in a demux_r cell. E2, D3 and E3 would have
+0.4 UI or less, so each goes through a demux_f, whose first flop takes the falling edge of ckd at
+6 UI, and reaches the rising edge at 8 UI one data-clock period after the others. Every flop is
+the project's own dff (doc/demux.md).
+
+Each demux cell keeps the bit before the present one and loads the pair into its output register
+every second period, when div2's enable is high. So rx_bits change once every 2.5 ns, and each
+slicer's pair in one word is its older sample on the lower bit and its newer one on the upper.
+
+| slicer | samples at (UI after ckd rises) | cell | first capture (UI) | lag (data-clock periods) | rx_bits (older, newer) |
+|---|---|---|---|---|---|
+| D0 | 0 | demux_r | 4 | 0 | 0, 1 |
+| D1 | 1 | demux_r | 4 | 0 | 2, 3 |
+| D2 | 2 | demux_r | 4 | 0 | 4, 5 |
+| D3 | 3 | demux_f | 6 (falling) | 1 | 6, 7 |
+| E0 | 0.5 | demux_r | 4 | 0 | 8, 9 |
+| E1 | 1.5 | demux_r | 4 | 0 | 10, 11 |
+| E2 | 2.5 | demux_f | 6 (falling) | 1 | 12, 13 |
+| E3 | 3.5 | demux_f | 6 (falling) | 1 | 14, 15 |
+
+A slicer's lag is how many data-clock periods its samples reach rx_bits after D0's. In one word,
+D3's pair is therefore one period older than D0's, D1's and D2's. In time order the data bits of
+a period are D0, D1, D2, D3, and `quelor.lanemeas.serial` reads them that way from the table's
+positions and lags.
+
+## Supplies
+
+The lane sits on the same supply network and package as the 2 Gb/s lane (doc/supply.md). Four
+clock buffers switch about 250 fC an edge every 156 ps, against 150 fC every 250 ps at 2 Gb/s, so
+vddc gets 103 pF of decap more (`xdecc32`, nine units) to hold each step near the 2 Gb/s lane's
+1 mV. Its 2 Ohm damping strip is about sqrt(L/C) of the two pin pairs' 1 nH and the 260 pF then on
+vddc. The postamplifier's last stage drives eight slicer inputs and 60 fF of wire a side, and takes
+`drive={pa_drive}` from `benches/rate3g2.spice` to hold the front end's bandwidth.
+
+## Testbench
+
+The lane bench `benches/lane.py` serves both rates, `--rate 3.2` in signoff/quelor32.toml. The
+stimulus is the 2 Gb/s one at the variant's rate: PRBS7 at 16 uApp on a 10 uA average, 80 ps laser
+edges, and 150 m of fibre as a Gaussian low-pass with 0.5 dB of loss at 1 GHz. The bench clocks are
+four 800 MHz phases 45 degrees apart, 0 to vdd with 80 ps edges, through 50 Ohm a side. At ss the
+ripple lane runs beside the quiet one, as at 2 Gb/s.
+
+Until the logic and the model run at the quarter rate, the codes come from block runs at the
+corner (`python/quelor/coderuns.py`), in this order:
+
+1. The DAC code is the one that balances the slicer input at the 10 uA average, with the front
+   end loaded as in the lane (every sixteenth code, then every code of the bracket).
+2. A 1 uA light step through the fibre gives the front end's one-UI pulse at the slicer input, and
+   its centre is the middle of the span where it stays above half its peak.
+3. One transient steps the data interpolator over seven codes of one quadrant (2, 6, ..., 26) and
+   takes the rising crossings of ckd and ckdb, with the data clock's path and loads as in the lane.
+4. A search of stepped inputs at code 18 finds the delay from each slicer's own clock crossing to
+   its decision, for D0 on ckd and D2 on ckdb.
+5. The interpolator code is the one whose decision instant (crossing plus delay) lies nearest the
+   pulse's centre, modulo one UI. The trims stay at mid-code (32).
+
+The whole lane then runs on those codes. Its operating point is solved with the bench phases at
+mid-level, as the transient begins, from the front end's starting guesses and with every cml2cmos
+output set to start low (doc/notes/lane32-operating-point.md). Its decision instants are the rising
+crossings of each data slicer's own clock (ckd, ckq, ckdb, ckqb) plus the delay measured for that
+clock's sense. Because the instants come from the lane's own clocks, they move with vddc through
+cml2cmos and the clock buffer. The same holds at 2 Gb/s, where the instants are ckd's and ckdb's
+crossings plus the model's delays after each clock.
+
+| figure | meaning |
+|---|---|
+| errors, bits | mismatches of the data bits after alignment, and the bits compared, after 8 ns of settling |
+| eye_mv | inner eye at the slicer input at the four data slicers' decision instants |
+| energy_pj_per_bit | mean current of both board supplies times vdd, over 3.2 Gb/s, after settling |
+| ripple_vdda_mvpp, ripple_vddc_mvpp | peak-to-peak of each on-chip supply against its own ground |
+| clock_jitter_ps | peak-to-peak deviation of ckd's and of ckdb's rising crossings from the ideal 1.25 ns grid fitted to them, the worse of the two |
+| cpu_s_per_bit | CPU seconds of the lane transient over the bits it simulated |
+| ripple_errors, ripple_bits, ripple_eye_mv, ripple_clock_jitter_ps | the same in the ripple lane at ss |
+| pulse_centre_ps, decision_after_clock_rise_ps, decision_after_clock_fall_ps, code_runs_cpu_s | from the code search |
+
+The supply bench (`benches/supply.py --rate 3.2`) runs the variant's lane with held clocks on
+nominal codes, as at 2 Gb/s (doc/supply.md).
+
+`tests/test_lane_standins.py` runs the bench at 3.2 Gb/s on the behavioural stand-ins of every cell
+(`tests/standins/`), at tt with given codes and with the code search, and at ss with the ripple
+lane. The measurements are tested in `tests/test_lanemeas.py` and `tests/test_coderuns.py`.
+
+## Results
+
+One run at tt, `signoff sim signoff/quelor32.toml lane --corner tt --out build/sim-lane32-tt` on the
+working tree of 2026-12-21, with every cell on transistors, the TIA extracted and every other cell
+on its schematic. The lane holds 2085 MOS devices, the TIA's extracted 478 among them. The other
+corners and the ripple lane at ss were not run, and no figure here comes from the model.
+
+The code search gave DAC code 62 and interpolator code 14, with the trims at 32. The front end's
+pulse was centred 557.6 ps after its bit began, and each slicer decided 37.1 ps after the rising
+crossing of its own clock (37.2 ps on ckdb). The block runs took 124 CPU seconds.
+
+| figure | tt | bound |
+|---|---|---|
+| errors | 0 | 0 (rows prbs_lane_typical, prbs_lane) |
+| bits | 268 | at least 254 |
+| eye_mv | 213.5 | |
+| energy_pj_per_bit | 9.19 | at most 12 (row lane_energy) |
+| supply currents | 12.7 mA on vdda, 11.8 mA on vddc | |
+| ripple_vdda_mvpp, ripple_vddc_mvpp | 0.81, 4.76 | |
+| clock_jitter_ps | 3.49 | |
+| cpu_s_per_bit | 4.09 | |
+| cpu_s, whole bench | 1478 | |
+
+The 268 bits of one transient prove no low error rate. The eye of the run is below, with the four
+data slicers' decision instants marked (`tools/plot_lane32_eye.py`, which made
+`doc/eye_lane32_tt.png` from this run's waveforms). The slicer input limits at about 200 mV. The
+data crossings lie 163 to 202 ps after D0's decision, modulo one UI, so the decisions come about
+26 ps (0.08 UI) before the middle of the eye, which is where the pulse's centre put them. The edge
+slicers sample the same 26 ps before the crossings, so only 12 of 268 edge samples differ from the
+data bit before them. A CDR would move the edge samples onto the crossings and the data samples
+with them.
+
+![eye at tt](eye_lane32_tt.png)
+
+The clocks' own crossings, taken from the same run, place the other data clocks against ckd:
+
+| clock | rising crossing after ckd (ps) | place (ps) |
+|---|---|---|
+| ckq | 314.9 | 312.5 |
+| ckdb | 632.1 | 625.0 |
+| ckqb | 944.2 | 937.5 |
+
+ckdb and ckqb both come about 7 ps late. That is the duty-cycle error of the path through
+cml2cmos and the clock buffer, and it is alike on both interpolators. ckq comes 2.4 ps late, which
+is what the dummy loads on the other three buffers leave against the data clock's own load. All
+three lie well inside the 16 ps that the row sampling_spacing allows.
+
+The supply bench on the same lane, `signoff sim signoff/quelor32.toml supply --corner tt --out
+build/sim-lane32-supply-tt` on the same working tree, balanced the slicer input at 11.89 uA with
+the nominal codes. The worst input-referred sensitivity was 0.060 uA/mV from vdda at 380 MHz
+(row supply_rejection, at most 0.2 uA/mV), and 0.022 uA/mV from vddc at 1 GHz. Both on-chip
+supplies peak at 331 MHz, at 2.95 Ohm (vdda) and 3.51 Ohm (vddc).
