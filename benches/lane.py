@@ -161,6 +161,7 @@ def replay(lane, words, sent):
 def vectors(layout):
     names = [f"v(rx{bit})" for bit in range(layout.width)] + [f"v({layout.word_clock})", "v(xlane.sp)", "v(xlane.sn)"]
     names += [f"v(xlane.{clock})" for clock, _ in layout.clocks]
+    names += [f"v(xlane.qd{slicer})" for slicer in range(len(layout.data))]
     if layout.word_clock == "clk500":
         names += ["v(xlane.cke)", "v(xlane.pidp)", "v(xlane.pidn)"]
     return names + ["v(xlane.tia_out)", "v(xlane.tia_ref)", "v(vdda)", "v(vssa)", "v(vddc)", "v(vssc)",
@@ -243,6 +244,8 @@ def main():
     parser.add_argument("--codes", help="dac=D,pi=C,trim0=T0,trim1=T1 (and trim2, trim3 at 3.2 Gb/s): use these "
                                         "codes and skip the block runs and the model's codes and eye (for "
                                         "stand-in runs)")
+    parser.add_argument("--time-step", type=float, default=spicerun.TIME_STEP, metavar="SECONDS",
+                        help="step cap of the lane transients (default %(default)g)")
     args = parser.parse_args()
 
     rate = stimulus.rate(args.rate)
@@ -251,7 +254,10 @@ def main():
         raise BenchError("--edge-equals-data needs the two interpolator codes of the 2 Gb/s lane")
     env = environment()
     standins = [name for name in args.standins.split(",") if name]
+    if args.time_step <= 0:
+        raise BenchError(f"--time-step must be positive, not {args.time_step:g}")
     lane = Lane(env, standins, rate)
+    lane.time_step = args.time_step
     layout = lane.layout
     ui = rate.ui
     period = rate.clock_period
@@ -289,6 +295,7 @@ def main():
     if lane.corner == "ss":
         frequency = most_sensitive(lane, codes)
         rippled = Lane(env, standins, rate)
+        rippled.time_step = args.time_step
         ripple = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {frequency:.6e})"
         rippled.board = {"a": f"dc {{vdd}} {ripple}", "c": f"dc {{vdd}} {ripple}"}
 

@@ -8,9 +8,11 @@ calibration and model were read again (R10 to R14), and that lane's own review a
 was found while the model's decision instants were measured. The signed-off lane was then read as a
 designer reads it and its sign-off audited against the specification (L7 to L12). The plan's new
 sections on the supply and package, the simulation cost and the quarter-rate variant at 3.2 Gb/s
-were reviewed after that (R15 to R19). The plan was changed as each fix says and no requirement was
-eased. The last column names the test or run that covers the finding. L10, L11, R15 and R18 are
-open until the quarter-rate variant's model and clock path are built.
+were reviewed after that (R15 to R19). The lane on its supply and package was then read as a
+designer reads it (L13 to L17), and the plan's own retime flop, step reference, the variant's
+retiming and its locked rows were reviewed (R20 to R22). The plan was changed as each fix says and
+no requirement was eased. The last column names the test or run that covers the finding. L10, L11,
+L15, R18 and R20 are open until the quarter-rate variant's model and logic are built.
 
 .. list-table::
    :header-rows: 1
@@ -264,8 +266,9 @@ open until the quarter-rate variant's model and clock path are built.
      - major
      - All four interpolators of the variant run on one code. The bench supplies 0, 45, 90 and
        135 degrees, and the edge pair mixes 45 and 135.
-     - Open. The pi32 bench prints the spacing of the eight decision instants at eight codes once
-       the variant's clock path is built.
+     - pi bench of the variant at four corners: the spacing of the eight decision instants at
+       eight codes, through cml2cmos, the clock buffers and the slicers, 4.0 to 7.4 ps against
+       16 (row sampling_spacing).
    * - R16
      - vdda's one pin pair and 100 pF resonate at 356 MHz. The TIA's loop gain falls from about
        180 MHz, so there it passes about twice its low-frequency share of the ripple, about
@@ -299,3 +302,70 @@ open until the quarter-rate variant's model and clock path are built.
      - The model assumes 10 mVpp on vddc and states it. The lane bench prints the measured ripple
        against that figure.
      - Lane bench at four corners prints the on-chip ripple of both domains.
+   * - L13
+     - No figure measured the clock path's delay moving with vddc. The lane's eye instants were the
+       mixer's crossings plus a delay taken on a quiet supply, so cml2cmos, the clock buffer and
+       the slicer aperture, which move with vddc, were not in them. The ripple lane's 38.4 mVpp on
+       vddc would move the clock by about 11.5 ps pp at 0.3 ps/mV.
+     - major
+     - The lane bench takes each lane's instants from its own data-clock crossings plus a fixed
+       delay to the decision, and prints the peak-to-peak deviation of those crossings from the
+       ideal grid in the quiet and the ripple lane. The model's term for the clock path's delay on
+       vddc is open with L15.
+     - Lane bench at both rates: clock jitter of the quiet lane at every corner and of the ripple
+       lane at ss.
+   * - L14
+     - The kit's MOS model is quasi-static at rfmode=0, so the fast vddc decap's channel
+       resistance was missing from every run. Its 3 um fingers give about 1.2 Ohm and 55 ps, not
+       0.6 Ohm and 26 ps.
+     - major
+     - The fast decap takes 1 um fingers at the same gate area, one instance a finger
+       (``doc/notes/vddc-decap-channel-resistance.md``). A run at rfmode=1 gave 4.38 Ohm before
+       and 0.745 Ohm after at tt.
+     - Supply bench and the lane's on-chip ripple at four corners.
+   * - L15
+     - The model carries no term for vddc, while ``doc/supply.md`` says that it assumes 10 mVpp
+       there.
+     - minor
+     - The term is built with the model's kickback and metastability (L11). Until then
+       ``signoff/pending`` says that it is missing.
+     - Open. ``signoff/pending``.
+   * - L16
+     - The parameter sets' provenance hashed the cells, the package and the layout script but not
+       the scripts that write and measure the block-run decks, so a changed slicer load in the
+       front-end deck left the sets stale without notice.
+     - minor
+     - Those scripts and the rate file join the hashed sources.
+     - ``tests/test_provenance.py``: one changed byte in any hashed script changes the digest.
+   * - L17
+     - The datasheet gave the eye agreement and clock offset of an earlier run than the one it
+       named, ``doc/offset.md`` called older figures the README's, and a pending row quoted a
+       bisection cost that no note held.
+     - minor
+     - Each figure refreshed or named with its own run.
+     - Reading.
+   * - R20
+     - The quarter-rate logic runs on a 200 MHz word clock, and the same algorithms as the 2 Gb/s
+       build would leave about -2.5 ns of slack against 5 ns.
+     - blocker
+     - The quarter-rate build registers each word's mismatch count before the checker adds it and
+       splits the calibration's compute step again. Budget 4.7 ns at the slow Liberty corner with
+       the derate.
+     - Open. The flow bench of the quarter-rate build, once the build is written.
+   * - R21
+     - The last postamplifier stage with eight slicer loads was estimated to drop the front end
+       to about 1.1 GHz at ss, and the model would add the 3.2 GHz input-referred noise, most of
+       whose power lies above the front end's bandwidth.
+     - major
+     - The last stage takes a drive parameter, 1.25 in the variant, at the same gain
+       (``doc/postamp.md``). The noise bench prints the slicer input's whole-band output noise
+       referred by the front end's low-frequency gain beside the locked figure.
+     - Noise and postamplifier benches of the variant at four corners: 1.33 GHz at ss, input
+       noise to 3.2 GHz 0.86 to 1.46 uA rms against 1.6.
+   * - R22
+     - .ci/run signed off each configuration after the other, and both rates hold 22,000 to
+       25,000 CPU seconds, so CI could not reach 45 minutes.
+     - major
+     - .ci/run starts the sign-off of every configuration at once and waits for all of them. The
+       CI figure stays in ``signoff/pending`` until a run reaches 45 minutes.
+     - CI's wall time, printed by .ci/run.

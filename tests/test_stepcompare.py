@@ -95,3 +95,34 @@ def test_missing_lane_folder_fails(tmp_path):
 def test_signoff_out_folder(tmp_path):
     shutil.copytree(CASE / "run", tmp_path / "spec" / "lane" / "tt")
     assert stepcompare.compare(CASE / "reference", tmp_path)["decision_ps"] == pytest.approx(-4.0, abs=1e-6)
+
+
+CASE_32 = ROOT / "tests" / "cases" / "stepcompare32"
+
+
+# known answers (tests/cases/stepcompare32/waves.py): clocks +1, +1.5, +1, +0.5, +2, +1.5, +1, +0.5
+# and -3.5 ps on ckqb, decisions +1, +2, +2.5, -1, -2, +1.5 and +5 ps on qd3, whose +100 ps fall is
+# more than a quarter UI; the ckd edges before 10 ns and their +20 ps lie outside the window
+def test_quarter_rate_run_against_reference():
+    values = stepcompare.compare(CASE_32 / "reference", CASE_32 / "run", "3.2")
+    assert values["cap_ps"] == pytest.approx(10)
+    assert values["eye_change_pct"] == pytest.approx(-1.5)
+    assert values["clock_ps"] == pytest.approx(-3.5, abs=1e-6)
+    assert values["clock_mean_ps"] == pytest.approx(5.5 / 9, abs=1e-6)
+    assert values["clock_unmatched"] == 0
+    assert values["decision_ps"] == pytest.approx(5.0, abs=1e-6)
+    assert values["decision_mean_ps"] == pytest.approx(9 / 7, abs=1e-6)
+    assert values["decision_unmatched"] == 2
+    assert values["points"] == 40
+    assert values["cpu_s_per_bit"] == pytest.approx(4.0)
+
+
+def test_quarter_rate_quarter_ui():
+    reference, run = np.array([1e-9, 2e-9]), np.array([1e-9 + 100e-12, 2e-9 + 1e-12])
+    assert stepcompare.differences(reference, run, 312.5e-12)[1] == 2
+    assert stepcompare.differences(reference, run, 500e-12)[1] == 0
+
+
+def test_full_rate_waves_at_quarter_rate_fail():
+    with pytest.raises(MeasurementError, match="ckq"):
+        stepcompare.compare(CASE / "reference", CASE / "run", "3.2")

@@ -23,6 +23,24 @@ CLOCK = ["v(xlane.ckd)"]
 DECISIONS = ["v(xlane.qd0)", "v(xlane.qd1)"]
 
 
+class Rate:
+    """UI, the data slicers' clocks and their decisions at one bit rate."""
+
+    def __init__(self, ui, clocks, decisions, clock_title):
+        self.ui = ui
+        self.clocks = clocks
+        self.decisions = decisions
+        self.clock_title = clock_title
+
+
+RATES = {
+    "2": Rate(UI, CLOCK, DECISIONS, "ckd"),
+    # D0 to D3 sample on the rising edges of ckd, ckq, ckdb and ckqb
+    "3.2": Rate(312.5e-12, [f"v(xlane.{clock})" for clock in ("ckd", "ckq", "ckdb", "ckqb")],
+                [f"v(xlane.qd{slicer})" for slicer in range(4)], "clocks"),
+}
+
+
 def run_folder(out):
     """The lane's own folder: out itself, or the one inside a signoff --out folder."""
     if (pathlib.Path(out) / "lane.txt").is_file():
@@ -54,20 +72,21 @@ def figures(folder):
     return values
 
 
-def instants(folder, vdd):
+def instants(folder, vdd, rate=RATES["2"]):
     """Rising and falling crossings at vdd/2 of each saved clock and decision, inside the settled window."""
-    waves = lanemeas.read_table(folder / "lane.txt", ["time"] + CLOCK + DECISIONS)
+    vectors = rate.clocks + rate.decisions
+    waves = lanemeas.read_table(folder / "lane.txt", ["time"] + vectors)
     t = waves["time"]
-    stop = t[-1] - 2 * UI
+    stop = t[-1] - 2 * rate.ui
     found = {}
-    for vector in CLOCK + DECISIONS:
+    for vector in vectors:
         for rising in (True, False):
             times = lanemeas.crossings(t, waves[vector], vdd / 2, rising=rising)
             found[vector, rising] = times[(times > START) & (times < stop)]
     return found, len(t)
 
 
-def differences(reference, run):
+def differences(reference, run, ui=UI):
     """Run minus reference for each reference crossing matched to its nearest run crossing, and the unmatched.
 
     A match farther than a quarter UI, two reference crossings on one run crossing, and a run
@@ -81,7 +100,7 @@ def differences(reference, run):
     after = np.clip(index, 0, len(run) - 1)
     nearer = np.where(np.abs(run[before] - reference) <= np.abs(run[after] - reference), before, after)
     delta = run[nearer] - reference
-    close = np.abs(delta) < UI / 4
+    close = np.abs(delta) < ui / 4
     kept = close & (np.bincount(nearer[close], minlength=len(run))[nearer] == 1)
     unmatched = (len(reference) - np.count_nonzero(kept)) + (len(run) - np.count_nonzero(kept))
     return delta[kept], int(unmatched)
@@ -92,12 +111,12 @@ def largest(delta):
     return float(delta[np.argmax(np.abs(delta))]) if len(delta) else float("nan")
 
 
-def shifts(reference, run, vectors):
+def shifts(reference, run, vectors, ui=UI):
     """Largest and mean shift of the vectors' crossings, s, and the crossings left unmatched."""
     deltas, unmatched = [], 0
     for vector in vectors:
         for rising in (True, False):
-            delta, missing = differences(reference[vector, rising], run[vector, rising])
+            delta, missing = differences(reference[vector, rising], run[vector, rising], ui)
             deltas.append(delta)
             unmatched += missing
     delta = np.concatenate(deltas)
@@ -106,17 +125,18 @@ def shifts(reference, run, vectors):
     return largest(delta), float(np.mean(delta)), unmatched
 
 
-def compare(reference_out, run_out):
-    """Figures of one run and its instants' shifts from the reference run."""
+def compare(reference_out, run_out, rate="2"):
+    """Figures of one run and its instants' shifts from the reference run, at a rate of RATES."""
+    rate = RATES[rate]
     base_folder, folder = run_folder(reference_out), run_folder(run_out)
     base, values = figures(base_folder), figures(folder)
     if base["vdd"] != values["vdd"]:
         raise MeasurementError(f"{run_out} ran at {values['vdd']} V, the reference at {base['vdd']} V")
-    base_instants, _ = instants(base_folder, base["vdd"])
-    run_instants, values["points"] = instants(folder, values["vdd"])
+    base_instants, _ = instants(base_folder, base["vdd"], rate)
+    run_instants, values["points"] = instants(folder, values["vdd"], rate)
     values["eye_change_pct"] = 100 * (values["eye_mv"] - base["eye_mv"]) / base["eye_mv"]
-    for name, vectors in (("clock", CLOCK), ("decision", DECISIONS)):
-        shift, mean, unmatched = shifts(base_instants, run_instants, vectors)
+    for name, vectors in (("clock", rate.clocks), ("decision", rate.decisions)):
+        shift, mean, unmatched = shifts(base_instants, run_instants, vectors, rate.ui)
         values[f"{name}_ps"] = shift * 1e12
         values[f"{name}_mean_ps"] = mean * 1e12
         values[f"{name}_unmatched"] = unmatched
@@ -126,9 +146,9 @@ def compare(reference_out, run_out):
 
 COLUMNS = [("cap_ps", "cap (ps)", "{:.0f}"), ("errors", "errors", "{:.0f}"), ("bits", "bits", "{:.0f}"),
            ("eye_mv", "eye_mv", "{:.2f}"), ("eye_change_pct", "eye change (%)", "{:+.2f}"),
-           ("clock_ps", "ckd largest (ps)", "{:+.2f}"), ("clock_mean_ps", "ckd mean (ps)", "{:+.2f}"),
+           ("clock_ps", "{clock} largest (ps)", "{:+.2f}"), ("clock_mean_ps", "{clock} mean (ps)", "{:+.2f}"),
            ("decision_ps", "qd largest (ps)", "{:+.2f}"), ("decision_mean_ps", "qd mean (ps)", "{:+.2f}"),
-           ("clock_unmatched", "ckd unmatched", "{:d}"), ("decision_unmatched", "qd unmatched", "{:d}"),
+           ("clock_unmatched", "{clock} unmatched", "{:d}"), ("decision_unmatched", "qd unmatched", "{:d}"),
            ("points", "points", "{:d}"), ("cpu_s_per_bit", "CPU s a bit", "{:.3f}"), ("cpu_s", "CPU s", "{:.0f}")]
 
 
@@ -136,12 +156,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("reference", help="signoff --out folder of the reference run")
     parser.add_argument("runs", nargs="+", help="signoff --out folders of the same corner to compare")
+    parser.add_argument("--rate", default="2", choices=list(RATES), help="the lane's bit rate in Gb/s")
     args = parser.parse_args()
 
-    print("| run | " + " | ".join(title for _, title, _ in COLUMNS) + " |")
+    titles = [title.format(clock=RATES[args.rate].clock_title) for _, title, _ in COLUMNS]
+    print("| run | " + " | ".join(titles) + " |")
     print("|---" * (len(COLUMNS) + 1) + "|")
     for out in [args.reference] + args.runs:
-        values = compare(args.reference, out)
+        values = compare(args.reference, out, args.rate)
         print(f"| {out} | " + " | ".join(form.format(values[key]) for key, _, form in COLUMNS) + " |")
     return 0
 

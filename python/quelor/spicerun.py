@@ -109,6 +109,7 @@ class Runner:
         (self.folder / "lane_cells.spice").write_text(netlist)
         self.standin_cells = {name.lower() for name in re.findall(r"^\*\s*stand-in (\w+)", netlist, re.M)}
         self.cpu_seconds = {}
+        self.time_step = TIME_STEP
         self.write_spiceinit()
 
     def write_spiceinit(self):
@@ -297,6 +298,6 @@ class Runner:
         body += self.clocks() + block
         # The photocurrent's last breakpoint falls on stop, and a run that ends there too can be left
         # a step of 1e-20 s short of it, which ngspice refuses as too small. So it runs on a little.
-        body += self.control(f"tran {TIME_STEP:.1e} {stop + END_MARGIN:.6e}", vectors, table)
+        body += self.control(f"tran {self.time_step:.1e} {stop + END_MARGIN:.6e}", vectors, table)
         self.run(name, body)
         return lanemeas.read_table(table, ["time"] + vectors)

@@ -9,6 +9,8 @@ SystemVerilog logic deserialises them to 16-bit words at 125 MHz, calibrates the
 and the data-slicer trims on live data, recovers the clock with a bang-bang CDR on the interpolator
 codes and checks PRBS7. A C++ model around the Verilated logic trains the lane on parameters from
 block runs at each corner, and the transistor lane runs on the codes that the logic found there.
+A quarter-rate variant at 3.2 Gb/s is built from the same cells, with eight slicers and four
+interpolators, and every bench takes the rate as a parameter (see "The 3.2 Gb/s variant" below).
 
 ```
  PRBS7 -> laser edges -> fibre (Gaussian, -2 dB at 1 GHz) -> photodiode 0.5 pF on pdbias -> bond 1 nH -> pad 150 fF + ESD
@@ -114,9 +116,58 @@ with the ripple lane beside the quiet one), lane transient 3.93 to 4.20 a bit, m
 6 to 9 and tia 3 to 5. The flow took 2130 and the logic bench 37. The offset bench's ramps take
 120 to 297 a sample.
 
-`signoff/pending` lists what is not met: the lane's simulation cost (about 4 CPU seconds a bit
-against 2), the offset bench's (120 to 297 a sample against 60) and CI's wall time, each with its attempts in
-`doc/notes/`. CI prints that list.
+`signoff/pending` lists what is not met: the lane's simulation cost (about 3 CPU seconds a bit
+against 2), the offset bench's (120 to 297 a sample against 60) and CI's wall time, each with its
+attempts in `doc/notes/`, the model's missing term for the clock path's delay on vddc, and the
+variant's rows and parts that are not built yet. CI prints that list.
+
+## The 3.2 Gb/s variant
+
+The quarter-rate variant carries 3.2 Gb/s NRZ through 150 m of the same fibre (a Gaussian with
+0.5 dB of loss at 1 GHz) and is built from the same cells: the drawn TIA, the postamplifier with
+its last stage at 1.25 times the drive for eight slicer loads (`doc/postamp.md`), eight slicers,
+four 128-code interpolators on one code (`cells/pi32.spice`, `doc/pi32.md`) on four 800 MHz bench
+phases 45 degrees apart, and 1:2 demuxes on our own flop to rx_bits[15:0] at 400 MHz with clk400
+(`cells/lane32.spice`, `doc/lane32.md`). Every bench takes the rate from the file that its
+configuration includes (`benches/rate2g.spice`, `benches/rate3g2.spice`), and
+`signoff/quelor32.toml` signs the variant off against `signoff/quelor32.limits.toml`.
+
+The variant's logic and model are not built yet, so its lane takes its codes from block runs at
+the corner (`python/quelor/coderuns.py`): the DAC code that balances the slicer input at the 10 uA
+average, and the interpolator code whose decision instant lies nearest the centre of the front
+end's pulse response, with the trims at mid-code. The eye agreement, residual offset, model, logic
+and flow rows of the variant stand in `signoff/pending` as not built.
+
+The lane figures below come from `signoff sim signoff/quelor32.toml lane --corner C` on the working
+tree of 2026-12-21 (commit da8ed7e plus the model's parameter sets), one run a corner, with the TIA
+extracted and every other block on its schematic. The lane holds 2085 MOS devices, 478 of them in
+the extracted TIA. The bit counts are what one noiseless run compares and prove no low error rate.
+
+| row | limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 |
+| bits compared after settling | at least 254 | 268 | 268 | 268 | 268 |
+| PRBS7 errors with 20 mVpp of ripple on both board supplies (bits) | 0 at ss | | 0 (268 bits) | | |
+| inner eye at the slicer input (mV) | | 213.5 | 160.2 | 261.6 | 249.4 |
+| lane energy, both supplies (pJ/bit) | at most 12 at tt | 9.19 | 7.91 | 7.61 | 10.59 |
+| on-chip ripple of vdda, vddc, quiet board (mVpp) | | 0.81, 4.76 | 0.54, 3.95 | 0.60, 4.25 | 1.09, 6.12 |
+| data clock jitter, quiet board (ps pp) | | 3.49 | 4.56 | 4.60 | 2.28 |
+| data clock jitter and vddc ripple with board ripple (ps pp, mVpp) | | | 41.9, 36.7 | | |
+| codes from block runs: DAC, interpolator | | 62, 14 | 62, 31 | 69, 25 | 62, 22 |
+| lane transient (CPU s a bit) | at most 2 (project) | 4.09 | 3.56 | 3.54 | 4.08 |
+
+The block rows of the variant, from `signoff sim signoff/quelor32.toml BENCH --corner C` on the
+same working tree (`doc/pi32.md`, `doc/postamp.md`, `doc/lane32.md`):
+
+| row | limit | tt | ss | ss_cold | ff | from |
+|---|---|---|---|---|---|---|
+| interpolator INL (deg) | at most 10 | 2.46 | 2.58 | 3.19 | 5.20 | schematic |
+| interpolator reversals | 0 | 0 | 0 | 0 | 0 | schematic |
+| spacing of the eight decision instants (ps) | at most 16 | 4.6 | 4.0 | 7.4 | 5.8 | schematic |
+| input noise to 3.2 GHz, eight slicer loads (uA rms) | at most 1.6 | 1.110 | 1.458 | 1.024 | 0.858 | extracted TIA |
+| whole-band slicer noise referred by the front end's gain (uA rms) | | 0.436 | 0.426 | 0.382 | 0.434 | extracted TIA |
+| front end, photocurrent to slicer input (GHz) | 1.2 at ss (budget) | 1.546 | 1.327 | 1.585 | 1.785 | extracted TIA |
+| supply rejection, worst of both board supplies (uA/mV) | at most 0.2 | 0.060 | 0.115 | 0.065 | 0.049 | extracted TIA |
 
 ## Using it
 
@@ -131,7 +182,9 @@ Debian's packages.
 | `make lint` | Verilator -Wall on the logic and on the deserialiser alone, and Yosys to a latch-free netlist |
 | `make model` | builds `build/model/quelor_model` and `build/model/logic_bench` |
 | `make logic-bench` | the logic's self-checking bench around the model with every corner's parameter set, then the Icarus reset test |
-| `make lane` | the whole transistor lane at tt, with its block runs and the codes the logic found on the model (about 25 CPU minutes) |
+| `make lane` | the whole transistor lane at tt, with its block runs and the codes the logic found on the model (about 20 CPU minutes) |
+| `make lane32` | the 3.2 Gb/s variant's transistor lane at tt, on codes from block runs (about 25 CPU minutes) |
+| `make pi32` | the variant's interpolator bench at the four corners, INL, steps and the spacing of the eight decision instants (about 11 CPU minutes a corner) |
 | `make layout` | draws the TIA and its replica with `layout/tia.py` into `build/gds/tia.gds`, which signoff extracts |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow`, and its slacks, routing violations, derate, cells and area (about 13 minutes on four threads, `doc/flow.md`) |
 | `make signoff` | the whole sign-off of the lane, as CI runs it |
@@ -154,16 +207,18 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff run` on every configuration in `signoff/`, and only a run whose last line reads
 SIGNOFF PASS is signed off. `signoff/quelor.limits.toml` is the locked copy of the specification's
 corners and rows. `signoff/quelor.toml` adds the cells, benches and project rows,
+`signoff/quelor32.toml` and `signoff/quelor32.limits.toml` do the same for the 3.2 Gb/s variant,
 `signoff/tia.toml` signs the drawn TIA off as a block of its own, and `signoff/pending` lists every
-row and part that is not met or not built yet, each with its reason.
+row and part that is not met or not built yet, each with its reason. CI starts the sign-off of every
+configuration at once and waits for all of them.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a leaf block, plus `postamp.spice` and `lane.spice`, the levels above |
+| cells/ | one SPICE subcircuit a leaf block, plus `postamp.spice`, `lane.spice` and `lane32.spice`, the levels above |
 | layout/ | one KLayout script a drawn block, run with the Python that has the klayout module (`PYTHON_EXE`) |
-| benches/ | ngspice decks of the block benches, and the scripts of the model, lane, slicer, offset and flow benches |
+| benches/ | ngspice decks of the block benches, the rate files, and the scripts of the model, lane, pi, supply, slicer, offset and flow benches |
 | rtl/ | the SystemVerilog logic (`doc/logic.md`) |
 | flow/ | the design folder of the logic for the stock OpenROAD flow, and the script that runs it (`doc/flow.md`) |
 | model/ | the C++ model around the Verilated logic, its tests, the logic bench and the parameter sets of the four corners (`doc/model.md`) |
