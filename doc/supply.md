@@ -192,3 +192,27 @@ time). Its ss figures there equal those above, except the CPU seconds.
 
 The self-made ripple on vddc reaches 10.8 mVpp at ff, just over the 10 mVpp of the budget, because
 the edges are fastest there. The supply bench's figures in the same run equal the table above.
+
+### On the lane's own flops
+
+With the demuxes and div2 on our own flop (`doc/notes/retime-flop.md`) the clock domain switches
+less charge, and the self-made ripple on vddc falls to 4.7 to 6.5 mVpp. The figures below come
+from one `signoff sim signoff/quelor.toml lane --corner C` a corner on the working tree of
+2026-12-21 (commits 85457a8 to da8ed7e), TIA extracted, every other block on its schematic.
+
+| figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| errors, bits | 0, 262 | 0, 262 | 0, 262 | 0, 262 |
+| ripple lane errors, bits, eye (mV) | | 0, 262, 139.9 | | |
+| on-chip ripple, vdda and vddc (mVpp) | 1.05, 6.51 | 0.80, 4.67 | 0.82, 4.86 | 1.39, 6.31 |
+| on-chip ripple with board ripple, vdda and vddc (mVpp) | | 16.35, 36.87 | | |
+| data clock jitter, quiet board (ps pp) | 2.06 | 2.56 | 3.70 | 1.77 |
+| data clock jitter with board ripple (ps pp) | | 35.6 | | |
+| energy_pj_per_bit | 10.89 | 9.40 | 8.93 | 12.54 |
+
+The clock jitter is the peak-to-peak deviation of ckd's and ckdb's crossings from their ideal
+grids (`doc/lane.md`). With 36.9 mVpp on vddc the data clock moved 35.6 ps pp, about 1 ps per mV,
+three times the 0.3 ps/mV that the design review assumed for cml2cmos and the clock buffer. On a
+quiet board the 4.7 to 6.5 mVpp of self-made ripple move it by 1.8 to 3.7 ps. The ripple lane
+still compared 262 bits without an error and kept 140 mV of eye at the instants that the moving
+clock set. The model has no term for this yet (`signoff/pending`).

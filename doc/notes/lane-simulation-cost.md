@@ -324,3 +324,33 @@ Points are the rows that ngspice wrote, one a time point. CPU seconds are the be
 and `cpu_s_per_bit`. Three lanes ran side by side with other benches on the eight cores, so they
 vary by several percent with the load. The figures belong to this commit and are not comparable
 with the tables above, which came from an earlier lane.
+
+### The 3.2 Gb/s lane
+
+The quarter-rate lane takes the same test at its own UI of 312.5 ps, so its decisions must stay
+within 3.1 ps of the 5 ps reference and its eye within 2 %, with no error. Its four data slicers
+sample D0 to D3 on the rising edges of `ckd`, `ckq`, `ckdb` and `ckqb`, so the clock columns below
+cover the crossings of all four clocks (542 in the settled window) and the decision columns those of
+`qd0` to `qd3` (137). A partner must lie within a quarter of the 312.5 ps UI. With fixed codes the
+bench takes its eye at the clocks' own crossings, without the decision delay that the code search
+adds, so `eye_mv` here is lower than the eye in doc/lane32.md.
+
+| cap (ps) | corner | errors | bits | eye_mv | eye change | clocks, largest shift (ps) | qd0 to qd3, largest shift (ps) | points | CPU s a bit | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 5 | tt | 0 | 268 | 166.69 | reference | | | 29834 | 9.49 | 2950 |
+| 10 | tt | 0 | 268 | 167.01 | +0.19 % | +0.80 | +1.58 | 9530 | 3.88 | 1268 |
+
+The 10 ps cap stays. Its decisions come at most 1.58 ps late (0.005 UI), the eye moves by 0.19 %
+and no crossing is left unmatched. As at 2 Gb/s the shift is late and nearly constant. Every clock
+crossing is 0.42 to 0.80 ps late, and the latches' rising crossings (1.0 to 1.6 ps) move further than
+their falling ones (0.6 to 0.9 ps). The 5 ps reference took 3.1 times the points and 2.3 times the
+CPU seconds of the 10 ps run. Only tt was run for this lane.
+
+The two runs were `signoff sim signoff/quelor32.toml lane --corner tt --out build/sim-step32-tt-CAP
+-D lane_case="--codes dac=62,pi=14,trim0=32,trim1=32,trim2=32,trim3=32 --time-step CAPe-12"` with
+CAP 5 and 10, working tree on 2026-12-21 (commit da8ed7e with the bench's `--time-step` option and
+the saved `qd` vectors added, as later committed in 097c21c). The codes are those that the variant's
+code search found at tt. The TIA was Magic's netlist from its layout and the other blocks were
+schematics. The table comes from `python3 tools/stepcompare.py --rate 3.2 build/sim-step32-tt-5
+build/sim-step32-tt-10`. The two runs went side by side with other benches on the eight cores, so
+their CPU seconds vary with the load.
