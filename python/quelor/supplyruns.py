@@ -143,8 +143,9 @@ class LaneRunner(spicerun.Runner):
 def lane_guesses(runner, body):
     """The front end's starting guesses on the lane's own nodes, unless the deck has them already.
 
-    With the lane's own flops the held-clock lane at ss failed in every stepping method without
-    them, and converged by gmin stepping with them.
+    With the lane's own flops the held-clock 2 Gb/s lane at ss failed in every stepping method
+    without them and converged by gmin stepping with them, while the lane with its TIA ahead of
+    the supply filter failed with them at ff. So they serve as a second try.
     """
     if "xlane " not in body or "v(xlane.ib_tia)" in body:
         return ""
@@ -165,9 +166,15 @@ def operating_point(runner, name, body):
     kept = [line for line in lines if not line.startswith("xesd")]
     if len(lines) - len(kept) != 2:
         raise MeasurementError(f"{name}: expected the two ESD diodes of the pad in the deck")
-    kept.append(lane_guesses(runner, body))
     path = runner.folder / f"{name}.ic"
-    runner.run(name, "".join(kept) + runner.control(f"op\nwrnodev {path}", [], None))
+    control = runner.control(f"op\nwrnodev {path}", [], None)
+    guesses = lane_guesses(runner, body)
+    try:
+        runner.run(name, "".join(kept) + control)
+    except spicerun.BenchError:
+        if not guesses:
+            raise
+        runner.run(name, "".join(kept) + guesses + control)
     try:
         voltages = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
     except OSError as error:

@@ -29,18 +29,17 @@ supply ripple as the TIA's output does (`doc/supply.md`).
 
 ## Results
 
-The figures below come from one run of `.ci/run` (and so `signoff run signoff/quelor.toml`) in a
-clean clone of commit 36d5685 with an empty HOME, at the four corners of the specification (tt
+The figures below come from one run of `.ci/run` in a clean clone of commit 097c21c with an empty
+HOME, which signs off both configurations at once, at the four corners of the specification (tt
 1.2 V 27 C, ss 1.14 V 85 C, ss_cold 1.14 V -40 C, ff 1.26 V -40 C). Every lane deck and block run
-of that commit has the two supply domains, the package and the on-chip supply network
-(`doc/supply.md`). In that run 41 of the 42 rows passed and residual_offset failed, because the
-offset bench then measured the slicers' offsets by a bisection that turned out wrong on the
-filtered TIA supply (`doc/notes/offset-bench-cost.md`). The bench is back on its ramps, and its
-row below comes from separate runs of it, named there. The TIA and its replica are simulated from
-their extracted layout (capacitance only) and every other block from its schematic with estimated
-wire loads. Model figures come from the model on parameters from those block runs. The lane's bit
-counts are what one noiseless transistor run compares, so they prove no low error rate, and the
-model's BER is an estimate under the noise and jitter that `doc/datasheet.md` states.
+has the two supply domains, the package and the on-chip supply network (`doc/supply.md`), and the
+demuxes and div2 run on our own flop (`doc/demux.md`). Every row of `signoff/quelor.toml` passed
+in that run, but its planted supply fault was not caught, because the faulted lane then found no
+operating point at ff (`doc/notes/lane-op-own-flops.md`, fixed in the next commit). The TIA and its replica are simulated from their extracted layout (capacitance only)
+and every other block from its schematic with estimated wire loads. Model figures come from the
+model on parameters from those block runs. The lane's bit counts are what one noiseless
+transistor run compares, so they prove no low error rate, and the model's BER is an estimate under
+the noise and jitter that `doc/datasheet.md` states.
 
 | row | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
@@ -49,53 +48,48 @@ model's BER is an estimate under the noise and jitter that `doc/datasheet.md` st
 | PRBS7 errors with 20 mVpp of ripple on both board supplies (bits) | 0 at ss | | 0 | | | extracted TIA |
 | bits compared with board ripple | at least 254 at ss | | 262 | | | extracted TIA |
 | ripple frequency, the front end's most sensitive (MHz) | | | 354.8 | | | extracted TIA |
-| inner eye with board ripple (mV) | | | 139.8 | | | extracted TIA |
-| lane energy, both supplies, clock buffers included (pJ/bit) | at most 24 at tt | 11.15 | 9.62 | 9.15 | 12.83 | extracted TIA |
-| on-chip ripple of vdda, quiet board (mVpp) | | 1.27 | 1.03 | 1.03 | 1.65 | extracted TIA |
-| on-chip ripple of vddc, quiet board (mVpp) | 10 (budget) | 9.86 | 6.79 | 7.43 | 10.76 | extracted TIA |
-| on-chip ripple of vdda and vddc with board ripple (mVpp) | | | 16.6, 38.4 | | | extracted TIA |
-| supply rejection, worst of both board supplies, 1 MHz to 1 GHz (uA/mV) | at most 0.2 (project row) | 0.060 | 0.115 | 0.065 | 0.049 | extracted TIA |
+| inner eye with board ripple (mV) | | | 139.9 | | | extracted TIA |
+| lane energy, both supplies, clock buffers included (pJ/bit) | at most 24 at tt | 10.89 | 9.40 | 8.93 | 12.54 | extracted TIA |
+| on-chip ripple of vdda, quiet board (mVpp) | | 1.05 | 0.80 | 0.82 | 1.39 | extracted TIA |
+| on-chip ripple of vddc, quiet board (mVpp) | 10 (budget) | 6.51 | 4.67 | 4.86 | 6.85 | extracted TIA |
+| on-chip ripple of vdda and vddc with board ripple (mVpp) | | | 16.4, 36.9 | | | extracted TIA |
+| data clock jitter, quiet board (ps pp) | | 2.06 | 2.56 | 3.70 | 1.71 | extracted TIA |
+| data clock jitter with board ripple (ps pp) | | | 35.6 | | | extracted TIA |
+| supply rejection, worst of both board supplies, 1 MHz to 1 GHz (uA/mV) | at most 0.2 | 0.060 | 0.115 | 0.065 | 0.049 | extracted TIA |
 | frequency of that worst (MHz, from vdda) | | 398 | 363 | 417 | 380 | extracted TIA |
 | supply rejection from vddc, at 1 GHz (uA/mV) | | 0.024 | 0.032 | 0.026 | 0.020 | extracted TIA |
 | peak on-chip impedance of vdda (Ohm at MHz) | | 2.95 at 331 | 3.07 at 363 | 3.05 at 363 | 2.81 at 316 | extracted TIA |
-| peak on-chip impedance of vddc (Ohm at MHz) | | 4.25 at 479 | 4.43 at 501 | 4.38 at 501 | 4.08 at 457 | extracted TIA |
-| drop across the TIA's supply filter (mV) | at most 40 at ss_cold (budget) | 32.4 | 31.1 | 28.7 | 33.5 | extracted TIA |
-| photodiode bias at 10 uA (V) | | 0.68 | 0.60 | 0.54 | 0.75 | extracted TIA |
-| inner eye at the slicer input, lane (mV) |  | 191.2 | 194.0 | 300.0 | 184.7 | extracted TIA |
-| inner eye at the slicer input, model with the codes held (mV) |  | 201.1 | 205.2 | 307.7 | 195.9 | model |
-| eye agreement, model against lane (%) | at most 20 | 5.21 | 5.73 | 2.58 | 6.10 | model and extracted TIA |
-| model's predicted margin at the handed codes (mV) |  | 100.5 | 102.1 | 153.1 | 96.4 | model |
-| lane's data clock against the model's instant (ps) |  | 0.6 | -2.4 | 0.9 | 11.7 | extracted TIA |
+| peak on-chip impedance of vddc (Ohm at MHz) | | 4.26 at 479 | 4.43 at 501 | 4.39 at 479 | 4.09 at 457 | extracted TIA |
+| drop across the TIA's supply filter (mV, CI run of 36d5685) | at most 40 at ss_cold (budget) | 32.4 | 31.1 | 28.7 | 33.5 | extracted TIA |
+| photodiode bias at 10 uA (V, CI run of 36d5685) | | 0.68 | 0.60 | 0.54 | 0.75 | extracted TIA |
+| inner eye at the slicer input, lane (mV) |  | 193.9 | 192.7 | 307.0 | 192.3 | extracted TIA |
+| inner eye at the slicer input, model with the codes held (mV) |  | 199.9 | 205.3 | 306.5 | 198.3 | model |
+| eye agreement, model against lane (%) | at most 20 | 3.13 | 6.52 | 0.15 | 3.12 | model and extracted TIA |
+| model's predicted margin at the handed codes (mV) |  | 99.9 | 102.2 | 152.7 | 98.6 | model |
+| lane's data clock against the model's instant, mean and largest (ps) |  | -0.6, 2.4 | 0.2, 2.1 | -1.1, 2.7 | -0.9, 3.1 | extracted TIA |
 | replayed data bits compared | at least 200 (project row) | 264 | 264 | 264 | 264 | extracted TIA and logic |
 | replayed data errors, edge errors | 0 (project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted TIA and logic |
-| codes from the logic: DAC, data interpolator, trims D0 and D1 |  | 62, 10, 33, 33 | 62, 3, 37, 38 | 69, 63, 37, 37 | 62, 15, 30, 31 | model |
+| codes from the logic: DAC, data interpolator, trims D0 and D1 |  | 62, 10, 33, 33 | 62, 2, 37, 37 | 69, 63, 38, 36 | 62, 14, 32, 32 | model |
 | transimpedance (dBOhm) | at least 56 | 58.93 | 59.72 | 59.71 | 58.08 | extracted TIA |
 | bandwidth (GHz) | at least 1.2 | 1.73 | 1.41 | 1.64 | 2.08 | extracted TIA |
 | peaking (dB) | at most 1 | 0.00 | 0.00 | 0.00 | 0.53 | extracted TIA |
 | input noise to 2 GHz (uA rms) | at most 0.7 | 0.541 | 0.633 | 0.478 | 0.466 | extracted TIA |
-| input noise to 3.2 GHz (uA rms) | (printed for the 3.2 Gb/s variant) | 1.102 | 1.448 | 1.016 | 0.853 | extracted TIA |
-| residual offset after trim, worst of 8 samples (mV at the TIA output) | at most 0.8 | 0.241 | 0.219 | 0.145 | 0.300 | extracted TIA (separate run, below) |
-| interpolator INL (deg) | at most 20 | 1.80 | 3.20 | 3.14 | 4.24 | schematic |
+| input noise to 3.2 GHz, four slicer loads (uA rms) | (the variant's row is below) | 1.102 | 1.449 | 1.017 | 0.853 | extracted TIA |
+| residual offset after trim, worst of 8 samples (mV at the TIA output) | at most 0.8 | 0.175 | 0.147 | 0.194 | 0.301 | extracted TIA |
+| interpolator INL (deg) | at most 20 | 1.79 | 3.19 | 3.12 | 4.23 | schematic |
 | interpolator reversals | 0 | 0 | 0 | 0 | 0 | schematic |
-| smallest, largest interpolator step (ps) | 9 to 25 (project rows) | 14.68, 16.69 | 13.21, 17.63 | 14.11, 17.70 | 13.33, 19.11 | schematic |
-| demux output register setup margin (ps) | at least 0 (project row) | 428 | 168 | 176 | 607 | schematic |
+| smallest, largest interpolator step (ps) | 9 to 25 (project rows) | 14.68, 16.64 | 13.19, 17.61 | 14.04, 17.79 | 13.32, 19.11 | schematic |
+| demux output register setup margin (ps) | at least 0 (project row) | 656 | 512 | 525 | 757 | schematic |
 | DAC threshold at codes 0 and 255 (mV at the TIA output) | -15 and 80 (project rows) | -18.9, 94.5 | -19.0, 99.8 | -19.6, 88.3 | -18.3, 88.9 | extracted TIA |
 | smallest DAC step (mV at the TIA output) | at least 0.37 (project row) | 0.418 | 0.395 | 0.395 | 0.395 | extracted TIA |
 | model's DAC table at codes 0 and 255 (mV) | -15 and 80 (project rows) | -17.8, 95.3 | -17.9, 100.4 | -18.5, 89.1 | -17.1, 89.9 | extracted TIA |
-| slicer trim step (mV a code) | 0.4 to 1.2 (project row) | 0.927 | 0.819 | 0.679 | 1.048 | extracted TIA |
-| slicer trim at codes 0 and 63 (mV) | -20 and 20 (project rows) | -28.0, 30.4 | -26.0, 25.6 | -21.6, 21.2 | -30.0, 36.0 | extracted TIA |
-| slicer decision for 5 mV (ps) | at most 350 at ss, 400 elsewhere (project rows) | 222 | 325 | 374 | 158 | extracted TIA |
-| slicer kickback (mV) | at most 7.5 (project row) | 3.33 | 2.48 | 2.70 | 4.53 | extracted TIA |
+| slicer trim step (mV a code) | 0.4 to 1.2 (project row) | 0.921 | 0.813 | 0.679 | 1.041 | extracted TIA |
+| slicer trim at codes 0 and 63 (mV) | -20 and 20 (project rows) | -28.0, 30.0 | -26.0, 25.2 | -21.6, 21.2 | -30.0, 35.6 | extracted TIA |
+| slicer decision for 5 mV (ps) | at most 350 at ss, 400 elsewhere (project rows) | 226 | 331 | 383 | 161 | extracted TIA |
+| slicer kickback (mV) | at most 7.5 (project row) | 3.21 | 2.33 | 2.55 | 4.38 | extracted TIA |
 | model errors in 10^6 bits, 12 uApp, 0.3 UIpp at 2 MHz, 100 ppm | 0 | 0 | 0 | 0 | 0 | model |
-| model BER estimate at 16 uApp (stretch) | at most 1e-12 | 2.6e-33 | 3.7e-23 | 4.1e-40 | 7.2e-48 | model |
-| lock from reset, calibration included (us, stretch) | at most 20 | 14.51 | 15.20 | 15.20 | 15.28 | model |
-
-The residual offset in that run came from the bisection and is not a figure of the design. With
-the bench back on its ramps and starting from an operating point solved without the pad's ESD
-diodes (commit 978a98a), `signoff sim signoff/quelor.toml offset --corner tt,ss,ss_cold,ff
---samples 8` in a worktree of that commit met the row in all 32 samples. The worst residuals were
-0.241, 0.219, 0.145 and 0.300 mV at tt, ss, ss_cold and ff (mV at the TIA output, limit 0.8), at
-120 to 297 CPU seconds a sample.
+| model BER estimate at 16 uApp (stretch) | at most 1e-12 | 2.3e-33 | 9.3e-24 | 4.6e-42 | 2.4e-47 | model |
+| lock from reset, calibration included (us, stretch) | at most 20 | 14.51 | 15.89 | 15.20 | 15.28 | model |
 
 The logic's rows hold at one corner each, in the same run.
 
@@ -110,14 +104,14 @@ The logic's rows hold at one corner each, in the same run.
 | flow, timing derate applied early and late (%) | at least 5 | 5 | the flow's final SDC |
 | flow, cells without fill, area, utilisation (project figures) | | 6908, 103606 um2, 49 % | routed logic |
 
-CPU seconds in that run, as each bench printed them, per corner: lane 1370 to 1437 (2499 at ss,
-with the ripple lane beside the quiet one), lane transient 3.93 to 4.20 a bit, model bench 157 to
-192, pi 145 to 147, postamp 87 to 117, slicer 85 to 94, supply 82 to 109, timing 45 to 60, noise
-6 to 9 and tia 3 to 5. The flow took 2130 and the logic bench 37. The offset bench's ramps take
-120 to 297 a sample.
+CPU seconds in that run, as each bench printed them, per corner: lane 1090 to 1150 (1943 at ss,
+with the ripple lane beside the quiet one), lane transient 3.08 to 3.33 a bit, model bench 138 to
+197, pi 126 to 135, postamp 91 to 95, slicer 47 to 67, supply 71 to 98, timing 85 to 102, noise 8
+to 41 and tia 4 to 5. The flow took 1949 and the logic bench 23. The offset bench takes 92 to 217
+a sample.
 
 `signoff/pending` lists what is not met: the lane's simulation cost (about 3 CPU seconds a bit
-against 2), the offset bench's (120 to 297 a sample against 60) and CI's wall time, each with its
+against 2), the offset bench's (92 to 217 a sample against 60) and CI's wall time, each with its
 attempts in `doc/notes/`, the model's missing term for the clock path's delay on vddc, and the
 variant's rows and parts that are not built yet. CI prints that list.
 
@@ -138,9 +132,9 @@ average, and the interpolator code whose decision instant lies nearest the centr
 end's pulse response, with the trims at mid-code. The eye agreement, residual offset, model, logic
 and flow rows of the variant stand in `signoff/pending` as not built.
 
-The lane figures below come from `signoff sim signoff/quelor32.toml lane --corner C` on the working
-tree of 2026-12-21 (commit da8ed7e plus the model's parameter sets), one run a corner, with the TIA
-extracted and every other block on its schematic. The lane holds 2085 MOS devices, 478 of them in
+The lane figures below come from the same clean-clone CI run of commit 097c21c (`signoff run
+signoff/quelor32.toml`), with the TIA extracted and every other block on its schematic. Every row
+of the variant that a built bench measures passed there. The lane holds 2085 MOS devices, 478 of them in
 the extracted TIA. The bit counts are what one noiseless run compares and prove no low error rate.
 
 | row | limit | tt | ss | ss_cold | ff |
@@ -154,10 +148,9 @@ the extracted TIA. The bit counts are what one noiseless run compares and prove 
 | data clock jitter, quiet board (ps pp) | | 3.49 | 4.56 | 4.60 | 2.28 |
 | data clock jitter and vddc ripple with board ripple (ps pp, mVpp) | | | 41.9, 36.7 | | |
 | codes from block runs: DAC, interpolator | | 62, 14 | 62, 31 | 69, 25 | 62, 22 |
-| lane transient (CPU s a bit) | at most 2 (project) | 4.09 | 3.56 | 3.54 | 4.08 |
+| lane transient (CPU s a bit) | at most 2 (project) | 3.84 | 3.66 | 3.76 | 4.02 |
 
-The block rows of the variant, from `signoff sim signoff/quelor32.toml BENCH --corner C` on the
-same working tree (`doc/pi32.md`, `doc/postamp.md`, `doc/lane32.md`):
+The block rows of the variant, from the same run (`doc/pi32.md`, `doc/postamp.md`, `doc/lane32.md`):
 
 | row | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
