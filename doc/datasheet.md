@@ -31,21 +31,30 @@ The supply network, the package model and the supply bench are described in `doc
 ## Performance
 
 The rows of the specification, with their figures at each corner, are in the README, from the
-clean-clone CI run of commit 36d5685 on the two supplies and the package. On the codes that the
+clean-clone CI run of commit 097c21c on the two supplies and the package. On the codes that the
 logic found on the model, the lane carries PRBS7 at 10 uApp on a 10 uA average with no error in
 262 compared bits at each of the four corners, and at ss also with 20 mVpp of ripple at 355 MHz on
 both board supplies (lane bench of that run, on the extracted TIA), which is a functional result
 and no error rate. The model carries 10^6 bits at 12 uApp with 0.3 UIpp of sinusoidal jitter at
-2 MHz and 100 ppm with no error at every corner, and locks from reset in 14.51 to 15.28 us (model
+2 MHz and 100 ppm with no error at every corner, and locks from reset in 14.51 to 15.89 us (model
 bench of that run).
+
+## 3.2 Gb/s variant
+
+The quarter-rate lane (`cells/lane32.spice`, `doc/lane32.md`) carries PRBS7 at 3.2 Gb/s through
+150 m of fibre at 16 uApp on a 10 uA average with no error in 268 compared bits at each of the four
+corners, and at ss also with 20 mVpp of board ripple, on codes from block runs because its logic
+and model are not built yet (lane bench in the clean-clone CI run of commit 097c21c, extracted TIA).
+It draws 9.19 pJ a bit at tt against 12, and its input noise to 3.2 GHz is 0.86 to 1.46 uA rms
+against 1.6. Its other rows are in the README.
 
 ## Supply current at tt
 
-The lane draws 11.15 pJ a bit at 2 Gb/s, 22.3 mW or 18.6 mA, against the specification's 24 pJ a
-bit (lane bench at tt in the clean-clone CI run of commit 36d5685, on the package with the
-extracted TIA, both board supplies counted). Of that, vdda carries 12.05 mA (the 50 uA reference
-included) and vddc 6.53 mA, averaged over the compared bits of the same run's saved waves (ss
-11.00 and 5.88, ss_cold 10.35 and 5.70, ff 13.18 and 7.18 mA). The split below comes
+The lane draws 10.89 pJ a bit at 2 Gb/s, 21.8 mW or 18.2 mA, against the specification's 24 pJ a
+bit (lane bench at tt in the clean-clone CI run of commit 097c21c, on the package with the
+extracted TIA, both board supplies counted). In the CI run of commit 36d5685, with the kit's flops
+in the demuxes, it drew 11.15 pJ a bit, of which vdda carried 12.05 mA (the 50 uA reference
+included) and vddc 6.53 mA, averaged over the compared bits of that run's saved waves. The split below comes
 from each block's own bench at tt, run by hand on the schematic before the package and the edge
 clock's dummy loads went in, and the slicers' share is what remained then. The TIA's row is from
 its bench on the extracted layout behind its supply filter (`make tia-compare` on the cells of
@@ -57,7 +66,7 @@ commit b3f39dc, `doc/tia.md`).
 | postamplifier and DAC | vdda | 5.87 | 6.5 | postamp bench, hand run |
 | two interpolators | vddc | 2.75 | 3.0 | pi bench |
 | cml2cmos and clock buffers | vddc | 1.91 | 3.0 | pi bench, with capacitors for the clock loads |
-| demuxes and div2 | vddc | 0.95 | 2.0 with the slicers | timing bench |
+| demuxes and div2 | vddc | 0.36 | 2.0 with the slicers | timing bench, on our own flop (0.95 with the kit's flops) |
 | four slicers | vddc | about 0.8 | | the lane total less the rest |
 | bias mirrors | vdda | 0.51 | 0.5 | postamp bench, hand run |
 
@@ -175,12 +184,13 @@ the slicer offsets above, and in the offset bench also as a DAC table shifted an
 sample. The interpolator, the TIA against its replica and the edge slicers are all nominal. Nothing of the photodiode beyond its capacitance is modelled (no
 dark current or responsivity), nor laser intensity noise or fibre modal noise, nor patterns longer
 than PRBS7, nor a response tail beyond 12 UI. Two rows of the README check the signal path
-against the transistors at the handed codes. In the CI run of commit 36d5685 the eye agreement is
-2.58 to 6.10 % against the specification's 20 %, and the lane's data clock lies -2.4 to 11.7 ps
-from the model's instant. The clock path's delay moves by about 0.3 ps for each mV on vddc, and
-the model assumes no ripple there. The lane bench prints the ripple it measures instead (on the
-package, 6.8 to 10.8 mVpp on vddc over the four corners of the same run, which is up to about
-3 ps of deterministic jitter that the model does not carry).
+against the transistors at the handed codes. In the CI run of commit 097c21c the eye agreement is
+0.15 to 6.52 % against the specification's 20 %, and the lane's data clock lies -1.1 to 0.2 ps
+from the model's instant on average and 3.1 ps at most. The model assumes no ripple on vddc, while
+the clock path's delay moves with it. The lane bench prints the ripple and the data clock's jitter
+that it measures instead: 4.7 to 6.9 mVpp on vddc and 1.7 to 3.7 ps pp over the four corners of
+the same run on a quiet board, and 36.9 mVpp and 35.6 ps pp with 20 mVpp on the board supplies at
+ss, about 1 ps for each mV. The model does not carry this jitter (`signoff/pending`).
 
 ## Curves
 
@@ -205,9 +215,9 @@ that to be the cause. Note that the dip still leaves more than twice the specifi
 ## Stretch rows
 
 Both stretch rows are met at every corner (model bench, README). The BER estimate at 16 uApp is
-2.6e-33, 3.7e-23, 4.1e-40 and 7.2e-48 at tt, ss, ss_cold and ff, against 1e-12, and lock from
-reset, calibration included, takes 14.51 to 15.28 us against 20 us (the README's run of commit
-36d5685).
+2.3e-33, 9.3e-24, 4.6e-42 and 2.4e-47 at tt, ss, ss_cold and ff, against 1e-12, and lock from
+reset, calibration included, takes 14.51 to 15.89 us against 20 us (the README's run of commit
+097c21c).
 
 ## Logic
 

@@ -122,14 +122,15 @@ and [1], and [5] between [1] and the next word's [2].
 On the new flop the 2 Gb/s lane carried PRBS7 at tt with 0 errors in 262 bits, and the replay
 through the logic compared 264 bits without an error (`signoff sim signoff/quelor.toml lane
 --corner tt --out build/sim-flop-lane-tt`, working tree of 2026-12-21, TIA extracted and the other
-blocks schematic). The eye was 190.3 mV against the model's 201.6 mV (5.9 %). The other corners
-have not been run on the new flop (notes/retime-flop.md).
+blocks schematic). The eye was 190.3 mV against the model's 201.6 mV (5.9 %). In the clean-clone
+CI run of commit 097c21c the lane on this flop carried 262 bits without an error at all four
+corners and met every row of the 2 Gb/s configuration (README).
 
 | figure | kit flops | dff |
 |---|---|---|
 | MOS devices in the lane | 1967 | 1539 |
 | MOS devices in the demux cells and div2 | 886 | 458 |
-| CPU seconds a bit, lane transient | 3.93 to 4.20 | 3.44 at tt |
+| CPU seconds a bit, lane transient | 3.93 to 4.20 | 3.08 to 3.33 (CI run of 097c21c) |
 | energy at tt | 11.15 pJ/bit | 10.89 pJ/bit |
 
 The kit-flop figures are from the clean-clone CI run of commit 36d5685 (four corners, eight runs

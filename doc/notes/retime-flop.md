@@ -79,7 +79,7 @@ clean-clone CI run of 36d5685 it compares as follows:
 | figure | kit flops | dff |
 |---|---|---|
 | MOS devices in the lane | 1967 | 1539 |
-| CPU seconds a bit, lane transient | 3.93 to 4.20 (four corners) | 3.44 (tt) |
+| CPU seconds a bit, lane transient | 3.93 to 4.20 (four corners) | 3.08 to 3.33 (four corners, CI run of 097c21c) |
 | energy at tt | 11.15 pJ/bit | 10.89 pJ/bit |
 
 The device counts are the MOS instances of the flattened lane netlist without the supply's decap
@@ -90,5 +90,8 @@ roughly.
 The lane at ss_cold (`--out build/sim-flop-lane-ss_cold`) stopped in its block runs, where the
 decision search saw a slicer's decision flip more than once across the probes (L E L L). That
 search now holds a `dff` on each slicer output, whose `d` pin is a transmission gate and loads the
-slicer differently in each clock phase, unlike the kit flop's gate input. This was not followed
-further, and the lane at ss and ff was not run on the new flop.
+slicer differently in each clock phase, unlike the kit flop's gate input. The search's later
+rounds, whose probes lie a few picoseconds apart, now take a late probe between early ones by the
+count of early probes, and only the first round fails on a second flip (`doc/clock.md`). With that
+the lane carried 262 bits without an error at all four corners in the clean-clone CI run of commit
+097c21c.
