@@ -109,28 +109,38 @@ crossed: setup layout
 	signoff sim $(CROSSED) $$($(PYTHON) tools/crossed.py --benches) -j 2 --out build/sim-crossed
 
 RTL := $(sort $(wildcard rtl/*.sv))
-DESER_RTL := rtl/quelor_reset_sync.sv rtl/quelor_clock_div.sv rtl/quelor_deser.sv
+DESER_RTL := rtl/quelor_reset_sync.sv rtl/quelor_clock_div.sv rtl/quelor_deser_core.sv
 
-.PHONY: lint logic-reset
+.PHONY: lint logic-reset logic-reset32
 
-# Verilator on both tops, then Yosys to a generic netlist that must hold no latch
+# Verilator on the logic and deserialiser tops of both rates, then Yosys to a generic netlist
+# of each logic top that must hold no latch
 # Yosys defines SYNTHESIS, so the clock root cells come in as the kit's blackboxes.
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC_TOPS := quelor_logic quelor_logic32
 
 lint:
 	mkdir -p build/logic
-	verilator --lint-only -Wall --top-module quelor_logic $(RTL)
-	verilator --lint-only -Wall --top-module quelor_deser $(DESER_RTL)
-	yosys -q -l build/logic/yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
-	  read_slang $(RTL) --top quelor_logic; \
-	  hierarchy -check -top quelor_logic; proc; check -assert; \
-	  synth -flatten -top quelor_logic; check -assert; \
-	  select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$sr t:\$$_SR*"
+	for top in $(LOGIC_TOPS); do verilator --lint-only -Wall --top-module $$top $(RTL) || exit 1; done
+	verilator --lint-only -Wall --top-module quelor_deser $(DESER_RTL) rtl/quelor_deser.sv
+	verilator --lint-only -Wall --top-module quelor_deser32 $(DESER_RTL) rtl/quelor_deser32.sv
+	for top in $(LOGIC_TOPS); do \
+	  yosys -q -l build/logic/yosys-$$top.log -p "read_liberty -lib $(STDCELL_LIB); \
+	    read_slang $(RTL) --top $$top; \
+	    hierarchy -check -top $$top; proc; check -assert; \
+	    synth -flatten -top $$top; check -assert; \
+	    select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$sr t:\$$_SR*" || exit 1; \
+	done
 
 logic-reset:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
 	vvp -n build/logic/reset_tb.vvp
+
+logic-reset32:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset32_tb.vvp -s reset32_tb tests/logic/reset32_tb.sv $(RTL)
+	vvp -n build/logic/reset32_tb.vvp
 
 .PHONY: flow flow-plot
 

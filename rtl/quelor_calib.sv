@@ -7,6 +7,8 @@
 // pass with the trims pushed apart measures what a trim step is worth in DAC codes, and the DAC
 // and trims are set from the crossings. Every step has a time-out in word clocks.
 module quelor_calib #(
+  parameter bit QUARTER_RATE  = 1'b0,
+  parameter int SLICERS       = QUARTER_RATE ? 4 : 2,
   parameter int START_WORDS   = 16,
   parameter int SETTLE_WORDS  = 4,
   parameter int BRACKET_WORDS = 4,
@@ -28,8 +30,7 @@ module quelor_calib #(
   input  logic        vote_early,
   input  logic        vote_late,
   output logic [7:0]  dac,
-  output logic [5:0]  trim0,
-  output logic [5:0]  trim1,
+  output logic [5:0]  trim [SLICERS],
   output logic        prop_enable,
   output logic        int_enable,
   output logic        advance_enable,
@@ -39,8 +40,7 @@ module quelor_calib #(
   output logic [7:0]  bracket_low,
   output logic [7:0]  bracket_high,
   output logic [15:0] worth,
-  output logic [15:0] centre0,
-  output logic [15:0] centre1
+  output logic [15:0] centre [SLICERS]
 );
 
   localparam logic [3:0] S_START    = 4'd0;
@@ -66,59 +66,68 @@ module quelor_calib #(
   localparam logic [2:0] P_RETURN = 3'd3;
   localparam logic [2:0] P_RELOCK = 3'd4;
 
-  localparam logic [10:0] LIMIT_BRACKET = 11'd256;
-  localparam logic [10:0] LIMIT_LOCK    = 11'd1024;
-  localparam logic [10:0] LIMIT_PASS    = 11'd1024;
-  localparam logic [10:0] LIMIT_COMPUTE = 11'd64;
+  // Four slicers take twice the bisection probes and four trim divisions, so the quarter-rate
+  // build allows each pass 2048 words and the compute steps 128.
+  localparam int STEP_BITS = QUARTER_RATE ? 12 : 11;
+  localparam logic [STEP_BITS-1:0] LIMIT_BRACKET = STEP_BITS'(256);
+  localparam logic [STEP_BITS-1:0] LIMIT_LOCK    = STEP_BITS'(1024);
+  localparam logic [STEP_BITS-1:0] LIMIT_PASS    = STEP_BITS'(QUARTER_RATE ? 2048 : 1024);
+  localparam logic [STEP_BITS-1:0] LIMIT_COMPUTE = STEP_BITS'(QUARTER_RATE ? 128 : 64);
 
-  localparam logic [9:0] FULL_COUNT = 10'(8 * COUNT_WORDS);
+  localparam int SLICE_BITS = 16 / SLICERS;
+  localparam int INDEX_BITS = $clog2(SLICERS);
+  localparam logic [INDEX_BITS-1:0] LAST = INDEX_BITS'(SLICERS - 1);
+  localparam logic [9:0] FULL_COUNT = 10'(SLICE_BITS * COUNT_WORDS);
   localparam logic [5:0] TRIM_MID   = 6'd32;
 
   // Word figures
   logic       word_all_ones, word_all_zeros;
-  logic [3:0] word_ones0, word_ones1;
+  logic [3:0] word_ones [SLICERS];
 
   assign word_all_ones  = &data_word;
   assign word_all_zeros = ~|data_word;
 
-  // D0 holds the odd bits of a word and D1 the even bits
-  always_comb begin
-    word_ones0 = 4'd0;
-    word_ones1 = 4'd0;
-    for (int i = 0; i < 8; i++) begin
-      word_ones0 = word_ones0 + {3'd0, data_word[2*i + 1]};
-      word_ones1 = word_ones1 + {3'd0, data_word[2*i]};
+  // At 2 Gb/s D0 holds the odd bits of a word and D1 the even bits. In the quarter-rate build
+  // bit j comes from slicer (j + 2) mod 4, so bit 0 is D2's.
+  always_comb
+    for (int k = 0; k < SLICERS; k++) begin
+      word_ones[k] = 4'd0;
+      for (int j = 0; j < 16; j++)
+        if ((j + SLICERS / 2) % SLICERS == k) word_ones[k] = word_ones[k] + {3'd0, data_word[j]};
     end
-  end
 
   // Registers
-  logic [10:0] step_words;
-  logic        issued;
-  logic [2:0]  probe_phase;
-  logic [6:0]  probe_words;
-  logic        probe_density;
-  logic [7:0]  probe_code;
-  logic        probe_all_ones, probe_all_zeros;
-  logic [9:0]  probe_ones0, probe_ones1;
-  logic        probe_done;
-  logic [7:0]  dac_home;
-  logic [7:0]  search_lo, search_hi;
-  logic [9:0]  mid_ones0, mid_ones1;
-  logic [7:0]  lo0, hi0, lo1, hi1;
-  logic [9:0]  ones_lo0, ones_hi0, ones_lo1, ones_hi1;
-  logic [1:0]  pass;
-  logic        slicer;
-  logic        divide_started;
-  logic [12:0] cross25_0, cross25_1, cross75_0, cross75_1, shifted0, shifted1;
-  logic [7:0]  dac_final, dac_centre;
-  logic        eye_ok;
-  logic [11:0] diff0, diff1;
-  logic [5:0]  lock_count;
-  logic [7:0]  lock_sum;
-  logic [6:0]  lock_active;
+  logic [STEP_BITS-1:0]  step_words;
+  logic                  issued;
+  logic [2:0]            probe_phase;
+  logic [6:0]            probe_words;
+  logic                  probe_density;
+  logic [7:0]            probe_code;
+  logic                  probe_all_ones, probe_all_zeros;
+  logic [9:0]            probe_ones [SLICERS];
+  logic                  probe_done;
+  logic [7:0]            dac_home;
+  logic [7:0]            search_lo, search_hi;
+  logic [9:0]            mid_ones [SLICERS];
+  logic [7:0]            lo [SLICERS];
+  logic [7:0]            hi [SLICERS];
+  logic [9:0]            lo_ones [SLICERS];
+  logic [9:0]            hi_ones [SLICERS];
+  logic [1:0]            pass;
+  logic [INDEX_BITS-1:0] slicer;
+  logic                  divide_started;
+  logic [12:0]           cross25 [SLICERS];
+  logic [12:0]           cross75 [SLICERS];
+  logic [12:0]           shifted [SLICERS];
+  logic [7:0]            dac_final, dac_centre;
+  logic                  eye_ok;
+  logic [11:0]           diff [SLICERS];
+  logic [5:0]            lock_count;
+  logic [7:0]            lock_sum;
+  logic [6:0]            lock_active;
 
   // Step time-outs
-  logic [10:0] step_limit;
+  logic [STEP_BITS-1:0] step_limit;
 
   always_comb
     case (state)
@@ -126,7 +135,7 @@ module quelor_calib #(
       S_LOCK, S_FINAL:                        step_limit = LIMIT_LOCK;
       S_MID, S_SETUP, S_SEARCH, S_FRACTION:   step_limit = LIMIT_PASS;
       S_COMPUTE, S_CHECK, S_TRIM:             step_limit = LIMIT_COMPUTE;
-      default:                                step_limit = 11'd0;
+      default:                                step_limit = '0;
     endcase
 
   // Loop control
@@ -145,20 +154,44 @@ module quelor_calib #(
     halfway = 8'(({1'b0, low} + {1'b0, high}) >> 1);
   endfunction
 
-  logic [9:0] target;
-  logic [7:0] width0, width1, search_width;
-  logic [7:0] search_mid, slicer_mid, span_mid;
-  logic       probe_free, launch, launch_density;
-  logic [7:0] launch_code;
+  logic [9:0]            target;
+  logic [7:0]            width [SLICERS];
+  logic [7:0]            middle [SLICERS];
+  logic [7:0]            search_width;
+  logic [7:0]            search_mid, slicer_mid, span_mid;
+  logic                  any_open;
+  logic [INDEX_BITS-1:0] widest;
+  logic                  probe_free, launch, launch_density;
+  logic [7:0]            launch_code;
 
   assign target       = pass == 2'd1 ? FULL_COUNT - FULL_COUNT / 4 : FULL_COUNT / 4;
-  assign width0       = hi0 - lo0;
-  assign width1       = hi1 - lo1;
   assign search_width = search_hi - search_lo;
   assign search_mid   = halfway(search_lo, search_hi);
-  assign slicer_mid   = width1 > width0 ? halfway(lo1, hi1) : halfway(lo0, hi0);
   assign span_mid     = halfway(search_lo, bracket_high);
   assign probe_free   = !issued && !probe_done && probe_phase == P_IDLE;
+
+  always_comb begin
+    any_open = 1'b0;
+    for (int k = 0; k < SLICERS; k++) begin
+      width[k]  = hi[k] - lo[k];
+      middle[k] = halfway(lo[k], hi[k]);
+      if (width[k] > 8'd1) any_open = 1'b1;
+    end
+  end
+
+  // The widest bracket is picked in pairs, the lower slicer on a tie
+  if (SLICERS == 2) begin : g_widest_of_two
+    assign widest = width[1] > width[0];
+  end else begin : g_widest_of_four
+    logic first_pair, second_pair;
+
+    assign first_pair  = width[1] > width[0];
+    assign second_pair = width[3] > width[2];
+    assign widest      = width[{1'b1, second_pair}] > width[{1'b0, first_pair}] ? {1'b1, second_pair}
+                                                                              : {1'b0, first_pair};
+  end
+
+  assign slicer_mid = middle[widest];
 
   always_comb begin
     launch         = 1'b0;
@@ -183,7 +216,7 @@ module quelor_calib #(
         launch_code    = dac_home;
       end
       S_SEARCH: begin
-        launch         = probe_free && (width0 > 8'd1 || width1 > 8'd1);
+        launch         = probe_free && any_open;
         launch_density = 1'b1;
         launch_code    = slicer_mid;
       end
@@ -207,35 +240,82 @@ module quelor_calib #(
   // Crossing and trim arithmetic
   logic        divide_start, divide_done;
   logic [15:0] divide_dividend, divide_divisor, quotient;
-  logic [9:0]  ones_lo, ones_hi;
+  logic [9:0]  slicer_lo_ones, slicer_hi_ones;
   logic [7:0]  slicer_lo;
   logic [12:0] crossing;
-  logic [14:0] centre_sum;
   logic [8:0]  dac_rounded;
-  logic [15:0] delta, worth_size, diff_full0, diff_full1;
-  logic [12:0] height0, height1;
-  logic        eye_open;
+  logic [15:0] delta, worth_size;
+  logic        eye_open, sums_ready;
   logic [11:0] diff_trim, diff_size;
   logic [15:0] scaled_diff;
   logic        trim_negative;
   logic [5:0]  trim_code;
 
-  assign ones_lo   = slicer ? ones_lo1 : ones_lo0;
-  assign ones_hi   = slicer ? ones_hi1 : ones_hi0;
-  assign slicer_lo = slicer ? lo1 : lo0;
-  assign crossing  = {1'b0, slicer_lo, 4'd0} + {8'd0, quotient[4:0]};
+  assign slicer_lo_ones = lo_ones[slicer];
+  assign slicer_hi_ones = hi_ones[slicer];
+  assign slicer_lo      = lo[slicer];
+  assign crossing       = {1'b0, slicer_lo, 4'd0} + {8'd0, quotient[4:0]};
+  assign worth_size     = worth[15] ? -worth : worth;
 
-  assign centre_sum  = {2'd0, cross25_0} + {2'd0, cross75_0} + {2'd0, cross25_1} + {2'd0, cross75_1};
-  assign dac_rounded = 9'((centre_sum + 15'd32) >> 6);
-  assign delta       = {3'd0, shifted0} - {3'd0, cross25_0} - {3'd0, shifted1} + {3'd0, cross25_1};
-  assign worth_size  = worth[15] ? -worth : worth;
+  // Sums over each pair of slicers, D0 with D1 and D2 with D3
+  localparam int PAIRS = SLICERS / 2;
+
+  logic [14:0] pair_centre [PAIRS];
+  logic [15:0] pair_delta [PAIRS];
+
+  always_comb
+    for (int h = 0; h < PAIRS; h++) begin
+      pair_centre[h] = {2'd0, cross25[2*h]} + {2'd0, cross75[2*h]} +
+                       {2'd0, cross25[2*h + 1]} + {2'd0, cross75[2*h + 1]};
+      pair_delta[h]  = {3'd0, shifted[2*h]} - {3'd0, cross25[2*h]} -
+                       {3'd0, shifted[2*h + 1]} + {3'd0, cross25[2*h + 1]};
+    end
+
+  // The quarter-rate build registers the pair sums in a first compute word, because the
+  // eight-crossing sum and its rounding do not fit one 200 MHz word clock. The trim worth is
+  // then half the summed shift, so that it stays the worth of 48 trim steps.
+  if (QUARTER_RATE) begin : g_pair_sums
+    logic [14:0] held_centre [PAIRS];
+    logic [15:0] held_delta [PAIRS];
+    logic [15:0] centre_sum;
+    // the halving drops the last bit of the summed shift
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] delta_sum;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        sums_ready <= 1'b0;
+        for (int h = 0; h < PAIRS; h++) begin
+          held_centre[h] <= '0;
+          held_delta[h]  <= '0;
+        end
+      end else begin
+        sums_ready <= state == S_COMPUTE && !sums_ready;
+        if (state == S_COMPUTE && !sums_ready)
+          for (int h = 0; h < PAIRS; h++) begin
+            held_centre[h] <= pair_centre[h];
+            held_delta[h]  <= pair_delta[h];
+          end
+      end
+
+    assign centre_sum  = {1'b0, held_centre[0]} + {1'b0, held_centre[1]};
+    assign delta_sum   = held_delta[0] + held_delta[1];
+    assign dac_rounded = 9'((centre_sum + 16'd64) >> 7);
+    assign delta       = {delta_sum[15], delta_sum[15:1]};
+  end else begin : g_direct_sums
+    assign sums_ready  = 1'b1;
+    assign dac_rounded = 9'((pair_centre[0] + 15'd32) >> 6);
+    assign delta       = pair_delta[0];
+  end
 
   // Noise alone also brackets and balances, but its 25 % and 75 % crossings lie within a code
   // or so of each other, so a real eye is told apart by the distance between them.
-  assign height0  = cross25_0 - cross75_0;
-  assign height1  = cross25_1 - cross75_1;
-  assign eye_open = cross25_0 > cross75_0 && cross25_1 > cross75_1 &&
-                    height0 >= 13'(EYE_MIN) && height1 >= 13'(EYE_MIN);
+  always_comb begin
+    eye_open = 1'b1;
+    for (int k = 0; k < SLICERS; k++)
+      if (!(cross25[k] > cross75[k]) || 13'(cross25[k] - cross75[k]) < 13'(EYE_MIN)) eye_open = 1'b0;
+  end
 
   function automatic logic [11:0] clamp_diff(input logic [15:0] value);
     if (!value[15] && value > 16'd2047)         clamp_diff = 12'd2047;
@@ -243,9 +323,7 @@ module quelor_calib #(
     else                                         clamp_diff = value[11:0];
   endfunction
 
-  assign diff_full0    = {3'd0, dac_centre, 5'd0} - {3'd0, cross25_0} - {3'd0, cross75_0};
-  assign diff_full1    = {3'd0, dac_centre, 5'd0} - {3'd0, cross25_1} - {3'd0, cross75_1};
-  assign diff_trim     = slicer ? diff1 : diff0;
+  assign diff_trim     = diff[slicer];
   assign diff_size     = diff_trim[11] ? -diff_trim : diff_trim;
   assign scaled_diff   = 16'(TRIM_SHIFT) * {4'd0, diff_size};
   assign trim_negative = diff_trim[11] ^ worth[15];
@@ -255,8 +333,8 @@ module quelor_calib #(
 
   assign divide_start    = (state == S_FRACTION || state == S_TRIM) && !divide_started;
   assign divide_dividend = state == S_TRIM ? scaled_diff + {1'b0, worth_size[15:1]}
-                                           : {2'd0, ones_lo - target, 4'd0};
-  assign divide_divisor  = state == S_TRIM ? worth_size : {6'd0, ones_lo - ones_hi};
+                                           : {2'd0, slicer_lo_ones - target, 4'd0};
+  assign divide_divisor  = state == S_TRIM ? worth_size : {6'd0, slicer_lo_ones - slicer_hi_ones};
 
   quelor_divide u_divide (
     .clk      (clk),
@@ -268,8 +346,8 @@ module quelor_calib #(
     .quotient (quotient)
   );
 
-  assign centre0 = {3'd0, 13'((cross25_0 + cross75_0) >> 1)};
-  assign centre1 = {3'd0, 13'((cross25_1 + cross75_1) >> 1)};
+  always_comb
+    for (int k = 0; k < SLICERS; k++) centre[k] = {3'd0, 13'((cross25[k] + cross75[k]) >> 1)};
 
   // Sequencer
   always_ff @(posedge clk or negedge rst_n)
@@ -283,50 +361,41 @@ module quelor_calib #(
       probe_code      <= '0;
       probe_all_ones  <= 1'b0;
       probe_all_zeros <= 1'b0;
-      probe_ones0     <= '0;
-      probe_ones1     <= '0;
       probe_done      <= 1'b0;
       dac             <= 8'd128;
       dac_home        <= 8'd128;
-      trim0           <= TRIM_MID;
-      trim1           <= TRIM_MID;
       search_lo       <= '0;
       search_hi       <= '0;
       bracket_low     <= '0;
       bracket_high    <= '0;
-      mid_ones0       <= '0;
-      mid_ones1       <= '0;
-      lo0             <= '0;
-      hi0             <= '0;
-      lo1             <= '0;
-      hi1             <= '0;
-      ones_lo0        <= '0;
-      ones_hi0        <= '0;
-      ones_lo1        <= '0;
-      ones_hi1        <= '0;
       pass            <= '0;
-      slicer          <= 1'b0;
+      slicer          <= '0;
       divide_started  <= 1'b0;
-      cross25_0       <= '0;
-      cross25_1       <= '0;
-      cross75_0       <= '0;
-      cross75_1       <= '0;
-      shifted0        <= '0;
-      shifted1        <= '0;
       dac_final       <= '0;
       dac_centre      <= '0;
       eye_ok          <= 1'b0;
       worth           <= '0;
-      diff0           <= '0;
-      diff1           <= '0;
       lock_count      <= '0;
       lock_sum        <= '0;
       lock_active     <= '0;
       locked          <= 1'b0;
       timeout         <= 1'b0;
+      for (int k = 0; k < SLICERS; k++) begin
+        trim[k]       <= TRIM_MID;
+        probe_ones[k] <= '0;
+        mid_ones[k]   <= '0;
+        lo[k]         <= '0;
+        hi[k]         <= '0;
+        lo_ones[k]    <= '0;
+        hi_ones[k]    <= '0;
+        cross25[k]    <= '0;
+        cross75[k]    <= '0;
+        shifted[k]    <= '0;
+        diff[k]       <= '0;
+      end
     end else begin
       probe_done <= 1'b0;
-      if (step_words != 11'h7ff) step_words <= step_words + 11'd1;
+      if (step_words != '1) step_words <= step_words + 1'b1;
 
       // Probe: settle, count, then for a density count return to the middle code and relock
       case (probe_phase)
@@ -336,16 +405,14 @@ module quelor_calib #(
             probe_words     <= '0;
             probe_all_ones  <= 1'b1;
             probe_all_zeros <= 1'b1;
-            probe_ones0     <= '0;
-            probe_ones1     <= '0;
+            for (int k = 0; k < SLICERS; k++) probe_ones[k] <= '0;
           end else begin
             probe_words <= probe_words + 7'd1;
           end
         P_COUNT: begin
           probe_all_ones  <= probe_all_ones & word_all_ones;
           probe_all_zeros <= probe_all_zeros & word_all_zeros;
-          probe_ones0     <= probe_ones0 + {6'd0, word_ones0};
-          probe_ones1     <= probe_ones1 + {6'd0, word_ones1};
+          for (int k = 0; k < SLICERS; k++) probe_ones[k] <= probe_ones[k] + {6'd0, word_ones[k]};
           if (probe_words == 7'(probe_density ? COUNT_WORDS - 1 : BRACKET_WORDS - 1)) begin
             probe_words <= '0;
             if (probe_density) begin
@@ -384,11 +451,10 @@ module quelor_calib #(
         divide_started <= 1'b0;
         dac            <= 8'd128;
         dac_home       <= 8'd128;
-        trim0          <= TRIM_MID;
-        trim1          <= TRIM_MID;
+        for (int k = 0; k < SLICERS; k++) trim[k] <= TRIM_MID;
         locked         <= 1'b0;
         timeout        <= 1'b0;
-      end else if (step_limit != 11'd0 && step_words >= step_limit) begin
+      end else if (step_limit != '0 && step_words >= step_limit) begin
         state       <= S_FAIL;
         probe_phase <= P_IDLE;
         dac         <= dac_home;
@@ -396,7 +462,7 @@ module quelor_calib #(
       end else begin
         case (state)
           S_START:
-            if (step_words == 11'(START_WORDS - 1)) begin
+            if (step_words == STEP_BITS'(START_WORDS - 1)) begin
               state      <= S_TOP;
               step_words <= '0;
             end
@@ -462,7 +528,7 @@ module quelor_calib #(
 
           // Lock at the middle code, then again at the final codes
           S_LOCK, S_FINAL:
-            if (step_words >= 11'(LOCK_SETTLE)) begin
+            if (step_words >= STEP_BITS'(LOCK_SETTLE)) begin
               lock_count  <= lock_count + 6'd1;
               lock_sum    <= lock_sum_next;
               lock_active <= lock_active_next;
@@ -490,46 +556,36 @@ module quelor_calib #(
           // Density at the middle code
           S_MID:
             if (probe_done) begin
-              issued    <= 1'b0;
-              mid_ones0 <= probe_ones0;
-              mid_ones1 <= probe_ones1;
-              state     <= S_SETUP;
+              issued <= 1'b0;
+              state  <= S_SETUP;
+              for (int k = 0; k < SLICERS; k++) mid_ones[k] <= probe_ones[k];
             end
 
           // Each slicer's bracket: the middle code and whichever end lies across the target
           S_SETUP: begin
-            if (mid_ones0 > target) begin
-              lo0 <= dac_home;     ones_lo0 <= mid_ones0;
-              hi0 <= bracket_high; ones_hi0 <= 10'd0;
-            end else begin
-              lo0 <= bracket_low;  ones_lo0 <= FULL_COUNT;
-              hi0 <= dac_home;     ones_hi0 <= mid_ones0;
-            end
-            if (mid_ones1 > target) begin
-              lo1 <= dac_home;     ones_lo1 <= mid_ones1;
-              hi1 <= bracket_high; ones_hi1 <= 10'd0;
-            end else begin
-              lo1 <= bracket_low;  ones_lo1 <= FULL_COUNT;
-              hi1 <= dac_home;     ones_hi1 <= mid_ones1;
-            end
+            for (int k = 0; k < SLICERS; k++)
+              if (mid_ones[k] > target) begin
+                lo[k] <= dac_home;     lo_ones[k] <= mid_ones[k];
+                hi[k] <= bracket_high; hi_ones[k] <= 10'd0;
+              end else begin
+                lo[k] <= bracket_low;  lo_ones[k] <= FULL_COUNT;
+                hi[k] <= dac_home;     hi_ones[k] <= mid_ones[k];
+              end
             state <= S_SEARCH;
           end
 
-          // Bisection on both slicers, each probe narrowing every bracket it falls inside
+          // Bisection on every slicer, each probe narrowing every bracket it falls inside
           S_SEARCH:
             if (probe_done) begin
               issued <= 1'b0;
-              if (probe_code > lo0 && probe_code < hi0) begin
-                if (probe_ones0 > target) begin lo0 <= probe_code; ones_lo0 <= probe_ones0; end
-                else                      begin hi0 <= probe_code; ones_hi0 <= probe_ones0; end
-              end
-              if (probe_code > lo1 && probe_code < hi1) begin
-                if (probe_ones1 > target) begin lo1 <= probe_code; ones_lo1 <= probe_ones1; end
-                else                      begin hi1 <= probe_code; ones_hi1 <= probe_ones1; end
-              end
-            end else if (!issued && width0 <= 8'd1 && width1 <= 8'd1) begin
+              for (int k = 0; k < SLICERS; k++)
+                if (probe_code > lo[k] && probe_code < hi[k]) begin
+                  if (probe_ones[k] > target) begin lo[k] <= probe_code; lo_ones[k] <= probe_ones[k]; end
+                  else                        begin hi[k] <= probe_code; hi_ones[k] <= probe_ones[k]; end
+                end
+            end else if (!issued && !any_open) begin
               state          <= S_FRACTION;
-              slicer         <= 1'b0;
+              slicer         <= '0;
               divide_started <= 1'b0;
             end
 
@@ -539,16 +595,13 @@ module quelor_calib #(
               divide_started <= 1'b1;
             end else if (divide_done) begin
               divide_started <= 1'b0;
-              slicer         <= ~slicer;
-              case ({pass, slicer})
-                3'b000:  cross25_0 <= crossing;
-                3'b001:  cross25_1 <= crossing;
-                3'b010:  cross75_0 <= crossing;
-                3'b011:  cross75_1 <= crossing;
-                3'b100:  shifted0  <= crossing;
-                default: shifted1  <= crossing;
+              slicer         <= slicer + 1'b1;
+              case (pass)
+                2'd0:    cross25[slicer] <= crossing;
+                2'd1:    cross75[slicer] <= crossing;
+                default: shifted[slicer] <= crossing;
               endcase
-              if (slicer) begin
+              if (slicer == LAST) begin
                 step_words <= '0;
                 case (pass)
                   2'd0: begin
@@ -558,13 +611,12 @@ module quelor_calib #(
                   2'd1: begin
                     pass  <= 2'd2;
                     state <= S_MID;
-                    trim0 <= TRIM_MID + 6'(TRIM_SHIFT);
-                    trim1 <= TRIM_MID - 6'(TRIM_SHIFT);
+                    for (int k = 0; k < SLICERS; k++)
+                      trim[k] <= k % 2 == 0 ? TRIM_MID + 6'(TRIM_SHIFT) : TRIM_MID - 6'(TRIM_SHIFT);
                   end
                   default: begin
                     state <= S_COMPUTE;
-                    trim0 <= TRIM_MID;
-                    trim1 <= TRIM_MID;
+                    for (int k = 0; k < SLICERS; k++) trim[k] <= TRIM_MID;
                   end
                 endcase
               end
@@ -573,23 +625,24 @@ module quelor_calib #(
           // DAC from the mean centre, and the trim worth from the shifted pass
           // The checks and the distances take a word clock of their own, because the sums
           // behind them do not fit one word clock at the slow corner.
-          S_COMPUTE: begin
-            dac_final  <= dac_rounded[8] ? 8'd255 : dac_rounded[7:0];
-            dac_centre <= dac_rounded[7:0];
-            worth      <= delta;
-            eye_ok     <= eye_open;
-            state      <= S_CHECK;
-          end
+          S_COMPUTE:
+            if (sums_ready) begin
+              dac_final  <= dac_rounded[8] ? 8'd255 : dac_rounded[7:0];
+              dac_centre <= dac_rounded[7:0];
+              worth      <= delta;
+              eye_ok     <= eye_open;
+              state      <= S_CHECK;
+            end
 
           S_CHECK: begin
-            diff0 <= clamp_diff(diff_full0);
-            diff1 <= clamp_diff(diff_full1);
+            for (int k = 0; k < SLICERS; k++)
+              diff[k] <= clamp_diff({3'd0, dac_centre, 5'd0} - {3'd0, cross25[k]} - {3'd0, cross75[k]});
             if (!eye_ok || worth_size < 16'(WORTH_MIN)) begin
               state   <= S_FAIL;
               timeout <= 1'b1;
             end else begin
               state          <= S_TRIM;
-              slicer         <= 1'b0;
+              slicer         <= '0;
               divide_started <= 1'b0;
             end
           end
@@ -600,11 +653,9 @@ module quelor_calib #(
               divide_started <= 1'b1;
             end else if (divide_done) begin
               divide_started <= 1'b0;
-              slicer         <= ~slicer;
-              if (!slicer) begin
-                trim0 <= trim_code;
-              end else begin
-                trim1      <= trim_code;
+              slicer         <= slicer + 1'b1;
+              trim[slicer]   <= trim_code;
+              if (slicer == LAST) begin
                 dac        <= dac_final;
                 dac_home   <= dac_final;
                 state      <= S_FINAL;

@@ -1,0 +1,27 @@
+// Quarter-rate deserialiser top, Verilated alone for the lane replay
+module quelor_deser32 (
+  input  logic        clk400,
+  input  logic        rst_n,
+  input  logic [15:0] rx_bits,
+  output logic        clk200,
+  output logic [15:0] data_word,
+  output logic [15:0] edge_word,
+  output logic        word_valid
+);
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0] group_votes;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  quelor_deser_core #(.QUARTER_RATE(1'b1)) u_deser (
+    .clk_in      (clk400),
+    .rst_n       (rst_n),
+    .rx_bits     (rx_bits),
+    .clk_word    (clk200),
+    .data_word   (data_word),
+    .edge_word   (edge_word),
+    .group_votes (group_votes),
+    .word_valid  (word_valid)
+  );
+
+endmodule
