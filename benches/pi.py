@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from quelor import lanemeas, picode, pimeas, spicerun  # noqa: E402
+from quelor import lanemeas, picode, pimeas, spacingruns, spicerun  # noqa: E402
 from quelor.lanemeas import MeasurementError  # noqa: E402
 from quelor.pimeas import PhaseFileError  # noqa: E402
 from quelor.spicerun import BenchError  # noqa: E402
@@ -24,14 +24,13 @@ from quelor.spicerun import BenchError  # noqa: E402
 CK_LOAD_2G = "120f"
 CKB_LOAD_2G = "116f"
 
-# clock loads at 3.2 Gb/s, the same on all four buffers besides their own slicer
+# data clock loads of the code sweep at 3.2 Gb/s
 # ck: five demux_r, three demux_f and div2 (150 fF) and 250 um of Metal2 at 0.2 fF/um.
-# ckb: the same demuxes (133 fF) and the same wire. The buffers of the edge and quadrature
-# paths carry dummies up to these, so that the four delays match.
+# ckb: the same demuxes (133 fF) and the same wire. The spacing runs carry lane32's own clock
+# section and gate loads instead.
 CK_LOAD_3G2 = "200f"
 CKB_LOAD_3G2 = "183f"
-# A slicer's clock pin, used in place of the slicers in the code sweep alone: the 16 um tail and
-# the four precharge devices.
+# a slicer's clock pin: the 16 um tail and the four precharge devices
 SLICER_PIN_3G2 = "25f"
 
 UNITS_3G2 = 32
@@ -210,7 +209,7 @@ def run_2g(runner):
 
 # 3.2 Gb/s
 
-def phase_sources(vdd):
+def phase_sources(vdd, prefix="ph"):
     """Bench clocks at 0, 45, 90 and 135 degrees of 800 MHz, 80 ps edges through 50 Ohm.
 
     As at 2 Gb/s, every wave starts at mid-level and its first half period is cut to 0.378 of
@@ -229,60 +228,56 @@ def phase_sources(vdd):
         delay = f" td={degrees / 360 * period:g}p" if degrees else ""
         for side, levels in (("p", rise), ("n", fall)):
             wave = " ".join(f"{time:g}p {level}" for time, level in zip(points, levels))
-            lines.append(f"vph{degrees}{side} ph{degrees}{side}s 0 pwl({wave}) r={first + 40:g}p{delay}")
-            lines.append(f"rph{degrees}{side} ph{degrees}{side}s ph{degrees}{side} 50")
+            node = f"{prefix}{degrees}{side}"
+            lines.append(f"v{node} {node}s 0 pwl({wave}) r={first + 40:g}p{delay}")
+            lines.append(f"r{node} {node}s {node} 50")
     return "\n".join(lines) + "\n"
 
 
-# inputs of each path: first pair, second pair, bias line, cml2cmos bias
-# A quadrature interpolator takes the later phase on its first port and the earlier one inverted
-# on its second, so it sits a quarter period (one UI) after its partner.
-PATHS_3G2 = {
-    "data": ("ph0p ph0n", "ph90p ph90n", "ibpid", "ibckd"),
-    "dataq": ("ph90p ph90n", "ph0n ph0p", "ibpid", "ibckdq"),
-    "edge": ("ph45p ph45n", "ph135p ph135n", "ibpie", "ibcke"),
-    "edgeq": ("ph135p ph135n", "ph45n ph45p", "ibpie", "ibckeq"),
-}
-REFERENCES = {"data": "ph0", "dataq": "ph90", "edge": "ph45", "edgeq": "ph135"}
-# decision instants: the rising edge of each slicer's clock pin
-SLICER_PINS = {"D0": "ck_data", "E0": "ck_edge", "D1": "ck_dataq", "E1": "ck_edgeq",
-               "D2": "ckb_data", "E2": "ckb_edge", "D3": "ckb_dataq", "E3": "ckb_edgeq"}
+# the data interpolator's inputs: first pair, second pair, bias line, cml2cmos bias
+DATA_PATH = ("ph0p ph0n", "ph90p ph90n", "ibpid", "ibckd")
 
 
-def circuit_3g2(vdd, paths, slicers):
-    """Bias block, bench phases and the given paths, each through cml2cmos and a clock buffer.
+def supplies():
+    return "\n".join(["vpi vddpi 0 {vdd}", "vc2c vddc2c 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vbias vddbias 0 {vdd}",
+                      "vslicer vddsl 0 {vdd}", "iref vddbias iref 50u"]) + "\n"
 
-    Two interpolators share each interpolator output of the bias block. The cml2cmos of the
-    quadrature paths take two of the front end's outputs, which are the same 50 uA mirrors.
-    Outputs that feed no path here are sunk to ground.
+
+def data_circuit(vdd):
+    """Bias block, bench phases and the data path through cml2cmos and a clock buffer.
+
+    The bias outputs that feed no block here are sunk to ground.
     """
-    used = {net for name in paths for net in PATHS_3G2[name][2:]}
-    bias = " ".join(net if net in used else "0" for net in ("ibckdq", "ibckeq", "ibpid", "ibpie", "ibckd", "ibcke"))
-    lines = ["vpi vddpi 0 {vdd}", "vc2c vddc2c 0 {vdd}", "vbuf vddbuf 0 {vdd}", "vbias vddbias 0 {vdd}",
-             "vslicer vddsl 0 {vdd}",
-             "iref vddbias iref 50u",
-             f"xbias iref 0 0 0 {bias} vddbias 0 bias"]
-    lines.append(phase_sources(vdd))
-    pins = pin_nets("s", UNITS_3G2)
-    for name in paths:
-        first, second, bias, c2c_bias = PATHS_3G2[name]
-        lines += [f"xpi_{name} {first} {second} {pins} {name}p {name}n {bias} vddpi 0 pi32",
-                  f"xc2c_{name} {name}p {name}n c2c_{name} {c2c_bias} vddc2c 0 c2c",
-                  f"xbuf_{name} c2c_{name} ck_{name} ckb_{name} vddbuf 0 clkbuf",
-                  f"cck_{name} ck_{name} 0 {CK_LOAD_3G2}",
-                  f"cckb_{name} ckb_{name} 0 {CKB_LOAD_3G2}"]
-        if not slicers:
-            lines += [f"cpin_{name} ck_{name} 0 {SLICER_PIN_3G2}", f"cpinb_{name} ckb_{name} 0 {SLICER_PIN_3G2}"]
-    if slicers:
-        middle = vdd - SLICER_DROP
-        lines += [f"vsp spsrc 0 {middle + SLICER_INPUT / 2:.4f}", f"vsn snsrc 0 {middle - SLICER_INPUT / 2:.4f}",
-                  "rsp spsrc sp 520", "rsn snsrc sn 520",
-                  "* 150 um of Metal3 a side at 0.2 fF/um",
-                  "csp sp 0 30f", "csn sn 0 30f"]
-        for slicer, pin in SLICER_PINS.items():
-            # trim at mid-code; the outputs see a flop's data pin
-            lines += [f"x{slicer.lower()} sp sn {pin} 0 0 0 0 0 vddsl q{slicer.lower()} qb{slicer.lower()} vddsl 0 slicer",
-                      f"cq{slicer.lower()} q{slicer.lower()} 0 3f", f"cqb{slicer.lower()} qb{slicer.lower()} 0 3f"]
+    first, second, bias, c2c_bias = DATA_PATH
+    lines = [supplies() + "xbias iref 0 0 0 0 0 ibpid 0 ibckd 0 vddbias 0 bias", phase_sources(vdd)]
+    lines += [f"xpi_data {first} {second} {pin_nets('s', UNITS_3G2)} datap datan {bias} vddpi 0 pi32",
+              f"xc2c_data datap datan c2c_data {c2c_bias} vddc2c 0 c2c",
+              "xbuf_data c2c_data ck_data ckb_data vddbuf 0 clkbuf",
+              f"cck_data ck_data 0 {CK_LOAD_3G2}",
+              f"cckb_data ckb_data 0 {CKB_LOAD_3G2}",
+              f"cpin_data ck_data 0 {SLICER_PIN_3G2}",
+              f"cpinb_data ckb_data 0 {SLICER_PIN_3G2}"]
+    return "\n".join(lines) + "\n"
+
+
+def spacing_circuit(vdd):
+    """lane32's clock section on the split supplies, with the eight slicers on one quiet input.
+
+    The slicer inputs come from 0.29 V below vdd through 520 Ohm, as from the postamplifier's
+    loads, with 10 mV between them.
+    """
+    middle = vdd - SLICER_DROP
+    lines = [supplies() + spacingruns.bias_lines(ground="0", supply="vddbias") + phase_sources(vdd, "c"),
+             spacingruns.clock_section(supplies=("vddpi", "vddc2c", "vddbuf"), ground="0"),
+             f"vsp spsrc 0 {middle + SLICER_INPUT / 2:.4f}", f"vsn snsrc 0 {middle - SLICER_INPUT / 2:.4f}",
+             "rsp spsrc sp 520", "rsn snsrc sn 520",
+             "* 150 um of Metal3 a side at 0.2 fF/um",
+             "csp sp 0 30f", "csn sn 0 30f"]
+    for slicer, net in spacingruns.CLOCK_NETS.items():
+        name = slicer.lower()
+        # trim at mid-code; the outputs see a flop's data pin
+        lines += [f"x{name} sp sn {net} 0 0 0 0 0 vddsl q{name} qb{name} vddsl 0 slicer",
+                  f"cq{name} q{name} 0 3f", f"cqb{name} qb{name} 0 3f"]
     return "\n".join(lines) + "\n"
 
 
@@ -313,9 +308,9 @@ def swept_pins(codes, changes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def reference_rises(waves, name):
-    phase = REFERENCES[name]
-    return lanemeas.crossings(waves["time"], waves[f"v({phase}ps)"] - waves[f"v({phase}ns)"], 0.0)
+def reference_rises(waves):
+    """Rising crossings of the 0 degree input, which the data interpolator takes first."""
+    return lanemeas.crossings(waves["time"], waves["v(ph0ps)"] - waves["v(ph0ns)"], 0.0)
 
 
 SWEEP_VECTORS = ["v(ph0ps)", "v(ph0ns)", "v(ck_data)"]
@@ -323,7 +318,7 @@ SWEEP_VECTORS = ["v(ph0ps)", "v(ph0ns)", "v(ck_data)"]
 
 def sweep_circuit(runner, title):
     """The data path alone, with its partner's bias diode in place of the quadrature interpolator."""
-    body = head(runner, title) + circuit_3g2(runner.vdd, ("data",), slicers=False)
+    body = head(runner, title) + data_circuit(runner.vdd)
     body += ("* the quadrature interpolator's bias diode, so that ibpid splits as in the lane\n"
              "xmpartner ibpid ibpid 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u\n")
     return body
@@ -337,7 +332,7 @@ def start_run(runner):
     runner.run("pi32_start", body)
     waves = lanemeas.read_table(table, ["time"] + SWEEP_VECTORS)
     rises = lanemeas.crossings(waves["time"], waves["v(ck_data)"], runner.vdd / 2)
-    references = reference_rises(waves, "data")
+    references = reference_rises(waves)
     if len(rises) < 2 or len(references) < 2:
         raise MeasurementError("the data clock of code 0 does not run")
     return (rises[-1] - references[-1]) % PERIOD_3G2
@@ -377,50 +372,51 @@ def sweep_run(runner, delay):
     edges = [first_rise - PERIOD_3G2 / 2] + changes + [stop]
     rises = pimeas.last_rise_per_window(waves["time"], waves["v(ck_data)"], runner.vdd / 2, edges, counts, SETTLE)
     # the waves start at mid-level, so the first crossing of the input is not a clock edge
-    reference = reference_rises(waves, "data")[-1]
+    reference = reference_rises(waves)[-1]
     return {"data": {code: {"rise": rise * 1e12, "ref": reference * 1e12} for code, rise in enumerate(rises)}}
 
 
 def spacing_runs(runner):
-    """All four paths with the eight slicers at eight codes, one transient a code.
+    """lane32's clock section with the eight slicers at eight codes, one transient a code.
 
     Every code starts from its own operating point. Stepping the codes in one transient instead
     leaves the instants several picoseconds from their settled places a period after the change.
     """
-    paths = tuple(PATHS_3G2)
-    vectors = ["v(ph0ps)", "v(ph0ns)", "i(vpi)", "i(vc2c)", "i(vbuf)"]
-    vectors += [f"v({pin})" for pin in SLICER_PINS.values()]
-    body = head(runner, "3.2 Gb/s, decision instants") + circuit_3g2(runner.vdd, paths, slicers=True)
-    body += static_pins(0, runner.vdd)
+    nets = spacingruns.CLOCK_NETS
+    vectors = ["i(vpi)", "i(vc2c)", "i(vbuf)"] + [f"v({net})" for net in nets.values()]
+    body = head(runner, "3.2 Gb/s, decision instants") + f".include {spacingruns.CLOCK_CELLS}\n"
+    body += spacing_circuit(runner.vdd) + spacingruns.static_pins(runner.vdd, 0)
     body += ("* The operating point of the four paths and the slicers fails at ss_cold without a shunt.\n"
              "* 1 TOhm from every node to ground draws at most about a picoampere.\n"
              ".options rshunt=1e12\n")
     commands = []
     for code in SPACING_CODES:
         for pin, level in picode.pins(code, UNITS_3G2).items():
-            commands.append(f"alter vs{pin[1:]} dc = {runner.vdd if level else 0}")
+            commands.append(f"alter vp{pin} dc = {runner.vdd if level else 0}")
         commands += [f"tran {TIME_STEP:g} {STOP_3G2:g} 0 {TIME_STEP:g}",
                      f"wrdata {runner.folder / f'pi32_spacing_{code}.txt'} " + " ".join(vectors),
                      "destroy all"]
     runner.run("pi32_spacing", body + control(commands))
 
+    # each buffer's true and complement clock
+    pairs = [("ckd", "ckdb"), ("ckq", "ckqb"), ("cke", "ckeb"), ("ckeq", "ckeqb")]
     spacing, duty, skew, currents = [], [], [], {}
     for code in SPACING_CODES:
         waves = lanemeas.read_table(runner.folder / f"pi32_spacing_{code}.txt", ["time"] + vectors)
         t = waves["time"]
         instants = []
         for slicer in pimeas.SLICER_ORDER:
-            rises = lanemeas.crossings(t, waves[f"v({SLICER_PINS[slicer]})"], runner.vdd / 2)
+            rises = lanemeas.crossings(t, waves[f"v({nets[slicer]})"], runner.vdd / 2)
             if len(rises) < 2:
                 raise MeasurementError(f"slicer {slicer}'s clock does not run at code {code}")
             instants.append(rises[-1] * 1e12)
         spacing.append(pimeas.spacing_error_ps(instants, PERIOD_3G2 * 1e12))
-        for name in paths:
-            rise = lanemeas.crossings(t, waves[f"v(ck_{name})"], runner.vdd / 2)[-1]
-            fall = lanemeas.crossings(t, waves[f"v(ck_{name})"], runner.vdd / 2, rising=False)[-1]
-            complement = lanemeas.crossings(t, waves[f"v(ckb_{name})"], runner.vdd / 2)[-1]
+        for true, complement in pairs:
+            rise = lanemeas.crossings(t, waves[f"v({true})"], runner.vdd / 2)[-1]
+            fall = lanemeas.crossings(t, waves[f"v({true})"], runner.vdd / 2, rising=False)[-1]
+            complement_rise = lanemeas.crossings(t, waves[f"v({complement})"], runner.vdd / 2)[-1]
             duty.append((fall - rise) % PERIOD_3G2 / PERIOD_3G2 * 100)
-            skew.append(abs(pimeas.wrap((complement - fall) * 1e12, PERIOD_3G2 * 1e12)))
+            skew.append(abs(pimeas.wrap((complement_rise - fall) * 1e12, PERIOD_3G2 * 1e12)))
         if code == 0:
             for supply, figure in (("vpi", "pi_ma"), ("vc2c", "c2c_ma"), ("vbuf", "clkbuf_ma")):
                 currents[figure] = -1e3 * lanemeas.mean_over(t, waves[f"i({supply})"], t[-1] - PERIOD_3G2, t[-1])
@@ -430,20 +426,22 @@ def spacing_runs(runner):
     return values
 
 
-def run_3g2(runner):
+def run_3g2(runner, spacing=True):
     table = sweep_run(runner, start_run(runner))
     values = pimeas.step_figures(table, PERIOD_3G2 * 1e12)
     values["delay_code0_ps"] = pimeas.phases(table["data"], PERIOD_3G2 * 1e12)[0]
-    values.update(spacing_runs(runner))
+    if spacing:
+        values.update(spacing_runs(runner))
     return values
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", choices=["2", "3.2"], required=True, help="bit rate in Gb/s")
+    parser.add_argument("--codes-only", action="store_true", help="at 3.2 Gb/s, the code sweep without the spacing runs")
     args = parser.parse_args()
     runner = spicerun.Runner(spicerun.environment())
-    values = run_2g(runner) if args.rate == "2" else run_3g2(runner)
+    values = run_2g(runner) if args.rate == "2" else run_3g2(runner, spacing=not args.codes_only)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {sum(runner.cpu_seconds.values()):.1f}")

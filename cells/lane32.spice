@@ -1,4 +1,5 @@
 * Quelor quarter-rate lane at 3.2 Gb/s, the level above the leaf cells
+.include clocks32.spice
 
 .subckt lane32 pd c0p c0n c45p c45n c90p c90n c135p c135n iref
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 psi psq
@@ -32,49 +33,10 @@ xpa tia_ref tia_out sp sn dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 ib_pa1 ib_pa2 
 csp sp vssa 60f
 csn sn vssa 60f
 
-* interpolators, all four on one code
-* A quadrature interpolator takes the later phase on its first pair and the earlier one inverted
-* on its second, so it runs exactly one UI behind its partner.
-xpid c0p c0n c90p c90n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23
-+ p24 p25 p26 p27 p28 p29 p30 p31 psi psq pidp pidn ib_pi vddc vssc pi32
-xpiq c90p c90n c0n c0p p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23
-+ p24 p25 p26 p27 p28 p29 p30 p31 psi psq piqp piqn ib_pi vddc vssc pi32
-xpie c45p c45n c135p c135n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23
-+ p24 p25 p26 p27 p28 p29 p30 p31 psi psq piep pien ib_pie vddc vssc pi32
-xpieq c135p c135n c45n c45p p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23
-+ p24 p25 p26 p27 p28 p29 p30 p31 psi psq pieqp pieqn ib_pie vddc vssc pi32
-
-* cml2cmos and clock buffers
-xc2cd pidp pidn ckd_in ib_ckd vddc vssc c2c
-xc2cq piqp piqn ckq_in ib_ckq vddc vssc c2c
-xc2ce piep pien cke_in ib_cke vddc vssc c2c
-xc2ceq pieqp pieqn ckeq_in ib_ckeq vddc vssc c2c
-xbufd ckd_in ckd ckdb vddc vssc clkbuf
-xbufq ckq_in ckq ckqb vddc vssc clkbuf
-xbufe cke_in cke ckeb vddc vssc clkbuf
-xbufeq ckeq_in ckeq ckeqb vddc vssc clkbuf
-
-* clock loads
-* Every buffer carries what the data clock carries, so the eight sampling phases keep their
-* spacing. Beside its slicer, ckd drives five demux_r, three demux_f and div2, which we take to
-* load it like 149 fF and ckdb like 138 fF. In the tt lane run ckq rose 2.3 ps late and ckqb 0.3 ps
-* early against their places one UI after ckd and ckdb, so the estimate holds within about 8 fF.
-* The data clock's wires run 250 um past all eight demuxes, the others' 100 um to one slicer, at
-* 0.2 fF/um of Metal2.
-cckd ckd vssc 50f
-cckdb ckdb vssc 50f
-cckq ckq vssc 20f
-cckqb ckqb vssc 20f
-ccke cke vssc 20f
-cckeb ckeb vssc 20f
-cckeq ckeq vssc 20f
-cckeqb ckeqb vssc 20f
-xdummy_ckq ckq vssc cap_cmim w=10.95u l=10.95u $ 180 fF, the demuxes, div2 and 30 fF more wire of ckd
-xdummy_ckqb ckqb vssc cap_cmim w=10.58u l=10.58u $ 168 fF, the demuxes and 30 fF more wire of ckdb
-xdummy_cke cke vssc cap_cmim w=10.95u l=10.95u $ as xdummy_ckq
-xdummy_ckeb ckeb vssc cap_cmim w=10.58u l=10.58u $ as xdummy_ckqb
-xdummy_ckeq ckeq vssc cap_cmim w=10.95u l=10.95u $ as xdummy_ckq
-xdummy_ckeqb ckeqb vssc cap_cmim w=10.58u l=10.58u $ as xdummy_ckqb
+* clock section, loads and dummies included
+xclocks c0p c0n c45p c45n c90p c90n c135p c135n
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 psi psq
++ ib_pi ib_pie ib_ckd ib_ckq ib_cke ib_ckeq ckd ckdb ckq ckqb cke ckeb ckeq ckeqb vddc vddc vddc vssc clocks32
 
 * slicers, each at its place in the data clock's period of four UI
 * The edge slicers hold their trim at mid-code.
