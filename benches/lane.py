@@ -164,6 +164,8 @@ def vectors(layout):
     names += [f"v(xlane.qd{slicer})" for slicer in range(len(layout.data))]
     if layout.word_clock == "clk500":
         names += ["v(xlane.cke)", "v(xlane.pidp)", "v(xlane.pidn)"]
+    else:
+        names += [f"v(xlane.{clock})" for clock in SPACING_CLOCKS if clock not in dict(layout.clocks)]
     return names + ["v(xlane.tia_out)", "v(xlane.tia_ref)", "v(vdda)", "v(vssa)", "v(vddc)", "v(vssc)",
                     "i(vboarda)", "i(vboardc)"]
 
@@ -214,6 +216,16 @@ def clock_jitter(waves, layout, level, stop, period):
     """Peak-to-peak deviation of ckd's and ckdb's crossings from their own grids, in seconds."""
     crossings = clock_crossings(waves, layout, level, stop)
     return lanemeas.clock_jitter([crossings["ckd"], crossings["ckdb"]], period)
+
+
+# the quarter-rate lane's eight slicer clocks in sampling order, D0 E0 D1 E1 D2 E2 D3 E3
+SPACING_CLOCKS = ("ckd", "cke", "ckq", "ckeq", "ckdb", "ckeb", "ckqb", "ckeqb")
+
+
+def clock_spacing(waves, level, stop, period):
+    """Largest error of the eight clocks' settled rising crossings from their places, in seconds."""
+    return lanemeas.clock_spacing([settled(lanemeas.crossings(waves["time"], waves[f"v(xlane.{clock})"], level), stop)
+                                   for clock in SPACING_CLOCKS], period)
 
 
 def eye_at(waves, layout, delays, prediction, bits, stop, level, ui):
@@ -330,6 +342,8 @@ def main():
     for name, value in ripple_mvpp(waves, START + SETTLE, stop).items():
         print(f"ripple_{name}_mvpp = {value:.2f}")
     print(f"clock_jitter_ps = {clock_jitter(waves, layout, level, stop, period) * 1e12:.2f}")
+    if layout.word_clock == "clk400":
+        print(f"spacing_ps = {clock_spacing(waves, level, stop, period) * 1e12:.2f}")
     print(f"cpu_s_per_bit = {cpu / count:.3f}")
     if args.edge_equals_data:
         mismatches = sum(int(d != e) for d, e in zip(received, lanemeas.serial(words, layout.edge)))

@@ -316,3 +316,48 @@ def test_sign_change_and_nearest_zero_in_both_slopes():
         lanemeas.sign_change(codes, [-1.0, 2.0, -3.0, 4.0])
     with pytest.raises(MeasurementError):
         lanemeas.sign_change([0, 32, 16, 48], [-3.0, -1.0, 2.0, 5.0])
+
+
+def eight_clocks(shifts_ps, period=1.25e-9, count=6, start=2.3e-9):
+    """Rising crossings of eight clocks period/8 apart, each moved by its shift."""
+    return [start + index * period / 8 + shift * 1e-12 + period * np.arange(count)
+            for index, shift in enumerate(shifts_ps)]
+
+
+def test_clock_spacing_of_evenly_placed_clocks_is_zero():
+    assert lanemeas.clock_spacing(eight_clocks([0.0] * 8), 1.25e-9) == pytest.approx(0.0, abs=1e-15)
+    # a delay common to all eight does not count
+    assert lanemeas.clock_spacing(eight_clocks([7.0] * 8), 1.25e-9) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_clock_spacing_is_the_worst_error_in_both_orders():
+    shifts = [0.0, 0.0, 8.0, 0.0, 0.0, -4.0, 0.0, 0.0]
+    # errors less their mean of 0.5 ps: the worst is 7.5 ps
+    assert lanemeas.clock_spacing(eight_clocks(shifts), 1.25e-9) * 1e12 == pytest.approx(7.5)
+    assert lanemeas.clock_spacing(eight_clocks(shifts[::-1]), 1.25e-9) * 1e12 == pytest.approx(7.5)
+
+
+def test_clock_spacing_averages_each_clocks_wander():
+    sets = eight_clocks([0.0] * 8)
+    sets[3] = sets[3] + np.array([3, -3, 3, -3, 3, -3]) * 1e-12
+    sets[6] = sets[6] + 5e-12
+    assert lanemeas.clock_spacing(sets, 1.25e-9) * 1e12 == pytest.approx(5.0 - 5.0 / 8)
+
+
+def test_clock_spacing_folds_a_clock_that_starts_a_period_later():
+    sets = eight_clocks([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2.0])
+    sets[7] = sets[7][1:]
+    assert lanemeas.clock_spacing(sets, 1.25e-9) * 1e12 == pytest.approx(2.0 - 2.0 / 8)
+
+
+def test_clock_spacing_refuses_missing_or_garbled_clocks():
+    with pytest.raises(MeasurementError):
+        lanemeas.clock_spacing(eight_clocks([0.0] * 8)[:1], 1.25e-9)
+    sets = eight_clocks([0.0] * 8)
+    sets[2] = sets[2][:1]
+    with pytest.raises(MeasurementError):
+        lanemeas.clock_spacing(sets, 1.25e-9)
+    sets = eight_clocks([0.0] * 8)
+    sets[4] = sets[4] + 0.4e-9 * np.arange(6)
+    with pytest.raises(MeasurementError):
+        lanemeas.clock_spacing(sets, 1.25e-9)

@@ -222,6 +222,22 @@ def clock_jitter(crossing_sets, period):
     return max(float(np.ptp(grid_deviation(times, period))) for times in crossing_sets)
 
 
+def clock_spacing(crossing_sets, period):
+    """Largest error of the clocks' mean places from a grid of period / len(crossing_sets), in seconds.
+
+    The sets are given in sampling order. Each clock's place is the mean of its crossings on its
+    own grid, and the grid's offset is the mean of the errors, so a delay common to all clocks
+    does not count.
+    """
+    if len(crossing_sets) < 2:
+        raise MeasurementError("the spacing needs two or more clocks")
+    places = [float(np.asarray(times, dtype=float)[0] - grid_deviation(times, period)[0]) for times in crossing_sets]
+    step = period / len(places)
+    errors = np.array([(place - places[0] - index * step + period / 2) % period - period / 2
+                       for index, place in enumerate(places)])
+    return float(np.max(np.abs(errors - errors.mean())))
+
+
 def pulse_centre(t, pulse):
     """Middle of the span over which a pulse response stays above half its peak.
 
