@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "params.hpp"
@@ -47,12 +48,14 @@ Hold parse_hold(const std::string& text) {
     long code = whole("--hold " + name, item.substr(equals + 1));
     const std::map<std::string, std::pair<int*, long>> slots = {
         {"dac", {&hold.dac, kDacCodes}},
-        {"pi", {&hold.pi, kPiCodes}},
+        {"pi", {&hold.pi, 2 * kPiCodes}},
         {"trim0", {&hold.trim0, 64}},
         {"trim1", {&hold.trim1, 64}},
+        {"trim2", {&hold.trim2, 64}},
+        {"trim3", {&hold.trim3, 64}},
     };
     auto slot = slots.find(name);
-    if (slot == slots.end()) throw ModelError("--hold knows dac, pi, trim0 and trim1, not '" + name + "'");
+    if (slot == slots.end()) throw ModelError("--hold knows dac, pi and trim0 to trim3, not '" + name + "'");
     if (code >= slot->second.second) throw ModelError("--hold " + name + " out of range");
     *slot->second.first = static_cast<int>(code);
   }
@@ -63,6 +66,7 @@ Options parse_options(int argc, char** argv) {
   if (argc < 2) throw ModelError("usage: quelor_model MODE --params FILE [options]");
   Options options;
   options.mode = argv[1];
+  std::set<std::string> ripple_given;
 
   for (int index = 2; index < argc; ++index) {
     std::string option = argv[index];
@@ -70,6 +74,15 @@ Options parse_options(int argc, char** argv) {
     std::string value = argv[++index];
     StimulusOptions& stimulus = options.session.stimulus;
     LaneOptions& lane = options.session.lane;
+    Ripple& ripple = lane.ripple;
+    const std::map<std::string, double*> ripple_slots = {
+        {"--ripple-mvpp", &ripple.mvpp},
+        {"--ripple-mhz", &ripple.mhz},
+        {"--vddc-gain", &ripple.vddc_gain},
+        {"--vddc-phase-deg", &ripple.vddc_phase_deg},
+        {"--input-ua-per-mv", &ripple.input_ua_per_mv},
+        {"--input-phase-deg", &ripple.input_phase_deg},
+    };
 
     if (option == "--params") options.params_path = value;
     else if (option == "--amplitude-ua") stimulus.amplitude_ua = number(option, value);
@@ -91,8 +104,29 @@ Options parse_options(int argc, char** argv) {
     else if (option == "--sent") options.sent_path = value;
     else if (option == "--trace") options.trace_path = value;
     else if (option == "--lock-limit-us") options.lock_limit_us = number(option, value);
+    else if (ripple_slots.count(option)) {
+      *ripple_slots.at(option) = number(option, value);
+      ripple_given.insert(option);
+    }
+    else if (option == "--rate") {
+      if (value != "2" && value != "3.2") throw ModelError("--rate takes 2 or 3.2, got '" + value + "'");
+      options.rate = value;
+    }
     else throw ModelError("unknown option " + option);
   }
+
+  // a board sinusoid needs its amplitude and frequency, and vddc copies it unless a gain is given
+  if (!ripple_given.empty()) {
+    Ripple& ripple = options.session.lane.ripple;
+    if (!ripple_given.count("--ripple-mvpp") || !ripple_given.count("--ripple-mhz"))
+      throw ModelError("a board ripple needs --ripple-mvpp and --ripple-mhz");
+    if (!ripple_given.count("--vddc-gain")) ripple.vddc_gain = 1.0;
+    if (ripple.mvpp < 0 || ripple.mhz <= 0 || ripple.vddc_gain < 0 || ripple.input_ua_per_mv < 0)
+      throw ModelError("ripple amplitude, gain and transfer must not be negative, and its frequency positive");
+    ripple.board = true;
+  }
+  if (!options.rate.empty() && options.mode != "replay")
+    throw ModelError("--rate is for replay, and the other modes take the rate from --params");
 
   if (options.params_path.empty() && options.mode != "replay") throw ModelError("--params FILE is required");
   if (options.session.stimulus.amplitude_ua < 0 || options.session.stimulus.average_ua < 0)

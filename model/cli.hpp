@@ -20,6 +20,7 @@ struct Options {
   std::string sent_path;
   std::string trace_path;
   double lock_limit_us = 400.0;
+  std::string rate;  // replay only: "2" or "3.2"
 };
 
 Options parse_options(int argc, char** argv);

@@ -5,7 +5,7 @@
 
 namespace quelor {
 
-// The lane's stimulus from bit 0, data samples of both data slicers, after the
+// The lane's stimulus from bit 0, data samples of every data slicer, after the
 // pulse response has filled, `count` samples in all.
 Eye held_eye(const Params& params, const StimulusOptions& stimulus, const Codes& codes, int pi_code, long count);
 

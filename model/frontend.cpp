@@ -46,6 +46,16 @@ double Frontend::pulse_mv(double age) const {
   return params_.pulse_mv[index] + fraction * (params_.pulse_mv[index + 1] - params_.pulse_mv[index]);
 }
 
+void Frontend::set_input_current(double amplitude_ua, double mhz, double phase_deg) {
+  current_ua_ = amplitude_ua;
+  current_rad_per_ps_ = 2 * M_PI * mhz * 1e-6;
+  current_phase_rad_ = phase_deg * M_PI / 180;
+}
+
+double Frontend::input_current_ua(double t) const {
+  return current_ua_ * std::sin(current_rad_per_ps_ * t + current_phase_rad_);
+}
+
 double Frontend::signal_mv(double t) const {
   const double amplitude = bits_.options().amplitude_ua;
   double x = params_.zt_mv_per_ua() * bits_.options().average_ua;
@@ -56,6 +66,7 @@ double Frontend::signal_mv(double t) const {
     if (age >= length) break;
     x += (bits_.bit(k) - 0.5) * amplitude * pulse_mv(age);
   }
+  if (current_ua_ != 0.0) x += params_.zt_mv_per_ua() * input_current_ua(t);
   return x;
 }
 
@@ -79,6 +90,20 @@ std::vector<double> Frontend::window_mv(double t) const {
       if (index < 0) break;
       if (index + 1 >= length) continue;
       window[tap] += weight * (pulse[index] + fraction * (pulse[index + 1] - pulse[index]));
+    }
+  }
+
+  // the current at each tap's own time, stepped back one grid a tap by rotation
+  if (current_ua_ != 0.0) {
+    double angle = current_rad_per_ps_ * t + current_phase_rad_;
+    double sine = std::sin(angle), cosine = std::cos(angle);
+    const double step_sin = std::sin(current_rad_per_ps_ * grid), step_cos = std::cos(current_rad_per_ps_ * grid);
+    const double scale = params_.zt_mv_per_ua() * current_ua_;
+    for (size_t tap = 0; tap < taps; ++tap) {
+      window[tap] += scale * sine;
+      double earlier_sin = sine * step_cos - cosine * step_sin;
+      cosine = cosine * step_cos + sine * step_sin;
+      sine = earlier_sin;
     }
   }
   return window;

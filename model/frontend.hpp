@@ -20,6 +20,10 @@ class Frontend {
 
   double front_noise_rms_mv() const { return params_.zt_mv_per_ua() * params_.noise_input_ua; }
 
+  // a sinusoidal current at the front end's input, as the supplies' ripple refers there
+  void set_input_current(double amplitude_ua, double mhz, double phase_deg);
+  double input_current_ua(double t) const;
+
   // u = gain_pre (x + n_front - dac), the last stage's input (mV)
   double stage_input_mv(double signal, double front_noise, double dac_threshold) const;
 
@@ -51,6 +55,9 @@ class Frontend {
   std::vector<double> pole_weights_;
   double centre_delay_ps_ = 0;
   double uniform_step_ = 0;
+  double current_ua_ = 0;
+  double current_rad_per_ps_ = 0;
+  double current_phase_rad_ = 0;
 };
 
 }  // namespace quelor

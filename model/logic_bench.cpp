@@ -24,10 +24,21 @@ constexpr long kLockCheckWords = 20000;
 constexpr long kShortCheckWords = 4000;
 constexpr long kAfterTimeoutWords = 1000;
 constexpr double kResidualLimitMv = 0.8;
-constexpr long kLoopDelayLimit = 8;  // clk500 periods in two word clocks
+constexpr long kLoopDelayLimitWords = 2;
 constexpr int kStarts = 8;
 
-long cycles_for(double microseconds) { return static_cast<long>(microseconds * 1e6 / 2000.0); }
+// D0 high and the others low, as far as the rate has data slicers
+constexpr double kOffsetPattern[] = {15.0, -15.0, 10.0, -10.0};
+
+long cycles_for(double microseconds, const Params& params) {
+  return static_cast<long>(microseconds * 1e6 / params.group_ps());
+}
+
+long groups_per_word(const Params& params) { return 16 / (2 * params.data_slicers()); }
+
+// the rate's nominal stimulus: 12 uApp with 2 MHz jitter at 2 Gb/s, 16 uApp with 3.2 MHz at 3.2 Gb/s
+double nominal_ua(const Params& params) { return params.quarter_rate() ? 16.0 : 12.0; }
+double jitter_mhz(const Params& params) { return params.quarter_rate() ? 3.2 : 2.0; }
 
 struct Result {
   std::string name;
@@ -76,6 +87,9 @@ class Bench {
   const std::vector<Result>& results() const { return results_; }
   long timeout_flagged() const { return timeout_flagged_; }
 
+  void set_loop_delay(double words) { loop_delay_words_ = words; }
+  double loop_delay_words() const { return loop_delay_words_; }
+
  private:
   std::string params_dir_;
   std::string only_;
@@ -83,15 +97,16 @@ class Bench {
   std::map<std::string, std::string> errors_;
   std::vector<Result> results_;
   long timeout_flagged_ = 0;
+  double loop_delay_words_ = -1;
 };
 
-SessionOptions trained(double amplitude, double average, double ppm, double sj) {
+SessionOptions trained(const Params& params, double amplitude, double average, double ppm, double sj) {
   SessionOptions options;
   options.stimulus.amplitude_ua = amplitude;
   options.stimulus.average_ua = average;
   options.stimulus.ppm = ppm;
   options.stimulus.sj_ui_pp = sj;
-  options.stimulus.sj_mhz = 2.0;
+  options.stimulus.sj_mhz = jitter_mhz(params);
   return options;
 }
 
@@ -113,14 +128,14 @@ struct Checked {
   long model_errors = 0;
   long logic_errors = 0;
   long drops = 0;
-  double residual[2] = {0, 0};
+  std::vector<double> residual;
 };
 
 // reset, lock, then the model's and the logic's error counts over `words`
 Checked lock_and_count(Session& session, long words) {
   Checked checked;
   session.reset();
-  Outcome outcome = session.run_until_lock(cycles_for(kLockLimitUs));
+  Outcome outcome = session.run_until_lock(cycles_for(kLockLimitUs, session.params()));
   checked.locked = outcome == Outcome::locked;
   checked.timeout = session.pins().timeout;
   if (!checked.locked) return checked;
@@ -140,11 +155,11 @@ Checked lock_and_count(Session& session, long words) {
   checked.timeout = session.pins().timeout;
 
   // each data slicer's whole threshold against the middle of the mean levels it saw
-  for (int slicer : {kD0, kD1}) {
+  for (int slicer = 0; slicer < session.params().data_slicers(); ++slicer) {
     const LevelSums& levels = session.levels(slicer);
     if (!levels.count[0] || !levels.count[1]) throw ModelError("a data slicer saw only one level");
     double centre = 0.5 * (levels.mean(0) + levels.mean(1));
-    checked.residual[slicer] = session.lane().referred_threshold_mv(slicer, session.codes()) - centre;
+    checked.residual.push_back(session.lane().referred_threshold_mv(slicer, session.codes()) - centre);
   }
   return checked;
 }
@@ -153,16 +168,19 @@ Result judge(const Checked& checked, bool with_residual) {
   Result result;
   bool clean = checked.locked && !checked.timeout && checked.model_errors == 0 && checked.logic_errors == 0 &&
                checked.drops == 0 && checked.bits > 0;
-  double worst = worst_magnitude({checked.residual[0], checked.residual[1]});
-  result.pass = clean && (!with_residual || worst <= kResidualLimitMv);
   if (!checked.locked) {
     result.detail = checked.timeout ? "time-out flagged before lock" : "no lock within the limit";
     return result;
   }
+  double worst = worst_magnitude(checked.residual);
+  result.pass = clean && (!with_residual || worst <= kResidualLimitMv);
+  std::string residuals;
+  for (size_t slicer = 0; slicer < checked.residual.size(); ++slicer)
+    residuals += format(" D%zu %+.3f", slicer, checked.residual[slicer]);
   result.detail = format("lock %.1f us, %ld model and %ld checker errors in %ld bits, %ld lock drops, "
-                         "residuals D0 %+.3f D1 %+.3f mV at the TIA output",
+                         "residuals%s mV at the TIA output",
                          checked.lock_us, checked.model_errors, checked.logic_errors, checked.bits, checked.drops,
-                         checked.residual[0], checked.residual[1]);
+                         residuals.c_str());
   return result;
 }
 
@@ -173,16 +191,16 @@ Result lock_case(const Params& params, SessionOptions options, long words, bool 
 
 // the time-out flag must rise and lock must never be claimed, also for a while after
 Result timeout_case(const Params& params, double amplitude, double average, Bench& bench) {
-  Session session(params, trained(amplitude, average, 0, 0));
+  Session session(params, trained(params, amplitude, average, 0, 0));
   session.reset();
-  Outcome outcome = session.run_until_lock(cycles_for(kTimeoutLimitUs));
+  Outcome outcome = session.run_until_lock(cycles_for(kTimeoutLimitUs, params));
   Result result;
   if (outcome != Outcome::timeout) {
     result.detail = outcome == Outcome::locked ? "claimed lock" : "neither time-out nor lock within the limit";
     return result;
   }
   bench.flag_timeout();
-  double flagged_us = session.cycles() * 2e-3;
+  double flagged_us = session.cycles() * params.group_ps() * 1e-6;
   session.run_words(kAfterTimeoutWords);
   bool claimed = session.lock_cycle() >= 0;
   result.pass = !claimed && session.pins().timeout;
@@ -192,7 +210,7 @@ Result timeout_case(const Params& params, double amplitude, double average, Benc
 }
 
 Result reset_case(const Params& params) {
-  Session session(params, trained(12, 10, 100, 0.3));
+  Session session(params, trained(params, nominal_ua(params), 10, 100, 0.3));
   Checked first = lock_and_count(session, kShortCheckWords);
   Result result;
   if (!first.locked) {
@@ -202,7 +220,7 @@ Result reset_case(const Params& params) {
 
   session.reset(16);
   bool dropped = !session.pins().locked;
-  Outcome outcome = session.run_until_lock(cycles_for(kLockLimitUs));
+  Outcome outcome = session.run_until_lock(cycles_for(kLockLimitUs, params));
   if (outcome != Outcome::locked) {
     result.detail = "no lock after the second reset";
     return result;
@@ -224,21 +242,48 @@ Result reset_case(const Params& params) {
 
 // Early votes: every data bit differs from the next, and every edge sample equals the bit before it,
 // so the clock samples ahead of the crossings and the code must rise. Late votes are the mirror.
-constexpr uint8_t kVoteEarly = 0x33;
-constexpr uint8_t kVoteLate = 0xC3;
-constexpr uint8_t kMarker = 0x0F;
+// A sample's time in UI within its group sets which it is, because the groups span an even number of UI.
+struct Votes {
+  uint16_t early = 0;
+  uint16_t late = 0;
+  uint16_t marker = 0;  // every data bit of one group
+};
 
-Result vote_case(const Params& params) {
-  SessionOptions options = trained(12, 10, 0, 0);
+Votes votes_of(const Params& params) {
+  Votes votes;
+  for (int index = 0; index < params.group_bits(); ++index) {
+    int slicer = index / 2;
+    double time = (index % 2 - params.slicer_lag[slicer]) * params.data_slicers() + params.slicer_place_ui[slicer];
+    auto one = [](double bit) { return (static_cast<long>(std::lround(bit)) % 2 + 2) % 2 == 0; };
+    uint16_t mask = static_cast<uint16_t>(1u << index);
+    if (params.is_data(slicer)) {
+      votes.marker |= mask;
+      if (one(time)) {
+        votes.early |= mask;
+        votes.late |= mask;
+      }
+    } else {
+      if (one(std::floor(time))) votes.early |= mask;
+      if (one(std::ceil(time))) votes.late |= mask;
+    }
+  }
+  return votes;
+}
+
+Result vote_case(const Params& params, Bench& bench) {
+  SessionOptions options = trained(params, nominal_ua(params), 10, 0, 0);
+  const Votes votes = votes_of(params);
+  const long per_word = groups_per_word(params);
+  const int data_bits = 2 * params.data_slicers();
   Result result;
 
   // where words begin: one group of data ones among zeros, found in the logic's word output
-  const long start = cycles_for(2.0);
+  const long start = cycles_for(2.0, params);
   long boundary = -1;
   {
     Session session(params, options);
     session.reset();
-    if (session.run_until_lock(cycles_for(kLockLimitUs)) != Outcome::locked) {
+    if (session.run_until_lock(cycles_for(kLockLimitUs, params)) != Outcome::locked) {
       result.detail = "no lock before the forced votes";
       return result;
     }
@@ -246,18 +291,19 @@ Result vote_case(const Params& params) {
     constexpr long kQuiet = 16;
     long marker = session.cycles() + start + kQuiet;
     while (session.cycles() < marker - kQuiet) session.step();
-    bool last_clk125 = session.pins().clk125;
+    bool last_word_clock = session.pins().word_clock;
     bool quiet = false;
     for (long group = -kQuiet; group < 64 && boundary < 0; ++group) {
-      session.step_forced(group == 0 ? kMarker : 0);
-      bool rising = session.pins().clk125 && !last_clk125;
-      last_clk125 = session.pins().clk125;
+      session.step_forced(group == 0 ? votes.marker : 0);
+      bool rising = session.pins().word_clock && !last_word_clock;
+      last_word_clock = session.pins().word_clock;
       uint16_t word = session.pins().word;
       if (!rising || !session.pins().word_valid) continue;
       if (word == 0) quiet = true;
       if (!quiet || word == 0) continue;
-      for (int place = 0; place < 4; ++place)
-        if (word == (0xFu << (4 * place))) boundary = ((marker - place) % 4 + 4) % 4;
+      const unsigned ones = (1u << data_bits) - 1u;
+      for (long place = 0; place < per_word; ++place)
+        if (word == (ones << (data_bits * place))) boundary = ((marker - place) % per_word + per_word) % per_word;
       if (boundary < 0) {
         result.detail = format("marker came out as word 0x%04x", word);
         return result;
@@ -274,12 +320,12 @@ Result vote_case(const Params& params) {
   for (int run = 0; run < 2; ++run) {
     Session session(params, options);
     session.reset();
-    session.run_until_lock(cycles_for(kLockLimitUs));
-    long from = session.cycles() + start + 4;
-    while ((from - boundary) % 4 != 0) ++from;
+    session.run_until_lock(cycles_for(kLockLimitUs, params));
+    long from = session.cycles() + start + per_word;
+    while ((from - boundary) % per_word != 0) ++from;
     while (session.cycles() < from) session.step();
-    for (int group = 0; group < 32; ++group) {
-      session.step_forced(run == 0 ? kVoteEarly : kVoteLate);
+    for (int group = 0; group < 8 * per_word; ++group) {
+      session.step_forced(run == 0 ? votes.early : votes.late);
       codes[run].push_back(session.data_code());
     }
   }
@@ -295,18 +341,21 @@ Result vote_case(const Params& params) {
     return result;
   }
 
-  // the first forced word's last bit is captured on the fourth forced clock
-  long delay = parted - 3;
+  // the first forced word's last bit is captured on its last forced group
+  long delay = parted - (per_word - 1);
+  long limit = kLoopDelayLimitWords * per_word;
   bool rises = codes[0][parted] > codes[1][parted];
-  result.pass = delay >= 0 && delay <= kLoopDelayLimit && rises;
-  result.detail = format("code moved %ld clk500 periods after the word's last bit (limit %ld), %s", delay,
-                         kLoopDelayLimit, rises ? "early votes raise the code" : "early votes lower the code");
+  bench.set_loop_delay(static_cast<double>(delay) / per_word);
+  result.pass = delay >= 0 && delay <= limit && rises;
+  result.detail = format("code moved %ld rx_bits groups after the word's last bit (limit %ld), %s", delay, limit,
+                         rises ? "early votes raise the code" : "early votes lower the code");
   return result;
 }
 
 // the Icarus reset test, run by its own make target
-bool reset_test(long& unknowns) {
-  FILE* pipe = popen("make -s --no-print-directory logic-reset 2>&1", "r");
+bool reset_test(const std::string& target, long& unknowns) {
+  std::string command = "make -s --no-print-directory " + target + " 2>&1";
+  FILE* pipe = popen(command.c_str(), "r");
   if (!pipe) return false;
   char line[512];
   bool found = false;
@@ -340,16 +389,29 @@ int main(int argc, char** argv) {
 
   Bench bench(params_dir, only);
 
+  // the rate comes from the parameter sets, and every corner's set must be of the same rate
+  bool quarter_rate = false;
+  bool rate_known = false;
+  for (const auto& corner : kCorners)
+    if (const Params* params = bench.params(corner)) {
+      if (rate_known && params->quarter_rate() != quarter_rate) {
+        std::cerr << "logic_bench: the parameter sets in " << params_dir << " are of both rates\n";
+        return 2;
+      }
+      quarter_rate = params->quarter_rate();
+      rate_known = true;
+    }
+
   // lock and calibration at every corner
   for (const auto& corner : kCorners)
     bench.check("lock_" + corner, corner, [](const Params& params) {
-      return lock_case(params, trained(12, 10, 100, 0.3), kLockCheckWords, true);
+      return lock_case(params, trained(params, nominal_ua(params), 10, 100, 0.3), kLockCheckWords, true);
     });
 
   // start phases across one UI
   for (int start = 0; start < kStarts; ++start)
     bench.check("start_phase_" + std::to_string(start), "tt", [start](const Params& params) {
-      SessionOptions options = trained(12, 10, 100, 0);
+      SessionOptions options = trained(params, nominal_ua(params), 10, 100, 0);
       options.stimulus.start_ps = start * params.ui_ps / kStarts;
       return lock_case(params, options, kShortCheckWords, false);
     });
@@ -357,13 +419,14 @@ int main(int argc, char** argv) {
   // the largest average inside the DAC's range
   for (const auto& corner : kCorners)
     bench.check("average_40ua_" + corner, corner, [](const Params& params) {
-      return lock_case(params, trained(12, 40, 0, 0), kShortCheckWords, false);
+      return lock_case(params, trained(params, nominal_ua(params), 40, 0, 0), kShortCheckWords, false);
     });
 
   // calibration that cannot succeed
   for (const auto& corner : kCorners) {
-    bench.check("average_150ua_" + corner, corner,
-                [&bench](const Params& params) { return timeout_case(params, 12, 150, bench); });
+    bench.check("average_150ua_" + corner, corner, [&bench](const Params& params) {
+      return timeout_case(params, nominal_ua(params), 150, bench);
+    });
     bench.check("dark_" + corner, corner,
                 [&bench](const Params& params) { return timeout_case(params, 0, 0, bench); });
   }
@@ -376,13 +439,13 @@ int main(int argc, char** argv) {
       std::string name = std::string("offsets_d0_") + (sign > 0 ? "high_" : "low_") + corner;
       bench.check(name, corner, [sign](const Params& params) {
         Params shifted = params;
-        shifted.slicer_offset_mv[kD0] += 15.0 * sign;
-        shifted.slicer_offset_mv[kD1] -= 15.0 * sign;
-        return lock_case(shifted, trained(12, 10, 0, 0), kShortCheckWords, true);
+        for (int slicer = 0; slicer < params.data_slicers(); ++slicer)
+          shifted.slicer_offset_mv[slicer] += kOffsetPattern[slicer] * sign;
+        return lock_case(shifted, trained(params, nominal_ua(params), 10, 0, 0), kShortCheckWords, true);
       });
     }
 
-  bench.check("forced_vote_tt", "tt", [](const Params& params) { return vote_case(params); });
+  bench.check("forced_vote_tt", "tt", [&bench](const Params& params) { return vote_case(params, bench); });
 
   std::vector<std::string> failed;
   for (const auto& result : bench.results())
@@ -394,14 +457,16 @@ int main(int argc, char** argv) {
   std::printf("failures = %zu\n", failed.size());
   std::printf("timeout_flagged = %ld\n", bench.timeout_flagged());
   std::printf("checks = %zu\n", bench.results().size());
+  if (bench.loop_delay_words() >= 0) std::printf("loop_delay_words = %g\n", bench.loop_delay_words());
 
   int status = 0;
   if (with_reset_test) {
+    const std::string target = quarter_rate ? "logic-reset32" : "logic-reset";
     long unknowns = 0;
-    if (reset_test(unknowns)) {
+    if (reset_test(target, unknowns)) {
       std::printf("reset_unknowns = %ld\n", unknowns);
     } else {
-      std::printf("reset test: make logic-reset did not run or printed no reset_unknowns line\n");
+      std::printf("reset test: make %s did not run or printed no reset_unknowns line\n", target.c_str());
       status = 1;
     }
   }

@@ -22,14 +22,18 @@ void figure(const char* name, double value) {
   else std::printf("%s = %.6g\n", name, value);
 }
 
+const char* const kTrimNames[] = {"trim_d0", "trim_d1", "trim_d2", "trim_d3"};
+
 void print_codes(const Session& session) {
   figure("dac_code", session.codes().dac);
-  figure("trim_d0", session.codes().trim0);
-  figure("trim_d1", session.codes().trim1);
+  for (int slicer = 0; slicer < session.params().data_slicers(); ++slicer)
+    figure(kTrimNames[slicer], session.codes().trim(slicer));
 }
 
-// clk500 periods of 2 ns
-long lock_limit_cycles(const Options& options) { return static_cast<long>(options.lock_limit_us * 1e6 / 2000.0); }
+// in rx_bits groups, 2 ns at 2 Gb/s and 2.5 ns at 3.2 Gb/s
+long lock_limit_cycles(const Params& params, const Options& options) {
+  return static_cast<long>(options.lock_limit_us * 1e6 / params.group_ps());
+}
 
 // from reset to lock, and for a run that never locks its state and the reason
 bool bring_up(Session& session, const Options& options) {
@@ -38,7 +42,7 @@ bool bring_up(Session& session, const Options& options) {
     session.run_words(kGuardWords);
     return true;
   }
-  Outcome outcome = session.run_until_lock(lock_limit_cycles(options));
+  Outcome outcome = session.run_until_lock(lock_limit_cycles(session.params(), options));
   if (outcome == Outcome::locked) return true;
 
   figure("locked", 0);
@@ -49,7 +53,9 @@ bool bring_up(Session& session, const Options& options) {
   return false;
 }
 
-int wrapped_code(double mean) { return static_cast<int>(std::lround(mean)) % kPiCodes; }
+int wrapped_code(double mean, int codes) { return static_cast<int>(std::lround(mean)) % codes; }
+
+int pin_code(long unwrapped, int codes) { return static_cast<int>(((unwrapped % codes) + codes) % codes); }
 
 int run_mode(const Params& params, const Options& options) {
   Session session(params, options.session);
@@ -77,7 +83,7 @@ int run_mode(const Params& params, const Options& options) {
   if (!options.hold_given) figure("lock_us", session.lock_us());
   figure("lock_drops", session.lock_drops() - drops_before);
   figure("timeout", session.pins().timeout);
-  figure("pi_code", ((session.data_code() % kPiCodes) + kPiCodes) % kPiCodes);
+  figure("pi_code", pin_code(session.data_code(), params.pi_codes));
   print_codes(session);
   return 0;
 }
@@ -85,7 +91,7 @@ int run_mode(const Params& params, const Options& options) {
 int calibrate_mode(const Params& params, const Options& options) {
   Session session(params, options.session);
   session.reset();
-  Outcome outcome = session.run_until_lock(lock_limit_cycles(options));
+  Outcome outcome = session.run_until_lock(lock_limit_cycles(params, options));
   if (outcome == Outcome::limit) {
     std::cerr << "quelor_model: neither lock nor time-out within the limit\n";
     return 1;
@@ -94,7 +100,7 @@ int calibrate_mode(const Params& params, const Options& options) {
   figure("timeout", outcome == Outcome::timeout);
   if (outcome == Outcome::locked) figure("lock_us", session.lock_us());
   print_codes(session);
-  figure("pi_data_code", ((session.data_code() % kPiCodes) + kPiCodes) % kPiCodes);
+  figure("pi_data_code", pin_code(session.data_code(), params.pi_codes));
   return 0;
 }
 
@@ -104,12 +110,12 @@ int codes_mode(const Params& params, const Options& options) {
   session.run_words(kHistoryWords);
 
   std::vector<long> history(session.code_history().begin(), session.code_history().end());
-  int data_code = wrapped_code(wrapped_mean(history));
+  int data_code = wrapped_code(wrapped_mean(history, params.pi_codes), params.pi_codes);
   Eye eye = held_eye(params, options.session.stimulus, session.codes(), data_code, kEyeBits);
 
   print_codes(session);
   figure("pi_data_code", data_code);
-  figure("pi_edge_code", (data_code + 16) % kPiCodes);
+  figure("pi_edge_code", (data_code + params.edge_offset_codes()) % params.pi_codes);
   figure("margin_mv", eye.margin_mv);
   figure("eye_mv", eye.inner_mv);
   if (!options.hold_given) figure("lock_us", session.lock_us());
@@ -118,9 +124,15 @@ int codes_mode(const Params& params, const Options& options) {
 
 int eye_mode(const Params& params, const Options& options) {
   const Hold& hold = options.session.hold;
-  if (hold.dac < 0 || hold.pi < 0 || hold.trim0 < 0 || hold.trim1 < 0)
-    throw ModelError("eye needs --hold dac=D,pi=C,trim0=T0,trim1=T1");
-  Codes codes{hold.dac, hold.trim0, hold.trim1};
+  bool trims_held = true;
+  for (int slicer = 0; slicer < params.data_slicers(); ++slicer) trims_held = trims_held && hold.trim(slicer) >= 0;
+  if (hold.dac < 0 || hold.pi < 0 || !trims_held)
+    throw ModelError(params.quarter_rate() ? "eye needs --hold dac=D,pi=C,trim0=T0,trim1=T1,trim2=T2,trim3=T3"
+                                           : "eye needs --hold dac=D,pi=C,trim0=T0,trim1=T1");
+  if (hold.pi >= params.pi_codes) throw ModelError("--hold pi is beyond the interpolator's codes");
+  Codes codes;
+  codes.dac = hold.dac;
+  for (int slicer = 0; slicer < params.data_slicers(); ++slicer) codes.set_trim(slicer, hold.trim(slicer));
   long count = options.bits >= 0 ? options.bits : kEyeBits;
   Eye eye = held_eye(params, options.session.stimulus, codes, hold.pi, count);
   figure("eye_mv", eye.inner_mv);
@@ -158,7 +170,13 @@ int ber_mode(const Params& params, const Options& options) {
 
 int replay_mode(const Options& options) {
   if (options.rx_path.empty() || options.sent_path.empty()) throw ModelError("replay needs --rx FILE and --sent FILE");
-  ReplayResult result = replay(read_rx_file(options.rx_path), read_sent_file(options.sent_path));
+  bool quarter_rate = options.rate == "3.2";
+  if (!options.params_path.empty()) {
+    bool from_file = read_params(options.params_path).quarter_rate();
+    if (!options.rate.empty() && from_file != quarter_rate) throw ModelError("--rate disagrees with --params");
+    quarter_rate = from_file;
+  }
+  ReplayResult result = replay(read_rx_file(options.rx_path, quarter_rate), read_sent_file(options.sent_path), quarter_rate);
   figure("replay_bits", result.bits);
   figure("replay_errors", result.errors);
   figure("replay_edge_checked", result.edge_checked);
@@ -185,7 +203,7 @@ int main(int argc, char** argv) {
     // open the trace ahead of the run, so a bad path fails at once
     std::unique_ptr<TraceWriter> trace;
     if (!options.trace_path.empty()) {
-      trace = std::make_unique<TraceWriter>(options.trace_path);
+      trace = std::make_unique<TraceWriter>(options.trace_path, params.data_slicers(), params.pi_codes);
       options.session.trace = trace.get();
     }
 

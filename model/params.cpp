@@ -12,11 +12,12 @@ namespace quelor {
 
 namespace {
 
-enum class Kind { word, scalar, vector };
+enum class Kind { word, words, scalar, vector };
 
 struct Item {
   Kind kind;
-  size_t count;  // exact length of a vector, 0 for any length
+  size_t count;  // exact length of a vector, 0 for any length or one that another key sets
+  bool optional = false;
 };
 
 const std::map<std::string, Item>& items() {
@@ -32,12 +33,20 @@ const std::map<std::string, Item>& items() {
       {"pole_ps", {Kind::scalar, 1}},
       {"dac_mv", {Kind::vector, kDacCodes}},
       {"trim_step_mv", {Kind::scalar, 1}},
-      {"slicer_offset_mv", {Kind::vector, kSlicers}},
-      {"instant_rise_ps", {Kind::vector, kPiCodes}},
-      {"instant_fall_ps", {Kind::vector, kPiCodes}},
+      {"slicer_offset_mv", {Kind::vector, 0}},
+      {"instant_rise_ps", {Kind::vector, 0}},
+      {"instant_fall_ps", {Kind::vector, 0}},
       {"noise_input_ua", {Kind::scalar, 1}},
       {"noise_slicer_mv", {Kind::scalar, 1}},
       {"jitter_rms_ps", {Kind::scalar, 1}},
+      {"pi_codes", {Kind::scalar, 1, true}},
+      {"slicer_names", {Kind::words, 0, true}},
+      {"slicer_place_ui", {Kind::vector, 0, true}},
+      {"slicer_lag", {Kind::vector, 0, true}},
+      {"slicer_skew_ps", {Kind::vector, 0, true}},
+      {"kickback_mv", {Kind::scalar, 1, true}},
+      {"clock_ps_per_mv", {Kind::scalar, 1, true}},
+      {"vddc_ripple_mvpp", {Kind::scalar, 1, true}},
   };
   return table;
 }
@@ -51,6 +60,12 @@ double to_number(const std::string& token, const std::string& where) {
   return value;
 }
 
+int to_whole(double value, const std::string& key, const std::string& where) {
+  if (value != std::floor(value) || std::fabs(value) > 1e6)
+    throw ModelError(where + ": '" + key + "' takes whole numbers");
+  return static_cast<int>(value);
+}
+
 void store(Params& params, const std::string& key, const std::vector<std::string>& values,
            const std::string& where) {
   auto found = items().find(key);
@@ -58,14 +73,19 @@ void store(Params& params, const std::string& key, const std::vector<std::string
   const Item& item = found->second;
 
   if (values.empty()) throw ModelError(where + ": '" + key + "' has no value");
-  if (item.kind != Kind::vector && values.size() != 1)
+  bool list = item.kind == Kind::vector || item.kind == Kind::words;
+  if (!list && values.size() != 1)
     throw ModelError(where + ": '" + key + "' takes one value, got " + std::to_string(values.size()));
-  if (item.kind == Kind::vector && item.count != 0 && values.size() != item.count)
+  if (list && item.count != 0 && values.size() != item.count)
     throw ModelError(where + ": '" + key + "' needs " + std::to_string(item.count) + " values, got " +
                      std::to_string(values.size()));
 
   if (item.kind == Kind::word) {
     params.corner = values[0];
+    return;
+  }
+  if (item.kind == Kind::words) {
+    params.slicer_names = values;
     return;
   }
 
@@ -89,13 +109,36 @@ void store(Params& params, const std::string& key, const std::vector<std::string
   else if (key == "noise_input_ua") params.noise_input_ua = first;
   else if (key == "noise_slicer_mv") params.noise_slicer_mv = first;
   else if (key == "jitter_rms_ps") params.jitter_rms_ps = first;
+  else if (key == "pi_codes") params.pi_codes = to_whole(first, key, where);
+  else if (key == "slicer_place_ui") params.slicer_place_ui = numbers;
+  else if (key == "slicer_lag") {
+    params.slicer_lag.clear();
+    for (double number : numbers) params.slicer_lag.push_back(to_whole(number, key, where));
+  }
+  else if (key == "slicer_skew_ps") params.slicer_skew_ps = numbers;
+  else if (key == "kickback_mv") params.kickback_mv = first;
+  else if (key == "clock_ps_per_mv") params.clock_ps_per_mv = first;
+  else if (key == "vddc_ripple_mvpp") params.vddc_ripple_mvpp = first;
 }
 
 void require(bool condition, const std::string& message) {
   if (!condition) throw ModelError("parameters: " + message);
 }
 
+std::string count_text(size_t count) { return std::to_string(count) + " values"; }
+
 }  // namespace
+
+Params rate_structure(bool quarter_rate) {
+  Params params;
+  if (!quarter_rate) return params;
+  params.pi_codes = 2 * kPiCodes;
+  params.slicer_names = {"D0", "D1", "D2", "D3", "E0", "E1", "E2", "E3"};
+  params.slicer_place_ui = {0, 1, 2, 3, 0.5, 1.5, 2.5, 3.5};
+  params.slicer_lag = {0, 0, 0, 1, 0, 0, 1, 1};
+  params.slicer_skew_ps.assign(8, 0.0);
+  return params;
+}
 
 Params parse_params(const std::string& text, const std::string& source) {
   Params params;
@@ -122,7 +165,10 @@ Params parse_params(const std::string& text, const std::string& source) {
   }
 
   for (const auto& [key, item] : items())
-    if (!seen.count(key)) throw ModelError(source + ": missing key '" + key + "'");
+    if (!item.optional && !seen.count(key)) throw ModelError(source + ": missing key '" + key + "'");
+
+  // a file that names eight slicers and gives no skews has none
+  if (!seen.count("slicer_skew_ps")) params.slicer_skew_ps.assign(params.slicer_names.size(), 0.0);
 
   check_params(params);
   return params;
@@ -169,12 +215,34 @@ void check_params(const Params& params) {
   require(params.pole_ps >= 0, "pole_ps must not be negative");
   require(params.dac_mv.size() == kDacCodes, "dac_mv needs 256 values");
   require(params.trim_step_mv > 0, "trim_step_mv must be positive");
-  require(params.slicer_offset_mv.size() == kSlicers, "slicer_offset_mv needs 4 values");
-  require(params.instant_rise_ps.size() == kPiCodes, "instant_rise_ps needs 64 values");
-  require(params.instant_fall_ps.size() == kPiCodes, "instant_fall_ps needs 64 values");
   require(params.noise_input_ua >= 0, "noise_input_ua must not be negative");
   require(params.noise_slicer_mv >= 0, "noise_slicer_mv must not be negative");
   require(params.jitter_rms_ps >= 0, "jitter_rms_ps must not be negative");
+
+  // only the two logic builds' structures exist, and the logic reads rx_bits in exactly that order
+  const bool quarter = params.slicer_names.size() == 8;
+  const Params expected = rate_structure(quarter);
+  require(params.slicer_names == expected.slicer_names,
+          "slicer_names must be D0 D1 E0 E1 or D0 D1 D2 D3 E0 E1 E2 E3");
+  require(params.pi_codes == expected.pi_codes,
+          "pi_codes must be " + std::to_string(expected.pi_codes) + " with " +
+              std::to_string(params.slicers()) + " slicers");
+  const size_t slicers = params.slicer_names.size();
+  require(params.slicer_place_ui.size() == slicers, "slicer_place_ui needs " + count_text(slicers));
+  require(params.slicer_lag.size() == slicers, "slicer_lag needs " + count_text(slicers));
+  require(params.slicer_skew_ps.size() == slicers, "slicer_skew_ps needs " + count_text(slicers));
+  require(params.slicer_offset_mv.size() == slicers, "slicer_offset_mv needs " + count_text(slicers));
+  for (size_t slicer = 0; slicer < slicers; ++slicer) {
+    double place = params.slicer_place_ui[slicer];
+    require(place >= 0 && place < params.data_slicers(), "slicer_place_ui must lie within one data-clock period");
+    require(params.slicer_lag[slicer] == 0 || params.slicer_lag[slicer] == 1, "slicer_lag takes 0 or 1");
+    require(std::fabs(params.slicer_skew_ps[slicer]) < params.ui_ps, "slicer_skew_ps must stay within one UI");
+  }
+
+  const size_t codes = static_cast<size_t>(params.pi_codes);
+  require(params.instant_rise_ps.size() == codes, "instant_rise_ps needs " + count_text(codes));
+  require(params.instant_fall_ps.size() == codes, "instant_fall_ps needs " + count_text(codes));
+  require(params.vddc_ripple_mvpp >= 0, "vddc_ripple_mvpp must not be negative");
 }
 
 }  // namespace quelor

@@ -11,6 +11,12 @@ struct ModelError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+constexpr int kDacCodes = 256;
+constexpr int kPiCodes = 64;  // the 2 Gb/s interpolator; the variant's has 128
+constexpr int kTrimMid = 32;
+constexpr int kSlicers = 4;
+constexpr int kMaxDataSlicers = 4;
+
 struct Params {
   std::string corner;
   double ui_ps = 0;
@@ -30,14 +36,39 @@ struct Params {
   double noise_slicer_mv = 0;
   double jitter_rms_ps = 0;
 
-  double period_ps() const { return 2.0 * ui_ps; }
+  // the rate's structure, with the 2 Gb/s lane's values when the file leaves them out
+  int pi_codes = kPiCodes;
+  std::vector<std::string> slicer_names = {"D0", "D1", "E0", "E1"};
+  std::vector<double> slicer_place_ui = {0, 1, 0.5, 1.5};
+  std::vector<int> slicer_lag = {0, 1, 0, 1};
+  std::vector<double> slicer_skew_ps = {0, 0, 0, 0};
+
+  // kickback and supply
+  double kickback_mv = 0;
+  double clock_ps_per_mv = 0;
+  double vddc_ripple_mvpp = 10;
+
+  int slicers() const { return static_cast<int>(slicer_names.size()); }
+  int data_slicers() const { return slicers() / 2; }
+  bool is_data(int slicer) const { return slicer_names.at(slicer)[0] == 'D'; }
+  bool quarter_rate() const { return slicers() == 8; }
+
+  // the 2 Gb/s logic drives the edge interpolator a quarter turn past the data one, while the
+  // variant's four interpolators share one code
+  int edge_offset_codes() const { return quarter_rate() ? 0 : pi_codes / 4; }
+
+  // data-clock period, one UI for every data slicer
+  double period_ps() const { return data_slicers() * ui_ps; }
+
+  // one rx_bits group: two samples of every slicer
+  double group_ps() const { return 2.0 * period_ps(); }
+  int group_bits() const { return 2 * slicers(); }
+  double word_clock_mhz() const { return 1e6 / (16.0 * ui_ps); }
   double zt_mv_per_ua() const { return zt_ohm * 1e-3; }
 };
 
-constexpr int kDacCodes = 256;
-constexpr int kPiCodes = 64;
-constexpr int kTrimMid = 32;
-constexpr int kSlicers = 4;
+// the slicer names, places and lags that each logic build expects
+Params rate_structure(bool quarter_rate);
 
 Params parse_params(const std::string& text, const std::string& source);
 Params read_params(const std::string& path);

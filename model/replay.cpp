@@ -3,8 +3,10 @@
 #include <algorithm>
 #include <fstream>
 #include <memory>
+#include <type_traits>
 
 #include "Vquelor_deser.h"
+#include "Vquelor_deser32.h"
 #include "params.hpp"
 #include "verilated.h"
 
@@ -46,32 +48,42 @@ std::vector<T> read_numbers(const std::string& path, long top) {
 
 }  // namespace
 
-std::vector<uint8_t> read_rx_file(const std::string& path) { return read_numbers<uint8_t>(path, 255); }
+std::vector<uint16_t> read_rx_file(const std::string& path, bool quarter_rate) {
+  return read_numbers<uint16_t>(path, quarter_rate ? 65535 : 255);
+}
 std::vector<int> read_sent_file(const std::string& path) { return read_numbers<int>(path, 1); }
 
-Deserialised deserialise(const std::vector<uint8_t>& rx, int idle_groups) {
+namespace {
+
+template <typename Deser>
+void feed(Deser& deser, const std::vector<uint16_t>& rx, int idle_groups, Deserialised& result) {
   // idle groups ahead of the stream carry the deserialiser past its fill after reset, so no bit is lost there
-  VerilatedContext context;
-  Vquelor_deser deser(&context);
-  deser.clk500 = 0;
+  auto clock_pin = [&deser]() -> auto& {
+    if constexpr (std::is_same_v<Deser, Vquelor_deser>) return deser.clk500;
+    else return deser.clk400;
+  };
+  auto word_clock = [&deser]() {
+    if constexpr (std::is_same_v<Deser, Vquelor_deser>) return deser.clk125;
+    else return deser.clk200;
+  };
+  clock_pin() = 0;
   deser.rst_n = 0;
   deser.rx_bits = 0;
   deser.eval();
 
-  Deserialised result;
-  bool last_clk125 = false;
-  auto clock = [&](uint8_t rx_bits) {
+  bool last_word_clock = false;
+  auto clock = [&](uint16_t rx_bits) {
     deser.rx_bits = rx_bits;
-    deser.clk500 = 1;
+    clock_pin() = 1;
     deser.eval();
-    if (deser.clk125 && !last_clk125 && deser.word_valid) {
+    if (word_clock() && !last_word_clock && deser.word_valid) {
       for (int bit = 0; bit < 16; ++bit) {
         result.data.push_back((deser.data_word >> bit) & 1);
         result.edges.push_back((deser.edge_word >> bit) & 1);
       }
     }
-    last_clk125 = deser.clk125;
-    deser.clk500 = 0;
+    last_word_clock = word_clock();
+    clock_pin() = 0;
     deser.eval();
   };
 
@@ -79,29 +91,56 @@ Deserialised deserialise(const std::vector<uint8_t>& rx, int idle_groups) {
   deser.rst_n = 1;
   deser.eval();
   for (int group = 0; group < idle_groups; ++group) clock(0);
-  for (uint8_t rx_bits : rx) clock(rx_bits);
+  for (uint16_t rx_bits : rx) clock(rx_bits);
   for (int group = 0; group < idle_groups; ++group) clock(0);
   deser.final();
+}
+
+}  // namespace
+
+Deserialised deserialise(const std::vector<uint16_t>& rx, int idle_groups, bool quarter_rate) {
+  VerilatedContext context;
+  Deserialised result;
+  if (quarter_rate) {
+    Vquelor_deser32 deser(&context);
+    feed(deser, rx, idle_groups, result);
+  } else {
+    for (uint16_t rx_bits : rx)
+      if (rx_bits > 0xFF) throw ModelError("an rx_bits group of the 2 Gb/s lane has 8 bits");
+    Vquelor_deser deser(&context);
+    feed(deser, rx, idle_groups, result);
+  }
   return result;
 }
 
-ReplayResult replay(const std::vector<uint8_t>& rx, const std::vector<int>& sent) {
-  // Where the rx stream's bits come out: a marker in D1 older of group 0 and D0 newer of group 1
-  // must land seven serial bits apart, which also checks the word's bit order.
+ReplayResult replay(const std::vector<uint16_t>& rx, const std::vector<int>& sent, bool quarter_rate) {
+  // Where the rx stream's bits come out: a marker on group 0's first data bit in time and group 1's
+  // last must land one group's data bits twice over, less one, apart, which also checks the bit order.
   if (rx.size() < 2) throw ModelError("replay needs at least two rx_bits groups");
-  std::vector<uint8_t> marker(rx.size(), 0);
-  marker[0] = 1u << 2;
-  marker[1] = 1u << 1;
-  Deserialised probe = deserialise(marker, kIdleGroups);
+  const Params layout = rate_structure(quarter_rate);
+  const int data_bits = 2 * layout.data_slicers();
+  int first = 0, last = 0;
+  auto time_of = [&layout](int index) {
+    int slicer = index / 2;
+    return (index % 2 - layout.slicer_lag[slicer]) * layout.data_slicers() + layout.slicer_place_ui[slicer];
+  };
+  for (int index = 1; index < data_bits; ++index) {
+    if (time_of(index) < time_of(first)) first = index;
+    if (time_of(index) > time_of(last)) last = index;
+  }
+  std::vector<uint16_t> marker(rx.size(), 0);
+  marker[0] = static_cast<uint16_t>(1u << first);
+  marker[1] = static_cast<uint16_t>(1u << last);
+  Deserialised probe = deserialise(marker, kIdleGroups, quarter_rate);
   std::vector<long> ones;
   for (size_t index = 0; index < probe.data.size(); ++index)
     if (probe.data[index]) ones.push_back(static_cast<long>(index));
-  if (ones.size() != 2 || ones[1] - ones[0] != 7)
+  if (ones.size() != 2 || ones[1] - ones[0] != 2 * data_bits - 1)
     throw ModelError("deserialiser did not place the marker bits in serial order");
   const long origin = ones[0];
 
-  Deserialised out = deserialise(rx, kIdleGroups);
-  const long real_bits = 4 * static_cast<long>(rx.size());
+  Deserialised out = deserialise(rx, kIdleGroups, quarter_rate);
+  const long real_bits = data_bits * static_cast<long>(rx.size());
 
   // output bit origin + i is serial bit i of the rx stream
   std::vector<int> data, edges;

@@ -20,11 +20,12 @@ struct Deserialised {
   std::vector<int> data;
   std::vector<int> edges;
 };
-Deserialised deserialise(const std::vector<uint8_t>& rx, int idle_groups);
+// quelor_deser takes 8-bit rx_bits groups, quelor_deser32 the quarter rate's 16-bit ones
+Deserialised deserialise(const std::vector<uint16_t>& rx, int idle_groups, bool quarter_rate = false);
 
-ReplayResult replay(const std::vector<uint8_t>& rx, const std::vector<int>& sent);
+ReplayResult replay(const std::vector<uint16_t>& rx, const std::vector<int>& sent, bool quarter_rate = false);
 
-std::vector<uint8_t> read_rx_file(const std::string& path);
+std::vector<uint16_t> read_rx_file(const std::string& path, bool quarter_rate = false);
 std::vector<int> read_sent_file(const std::string& path);
 
 }  // namespace quelor

@@ -2,20 +2,34 @@
 
 namespace quelor {
 
+int Hold::trim(int data_slicer) const {
+  const int trims[] = {trim0, trim1, trim2, trim3};
+  if (data_slicer < 0 || data_slicer >= kMaxDataSlicers) throw ModelError("no data slicer to hold");
+  return trims[data_slicer];
+}
+
 Session::Session(const Params& params, const SessionOptions& options)
     : params_(params),
       options_(options),
       bits_(options.stimulus, params.ui_ps, options.source),
       lane_(params, bits_, options.lane),
-      phase_(logic_.pins().data_code),
-      pipeline_(kDemuxLatency, 0) {
-  phase_.update(logic_.pins().data_code, logic_.pins().edge_code);
-  codes_ = {logic_.pins().dac, logic_.pins().trim0, logic_.pins().trim1};
+      logic_(params.quarter_rate()),
+      phase_(logic_.pins().data_code, params.pi_codes),
+      pipeline_(kDemuxLatency, 0),
+      levels_(params.data_slicers()) {
   const Hold& hold = options_.hold;
-  if (hold.pi >= 0) phase_.hold(hold.pi, hold.pi + 16);
-  if (hold.dac >= 0) codes_.dac = hold.dac;
-  if (hold.trim0 >= 0) codes_.trim0 = hold.trim0;
-  if (hold.trim1 >= 0) codes_.trim1 = hold.trim1;
+  if (hold.pi >= params.pi_codes) throw ModelError("--hold pi is beyond the interpolator's codes");
+  phase_.update(logic_.pins().data_code, logic_.pins().edge_code);
+  take_codes(logic_.pins());
+  if (hold.pi >= 0) phase_.hold(hold.pi, hold.pi + params.edge_offset_codes());
+}
+
+void Session::take_codes(const LogicPins& pins) {
+  const Hold& hold = options_.hold;
+  const int logic_trims[] = {pins.trim0, pins.trim1, pins.trim2, pins.trim3};
+  codes_.dac = hold.dac >= 0 ? hold.dac : pins.dac;
+  for (int slicer = 0; slicer < kMaxDataSlicers; ++slicer)
+    codes_.set_trim(slicer, hold.trim(slicer) >= 0 ? hold.trim(slicer) : logic_trims[slicer]);
 }
 
 void Session::reset(int cycles) {
@@ -35,7 +49,7 @@ const Group& Session::step() {
   Codes sampled_with = codes_;
   last_group_ = lane_.sample_group(group_, phase_.data(), phase_.edge(), codes_);
   pipeline_.push_back(last_group_.rx);
-  uint8_t rx_bits = pipeline_.front();
+  uint16_t rx_bits = pipeline_.front();
   pipeline_.pop_front();
 
   clock_logic(rx_bits);
@@ -43,27 +57,25 @@ const Group& Session::step() {
   return last_group_;
 }
 
-void Session::step_forced(uint8_t rx_bits) { clock_logic(rx_bits); }
+void Session::step_forced(uint16_t rx_bits) { clock_logic(rx_bits); }
 
-void Session::clock_logic(uint8_t rx_bits) {
+void Session::clock_logic(uint16_t rx_bits) {
   const LogicPins& pins = logic_.clock(rx_bits);
   ++group_;
   if (!in_reset_) ++since_reset_;
 
   const Hold& hold = options_.hold;
-  if (hold.pi >= 0) phase_.hold(hold.pi, hold.pi + 16);
+  if (hold.pi >= 0) phase_.hold(hold.pi, hold.pi + params_.edge_offset_codes());
   else phase_.update(pins.data_code, pins.edge_code);
-  codes_.dac = hold.dac >= 0 ? hold.dac : pins.dac;
-  codes_.trim0 = hold.trim0 >= 0 ? hold.trim0 : pins.trim0;
-  codes_.trim1 = hold.trim1 >= 0 ? hold.trim1 : pins.trim1;
+  take_codes(pins);
 
-  if (pins.clk125 && !last_clk125_ && !in_reset_) {
+  if (pins.word_clock && !last_word_clock_ && !in_reset_) {
     ++words_;
     code_history_.push_back(phase_.data());
     if (code_history_.size() > kCodeHistory) code_history_.pop_front();
     if (options_.trace) trace_word(pins);
   }
-  last_clk125_ = pins.clk125;
+  last_word_clock_ = pins.word_clock;
 
   if (!in_reset_) {
     if (pins.locked && lock_cycle_ < 0) lock_cycle_ = since_reset_;
@@ -76,11 +88,10 @@ void Session::clock_logic(uint8_t rx_bits) {
 // state field therefore trails the pins by one word clock.
 void Session::trace_word(const LogicPins& pins) {
   TraceRow row;
-  row.time_us = since_reset_ * 2.0 * params_.ui_ps * 2.0 * 1e-6;
+  row.time_us = since_reset_ * params_.group_ps() * 1e-6;
   row.dac = pins.dac;
   row.pi_code = pins.data_code;
-  row.trim0 = pins.trim0;
-  row.trim1 = pins.trim1;
+  row.trims = {pins.trim0, pins.trim1, pins.trim2, pins.trim3};
   row.locked = pins.locked;
   row.timeout = pins.timeout;
   row.state = (pins.reg_rdata >> 4) & 0xF;
@@ -89,7 +100,8 @@ void Session::trace_word(const LogicPins& pins) {
 
 void Session::account(const Group& group, const Codes& codes) {
   if (!counting_ && !estimating_) return;
-  for (int index = 0; index < 4; ++index) {
+  const int data_samples = 2 * params_.data_slicers();
+  for (int index = 0; index < data_samples; ++index) {
     const Sample& sample = group.samples[index];
     if (sample.bit < 0) continue;
     if (counting_) {
@@ -100,7 +112,8 @@ void Session::account(const Group& group, const Codes& codes) {
       ++level.count[sample.sent];
     }
     if (estimating_) {
-      probability_sum_ += lane_.error_probability(sample.instant_ps, sample.slicer, sample.sent, codes);
+      probability_sum_ +=
+          lane_.error_probability(sample.instant_ps, sample.slicer, sample.sent, codes, sample.kick_mv);
       ++estimated_bits_;
     }
   }
@@ -120,7 +133,7 @@ void Session::run_words(long words) {
   long stop = words_ + words;
   long limit = group_ + 8 * words + 64;
   while (words_ < stop) {
-    if (group_ > limit) throw ModelError("clk125 from the logic has stopped");
+    if (group_ > limit) throw ModelError("the word clock from the logic has stopped");
     step();
   }
 }

@@ -16,6 +16,10 @@ struct Hold {
   int pi = -1;
   int trim0 = -1;
   int trim1 = -1;
+  int trim2 = -1;
+  int trim3 = -1;
+
+  int trim(int data_slicer) const;
 };
 
 struct SessionOptions {
@@ -36,17 +40,17 @@ struct LevelSums {
 
 class Session {
  public:
-  // rx_bits reach the logic one clk500 period after their group is sampled, as through the demux register
+  // rx_bits reach the logic one group after they are sampled, as through the demux register, at both rates
   static constexpr int kDemuxLatency = 1;
   static constexpr size_t kCodeHistory = 256;
 
   Session(const Params& params, const SessionOptions& options);
 
-  // rst_n asserted for `cycles` clk500 periods, then released
+  // rst_n asserted for `cycles` groups, then released
   void reset(int cycles = 8);
 
   const Group& step();
-  void step_forced(uint8_t rx_bits);
+  void step_forced(uint16_t rx_bits);
 
   Outcome run_until_lock(long limit_cycles);
   void run_words(long words);
@@ -59,7 +63,7 @@ class Session {
   long words() const { return words_; }
   long lock_cycle() const { return lock_cycle_; }
   long lock_drops() const { return lock_drops_; }
-  double lock_us() const { return lock_cycle_ * 2.0 * params_.ui_ps * 2.0 * 1e-6; }
+  double lock_us() const { return lock_cycle_ * params_.group_ps() * 1e-6; }
 
   const LogicPins& pins() const { return logic_.pins(); }
   const Codes& codes() const { return codes_; }
@@ -70,16 +74,18 @@ class Session {
 
   long checked_bits() const { return checked_bits_; }
   long bit_errors() const { return bit_errors_; }
-  const LevelSums& levels(int data_slicer) const { return levels_[data_slicer]; }
+  const LevelSums& levels(int data_slicer) const { return levels_.at(data_slicer); }
   double probability_sum() const { return probability_sum_; }
   long estimated_bits() const { return estimated_bits_; }
 
   Lane& lane() { return lane_; }
   Logic& logic() { return logic_; }
   BitStream& bits() { return bits_; }
+  const Params& params() const { return params_; }
 
  private:
-  void clock_logic(uint8_t rx_bits);
+  void clock_logic(uint16_t rx_bits);
+  void take_codes(const LogicPins& pins);
   void account(const Group& group, const Codes& codes);
   void trace_word(const LogicPins& pins);
 
@@ -92,12 +98,12 @@ class Session {
   Codes codes_;
   Group last_group_;
 
-  std::deque<uint8_t> pipeline_;
+  std::deque<uint16_t> pipeline_;
   long group_ = 0;
   long since_reset_ = 0;
   bool in_reset_ = true;
   long words_ = 0;
-  bool last_clk125_ = false;
+  bool last_word_clock_ = false;
   bool last_locked_ = false;
   long lock_cycle_ = -1;
   long lock_drops_ = 0;
@@ -107,7 +113,7 @@ class Session {
   bool estimating_ = false;
   long checked_bits_ = 0;
   long bit_errors_ = 0;
-  LevelSums levels_[2];
+  std::vector<LevelSums> levels_;
   double probability_sum_ = 0;
   long estimated_bits_ = 0;
 };

@@ -33,7 +33,7 @@ TEST(cli_reads_options) {
 TEST(cli_reads_hold) {
   Hold hold = parse_hold("dac=64,pi=63,trim1=40");
   CHECK(hold.dac == 64 && hold.pi == 63 && hold.trim0 == -1 && hold.trim1 == 40);
-  CHECK_THROWS(parse_hold("pi=64"));
+  CHECK_THROWS(parse_hold("pi=128"));
   CHECK_THROWS(parse_hold("dac=256"));
   CHECK_THROWS(parse_hold("dac=-1"));
   CHECK_THROWS(parse_hold("dac=12.5"));

@@ -13,7 +13,7 @@ namespace {
 
 struct Stream {
   std::vector<int> sent;
-  std::vector<uint8_t> rx;
+  std::vector<uint16_t> rx;
 };
 
 // rx_bits as the lane's slicers would give them for `sent`, one group per four bits
@@ -31,7 +31,7 @@ Stream lane_stream(long groups, long offset) {
     long first = 4 * group;
     int rx = data(first + 1) | data(first + 3) << 1 | data(first) << 2 | data(first + 2) << 3 |
              edge(first + 1) << 4 | edge(first + 3) << 5 | edge(first) << 6 | edge(first + 2) << 7;
-    stream.rx.push_back(static_cast<uint8_t>(rx));
+    stream.rx.push_back(static_cast<uint16_t>(rx));
   }
   return stream;
 }
@@ -79,7 +79,7 @@ TEST(replay_counts_one_flipped_edge) {
 
 TEST(replay_catches_swapped_slicers) {
   Stream stream = lane_stream(70, 0);
-  for (auto& rx : stream.rx) rx = static_cast<uint8_t>((rx & 0xF0) | (rx & 0x3) << 2 | (rx & 0xC) >> 2);
+  for (auto& rx : stream.rx) rx = static_cast<uint16_t>((rx & 0xF0) | (rx & 0x3) << 2 | (rx & 0xC) >> 2);
   ReplayResult result = replay(stream.rx, stream.sent);
   CHECK(result.errors > result.bits / 5);
 }
