@@ -6,7 +6,7 @@ CORNERS := tt ss ss_cold ff
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test lane lane-edge lane32 timing tia pi pi32 signoff params plots clean layout layout-plot tia-compare
+.PHONY: setup test lane lane-edge lane32 timing tia pi pi32 signoff params params32 plots clean layout layout-plot tia-compare
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -64,6 +64,15 @@ params: setup layout model
 	  -D model_case="--params-only --write-params=build/params-{}.txt" >build/params-{}.log; \
 	  test -s build/params-{}.txt || { echo "no parameters at {}: build/params-{}.log"; exit 1; }'
 	for corner in $(CORNERS); do cp build/params-$$corner.txt model/params/$$corner.txt; done
+
+# the same for the 3.2 Gb/s variant's sets in model/params32
+params32: setup layout model
+	mkdir -p build
+	printf '%s\n' $(CORNERS) | xargs -P 2 -I{} sh -c 'rm -f build/params32-{}.txt; \
+	  signoff sim $(CONFIG32) model --corner {} --out build/params32-{} \
+	  -D model_case="--params-only --write-params=build/params32-{}.txt" >build/params32-{}.log; \
+	  test -s build/params32-{}.txt || { echo "no parameters at {}: build/params32-{}.log"; exit 1; }'
+	for corner in $(CORNERS); do cp build/params32-$$corner.txt model/params32/$$corner.txt; done
 
 plots: setup
 	$(PYTHON) tools/plot_channel.py doc/channel_loss.png
