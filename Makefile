@@ -6,7 +6,7 @@ CORNERS := tt ss ss_cold ff
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test lane lane-edge lane32 timing tia pi pi32 signoff params params32 plots clean layout layout-plot tia-compare
+.PHONY: setup test lane lane-edge lane32 lane32-blockcodes timing tia pi pi32 signoff params params32 plots clean layout layout-plot tia-compare
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -36,6 +36,10 @@ pi: setup layout
 # the 3.2 Gb/s variant's lane at tt and its interpolator at every corner
 lane32: setup layout model
 	signoff sim $(CONFIG32) lane --corner tt
+
+# the variant's lane at tt on codes from block runs alone, without the model
+lane32-blockcodes: setup layout model
+	signoff sim $(CONFIG32) lane --corner tt --out build/lane32-blockcodes -D lane_case=--block-codes
 
 pi32: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG32) pi --corner $$corner || exit 1; done
@@ -124,7 +128,8 @@ DESER_RTL := rtl/quelor_reset_sync.sv rtl/quelor_clock_div.sv rtl/quelor_deser_c
 
 # Verilator on the logic and deserialiser tops of both rates, then Yosys to a generic netlist
 # of each logic top that must hold no latch
-# Yosys defines SYNTHESIS, so the clock root cells come in as the kit's blackboxes.
+# Yosys reads the RTL with SYNTHESIS defined, as the flow does, so the clock root cells come in
+# as the kit's blackboxes.
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_TOPS := quelor_logic quelor_logic32
 
@@ -135,7 +140,7 @@ lint:
 	verilator --lint-only -Wall --top-module quelor_deser32 $(DESER_RTL) rtl/quelor_deser32.sv
 	for top in $(LOGIC_TOPS); do \
 	  yosys -q -l build/logic/yosys-$$top.log -p "read_liberty -lib $(STDCELL_LIB); \
-	    read_slang $(RTL) --top $$top; \
+	    read_slang -D SYNTHESIS $(RTL) --top $$top; \
 	    hierarchy -check -top $$top; proc; check -assert; \
 	    synth -flatten -top $$top; check -assert; \
 	    select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$sr t:\$$_SR*" || exit 1; \

@@ -257,26 +257,19 @@ module quelor_calib #(
   assign crossing       = {1'b0, slicer_lo, 4'd0} + {8'd0, quotient[4:0]};
   assign worth_size     = worth[15] ? -worth : worth;
 
-  // Sums over each pair of slicers, D0 with D1 and D2 with D3
-  localparam int PAIRS = SLICERS / 2;
+  // Sums of the crossings
+  // The quarter-rate build takes three compute words: each slicer's midpoint sum and shift,
+  // then the sums over D0 with D1 and D2 with D3, then the totals, because four slicers' sums
+  // do not fit one 200 MHz word clock. The trim worth is then half the summed shift, so that it
+  // stays the worth of 48 trim steps.
+  logic [13:0] mid_sum [SLICERS];
 
-  logic [14:0] pair_centre [PAIRS];
-  logic [15:0] pair_delta [PAIRS];
-
-  always_comb
-    for (int h = 0; h < PAIRS; h++) begin
-      pair_centre[h] = {2'd0, cross25[2*h]} + {2'd0, cross75[2*h]} +
-                       {2'd0, cross25[2*h + 1]} + {2'd0, cross75[2*h + 1]};
-      pair_delta[h]  = {3'd0, shifted[2*h]} - {3'd0, cross25[2*h]} -
-                       {3'd0, shifted[2*h + 1]} + {3'd0, cross25[2*h + 1]};
-    end
-
-  // The quarter-rate build registers the pair sums in a first compute word, because the
-  // eight-crossing sum and its rounding do not fit one 200 MHz word clock. The trim worth is
-  // then half the summed shift, so that it stays the worth of 48 trim steps.
-  if (QUARTER_RATE) begin : g_pair_sums
-    logic [14:0] held_centre [PAIRS];
-    logic [15:0] held_delta [PAIRS];
+  if (QUARTER_RATE) begin : g_staged_sums
+    logic [1:0]  compute_step;
+    logic [13:0] held_mid [SLICERS];
+    logic [15:0] held_shift [SLICERS];
+    logic [15:0] held_centre [2];
+    logic [15:0] held_delta [2];
     logic [15:0] centre_sum;
     // the halving drops the last bit of the summed shift
     /* verilator lint_off UNUSEDSIGNAL */
@@ -285,28 +278,49 @@ module quelor_calib #(
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
-        sums_ready <= 1'b0;
-        for (int h = 0; h < PAIRS; h++) begin
+        compute_step <= '0;
+        for (int k = 0; k < SLICERS; k++) begin
+          held_mid[k]   <= '0;
+          held_shift[k] <= '0;
+        end
+        for (int h = 0; h < 2; h++) begin
           held_centre[h] <= '0;
           held_delta[h]  <= '0;
         end
       end else begin
-        sums_ready <= state == S_COMPUTE && !sums_ready;
-        if (state == S_COMPUTE && !sums_ready)
-          for (int h = 0; h < PAIRS; h++) begin
-            held_centre[h] <= pair_centre[h];
-            held_delta[h]  <= pair_delta[h];
+        compute_step <= state == S_COMPUTE && compute_step != 2'd2 ? compute_step + 2'd1 : 2'd0;
+        if (state == S_COMPUTE && compute_step == 2'd0)
+          for (int k = 0; k < SLICERS; k++) begin
+            held_mid[k]   <= {1'b0, cross25[k]} + {1'b0, cross75[k]};
+            held_shift[k] <= {3'd0, shifted[k]} - {3'd0, cross25[k]};
+          end
+        if (state == S_COMPUTE && compute_step == 2'd1)
+          for (int h = 0; h < 2; h++) begin
+            held_centre[h] <= {2'd0, held_mid[2*h]} + {2'd0, held_mid[2*h + 1]};
+            held_delta[h]  <= held_shift[2*h] - held_shift[2*h + 1];
           end
       end
 
-    assign centre_sum  = {1'b0, held_centre[0]} + {1'b0, held_centre[1]};
+    assign sums_ready  = compute_step == 2'd2;
+    assign centre_sum  = held_centre[0] + held_centre[1];
     assign delta_sum   = held_delta[0] + held_delta[1];
     assign dac_rounded = 9'((centre_sum + 16'd64) >> 7);
     assign delta       = {delta_sum[15], delta_sum[15:1]};
+
+    for (genvar k = 0; k < SLICERS; k++) begin : g_mid
+      assign mid_sum[k] = held_mid[k];
+    end
   end else begin : g_direct_sums
+    logic [14:0] centre_sum;
+
     assign sums_ready  = 1'b1;
-    assign dac_rounded = 9'((pair_centre[0] + 15'd32) >> 6);
-    assign delta       = pair_delta[0];
+    assign centre_sum  = {2'd0, cross25[0]} + {2'd0, cross75[0]} + {2'd0, cross25[1]} + {2'd0, cross75[1]};
+    assign dac_rounded = 9'((centre_sum + 15'd32) >> 6);
+    assign delta       = {3'd0, shifted[0]} - {3'd0, cross25[0]} - {3'd0, shifted[1]} + {3'd0, cross25[1]};
+
+    for (genvar k = 0; k < SLICERS; k++) begin : g_mid
+      assign mid_sum[k] = {1'b0, cross25[k]} + {1'b0, cross75[k]};
+    end
   end
 
   // Noise alone also brackets and balances, but its 25 % and 75 % crossings lie within a code
@@ -636,7 +650,7 @@ module quelor_calib #(
 
           S_CHECK: begin
             for (int k = 0; k < SLICERS; k++)
-              diff[k] <= clamp_diff({3'd0, dac_centre, 5'd0} - {3'd0, cross25[k]} - {3'd0, cross75[k]});
+              diff[k] <= clamp_diff({3'd0, dac_centre, 5'd0} - {2'd0, mid_sum[k]});
             if (!eye_ok || worth_size < 16'(WORTH_MIN)) begin
               state   <= S_FAIL;
               timeout <= 1'b1;

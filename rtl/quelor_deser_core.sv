@@ -3,7 +3,8 @@
 // At 2 Gb/s two clk500 groups are paired, two pairs make a word on clk250, and clk125 takes it.
 // In the quarter-rate build two clk400 groups are paired and clk200 takes the pair, together with
 // each group's early-minus-late count, which the 400 MHz stage forms so that the CDR only has to
-// add two numbers on the word clock. Every clock is divided from the input clock here, so the
+// add two numbers on the word clock. Each group's early and late transitions are marked as it is
+// captured, and its count is formed in the clk400 period before the word register takes it. Every clock is divided from the input clock here, so the
 // latency is fixed and there is no elastic buffer. Bit 0 of data_word is the oldest bit, and
 // edge_word bit i is the edge sample taken half a UI after data_word bit i.
 module quelor_deser_core #(
@@ -94,42 +95,71 @@ module quelor_deser_core #(
 
   end else begin : g_quarter
 
-    // 400 MHz stage
-    // As at 2 Gb/s, pair changes only on the clk400 edges where clk200 falls. boundary keeps
-    // the last pair's D2 newer sample, last data bit and last edge sample for the next word.
+    // Votes of the incoming group
+    // A transition votes early when its edge sample equals the bit before it and late when it
+    // equals the bit after. The first transition of a group uses the data bit and edge sample
+    // before it, which come from the group captured just before, so that the votes of each
+    // group can be marked as it is captured.
     logic [15:0] early_group;
+    logic [2:0]  previous;
     logic [31:0] pair;
-    logic [2:0]  boundary;
+    logic [8:0]  data_run;
+    logic [7:0]  edge_run;
+    logic [15:0] marks;
 
-    always_ff @(posedge clk_in or negedge rst_fast_n)
-      if (!rst_fast_n) begin
-        early_group <= '0;
-        pair        <= '0;
-        boundary    <= '0;
-      end else if (!phase) begin
-        early_group <= rx_bits;
-      end else begin
-        pair     <= {rx_bits, early_group};
-        boundary <= {pair[16 + 5], pair[16 + 3], pair[16 + 11]};
-      end
+    // previous: D2 newer, the last data bit (D1 newer) and the last edge sample (E1 newer)
+    assign previous = phase ? {early_group[5], early_group[3], early_group[11]} : {pair[21], pair[19], pair[27]};
 
-    // Serial order
     // D3, E2 and E3 lag one data-clock period, so a group's data bits run D2 newer of the group
     // before, then D3 older, D0 older, D1 older, D2 older, D3 newer, D0 newer, D1 newer (rx_bits
     // 6, 0, 2, 4, 7, 1, 3). Their edge samples are E2 older, E3 older, E0 older, E1 older,
     // E2 newer, E3 newer, E0 newer, E1 newer (rx_bits 12, 14, 8, 10, 13, 15, 9, 11).
+    assign data_run = {rx_bits[3], rx_bits[1], rx_bits[7], rx_bits[4], rx_bits[2], rx_bits[0], rx_bits[6],
+                       previous[2], previous[1]};
+    assign edge_run = {rx_bits[9], rx_bits[15], rx_bits[13], rx_bits[10], rx_bits[8], rx_bits[14], rx_bits[12],
+                       previous[0]};
+
+    always_comb
+      for (int i = 0; i < 8; i++) begin
+        marks[i]     = (data_run[i] ^ data_run[i+1]) & (edge_run[i] == data_run[i]);
+        marks[8 + i] = (data_run[i] ^ data_run[i+1]) & (edge_run[i] != data_run[i]);
+      end
+
+    // 400 MHz stage
+    // As at 2 Gb/s, pair changes only on the clk400 edges where clk200 falls. boundary keeps the
+    // last pair's D2 newer sample for the next word, and group_marks both groups' early and late
+    // marks.
+    logic [15:0] early_marks;
+    logic [31:0] group_marks;
+    logic        boundary;
+
+    always_ff @(posedge clk_in or negedge rst_fast_n)
+      if (!rst_fast_n) begin
+        early_group <= '0;
+        early_marks <= '0;
+        pair        <= '0;
+        group_marks <= '0;
+        boundary    <= 1'b0;
+      end else if (!phase) begin
+        early_group <= rx_bits;
+        early_marks <= marks;
+      end else begin
+        pair        <= {rx_bits, early_group};
+        group_marks <= {marks, early_marks};
+        boundary    <= pair[16 + 5];
+      end
+
+    // Serial order of the word, as for the votes
     always_comb
       for (int group = 0; group < 2; group++) begin
         data_serial[8*group +: 8] = {pair[16*group + 3], pair[16*group + 1], pair[16*group + 7], pair[16*group + 4],
                                      pair[16*group + 2], pair[16*group + 0], pair[16*group + 6],
-                                     group == 0 ? boundary[2] : pair[5]};
+                                     group == 0 ? boundary : pair[5]};
         edge_serial[8*group +: 8] = {pair[16*group + 11], pair[16*group + 9], pair[16*group + 15], pair[16*group + 13],
                                      pair[16*group + 10], pair[16*group + 8], pair[16*group + 14], pair[16*group + 12]};
       end
 
-    // Votes of each group
-    // A transition votes early when its edge sample equals the bit before it and late when it
-    // equals the bit after. The first transition of a group uses the bit and edge sample before it.
+    // Each group's early-minus-late count, from two carry-save ones counters
     function automatic logic [3:0] ones8(input logic [7:0] b);
       logic s1, c1, s2, c2, s3, c3, s5, c5;
       {c1, s1} = 2'(b[0]) + 2'(b[1]) + 2'(b[2]);
@@ -139,21 +169,8 @@ module quelor_deser_core #(
       ones8 = {3'd0, s3} + {3'd0, b[7]} + {2'd0, s5, 1'b0} + {1'b0, c5, 2'b0};
     endfunction
 
-    function automatic logic [4:0] group_vote(input logic [7:0] data, input logic [6:0] edges,
-                                              input logic data_before, input logic edge_before);
-      logic [8:0] data_run;
-      logic [7:0] edge_run, early, late;
-      data_run = {data, data_before};
-      edge_run = {edges, edge_before};
-      for (int i = 0; i < 8; i++) begin
-        early[i] = (data_run[i] ^ data_run[i+1]) & (edge_run[i] == data_run[i]);
-        late[i]  = (data_run[i] ^ data_run[i+1]) & (edge_run[i] != data_run[i]);
-      end
-      group_vote = {1'b0, ones8(early)} - {1'b0, ones8(late)};
-    endfunction
-
-    assign votes_next = {group_vote(data_serial[15:8], edge_serial[14:8], data_serial[7], edge_serial[7]),
-                         group_vote(data_serial[7:0], edge_serial[6:0], boundary[1], boundary[0])};
+    assign votes_next = {5'(ones8(group_marks[23:16])) - 5'(ones8(group_marks[31:24])),
+                         5'(ones8(group_marks[7:0])) - 5'(ones8(group_marks[15:8]))};
 
   end
 
