@@ -95,7 +95,7 @@ def quarter_guesses(lane):
     (doc/notes/lane32-operating-point.md).
     """
     guesses = re.sub(r"v\((?!iref\)|pad\))", "v(xlane.", coderuns.guesses(lane))
-    clocks = " ".join(f"v(xlane.{name}_in)=0" for name in ("ckd", "ckq", "cke", "ckeq"))
+    clocks = " ".join(f"v(xlane.xclocks.{name}_in)=0" for name in ("ckd", "ckq", "cke", "ckeq"))
     return guesses + f".nodeset {clocks}\n"
 
 
@@ -190,15 +190,50 @@ def ripple_mvpp(waves, start, stop):
             for name, ground in supplyruns.GROUNDS.items()}
 
 
-def most_sensitive(lane, codes):
-    """Frequency at which the lane's front end is most sensitive to either board supply, at its codes."""
+def ripple_frequency(lane, codes, params):
+    """The ripple lane's frequency and the model's eye there.
+
+    The AC runs at the lane's codes give each board supply's gain to vddc and its transfer to the
+    slicer input, referred to the input. The model then runs its eye under the board ripple at a
+    few candidates, the front end's most sensitive frequency and vddc's peak among them, and the
+    frequency with the smallest eye is taken. Without a parameter file the front end's most
+    sensitive frequency is taken and no eye comes back.
+    """
     _, transfers = supplyruns.ac_runs(lane, RIPPLE_PER_DECADE, impedance=False, codes=codes)
-    frequency, sensitivity = supplyruns.sensitivities(transfers)
-    peaks = {name: supplyruns.peak(frequency, values) for name, values in sensitivity.items()}
+    frequency, sensitivity = supplyruns.sensitivities(transfers, complex_values=True)
+    _, gains = supplyruns.vddc_gains(transfers)
+    peaks = {name: supplyruns.peak(frequency, abs(values)) for name, values in sensitivity.items()}
     for name, (value, hertz) in peaks.items():
         print(f"ripple_psr_{name}_ua_per_mv = {value:.4f}")
         print(f"ripple_psr_{name}_freq_mhz = {hertz / 1e6:.2f}")
-    return supplyruns.worst(peaks)[2]
+    for name, values in gains.items():
+        value, hertz = supplyruns.peak(frequency, abs(values))
+        print(f"ripple_gain_{name} = {value:.3f}")
+        print(f"ripple_gain_{name}_mhz = {hertz / 1e6:.2f}")
+    sensitive = supplyruns.worst(peaks)[2]
+    if params is None:
+        return sensitive, None
+
+    resonance = supplyruns.peak(frequency, abs(gains["both"]))[1]
+    hold = ",".join(f"{name}={value}" for name, value in codes.items())
+    candidates = supplyruns.ripple_candidates(frequency, [sensitive, resonance])
+
+    def eye(hertz, transfer):
+        number = candidates.index(hertz) + 1
+        index = supplyruns.nearest_index(frequency, hertz)
+        print(f"candidate{number}_mhz = {hertz / 1e6:.2f}")
+        for name in supplyruns.SUPPLIES:
+            print(f"candidate{number}_gain_{name} = {abs(gains[name][index]):.4f}")
+            print(f"candidate{number}_gain_{name}_deg = {supplyruns.phase_deg(gains[name][index]):.1f}")
+            print(f"candidate{number}_psr_{name}_ua_per_mv = {abs(sensitivity[name][index]):.4f}")
+            print(f"candidate{number}_psr_{name}_deg = {supplyruns.phase_deg(sensitivity[name][index]):.1f}")
+        options = supplyruns.ripple_options(2e3 * RIPPLE_AMPLITUDE, hertz, transfer)
+        value = modelrun.run("eye", ["--params", params, "--hold", hold, "--noise", "off", "--jitter", "off",
+                                     *options], ["eye_mv"])["eye_mv"]
+        print(f"candidate{number}_eye_model_mv = {value:.2f}")
+        return value
+
+    return supplyruns.choose_ripple(frequency, gains, sensitivity, candidates, eye)
 
 
 def settled(times, stop):
@@ -256,6 +291,9 @@ def main():
     parser.add_argument("--codes", help="dac=D,pi=C,trim0=T0,trim1=T1 (and trim2, trim3 at 3.2 Gb/s): use these "
                                         "codes and skip the block runs and the model's codes and eye (for "
                                         "stand-in runs)")
+    parser.add_argument("--params", type=pathlib.Path,
+                        help="model parameter file for the choice of the ripple frequency at ss, where --codes leaves "
+                             "the bench without one")
     parser.add_argument("--time-step", type=float, default=spicerun.TIME_STEP, metavar="SECONDS",
                         help="step cap of the lane transients (default %(default)g)")
     args = parser.parse_args()
@@ -302,10 +340,11 @@ def main():
     else:
         block = lane.codes(data_code, edge_code, codes["dac"], [codes["trim0"], codes["trim1"]]) + lane.instance()
 
-    # at ss the ripple lane runs beside the quiet one, at the front end's most sensitive frequency
+    # at ss the ripple lane runs beside the quiet one, at the frequency where the model finds the eye smallest
     rippled = None
     if lane.corner == "ss":
-        frequency = most_sensitive(lane, codes)
+        params = args.params or (lane.folder / "params.txt" if prediction else None)
+        frequency, ripple_model = ripple_frequency(lane, codes, params)
         rippled = Lane(env, standins, rate)
         rippled.time_step = args.time_step
         ripple = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {frequency:.6e})"
@@ -358,7 +397,11 @@ def main():
         print(f"ripple_freq_mhz = {frequency / 1e6:.2f}")
         print(f"ripple_errors = {errors}")
         print(f"ripple_bits = {len(received)}")
-        print(f"ripple_eye_mv = {eye_at(waves, layout, delays, prediction, bits, stop, level, ui)[0] * 1e3:.2f}")
+        ripple_eye = eye_at(waves, layout, delays, prediction, bits, stop, level, ui)[0] * 1e3
+        print(f"ripple_eye_mv = {ripple_eye:.2f}")
+        if ripple_model is not None:
+            print(f"ripple_eye_model_mv = {ripple_model:.2f}")
+            print(f"ripple_eye_error_pct = {100 * abs(ripple_model - ripple_eye) / ripple_eye:.2f}")
         for name, value in ripple_mvpp(waves, START + SETTLE, stop).items():
             print(f"ripple_lane_{name}_mvpp = {value:.2f}")
         print(f"ripple_clock_jitter_ps = {clock_jitter(waves, layout, level, stop, period) * 1e12:.2f}")

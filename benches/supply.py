@@ -36,9 +36,18 @@ def main():
             print(f"psr_{supply}_{name}_ua_per_mv = {values[index]:.4f}")
 
     for name in supplyruns.SUPPLIES:
-        ohm, hertz = supplyruns.peak(*transfers["z" + name])
+        hertz, impedance = transfers["z" + name]
+        ohm, hertz = supplyruns.peak(hertz, abs(impedance))
         print(f"zpeak_{name}_ohm = {ohm:.3f}")
         print(f"zpeak_{name}_mhz = {hertz / 1e6:.2f}")
+
+    # vddc's gain from its own board supply, and from both with the same ripple
+    frequency, gains = supplyruns.vddc_gains(transfers)
+    for name in ("vddc", "both"):
+        gain, hertz = supplyruns.peak(frequency, abs(gains[name]))
+        label = "" if name == "vddc" else "_both"
+        print(f"vddc_gain{label} = {gain:.3f}")
+        print(f"vddc_gain{label}_mhz = {hertz / 1e6:.2f}")
     print(f"cpu_s = {modelrun.cpu_seconds():.1f}")
 
 

@@ -58,6 +58,13 @@ def test_standin_lane_at_ss_runs_the_ripple_lane(tmp_path):
     assert float(figures["ripple_lane_vdda_mvpp"]) > 2 * float(figures["ripple_vdda_mvpp"])
     assert float(figures["ripple_lane_vddc_mvpp"]) > 2 * float(figures["ripple_vddc_mvpp"])
     assert float(figures["ripple_clock_jitter_ps"]) > float(figures["clock_jitter_ps"])
+    # vddc's gain from the board peaks above 1 at its resonance with the bond wires
+    assert float(figures["ripple_gain_both"]) > 1
+    assert 1 <= float(figures["ripple_gain_both_mhz"]) <= 1000
+    # without a parameter file the front end's most sensitive frequency is taken and no model eye printed
+    sensitive = max(("vdda", "vddc"), key=lambda name: float(figures[f"ripple_psr_{name}_ua_per_mv"]))
+    assert figures["ripple_freq_mhz"] == figures[f"ripple_psr_{sensitive}_freq_mhz"]
+    assert "ripple_eye_model_mv" not in figures
 
 
 @pytest.mark.slow

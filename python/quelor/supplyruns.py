@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from quelor import frontend, lanemeas, picode, spicerun
+from quelor import clockruns, coderuns, frontend, lanemeas, picode, spicerun
 from quelor.lanemeas import MeasurementError
 
 BAND = (1e6, 1e9)
@@ -76,10 +76,14 @@ def worst(peaks):
     return name, peaks[name][0], peaks[name][1]
 
 
-def read_transfer(path):
-    """Frequencies and magnitudes of one AC table (columns hertz and magnitude)."""
-    table = lanemeas.read_table(path, ["hertz", "magnitude"])
-    return table["hertz"], table["magnitude"]
+def read_transfer(path, prefix=""):
+    """Frequencies and complex values of one AC table (columns hertz, PREFIXreal and PREFIXimag)."""
+    table = lanemeas.read_table(path, ["hertz", f"{prefix}real", f"{prefix}imag"])
+    return table["hertz"], table[f"{prefix}real"] + 1j * table[f"{prefix}imag"]
+
+
+def phase_deg(value):
+    return float(np.degrees(np.angle(value)))
 
 
 # decks
@@ -212,45 +216,261 @@ def zero_crossing(x, y):
 
 
 def ac_runs(runner, per_decade=PER_DECADE, impedance=True, codes=None):
-    """Transfer magnitudes over BAND: each board supply and the photocurrent to the slicer input,
-    and, with impedance, each domain's on-chip impedance.
+    """Complex transfers over BAND: each board supply and the photocurrent to the slicer input, each
+    board supply to the on-chip vddc, and, with impedance, each domain's on-chip impedance.
 
-    Each AC run in the one deck drives one source and holds the others at ac 0.
+    Each AC run in the one deck drives one source and holds the others at ac 0. The board runs
+    come back as vdda and vddc (slicer input) and gain_vdda and gain_vddc (vddc against vssc).
     """
     nodeset = operating_point(runner, "supply_op", runner.static_lane(f"ipd pdbias pdn dc {AVERAGE}\n", codes=codes))
     current = balance_current(runner, nodeset, codes)
     board = {"a": "dc {vdd} ac 0", "c": "dc {vdd} ac 0"}
     body = runner.static_lane(f"ipd pdbias pdn dc {current:.6e} ac 0\n", board, codes) + nodeset
-    runs = [("vdda", "vboarda", "v(xlane.sp) - v(xlane.sn)"),
-            ("vddc", "vboardc", "v(xlane.sp) - v(xlane.sn)"),
-            ("photo", "ipd", "v(xlane.sp) - v(xlane.sn)")]
+    slicer = "v(xlane.sp) - v(xlane.sn)"
+    onchip = "v(vddc) - v(vssc)"
+    runs = [("vdda", "vboarda", {"": slicer, "gain_": onchip}),
+            ("vddc", "vboardc", {"": slicer, "gain_": onchip}),
+            ("photo", "ipd", {"": slicer})]
     if impedance:
         # test currents into each on-chip supply from its own ground
         body += "izvdda vssa vdda dc 0 ac 0\nizvddc vssc vddc dc 0 ac 0\n"
-        runs += [("zvdda", "izvdda", "v(vdda) - v(vssa)"), ("zvddc", "izvddc", "v(vddc) - v(vssc)")]
+        runs += [("zvdda", "izvdda", {"": "v(vdda) - v(vssa)"}), ("zvddc", "izvddc", {"": onchip})]
     low, high = BAND
     lines = []
-    for index, (name, source, node) in enumerate(runs):
+    for index, (name, source, nodes) in enumerate(runs):
         if index:
             lines.append(f"alter {runs[index - 1][1]} acmag = 0")
         lines += [f"alter {source} acmag = 1",
                   f"ac dec {per_decade} {low:.4e} {high:.4e}",
-                  "let hertz = real(frequency)",
-                  f"let magnitude = mag({node})",
-                  f"wrdata {runner.folder / f'supply_{name}.txt'} hertz magnitude"]
+                  "let hertz = real(frequency)"]
+        columns = ["hertz"]
+        for prefix, node in nodes.items():
+            lines += [f"let {prefix}real = real({node})", f"let {prefix}imag = imag({node})"]
+            columns += [f"{prefix}real", f"{prefix}imag"]
+        lines.append(f"wrdata {runner.folder / f'supply_{name}.txt'} " + " ".join(columns))
     body += runner.control("\n".join(lines), [], None)
     runner.run("supply_ac", body)
-    transfers = {name: read_transfer(runner.folder / f"supply_{name}.txt") for name, _, _ in runs}
+    transfers = {}
+    for name, _, nodes in runs:
+        for prefix in nodes:
+            transfers[prefix + name] = read_transfer(runner.folder / f"supply_{name}.txt", prefix)
     return current, transfers
 
 
-def sensitivities(transfers):
-    """Each supply's input-referred sensitivity over frequency, uA/mV."""
+def sensitivities(transfers, complex_values=False):
+    """Each supply's input-referred sensitivity over frequency, uA/mV (magnitudes unless complex_values)."""
     frequency, photo = transfers["photo"]
     result = {}
     for name in SUPPLIES:
         hertz, gain = transfers[name]
         if len(hertz) != len(frequency) or not np.allclose(hertz, frequency, rtol=1e-6):
             raise MeasurementError(f"{name} and the photocurrent were swept over different frequencies")
-        result[name] = referred(gain, photo)
+        magnitude = referred(np.abs(gain), np.abs(photo))
+        result[name] = magnitude * np.exp(1j * np.angle(np.asarray(gain) / photo)) if complex_values else magnitude
     return frequency, result
+
+
+def vddc_gains(transfers):
+    """vddc against vssc per volt on each board supply, and on both at once, complex over frequency."""
+    frequency, _ = transfers["gain_vddc"]
+    gains = {}
+    for name in SUPPLIES:
+        hertz, gain = transfers["gain_" + name]
+        if len(hertz) != len(frequency) or not np.allclose(hertz, frequency, rtol=1e-6):
+            raise MeasurementError("vddc's gains from the board were swept over different frequencies")
+        gains[name] = np.asarray(gain)
+    gains["both"] = gains["vdda"] + gains["vddc"]
+    return frequency, gains
+
+
+# clock path's delay per mV of vddc
+
+CLOCK_STEP = 10e-3
+CLOCK_RAMP = 1e-9
+CLOCK_TIME_STEP = 10e-12
+# The clock path starts settled within 3 ns and the package rings for about 2 ns after each ramp.
+# What is left drifts by 0.02 ps a nanosecond, the cml2cmos input coupling relaxing over 13 ns.
+CLOCK_START = 3.5e-9
+CLOCK_SETTLE = 3e-9
+CLOCK_WINDOW = 5e-9
+MIN_CROSSINGS = 3
+# data clock and its complement, the D0 and D1 sampling edges (D0 and D2 at 3.2 Gb/s)
+CLOCK_NETS = ("ckd", "ckdb")
+
+
+def slicer_loads():
+    """D0 and D1 on a held input of 20 mV, and the rest of the lane's data-clock load."""
+    return "\n".join([
+        "vsp sp 0 {vdd - 0.28}",
+        "vsn sn 0 {vdd - 0.30}",
+        "xd0 sp sn ckd vssc vssc vssc vssc vssc vddc qd0 qd0b vddc vssc slicer",
+        "xd1 sp sn ckdb vssc vssc vssc vssc vssc vddc qd1 qd1b vddc vssc slicer",
+        "cqd0 qd0 vssc 10f",
+        "cqd1 qd1 vssc 10f",
+        f"cckd_rest ckd vssc {clockruns.CKD_REST}",
+        f"cckdb_rest ckdb vssc {clockruns.CKDB_REST}",
+    ])
+
+
+def clock_windows(start=CLOCK_START, ramp=CLOCK_RAMP, settle=CLOCK_SETTLE, window=CLOCK_WINDOW):
+    """(start, stop) of the quiet, stepped-up and stepped-down windows."""
+    quiet = (start, start + window)
+    high = (quiet[1] + ramp + settle, quiet[1] + ramp + settle + window)
+    low = (high[1] + ramp + settle, high[1] + ramp + settle + window)
+    return [quiet, high, low]
+
+
+def clock_board(vdd, windows, step=CLOCK_STEP, ramp=CLOCK_RAMP):
+    """PWL of the clock board supply: vdd, then vdd + step, then vdd - step, each ramp ending a window."""
+    quiet, high, _ = windows
+    points = [(0.0, vdd), (quiet[1], vdd), (quiet[1] + ramp, vdd + step), (high[1], vdd + step),
+              (high[1] + ramp, vdd - step)]
+    return "pwl(" + " ".join(f"{time:.4e} {value:.5f}" for time, value in points) + ")"
+
+
+def window_phases(crossings, period, windows):
+    """Mean place of the crossings in each window against those of the first, in seconds.
+
+    Each crossing is folded into half a period either side of the first window's mean, so a
+    whole number of periods between windows drops out.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if period <= 0 or not np.all(np.isfinite(crossings)):
+        raise MeasurementError("crossings must be finite and the period positive")
+    inside = [crossings[(crossings >= start) & (crossings < stop)] for start, stop in windows]
+    for (start, stop), found in zip(windows, inside):
+        if len(found) < MIN_CROSSINGS:
+            raise MeasurementError(f"{len(found)} clock crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, "
+                                   f"fewer than {MIN_CROSSINGS}")
+    reference = inside[0][0]
+    folded = [(found - reference + period / 2) % period - period / 2 for found in inside]
+    quiet = float(np.mean(folded[0]))
+    return [float(np.mean(values)) - quiet for values in folded]
+
+
+def delay_per_mv(shifts, levels, step=CLOCK_STEP):
+    """Slope of the crossing shift (s) against vddc (V) over the windows, in ps per mV.
+
+    The step must reach the chip: the windows' levels must span at least the board's step.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if shifts.shape != levels.shape or len(shifts) < 2:
+        raise MeasurementError("a shift is needed for every window, in two windows or more")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(levels))):
+        raise MeasurementError("shifts and levels must be numbers")
+    if np.ptp(levels) < step:
+        raise MeasurementError(f"vddc moved {np.ptp(levels) * 1e3:.2f} mV over the windows, less than the "
+                               f"{step * 1e3:.0f} mV step")
+    slope = np.polyfit(levels, shifts, 1)[0]
+    # s/V to ps/mV
+    return float(slope * 1e9)
+
+
+def lane_decaps(rate):
+    """The decaps that the rate's lane holds beside its supply network (lane32's extra clock decap)."""
+    if rate.name == "2":
+        return ""
+    text = (spicerun.ROOT / "cells" / "lane32.spice").read_text()
+    lines = [line.split("$")[0].rstrip() for line in text.splitlines() if line.startswith("xdec")]
+    if not lines:
+        raise MeasurementError("lane32.spice holds no decap of its own")
+    return "\n".join(lines) + "\n"
+
+
+def clock_deck(runner, windows):
+    """The rate's data-clock path at its nominal code on the stepped clock supply."""
+    board = {"c": clock_board(runner.vdd, windows)}
+    if runner.rate.name == "2":
+        block = clockruns.static_codes(runner, NOMINAL["pi"]) + clockruns.clock_path(slicer_loads())
+        clocks = runner.smooth_clocks()
+    else:
+        block = coderuns.select_sources(runner, [(NOMINAL_32["pi"], 0.0)])
+        block += coderuns.clock_path(coderuns.quiet_slicers())
+        clocks = runner.phase_clocks()
+    return runner.head("clock supply step", board) + lane_decaps(runner.rate) + clocks + block
+
+
+def clock_ps_per_mv(runner, report=print):
+    """The data clock's shift per mV of on-chip vddc, positive when a higher vddc makes it later.
+
+    One run steps the clock board supply by +-CLOCK_STEP under the running clock, and each
+    sampling edge's shift against the quiet window is fitted against vddc's mean in each
+    window. The answer is the mean of both edges. report gets each edge's figure and the CPU
+    seconds as `name = number` lines, the answer being the caller's to print; None leaves them out.
+    """
+    windows = clock_windows()
+    vectors = [f"v({net})" for net in CLOCK_NETS] + ["v(vddc)", "v(vssc)"]
+    table = runner.folder / "clock_supply.txt"
+    body = clock_deck(runner, windows)
+    body += runner.control(f"tran {CLOCK_TIME_STEP:.1e} {windows[-1][1] + 0.1e-9:.4e}", vectors, table)
+    runner.run("clock_supply", body)
+    waves = lanemeas.read_table(table, ["time"] + vectors)
+    t = waves["time"]
+    vddc = waves["v(vddc)"] - waves["v(vssc)"]
+    levels = [lanemeas.mean_over(t, vddc, start, stop) for start, stop in windows]
+    figures = {}
+    for net in CLOCK_NETS:
+        edges = lanemeas.crossings(t, waves[f"v({net})"], runner.vdd / 2, rising=True)
+        figures[net] = delay_per_mv(window_phases(edges, runner.rate.clock_period, windows), levels)
+    value = float(np.mean(list(figures.values())))
+    if report:
+        for net, figure in figures.items():
+            report(f"clock_ps_per_mv_{net} = {figure:.3f}")
+        report(f"clock_supply_cpu_s = {runner.cpu_seconds['clock_supply']:.1f}")
+    return value
+
+
+# ripple frequency of the ss lane
+
+# candidates beyond the named frequencies, as a factor below the lowest and above the highest
+CANDIDATE_SPREAD = 1.25
+
+
+def nearest_index(frequency, hertz):
+    frequency = np.asarray(frequency, dtype=float)
+    return int(np.argmin(np.abs(np.log(frequency / hertz))))
+
+
+def ripple_candidates(frequency, named, spread=CANDIDATE_SPREAD):
+    """Frequencies to try: the named ones, their geometric mean, and one a factor of spread below
+    the lowest and above the highest, each moved to the sweep's nearest point, without repeats."""
+    if not named or any(not np.isfinite(hertz) or hertz <= 0 for hertz in named):
+        raise MeasurementError("the ripple candidates need one or more positive frequencies")
+    low, high = min(named), max(named)
+    wanted = list(named) + [float(np.sqrt(low * high)), low / spread, high * spread]
+    frequency = np.asarray(frequency, dtype=float)
+    inside = [hertz for hertz in wanted if frequency[0] <= hertz <= frequency[-1]]
+    return sorted({float(frequency[nearest_index(frequency, hertz)]) for hertz in inside})
+
+
+def ripple_transfer(frequency, gains, sensitivity, hertz):
+    """vddc's gain and the input-referred current in uA per mV of ripple on both boards at once,
+    each with its phase against the board's ripple, at the sweep point nearest hertz."""
+    index = nearest_index(frequency, hertz)
+    gain = gains["both"][index]
+    current = sum(values[index] for values in sensitivity.values())
+    return {"vddc_gain": float(abs(gain)), "vddc_phase_deg": phase_deg(gain),
+            "input_ua_per_mv": float(abs(current)), "input_phase_deg": phase_deg(current)}
+
+
+def ripple_options(mvpp, hertz, transfer):
+    """The model's ripple options for mvpp on both board supplies at hertz."""
+    return ["--ripple-mvpp", f"{mvpp:g}", "--ripple-mhz", f"{hertz / 1e6:.6g}",
+            "--vddc-gain", f"{transfer['vddc_gain']:.5g}", "--vddc-phase-deg", f"{transfer['vddc_phase_deg']:.2f}",
+            "--input-ua-per-mv", f"{transfer['input_ua_per_mv']:.5g}",
+            "--input-phase-deg", f"{transfer['input_phase_deg']:.2f}"]
+
+
+def worst_ripple(eyes):
+    """The frequency whose eye is smallest, from {hertz: eye}."""
+    if not eyes or not all(np.isfinite(eye) for eye in eyes.values()):
+        raise MeasurementError("no model eye, or one that is not a number, among the ripple candidates")
+    return min(eyes, key=lambda hertz: eyes[hertz])
+
+
+def choose_ripple(frequency, gains, sensitivity, candidates, eye):
+    """The candidate with the smallest eye(hertz, transfer), and that eye."""
+    eyes = {hertz: eye(hertz, ripple_transfer(frequency, gains, sensitivity, hertz)) for hertz in candidates}
+    chosen = worst_ripple(eyes)
+    return chosen, eyes[chosen]

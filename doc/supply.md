@@ -77,12 +77,13 @@ is present, with the clocks held static (I and Q at their positive level through
 lane's nominal codes (DAC 66, data code 10, edge code 26, both trims 32). A DC sweep first finds
 the photocurrent at which the slicer input sits at zero, 8.6 to 12.1 uA over the corners, and the
 AC runs are made there, so that no stage is limiting. One deck then holds five AC runs from 1 MHz
-to 1 GHz at 50 points a decade, each driving one source with ac 1:
+to 1 GHz at 50 points a decade, each driving one source with ac 1 and keeping the real and
+imaginary parts of what it measures:
 
 | run | source | measured |
 |---|---|---|
-| vdda | vboarda | v(sp) - v(sn) |
-| vddc | vboardc | v(sp) - v(sn) |
+| vdda | vboarda | v(sp) - v(sn), and v(vddc) - v(vssc) |
+| vddc | vboardc | v(sp) - v(sn), and v(vddc) - v(vssc) |
 | photo | the photocurrent | v(sp) - v(sn) |
 | zvdda | a test current from vssa into vdda | v(vdda) - v(vssa) |
 | zvddc | a test current from vssc into vddc | v(vddc) - v(vssc) |
@@ -100,15 +101,17 @@ sweep misses 1 MHz or 1 GHz or has fewer than 20 points a decade.
 | psr_vdda_low_ua_per_mv, psr_vdda_high_ua_per_mv | vdda at 1 MHz and at 1 GHz, and the same for vddc |
 | zpeak_vdda_ohm, zpeak_vdda_mhz | the peak of vdda's on-chip impedance, and where |
 | zpeak_vddc_ohm, zpeak_vddc_mhz | the same for vddc |
+| vddc_gain, vddc_gain_mhz | the peak of vddc's gain from its own board supply, v(vddc) - v(vssc) per volt on vboardc, and where |
+| vddc_gain_both, vddc_gain_both_mhz | the same with one ripple on both board supplies |
 | balance_ua | the photocurrent of the operating point |
 | cpu_s | CPU seconds of the bench and its simulations |
 
 Note that the slicers are held in one clock phase, so a path that only exists while the clock
-moves (the clock path's delay on vddc, for example) is not in these figures. The lane bench
-measures that path in its transient runs. It takes the data clock's crossings at the slicers and
-prints their peak-to-peak deviation from the ideal grid, `clock_jitter_ps` in the quiet lane and
-`ripple_clock_jitter_ps` in the ripple lane at ss, and it places the eye's instants on those
-crossings. The model has no term for it yet (`signoff/pending`).
+moves (the clock path's delay on vddc, for example) is not in these figures. A block run of its
+own measures that path (below), and the lane bench sees it in its transient runs. The lane takes
+the data clock's crossings at the slicers and prints their peak-to-peak deviation from the ideal
+grid, `clock_jitter_ps` in the quiet lane and `ripple_clock_jitter_ps` in the ripple lane at ss,
+and it places the eye's instants on those crossings.
 
 The whole lane's operating point is slow to find, and ngspice solves it again for every analysis.
 The bench therefore solves it once, without the pad's ESD diodes, which stall every stepping
@@ -118,17 +121,72 @@ method at ss_cold, and every analysis on the full deck starts from those node vo
 The planted fault `tests/faults/tia_supply_unfiltered.patch` connects the TIA and its replica to
 vdda ahead of their filter, and the supply bench must fail supply_rejection with it.
 
+## Clock path on vddc
+
+From cml2cmos on, the clock path is CMOS on vddc, so its delay moves with vddc. The model carries
+this as one figure a corner, `clock_ps_per_mv`, and moves every sampling instant by that figure
+times vddc's deviation from its mean. The figure comes from a block run,
+`supplyruns.clock_ps_per_mv(runner)`, which the model bench runs at each corner.
+
+The run holds the rate's data-clock path at its nominal code: the interpolator, cml2cmos, the
+clock buffer, the two data slicers on a held 20 mV input, and the rest of the lane's clock load as
+capacitors. It sits on the package and the supply network, and at 3.2 Gb/s also on lane32's extra
+clock decap. The bench clocks run throughout while the clock board supply steps from vdd to vdd +
+10 mV and then to vdd - 10 mV, each over 1 ns. We average each sampling edge (ckd and ckdb
+rising) over a 5 ns window before the first step and over one starting 3 ns after each ramp,
+folded onto the clock period. Each edge's shift against the quiet window is then fitted against
+the mean of v(vddc) - v(vssc) in the three windows, and the figure is the mean of both edges. It
+is positive when a higher vddc makes the instant later. For example, an edge that comes 10 ps
+earlier with 10 mV more on vddc and 10 ps later with 10 mV less gives -1 ps/mV. Our clock paths
+all give negative figures, because a higher supply speeds up their CMOS.
+
+Note that the step response has a slow tail. The cml2cmos inputs are AC-coupled and biased from a
+replica through 13 ns, so after a step the crossings drift back by about 0.02 ps a nanosecond at
+2 Gb/s and up to 0.1 at 3.2 Gb/s. We take the windows soon after the package stops ringing,
+because a ripple of a few hundred MHz moves faster than the coupling can follow.
+
 ## Ripple lane
 
 The lane bench (`doc/lane.md`) prints the on-chip ripple of both domains, each against its own
 ground, over the window in which it compares bits (`ripple_vdda_mvpp`, `ripple_vddc_mvpp`). At ss
-it also runs the AC runs above at 20 points a decade with the lane's own codes, takes the
-frequency where the front end is most sensitive to either supply, and runs the lane a second time
-with 10 mV of sinusoidal amplitude (20 mVpp) on both board supplies at that frequency, with the
-same bits and codes. It prints `ripple_freq_mhz`, `ripple_errors`, `ripple_bits`, the inner eye
-of that run at the same decision instants as the quiet lane (`ripple_eye_mv`) and its on-chip
-ripple (`ripple_lane_vdda_mvpp`, `ripple_lane_vddc_mvpp`). The locked rows
-prbs_lane_ripple and prbs_lane_ripple_bits ask for no error in at least 254 bits.
+it runs the lane a second time with 10 mV of sinusoidal amplitude (20 mVpp) on both board
+supplies, with the same bits and codes, at the frequency where the model finds the eye closed
+most.
+
+To choose that frequency the bench first runs the AC runs above at 20 points a decade with the
+lane's own codes. It prints each supply's input-referred peak (`ripple_psr_vdda_ua_per_mv`,
+`ripple_psr_vdda_freq_mhz` and the same for vddc) and the peak of vddc's gain from each board
+supply and from both at once (`ripple_gain_vdda`, `ripple_gain_vddc`, `ripple_gain_both`, each
+with `_mhz`). The candidates are the front end's most sensitive frequency, the peak of vddc's
+gain from both boards, their geometric mean, and one point a factor of 1.25 below the lower and
+above the higher, each moved to the sweep's nearest point. At each candidate the bench prints
+each board supply's gain to vddc and its input-referred transfer, both with phase
+(`candidate1_mhz`, `candidate1_gain_vddc`, `candidate1_gain_vddc_deg`,
+`candidate1_psr_vdda_ua_per_mv`, `candidate1_psr_vdda_deg` and so on), and runs one model `eye`
+with the quiet lane's codes held, noise and jitter off, and these options:
+
+| option | value |
+|---|---|
+| --ripple-mvpp | 20 |
+| --ripple-mhz | the candidate |
+| --vddc-gain, --vddc-phase-deg | vddc's gain from both board supplies at once |
+| --input-ua-per-mv, --input-phase-deg | the sum of both supplies' input-referred transfers |
+
+Phases are taken against the board's sinusoid, as the AC runs give them, and the input-referred
+current is in the photocurrent's sense. The candidate with the smallest eye
+(`candidate1_eye_model_mv` and so on) becomes `ripple_freq_mhz`. Note that the model takes vddc
+at the sampling instant itself, while the clock path answers over its own delay of 420 to 560 ps,
+so near 350 MHz the timing term's phase can be off by a few tens of degrees.
+
+The bench prints `ripple_freq_mhz`, `ripple_errors`, `ripple_bits`, the inner eye of the ripple
+lane at the same decision instants as the quiet lane (`ripple_eye_mv`), the model's eye at the
+chosen frequency (`ripple_eye_model_mv`), their difference as a percentage of the lane's
+(`ripple_eye_error_pct`), and the lane's on-chip ripple (`ripple_lane_vdda_mvpp`,
+`ripple_lane_vddc_mvpp`). The locked rows prbs_lane_ripple and prbs_lane_ripple_bits ask for no
+error in at least 254 bits, and the project row ripple_eye_agreement for at most 20 % between the
+model's eye and the lane's. A run on `--codes` has no parameter file of its own,
+so it takes the front end's most sensitive frequency and prints no model eye unless `--params`
+names one.
 
 `tools/plot_supply.py RUN_FOLDER OUTPUT.png LABEL` plots both on-chip supplies and the data clock
 from a lane run's waves (`lane.txt`, or `lane_ripple.txt` as a fourth argument), as in
@@ -215,4 +273,24 @@ grids (`doc/lane.md`). With 36.9 mVpp on vddc the data clock moved 35.6 ps pp, a
 three times the 0.3 ps/mV that the design review assumed for cml2cmos and the clock buffer. On a
 quiet board the 4.7 to 6.5 mVpp of self-made ripple move it by 1.8 to 3.7 ps. The ripple lane
 still compared 262 bits without an error and kept 140 mV of eye at the instants that the moving
-clock set. The model has no term for this yet (`signoff/pending`).
+clock set.
+
+### Clock path's delay per mV
+
+`supplyruns.clock_ps_per_mv` at each corner and rate, one run each on schematics, with the
+corner's models and supply as signoff gives them. Each run takes 45 to 55 CPU seconds at 2 Gb/s
+and 80 to 95 at 3.2 Gb/s.
+
+| rate | edge | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| 2 Gb/s | ckd (ps/mV) | -0.683 | -1.089 | -1.563 | -0.456 |
+| 2 Gb/s | ckdb (ps/mV) | -0.531 | -0.882 | -1.216 | -0.354 |
+| 2 Gb/s | clock_ps_per_mv | -0.607 | -0.986 | -1.389 | -0.405 |
+| 3.2 Gb/s | ckd (ps/mV) | -0.810 | -1.227 | -1.699 | -0.571 |
+| 3.2 Gb/s | ckdb (ps/mV) | -0.544 | -0.944 | -1.317 | -0.345 |
+| 3.2 Gb/s | clock_ps_per_mv | -0.677 | -1.085 | -1.508 | -0.458 |
+
+The ss figures agree with the lanes. With board ripple the 2 Gb/s lane moved its data clock
+35.6 ps pp for 36.9 mVpp on vddc (0.96 ps/mV) and the 3.2 Gb/s lane 41.9 for 36.7 (1.14). ckd
+moves more than ckdb at every corner, and the clock buffer's true path has four inverters where
+the complement has a pass gate and three. At ss_cold the clock path is four to six times the 0.26 ps/mV that the plan allows.
