@@ -1,4 +1,5 @@
 // Logic bench: the Verilated logic with its loops closed around the model
+#include <algorithm>
 #include <cmath>
 #include <cstdarg>
 #include <cstdio>
@@ -247,10 +248,14 @@ struct Votes {
   uint16_t early = 0;
   uint16_t late = 0;
   uint16_t marker = 0;  // every data bit of one group
+  long first = 0;       // serial span of a group's data bits, in UI from its even period
+  long last = 0;
 };
 
 Votes votes_of(const Params& params) {
   Votes votes;
+  votes.first = 1000;
+  votes.last = -1000;
   for (int index = 0; index < params.group_bits(); ++index) {
     int slicer = index / 2;
     double time = (index % 2 - params.slicer_lag[slicer]) * params.data_slicers() + params.slicer_place_ui[slicer];
@@ -258,6 +263,8 @@ Votes votes_of(const Params& params) {
     uint16_t mask = static_cast<uint16_t>(1u << index);
     if (params.is_data(slicer)) {
       votes.marker |= mask;
+      votes.first = std::min(votes.first, std::lround(time));
+      votes.last = std::max(votes.last, std::lround(time));
       if (one(time)) {
         votes.early |= mask;
         votes.late |= mask;
@@ -270,16 +277,19 @@ Votes votes_of(const Params& params) {
   return votes;
 }
 
+long floor_div(long value, long by) { return value >= 0 ? value / by : -((-value + by - 1) / by); }
+
 Result vote_case(const Params& params, Bench& bench) {
   SessionOptions options = trained(params, nominal_ua(params), 10, 0, 0);
   const Votes votes = votes_of(params);
   const long per_word = groups_per_word(params);
-  const int data_bits = 2 * params.data_slicers();
+  const long data_bits = 2 * params.data_slicers();
   Result result;
 
-  // where words begin: one group of data ones among zeros, found in the logic's word output
+  // Where words end in serial bits: one group of data ones among zeros, found in the logic's word
+  // output. A word need not begin with a group, because the lagged slicers' older samples lead it.
   const long start = cycles_for(2.0, params);
-  long boundary = -1;
+  long word_end = -1;
   {
     Session session(params, options);
     session.reset();
@@ -289,42 +299,63 @@ Result vote_case(const Params& params, Bench& bench) {
     }
     // zeros first, so that the words still in flight from the lane are told apart from the marker
     constexpr long kQuiet = 16;
-    long marker = session.cycles() + start + kQuiet;
+    const long marker = session.cycles() + start + kQuiet;
     while (session.cycles() < marker - kQuiet) session.step();
     bool last_word_clock = session.pins().word_clock;
     bool quiet = false;
-    for (long group = -kQuiet; group < 64 && boundary < 0; ++group) {
+    std::vector<int> stream;
+    for (long group = -kQuiet; group < 64; ++group) {
       session.step_forced(group == 0 ? votes.marker : 0);
       bool rising = session.pins().word_clock && !last_word_clock;
       last_word_clock = session.pins().word_clock;
       uint16_t word = session.pins().word;
       if (!rising || !session.pins().word_valid) continue;
-      if (word == 0) quiet = true;
-      if (!quiet || word == 0) continue;
-      const unsigned ones = (1u << data_bits) - 1u;
-      for (long place = 0; place < per_word; ++place)
-        if (word == (ones << (data_bits * place))) boundary = ((marker - place) % per_word + per_word) % per_word;
-      if (boundary < 0) {
-        result.detail = format("marker came out as word 0x%04x", word);
-        return result;
-      }
+      if (!quiet && word == 0) quiet = true;
+      if (quiet)
+        for (int bit = 0; bit < 16; ++bit) stream.push_back((word >> bit) & 1);
     }
-    if (boundary < 0) {
+    long ones = 0, first_one = -1;
+    for (size_t index = 0; index < stream.size(); ++index)
+      if (stream[index]) {
+        if (first_one < 0) first_one = static_cast<long>(index);
+        ++ones;
+      }
+    if (ones == 0) {
       result.detail = "marker never came out of the word port";
       return result;
     }
+    bool together = ones == data_bits;
+    for (long index = first_one; together && index < first_one + data_bits; ++index)
+      together = index < static_cast<long>(stream.size()) && stream[index];
+    if (!together) {
+      result.detail = format("marker came out as %ld ones, not %ld in a row", ones, data_bits);
+      return result;
+    }
+    long last_one = first_one + data_bits - 1;
+    word_end = data_bits * marker + votes.last + (16 * (last_one / 16) + 15 - last_one);
   }
 
-  // two runs from the same state, one voting early and one late, part where the vote acts
+  // Two runs from the same state, one voting early and one late, part where the vote acts. At the
+  // quarter rate the first forced word keeps its first bit from the lane.
+  const long from_after = start + per_word;
+  long word_last_group = -1;
   std::vector<long> codes[2];
   for (int run = 0; run < 2; ++run) {
     Session session(params, options);
     session.reset();
     session.run_until_lock(cycles_for(kLockLimitUs, params));
-    long from = session.cycles() + start + per_word;
-    while ((from - boundary) % per_word != 0) ++from;
+    // from the first group that begins on or just after a word's first bit, and that word's last group
+    long from = session.cycles() + from_after;
+    long word_start = 0;
+    for (;; ++from) {
+      long position = data_bits * from + votes.first;
+      word_start = position - (((position - (word_end - 15)) % 16) + 16) % 16;
+      if (position - word_start < data_bits) break;
+    }
+    word_last_group = floor_div(word_start + 15 - votes.first, data_bits) - from;
     while (session.cycles() < from) session.step();
-    for (int group = 0; group < 8 * per_word; ++group) {
+
+    for (long group = 0; group < 8 * per_word; ++group) {
       session.step_forced(run == 0 ? votes.early : votes.late);
       codes[run].push_back(session.data_code());
     }
@@ -341,8 +372,7 @@ Result vote_case(const Params& params, Bench& bench) {
     return result;
   }
 
-  // the first forced word's last bit is captured on its last forced group
-  long delay = parted - (per_word - 1);
+  long delay = parted - word_last_group;
   long limit = kLoopDelayLimitWords * per_word;
   bool rises = codes[0][parted] > codes[1][parted];
   bench.set_loop_delay(static_cast<double>(delay) / per_word);

@@ -46,8 +46,14 @@ def pulse(items):
     return step - np.interp(t - UI_PS, t, step, left=0.0, right=step[-1])
 
 
-def instants(values, period, extra_ps):
-    """128 instants over PERIOD_PS with the 64-code table's deviation from its straight line."""
+def instants(values, period, start_ps, extra_ps):
+    """128 instants over PERIOD_PS with the 64-code table's deviation from its straight line.
+
+    Code 0 is taken at the copy of its instant nearest start_ps, so the falling sense keeps its
+    place half a period after the rising one.
+    """
+    values = np.asarray(values, dtype=float)
+    values = values + period * np.round((start_ps - values[0]) / period)
     unwrapped = [values[0]]
     for value in values[1:]:
         unwrapped.append(value + period * round((unwrapped[-1] - value) / period))
@@ -79,9 +85,11 @@ def text(corner, items):
         f"kickback_mv {KICKBACK_MV:g}",
         f"pi_codes {CODES}",
     ]
-    rise = instants(numbers(items, "instant_rise_ps"), period, 0.0)
+    rise_old = numbers(items, "instant_rise_ps")
+    rise = instants(rise_old, period, rise_old[0], 0.0)
     # the falling sense sits half the new period after the rising one, not half the old
-    fall = instants(numbers(items, "instant_fall_ps"), period, 0.5 * (PERIOD_PS - period))
+    fall = instants(numbers(items, "instant_fall_ps"), period, rise_old[0] + 0.5 * period,
+                    0.5 * (PERIOD_PS - period))
     lines.append("instant_rise_ps " + " ".join(f"{value:.6g}" for value in rise))
     lines.append("instant_fall_ps " + " ".join(f"{value:.6g}" for value in fall))
     lines += [

@@ -70,6 +70,9 @@ quelor::Params flat(double pole_ps = 0);
 // rounded pulse and a tanh last stage, near the lane's own figures
 quelor::Params rounded();
 
+// the 3.2 Gb/s structure: eight slicers, 128 codes, UI 312.5 ps
+quelor::Params quarter();
+
 std::string text_of(const quelor::Params& params);
 
 }  // namespace fixtures

@@ -68,6 +68,37 @@ Params rounded() {
   return params;
 }
 
+Params quarter() {
+  Params params = rounded();
+  const Params structure = quelor::rate_structure(true);
+  params.ui_ps = 312.5;
+  params.pi_codes = structure.pi_codes;
+  params.slicer_names = structure.slicer_names;
+  params.slicer_place_ui = structure.slicer_place_ui;
+  params.slicer_lag = structure.slicer_lag;
+  params.slicer_skew_ps = structure.slicer_skew_ps;
+  params.slicer_offset_mv.assign(8, 0.0);
+
+  // a one-UI pulse of 312.5 ps with the same edges
+  params.pulse_mv.clear();
+  const double sigma = 70, delay = 300;
+  for (int index = 0; index < 400; ++index) {
+    double t = index * params.grid_ps;
+    double rise = std::erf((t - delay) / (sigma * std::sqrt(2.0)));
+    double fall = std::erf((t - delay - params.ui_ps) / (sigma * std::sqrt(2.0)));
+    params.pulse_mv.push_back(params.zt_mv_per_ua() * 0.5 * (rise - fall));
+  }
+
+  // code 0 puts D0 on the peak of its bit, 1250 ps a turn
+  params.instant_rise_ps.clear();
+  params.instant_fall_ps.clear();
+  for (int code = 0; code < params.pi_codes; ++code) {
+    params.instant_rise_ps.push_back(std::fmod(460.0 + 1250.0 / 128 * code, 1250.0));
+    params.instant_fall_ps.push_back(std::fmod(460.0 + 625.0 + 1250.0 / 128 * code, 1250.0));
+  }
+  return params;
+}
+
 static std::string join(const std::vector<double>& values) {
   std::ostringstream text;
   text.precision(17);
@@ -96,7 +127,18 @@ std::string text_of(const Params& params) {
        << "instant_fall_ps" << join(params.instant_fall_ps) << "\n"
        << "noise_input_ua " << params.noise_input_ua << "\n"
        << "noise_slicer_mv " << params.noise_slicer_mv << "\n"
-       << "jitter_rms_ps " << params.jitter_rms_ps << "\n";
+       << "jitter_rms_ps " << params.jitter_rms_ps << "\n"
+       << "pi_codes " << params.pi_codes << "\n"
+       << "slicer_names";
+  for (const auto& name : params.slicer_names) text << " " << name;
+  std::vector<double> lags(params.slicer_lag.begin(), params.slicer_lag.end());
+  text << "\n"
+       << "slicer_place_ui" << join(params.slicer_place_ui) << "\n"
+       << "slicer_lag" << join(lags) << "\n"
+       << "slicer_skew_ps" << join(params.slicer_skew_ps) << "\n"
+       << "kickback_mv " << params.kickback_mv << "\n"
+       << "clock_ps_per_mv " << params.clock_ps_per_mv << "\n"
+       << "vddc_ripple_mvpp " << params.vddc_ripple_mvpp << "\n";
   return text.str();
 }
 

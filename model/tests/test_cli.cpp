@@ -51,3 +51,27 @@ TEST(cli_garbled_options_fail) {
   CHECK_THROWS(parse({"quelor_model", "run", "--params", "p.txt", "--average-ua", "-1"}));
   CHECK_THROWS(parse({"quelor_model", "run", "--params", "p.txt", "--amplitude", "10"}));
 }
+
+TEST(cli_reads_ripple) {
+  Options options = parse({"quelor_model", "run", "--params", "p.txt", "--ripple-mvpp", "20", "--ripple-mhz", "330",
+                           "--vddc-gain", "1.8", "--vddc-phase-deg", "-40", "--input-ua-per-mv", "0.2",
+                           "--input-phase-deg", "15"});
+  const Ripple& ripple = options.session.lane.ripple;
+  CHECK(ripple.board);
+  CHECK_NEAR(ripple.mvpp, 20, 0);
+  CHECK_NEAR(ripple.mhz, 330, 0);
+  CHECK_NEAR(ripple.vddc_gain, 1.8, 0);
+  CHECK_NEAR(ripple.vddc_phase_deg, -40, 0);
+  CHECK_NEAR(ripple.input_ua_per_mv, 0.2, 0);
+  CHECK_NEAR(ripple.input_phase_deg, 15, 0);
+
+  CHECK(!parse({"quelor_model", "run", "--params", "p.txt"}).session.lane.ripple.board);
+  CHECK(parse({"quelor_model", "run", "--params", "p.txt", "--ripple-mvpp", "20", "--ripple-mhz", "330"})
+            .session.lane.ripple.vddc_gain == 1.0);
+  CHECK_THROWS(parse({"quelor_model", "run", "--params", "p.txt", "--ripple-mvpp", "20"}));
+  CHECK_THROWS(parse({"quelor_model", "run", "--params", "p.txt", "--ripple-mvpp", "2O", "--ripple-mhz", "1"}));
+  CHECK_THROWS(parse({"quelor_model", "run", "--params", "p.txt", "--ripple-mvpp", "20", "--ripple-mhz", "-5"}));
+  CHECK_THROWS(parse({"quelor_model", "run", "--params", "p.txt", "--rate", "3.2"}));
+  CHECK_THROWS(parse({"quelor_model", "replay", "--rate", "4"}));
+  CHECK(parse({"quelor_model", "replay", "--rate", "3.2"}).rate == "3.2");
+}
