@@ -6,11 +6,13 @@
 
 namespace quelor {
 
-Eye held_eye(const Params& params, const StimulusOptions& stimulus, const Codes& codes, int pi_code, long count) {
+Eye held_eye(const Params& params, const StimulusOptions& stimulus, const Codes& codes, int pi_code, long count,
+             const Ripple& ripple) {
   BitStream bits(stimulus, params.ui_ps);
   LaneOptions quiet;
   quiet.noise = false;
   quiet.jitter = false;
+  quiet.ripple = ripple;
   Lane lane(params, bits, quiet);
 
   // whole groups, so every data sample carries its neighbour's kickback as in a run

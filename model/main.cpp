@@ -134,7 +134,7 @@ int eye_mode(const Params& params, const Options& options) {
   codes.dac = hold.dac;
   for (int slicer = 0; slicer < params.data_slicers(); ++slicer) codes.set_trim(slicer, hold.trim(slicer));
   long count = options.bits >= 0 ? options.bits : kEyeBits;
-  Eye eye = held_eye(params, options.session.stimulus, codes, hold.pi, count);
+  Eye eye = held_eye(params, options.session.stimulus, codes, hold.pi, count, options.session.lane.ripple);
   figure("eye_mv", eye.inner_mv);
   figure("margin_mv", eye.margin_mv);
   figure("bits", count);
