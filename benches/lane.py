@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Quelor lane bench: PRBS7 from the fibre to rx_bits on transistors, at one corner and rate.
 
-At 2 Gb/s the codes come from the model, at 3.2 Gb/s from block runs at the corner.
+The codes come from the logic on the model at the corner, or at 3.2 Gb/s from block runs alone
+with --block-codes.
 """
 
 import argparse
@@ -28,7 +29,7 @@ START = 2e-9
 # longer than the lane's latency from photocurrent to rx_bits, about 5 ns
 SETTLE = 8e-9
 COMPARED = 254
-CODE_FIGURES = ["dac_code", "trim_d0", "trim_d1", "pi_data_code", "pi_edge_code", "margin_mv"]
+CODE_FIGURES = ["dac_code", "pi_data_code", "margin_mv"]
 
 
 class Layout:
@@ -121,7 +122,7 @@ def parse_codes(text, trims=2):
     return values
 
 
-def model_codes(runner):
+def model_codes(runner, trims=2):
     """Block runs at the corner, then the logic on the model finds the codes and predicts the eye."""
     lines = []
 
@@ -129,11 +130,12 @@ def model_codes(runner):
         print(line)
         lines.append(line)
 
-    items = frontend.model_parameters(runner, report=report)
-    params = modelrun.write_parameters(items, [runner.folder / "params.txt"], runner.source)
-    found = modelrun.run("codes", ["--params", params], CODE_FIGURES)
-    codes = {"dac": int(found["dac_code"]), "pi": int(found["pi_data_code"]),
-             "trim0": int(found["trim_d0"]), "trim1": int(found["trim_d1"])}
+    items, notes = frontend.model_parameters(runner, report=report, rate=runner.rate)
+    params = modelrun.write_parameters(items, [runner.folder / "params.txt"], runner.source, runner.rate.name, notes)
+    found = modelrun.run("codes", ["--params", params],
+                         CODE_FIGURES + [f"trim_d{slicer}" for slicer in range(trims)])
+    codes = {"dac": int(found["dac_code"]), "pi": int(found["pi_data_code"])}
+    codes.update({f"trim{slicer}": int(found[f"trim_d{slicer}"]) for slicer in range(trims)})
     hold = ",".join(f"{name}={value}" for name, value in codes.items())
     eye = modelrun.run("eye", ["--params", params, "--hold", hold, "--noise", "off", "--jitter", "off"], ["eye_mv"])
     prediction = {
@@ -148,13 +150,16 @@ def model_codes(runner):
 
 
 def replay(lane, words, sent):
-    """rx_bits words and the sent bits through the Verilated deserialiser."""
+    """rx_bits words and the sent bits through the Verilated deserialiser of the lane's rate."""
     rx_path = lane.folder / "replay_rx.txt"
     sent_path = lane.folder / "replay_sent.txt"
     rx_path.write_text("".join(f"{int(word)}\n" for word in words))
     sent_path.write_text("".join(f"{int(bit)}\n" for bit in sent))
     names = ["replay_bits", "replay_errors", "replay_edge_checked", "replay_edge_errors"]
-    figures = modelrun.run("replay", ["--rx", rx_path, "--sent", sent_path], names)
+    arguments = ["--rx", rx_path, "--sent", sent_path]
+    if lane.rate.name != "2":
+        arguments += ["--rate", lane.rate.name]
+    figures = modelrun.run("replay", arguments, names)
     return {name: figures[name] for name in names}
 
 
@@ -291,6 +296,9 @@ def main():
     parser.add_argument("--codes", help="dac=D,pi=C,trim0=T0,trim1=T1 (and trim2, trim3 at 3.2 Gb/s): use these "
                                         "codes and skip the block runs and the model's codes and eye (for "
                                         "stand-in runs)")
+    parser.add_argument("--block-codes", action="store_true",
+                        help="at 3.2 Gb/s take the codes from block runs alone (DAC at balance, interpolator "
+                             "at the pulse's centre, trims at mid-code) instead of the logic on the model")
     parser.add_argument("--params", type=pathlib.Path,
                         help="model parameter file for the choice of the ripple frequency at ss, where --codes leaves "
                              "the bench without one")
@@ -302,6 +310,8 @@ def main():
     quarter = rate.name != "2"
     if quarter and args.edge_equals_data:
         raise BenchError("--edge-equals-data needs the two interpolator codes of the 2 Gb/s lane")
+    if args.block_codes and not quarter:
+        raise BenchError("--block-codes is for the 3.2 Gb/s lane")
     env = environment()
     standins = [name for name in args.standins.split(",") if name]
     if args.time_step <= 0:
@@ -316,11 +326,11 @@ def main():
     prediction = None
     if args.codes:
         codes = parse_codes(args.codes, len(layout.data))
-    elif quarter:
+    elif args.block_codes:
         codes, delays = coderuns.search(spicerun.Runner(env, standins, rate))
     else:
         # block runs carry the on-chip supply network themselves
-        codes, prediction = model_codes(spicerun.Runner(env, standins))
+        codes, prediction = model_codes(spicerun.Runner(env, standins, rate), len(layout.data))
         delays = (prediction["delay_rise"], prediction["delay_fall"])
     data_code = codes["pi"]
     edge_code = data_code if args.edge_equals_data or quarter else (data_code + 16) % picode.CODES
@@ -388,9 +398,8 @@ def main():
         mismatches = sum(int(d != e) for d, e in zip(received, lanemeas.serial(words, layout.edge)))
         print(f"edge_mismatches = {mismatches}")
 
-    if not quarter:
-        for name, value in replay(lane, words, bits).items():
-            print(f"{name} = {modelrun.number_text(value)}")
+    for name, value in replay(lane, words, bits).items():
+        print(f"{name} = {modelrun.number_text(value)}")
 
     if rippled:
         waves, _, _, received, errors = ripple_run.result()

@@ -8,29 +8,35 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from quelor import frontend, modelrun, spicerun  # noqa: E402
+from quelor import frontend, modelrun, spicerun, stimulus  # noqa: E402
 from quelor.lanemeas import MeasurementError  # noqa: E402
 from quelor.spicerun import BenchError, environment  # noqa: E402
 
-JITTER_RUN = ["--amplitude-ua", 12, "--sj-ui", 0.3, "--sj-mhz", 2, "--ppm", 100, "--bits", 1000000]
+JITTER_RUNS = {
+    "2": ["--amplitude-ua", 12, "--sj-ui", 0.3, "--sj-mhz", 2, "--ppm", 100, "--bits", 1000000],
+    "3.2": ["--amplitude-ua", 20, "--sj-ui", 0.3, "--sj-mhz", 3.2, "--ppm", 100, "--bits", 1000000],
+}
 BER_RUN = ["--amplitude-ua", 16]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", default="2", choices=list(stimulus.RATES), help="bit rate in Gb/s")
     parser.add_argument("--write-params", type=pathlib.Path, help="also write the parameter file here")
     parser.add_argument("--params-only", action="store_true",
                         help="stop after the block runs and the parameter file, without the model runs")
     args = parser.parse_args()
 
-    runner = spicerun.Runner(environment())
+    rate = stimulus.rate(args.rate)
+    runner = spicerun.Runner(environment(), rate=rate)
     paths = [runner.folder / "params.txt"]
     if args.write_params:
         paths.append(args.write_params if args.write_params.is_absolute() else ROOT / args.write_params)
-    params = modelrun.write_parameters(frontend.model_parameters(runner), paths, runner.source)
+    items, notes = frontend.model_parameters(runner, rate=rate)
+    params = modelrun.write_parameters(items, paths, runner.source, rate.name, notes)
 
     if not args.params_only:
-        jitter = modelrun.run("run", ["--params", params, *JITTER_RUN], ["errors", "bits"])
+        jitter = modelrun.run("run", ["--params", params, *JITTER_RUNS[rate.name]], ["errors", "bits"])
         for name, value in jitter.items():
             if name != "cpu_s":
                 print(f"{name} = {modelrun.number_text(value)}")

@@ -333,3 +333,59 @@ def test_instants_on_standins(tmp_path, capsys):
     assert abs(float(figures["decision_after_clock_rise_ps"])) < 10
     assert abs(float(figures["decision_after_clock_fall_ps"])) < 10
     assert float(figures["clock_runs_cpu_s"]) > 0
+
+
+# quarter rate
+QUARTER = clockruns.QUARTER_RATE
+
+
+def test_quarter_rate_segments_cover_every_code_once():
+    codes = [code for segment in QUARTER.segments for code in segment]
+    assert sorted(codes) == list(range(128))
+    # each quadrant starts from its own operating point
+    assert [segment[0] for segment in QUARTER.segments] == [0, 32, 64, 96]
+    assert not QUARTER.symmetric
+    assert QUARTER.period == pytest.approx(1.25 * NS)
+
+
+def test_quarter_rate_select_sources_follow_picode():
+    schedule = clockruns.segment_schedule(range(30, 35), QUARTER)
+    levels = pwl_levels(clockruns.select_sources(RUNNER, schedule, QUARTER), [end - 0.5 * NS for _, end in schedule])
+    assert len(levels) == 34
+    for index, (code, _) in enumerate(schedule):
+        for pin, level in picode.pins(code, 32).items():
+            assert levels[f"vp{pin}"][index] == pytest.approx(1.2 * level)
+
+
+def test_quarter_rate_schedule_holds_two_periods():
+    ends = [end for _, end in clockruns.segment_schedule(range(64, 68), QUARTER)]
+    assert np.diff([0.0] + ends) == pytest.approx([3 * NS, clockruns.RESUME_HOLD, 2.5 * NS, 2.5 * NS])
+
+
+def test_every_code_refuses_a_gap():
+    assert list(clockruns.every_code({0: 1.0, 1: 2.0, 2: 3.0}, 3)) == [1.0, 2.0, 3.0]
+    with pytest.raises(BenchError):
+        clockruns.every_code({0: 1.0, 2: 3.0}, 3)
+
+
+def test_quarter_rate_decision_code_searches_every_code():
+    step = 1250.0 / 128
+    rise = np.array([2 * NS + (705.0 + code * step) % 1250.0 * PS for code in range(128)])
+    # with the falling instants 3 ps past half a period, code 69 ends its probes 3 ps before code 5
+    fall = rise + 0.628 * NS
+    code = clockruns.decision_code(rise, fall, QUARTER)
+    assert code == 69
+    last = [max(clockruns.probe_edges(rise[c], 4, 1.5 * NS, 1.25 * NS)[-1],
+                clockruns.probe_edges(fall[c], 4, 1.5 * NS, 1.25 * NS)[-1]) for c in range(128)]
+    assert last[code] == min(last)
+
+
+def test_quarter_rate_wrap_and_spread():
+    assert clockruns.wrap_ps([2.47 * NS, 1.9 * NS, 4.6 * NS], 1.25 * NS) == pytest.approx([470.0, 1150.0, 100.0])
+    step = 1250.0 / 128
+    phase = [(100.0 + code * step) % 1250.0 for code in range(128)]
+    smallest, largest, worst = clockruns.spread(phase, 1250.0)
+    assert smallest == pytest.approx(step) and largest == pytest.approx(step)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    # read as a 1000 ps period, the same ramp no longer closes
+    assert clockruns.spread(phase)[2] > 10

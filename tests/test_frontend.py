@@ -222,7 +222,7 @@ def parameter_items():
         "corner": "tt", "ui_ps": 500, "grid_ps": 5, "zt_ohm": 888.3, "pulse_mv": [0.01, 0.8, 0.05],
         "gain_pre": 8.67, "limit_in_mv": [-300, 0, 300], "limit_out_mv": [-690, 0, 690], "pole_ps": 58.4,
         "dac_mv": np.linspace(-17.6, 95.1, 256), "trim_step_mv": 0.65, "slicer_offset_mv": [0, 0, 0, 0],
-        "instant_rise_ps": np.arange(64) * 15.625, "instant_fall_ps": np.arange(64) * 15.625 + 500,
+        "kickback_mv": 0.4, "instant_rise_ps": np.arange(64) * 15.625, "instant_fall_ps": np.arange(64) * 15.625 + 500,
         "noise_input_ua": 0.507, "noise_slicer_mv": 0.5, "jitter_rms_ps": 2.0,
     }
 
@@ -250,3 +250,80 @@ def test_parameter_text_rejects_missing_extra_or_garbled(change):
     change(items)
     with pytest.raises(MeasurementError):
         frontend.parameter_text(items)
+
+
+# quarter rate
+
+def test_pulse_from_step_at_the_quarter_rate_grid():
+    t, v = rc_step(tau=50e-12)
+    grid = frontend.GRIDS["3.2"]
+    pulse, _ = frontend.pulse_from_step(t, v, 2e-9, 1.0, grid, 312.5e-12)
+    expected_peak = 1 - math.exp(-312.5 / 50)
+    assert np.max(pulse) == pytest.approx(expected_peak, rel=1e-3)
+    # exactly 125 samples a UI, so the pulse peaks at the UI's end and sums back to the step
+    assert np.argmax(pulse) == 125
+    assert np.sum(pulse[60::125]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_referred_noise_divides_by_the_gain():
+    assert frontend.referred_noise(1.2e-3, 1.5e3) == pytest.approx(0.8e-6)
+    for output, gain in ((1e-3, 0.0), (1e-3, -1e3), (float("nan"), 1e3), (-1e-3, 1e3)):
+        with pytest.raises(MeasurementError):
+            frontend.referred_noise(output, gain)
+
+
+def test_reported_takes_one_value():
+    lines = ["decision_after_clock_rise_ps = 31.50", "decision_after_clock_fall_ps = 28.00"]
+    assert frontend.reported(lines, "decision_after_clock_rise_ps") == pytest.approx(31.5)
+    with pytest.raises(MeasurementError):
+        frontend.reported(lines + lines[:1], "decision_after_clock_rise_ps")
+    with pytest.raises(MeasurementError):
+        frontend.reported(lines, "kickback_mv")
+
+
+def quarter_items():
+    items = {key: value for key, value in parameter_items().items() if key in frontend.ORDER_32}
+    items.update({
+        "ui_ps": 312.5, "grid_ps": 2.5, "slicer_names": frontend.SLICER_NAMES_32,
+        "slicer_place_ui": frontend.SLICER_PLACE_UI_32, "slicer_lag": frontend.SLICER_LAG_32,
+        "slicer_offset_mv": [0.1] * 8, "pi_codes": 128, "instant_rise_ps": np.arange(128) * 9.765625,
+        "instant_fall_ps": np.arange(128) * 9.765625 + 625, "slicer_skew_ps": [0.0] * 8,
+        "vddc_ripple_mvpp": 10.0,
+    })
+    return items
+
+
+def test_quarter_rate_parameter_text_in_order():
+    text = frontend.parameter_text(quarter_items(), rate="3.2", notes={"slicer_skew_ps": "zeros for now"})
+    lines = text.splitlines()
+    keys = [line.split()[0] for line in lines if not line.startswith("#")]
+    assert keys == [key for key in frontend.ORDER_32 if key != "clock_ps_per_mv"]
+    assert "slicer_names D0 D1 D2 D3 E0 E1 E2 E3" in lines
+    assert "slicer_lag 0 0 0 1 0 0 1 1" in lines
+    assert "slicer_place_ui 0 1 2 3 0.5 1.5 2.5 3.5" in lines
+    assert lines[lines.index("slicer_skew_ps 0 0 0 0 0 0 0 0") - 1] == "# zeros for now"
+    items = quarter_items()
+    items["clock_ps_per_mv"] = 0.26
+    keys = [line.split()[0] for line in frontend.parameter_text(items, rate="3.2").splitlines()
+            if not line.startswith("#")]
+    assert keys == frontend.ORDER_32
+
+
+@pytest.mark.parametrize("change", [
+    lambda items: items.update(slicer_offset_mv=[0.0] * 4),
+    lambda items: items.update(instant_rise_ps=np.zeros(64)),
+    lambda items: items.update(slicer_names=frontend.SLICER_NAMES_32[:7]),
+    lambda items: items.update(slicer_names=["D0", "D1", "D2", "D3", "E0", "E1", "E2", "E 3"]),
+    lambda items: items.pop("slicer_lag"),
+    lambda items: items.update(kickback_mv=float("nan")),
+])
+def test_quarter_rate_parameter_text_rejects_missing_or_garbled(change):
+    items = quarter_items()
+    change(items)
+    with pytest.raises(MeasurementError):
+        frontend.parameter_text(items, rate="3.2")
+
+
+def test_two_gigabit_items_are_refused_at_the_quarter_rate():
+    with pytest.raises(MeasurementError):
+        frontend.parameter_text(parameter_items(), rate="3.2")

@@ -68,6 +68,25 @@ def test_standin_lane_at_ss_runs_the_ripple_lane(tmp_path):
 
 
 @pytest.mark.slow
+def test_standin_lane_at_ss_takes_the_model_worst_ripple(tmp_path):
+    result, figures = run_lane(tmp_path, STANDIN_CODES, "--params", str(ROOT / "model" / "params" / "ss.txt"),
+                               corner="ss")
+    assert result.returncode == 0, result.stderr
+    candidates = {key[:-len("_mhz")]: float(value) for key, value in figures.items()
+                  if re.fullmatch(r"candidate\d+_mhz", key)}
+    assert 3 <= len(candidates) <= 5
+    eyes = {name: float(figures[f"{name}_eye_model_mv"]) for name in candidates}
+    worst = min(eyes, key=eyes.get)
+    assert float(figures["ripple_freq_mhz"]) == pytest.approx(candidates[worst], abs=0.01)
+    assert float(figures["ripple_eye_model_mv"]) == pytest.approx(eyes[worst], abs=0.01)
+    model, lane = float(figures["ripple_eye_model_mv"]), float(figures["ripple_eye_mv"])
+    assert float(figures["ripple_eye_error_pct"]) == pytest.approx(100 * abs(model - lane) / lane, abs=0.02)
+    for name in candidates:
+        assert -180 <= float(figures[f"{name}_gain_vddc_deg"]) <= 180
+        assert float(figures[f"{name}_psr_vdda_ua_per_mv"]) > 0
+
+
+@pytest.mark.slow
 def test_standin_quarter_rate_lane_carries_prbs(tmp_path):
     result, figures = run_lane(tmp_path, STANDIN_CODES_32, rate="3.2")
     assert result.returncode == 0, result.stderr
@@ -79,12 +98,15 @@ def test_standin_quarter_rate_lane_carries_prbs(tmp_path):
     assert float(figures["energy_pj_per_bit"]) > 0
     # the stand-in clock path is ideal to within the solver's steps
     assert 0 <= float(figures["clock_jitter_ps"]) < 5
-    assert "replay_bits" not in figures
+    # rx_bits through the quarter-rate deserialiser
+    assert int(figures["replay_errors"]) == 0
+    assert int(figures["replay_edge_errors"]) == 0
+    assert int(figures["replay_bits"]) >= 200
 
 
 @pytest.mark.slow
-def test_standin_quarter_rate_lane_finds_its_codes(tmp_path):
-    result, figures = run_lane(tmp_path, rate="3.2")
+def test_standin_quarter_rate_lane_finds_its_codes_from_block_runs(tmp_path):
+    result, figures = run_lane(tmp_path, "--block-codes", rate="3.2")
     assert result.returncode == 0, result.stderr
     assert int(figures["errors"]) == 0
     # the stand-in front end puts the pulse's centre about 1.5 UI after the bit starts
@@ -129,3 +151,10 @@ def test_lane_fails_without_corner(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_block_codes_are_refused_at_two_gigabit(tmp_path):
+    result, figures = run_lane(tmp_path, "--block-codes")
+    assert result.returncode != 0
+    assert "--block-codes" in result.stderr
+    assert "errors" not in figures

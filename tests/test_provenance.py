@@ -9,13 +9,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ss_cold", "ff")
 
 # digest of the tree that sources() builds
-KNOWN_DIGEST = "a18eb15a50824b10a2a612cdbeff70a6a9f67471be7867258b2031f0524a11ea"
+KNOWN_DIGEST = "2292b7104718b10e68831c22a855c13b852541547d255fa9fe521973d241b374"
 
 
 RUN_SCRIPTS = [
-    "benches/model.py", "python/quelor/clockruns.py", "python/quelor/frontend.py",
+    "benches/model.py", "python/quelor/clockruns.py", "python/quelor/coderuns.py", "python/quelor/frontend.py",
     "python/quelor/modelrun.py", "python/quelor/picode.py", "python/quelor/slicerruns.py",
-    "python/quelor/spicerun.py", "python/quelor/stimulus.py"]
+    "python/quelor/spacingruns.py", "python/quelor/spicerun.py", "python/quelor/stimulus.py",
+    "python/quelor/supplyruns.py"]
 
 
 def sources(root):
@@ -24,6 +25,7 @@ def sources(root):
         "cells/tia.spice": "* tia\n.subckt tia in out\n.ends tia\n",
         "benches/package.spice": "* package\n",
         "benches/rate2g.spice": ".param bit_rate=2e9\n",
+        "benches/rate3g2.spice": ".param bit_rate=3.2e9\n",
         "layout/tia.py": 'print("tia")\n',
     }
     files.update({name: f"load_ff = 62e-15  # {name}\n" for name in RUN_SCRIPTS})
@@ -43,8 +45,9 @@ def parameter_items():
 
 # committed sets against the present tree
 
-def test_committed_parameter_sets_match_present_sources():
-    sets = sorted((ROOT / "model" / "params").glob("*.txt"))
+@pytest.mark.parametrize("folder", ["params", "params32"])
+def test_committed_parameter_sets_match_present_sources(folder):
+    sets = sorted((ROOT / "model" / folder).glob("*.txt"))
     assert sorted(path.stem for path in sets) == sorted(CORNERS)
     reasons = []
     for path in sets:
@@ -54,7 +57,7 @@ def test_committed_parameter_sets_match_present_sources():
             reason = str(error)
         if reason:
             reasons.append(reason)
-    assert not reasons, "stale parameter sets (make params):\n" + "\n".join(reasons)
+    assert not reasons, f"stale parameter sets ({provenance.SETS[folder]}):\n" + "\n".join(reasons)
 
 
 # the hash itself
@@ -63,7 +66,8 @@ def test_source_paths_are_sorted_and_complete(tmp_path):
     sources(tmp_path)
     (tmp_path / "cells" / "notes.txt").write_text("not a netlist\n")
     assert provenance.source_paths(tmp_path) == sorted([
-        "benches/package.spice", "benches/rate2g.spice", "cells/bias.spice", "cells/tia.spice", "layout/tia.py", *RUN_SCRIPTS])
+        "benches/package.spice", "benches/rate2g.spice", "benches/rate3g2.spice", "cells/bias.spice",
+        "cells/tia.spice", "layout/tia.py", *RUN_SCRIPTS])
 
 
 def test_repository_sources_include_every_cell():
@@ -71,7 +75,8 @@ def test_repository_sources_include_every_cell():
     assert names == sorted(names)
     assert "cells/tia.spice" in names and "cells/lane.spice" in names
     assert "layout/tia.py" in names and "benches/package.spice" in names
-    assert "benches/rate2g.spice" in names
+    assert "benches/rate2g.spice" in names and "benches/rate3g2.spice" in names
+    assert "cells/pi32.spice" in names
     assert set(RUN_SCRIPTS) <= set(names)
     assert all((ROOT / name).is_file() for name in names)
 
@@ -155,6 +160,10 @@ def test_staleness_of_fresh_and_stale_sets(tmp_path):
     (root / "layout" / "tia.py").write_text('print("tia, moved")\n')
     reason = provenance.staleness(fresh, root)
     assert reason and KNOWN_DIGEST[:12] in reason and "make params" in reason
+    quarter = tmp_path / "params32" / "tt.txt"
+    quarter.parent.mkdir()
+    quarter.write_text(fresh.read_text())
+    assert "run make params32" in provenance.staleness(quarter, root)
 
     with pytest.raises(ProvenanceError, match="missing"):
         provenance.staleness(tmp_path / "none.txt", root)

@@ -110,3 +110,41 @@ def test_kick_is_the_largest_departure_either_way():
     assert slicerruns.kick(t, vdiff, reference, start=2.5e-9) == pytest.approx(0.0)
     with pytest.raises(MeasurementError):
         slicerruns.kick(t, vdiff, reference, start=5e-9)
+
+
+# kick at the neighbour's decision
+def kicked(after_rise, after_fall, delay=150e-12, period=1e-9, step=1e-12):
+    """A clock and a kick that holds after_rise from delay - 20 ps to delay + 20 ps after each rising
+    crossing, and after_fall likewise after each falling one."""
+    t = np.arange(0, 6 * period, step)
+    phase = t % period
+    clock = np.where(phase < period / 2, VDD, 0.0)
+    kick = np.zeros_like(t)
+    for offset, value in ((0.0, after_rise), (period / 2, after_fall)):
+        near = np.abs((phase - offset) % period - delay) < 20e-12
+        kick[near] = value
+    return t, clock, kick
+
+
+@pytest.mark.parametrize("after_rise, after_fall, expected", [
+    (2e-3, -3e-3, -3e-3),
+    (-3e-3, 2e-3, -3e-3),
+    (3e-3, -2e-3, 3e-3),
+])
+def test_kick_at_neighbour_takes_the_larger_in_size(after_rise, after_fall, expected):
+    t, clock, kick = kicked(after_rise, after_fall)
+    assert slicerruns.kick_at_neighbour(t, clock, kick, VDD / 2, 150e-12, 1.2e-9) == pytest.approx(expected)
+
+
+def test_kick_at_neighbour_reads_at_its_delay():
+    t, clock, kick = kicked(2e-3, 1e-3)
+    # 100 ps past the pulse the kick is gone
+    assert slicerruns.kick_at_neighbour(t, clock, kick, VDD / 2, 250e-12, 1.2e-9) == pytest.approx(0.0)
+
+
+def test_kick_at_neighbour_needs_clock_edges():
+    t, clock, kick = kicked(2e-3, 1e-3)
+    with pytest.raises(MeasurementError):
+        slicerruns.kick_at_neighbour(t, np.zeros_like(t), kick, VDD / 2, 150e-12, 1.2e-9)
+    with pytest.raises(MeasurementError):
+        slicerruns.kick_at_neighbour(t, clock, kick, VDD / 2, 150e-12, t[-1])

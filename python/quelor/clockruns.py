@@ -1,10 +1,12 @@
 """Decision instants of the data slicers for every interpolator code, from block runs at one corner."""
 
 import resource
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
-from quelor import lanemeas, picode
+from quelor import lanemeas, picode, stimulus
 from quelor.spicerun import BenchError
 
 PERIOD = 1e-9
@@ -101,28 +103,130 @@ LANE_LOADS = "\n".join([
 ])
 
 
-def select_sources(runner, schedule):
+# quarter-rate clock path
+UNITS_32 = 32
+# Beside D0 and D2, ckd drives five demux_r, three demux_f, div2 and its wire, and ckdb the same
+# demuxes and wire.
+CKD_REST_32 = "200f"
+CKDB_REST_32 = "188f"
+
+
+def bias_32():
+    return "\n".join([
+        "xbias iref ib_tia ib_pa1 ib_pa2 ib_pa3 ib_dac ib_pi ib_pie vdda ib_ref2 vdda vssa bias",
+        "xbias2 ib_ref2 vdda vdda vdda vdda vdda ib_ckd ib_ckq ib_cke ib_ckeq vdda vssa bias",
+    ])
+
+
+def clock_path_32(slicers):
+    """Both data interpolators on pins p*, the data clock's cml2cmos and buffer, and its loads as in lane32.
+
+    The quadrature interpolator shares the data interpolator's bias and bench phases and is left
+    unloaded.
+    """
+    pins = " ".join(f"p{pin}" for pin in picode.pin_order(UNITS_32))
+    return "\n".join([
+        bias_32(),
+        f"xpid c0p c0n c90p c90n {pins} pidp pidn ib_pi vddc vssc pi32",
+        f"xpiq c90p c90n c0n c0p {pins} piqp piqn ib_pi vddc vssc pi32",
+        "xc2cd pidp pidn ckd_in ib_ckd vddc vssc c2c",
+        "xbufd ckd_in ckd ckdb vddc vssc clkbuf",
+        slicers,
+        f"cckd_rest ckd vssc {CKD_REST_32}",
+        f"cckdb_rest ckdb vssc {CKDB_REST_32}",
+    ]) + "\n"
+
+
+# The code sweep takes its crossings at the clock buffer's input, which the buffer's loads barely
+# move, so D0 and D2 stand there as their clock pins' 25 fF each. Their latches would otherwise
+# force short time steps at every decision.
+SLICER_PINS_32 = "\n".join([
+    "* D0's and D2's clock pins",
+    "cd0 ckd vssc 25f",
+    "cd2 ckdb vssc 25f",
+])
+
+
+def stepped_slicers_32(sources):
+    """D0 and D2 on their own stepped inputs."""
+    return "\n".join(sources + [
+        "xd0 d0p d0n ckd vssc vssc vssc vssc vssc vddc qd0 qd0b vddc vssc slicer",
+        "xd2 d2p d2n ckdb vssc vssc vssc vssc vssc vddc qd2 qd2b vddc vssc slicer",
+        "cqd0 qd0 vssc 10f",
+        "cqd2 qd2 vssc 10f",
+    ])
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What the block runs of one rate hold: its clock, codes, sweep and decision slicers."""
+
+    rate: stimulus.Rate
+    units: int
+    prefix: str
+    # the code segments swept, each from its own operating point
+    segments: tuple
+    # codes c and c + codes/2 run half a period apart, so only the first half is swept
+    symmetric: bool
+    slicers: tuple
+    first_hold: float
+    hold: float
+    earliest: float
+    read_after: float
+    # slicer inputs besides the one under test, and their wire, a side
+    input_load: str
+
+    @property
+    def period(self):
+        return self.rate.clock_period
+
+    @property
+    def codes(self):
+        return 4 * self.units
+
+    def clocks(self, runner):
+        return runner.clocks() if self.rate.name == "2" else runner.phase_clocks()
+
+    def sweep_block(self):
+        return clock_path(LANE_LOADS) if self.rate.name == "2" else clock_path_32(SLICER_PINS_32)
+
+    def decision_block(self, sources):
+        if self.rate.name == "2":
+            return "\n".join(sources) + "\n" + clock_path(decision_loads())
+        return clock_path_32(stepped_slicers_32(sources))
+
+
+HALF_RATE = Setup(stimulus.RATES["2"], picode.UNITS, "pd", SEGMENTS, True, SLICERS, FIRST_HOLD, HOLD,
+                  EARLIEST, READ_AFTER, "54f")
+# Every code of pi32 is swept, a quadrant a segment, so the half-period symmetry is not assumed.
+# The slicer inputs carry 60 fF of wire and seven other slicers.
+QUARTER_RATE = Setup(stimulus.RATES["3.2"], UNITS_32, "p", tuple(range(32 * k, 32 * k + 32) for k in range(4)),
+                     False, ("d0", "d2"), 3e-9, 2.5e-9, 1.5e-9, 0.9e-9, "116f")
+SETUPS = {"2": HALF_RATE, "3.2": QUARTER_RATE}
+
+
+def select_sources(runner, schedule, setup=HALF_RATE):
     """PWL select and sign lines holding each (code, until) of schedule in turn."""
     lines = []
-    for pin in picode.PIN_ORDER:
-        levels = [picode.pins(code)[pin] for code, _ in schedule]
+    for pin in picode.pin_order(setup.units):
+        levels = [picode.pins(code, setup.units)[pin] for code, _ in schedule]
         points = [(0.0, levels[0])]
         for index in range(1, len(schedule)):
             if levels[index] != levels[index - 1]:
                 change = schedule[index - 1][1]
                 points += [(change, levels[index - 1]), (change + PIN_EDGE, levels[index])]
         text = " ".join(f"{time:.5e} {level * runner.vdd:.4f}" for time, level in points)
-        lines.append(f"vpd{pin} pd{pin} 0 pwl({text})")
+        lines.append(f"v{setup.prefix}{pin} {setup.prefix}{pin} 0 pwl({text})")
     return "\n".join(lines) + "\n"
 
 
-def static_codes(runner, code):
-    return select_sources(runner, [(code, 0.0)])
+def static_codes(runner, code, setup=HALF_RATE):
+    return select_sources(runner, [(code, 0.0)], setup)
 
 
-def transient(runner, name, stop, block, vectors):
+def transient(runner, name, stop, block, vectors, setup=HALF_RATE):
     table = runner.folder / f"{name}.txt"
-    body = runner.head(name) + runner.clocks() + block
+    body = runner.head(name) + setup.clocks(runner) + block
     body += runner.control(f"tran {TIME_STEP:.1e} {stop:.4e}", vectors, table)
     runner.run(name, body)
     try:
@@ -131,52 +235,80 @@ def transient(runner, name, stop, block, vectors):
         raise BenchError(str(error)) from error
 
 
-def segment_schedule(codes):
+def segment_schedule(codes, setup=HALF_RATE):
     """(code, time its hold ends) for each code of one segment."""
     schedule = []
-    end = FIRST_HOLD
+    end = setup.first_hold
     for index, code in enumerate(codes):
         if index > 0:
-            end += RESUME_HOLD if index == 1 else HOLD
+            end += RESUME_HOLD if index == 1 else setup.hold
         schedule.append((code, end))
     return schedule
 
 
-def hold_window(end):
+def hold_window(end, period=PERIOD):
     """The last period of a hold, short of the next change by GUARD, holds one edge of each sense."""
-    return end - GUARD - PERIOD, end - GUARD
+    return end - GUARD - period, end - GUARD
 
 
-def sweep(runner):
+def sweep_segment(runner, setup, number, codes):
+    """cml2cmos crossings of one segment's codes, the buffer's delays after them, and the first code's
+    interpolator crossing."""
+    schedule = segment_schedule(codes, setup)
+    period = setup.period
+    vectors = ["v(ckd_in)", "v(ckd)", "v(ckdb)", "v(pidp)", "v(pidn)"]
+    block = select_sources(runner, schedule, setup) + setup.sweep_block()
+    waves = transient(runner, f"clock_sweep_{number}", schedule[-1][1] + period / 2, block, vectors, setup)
+    t = waves["time"]
+    edges = Crossings(t, waves["v(ckd_in)"], runner.vdd / 2)
+    clock = Crossings(t, waves["v(ckd)"], runner.vdd / 2)
+    clock_b = Crossings(t, waves["v(ckdb)"], runner.vdd / 2)
+    rise, fall, buffer_rise, buffer_fall = {}, {}, [], []
+    for code, end in schedule:
+        window = hold_window(end, period)
+        rise[code] = edges.last(True, *window, f"code {code} rising")
+        fall[code] = edges.last(False, *window, f"code {code} falling")
+        buffer_rise.append(clock.after(True, rise[code], f"code {code} ck") - rise[code])
+        buffer_fall.append(clock_b.after(True, fall[code], f"code {code} ckb") - fall[code])
+    first, end = schedule[0]
+    mixer = Crossings(t, waves["v(pidp)"] - waves["v(pidn)"], 0.0)
+    interpolator = mixer.last(True, *hold_window(end, period), f"code {first} interpolator")
+    return rise, fall, buffer_rise, buffer_fall, (first, interpolator)
+
+
+def sweep(runner, setup=HALF_RATE):
     """cml2cmos output crossings of every code, rising and falling, in seconds.
 
     The crossings are taken at the clock buffer's input, which the buffer's loads barely move,
     so the decision runs can add the buffer's delay with the slicers loading it. Also returns
     the buffer's delay from each crossing to the next rising edge of ck and of ckb, the median
-    over codes 0 to 31, which places the decision runs' first probes.
+    over the swept codes, which places the decision runs' first probes. Two segments run at once.
     """
     rise, fall, interpolator = {}, {}, {}
     buffer_rise, buffer_fall = [], []
-    vectors = ["v(ckd_in)", "v(ckd)", "v(ckdb)", "v(pidp)", "v(pidn)"]
-    for number, codes in enumerate(SEGMENTS):
-        schedule = segment_schedule(codes)
-        block = select_sources(runner, schedule) + clock_path(LANE_LOADS)
-        waves = transient(runner, f"clock_sweep_{number}", schedule[-1][1] + PERIOD / 2, block, vectors)
-        t = waves["time"]
-        edges = Crossings(t, waves["v(ckd_in)"], runner.vdd / 2)
-        clock = Crossings(t, waves["v(ckd)"], runner.vdd / 2)
-        clock_b = Crossings(t, waves["v(ckdb)"], runner.vdd / 2)
-        for code, end in schedule:
-            window = hold_window(end)
-            rise[code] = edges.last(True, *window, f"code {code} rising")
-            fall[code] = edges.last(False, *window, f"code {code} falling")
-            buffer_rise.append(clock.after(True, rise[code], f"code {code} ck") - rise[code])
-            buffer_fall.append(clock_b.after(True, fall[code], f"code {code} ckb") - fall[code])
-        first, end = schedule[0]
-        mixer = Crossings(t, waves["v(pidp)"] - waves["v(pidn)"], 0.0)
-        interpolator[first] = mixer.last(True, *hold_window(end), f"code {first} interpolator")
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(sweep_segment, runner, setup, number, codes)
+                for number, codes in enumerate(setup.segments)]
+        for run in runs:
+            segment_rise, segment_fall, delays_rise, delays_fall, (first, crossing) = run.result()
+            rise.update(segment_rise)
+            fall.update(segment_fall)
+            buffer_rise += delays_rise
+            buffer_fall += delays_fall
+            interpolator[first] = crossing
+    buffer = (float(np.median(buffer_rise)), float(np.median(buffer_fall)))
+    if not setup.symmetric:
+        return every_code(rise, setup.codes), every_code(fall, setup.codes), buffer
     check_symmetry(runner, interpolator)
-    return by_symmetry(rise), by_symmetry(fall), (float(np.median(buffer_rise)), float(np.median(buffer_fall)))
+    return by_symmetry(rise), by_symmetry(fall), buffer
+
+
+def every_code(times, count):
+    """{code: time} of every code as an array."""
+    missing = [code for code in range(count) if code not in times]
+    if missing:
+        raise BenchError(f"no crossing of codes {missing}")
+    return np.array([times[code] for code in range(count)])
 
 
 def by_symmetry(half):
@@ -218,12 +350,12 @@ def decision_loads():
     ])
 
 
-def step_source(name, node, common, steps):
+def step_source(name, node, common, steps, load="54f"):
     """One side of a differential data source: +-STEP_V/2 about common, flipping at each step time.
 
     The first level is the opposite of the first step's new level, so every step flips the input.
-    Both sides go through SOURCE_OHM and carry 54 fF: the lane's 30 fF of wire and three other
-    slicer inputs.
+    Both sides go through SOURCE_OHM and carry load, at 2 Gb/s 54 fF: the lane's 30 fF of wire and
+    three other slicer inputs.
     """
     sign = 1.0 if node.endswith("p") else -1.0
     level = -1.0
@@ -236,15 +368,15 @@ def step_source(name, node, common, steps):
     return "\n".join([
         f"v{name} {name}_src 0 pwl({text})",
         f"r{name} {name}_src {node} {SOURCE_OHM}",
-        f"c{name} {node} vssa 54f",
+        f"c{name} {node} vssa {load}",
     ])
 
 
-def probe_edges(first_crossing, count, earliest=EARLIEST):
+def probe_edges(first_crossing, count, earliest=EARLIEST, period=PERIOD):
     """count crossings a period apart, the first at or after earliest, from one crossing's phase."""
-    phase = first_crossing % PERIOD
-    first = phase + PERIOD * np.ceil((earliest - phase) / PERIOD)
-    return first + PERIOD * np.arange(count)
+    phase = first_crossing % period
+    first = phase + period * np.ceil((earliest - phase) / period)
+    return first + period * np.arange(count)
 
 
 def new_levels(count):
@@ -309,20 +441,24 @@ def search(run_round, windows, rounds=ROUNDS, probes=PROBES):
     return [(low + high) / 2 + float(np.median(lag)) for (low, high), lag in zip(brackets, lags)]
 
 
-def decision_code(rise, fall):
-    """The code of 0 to 31 whose probes end soonest after EARLIEST."""
+def decision_code(rise, fall, setup=HALF_RATE):
+    """The code whose probes end soonest after the earliest time, of the first half at 2 Gb/s."""
     def last_probe(code):
-        return max(probe_edges(rise[code], PROBES)[-1], probe_edges(fall[code], PROBES)[-1])
-    return min(range(HALF), key=last_probe)
+        return max(probe_edges(rise[code], PROBES, setup.earliest, setup.period)[-1],
+                   probe_edges(fall[code], PROBES, setup.earliest, setup.period)[-1])
+    candidates = range(setup.codes // 2) if setup.symmetric else range(setup.codes)
+    return min(candidates, key=last_probe)
 
 
 class DecisionDeck:
-    """The clock path at one code with D0 and D1 on stepped inputs, one run a search round."""
+    """The clock path at one code with the two data slicers on stepped inputs, one run a search round."""
 
-    def __init__(self, runner, rise, fall):
+    def __init__(self, runner, rise, fall, setup=HALF_RATE):
         self.runner = runner
-        self.code = decision_code(rise, fall)
-        self.edges = (probe_edges(rise[self.code], PROBES), probe_edges(fall[self.code], PROBES))
+        self.setup = setup
+        self.code = decision_code(rise, fall, setup)
+        self.edges = tuple(probe_edges(times[self.code], PROBES, setup.earliest, setup.period)
+                           for times in (rise, fall))
         self.rounds = 0
         self.interpolator_lead = ([], [])
         self.buffer_delay = ([], [])
@@ -333,10 +469,11 @@ class DecisionDeck:
         # postamplifier output common mode
         common = runner.vdd - 0.29
         sources = []
-        for slicer, times in zip(SLICERS, steps):
+        for slicer, times in zip(self.setup.slicers, steps):
             for side in "pn":
-                sources.append(step_source(f"{slicer}{side}", f"{slicer}{side}", common, times))
-        block = static_codes(runner, self.code) + "\n".join(sources) + "\n" + clock_path(decision_loads())
+                sources.append(step_source(f"{slicer}{side}", f"{slicer}{side}", common, times,
+                                           self.setup.input_load))
+        block = static_codes(runner, self.code, self.setup) + self.setup.decision_block(sources)
         # With their clock at mid-level the flops' latches sent the operating point through source
         # stepping, which took longer than the transient, so cml2cmos starts low.
         return block + ".nodeset v(ckd_in)=0\n"
@@ -350,7 +487,7 @@ class DecisionDeck:
         runner = self.runner
         listing = runner.folder / "decision_op.txt"
         block = self.block(self.edges)
-        body = runner.head("decision operating point") + runner.clocks() + block
+        body = runner.head("decision operating point") + self.setup.clocks(runner) + block
         body += runner.control(f"op\nprint all > {listing}", ["v(ckd_in)"], runner.folder / "decision_op_check.txt")
         runner.run("decision_op", body)
         values = []
@@ -362,19 +499,21 @@ class DecisionDeck:
             raise BenchError(f"{listing.name} holds {len(values)} node voltages")
         return "\n".join(values) + "\n"
 
-    def __call__(self, offsets_d0, offsets_d1):
+    def __call__(self, offsets_rise, offsets_fall):
         runner = self.runner
-        steps = [edges + np.asarray(offsets) for edges, offsets in zip(self.edges, (offsets_d0, offsets_d1))]
+        slicers = self.setup.slicers
+        steps = [edges + np.asarray(offsets) for edges, offsets in zip(self.edges, (offsets_rise, offsets_fall))]
         if self.nodesets is None:
             self.nodesets = self.operating_point()
         block = self.block(steps).replace(".nodeset v(ckd_in)=0\n", self.nodesets)
-        stop = max(edges[-1] for edges in self.edges) + READ_AFTER + 100e-12
-        vectors = ["v(ckd_in)", "v(ckd)", "v(ckdb)", "v(pidp)", "v(pidn)", "v(d0p)", "v(d0n)", "v(d1p)", "v(d1n)",
-                   "v(qd0)", "v(qd1)"]
+        stop = max(edges[-1] for edges in self.edges) + self.setup.read_after + 100e-12
+        vectors = ["v(ckd_in)", "v(ckd)", "v(ckdb)", "v(pidp)", "v(pidn)"]
+        vectors += [f"v({slicer}{side})" for slicer in slicers for side in "pn"]
+        vectors += [f"v(q{slicer})" for slicer in slicers]
         self.rounds += 1
-        waves = transient(runner, f"decision_{self.rounds}", stop, block, vectors)
+        waves = transient(runner, f"decision_{self.rounds}", stop, block, vectors, self.setup)
         return [self.read(waves, slicer, times, offsets)
-                for slicer, times, offsets in zip(SLICERS, steps, (offsets_d0, offsets_d1))]
+                for slicer, times, offsets in zip(slicers, steps, (offsets_rise, offsets_fall))]
 
     def read(self, waves, slicer, steps, offsets):
         """Early flags and input lags of one slicer's probes.
@@ -382,7 +521,8 @@ class DecisionDeck:
         Also notes how far the interpolator's crossing leads cml2cmos and how far the slicer's
         own clock lags it.
         """
-        rising = slicer == SLICERS[0]
+        rising = slicer == self.setup.slicers[0]
+        read_after = self.setup.read_after
         sense = 0 if rising else 1
         t = waves["time"]
         vdd = self.runner.vdd
@@ -393,46 +533,46 @@ class DecisionDeck:
         q = waves[f"v(q{slicer})"]
         decisions, lags = [], []
         for step, offset, level, predicted in zip(steps, offsets, new_levels(len(steps)), self.edges[sense]):
-            edge = clock.nearest(rising, predicted, f"{slicer} cml2cmos")
+            edge = clock.nearest(rising, predicted, f"{slicer} cml2cmos", self.setup.period / 4)
             lead = edge - interpolator.nearest(rising, edge - 150e-12, f"{slicer} interpolator")
             self.interpolator_lead[sense].append(lead)
             self.buffer_delay[sense].append(slicer_clock.after(True, edge, f"{slicer} clock") - edge)
             crossing = data.nearest(level > 0, step + 30e-12, f"{slicer} input", tolerance=60e-12)
-            value = float(np.interp(edge + READ_AFTER, t, q))
+            value = float(np.interp(edge + read_after, t, q))
             if 0.2 * vdd < value < 0.8 * vdd:
-                raise BenchError(f"{slicer} has not decided {READ_AFTER * 1e12:.0f} ps after the cml2cmos crossing")
+                raise BenchError(f"{slicer} has not decided {read_after * 1e12:.0f} ps after the cml2cmos crossing")
             decisions.append(value > vdd / 2)
             lags.append(crossing - edge - offset)
         return outcomes(decisions, len(steps)), lags
 
 
-def wrap_ps(times):
+def wrap_ps(times, period=PERIOD):
     """Absolute times as ps after a bit boundary of the stimulus, modulo one data-clock period."""
-    return [float((time - START) % PERIOD * 1e12) for time in times]
+    return [float((time - START) % period * 1e12) for time in times]
 
 
-def unwrap_ps(phase_ps):
+def unwrap_ps(phase_ps, period_ps=1000.0):
     """Phases unwrapped along the codes, each step folded into half a period either way."""
     unwrapped = [phase_ps[0]]
     for previous, current in zip(phase_ps, phase_ps[1:]):
-        step = (current - previous + 500.0) % 1000.0 - 500.0
+        step = (current - previous + period_ps / 2) % period_ps - period_ps / 2
         unwrapped.append(unwrapped[-1] + step)
     return unwrapped
 
 
-def spread(phase_ps):
+def spread(phase_ps, period_ps=1000.0):
     """Smallest and largest step, and the largest distance from the end-point line, in ps.
 
     The line runs from code 0 to its repeat one period later, as for the interpolator's INL.
     """
-    unwrapped = unwrap_ps(list(phase_ps) + [phase_ps[0]])
+    unwrapped = unwrap_ps(list(phase_ps) + [phase_ps[0]], period_ps)
     steps = np.diff(unwrapped)
     slope = (unwrapped[-1] - unwrapped[0]) / (len(unwrapped) - 1)
     line = unwrapped[0] + slope * np.arange(len(unwrapped))
     return float(steps.min()), float(steps.max()), float(np.abs(np.asarray(unwrapped) - line).max())
 
 
-def figures(rise_ps, fall_ps, delays, apertures):
+def figures(rise_ps, fall_ps, delays, apertures, period_ps=1000.0):
     """Review figures of the decision instants.
 
     delays holds the delay from the interpolator output to the decision and apertures the
@@ -442,11 +582,11 @@ def figures(rise_ps, fall_ps, delays, apertures):
               "decision_after_clock_rise_ps": apertures[0] * 1e12,
               "decision_after_clock_fall_ps": apertures[1] * 1e12}
     for name, phase in (("rise", rise_ps), ("fall", fall_ps)):
-        smallest, largest, worst = spread(phase)
+        smallest, largest, worst = spread(phase, period_ps)
         values[f"instant_{name}_step_min_ps"] = smallest
         values[f"instant_{name}_step_max_ps"] = largest
         values[f"instant_{name}_inl_ps"] = worst
-    gaps = [(fall - rise) % 1000.0 for rise, fall in zip(rise_ps, fall_ps)]
+    gaps = [(fall - rise) % period_ps for rise, fall in zip(rise_ps, fall_ps)]
     values["instant_gap_min_ps"] = min(gaps)
     values["instant_gap_max_ps"] = max(gaps)
     return values
@@ -457,26 +597,26 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def instants(runner, report=print):
-    """Decision instants of D0 (rising data-clock edge) and D1 (falling) for every code, in ps.
+def instants(runner, report=print, setup=HALF_RATE):
+    """Decision instants of D0 (rising data-clock edge) and D1, or D2 at 3.2 Gb/s (falling), for every code, in ps.
 
     Each is the cml2cmos crossing of the code from the code sweep, plus the delay from that
     crossing to where the slicer's decision flips, measured once for each edge. The review
     figures go to report as `name = number` lines; pass None to leave them out.
     """
     started = cpu_seconds()
-    rise, fall, buffer = sweep(runner)
-    deck = DecisionDeck(runner, rise, fall)
+    rise, fall, buffer = sweep(runner, setup)
+    deck = DecisionDeck(runner, rise, fall, setup)
     windows = [(delay + APERTURE[0], delay + APERTURE[1]) for delay in buffer]
     delay_rise, delay_fall = search(deck, windows)
-    rise_ps = wrap_ps(rise + delay_rise)
-    fall_ps = wrap_ps(fall + delay_fall)
+    rise_ps = wrap_ps(rise + delay_rise, setup.period)
+    fall_ps = wrap_ps(fall + delay_fall, setup.period)
     if report:
         leads = [float(np.median(lead)) for lead in deck.interpolator_lead]
         delays = [delay + lead for delay, lead in zip((delay_rise, delay_fall), leads)]
         apertures = [delay - float(np.median(buffer_delay))
                      for delay, buffer_delay in zip((delay_rise, delay_fall), deck.buffer_delay)]
-        for name, value in figures(rise_ps, fall_ps, delays, apertures).items():
+        for name, value in figures(rise_ps, fall_ps, delays, apertures, setup.period * 1e12).items():
             report(f"{name} = {value:.2f}")
         report(f"clock_runs_cpu_s = {cpu_seconds() - started:.1f}")
     return rise_ps, fall_ps

@@ -8,9 +8,13 @@ import numpy as np
 
 from quelor import clockruns, lanemeas, slicerruns, stimulus
 from quelor.lanemeas import MeasurementError
+from quelor.spicerun import FRONTEND_LOADS
 
 UI = stimulus.UI
 GRID = 5e-12
+# The pulse is kept on a grid that divides the UI, 2.5 ps at 3.2 Gb/s. Its step run keeps the
+# 5 ps step of 2 Gb/s, which the pulse is interpolated from.
+GRIDS = {"2": GRID, "3.2": 2.5e-12}
 AVERAGE = 10e-6
 CODES = 256
 DAC_PINS = [f"d{bit}" for bit in range(8)]
@@ -18,7 +22,7 @@ DAC_PINS = [f"d{bit}" for bit in range(8)]
 # a 1 uA step moves stage 2's output by about 8 mV, well inside its linear range
 STEP_CURRENT = 1e-6
 STEP_START = 2e-9
-PULSE_SPAN = 12 * UI
+PULSE_SPAN = 6e-9
 
 # The DAC table is kept in photocurrent terms: each entry is zt times the photocurrent at which
 # that code flips the output. The model has no TIA offset, and with this table it flips at the
@@ -68,6 +72,11 @@ GAIN_SWEEP = (AVERAGE - 1e-6, AVERAGE + 1e-6, 0.5e-6)
 CURVE_SWEEP = (AVERAGE - 50e-6, AVERAGE + 50e-6, 0.2e-6)
 CURVE_SPACING_MV = 2.0
 NOISE_BAND = (100e3, 2e9)
+# At 3.2 Gb/s the slicer input's output noise over the whole band is referred to the input by
+# the front end's gain at 1 MHz, because most of the input-referred power to 3.2 GHz lies above
+# the front end's corner, where no decision sees it.
+WHOLE_BAND = (100e3, 50e9)
+LOW_FREQUENCY = 1e6
 
 
 # measurements
@@ -324,23 +333,28 @@ def hold_sources(hold):
     return "\n".join(lines) + "\n"
 
 
-def dac_deck(runner, title, offset_source):
+def frontend_block(runner, rate, dac_pins=None):
+    load, postamp = FRONTEND_LOADS[rate.name]
+    return runner.frontend_block(dac_pins, load, postamp)
+
+
+def dac_deck(runner, title, offset_source, rate=stimulus.RATES["2"]):
     """Front end with a source in series with the TIA output, ahead of the postamplifier."""
     body = runner.head(title)
     # Stage 1's output moves only 2.4 mV a microampere, so the solution is held to reltol 1e-5.
     # The higher iteration limit lets most code steps converge by Newton instead of gmin stepping.
     body += ".options reltol=1e-5 itl2=500\n" + GUESSES
     body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE}\n")
-    return body + offset_source + runner.frontend_block(DAC_PINS).replace(
+    return body + offset_source + frontend_block(runner, rate, DAC_PINS).replace(
         "xpa tia_ref tia_out ", "xpa tia_ref inn ")
 
 
-def dac_ends_run(runner):
+def dac_ends_run(runner, rate):
     """The TIA's DC transfer and zt, and the end codes' thresholds at the postamplifier input."""
     transfer_table = runner.folder / "frontend_transfer.txt"
     low_table = runner.folder / "frontend_code0.txt"
     high_table = runner.folder / "frontend_code255.txt"
-    body = dac_deck(runner, "front end, TIA transfer and end codes", "voffset tia_out inn dc 0\n")
+    body = dac_deck(runner, "front end, TIA transfer and end codes", "voffset tia_out inn dc 0\n", rate)
     body += code_sources(runner.vdd, [0, CODES - 1])
     analysis = "\n".join([
         f"dc ipd {sweep_text(TRANSFER_SWEEP)}",
@@ -366,7 +380,7 @@ def dac_ends_run(runner):
     return current, voltage, zt, ends
 
 
-def dac_window_run(runner, ends, tia_level, codes):
+def dac_window_run(runner, ends, tia_level, codes, rate):
     """Thresholds of codes, in the order given, at the postamplifier input, from one serpentine sweep.
 
     tia_level is the TIA output's own level at the average photocurrent; the series
@@ -380,7 +394,7 @@ def dac_window_run(runner, ends, tia_level, codes):
     levels, hold, window = code_steps(codes, len(WINDOW))
     pairs = [f"+ , {index}, {value - tia_level:.6e}" for index, value in enumerate(inputs)]
     source = "boffset tia_out inn v = pwl(v(index)\n" + "\n".join(pairs) + "\n+ )\n"
-    body = dac_deck(runner, "front end, DAC table", source)
+    body = dac_deck(runner, "front end, DAC table", source, rate)
     body += level_sources(runner.vdd, levels) + hold_sources(hold)
     analysis = "\n".join([
         f"dc vindex 0 {len(inputs) - 1} 1",
@@ -394,30 +408,36 @@ def dac_window_run(runner, ends, tia_level, codes):
     return window_crossings(centres, list(WINDOW), values["o1"][window])
 
 
-def dac_table(runner):
+def dac_table(runner, rate=stimulus.RATES["2"]):
     """zt, and the DAC table in mV at the TIA output (zt times each code's crossing photocurrent)."""
-    current, voltage, zt, ends = dac_ends_run(runner)
+    current, voltage, zt, ends = dac_ends_run(runner, rate)
     tia_level = float(np.interp(AVERAGE, current, voltage))
     order = sweep_order()
-    measured = dict(zip(order, dac_window_run(runner, ends, tia_level, order)))
+    measured = dict(zip(order, dac_window_run(runner, ends, tia_level, order, rate)))
     thresholds = fill_table(MEASURED, [measured[code] for code in MEASURED])
     return zt, zt * photocurrent_at(current, voltage, thresholds) * 1e3
 
 
-def linear_run(runner, code):
-    """DC gain to stage 2, the last stage's static curve and pole, and the input noise."""
+def linear_run(runner, code, rate=stimulus.RATES["2"]):
+    """DC gain to stage 2, the last stage's static curve and pole, and the input noise.
+
+    At 3.2 Gb/s the input noise is the whole band's output noise over the gain at 1 MHz.
+    """
+    quarter = rate.name != "2"
     gain_table = runner.folder / "frontend_gain.txt"
     curve_table = runner.folder / "frontend_curve.txt"
     pole_table = runner.folder / "frontend_pole.txt"
     body = runner.head("front end, gain, limiter and noise") + GUESSES
     body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE} ac 1\n")
-    body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
-    low, high = NOISE_BAND
+    body += runner.codes(0, 16, code, [32, 32]) + frontend_block(runner, rate)
+    low, high = WHOLE_BAND if quarter else NOISE_BAND
     # noise first, so that its integrated plot is noise2
     analysis = "\n".join([
         f"noise v(sp, sn) ipd dec 50 {low:g} {high:g}",
         "setplot noise2",
-        "print inoise_total",
+        "print onoise_total" if quarter else "print inoise_total",
+        *([f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}", "let low_gain = mag(v(sp) - v(sn))", "print low_gain"]
+          if quarter else []),
         f"dc ipd {sweep_text(GAIN_SWEEP)}",
         f"wrdata {gain_table} v(tia_ref) v(tia_out) v(xpa.o2p) v(xpa.o2n)",
         f"dc ipd {sweep_text(CURVE_SWEEP)}",
@@ -436,55 +456,67 @@ def linear_run(runner, code):
     limit_in, limit_out = limiter_curve(1e3 * (curve["v(xpa.o2p)"] - curve["v(xpa.o2n)"]),
                                         1e3 * (curve["v(sp)"] - curve["v(sn)"]))
     pole = lanemeas.read_table(pole_table, ["hertz", "ratio"])
+    if quarter:
+        noise = referred_noise(printed(log, "onoise_total"), printed(log, "low_gain"))
+    else:
+        noise = printed(log, "inoise_total")
     return {
         "gain_pre": gain_pre,
         "limit_in_mv": limit_in,
         "limit_out_mv": limit_out,
         "pole_ps": pole_time(pole["hertz"], pole["ratio"]) * 1e12,
-        "noise_input_ua": printed(log, "inoise_total") * 1e6,
+        "noise_input_ua": noise * 1e6,
     }
 
 
-def step_current():
-    """A 1 uA light step on the average, its edge centred on STEP_START, through the fibre."""
-    stop = STEP_START + PULSE_SPAN + UI
+def referred_noise(output_rms, gain):
+    """Output noise (V rms) referred to the photocurrent by the gain (V/A), in A rms."""
+    if not output_rms >= 0 or not gain > 0:
+        raise MeasurementError(f"output noise {output_rms:g} V over a gain of {gain:g} Ohm")
+    return output_rms / gain
+
+
+def step_current(rate=stimulus.RATES["2"]):
+    """A 1 uA light step on the average, its edge centred on STEP_START, through the rate's fibre."""
+    stop = STEP_START + PULSE_SPAN + rate.ui
     t = np.arange(0.0, stop + GRID / 2, GRID)
-    light = stimulus.nrz([1], t, STEP_START, 80e-12, initial=0.0)
-    light = stimulus.gaussian_lowpass(light, GRID, stimulus.fibre_sigma())
+    light = stimulus.nrz([1], t, STEP_START, 80e-12, ui=rate.ui, initial=0.0)
+    light = stimulus.gaussian_lowpass(light, GRID, stimulus.fibre_sigma(rate.fibre_loss_db))
     return t, AVERAGE - STEP_CURRENT / 2 + STEP_CURRENT * light
 
 
-def step_run(runner, code):
+def step_run(runner, code, rate=stimulus.RATES["2"]):
     """Stage 2's response to the light step, in volts."""
-    t, current = step_current()
+    t, current = step_current(rate)
     t, current = stimulus.simplify(t, current, STEP_CURRENT * 1e-3)
     table = runner.folder / "frontend_step.txt"
     body = runner.head("front end, step response") + GUESSES
     body += runner.frontend(stimulus.pwl_text(t, current, "ipd", "pdbias", "pdn"))
-    body += runner.codes(0, 16, code, [32, 32]) + runner.frontend_block()
+    body += runner.codes(0, 16, code, [32, 32]) + frontend_block(runner, rate)
     body += runner.control(f"tran {GRID:.1e} {t[-1]:.4e}", ["v(xpa.o2p)", "v(xpa.o2n)"], table)
     runner.run("frontend_step", body)
     waves = lanemeas.read_table(table, ["time", "v(xpa.o2p)", "v(xpa.o2n)"])
     return waves["time"], waves["v(xpa.o2p)"] - waves["v(xpa.o2n)"]
 
 
-def measure(runner):
+def measure(runner, rate=stimulus.RATES["2"]):
     """Parameter items of the front end at the runner's corner, and figures to print."""
-    zt, dac_mv = dac_table(runner)
+    zt, dac_mv = dac_table(runner, rate)
     if zt <= 0:
         raise MeasurementError(f"zt = {zt:g} Ohm")
     check_dac_table(dac_mv)
     code = balance_code(dac_mv, zt * AVERAGE * 1e3)
 
     items = {"zt_ohm": zt}
-    items.update(linear_run(runner, code))
-    t, stage2 = step_run(runner, code)
-    pulse, precursor = pulse_from_step(t, stage2, STEP_START, STEP_CURRENT * 1e6)
+    items.update(linear_run(runner, code, rate))
+    t, stage2 = step_run(runner, code, rate)
+    grid = GRIDS[rate.name]
+    pulse, precursor = pulse_from_step(t, stage2, STEP_START, STEP_CURRENT * 1e6, grid, rate.ui)
     # mV at stage 2 per uA, referred back to the TIA output
     items["pulse_mv"] = pulse * 1e3 / items["gain_pre"]
     items["dac_mv"] = dac_mv
 
-    ui_samples = int(round(UI / GRID))
+    ui_samples = int(round(rate.ui / grid))
     pulse_sum = max(np.sum(items["pulse_mv"][phase::ui_samples]) for phase in range(ui_samples))
     figures = {
         "zt_ohm": zt,
@@ -496,7 +528,7 @@ def measure(runner):
         "dac_step_min_mv": float(np.min(np.diff(dac_mv))),
         "dac_balance_code": code,
         "pulse_peak_mv": float(np.max(items["pulse_mv"])),
-        # the pulse summed over every UI gives back zt, less what the 12 UI window leaves out
+        # the pulse summed over every UI gives back zt, less what the 6 ns window leaves out
         "pulse_dc_error_pct": 100 * (pulse_sum / (zt * 1e-3) - 1),
         "pulse_precursor_pct": 100 * precursor * 1e3 / items["gain_pre"] / float(np.max(items["pulse_mv"])),
     }
@@ -510,58 +542,159 @@ GRID_PS = GRID * 1e12
 # stated assumptions, not measured
 NOISE_SLICER_MV = 0.5
 JITTER_RMS_PS = 2.0
+VDDC_RIPPLE_MVPP = 10.0
 ORDER = ["corner", "ui_ps", "grid_ps", "zt_ohm", "pulse_mv", "gain_pre", "limit_in_mv", "limit_out_mv",
-         "pole_ps", "dac_mv", "trim_step_mv", "slicer_offset_mv", "instant_rise_ps", "instant_fall_ps",
-         "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps"]
+         "pole_ps", "dac_mv", "trim_step_mv", "slicer_offset_mv", "kickback_mv", "instant_rise_ps",
+         "instant_fall_ps", "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps"]
 LENGTHS = {"dac_mv": CODES, "slicer_offset_mv": 4, "instant_rise_ps": 64, "instant_fall_ps": 64}
 
+# quarter rate: eight slicers, their places in UI after the data clock's rising edge and their lags
+SLICER_NAMES_32 = ["D0", "D1", "D2", "D3", "E0", "E1", "E2", "E3"]
+SLICER_PLACE_UI_32 = [0, 1, 2, 3, 0.5, 1.5, 2.5, 3.5]
+SLICER_LAG_32 = [0, 0, 0, 1, 0, 0, 1, 1]
+PI_CODES_32 = 128
+ORDER_32 = ["corner", "ui_ps", "grid_ps", "zt_ohm", "pulse_mv", "gain_pre", "limit_in_mv", "limit_out_mv",
+            "pole_ps", "dac_mv", "trim_step_mv", "slicer_names", "slicer_place_ui", "slicer_lag",
+            "slicer_offset_mv", "kickback_mv", "pi_codes", "instant_rise_ps", "instant_fall_ps", "slicer_skew_ps",
+            "clock_ps_per_mv", "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps", "vddc_ripple_mvpp"]
+LENGTHS_32 = {"dac_mv": CODES, "slicer_names": 8, "slicer_place_ui": 8, "slicer_lag": 8, "slicer_offset_mv": 8,
+              "instant_rise_ps": PI_CODES_32, "instant_fall_ps": PI_CODES_32, "slicer_skew_ps": 8}
+# keys that may be left out, and the comment written above a key
+OPTIONAL = {"clock_ps_per_mv"}
+WORDS = {"corner", "slicer_names"}
+FORMATS = {"2": (ORDER, LENGTHS), "3.2": (ORDER_32, LENGTHS_32)}
 
-def parameter_text(items, source="schematic"):
-    """The model's parameter file, one item a line in a fixed order."""
-    missing = [key for key in ORDER if key not in items]
-    extra = [key for key in items if key not in ORDER]
+
+def parameter_text(items, source="schematic", rate="2", notes=None):
+    """The model's parameter file, one item a line in a fixed order.
+
+    notes maps a key to a comment line written above it.
+    """
+    order, lengths = FORMATS[rate]
+    missing = [key for key in order if key not in items and key not in OPTIONAL]
+    extra = [key for key in items if key not in order]
     if missing or extra:
         raise MeasurementError(f"parameter items missing {missing}, unknown {extra}")
+    notes = notes or {}
     lines = [f"# generated by benches/model.py at corner {items['corner']} ({source}); do not edit"]
-    for key in ORDER:
+    for key in order:
+        if key not in items:
+            continue
         value = items[key]
         if key == "noise_slicer_mv":
             lines.append("# stated assumptions, not measured")
-        if key == "corner":
-            lines.append(f"corner {value}")
+        if key in notes:
+            lines.append(f"# {notes[key]}")
+        if key in WORDS:
+            words = [value] if isinstance(value, str) else list(value)
+            if key in lengths and len(words) != lengths[key]:
+                raise MeasurementError(f"{key} has {len(words)} words, not {lengths[key]}")
+            if any(not str(word) or any(char.isspace() for char in str(word)) for word in words):
+                raise MeasurementError(f"{key} holds an empty word or one with a space")
+            lines.append(f"{key} " + " ".join(str(word) for word in words))
             continue
         values = np.atleast_1d(np.asarray(value, dtype=float))
         if not np.all(np.isfinite(values)):
             raise MeasurementError(f"{key} holds a value that is not a number")
-        if key in LENGTHS and len(values) != LENGTHS[key]:
-            raise MeasurementError(f"{key} has {len(values)} values, not {LENGTHS[key]}")
+        if key in lengths and len(values) != lengths[key]:
+            raise MeasurementError(f"{key} has {len(values)} values, not {lengths[key]}")
         lines.append(f"{key} " + " ".join(f"{number:.6g}" for number in values))
     return "\n".join(lines) + "\n"
 
 
-def model_parameters(runner, report=print):
-    """Every parameter item of the model at the runner's corner, from the block runs.
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    report gets the figures of the runs as `name = value` lines.
+
+def reported(lines, name):
+    """The value of `name = value` among report lines, which must hold it once."""
+    found = [line.split("=", 1)[1] for line in lines if re.fullmatch(rf"{name} = \S+", line)]
+    if len(found) != 1:
+        raise MeasurementError(f"the block runs reported {len(found)} values of {name}")
+    return float(found[0])
+
+
+# spacing and supply runs of the quarter-rate clock path, each optional until its module has it
+def slicer_skews(runner, report):
+    """Each slicer's skew in ps from the spacing runs, or None where they are not built."""
+    try:
+        from quelor import spacingruns
+    except ImportError:
+        return None
+    if not hasattr(spacingruns, "skews"):
+        return None
+    skews = [float(value) for value in spacingruns.skews(runner, spacingruns.DEFAULT_CODES, report)]
+    if len(skews) != len(SLICER_NAMES_32):
+        raise MeasurementError(f"{len(skews)} slicer skews, not {len(SLICER_NAMES_32)}")
+    return skews
+
+
+def clock_supply_sensitivity(runner):
+    """The clock path's delay in ps per mV of vddc, or None where the supply runs lack it."""
+    from quelor import supplyruns
+    if not hasattr(supplyruns, "clock_ps_per_mv"):
+        return None
+    return float(supplyruns.clock_ps_per_mv(runner))
+
+
+def model_parameters(runner, report=print, rate=stimulus.RATES["2"]):
+    """Every parameter item of the model at the runner's corner and rate, from the block runs.
+
+    report gets the figures of the runs as `name = value` lines. The second value returned
+    holds the comments for the parameter file.
     """
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    items, figures = measure(runner)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["frontend_runs_cpu_s"] = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
+    lines = []
+
+    def keep(line):
+        lines.append(line)
+        if report:
+            report(line)
+
+    quarter = rate.name != "2"
+    started = cpu_seconds()
+    items, figures = measure(runner, rate)
+    figures["frontend_runs_cpu_s"] = cpu_seconds() - started
     for name, value in figures.items():
-        report(f"{name} = {value:.6g}")
-    rise_ps, fall_ps = clockruns.instants(runner, report=report)
-    trim_step = slicerruns.trim_step_mv(runner)
-    report(f"trim_step_mv = {trim_step:.4g}")
+        keep(f"{name} = {value:.6g}")
+    rise_ps, fall_ps = clockruns.instants(runner, report=keep, setup=clockruns.SETUPS[rate.name])
+    aperture = reported(lines, "decision_after_clock_rise_ps") * 1e-12
+    step, offset, kick = slicerruns.model_figures(runner, aperture, rate)
+    keep(f"trim_step_mv = {step:.4g}")
+    keep(f"slicer_offset_mv = {offset:.4g}")
+    keep(f"kickback_mv = {kick:.4g}")
+    slicers = len(SLICER_NAMES_32) if quarter else 4
     items.update({
         "corner": runner.corner,
-        "ui_ps": UI_PS,
-        "grid_ps": GRID_PS,
-        "trim_step_mv": trim_step,
-        "slicer_offset_mv": [0.0, 0.0, 0.0, 0.0],
+        "ui_ps": rate.ui * 1e12,
+        "grid_ps": GRIDS[rate.name] * 1e12,
+        "trim_step_mv": step,
+        # every slicer is the same cell, so without mismatch they share one offset
+        "slicer_offset_mv": [offset] * slicers,
+        "kickback_mv": kick,
         "instant_rise_ps": rise_ps,
         "instant_fall_ps": fall_ps,
         "noise_slicer_mv": NOISE_SLICER_MV,
         "jitter_rms_ps": JITTER_RMS_PS,
     })
-    return items
+    notes = {}
+    if quarter:
+        items.update({
+            "slicer_names": SLICER_NAMES_32,
+            "slicer_place_ui": SLICER_PLACE_UI_32,
+            "slicer_lag": SLICER_LAG_32,
+            "pi_codes": PI_CODES_32,
+            "vddc_ripple_mvpp": VDDC_RIPPLE_MVPP,
+        })
+        skews = slicer_skews(runner, keep)
+        if skews is None:
+            skews = [0.0] * len(SLICER_NAMES_32)
+            notes["slicer_skew_ps"] = "zeros: the spacing runs of the other three interpolators are not built yet"
+        items["slicer_skew_ps"] = skews
+        keep("slicer_skew_max_ps = " + f"{max(abs(value) for value in skews):.3g}")
+    sensitivity = clock_supply_sensitivity(runner)
+    if sensitivity is not None:
+        items["clock_ps_per_mv"] = sensitivity
+        keep(f"clock_ps_per_mv = {sensitivity:.4g}")
+    keep(f"block_cpu_s = {cpu_seconds() - started:.1f}")
+    return items, notes

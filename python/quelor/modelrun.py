@@ -58,9 +58,9 @@ def run(mode, arguments=(), want=(), program=MODEL):
     return figures
 
 
-def write_parameters(items, paths, source="schematic"):
+def write_parameters(items, paths, source="schematic", rate="2", notes=None):
     """The parameter file of items, written to every path; the first path is returned."""
-    title, rest = frontend.parameter_text(items, source).split("\n", 1)
+    title, rest = frontend.parameter_text(items, source, rate, notes).split("\n", 1)
     text = f"{title}\n{provenance.header()}\n{rest}"
     for path in paths:
         path = pathlib.Path(path)

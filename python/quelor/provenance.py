@@ -6,20 +6,26 @@ import re
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
-# files the block runs read besides cells/*.spice
-OTHER_SOURCES = ("benches/package.spice", "benches/rate2g.spice", "layout/tia.py")
+# files the block runs of both rates read besides cells/*.spice
+OTHER_SOURCES = ("benches/package.spice", "benches/rate2g.spice", "benches/rate3g2.spice", "layout/tia.py")
 
 # scripts that write and measure the block-run decks
 RUN_SOURCES = (
     "benches/model.py",
     "python/quelor/clockruns.py",
+    "python/quelor/coderuns.py",
     "python/quelor/frontend.py",
     "python/quelor/modelrun.py",
     "python/quelor/picode.py",
     "python/quelor/slicerruns.py",
+    "python/quelor/spacingruns.py",
     "python/quelor/spicerun.py",
     "python/quelor/stimulus.py",
+    "python/quelor/supplyruns.py",
 )
+
+# committed parameter sets of each rate, and the target that writes them
+SETS = {"params": "make params", "params32": "make params32"}
 
 LABEL = "# sources sha256"
 PATTERN = re.compile(r"# sources sha256 ([0-9a-f]{64})")
@@ -82,5 +88,6 @@ def staleness(path, root=None):
     present = digest(root)
     if made_from == present:
         return None
+    target = SETS.get(path.parent.name, "make params")
     return (f"{path} was made from sources {made_from[:12]}, the present files hash to {present[:12]}; "
-            f"run make params")
+            f"run {target}")

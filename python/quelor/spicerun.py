@@ -27,6 +27,10 @@ class BenchError(Exception):
     pass
 
 
+# slicer input load a side and the postamplifier, as each rate's lane has them
+FRONTEND_LOADS = {"2": ("62f", "postamp"), "3.2": ("124f", "postamp drive={pa_drive}")}
+
+
 def levels(rate):
     return LEVELS if rate.name == "2" else LEVELS_32
 
