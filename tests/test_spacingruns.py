@@ -118,3 +118,10 @@ def test_lane32_wires_the_clock_section_by_name():
     for port, net in wiring.items():
         if not port.startswith("v"):
             assert net == port
+
+
+def test_default_codes_differ_in_their_signs_alone():
+    lines = spacingruns.switched_pins(1.2, *spacingruns.DEFAULT_CODES).splitlines()
+    moved = [line.split()[0] for line in lines if line.split()[4] != line.split()[-1].rstrip(")")]
+    assert moved == ["vpsi", "vpsq"]
+    assert len(lines) == spacingruns.UNITS + 2

@@ -22,7 +22,10 @@ REFERENCE = {slicer: "D2" if CLOCK_NETS[slicer].endswith("b") else "D0" for slic
 TIME_STEP = 20e-12
 # a run that only reads the clocks, its last period settled
 CROSSING_STOP = 3.75e-9
+# Codes 64 apart differ only in the two signs, so the second code's run can start from the first
+# code's operating point and switch over at once.
 DEFAULT_CODES = (18, 82)
+SWITCH_AT = 50e-12
 
 # decision search, every slicer at once on its own stepped input
 PROBES = 4
@@ -66,6 +69,15 @@ def static_pins(vdd, code):
     return "\n".join(f"vp{pin} p{pin} 0 {vdd if level else 0}" for pin, level in picode.pins(code, UNITS).items()) + "\n"
 
 
+def switched_pins(vdd, start, code, at=SWITCH_AT):
+    """Select lines on start until at, then on code, 20 ps edges."""
+    lines = []
+    for pin, level in picode.pins(code, UNITS).items():
+        before = vdd * picode.pins(start, UNITS)[pin]
+        lines.append(f"vp{pin} p{pin} 0 pwl(0 {before:g} {at:.4e} {before:g} {at + 20e-12:.4e} {vdd * level:g})")
+    return "\n".join(lines) + "\n"
+
+
 def slicer_lines(sources):
     """The eight slicers at mid-trim, each on its own input, each output on a demux's 10 fF."""
     lines = list(sources)
@@ -85,10 +97,37 @@ def input_sources(runner, steps):
             for slicer in SLICERS for side in "pn"]
 
 
-def transient(runner, name, code, steps, stop, vectors):
-    table = runner.folder / f"{name}.txt"
+def circuit(runner, name, code, steps, start=None):
+    """The clock section and slicers at code, or switched from start to code just after the run begins."""
     body = runner.head(name) + include_cells(runner) + runner.phase_clocks() + bias_lines()
-    body += static_pins(runner.vdd, code) + clock_section() + slicer_lines(input_sources(runner, steps))
+    pins = static_pins(runner.vdd, code) if start is None else switched_pins(runner.vdd, start, code)
+    return body + pins + clock_section() + slicer_lines(input_sources(runner, steps))
+
+
+def operating_point(runner, code):
+    """Node voltages of the circuit at code, as .nodeset lines for the transients.
+
+    The operating point of the four paths and the slicers fails gmin stepping at ss and goes on to
+    source stepping, which costs more than a transient. One solve serves every run, because a run
+    that starts from it converges at once.
+    """
+    listing = runner.folder / "skew_op.txt"
+    body = circuit(runner, "skew operating point", code, {})
+    body += runner.control(f"op\nprint all > {listing}", ["v(ckd)"], runner.folder / "skew_op_check.txt")
+    runner.run("skew_op", body)
+    values = []
+    for line in listing.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
+            values.append(f".nodeset v({words[0]})={float(words[2]):.9g}")
+    if len(values) < 50:
+        raise BenchError(f"{listing.name} holds {len(values)} node voltages")
+    return "\n".join(values) + "\n"
+
+
+def transient(runner, name, code, steps, stop, vectors, nodesets="", start=None):
+    table = runner.folder / f"{name}.txt"
+    body = circuit(runner, name, code, steps, start) + nodesets
     body += runner.control(f"tran {TIME_STEP:.1e} {stop:.4e}", vectors, table)
     runner.run(name, body)
     try:
@@ -97,10 +136,14 @@ def transient(runner, name, code, steps, stop, vectors):
         raise BenchError(str(error)) from error
 
 
-def clock_crossings(runner, code):
-    """Last rising crossing of every slicer's clock, in seconds, from a run of held inputs."""
+def clock_crossings(runner, code, nodesets="", start=None):
+    """Last rising crossing of every slicer's clock, in seconds, from a run of held inputs.
+
+    With start, the run begins on the operating point of code start and switches to code.
+    """
     nets = [CLOCK_NETS[slicer] for slicer in SLICERS]
-    waves = transient(runner, f"skew_clocks_{code}", code, {}, CROSSING_STOP, [f"v({net})" for net in nets])
+    waves = transient(runner, f"skew_clocks_{code}", code, {}, CROSSING_STOP, [f"v({net})" for net in nets],
+                      nodesets, start)
     found = {}
     for slicer, net in zip(SLICERS, nets):
         rises = lanemeas.crossings(waves["time"], waves[f"v({net})"], runner.vdd / 2)
@@ -136,9 +179,10 @@ def search(run_round, windows, rounds=ROUNDS, probes=PROBES):
 class DecisionDeck:
     """One code with every slicer on stepped inputs, one run a search round."""
 
-    def __init__(self, runner, code, crossings):
+    def __init__(self, runner, code, crossings, nodesets=""):
         self.runner = runner
         self.code = code
+        self.nodesets = nodesets
         self.edges = {slicer: probe_edges(crossings[slicer]) for slicer in SLICERS}
         self.rounds = 0
         # each clock's crossing at the last probe of the last round
@@ -152,7 +196,7 @@ class DecisionDeck:
             name = slicer.lower()
             vectors += [f"v({CLOCK_NETS[slicer]})", f"v(in{name}p)", f"v(in{name}n)", f"v(q{name})"]
         self.rounds += 1
-        waves = transient(self.runner, f"skew_decision_{self.rounds}", self.code, steps, stop, vectors)
+        waves = transient(self.runner, f"skew_decision_{self.rounds}", self.code, steps, stop, vectors, self.nodesets)
         return {slicer: self.read(waves, slicer, steps[slicer], offsets[slicer]) for slicer in SLICERS}
 
     def read(self, waves, slicer, steps, offsets):
@@ -205,12 +249,13 @@ def decision_instants(runner, codes=DEFAULT_CODES, report=print):
     """
     started = clockruns.cpu_seconds()
     first, second = codes
-    crossings = {second: clock_crossings(runner, second)}
+    nodesets = operating_point(runner, first)
+    crossings = {second: clock_crossings(runner, second, nodesets, start=first)}
     # The search places its probes by the second code's clocks moved by the codes' nominal
     # distance. An error of a few picoseconds there only shifts the probes, because every lag is
     # taken from the clock crossing that the run itself shows.
     moved = (first - second) * PERIOD / (4 * UNITS)
-    deck = DecisionDeck(runner, first, {slicer: time + moved for slicer, time in crossings[second].items()})
+    deck = DecisionDeck(runner, first, {slicer: time + moved for slicer, time in crossings[second].items()}, nodesets)
     delays = search(deck, {slicer: APERTURE for slicer in SLICERS})
     crossings[first] = deck.last_edges
     if report:
