@@ -158,8 +158,8 @@ module quelor_calib #(
   logic [7:0]            width [SLICERS];
   logic [7:0]            middle [SLICERS];
   logic [7:0]            search_width;
-  logic [7:0]            search_mid, slicer_mid, span_mid;
-  logic                  any_open;
+  logic [7:0]            search_mid, widest_mid, slicer_mid, span_mid;
+  logic                  any_open, search_open, search_ready;
   logic [INDEX_BITS-1:0] widest;
   logic                  probe_free, launch, launch_density;
   logic [7:0]            launch_code;
@@ -191,7 +191,34 @@ module quelor_calib #(
                                                                               : {1'b0, first_pair};
   end
 
-  assign slicer_mid = middle[widest];
+  assign widest_mid = middle[widest];
+
+  // The quarter-rate build registers the next probe code and whether any bracket is open, and
+  // waits a word after the brackets change, because the choice among four brackets does not fit
+  // one 200 MHz word clock in front of the DAC.
+  if (QUARTER_RATE) begin : g_held_search
+    logic held_open, held_fresh;
+    logic [7:0] held_mid;
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        held_open  <= 1'b0;
+        held_fresh <= 1'b0;
+        held_mid   <= '0;
+      end else begin
+        held_open  <= any_open;
+        held_fresh <= !(state == S_SETUP || (state == S_SEARCH && probe_done));
+        held_mid   <= widest_mid;
+      end
+
+    assign search_open  = held_open;
+    assign search_ready = held_fresh;
+    assign slicer_mid   = held_mid;
+  end else begin : g_direct_search
+    assign search_open  = any_open;
+    assign search_ready = 1'b1;
+    assign slicer_mid   = widest_mid;
+  end
 
   always_comb begin
     launch         = 1'b0;
@@ -216,7 +243,7 @@ module quelor_calib #(
         launch_code    = dac_home;
       end
       S_SEARCH: begin
-        launch         = probe_free && any_open;
+        launch         = probe_free && search_ready && search_open;
         launch_density = 1'b1;
         launch_code    = slicer_mid;
       end
@@ -251,10 +278,35 @@ module quelor_calib #(
   logic        trim_negative;
   logic [5:0]  trim_code;
 
-  assign slicer_lo_ones = lo_ones[slicer];
-  assign slicer_hi_ones = hi_ones[slicer];
-  assign slicer_lo      = lo[slicer];
-  assign crossing       = {1'b0, slicer_lo, 4'd0} + {8'd0, quotient[4:0]};
+  // Figures of the slicer in hand
+  // The quarter-rate build registers them and starts each division a word later, because the
+  // four-way selection fans out to every bit of the divider's inputs and of the crossings.
+  logic selection_ready;
+
+  if (QUARTER_RATE) begin : g_held_selection
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        slicer_lo_ones  <= '0;
+        slicer_hi_ones  <= '0;
+        slicer_lo       <= '0;
+        diff_trim       <= '0;
+        selection_ready <= 1'b0;
+      end else begin
+        slicer_lo_ones  <= lo_ones[slicer];
+        slicer_hi_ones  <= hi_ones[slicer];
+        slicer_lo       <= lo[slicer];
+        diff_trim       <= diff[slicer];
+        selection_ready <= (state == S_FRACTION || state == S_TRIM) && !divide_started;
+      end
+  end else begin : g_direct_selection
+    assign slicer_lo_ones  = lo_ones[slicer];
+    assign slicer_hi_ones  = hi_ones[slicer];
+    assign slicer_lo       = lo[slicer];
+    assign diff_trim       = diff[slicer];
+    assign selection_ready = 1'b1;
+  end
+
+  assign crossing = {1'b0, slicer_lo, 4'd0} + {8'd0, quotient[4:0]};
   assign worth_size     = worth[15] ? -worth : worth;
 
   // Sums of the crossings
@@ -337,7 +389,6 @@ module quelor_calib #(
     else                                         clamp_diff = value[11:0];
   endfunction
 
-  assign diff_trim     = diff[slicer];
   assign diff_size     = diff_trim[11] ? -diff_trim : diff_trim;
   assign scaled_diff   = 16'(TRIM_SHIFT) * {4'd0, diff_size};
   assign trim_negative = diff_trim[11] ^ worth[15];
@@ -345,7 +396,7 @@ module quelor_calib #(
   assign trim_code = trim_negative ? (quotient > 16'd32 ? 6'd0  : 6'(7'd32 - quotient[6:0]))
                                    : (quotient > 16'd31 ? 6'd63 : 6'(7'd32 + quotient[6:0]));
 
-  assign divide_start    = (state == S_FRACTION || state == S_TRIM) && !divide_started;
+  assign divide_start    = (state == S_FRACTION || state == S_TRIM) && !divide_started && selection_ready;
   assign divide_dividend = state == S_TRIM ? scaled_diff + {1'b0, worth_size[15:1]}
                                            : {2'd0, slicer_lo_ones - target, 4'd0};
   assign divide_divisor  = state == S_TRIM ? worth_size : {6'd0, slicer_lo_ones - slicer_hi_ones};
@@ -597,7 +648,7 @@ module quelor_calib #(
                   if (probe_ones[k] > target) begin lo[k] <= probe_code; lo_ones[k] <= probe_ones[k]; end
                   else                        begin hi[k] <= probe_code; hi_ones[k] <= probe_ones[k]; end
                 end
-            end else if (!issued && !any_open) begin
+            end else if (!issued && search_ready && !search_open) begin
               state          <= S_FRACTION;
               slicer         <= '0;
               divide_started <= 1'b0;
@@ -606,7 +657,7 @@ module quelor_calib #(
           // Crossing to 1/16 of a code between the last two counts
           S_FRACTION:
             if (!divide_started) begin
-              divide_started <= 1'b1;
+              divide_started <= selection_ready;
             end else if (divide_done) begin
               divide_started <= 1'b0;
               slicer         <= slicer + 1'b1;
@@ -664,7 +715,7 @@ module quelor_calib #(
           // Each trim takes its own slicer's distance from the DAC code that is set
           S_TRIM:
             if (!divide_started) begin
-              divide_started <= 1'b1;
+              divide_started <= selection_ready;
             end else if (divide_done) begin
               divide_started <= 1'b0;
               slicer         <= slicer + 1'b1;
