@@ -11,7 +11,7 @@
 
 namespace quelor {
 
-// slicer indices of the 2 Gb/s lane; the variant's data slicers D0 to D3 are 0 to 3
+// slicer indices of the 2 Gb/s lane, while the variant's data slicers D0 to D3 are 0 to 3
 enum SlicerId { kD0 = 0, kD1 = 1, kE0 = 2, kE1 = 3 };
 
 struct Codes {
