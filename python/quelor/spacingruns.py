@@ -35,6 +35,9 @@ EARLIEST = 1.25e-9
 READ_AFTER = 0.9e-9
 COMMON_DROP = 0.29
 
+# lane32's clock decoupling beside the on-chip supply network's
+LANE_DECAP = "xdecc32 vddc vssc decap units=9 strips=23\n"
+
 
 def bias_lines(ground="vssc", supply="vdda"):
     """Both bias blocks as lane32 wires them, the front end's outputs left on the supply."""
@@ -45,9 +48,10 @@ def bias_lines(ground="vssc", supply="vdda"):
 
 
 def clock_section(supplies=("vddc", "vddc", "vddc"), ground="vssc"):
-    """lane32's clock section on pins ps0 to ps31, psi and psq, with the data clock's demux and div2 pins as one gate pair a net.
+    """lane32's clock section on pins ps0 to ps31, psi and psq, and the data clock's load.
 
-    supplies feed the interpolators, the cml2cmos and the buffers with their loads.
+    The data clock's demux and div2 clock pins are one gate pair a net, as the dummies of the
+    other three buffers are. supplies feed the interpolators, the cml2cmos and the buffers.
     """
     pins = " ".join(f"p{pin}" for pin in picode.pin_order(UNITS))
     nets = " ".join(CLOCK_NETS[slicer] for slicer in ("D0", "D2", "D1", "D3", "E0", "E2", "E1", "E3"))
@@ -99,7 +103,7 @@ def input_sources(runner, steps):
 
 def circuit(runner, name, code, steps, start=None):
     """The clock section and slicers at code, or switched from start to code just after the run begins."""
-    body = runner.head(name) + include_cells(runner) + runner.phase_clocks() + bias_lines()
+    body = runner.head(name) + include_cells(runner) + runner.phase_clocks() + bias_lines() + LANE_DECAP
     pins = static_pins(runner.vdd, code) if start is None else switched_pins(runner.vdd, start, code)
     return body + pins + clock_section() + slicer_lines(input_sources(runner, steps))
 
