@@ -80,10 +80,23 @@ def test_schedule_gives_the_resumed_code_a_longer_hold():
     assert holds == pytest.approx([clockruns.FIRST_HOLD, clockruns.RESUME_HOLD, clockruns.HOLD, clockruns.HOLD])
 
 
-def test_hold_window_spans_one_period_before_the_change():
+def test_hold_window_spans_one_and_a_half_periods_before_the_change():
     begin, end = clockruns.hold_window(10 * NS)
     assert end == pytest.approx(10 * NS - clockruns.GUARD)
-    assert end - begin == pytest.approx(NS)
+    assert end - begin == pytest.approx(1.5 * NS)
+    begin, end = clockruns.hold_window(10 * NS, 1.25 * NS)
+    assert end - begin == pytest.approx(1.875 * NS)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.4 * PS, 999.6 * PS])
+def test_hold_window_keeps_an_edge_on_its_ends(phase):
+    # crossings a period apart, one of them on the one-period window's start
+    t = np.arange(0, 12 * NS, PS)
+    begin, end = clockruns.hold_window(10 * NS)
+    rise = (end - NS + phase) % NS
+    edges = clockruns.Crossings(t, square(t, rise, (rise + 0.5 * NS) % NS), 0.6)
+    edge = edges.last(True, begin, end, "test")
+    assert end - NS - 1 * PS <= edge < end
 
 
 def test_upper_codes_follow_half_a_period_later():

@@ -247,8 +247,12 @@ def segment_schedule(codes, setup=HALF_RATE):
 
 
 def hold_window(end, period=PERIOD):
-    """The last period of a hold, short of the next change by GUARD, holds one edge of each sense."""
-    return end - GUARD - period, end - GUARD
+    """The end of a hold, short of the next change by GUARD, which holds an edge of each sense.
+
+    It spans one and a half periods, and the last edge in it is taken. A window of exactly one
+    period lost both of its crossings when they fell on its ends, as code 51 did at 3.2 Gb/s.
+    """
+    return end - GUARD - 1.5 * period, end - GUARD
 
 
 def sweep_segment(runner, setup, number, codes):
