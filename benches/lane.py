@@ -132,12 +132,15 @@ def model_codes(runner, trims=2):
 
     items, notes = frontend.model_parameters(runner, report=report, rate=runner.rate)
     params = modelrun.write_parameters(items, [runner.folder / "params.txt"], runner.source, runner.rate.name, notes)
-    found = modelrun.run("codes", ["--params", params],
+    # the lane's own swing, 16 uApp at 3.2 Gb/s where the model's default is 10
+    stimulus_options = ["--amplitude-ua", f"{SWINGS[runner.rate.name] * 1e6:g}"]
+    found = modelrun.run("codes", ["--params", params, *stimulus_options],
                          CODE_FIGURES + [f"trim_d{slicer}" for slicer in range(trims)])
     codes = {"dac": int(found["dac_code"]), "pi": int(found["pi_data_code"])}
     codes.update({f"trim{slicer}": int(found[f"trim_d{slicer}"]) for slicer in range(trims)})
     hold = ",".join(f"{name}={value}" for name, value in codes.items())
-    eye = modelrun.run("eye", ["--params", params, "--hold", hold, "--noise", "off", "--jitter", "off"], ["eye_mv"])
+    eye = modelrun.run("eye", ["--params", params, *stimulus_options, "--hold", hold, "--noise", "off", "--jitter", "off"],
+                       ["eye_mv"])
     prediction = {
         "margin_mv": found["margin_mv"],
         "eye_mv": eye["eye_mv"],
