@@ -197,12 +197,11 @@ front end's low-frequency gain, rather than the input noise integrated to 3.2 GH
 figure's power (81 %) lies above the front end's bandwidth, and the decision never sees it. Sampling
 jitter is the stated jitter_rms_ps, Gaussian and independent from decision to decision.
 
-The model does not model the edge slicers' metastability. An edge sample taken on a crossing is
-decided by the sign of its input like any other, so a slow decision never reaches the retiming flop
-as a wrong or late level. The CDR's vote treats such a sample as a coin toss either way, and the
-data slicers sample half a UI away from the crossings, so we take its effect on the error rate as
-small and state it as an assumption.
-
+The edge slicers' metastability is not modelled, at either rate. An edge sample taken on a crossing
+is decided by the sign of its input like any other, so a slow decision never reaches the retiming
+flop as a wrong or late level. The CDR's vote treats such a sample as a coin toss either way, and
+the data slicers sample half a UI away from the crossings, so we take its effect on the error rate
+as small and state it as an assumption.
 
 Every random draw comes from one std::mt19937_64 seeded by `--seed` (default 1). The Gaussian is
 made by Box-Muller from the engine's raw output, because std::normal_distribution differs between
