@@ -402,3 +402,22 @@ def test_quarter_rate_wrap_and_spread():
     assert worst == pytest.approx(0.0, abs=1e-9)
     # read as a 1000 ps period, the same ramp no longer closes
     assert clockruns.spread(phase)[2] > 10
+
+
+@pytest.mark.slow
+def test_quarter_rate_instants_on_standins(tmp_path):
+    env = standin_corner.environment(tmp_path, "3.2")
+    runner = spicerun.Runner(env, standin_corner.STANDINS_32, QUARTER.rate)
+    lines = []
+    rise, fall = clockruns.instants(runner, report=lines.append, setup=QUARTER)
+    figures = dict(line.split(" = ") for line in lines)
+    assert len(rise) == len(fall) == 128
+    assert all(0 <= value < 1250.0 for value in list(rise) + list(fall))
+    # every code is swept, and code c + 64 comes about half a period after c
+    assert (rise[80] - rise[16]) % 1250.0 == pytest.approx(625.0, abs=8.0)
+    # the 128 codes wind once round the period in steps near 9.8 ps
+    unwrapped = clockruns.unwrap_ps(list(rise), 1250.0)
+    assert unwrapped[-1] - unwrapped[0] == pytest.approx(127 * 1250.0 / 128, abs=20.0)
+    assert 600 < float(figures["instant_gap_min_ps"]) <= float(figures["instant_gap_max_ps"]) < 650
+    assert abs(float(figures["decision_after_clock_rise_ps"])) < 10
+    assert abs(float(figures["decision_after_clock_fall_ps"])) < 10

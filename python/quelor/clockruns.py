@@ -175,6 +175,8 @@ class Setup:
     read_after: float
     # slicer inputs besides the one under test, and their wire, a side
     input_load: str
+    # where the flip is sought, after the buffer's delay
+    aperture: tuple = APERTURE
 
     @property
     def period(self):
@@ -199,9 +201,10 @@ class Setup:
 HALF_RATE = Setup(stimulus.RATES["2"], picode.UNITS, "pd", SEGMENTS, True, SLICERS, FIRST_HOLD, HOLD,
                   EARLIEST, READ_AFTER, "54f")
 # Every code of pi32 is swept, a quadrant a segment, so the half-period symmetry is not assumed.
-# The slicer inputs carry 60 fF of wire and seven other slicers.
+# The slicer inputs carry 60 fF of wire and seven other slicers, which delay a step's crossing at
+# the input by about 40 ps through the source, so the search window opens 40 ps earlier.
 QUARTER_RATE = Setup(stimulus.RATES["3.2"], UNITS_32, "p", tuple(range(32 * k, 32 * k + 32) for k in range(4)),
-                     False, ("d0", "d2"), 3e-9, 2.5e-9, 1.5e-9, 0.9e-9, "116f")
+                     False, ("d0", "d2"), 3e-9, 2.5e-9, 1.5e-9, 0.9e-9, "116f", (-80e-12, 160e-12))
 SETUPS = {"2": HALF_RATE, "3.2": QUARTER_RATE}
 
 
@@ -611,7 +614,7 @@ def instants(runner, report=print, setup=HALF_RATE):
     started = cpu_seconds()
     rise, fall, buffer = sweep(runner, setup)
     deck = DecisionDeck(runner, rise, fall, setup)
-    windows = [(delay + APERTURE[0], delay + APERTURE[1]) for delay in buffer]
+    windows = [(delay + setup.aperture[0], delay + setup.aperture[1]) for delay in buffer]
     delay_rise, delay_fall = search(deck, windows)
     rise_ps = wrap_ps(rise + delay_rise, setup.period)
     fall_ps = wrap_ps(fall + delay_fall, setup.period)
