@@ -275,11 +275,34 @@ quiet board the 4.7 to 6.5 mVpp of self-made ripple move it by 1.8 to 3.7 ps. Th
 still compared 262 bits without an error and kept 140 mV of eye at the instants that the moving
 clock set.
 
+### vddc's gain from the board
+
+The supply bench at each corner, one `signoff sim signoff/quelor.toml supply --corner C` (or
+`signoff/quelor32.toml`) each on the working tree of 2026-12-21 with the supply bench of commit
+87803bb, TIA extracted.
+The gain is v(vddc) - v(vssc) per volt of ripple on vboardc, and with the same ripple on both board
+supplies (both).
+
+| rate | figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| 2 Gb/s | vddc_gain at MHz | 1.616 at 380 | 1.615 at 398 | 1.614 at 398 | 1.616 at 363 |
+| 2 Gb/s | vddc_gain_both at MHz | 1.663 at 380 | 1.660 at 398 | 1.652 at 398 | 1.662 at 363 |
+| 2 Gb/s | psr_ua_per_mv at MHz | 0.060 at 398 | 0.115 at 363 | 0.065 at 417 | 0.049 at 380 |
+| 3.2 Gb/s | vddc_gain at MHz | 1.816 at 288 | 1.837 at 302 | 1.851 at 302 | |
+| 3.2 Gb/s | vddc_gain_both at MHz | 1.883 at 288 | 1.903 at 302 | 1.904 at 302 | |
+| 3.2 Gb/s | psr_ua_per_mv at MHz | 0.060 at 380 | 0.115 at 347 | 0.065 at 724 | |
+
+The gain hardly moves with the corner. At 2 Gb/s it peaks at 1.6 between 363 and 398 MHz, at or
+just above the front end's most sensitive frequency. lane32's extra 103 pF moves the peak to about
+300 MHz and raises it to 1.84, 45 MHz below the front end's own peak at ss. Both are above the 1.4
+budgeted in the design review (R25). The 3.2 Gb/s run at ff was not made.
+
 ### Clock path's delay per mV
 
-`supplyruns.clock_ps_per_mv` at each corner and rate, one run each on schematics, with the
-corner's models and supply as signoff gives them. Each run takes 45 to 55 CPU seconds at 2 Gb/s
-and 80 to 95 at 3.2 Gb/s.
+`supplyruns.clock_ps_per_mv` at each corner and rate, one run each on the schematics of the
+working tree of 2026-12-21, with each corner's models, temperature and vdd as
+`signoff/quelor.limits.toml` gives them. Each run takes 45 to 55 CPU seconds at 2 Gb/s and 80 to
+95 at 3.2 Gb/s.
 
 | rate | edge | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
@@ -290,7 +313,8 @@ and 80 to 95 at 3.2 Gb/s.
 | 3.2 Gb/s | ckdb (ps/mV) | -0.544 | -0.944 | -1.317 | -0.345 |
 | 3.2 Gb/s | clock_ps_per_mv | -0.677 | -1.085 | -1.508 | -0.458 |
 
-The ss figures agree with the lanes. With board ripple the 2 Gb/s lane moved its data clock
-35.6 ps pp for 36.9 mVpp on vddc (0.96 ps/mV) and the 3.2 Gb/s lane 41.9 for 36.7 (1.14). ckd
-moves more than ckdb at every corner, and the clock buffer's true path has four inverters where
-the complement has a pass gate and three. At ss_cold the clock path is four to six times the 0.26 ps/mV that the plan allows.
+The ss figures agree with the lanes. With board ripple the 2 Gb/s lane moved its data clock 35.6 ps
+pp for 36.9 mVpp on vddc (0.96 ps/mV) and the 3.2 Gb/s lane 41.9 for 36.7 (1.14). ckd moves more
+than ckdb at every corner, and the clock buffer's true path has four inverters where the complement
+has a pass gate and three. At ss_cold the clock path moves five to six times the 0.26 ps/mV budgeted
+in the design review (L20).
