@@ -128,6 +128,7 @@ module quelor_calib #(
 
   // Step time-outs
   logic [STEP_BITS-1:0] step_limit;
+  logic                 expired;
 
   always_comb
     case (state)
@@ -138,6 +139,21 @@ module quelor_calib #(
       default:                                step_limit = '0;
     endcase
 
+  // The quarter-rate build compares the count with the limit a word ahead, so the compare is not
+  // in front of every register of the sequencer. A step whose count has just restarted is not
+  // expired.
+  if (QUARTER_RATE) begin : g_expiry_ahead
+    logic expiring;
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) expiring <= 1'b0;
+      else        expiring <= step_limit != '0 && step_words + 1'b1 >= step_limit;
+
+    assign expired = expiring && step_words != '0;
+  end else begin : g_expiry_now
+    assign expired = step_limit != '0 && step_words >= step_limit;
+  end
+
   // Loop control
   logic bracketing, counting;
 
@@ -145,9 +161,27 @@ module quelor_calib #(
                           state == S_HIGH || state == S_LOW;
   assign counting       = probe_phase == P_SETTLE || probe_phase == P_COUNT ||
                           probe_phase == P_RETURN;
-  assign advance_enable = !bracketing;
-  assign prop_enable    = !bracketing && !counting;
-  assign int_enable     = !bracketing && !counting;
+
+  // The quarter-rate build hands the CDR its enables from registers, a word after the state
+  // that sets them, because the state decode in front of the CDR's selects does not fit one
+  // 200 MHz word clock. The probe settles for four words before it counts, so the late hold
+  // does not reach a count.
+  if (QUARTER_RATE) begin : g_held_enables
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        advance_enable <= 1'b0;
+        prop_enable    <= 1'b0;
+        int_enable     <= 1'b0;
+      end else begin
+        advance_enable <= !bracketing;
+        prop_enable    <= !bracketing && !counting;
+        int_enable     <= !bracketing && !counting;
+      end
+  end else begin : g_direct_enables
+    assign advance_enable = !bracketing;
+    assign prop_enable    = !bracketing && !counting;
+    assign int_enable     = !bracketing && !counting;
+  end
 
   // Probe requests
   function automatic logic [7:0] halfway(input logic [7:0] low, input logic [7:0] high);
@@ -180,41 +214,56 @@ module quelor_calib #(
   end
 
   // The widest bracket is picked in pairs, the lower slicer on a tie
+  logic [7:0] compared [SLICERS];
+
   if (SLICERS == 2) begin : g_widest_of_two
-    assign widest = width[1] > width[0];
+    assign widest = compared[1] > compared[0];
   end else begin : g_widest_of_four
     logic first_pair, second_pair;
 
-    assign first_pair  = width[1] > width[0];
-    assign second_pair = width[3] > width[2];
-    assign widest      = width[{1'b1, second_pair}] > width[{1'b0, first_pair}] ? {1'b1, second_pair}
-                                                                              : {1'b0, first_pair};
+    assign first_pair  = compared[1] > compared[0];
+    assign second_pair = compared[3] > compared[2];
+    assign widest      = compared[{1'b1, second_pair}] > compared[{1'b0, first_pair}] ? {1'b1, second_pair}
+                                                                                    : {1'b0, first_pair};
   end
 
   assign widest_mid = middle[widest];
 
-  // The quarter-rate build registers the next probe code and whether any bracket is open, and
-  // waits a word after the brackets change, because the choice among four brackets does not fit
-  // one 200 MHz word clock in front of the DAC.
+  // The quarter-rate build compares registered widths, registers the next probe code and whether
+  // any bracket is open, and waits two words after the brackets change, because the choice among
+  // four brackets does not fit one 200 MHz word clock in front of the DAC.
   if (QUARTER_RATE) begin : g_held_search
-    logic held_open, held_fresh;
+    logic       held_open, changed, held_fresh;
     logic [7:0] held_mid;
+    logic [7:0] held_width [SLICERS];
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
         held_open  <= 1'b0;
+        changed    <= 1'b1;
         held_fresh <= 1'b0;
         held_mid   <= '0;
+        for (int k = 0; k < SLICERS; k++) held_width[k] <= '0;
       end else begin
         held_open  <= any_open;
-        held_fresh <= !(state == S_SETUP || (state == S_SEARCH && probe_done));
+        changed    <= state == S_SETUP || (state == S_SEARCH && probe_done);
+        held_fresh <= !changed && !(state == S_SETUP || (state == S_SEARCH && probe_done));
         held_mid   <= widest_mid;
+        for (int k = 0; k < SLICERS; k++) held_width[k] <= width[k];
       end
+
+    for (genvar k = 0; k < SLICERS; k++) begin : g_compared
+      assign compared[k] = held_width[k];
+    end
 
     assign search_open  = held_open;
     assign search_ready = held_fresh;
     assign slicer_mid   = held_mid;
   end else begin : g_direct_search
+    for (genvar k = 0; k < SLICERS; k++) begin : g_compared
+      assign compared[k] = width[k];
+    end
+
     assign search_open  = any_open;
     assign search_ready = 1'b1;
     assign slicer_mid   = widest_mid;
@@ -519,7 +568,7 @@ module quelor_calib #(
         for (int k = 0; k < SLICERS; k++) trim[k] <= TRIM_MID;
         locked         <= 1'b0;
         timeout        <= 1'b0;
-      end else if (step_limit != '0 && step_words >= step_limit) begin
+      end else if (expired) begin
         state       <= S_FAIL;
         probe_phase <= P_IDLE;
         dac         <= dac_home;
