@@ -87,25 +87,6 @@ def test_standin_lane_at_ss_takes_the_model_worst_ripple(tmp_path):
 
 
 @pytest.mark.slow
-def test_standin_lane_at_ss_takes_the_model_worst_ripple(tmp_path):
-    result, figures = run_lane(tmp_path, STANDIN_CODES, "--params", str(ROOT / "model" / "params" / "ss.txt"),
-                               corner="ss")
-    assert result.returncode == 0, result.stderr
-    candidates = {key[:-len("_mhz")]: float(value) for key, value in figures.items()
-                  if re.fullmatch(r"candidate\d+_mhz", key)}
-    assert 3 <= len(candidates) <= 5
-    eyes = {name: float(figures[f"{name}_eye_model_mv"]) for name in candidates}
-    worst = min(eyes, key=eyes.get)
-    assert float(figures["ripple_freq_mhz"]) == pytest.approx(candidates[worst], abs=0.01)
-    assert float(figures["ripple_eye_model_mv"]) == pytest.approx(eyes[worst], abs=0.01)
-    model, lane = float(figures["ripple_eye_model_mv"]), float(figures["ripple_eye_mv"])
-    assert float(figures["ripple_eye_error_pct"]) == pytest.approx(100 * abs(model - lane) / lane, abs=0.02)
-    for name in candidates:
-        assert -180 <= float(figures[f"{name}_gain_vddc_deg"]) <= 180
-        assert float(figures[f"{name}_psr_vdda_ua_per_mv"]) > 0
-
-
-@pytest.mark.slow
 def test_standin_quarter_rate_lane_carries_prbs(tmp_path):
     result, figures = run_lane(tmp_path, STANDIN_CODES_32, rate="3.2")
     assert result.returncode == 0, result.stderr
