@@ -545,7 +545,7 @@ JITTER_RMS_PS = 2.0
 VDDC_RIPPLE_MVPP = 10.0
 ORDER = ["corner", "ui_ps", "grid_ps", "zt_ohm", "pulse_mv", "gain_pre", "limit_in_mv", "limit_out_mv",
          "pole_ps", "dac_mv", "trim_step_mv", "slicer_offset_mv", "kickback_mv", "instant_rise_ps",
-         "instant_fall_ps", "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps"]
+         "instant_fall_ps", "clock_ps_per_mv", "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps"]
 LENGTHS = {"dac_mv": CODES, "slicer_offset_mv": 4, "instant_rise_ps": 64, "instant_fall_ps": 64}
 
 # quarter rate: eight slicers, their places in UI after the data clock's rising edge and their lags
