@@ -156,12 +156,17 @@ logic-reset32:
 	iverilog -g2012 -o build/logic/reset32_tb.vvp -s reset32_tb tests/logic/reset32_tb.sv $(RTL)
 	vvp -n build/logic/reset32_tb.vvp
 
-.PHONY: flow flow-plot
+.PHONY: flow flow32 flow-plot
 
 # the logic through the stock OpenROAD flow into build/flow, and its figures
 flow:
 	rm -rf build/flow
 	$(PYTHON) benches/flow.py --work build/flow
+
+# the quarter-rate build on two threads into build/flow32
+flow32:
+	rm -rf build/flow32
+	FLOW_CORES=2 $(PYTHON) benches/flow.py --build 32 --work build/flow32
 
 flow-plot:
 	$(PYTHON_EXE) tools/plot_layout.py build/flow/results/ihp-sg13g2/quelor/base/6_final.gds doc/flow_routed.png --width 400

@@ -19,6 +19,8 @@ PRINTED = ["setup_slack_ns", "hold_slack_ns", "route_violations", "derate_pct",
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", choices=sorted(flowreport.CLOCKS), default="2",
+                        help="2 for the 2 Gb/s logic, 32 for the quarter-rate build (default 2)")
     parser.add_argument("--work", type=pathlib.Path, help="flow folder (default: $SIGNOFF_DIR/flow)")
     parser.add_argument("--read-only", action="store_true", help="read a finished flow without running it")
     args = parser.parse_args()
@@ -27,15 +29,17 @@ def main():
     if not args.read_only:
         work.mkdir(parents=True, exist_ok=True)
         with open(work / "flow.log", "w") as log:
-            finished = subprocess.run([str(ROOT / "flow" / "flow.sh"), str(work)], cwd=ROOT,
+            config = "config32.mk" if args.build == "32" else "config.mk"
+            finished = subprocess.run([str(ROOT / "flow" / "flow.sh"), str(work), config], cwd=ROOT,
                                       stdout=log, stderr=subprocess.STDOUT)
         if finished.returncode:
             print(f"flow bench: the flow stopped with status {finished.returncode} ({work / 'flow.log'})",
                   file=sys.stderr)
             return 1
 
-    figures = flowreport.read(work)
-    for name in PRINTED:
+    figures = flowreport.read(work, args.build)
+    fmax = [f"fmax_{clock}_mhz" for clock in flowreport.CLOCKS[args.build]]
+    for name in PRINTED + fmax:
         print(f"{name} = {figures[name]:g}")
     print(f"worst setup at {figures['setup_corner']}, worst hold at {figures['hold_corner']}", file=sys.stderr)
 

@@ -6,9 +6,9 @@ current_design quelor_logic
 set period 2.0
 create_clock -name clk500 -period $period [get_ports clk500]
 create_generated_clock -name clk250 -source [get_ports clk500] -edges {1 3 5} \
-  [get_pins u_deser.u_div.u_clk250_root/X]
+  [get_pins u_core.u_deser.u_div.g_half.u_half_root/X]
 create_generated_clock -name clk125 -source [get_ports clk500] -edges {3 7 11} \
-  [get_pins u_deser.u_div.u_clk125_root/X]
+  [get_pins u_core.u_deser.u_div.u_word_root/X]
 set_clock_uncertainty 0.05 [all_clocks]
 
 # pair is written only on the clk500 edges where clk250 falls, and the reset release reaches the

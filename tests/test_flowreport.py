@@ -121,3 +121,41 @@ def test_read_needs_every_output(tmp_path):
     (logs / "5_2_route.log").unlink()
     with pytest.raises(ReportError):
         flowreport.read(tmp_path)
+
+
+def test_fmax_of_each_clock():
+    fmax = flowreport.fmax_mhz(case("finish.rpt"), ("clk500", "clk250", "clk125"))
+    assert fmax == {"clk500": 709.22, "clk250": 518.13, "clk125": 134.41}
+
+
+def test_fmax_of_a_missing_clock_fails():
+    with pytest.raises(ReportError):
+        flowreport.fmax_mhz(case("finish.rpt"), ("clk400", "clk200"))
+
+
+def test_fmax_that_disagrees_with_its_period_fails():
+    text = case("finish.rpt").replace("period_min = 7.44 fmax = 134.41", "period_min = 3.72 fmax = 134.41")
+    with pytest.raises(ReportError):
+        flowreport.fmax_mhz(text, ("clk125",))
+    garbled = case("finish.rpt").replace("clk250 period_min = 1.93", "clk250 period_min 1.93")
+    with pytest.raises(ReportError):
+        flowreport.fmax_mhz(garbled, ("clk125",))
+
+
+def test_read_of_the_quarter_rate_build(tmp_path):
+    stage = f"{flowreport.PLATFORM}/quelor32/base"
+    for folder in ("reports", "logs", "results"):
+        (tmp_path / folder / stage).mkdir(parents=True)
+    quarter = case("finish.rpt").replace("clk125 period_min = 7.44 fmax = 134.41", "clk200 period_min = 4.51 fmax = 221.73")
+    quarter = quarter.replace("clk250 period_min = 1.93 fmax = 518.13", "clk400 period_min = 2.20 fmax = 454.55")
+    (tmp_path / "reports" / stage / "6_finish.rpt").write_text(quarter)
+    shutil.copy(CASES / "report.log", tmp_path / "logs" / stage / "6_report.log")
+    shutil.copy(CASES / "route.log", tmp_path / "logs" / stage / "5_2_route.log")
+    shutil.copy(CASES / "final.sdc", tmp_path / "results" / stage / "6_final.sdc")
+    figures = flowreport.read(tmp_path, "32")
+    assert figures["fmax_clk200_mhz"] == 221.73
+    assert figures["fmax_clk400_mhz"] == 454.55
+    with pytest.raises(ReportError):
+        flowreport.read(tmp_path, "2")
+    with pytest.raises(ReportError):
+        flowreport.read(tmp_path, "4")

@@ -4,8 +4,13 @@ import math
 import pathlib
 import re
 
+PLATFORM = "ihp-sg13g2"
 STAGE = "ihp-sg13g2/quelor/base"
 CORNERS = ("slow", "fast")
+
+# clocks of each build, as named in its SDC
+CLOCKS = {"2": ("clk500", "clk250", "clk125"), "32": ("clk400", "clk200")}
+NICKNAMES = {"2": "quelor", "32": "quelor32"}
 
 
 class ReportError(Exception):
@@ -78,6 +83,26 @@ def slacks(text):
     return setup, hold
 
 
+def fmax_mhz(text, clocks):
+    """{clock: fmax in MHz} from the report_clock_min_period section of the final report."""
+    body = section(sections(text), "report_clock_min_period")
+    found = {}
+    for line in body.split("\n"):
+        if not line.strip():
+            continue
+        row = re.fullmatch(r"\s*(\S+)\s+period_min\s*=\s*(\d+(?:\.\d+)?)\s+fmax\s*=\s*(\d+(?:\.\d+)?)\s*", line)
+        if not row:
+            raise ReportError(f"unreadable minimum period line: {line.strip()}")
+        period, fmax = float(row.group(2)), float(row.group(3))
+        if period <= 0 or not math.isclose(fmax * period, 1000.0, rel_tol=0.01):
+            raise ReportError(f"period and fmax disagree: {line.strip()}")
+        found[row.group(1)] = fmax
+    missing = [clock for clock in clocks if clock not in found]
+    if missing:
+        raise ReportError(f"no minimum period for {', '.join(missing)}")
+    return {clock: found[clock] for clock in clocks}
+
+
 def route_violations(log):
     """Violations left after the last detailed-routing iteration."""
     counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", log)
@@ -138,21 +163,26 @@ def cell_count(log):
     return usage["Total"] - usage.get("Fill cell", 0) - usage.get("Tap cell", 0)
 
 
-def read(work):
-    """Every figure of a finished flow in WORK."""
+def read(work, build="2"):
+    """Every figure of a finished flow of BUILD ("2" or "32") in WORK."""
+    if build not in CLOCKS:
+        raise ReportError(f"no build {build!r}")
     work = pathlib.Path(work)
-    reports = work / "reports" / STAGE
-    logs = work / "logs" / STAGE
-    results = work / "results" / STAGE
+    stage = f"{PLATFORM}/{NICKNAMES[build]}/base"
+    reports = work / "reports" / stage
+    logs = work / "logs" / stage
+    results = work / "results" / stage
 
     def text(path):
         if not path.is_file():
             raise ReportError(f"missing flow output {path}")
         return path.read_text(errors="replace")
 
-    setup, hold = slacks(text(reports / "6_finish.rpt"))
+    final_report = text(reports / "6_finish.rpt")
+    setup, hold = slacks(final_report)
     final_log = text(logs / "6_report.log")
     area, utilisation = design_area(final_log)
+    fmax = {f"fmax_{clock}_mhz": value for clock, value in fmax_mhz(final_report, CLOCKS[build]).items()}
     return {
         "setup_slack_ns": setup[0],
         "setup_corner": setup[1],
@@ -163,4 +193,5 @@ def read(work):
         "cells": cell_count(final_log),
         "area_um2": area,
         "utilisation_pct": utilisation,
+        **fmax,
     }

@@ -1,20 +1,23 @@
 # Logic through the OpenROAD flow
 
-The logic (`rtl/`, top `quelor_logic`) goes through the stock ihp-sg13g2 flow of
-OpenROAD-flow-scripts in `$FLOW_HOME`, unchanged, from SystemVerilog to a routed and filled GDS.
-The design folder `flow/` holds what the flow needs and nothing else:
+The logic (`rtl/`) goes through the stock ihp-sg13g2 flow of OpenROAD-flow-scripts in
+`$FLOW_HOME`, unchanged, from SystemVerilog to a routed and filled GDS, once for each build: the
+2 Gb/s top `quelor_logic` and the quarter-rate top `quelor_logic32` of the 3.2 Gb/s variant. The
+design folder `flow/` holds what the flow needs and nothing else:
 
 | file | contents |
 |---|---|
-| config.mk | design, Verilog, SDC, corners and the few settings below |
-| constraint.sdc | clocks, derate, port delays |
+| config.mk, config32.mk | design, Verilog, SDC, corners and the few settings below, for each build |
+| constraint.sdc, constraint32.sdc | clocks, derate, port delays, for each build |
 | tracks.tcl | routing tracks on the cells' grid |
 | fastroute.tcl | global-routing layer adjustment |
-| flow.sh | runs the flow's Makefile with this folder as DESIGN_CONFIG, in a work folder of its own |
+| flow.sh | runs the flow's Makefile with one of the configurations as DESIGN_CONFIG, in a work folder of its own |
 
-`make flow` runs `flow/flow.sh` into `build/flow` through `benches/flow.py`, which then prints the
-figures below from the flow's own reports. In CI the same bench runs as the `flow` bench of
-`signoff/quelor.toml`, in its signoff run folder.
+`make flow` runs `flow/flow.sh` on the 2 Gb/s build into `build/flow` through `benches/flow.py`,
+and `make flow32` runs the quarter-rate build into `build/flow32` (`benches/flow.py --build 32`).
+The bench then prints the figures below from the flow's own reports, including each clock's fmax
+(`fmax_clk500_mhz` and so on). In CI the same bench runs as the `flow` bench of
+`signoff/quelor.toml` and of `signoff/quelor32.toml`, in its signoff run folder.
 
 ## Settings
 
@@ -27,21 +30,27 @@ Routing tracks follow the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to M
 platform's tracks miss it, and global routing keeps back 30 % of each layer, so detailed routing
 converges in a few iterations. Fill uses sg13g2_fill_1 and _2 only, because the decap cells break
 rule M1.b. Only inputs get port buffers (`BUFFER_PORTS_ARGS = -inputs`), as explained under
-clocks. OR_SEED is 1.
+clocks. OR_SEED is 1. The quarter-rate build has the same settings, except that its global
+placement is not timing-driven (`GPL_TIMING_DRIVEN = 0`), because OpenSTA aborts inside the
+timing-driven placement of that netlist (notes/flow-placement-sta-abort.md).
 
 ## Clocks and constraints
 
 clk500 comes from div2 in the lane. The logic divides it into clk250 and clk125 with its own
-2-bit counter (`u_deser.u_div`), and clk125 also leaves the block as a port. In synthesis each
-divided clock leaves the counter through a buffer cell (`u_clk250_root`, `u_clk125_root`), and the
-SDC defines the generated clocks on those cells' outputs. A generated clock on the register's own
-output crashed the clock-tree builder (notes/flow-clock-root.md).
+2-bit counter (`u_core.u_deser.u_div`), and clk125 also leaves the block as a port. In synthesis
+each divided clock leaves the counter through a buffer cell (`g_half.u_half_root` for clk250,
+`u_word_root` for the word clock), and the SDC defines the generated clocks on those cells'
+outputs. A generated clock on the register's own output crashed the clock-tree builder
+(notes/flow-clock-root.md). The quarter-rate build divides clk400 by two in the same way and has
+no half clock.
 
 | clock | defined at | waveform (ns) |
 |---|---|---|
 | clk500 | port clk500 | period 2.0, rising at 0 |
-| clk250 | u_deser.u_div.u_clk250_root/X | clk500 edges 1, 3, 5: period 4.0, rising at 0 |
-| clk125 | u_deser.u_div.u_clk125_root/X | clk500 edges 3, 7, 11: period 8.0, rising at 2 |
+| clk250 | u_core.u_deser.u_div.g_half.u_half_root/X | clk500 edges 1, 3, 5: period 4.0, rising at 0 |
+| clk125 | u_core.u_deser.u_div.u_word_root/X | clk500 edges 3, 7, 11: period 8.0, rising at 2 |
+| clk400 (quarter rate) | port clk400 | period 2.5, rising at 0 |
+| clk200 (quarter rate) | u_core.u_deser.u_div.u_word_root/X | clk400 edges 1, 3, 5: period 5.0, rising at 0 |
 
 The counter starts from 0 out of reset, so clk250 rises on every other clk500 edge and clk125
 rises where clk250 falls. That places each clk125 edge 2 ns after the clk250 edge that loads
@@ -53,6 +62,8 @@ divided domains while the counter still holds their clocks low. No clk500 edge t
 data into a divided clock's edge of the same instant, and the SDC moves the hold check from clk500
 to clk250 and clk125 one clk500 period back (`set_multicycle_path -hold 1 -start`). Without it the
 flow saw false hold misses of about a nanosecond on every `pair` bit (notes/flow-divided-clocks.md).
+The quarter-rate build writes `pair`, its group marks and the held D2 sample only on the clk400
+edges where clk200 falls, and its SDC moves the hold check from clk400 to clk200 in the same way.
 
 | constraint | value | reason |
 |---|---|---|
@@ -63,6 +74,8 @@ flow saw false hold misses of about a nanosecond on every `pair` bit (notes/flow
 | codes, word and status output delay | -0.2 min, 2.0 max against clk125 | leaves 6 ns of the word clock for the interpolator decoders, DAC and trims, and the reader of word |
 | rst_n | false path | asserted asynchronously, released through the reset synchronisers |
 | port drive and load | sg13g2_buf_2, 20 fF | |
+| rx_bits input delay, quarter rate | 1.09 min, 1.36 max against clk400 | the same demux cells load on the ck edge where clk400 falls, so we take half a clk400 period plus the 2 Gb/s bench's -0.06 to +0.01 ns, widened by 0.1 ns each way, until a timing bench of lane32 measures it |
+| word-clock port delays, quarter rate | 0.2 min and 1.25 max in, -0.2 min and 1.25 max out, against clk200 | a quarter of the word clock, as at 2 Gb/s |
 
 The clk125 port is not buffered by the flow. A port buffer there sits on the word clock's own net,
 where the clock-tree builder takes it for a finished tree and builds none, which left 635 flops on

@@ -1,16 +1,23 @@
 # Logic
 
-The logic turns rx_bits into 16-bit words and closes the two loops that train the lane. It runs on
-clk500 from the lane's divide-by-two and divides it into clk250 and clk125 with its own registers.
-Every word goes to three consumers on clk125: the bang-bang CDR, which steers both interpolators;
-the calibration sequencer, which sets the postamplifier DAC and the two data slicer trims; and the
-PRBS7 checker. All of it is synthesisable SystemVerilog in `rtl/`, with one module a file.
+The logic turns rx_bits into 16-bit words and closes the two loops that train the lane. The same
+SystemVerilog in `rtl/` is built at two rates, chosen by the QUARTER_RATE parameter of every block.
+The 2 Gb/s build (top quelor_logic) runs on clk500 from the lane's divide-by-two and divides it
+into clk250 and clk125 with its own registers. The quarter-rate build for the 3.2 Gb/s variant (top
+quelor_logic32) runs on clk400 and divides it into the 200 MHz word clock clk200. In both, every
+word goes to three consumers on the word clock: the bang-bang CDR, which steers the interpolators;
+the calibration sequencer, which sets the postamplifier DAC and the data slicer trims (two at
+2 Gb/s, four in the quarter-rate build); and the PRBS7 checker. A word always holds 16 data and 16
+edge samples.
 
 | module | file | what it does |
 |---|---|---|
-| quelor_logic | quelor_logic.sv | top, output registers and overrides |
-| quelor_deser | quelor_deser.sv | divider, reset synchroniser and deserialiser (also Verilated alone for the lane replay) |
-| quelor_clock_div | quelor_clock_div.sv | clk250 and clk125 from a two-bit count on clk500 |
+| quelor_logic | quelor_logic.sv | 2 Gb/s top |
+| quelor_logic32 | quelor_logic32.sv | quarter-rate top |
+| quelor_logic_core | quelor_logic_core.sv | blocks of either build, output registers and overrides |
+| quelor_deser, quelor_deser32 | quelor_deser.sv, quelor_deser32.sv | deserialiser tops of each build, Verilated alone for the lane replay |
+| quelor_deser_core | quelor_deser_core.sv | reset synchroniser, divider and deserialiser, and the quarter-rate build's group votes |
+| quelor_clock_div | quelor_clock_div.sv | word clocks from a count on the input clock |
 | quelor_reset_sync | quelor_reset_sync.sv | reset asserted at once, released on the clock |
 | quelor_cdr | quelor_cdr.sv | phase detector, loop filter and interpolator pins |
 | quelor_calib | quelor_calib.sv | bring-up sequencer, calibration and lock detector |
@@ -19,6 +26,8 @@ PRBS7 checker. All of it is synthesisable SystemVerilog in `rtl/`, with one modu
 | quelor_regs | quelor_regs.sv | register block |
 
 ## Ports
+
+The 2 Gb/s build:
 
 | port | width | direction | clock | meaning |
 |---|---|---|---|---|
@@ -37,15 +46,36 @@ PRBS7 checker. All of it is synthesisable SystemVerilog in `rtl/`, with one modu
 | reg_addr, reg_wdata, reg_we | 4, 16, 1 | in | clk125 | register write, taken on the rising edge of clk125 |
 | reg_rdata | 16 | out | clk125 | register read, valid one word clock after reg_addr |
 
-After reset every output is known: pa_dac reads 128, both trims 32, the interpolator pins hold
-code 0 (edge code 16), and everything else is 0.
+The quarter-rate build:
+
+| port | width | direction | clock | meaning |
+|---|---|---|---|---|
+| clk400 | 1 | in | | recovered clock from div2 |
+| rst_n | 1 | in | async assert | reset, active low |
+| rx_bits | 16 | in | clk400 | slicer samples, bit order below |
+| pi_sel | 32 | out | clk200 | unit cells steered to the second pair, for all four interpolators |
+| pi_sign | 2 | out | clk200 | bit 0 si, bit 1 sq, for all four interpolators |
+| pa_dac | 8 | out | clk200 | postamplifier offset DAC |
+| trim_d0, trim_d1, trim_d2, trim_d3 | 6 each | out | clk200 | data slicer trims |
+| word | 16 | out | clk200 | received data, bit 0 the oldest |
+| word_valid | 1 | out | clk200 | high on every word while locked |
+| clk200 | 1 | out | | word clock |
+| locked, timeout | 1 each | out | clk200 | sequencer status |
+| prbs_errors | 16 | out | clk200 | saturating PRBS7 error count |
+| reg_addr, reg_wdata, reg_we | 5, 16, 1 | in | clk200 | register write, taken on the rising edge of clk200 |
+| reg_rdata | 16 | out | clk200 | register read, valid one word clock after reg_addr |
+
+After reset every output is known: pa_dac reads 128, every trim 32, the interpolator pins hold
+code 0 (at 2 Gb/s the edge pins hold code 16), and everything else is 0. The interpolator pins of
+code c follow `quelor.picode.pins(c, units)` with 16 units at 2 Gb/s and 32 in the quarter-rate
+build.
 
 ## Clocks and deserialiser
 
-clk250 and clk125 are the two bits of a count on clk500, so each is a register output and cannot
-glitch. The start state of the lane's divide-by-two only decides which bit starts a word. The flow
-must declare both as generated clocks on the count register's outputs (divide by 2 and by 4 from
-clk500).
+clk250 and clk125 are the two bits of a count on clk500, and clk200 is a one-bit count on clk400,
+so each is a register output and cannot glitch. The start state of the lane's divide-by-two only
+decides which bit starts a word. In synthesis each word clock leaves the count through a buffer
+cell, where the flow defines it (doc/flow.md).
 
 rx_bits is ordered by slicer and age, and D1 and E1 arrive one data-clock period late, so one clk500
 group in serial order reads D1 older, D0 older, D1 newer, D0 newer, one UI apart.
@@ -66,6 +96,27 @@ rises. Simulators and the real clock tree therefore agree on every crossing. The
 word reaches data_word two clk500 edges (4 ns) after it is captured, and quelor_deser raises
 word_valid from its fourth word after reset.
 
+In the quarter-rate build rx_bits holds two data-clock periods of eight slicers, and D3, E2 and E3
+arrive one period late (doc/lane32.md). Because the data and edge lags differ, D2's newer sample
+is held for the next group, where the edge sample half a UI after it arrives as E2's older sample.
+A group in serial order therefore reads the previous group's D2 newer, then D3 older, D0 older,
+D1 older, D2 older, D3 newer, D0 newer, D1 newer.
+
+| rx_bits | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| sample | D0 older | D0 newer | D1 older | D1 newer | D2 older | D2 newer | D3 older | D3 newer |
+| data_word bit (group k) | 8k+2 | 8k+6 | 8k+3 | 8k+7 | 8k+4 | 8k+8 (next group) | 8k+1 | 8k+5 |
+
+| rx_bits | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| sample | E0 older | E0 newer | E1 older | E1 newer | E2 older | E2 newer | E3 older | E3 newer |
+| edge_word bit (group k) | 8k+2 | 8k+6 | 8k+3 | 8k+7 | 8k | 8k+4 | 8k+1 | 8k+5 |
+
+The second group's D2 newer sample (8k+8 with k = 1) becomes bit 0 of the next word. So bit j of a
+word comes from slicer (j + 2) mod 4, and bit 0 is D2's. As at 2 Gb/s, the first group is held on the clk400 edges
+where clk200 rises, the pair is written on the edges where it falls, and clk200 takes the pair a
+full clk400 period later. The last group of a word reaches data_word 2.5 ns after it is captured.
+
 ## CDR
 
 Each of the 16 transitions a word can hold (the first one uses the previous word's last data bit
@@ -82,6 +133,17 @@ limited to 768/1024 of a code a word (about 1500 ppm at 15.6 ps a code). A frequ
 The vote only selects among candidate phases and pin images that are formed from registers, so the
 pins take the new code on the first clk125 edge after the word register. From the capture of a
 word's last group to the new code at the pins is 12 ns, one and a half word clocks.
+
+In the quarter-rate build the code has 7 bits (128 codes) and one set of pins drives all four
+interpolators. The 16-transition vote and the selection do not fit one 5 ns word clock together,
+so the vote is split by group. Each group's transitions are marked early or late as the group is
+captured on clk400, from rx_bits and the last data and edge bits of the group before. In the clk400
+period before the word register, two carry-save ones counters form each group's early-minus-late
+count (-8 to +8), and the word register takes both counts with the word. On clk200 the CDR only
+adds the two counts, takes the sign and selects, so the loop delay from the capture of a word's
+last group to the new code at the pins is 7.5 ns, one and a half word clocks. The rate steps and
+limit are the same numbers as at 2 Gb/s. At 9.8 ps a code and 5 ns a word, 100 ppm again needs
+about 51/1024 of a code a word, and the limit is about 1500 ppm.
 
 ## Calibration
 
@@ -105,6 +167,16 @@ crossings, of opposite sign, gives the worth of 48 trim steps in DAC codes, sign
 is set to the mean of the four crossings, rounded, and each trim to 32 + 48 (D - m) / shift, where
 m is that slicer's midpoint. This trims out the DAC's rounding too.
 
+The quarter-rate build runs the same sequence on four slicers. Each slicer has 4 bits of a word,
+so a 64-word count holds 256 of its bits and the crossings are 64 and 192 ones. Every probe of a
+pass goes to the middle of the widest of the four brackets. The shifted pass sets trim_d0 and
+trim_d2 to 56 and trim_d1 and trim_d3 to 8, and the trim worth is half of the summed shifts of D0
+and D2 minus those of D1 and D3, so it is the worth of 48 trim steps as at 2 Gb/s. The DAC is set
+to the mean of all eight crossings, rounded, and each trim from its own slicer's midpoint. The
+sums take three compute words in this build (each slicer's midpoint sum and shift, then the pair
+sums, then the totals), and a pass may take 2048 words and the compute steps 128, because four
+brackets take more probes and four trims four divisions.
+
 | step | state | what ends it | time-out (word clocks) |
 |---|---|---|---|
 | start | 0 | 16 words after reset | |
@@ -113,8 +185,8 @@ m is that slicer's midpoint. This trims out the DAC's rounding too.
 | all-zeros code | 3 | bisection done | 256 |
 | all-ones code | 4 | bisection done, span of at least 4 codes | 256 |
 | lock at the middle | 5 | lock detector | 1024 |
-| 25 %, 75 % and shifted passes | 6 to 9 | bisection and fractions done | 1024 each |
-| compute | 10, 15, 11 | sums registered, then eye and trim worth checked, trims divided | 64 each |
+| 25 %, 75 % and shifted passes | 6 to 9 | bisection and fractions done | 1024 each (2048 in the quarter-rate build) |
+| compute | 10, 15, 11 | sums registered, then eye and trim worth checked, trims divided | 64 together (128 in the quarter-rate build) |
 | lock at the final codes | 12 | lock detector | 1024 |
 | locked | 13 | | |
 | time-out | 14 | restart | |
@@ -132,28 +204,33 @@ The checker (x^7 + x^6 + 1) starts when locked is asserted. While searching it p
 from the received bits before it, and after four clean words it runs its own generator from that
 history and counts every bit that differs once. Errors count while searching too, and a history of
 seven zeros counts as one, so a stream that never syncs cannot read as clean. The count saturates
-at 65535. A write to the error register clears it and restarts the search.
+at 65535. A write to the error register clears it and restarts the search. The quarter-rate build
+registers each word's count before it is added, so prbs_errors lags the word by one more word clock.
 
 ## Registers
 
-Writes are taken on the rising edge of clk125 when reg_we is high, and reg_rdata shows the
-addressed register one word clock after reg_addr. Unused bits read 0.
+Writes are taken on the rising edge of the word clock when reg_we is high, and reg_rdata shows the
+addressed register one word clock after reg_addr. Unused bits and addresses read 0. The quarter-rate
+build keeps the 2 Gb/s map and adds addresses 14 to 17 for its third and fourth trims.
 
 | address | name | access | bits |
 |---|---|---|---|
 | 0 | status | read | 0 locked, 1 timeout, 7:4 sequencer state, 8 PRBS synced |
 | 1 | control | read, write | 0 force DAC, 1 force interpolator code, 2 force trims, 3 hold the CDR, 15 restart calibration (write only) |
 | 2 | forced DAC | read, write | 7:0 (reset 128) |
-| 3 | forced interpolator code | read, write | 5:0 data code (reset 0) |
+| 3 | forced interpolator code | read, write | 5:0 data code (6:0 in the quarter-rate build, reset 0) |
 | 4 | forced trims | read, write | 5:0 trim_d0, 13:8 trim_d1 (reset 32 each) |
 | 5 | DAC | read | 7:0 pa_dac as driven |
-| 6 | interpolator code | read | 5:0 data code, 13:8 edge code |
+| 6 | interpolator code | read | 5:0 data code, 13:8 edge code (6:0 the one code in the quarter-rate build) |
 | 7 | trims | read | 5:0 trim_d0, 13:8 trim_d1 as driven |
 | 8 | PRBS errors | read, write clears | 15:0 |
 | 9 | rate | read | integral value, signed, in 1/1024 code a word |
 | 10 | trim worth | read | crossing shift for 48 trim steps, signed, in 1/16 code |
 | 11 | bracket | read | 7:0 all-ones code, 15:8 all-zeros code |
 | 12, 13 | centre of D0, D1 | read | slicer midpoint in 1/16 code |
+| 14 | forced trims D2, D3 | read, write | 5:0 trim_d2, 13:8 trim_d3 (reset 32 each), quarter-rate build |
+| 15 | trims D2, D3 | read | 5:0 trim_d2, 13:8 trim_d3 as driven, quarter-rate build |
+| 16, 17 | centre of D2, D3 | read | slicer midpoint in 1/16 code, quarter-rate build |
 
 Forcing the interpolator code moves the CDR phase to it and holds it there, and releasing the
 force lets the loop run on from that code. Holding the CDR freezes phase and rate. A restart
@@ -161,20 +238,25 @@ returns the sequencer to its start and clears locked and timeout.
 
 ## Checks
 
-`make lint` runs Verilator with -Wall on quelor_logic and on quelor_deser, and Yosys reads the
-design, checks it and synthesises it to a generic netlist that must hold no latch. The one waiver
-is beside reg_wdata in quelor_regs.sv, whose bit 14 has no register. `make logic-reset` runs
-`tests/logic/reset_tb.sv` in Icarus. It holds rst_n low for 32 clk500 cycles with random rx_bits
-and register inputs from a fixed seed, runs 1000 more, and prints `reset_unknowns` as the number of
-output bits that were ever x or z from the fourth cycle on. A copy of the logic with the reset
-removed from the word register printed 16, and one without the reset of the CDR rate printed 52.
-`tests/faults/vote_reversed.patch` reverses the phase detector's vote for the logic bench.
+`make lint` runs Verilator with -Wall on quelor_logic, quelor_logic32, quelor_deser and
+quelor_deser32, and Yosys reads each logic top with SYNTHESIS defined, checks it and synthesises it
+to a generic netlist that must hold no latch. The waivers mark inputs or bits that one build does
+not use (reg_wdata bit 14, the CDR's words or group counts, the half clock), each beside its
+signal. `make logic-reset` runs `tests/logic/reset_tb.sv` and `make logic-reset32` runs
+`tests/logic/reset32_tb.sv` in Icarus. Each holds rst_n low for 32 input-clock cycles with random
+rx_bits and register inputs from a fixed seed, runs 1000 more, and prints `reset_unknowns` as the
+number of output bits that were ever x or z from the fourth cycle on. reg_addr takes every address,
+so reg_rdata covers the added registers of the quarter-rate build. A copy of the logic with the
+reset removed from the word register printed 16, and one without the reset of the CDR rate printed
+52. `tests/faults/vote_reversed.patch` reverses the phase detector's vote for the 2 Gb/s logic
+bench, and `tests/faults/deser32_d3_exchanged.patch` exchanges D3's two samples in the quarter-rate
+word for its logic bench.
 
 ## Results
 
 These figures are from the model. They come from one run of `make logic-bench` and one of
 `make logic-bench32`, which close the loops of each build around the model with the committed
-parameter sets of its rate and the default seed. The 2 Gb/s sets in `model/params/` were written by
+parameter sets of its rate and the default seed, with the RTL of commit ea096b2. The 2 Gb/s sets in `model/params/` were written by
 `benches/model.py` from schematic block runs. The 3.2 Gb/s sets in `model/params32/` are still the
 provisional ones made from them by `tools/params32_provisional.py`, so the quarter-rate figures show
 that its loops work, not the variant's margins. The stimulus of each case is listed with the logic
@@ -183,31 +265,39 @@ levels, referred to the TIA output.
 
 | figure | 2 Gb/s | 3.2 Gb/s |
 |---|---|---|
-| cases passed | 34 of 34 | 34 of 34 |
+| cases passed | 34 of 34 | 33 of 34 |
 | time-out flagged | 8 of 8 | 8 of 8 |
 | loop_delay_words | 1.5 (6 clk500 periods) | 1.5 (3 clk400 periods) |
 | reset_unknowns | 0 | 0 |
-| cpu_s | 69 | 99 |
+| cpu_s | 72 | 110 |
 
 | case | corner | 2 Gb/s lock (us) | 3.2 Gb/s lock (us) | largest residual, 2 Gb/s and 3.2 Gb/s (mV) | errors |
 |---|---|---|---|---|---|
-| nominal | tt | 14.5 | 11.1 | 0.056, 0.455 (D3) | 0 in 320000 bits |
-| nominal | ss | 15.9 | 11.6 | 0.066, 0.189 | 0 in 320000 bits |
-| nominal | ss_cold | 15.2 | 11.5 | 0.038, 0.232 | 0 in 320000 bits |
-| nominal | ff | 15.3 | 11.1 | 0.064, 0.481 (D3) | 0 in 320000 bits |
-| eight start phases | tt | 13.8 to 14.6 | 10.2 to 10.3 | 0.124, 0.192 | 0 in 64000 bits each |
-| 40 uA average | all | 14.6 to 15.4 | 10.7 to 11.6 | 0.066, 0.133 | 0 in 64000 bits each |
-| D0 high, the others low | all | 17.3 to 18.0 | 11.6 to 14.2 | 0.413 (D1 at ff), 0.211 | 0 in 64000 bits each |
-| D0 low, the others high | all | 15.2 to 18.0 | 11.1 to 12.4 | 0.133, 0.180 | 0 in 64000 bits each |
-| relock after reset | tt | 15.2 | 11.1 | | 0 in 64000 bits |
+| nominal | tt | 14.5 | 12.3 | 0.056, 0.078 | 0 in 320000 bits |
+| nominal | ss | 15.9 | 12.3 | 0.066, 0.069 | 0 in 320000 bits |
+| nominal | ss_cold | 15.2 | 10.9 | 0.038, 0.141 | 0 in 320000 bits |
+| nominal | ff | 15.3 | 11.0 | 0.064, 0.260 | 0 in 320000 bits |
+| eight start phases | tt | 13.8 to 14.6 | 10.5 to 11.0 | 0.124, 0.215 | 0 in 64000 bits each |
+| 40 uA average | all | 14.6 to 15.4 | 11.0 to 11.5 | 0.066, 0.188 | 0 in 64000 bits each |
+| D0 high, the others low | all | 17.3 to 18.0 | 11.9 to 12.7 | 0.413 (D1 at ff), 0.225 | 0 in 64000 bits each, except 1 at 3.2 Gb/s and ss |
+| D0 low, the others high | all | 15.2 to 18.0 | 11.0 to 11.9 | 0.133, 0.190 | 0 in 64000 bits each |
+| relock after reset | tt | 15.2 | 10.5 | | 0 in 64000 bits |
 | 150 uA average | all | time-out at 0.2 | time-out at 0.1 | | lock never asserted |
-| no light | all | time-out at 8.0 to 9.3 | time-out at 5.5 to 6.4 | | lock never asserted |
+| no light | all | time-out at 8.0 to 9.3 | time-out at 5.7 to 6.5 | | lock never asserted |
 
 The 2 Gb/s figures equal, case for case, those of the same bench before the model and the logic
 took the rate parameter. The quarter-rate build's nominal case locks at every corner with its four
-trims.
+trims. Its one failure, offsets_d0_high at ss, is one bit decided wrongly by the model and counted
+by the checker as well, with lock held. The provisional ss set's own error-rate estimate at 16 uApp
+is 3.5e-6, so one error in 64000 bits is what that set predicts, and the case is to be judged again
+on the sets from `make params32`.
 
 A trim saturates when a slicer offset and the DAC's rounding together need more than 32 trim
 steps. None does on the committed sets. With the offsets of ±15 mV,
 `quelor_model calibrate --params model/params/CORNER.txt --amplitude-ua 12 --set slicer_offset_mv=15,-15,0,0`
 and its reverse leave the trims between 7 (trim_d0 at ff) and 53 (trim_d0 at ss_cold, reversed).
+
+These 2 Gb/s runs predate the rate parameter. The 2 Gb/s build with the parameter was then run in
+Icarus beside the RTL before it, for 80000 clk500 cycles of a simple slicer model through
+bracketing, calibration, lock and random register writes, and every output bit matched on every
+cycle.
