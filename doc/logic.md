@@ -289,7 +289,7 @@ The 2 Gb/s figures equal, case for case, those of the same bench before the mode
 took the rate parameter. The quarter-rate build's nominal case locks at every corner with its four
 trims. Its one failure, offsets_d0_high at ss, is one bit decided wrongly by the model and counted
 by the checker as well, with lock held. The provisional ss set's own error-rate estimate at 16 uApp
-is 3.5e-6, so one error in 64000 bits is what that set predicts, and the case is to be judged again
+is 4.0e-6, so one error in 64000 bits is what that set predicts, and the case is to be judged again
 on the sets from `make params32`.
 
 A trim saturates when a slicer offset and the DAC's rounding together need more than 32 trim

@@ -377,15 +377,15 @@ These figures are from the model on the provisional sets in `model/params32/` (s
 they show that the quarter-rate loop locks and holds, not the variant's margins. The error counts
 come from `quelor_model run --amplitude-ua 20 --sj-ui 0.3 --sj-mhz 3.2 --ppm 100 --bits 1000000`,
 the estimate from `quelor_model ber --amplitude-ua 16`, and the codes, eye and margin from
-`quelor_model codes --amplitude-ua 16`, each with its corner's file and the default seed. The sets
-carry 5 mV of kickback and 1 ps/mV on the quiet board's 10 mVpp.
+`quelor_model codes --amplitude-ua 16`, each with its corner's file, the default seed and the RTL of
+commit ea096b2. The sets carry 5 mV of kickback and 1 ps/mV on the quiet board's 10 mVpp.
 
 | corner | errors in 10^6 bits | lock (us) | estimate at 16 uApp | DAC, pi code | eye (mV) | margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 11.1 | 5.1e-11 | 62, 7 | 162 | 77 |
-| ss | 1 | 12.0 | 3.5e-6 | 63, 124 | 132 | 61 |
-| ss_cold | 0 | 13.3 | 1.7e-13 | 70, 119 | 269 | 126 |
-| ff | 0 | 11.6 | 2.0e-18 | 62, 16 | 190 | 90 |
+| tt | 0 | 12.7 | 2.6e-11 | 62, 7 | 162 | 79 |
+| ss | 0 | 11.9 | 4.0e-6 | 63, 123 | 131 | 60 |
+| ss_cold | 0 | 12.3 | 5.5e-12 | 69, 118 | 262 | 117 |
+| ff | 0 | 12.7 | 6.1e-19 | 62, 16 | 190 | 93 |
 
 The 2 Gb/s model gives the same figures as before the rate parameter. On the tt parameter set that
 `benches/model.py` wrote in a schematic run at tt, `quelor_model run` at 12 uApp counted 0 errors in
