@@ -256,8 +256,8 @@ word for its logic bench.
 
 These figures are from the model. They come from one run of `make logic-bench` and one of
 `make logic-bench32`, which close the loops of each build around the model with the committed
-parameter sets of its rate and the default seed, with the RTL of commit ea096b2. The 2 Gb/s sets in `model/params/` were written by
-`benches/model.py` from schematic block runs. The 3.2 Gb/s sets in `model/params32/` are still the
+parameter sets of its rate and the default seed, with the RTL of commit ea096b2. The 2 Gb/s sets
+in `model/params/` were written by `benches/model.py` from schematic block runs. The 3.2 Gb/s sets in `model/params32/` are still the
 provisional ones made from them by `tools/params32_provisional.py`, so the quarter-rate figures show
 that its loops work, not the variant's margins. The stimulus of each case is listed with the logic
 bench in `doc/model.md`. A residual offset is a data slicer's threshold minus the centre of its own
@@ -297,7 +297,7 @@ steps. None does on the committed sets. With the offsets of ±15 mV,
 `quelor_model calibrate --params model/params/CORNER.txt --amplitude-ua 12 --set slicer_offset_mv=15,-15,0,0`
 and its reverse leave the trims between 7 (trim_d0 at ff) and 53 (trim_d0 at ss_cold, reversed).
 
-These 2 Gb/s runs predate the rate parameter. The 2 Gb/s build with the parameter was then run in
+The trim figures predate the rate parameter. The 2 Gb/s build with the parameter was also run in
 Icarus beside the RTL before it, for 80000 clk500 cycles of a simple slicer model through
 bracketing, calibration, lock and random register writes, and every output bit matched on every
 cycle.
