@@ -40,3 +40,7 @@ export OR_SEED = 1
 # (notes/flow-placement-sta-abort.md), so global placement is wirelength-driven here and
 # timing is repaired after it as usual.
 export GPL_TIMING_DRIVEN = 0
+
+# Repair to the word clock's budget of 4.7 ns at the slow corner, 0.3 ns under its period.
+# clk400's budget of 2.35 ns needs only half of that margin.
+export SETUP_SLACK_MARGIN = 0.3

@@ -30,9 +30,11 @@ Routing tracks follow the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to M
 platform's tracks miss it, and global routing keeps back 30 % of each layer, so detailed routing
 converges in a few iterations. Fill uses sg13g2_fill_1 and _2 only, because the decap cells break
 rule M1.b. Only inputs get port buffers (`BUFFER_PORTS_ARGS = -inputs`), as explained under
-clocks. OR_SEED is 1. The quarter-rate build has the same settings, except that its global
-placement is not timing-driven (`GPL_TIMING_DRIVEN = 0`), because OpenSTA aborts inside the
-timing-driven placement of that netlist (notes/flow-placement-sta-abort.md).
+clocks. OR_SEED is 1. The quarter-rate build has the same settings with two exceptions. Its
+timing repair aims at 0.3 ns of setup slack (`SETUP_SLACK_MARGIN = 0.3`), because every clk200
+path has a budget of 4.7 ns at the slow corner, and its global placement is not timing-driven
+(`GPL_TIMING_DRIVEN = 0`), because OpenSTA aborts inside the timing-driven placement of that
+netlist (notes/flow-placement-sta-abort.md).
 
 ## Clocks and constraints
 

@@ -301,3 +301,20 @@ The trim figures predate the rate parameter. The 2 Gb/s build with the parameter
 Icarus beside the RTL before it, for 80000 clk500 cycles of a simple slicer model through
 bracketing, calibration, lock and random register writes, and every output bit matched on every
 cycle.
+
+The quarter-rate build was run through `make logic-bench32` on the logic of commit ea096b2, with
+the provisional parameter sets in `model/params32/` (made from the 2 Gb/s sets by
+`tools/params32_provisional.py`, not from block runs of the variant). 33 of its 34 cases passed,
+the time-out was flagged in all 8 cases that must raise it, the loop delay was 1.5 word clocks and
+the reset test printed `reset_unknowns = 0`. The case that failed is the ss corner with the slicer
+offsets of +15, -15, +10 and -10 mV, which locked in 12.3 us with every residual within 0.15 mV
+and then made one bit error in 64000, counted by the model and by the checker alike.
+
+| case | corners | lock (us) | largest residual (mV at the TIA output) | errors |
+|---|---|---|---|---|
+| nominal | all | 10.9 to 12.3 | 0.260 (D0 at ff) | 0 in 320000 bits each |
+| eight start phases | tt | 10.5 to 11.0 | 0.215 | 0 in 64000 bits each |
+| 40 uA average | all | 11.0 to 11.5 | 0.188 | 0 in 64000 bits each |
+| offsets of +15, -15, +10, -10 mV and reversed | all | 11.0 to 12.7 | 0.225 | 0 in 64000 bits each, except 1 at ss |
+| 150 uA average, no light | all | time-out at 0.1, and 5.7 to 6.5 | | lock never asserted |
+| vote forced after lock | tt | code moves 3 rx_bits groups after the word's last bit | | |
