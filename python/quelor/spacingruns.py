@@ -30,7 +30,10 @@ SWITCH_AT = 50e-12
 # decision search, every slicer at once on its own stepped input
 PROBES = 4
 ROUNDS = 3
-APERTURE = (-20e-12, 140e-12)
+# The decisions came 35 ps after their clocks at tt and 56 to 59 ps at ss. A window of 100 ps
+# leaves a bracket of 1.3 ps after three rounds, where 160 ps left 2.1 ps and moved a slicer's
+# delay by 2 ps from one run to the next.
+APERTURE = (0.0, 100e-12)
 EARLIEST = 1.25e-9
 READ_AFTER = 0.9e-9
 COMMON_DROP = 0.29
