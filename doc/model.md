@@ -108,7 +108,9 @@ register, at both rates. A code from the logic applies to every sample of the ne
 A StrongARM's decision kicks its input, and the slicers share one input. The slicer that decides
 just before another (half a UI earlier at both rates) therefore moves the input that its neighbour
 samples. The model adds kickback_mv to the slicer input of every decision, with the sign of the
-decision just before it in time: plus for a one, minus for a zero. The groups are one stretch of
+decision just before it in time: plus for a one, minus for a zero. The slicer run gives the kick
+with its own sign, positive where it pushes the neighbour's input towards the kicking slicer's
+decision, so a negative kickback_mv pulls the neighbour the other way. The groups are one stretch of
 time each, so the kick carries over from a group's last sample to the next group's first. The
 random draws stay in rx_bits order, so a seed gives the same noise with or without the kickback.
 The error-rate estimate moves each data decision's threshold by the kick it received, and the held
@@ -391,6 +393,13 @@ The 2 Gb/s model gives the same figures as before the rate parameter. On the tt 
 `benches/model.py` wrote in a schematic run at tt, `quelor_model run` at 12 uApp counted 0 errors in
 10^6 bits with lock at 14.512 us, and `ber` at 16 uApp estimated 2.32e-33, both before and after,
 and `make logic-bench` printed the same line for every case.
+
+The model bench now also writes the slicer run's offset and kickback and the clock path's delay per
+mV into the 2 Gb/s set. In `signoff sim signoff/quelor.toml model --corner tt` on the schematic,
+they came out as 0.089 mV on every slicer, -0.93 mV and -0.61 ps/mV, and the bench printed 0 errors
+in 10^6 bits, an estimate of 3.2e-33 at 16 uApp and lock at 15.888 us. The same set with those three
+items at zero locks at 14.512 us again, and the kickback alone moves it to 15.888 us, because the
+calibration's passes end on whole word counts.
 
 ## Tests
 
