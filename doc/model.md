@@ -398,8 +398,8 @@ The model bench now also writes the slicer run's offset and kickback and the clo
 mV into the 2 Gb/s set. In `signoff sim signoff/quelor.toml model --corner tt` on the schematic,
 they came out as 0.089 mV on every slicer, -0.93 mV and -0.61 ps/mV, and the bench printed 0 errors
 in 10^6 bits, an estimate of 3.2e-33 at 16 uApp and lock at 15.888 us. The same set with those three
-items at zero locks at 14.512 us again, and the kickback alone moves it to 15.888 us, because the
-calibration's passes end on whole word counts.
+items at zero locks at 14.512 us again, and with the kickback alone at zero at 15.2 us. The lock
+time moves in steps of about 0.7 us, because the calibration's passes end on whole word counts.
 
 ## Tests
 
