@@ -110,8 +110,6 @@ module quelor_cdr #(
   assign freq_wide      = PHASE_BITS'($signed(freq));
   assign freq_at_top    = $signed(freq) >= FREQ_TOP;
   assign freq_at_bottom = $signed(freq) <= -FREQ_TOP;
-  assign step_early     = freq[15] ? ONE_CODE + freq_wide : ONE_CODE;
-  assign step_late      = freq[15] ? -ONE_CODE : freq_wide - ONE_CODE;
   assign phase_early    = phase + step_early;
   assign phase_late     = phase + step_late;
   assign freq_up        = freq + KI_STEP;
@@ -144,6 +142,33 @@ module quelor_cdr #(
       phase <= phase_next;
       freq  <= freq_next;
     end
+
+  // Steps of the present rate
+  // The quarter-rate build registers them beside the rate, from each candidate rate, so that the
+  // phase candidates take one adder after the registers instead of two.
+  function automatic logic [PHASE_BITS-1:0] early_step(input logic [15:0] rate);
+    early_step = rate[15] ? ONE_CODE + PHASE_BITS'($signed(rate)) : ONE_CODE;
+  endfunction
+
+  function automatic logic [PHASE_BITS-1:0] late_step(input logic [15:0] rate);
+    late_step = rate[15] ? -ONE_CODE : PHASE_BITS'($signed(rate)) - ONE_CODE;
+  endfunction
+
+  if (QUARTER_RATE) begin : g_held_steps
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        step_early <= ONE_CODE;
+        step_late  <= -ONE_CODE;
+      end else begin
+        step_early <= ({PHASE_BITS{learn_up}} & early_step(freq_up)) | ({PHASE_BITS{learn_down}} & early_step(freq_down)) |
+                      ({PHASE_BITS{learn_hold}} & early_step(freq));
+        step_late  <= ({PHASE_BITS{learn_up}} & late_step(freq_up)) | ({PHASE_BITS{learn_down}} & late_step(freq_down)) |
+                      ({PHASE_BITS{learn_hold}} & late_step(freq));
+      end
+  end else begin : g_direct_steps
+    assign step_early = early_step(freq);
+    assign step_late  = late_step(freq);
+  end
 
   // Interpolator pins
   // Quadrants 0 and 2 fill the units from unit 0 up, quadrants 1 and 3 empty them in the
