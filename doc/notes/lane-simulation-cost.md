@@ -339,12 +339,17 @@ adds, so `eye_mv` here is lower than the eye in doc/lane32.md.
 |---|---|---|---|---|---|---|---|---|---|---|
 | 5 | tt | 0 | 268 | 166.69 | reference | | | 29834 | 9.49 | 2950 |
 | 10 | tt | 0 | 268 | 167.01 | +0.19 % | +0.80 | +1.58 | 9530 | 3.88 | 1268 |
+| 5 | ss_cold | 0 | 268 | 72.53 | reference | | | 29834 | 13.99 | 4321 |
+| 10 | ss_cold | 0 | 268 | 72.90 | +0.51 % | +0.88 | +1.28 | 9530 | 5.82 | 1886 |
 
 The 10 ps cap stays. Its decisions come at most 1.58 ps late (0.005 UI), the eye moves by 0.19 %
 and no crossing is left unmatched. As at 2 Gb/s the shift is late and nearly constant. Every clock
 crossing is 0.42 to 0.80 ps late, and the latches' rising crossings (1.0 to 1.6 ps) move further than
 their falling ones (0.6 to 0.9 ps). The 5 ps reference took 3.1 times the points and 2.3 times the
-CPU seconds of the 10 ps run. Only tt was run for this lane.
+CPU seconds of the 10 ps run. At ss_cold the 10 ps cap holds too. Its decisions come at most
+1.28 ps late and 0.78 ps on average, the clocks at most 0.88 ps, and the eye moves by 0.51 %, with
+no error and no unmatched crossing. The eye is low there because these runs hold the codes that
+the block runs found at ss_cold and take the eye at the clocks' crossings.
 
 The two runs were `signoff sim signoff/quelor32.toml lane --corner tt --out build/sim-step32-tt-CAP
 -D lane_case="--codes dac=62,pi=14,trim0=32,trim1=32,trim2=32,trim3=32 --time-step CAPe-12"` with
@@ -354,3 +359,9 @@ code search found at tt. The TIA was Magic's netlist from its layout and the oth
 schematics. The table comes from `python3 tools/stepcompare.py --rate 3.2 build/sim-step32-tt-5
 build/sim-step32-tt-10`. The two runs went side by side with other benches on the eight cores, so
 their CPU seconds vary with the load.
+
+The ss_cold pair was `signoff sim signoff/quelor32.toml lane --corner ss_cold --out
+build/sim-step32-ss_cold-CAP -D lane_case="--codes dac=69,pi=25,trim0=32,trim1=32,trim2=32,trim3=32
+--time-step CAPe-12"` with CAP 5 and 10, on a clean worktree of commit e1fb0cb (the lane's clock
+dummies were still cap_cmim then), with the codes of the block runs at ss_cold. The two ran side by
+side with other work on the eight cores, so the CPU seconds are high and vary with the load.
