@@ -307,8 +307,26 @@ module quelor_calib #(
   logic [6:0] lock_active_next;
   logic       lock_window_end, lock_good;
 
-  assign lock_sum_next    = lock_sum + (vote_early ? 8'd1 : vote_late ? 8'hff : 8'd0);
-  assign lock_active_next = lock_active + {6'd0, vote_early | vote_late};
+  logic counted_early, counted_late;
+
+  // The quarter-rate build counts each vote a word after the CDR takes it, because the vote and
+  // the window's sum together do not fit one 200 MHz word clock.
+  if (QUARTER_RATE) begin : g_held_votes
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        counted_early <= 1'b0;
+        counted_late  <= 1'b0;
+      end else begin
+        counted_early <= vote_early;
+        counted_late  <= vote_late;
+      end
+  end else begin : g_direct_votes
+    assign counted_early = vote_early;
+    assign counted_late  = vote_late;
+  end
+
+  assign lock_sum_next    = lock_sum + (counted_early ? 8'd1 : counted_late ? 8'hff : 8'd0);
+  assign lock_active_next = lock_active + {6'd0, counted_early | counted_late};
   assign lock_spread      = lock_sum_next[7] ? -lock_sum_next : lock_sum_next;
   assign lock_window_end  = lock_count == 6'(LOCK_WINDOW - 1);
   assign lock_good        = lock_spread <= 8'(LOCK_SPREAD) && lock_active_next >= 7'(LOCK_ACTIVE);
