@@ -389,6 +389,13 @@ commit ea096b2. The sets carry 5 mV of kickback and 1 ps/mV on the quiet board's
 | ss_cold | 0 | 12.3 | 5.5e-12 | 69, 118 | 262 | 117 |
 | ff | 0 | 12.7 | 6.1e-19 | 62, 16 | 190 | 93 |
 
+The model bench at the quarter rate (`signoff sim signoff/quelor32.toml model --corner tt`, TIA
+extracted, schematic elsewhere) wrote a tt set from its own block runs, with 1.35 mV of kickback,
+-0.68 ps/mV, skews of -0.42 to +3.9 ps and 0.43 uA rms of input noise. On it the model counted 0
+errors in 10^6 bits at 20 uApp with 0.3 UIpp at 3.2 MHz and 100 ppm, locked at 12.29 us, and
+estimated 8.2e-29 at 16 uApp. Its block runs took 922 CPU seconds. With that set at tt and the
+provisional ones elsewhere, every tt case of `logic_bench --params-dir` passed.
+
 The 2 Gb/s model gives the same figures as before the rate parameter. On the tt parameter set that
 `benches/model.py` wrote in a schematic run at tt, `quelor_model run` at 12 uApp counted 0 errors in
 10^6 bits with lock at 14.512 us, and `ber` at 16 uApp estimated 2.32e-33, both before and after,
