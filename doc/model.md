@@ -394,7 +394,8 @@ extracted, schematic elsewhere) wrote a tt set from its own block runs, with 1.3
 -0.68 ps/mV, skews of -0.42 to +3.9 ps and 0.43 uA rms of input noise. On it the model counted 0
 errors in 10^6 bits at 20 uApp with 0.3 UIpp at 3.2 MHz and 100 ppm, locked at 12.29 us, and
 estimated 8.2e-29 at 16 uApp. Its block runs took 922 CPU seconds. With that set at tt and the
-provisional ones elsewhere, every tt case of `logic_bench --params-dir` passed.
+provisional ones elsewhere, the logic bench's eight tt cases passed, the forced vote at 1.5 word
+clocks.
 
 The 2 Gb/s model gives the same figures as before the rate parameter. On the tt parameter set that
 `benches/model.py` wrote in a schematic run at tt, `quelor_model run` at 12 uApp counted 0 errors in
