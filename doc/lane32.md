@@ -40,10 +40,25 @@ clock buffer, and the buffer's ck and ckb outputs clock two slicers half a perio
 | edge | 45, 135 | cke, ckeb | E0 at 0.5 UI | E2 at 2.5 UI |
 | edge-Q | 135, 225 | ckeq, ckeqb | E1 at 1.5 UI | E3 at 3.5 UI |
 
-The data clock drives the eight demux cells and div2 besides its two slicers, about 150 fF on ckd
-and 140 fF on ckdb, and its wire runs 250 um past the demuxes. The other three buffers each carry
-a cap_cmim dummy that brings them to the data clock's load, because on the 2 Gb/s lane a lighter
-edge buffer ran up to 43 ps ahead (doc/notes/edge-clock-load.md). The bias block has two clock
+The four paths, their clock route and the dummies form the level `cells/clocks32.spice`, which
+lane32 includes and the spacing runs reuse. The data clock drives the eight demux cells and div2
+besides its two slicers, that is 43 flop clock pins and div2's clock inverter and flop, and its
+route runs 250 um past the demuxes. The other three buffers carry dummies up to the data clock's
+load, because on the 2 Gb/s lane a lighter edge buffer ran up to 43 ps ahead
+(doc/notes/edge-clock-load.md). Each dummy is one NMOS and one PMOS gate per clock net, source,
+drain and bulk on the rail, sized to the flops' clock-pin gate area:
+
+| net | NMOS gate (um) | PMOS gate (um) | wire (fF) |
+|---|---|---|---|
+| ckq, cke, ckeq, as ckd | 32.1 (43 x 0.72 and div2's 1.14) | 42.0 (43 x 0.94 and div2's 1.58) | 48 in the demuxes, 50 of route |
+| ckqb, ckeb, ckeqb, as ckdb | 30.96 (43 x 0.72) | 40.42 (43 x 0.94) | 48 in the demuxes, 50 of route |
+
+The dummies used to be cap_cmim, whose capacitance follows the capacitor corner (+10 % at ss)
+while the flops' gates follow the MOS corner, and at ss the seven clocks after ckd then landed 11
+to 17 ps late against their places. Gates track the flops at every corner and add 12 MOS devices,
+where whole flops as dummies would add about 2500. The lane holds 2805 MOS devices, the TIA's
+extracted 478 among them, counted over the flattened deck (2793 with the cap_cmim dummies). The
+bias block has two clock
 outputs and the lane needs four cml2cmos currents, so a second bias block fed from the first
 gives them. Two interpolators share one bias output.
 
@@ -122,6 +137,7 @@ crossings plus the model's delays after each clock.
 | energy_pj_per_bit | mean current of both board supplies times vdd, over 3.2 Gb/s, after settling |
 | ripple_vdda_mvpp, ripple_vddc_mvpp | peak-to-peak of each on-chip supply against its own ground |
 | clock_jitter_ps | peak-to-peak deviation of ckd's and of ckdb's rising crossings from the ideal 1.25 ns grid fitted to them, the worse of the two |
+| spacing_ps | largest error of the eight slicer clocks' mean rising crossings from places 156.25 ps apart, less their common offset, as pi.spacing_ps takes it at one code |
 | cpu_s_per_bit | CPU seconds of the lane transient over the bits it simulated |
 | ripple_errors, ripple_bits, ripple_eye_mv, ripple_clock_jitter_ps | the same in the ripple lane at ss |
 | pulse_centre_ps, decision_after_clock_rise_ps, decision_after_clock_fall_ps, code_runs_cpu_s | from the code search |
@@ -137,7 +153,8 @@ lane. The measurements are tested in `tests/test_lanemeas.py` and `tests/test_co
 
 One run at tt, `signoff sim signoff/quelor32.toml lane --corner tt --out build/sim-lane32-tt` on the
 working tree of 2026-12-21, with every cell on transistors, the TIA extracted and every other cell
-on its schematic. The lane holds 2085 MOS devices, the TIA's extracted 478 among them. The other
+on its schematic, and with the cap_cmim dummies on the three other clock buffers. The lane then held
+2793 MOS devices, the TIA's extracted 478 among them. The other
 corners and the ripple lane at ss were not run, and no figure here comes from the model.
 
 The code search gave DAC code 62 and interpolator code 14, with the trims at 32. The front end's
@@ -177,8 +194,29 @@ The clocks' own crossings, taken from the same run, place the other data clocks 
 
 ckdb and ckqb both come about 7 ps late. That is the duty-cycle error of the path through
 cml2cmos and the clock buffer, and it is alike on both interpolators. ckq comes 2.4 ps late, which
-is what the dummy loads on the other three buffers leave against the data clock's own load. All
+is what the cap_cmim dummies of that run left against the data clock's own load. All
 three lie well inside the 16 ps that the row sampling_spacing allows.
+
+The same run on lane32 with the gate dummies, `signoff sim signoff/quelor32.toml lane --corner tt -D
+lane_case=--block-codes --out build/clock-lane-tt` on a clean copy of commit 5183fbb, took the same
+codes and again made no error in 268 bits (eye 212.6 mV, 9.17 pJ/bit). It took 2133 CPU seconds
+against the earlier 1478, on a machine that carried a load of 9 to 12 on its 8 cores. Its eight clocks place as below, and the lane's spacing_ps is 3.80 ps,
+against 5.96 ps from bench pi and 5.55 ps from the spacing bench at tt (doc/pi32.md).
+
+| clock | mean rising crossing after ckd (ps) | place (ps) |
+|---|---|---|
+| cke | 155.7 | 156.25 |
+| ckq | 312.7 | 312.5 |
+| ckeq | 469.6 | 468.75 |
+| ckdb | 632.0 | 625.0 |
+| ckeb | 787.8 | 781.25 |
+| ckqb | 943.7 | 937.5 |
+| ckeqb | 1099.6 | 1093.75 |
+
+The true clocks now lie within 0.9 ps of their places, and ckq is 0.2 ps late where the cap_cmim
+dummies left it 2.4 ps late. The complements all come 6 to 7 ps late, which is the duty error of
+cml2cmos and the clock buffer, alike on the four paths. The lane was not run at the other corners
+here.
 
 The supply bench on the same lane, `signoff sim signoff/quelor32.toml supply --corner tt --out
 build/sim-lane32-supply-tt` on the same working tree, balanced the slicer input at 11.89 uA with

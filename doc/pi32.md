@@ -59,15 +59,20 @@ and 135 degrees:
 
 `benches/pi.py` is the interpolator bench of both rates (`--rate 2` in signoff/quelor.toml,
 `--rate 3.2` in signoff/quelor32.toml). At 3.2 Gb/s the bench clocks are four 800 MHz phases with
-80 ps edges through 50 Ohm, and the bias comes from the bias block and its 50 uA reference. The
-clock loads are named once at the top of the script: 200 fF on every ck and 183 fF on every ckb
-(the data clock's demuxes, div2 and wire, and dummies up to that on the others), besides a slicer.
-At 2 Gb/s the script writes the deck that `benches/pi.sp` used to be, both 64-code interpolators
-with the edge code 16 ahead and an operating point for every code, and reads it with the same
-`pimeas` functions (doc/clock.md).
+80 ps edges through 50 Ohm, and the bias comes from the bias block and its 50 uA reference. At
+2 Gb/s the script writes the deck that `benches/pi.sp` used to be, both 64-code interpolators with
+the edge code 16 ahead and an operating point for every code, and reads it with the same `pimeas`
+functions (doc/clock.md).
 
-The code sweep holds the data interpolator with cml2cmos and a clock buffer, and a copy of the
-quadrature interpolator's bias diode on its bias line. A first run at code 0 finds where the clock
+At 3.2 Gb/s the bench has two parts, the code sweep and the spacing runs, and bench pi runs both
+because the variant's three locked rows all read it. Bench picodes (`--codes-only`) runs the code
+sweep alone, in about a quarter of the time. Its row interpolator_monotonic_codes holds at tt only
+and exists for the planted interpolator fault, so that a fault does not repeat the spacing runs at
+four corners.
+
+The code sweep holds the data interpolator with cml2cmos and a clock buffer, loaded with 200 fF
+on ck and 183 fF on ckb (the data clock's demuxes, div2 and wire) and a slicer's clock pin, and a
+copy of the quadrature interpolator's bias diode on its bias line. A first run at code 0 finds where the clock
 rises, and one transient then steps the code a little after each rising edge, so that the next
 edge has more than 900 ps to settle. The two codes after each quadrant boundary are held for six
 and three periods, because the first unit that enters an empty pair takes a few nanoseconds to pull
@@ -75,8 +80,11 @@ its tail node down (doc/notes/pi32-sweep-tail-settling.md). A code's phase is it
 crossing of vdd/2 after the 0 degree input, and INL is taken as at 2 Gb/s, against the end-point
 line through code 0 and its repeat one period later.
 
-The spacing runs hold all four paths, each interpolator through cml2cmos and a clock buffer with
-the same loads, and the eight slicers (trim at mid-code) on their clock pins. The slicer inputs come
+The spacing runs hold lane32's own clock section, `cells/clocks32.spice`, which lane32 includes.
+It contains the four paths, each interpolator through cml2cmos and a clock buffer, the clock route
+and the dummies of the three other buffers. The data clock's demux and div2 clock pins are stood
+in for by the same gate pair as those dummies (below), and the eight slicers (trim at mid-code) sit
+on their clock pins. The slicer inputs come
 from 0.29 V below vdd through 520 Ohm, as from the postamplifier's loads, with 10 mV between them.
 Eight codes (0, 16, ..., 112) each get their own operating point and a 3.7 ns transient, because
 a code stepped in from its neighbour has not settled a period later (doc/notes/pi32-bench-cost.md).
@@ -100,35 +108,78 @@ errors, so a delay common to all eight does not count.
 | pi.delay_code0_ps | 0 degree input to data ck at code 0 | |
 | pi.pi_ma, pi.c2c_ma, pi.clkbuf_ma | supply currents of the four interpolators, converters and buffers at code 0 | |
 
-The measurements are in `python/quelor/pimeas.py` and tested in `tests/test_pimeas.py`. The planted
-fault `tests/faults/pi32_unit_steering_swapped.patch` exchanges the steering gates of unit 20, so
-the phase steps back wherever the walk reaches that unit.
+Bench picodes prints the same step figures as picodes.*, and its row interpolator_monotonic_codes
+allows no reversal at tt.
+
+The spacing bench (`benches/spacing.py`, bench spacing) takes the decision instants themselves, at
+codes 18 and 82, with `python/quelor/spacingruns.py`. It runs the same clock section and loads on
+the package and the on-chip supply network, as the lane does, and gives each slicer its own stepped
+input. A search of three rounds with four probes each finds, for all eight slicers at once, where
+each decision flips after the rising crossing of the slicer's own clock. The search runs at the
+first code, and its last round gives that code's crossings. A run with held inputs gives the second
+code's crossings. An instant is a crossing plus its slicer's delay. One operating point, solved at
+the first code, starts every run as node sets, because the circuit's operating point fails gmin
+stepping at ss and the source stepping that follows costs more than a transient.
+
+A slicer's skew is its instant less the data interpolator's instant and its place. The slicers on
+true clocks (D1, E0, E1) are taken against D0 and those on complement clocks (D3, E2, E3) against
+D2, because the model takes D0 and D2 from the data interpolator's rising and falling tables, so
+D0 and D2 are zero by definition. `spacingruns.skews(runner, codes)` returns the mean of the two
+codes in the order D0 D1 D2 D3 E0 E1 E2 E3, in ps, for the model's `slicer_skew_ps`, and prints
+its CPU seconds as skew_runs_cpu_s.
+
+| figure | meaning |
+|---|---|
+| spacing.skew_SLICER_codeCODE_ps | each slicer's skew at each code, D0 and D2 left out |
+| spacing.decision_after_clock_SLICER_ps | delay from the slicer's own clock crossing to its decision |
+| spacing.spacing_code18_ps, spacing.spacing_code82_ps, spacing.spacing_ps | spacing error of the eight decision instants at each code, as pi.spacing_ps takes it, and the worse code |
+| spacing.skew_runs_cpu_s, spacing.cpu_s | CPU seconds of the runs |
+
+The measurements are in `python/quelor/pimeas.py` and `python/quelor/spacingruns.py`, tested in
+`tests/test_pimeas.py` and `tests/test_spacingruns.py`. The planted fault
+`tests/faults/pi32_unit_steering_swapped.patch` exchanges the steering gates of unit 20, so the
+phase steps back wherever the walk reaches that unit, and the row interpolator_monotonic_codes must
+fail. The planted fault `tests/faults/clocks32_quadrature_not_rotated.patch` gives the data-Q
+interpolator the data interpolator's inputs, so ckq runs with ckd, D1 and D3 get a skew of one UI,
+and the variant's model must fail the row model_jitter_tolerance.
 
 ## Results
 
-Schematic, working tree on 2026-12-21, each corner run alone with
-`signoff sim signoff/quelor32.toml pi --corner CORNER --out build/sim-pi32-RUN`:
+Schematic, each corner run alone. The runs with lane32's clock section (named `clock-*`) were
+made with the bench and cells of commit 7f1204f, by
+`signoff sim signoff/quelor32.toml pi --corner CORNER --out build/clock-pi-CORNER`. The earlier
+runs (named `sim-pi32-*`) had equal ideal capacitors on the four buffers and are kept for the
+corners not rerun. The machine carried a load of 9 to 12 on its 8 cores during the `clock-*` runs,
+which inflated their CPU seconds by about 1.6 against the earlier runs.
 
-| corner (run) | INL (deg) | reversals | steps (ps) | spacing (ps, code) | ck duty (%) | skew (ps) | 0 deg to ck at code 0 (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt (tt-d) | 2.46 | 0 | 6.9 to 14.1 | 4.6 (48) | 49.1 to 50.1 | 7.8 | 642 | 628 |
-| ss (ss-b) | 2.58 | 0 | 7.8 to 16.6 | 4.0 (32) | 48.6 to 49.8 | 10.9 | 817 | 620 |
-| ss_cold (ss_cold-b) | 3.19 | 0 | 6.9 to 17.4 | 7.4 (16) | 48.2 to 49.4 | 7.7 | 836 | 648 |
-| ff (ff-b) | 5.20 | 0 | 6.2 to 13.5 | 5.8 (48) | 49.5 to 50.6 | 3.6 | 515 | 615 |
+| corner (run) | clock loads | INL (deg) | reversals | steps (ps) | spacing (ps, code) | ck duty (%) | skew (ps) | 0 deg to ck at code 0 (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (clock-pi-tt) | lane32's | 2.46 | 0 | 6.9 to 14.1 | 5.96 (48) | 49.1 to 50.1 | 10.3 | 642 | 1028 |
+| ss (clock-pi-ss) | lane32's | 2.58 | 0 | 7.8 to 16.6 | 6.07 (32) | 48.7 to 49.8 | 14.2 | 817 | 955 |
+| tt (sim-pi32-tt-d) | ideal | 2.46 | 0 | 6.9 to 14.1 | 4.6 (48) | 49.1 to 50.1 | 7.8 | 642 | 628 |
+| ss (sim-pi32-ss-b) | ideal | 2.58 | 0 | 7.8 to 16.6 | 4.0 (32) | 48.6 to 49.8 | 10.9 | 817 | 620 |
+| ss_cold (sim-pi32-ss_cold-b) | ideal | 3.19 | 0 | 6.9 to 17.4 | 7.4 (16) | 48.2 to 49.4 | 7.7 | 836 | 648 |
+| ff (sim-pi32-ff-b) | ideal | 5.20 | 0 | 6.2 to 13.5 | 5.8 (48) | 49.5 to 50.6 | 3.6 | 515 | 615 |
 
-All three rows are met at the four corners. The largest step is a quadrant boundary step, which the
+The code sweep is the same in both sets, so its figures repeat exactly. With lane32's clock section
+the spacing error grows by 1.4 ps at tt and 2.1 ps at ss and stays well inside 16 ps. ss_cold and ff
+were not rerun on the new clock section. Of the 1028 CPU seconds at tt, the code sweep took about
+300 and the spacing runs about 720.
+
+All three rows are met at every corner run. The largest step is a quadrant boundary step, which the
 one-period sweep reads up to 6 ps too large, so the 15 ps budget is exceeded by the bench figure at
 ss and ss_cold but not by the cell. From their own operating points, codes 31 to 32 and 127 to 0 step
 10.7 and 11.3 ps at ss_cold (doc/notes/pi32-sweep-tail-settling.md).
 
-The spacing error comes mostly from the complement clocks. At ss_cold, ckb rises up to 15 ps
-(code 16) before the place half a period after ck, so D2, E2, D3 and E3 sit early against D0, E0,
-D1 and E1, while at codes 64 to 96 they agree within 1 ps. The data and edge instants of one code
-agree within 0.9 ps at tt and ss_cold, because the edge paths are the data paths 45 degrees later.
-The last two rises of a pin differ by up to 1.4 ps from one period to the next, which is about the
-settling error of the figure.
+The spacing error comes mostly from the complement clocks. In the earlier run at ss_cold, ckb rises
+up to 15 ps (code 16) before the place half a period after ck, so D2, E2, D3 and E3 sit early
+against D0, E0, D1 and E1, while at codes 64 to 96 they agree within 1 ps. The data and edge
+instants of one code agree within 0.9 ps at tt and ss_cold, because the edge paths are the data
+paths 45 degrees later. The last two rises of a pin differ by up to 1.4 ps from one period to the
+next, which is about the settling error of the figure.
 
-The supply currents of the four paths at code 0, with the clock loads, are:
+The supply currents of the four paths at code 0, with the clock loads of the earlier runs, are
+below. The `clock-*` runs give the same within 0.06 mA at tt and ss.
 
 | corner | four pi32 (mA) | four cml2cmos (mA) | four clock buffers (mA) |
 |---|---|---|---|
@@ -140,9 +191,39 @@ The supply currents of the four paths at code 0, with the clock loads, are:
 The pi32 current includes the inputs' dividers (sixteen 4 kOhm resistors from vdd) besides the
 units. The buffers' current includes charging the clock loads and the slicers' clock pins.
 
-The planted fault at tt (the tree with the patch applied, same command, run `sim-pi32-fault-tt` in
-that copy) gives 4 reversals, one a quadrant, with the smallest step at -10.8 ps and INL at
-7.3 degrees, so the row interpolator_monotonic fails.
+Bench picodes at tt (`signoff sim signoff/quelor32.toml picodes --corner tt --out
+build/clock-picodes-tt`, commit 3f9a71a) repeats the code sweep's figures above and took 268 CPU
+seconds, a quarter of bench pi's 1028 at the same load. The planted fault
+`pi32_unit_steering_swapped` in a copy of the tree with the patch applied (same command, run
+`clock-fault-pi32-tt` in that copy) gives 4 reversals, one a quadrant, with the smallest step at
+-10.8 ps and INL at 7.3 degrees in 250 CPU seconds, so the row interpolator_monotonic_codes fails.
+
+The spacing bench with the search as committed in 3f9a71a (`signoff sim signoff/quelor32.toml
+spacing --corner CORNER --out build/clock-spacing-CORNER3`) gives each slicer's skew in ps:
+
+| corner (run) | code | D1 | D3 | E0 | E1 | E2 | E3 | spacing (ps) | decision after clock (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (clock-spacing-tt3) | 18 | 2.94 | -2.38 | 3.91 | 5.41 | -0.15 | -4.25 | 5.55 | 35.7 to 39.7 | 167 |
+| | 82 | -1.19 | 1.59 | 3.89 | -3.25 | 0.47 | 3.41 | 4.52 | | |
+| ss (clock-spacing-ss3) | 18 | 2.48 | -2.45 | 0.82 | 4.80 | -0.12 | -4.21 | 5.38 | 55.9 to 57.6 | 202 |
+| | 82 | -3.25 | 1.37 | -0.23 | -3.08 | 0.17 | 3.84 | 4.24 | | |
+
+The decision instants give a spacing of 5.5 ps at tt and 5.4 ps at ss at the worse of the two
+codes, against 6.0 and 6.1 ps from the clock crossings of bench pi over eight codes. The
+skews of D1, D3, E1 and E3 change sign between codes 18 and 82, which are the same units with both
+signs inverted, so they come from the duty error of each path rather than from its load, and their
+mean over the two codes stays within 1.1 ps. The decision delays repeat within about 3 ps from one
+run to the next (E0 at tt read 36.6 ps in an earlier run of the same deck with a 160 ps window, run
+`clock-spacing-tt2`). The probes fall in successive periods, and the clocks move by a few
+picoseconds from one period to the next, which the search cannot tell from a later decision. Its
+first version, with a crossing run at each code and every run solving its own operating point,
+took 306 CPU seconds at tt and 428 at ss.
+
+With the quadrature fault applied to a copy of the tree (commit 17fa7f4 and
+`clocks32_quadrature_not_rotated.patch`, same command at tt, run `clock-fault-quad-tt` in that
+copy), D1 and D3 read -312.5 ps at both codes, exactly one UI early, and the other skews stay within
+6.3 ps. Whether the model then fails model_jitter_tolerance depends on the model bench at the
+quarter rate and was not run here.
 
 The 2 Gb/s rows through `benches/pi.py --rate 2` (`signoff sim signoff/quelor.toml pi`, runs
 `build/sim-pi32-pi2g-tt` and `build/sim-pi32-pi2g-corners`, same tree) repeat the figures of
