@@ -99,25 +99,25 @@ module quelor_cdr #(
   // phase, rate and pin image is formed from registers alone, and the vote only selects one.
   // The selects are written as AND-OR because synthesis merges adders behind a plain mux and
   // would put the adder after the vote.
-  logic [PHASE_BITS-1:0] phase, phase_next, freq_wide;
+  logic [PHASE_BITS-1:0] phase, phase_next;
+  // the quarter-rate build adds only the low eleven bits of each step
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [PHASE_BITS-1:0] step_early, step_late;
-  logic [PHASE_BITS-1:0] phase_rest, phase_early, phase_late;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [PHASE_BITS-1:0] phase_rest, phase_early, phase_late, phase_advance;
   logic [15:0] freq_next, freq_up, freq_down;
   logic        freq_at_top, freq_at_bottom;
   logic        follow_vote, take_early, take_late, take_rest;
   logic        learn, learn_up, learn_down, learn_hold;
 
-  assign freq_wide      = PHASE_BITS'($signed(freq));
   assign freq_at_top    = $signed(freq) >= FREQ_TOP;
   assign freq_at_bottom = $signed(freq) <= -FREQ_TOP;
-  assign phase_early    = phase + step_early;
-  assign phase_late     = phase + step_late;
   assign freq_up        = freq + KI_STEP;
   assign freq_down      = freq - KI_STEP;
 
   always_comb
     if (force_enable)        phase_rest = {force_code, 10'h200};
-    else if (advance_enable) phase_rest = phase + freq_wide;
+    else if (advance_enable) phase_rest = phase_advance;
     else                     phase_rest = phase;
 
   assign follow_vote = !force_enable && advance_enable && prop_enable;
@@ -182,9 +182,54 @@ module quelor_cdr #(
 
   logic [PINS-1:0] data_pins;
 
-  assign data_pins = ({PINS{take_early}} & pin_image(phase_early[PHASE_BITS-1:10])) |
-                     ({PINS{take_late}} & pin_image(phase_late[PHASE_BITS-1:10])) |
-                     ({PINS{take_rest}} & pin_image(phase_rest[PHASE_BITS-1:10]));
+  // The quarter-rate build adds only the fractions. A step or the rate moves the code by one at
+  // most (the rate stays within 776/1024 of a code), so each candidate lands on the present
+  // code or a neighbour, and the pin images of those three codes are formed from the code alone.
+  if (QUARTER_RATE) begin : g_fraction_adds
+    logic [CODE_BITS-1:0] code_now, code_up, code_down;
+    logic [10:0]          early_sum;
+    logic [11:0]          advance_sum;
+    // bit 10 of the late sum always equals the borrow, which bit 11 already gives
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [11:0]          late_sum;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [PINS-1:0]      image_now, image_up, image_down, image_early, image_late, image_rest;
+
+    assign code_now    = phase[PHASE_BITS-1:10];
+    assign code_up     = code_now + 1'b1;
+    assign code_down   = code_now - 1'b1;
+    assign early_sum   = {1'b0, phase[9:0]} + step_early[10:0];
+    assign late_sum    = {2'b00, phase[9:0]} + {1'b0, step_late[10:0]};
+    assign advance_sum = {2'b00, phase[9:0]} + 12'($signed(freq));
+
+    assign phase_early   = {early_sum[10] ? code_up : code_now, early_sum[9:0]};
+    assign phase_late    = {late_sum[11] ? code_now : code_down, late_sum[9:0]};
+    assign phase_advance = {advance_sum[11] ? code_down : advance_sum[10] ? code_up : code_now, advance_sum[9:0]};
+
+    assign image_now   = pin_image(code_now);
+    assign image_up    = pin_image(code_up);
+    assign image_down  = pin_image(code_down);
+    assign image_early = early_sum[10] ? image_up : image_now;
+    assign image_late  = late_sum[11] ? image_now : image_down;
+
+    always_comb
+      if (force_enable)        image_rest = pin_image(force_code);
+      else if (advance_enable) image_rest = advance_sum[11] ? image_down : advance_sum[10] ? image_up : image_now;
+      else                     image_rest = image_now;
+
+    assign data_pins = ({PINS{take_early}} & image_early) | ({PINS{take_late}} & image_late) |
+                       ({PINS{take_rest}} & image_rest);
+  end else begin : g_full_adds
+    logic [PHASE_BITS-1:0] freq_wide;
+
+    assign freq_wide     = PHASE_BITS'($signed(freq));
+    assign phase_early   = phase + step_early;
+    assign phase_late    = phase + step_late;
+    assign phase_advance = phase + freq_wide;
+    assign data_pins     = ({PINS{take_early}} & pin_image(phase_early[PHASE_BITS-1:10])) |
+                           ({PINS{take_late}} & pin_image(phase_late[PHASE_BITS-1:10])) |
+                           ({PINS{take_rest}} & pin_image(phase_rest[PHASE_BITS-1:10]));
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -177,6 +177,13 @@ sums take three compute words in this build (each slicer's midpoint sum and shif
 sums, then the totals), and a pass may take 2048 words and the compute steps 128, because four
 brackets take more probes and four trims four divisions.
 
+A few decisions of the quarter-rate sequencer come a word later than at 2 Gb/s, so that every
+clk200 path fits its budget (notes/logic32-word-clock-paths.md). The CDR's enables come from
+registers, the lock detector counts each vote a word after the CDR has used it, each step's count
+is compared with its limit a word ahead, a probe of a pass waits two words after the brackets
+change, and each division starts a word after its slicer is chosen. None of these delays is in
+the CDR's own loop.
+
 | step | state | what ends it | time-out (word clocks) |
 |---|---|---|---|
 | start | 0 | 16 words after reset | |

@@ -17,7 +17,10 @@ Four things did not fit 5 ns (or 2.5 ns) at 1.08 V and 125 C with the 5 % derate
 - the slicer index, which selects among four slicers' figures at every bit of the divider's
   inputs and of the crossings, and the choice of the widest of four brackets in front of the DAC;
 - the sequencer's state decode and step time-out compare, which reached the CDR's selects through
-  the loop enables and gated every register of the sequencer.
+  the loop enables and gated every register of the sequencer;
+- the CDR's two adders in series from the rate to each phase candidate;
+- the lock detector, which summed the word's vote as soon as it was formed and reset the step
+  count from that sum.
 
 ## Fix
 
@@ -29,7 +32,9 @@ All in the quarter-rate build only, so the 2 Gb/s build stays cycle for cycle as
 - the slicer's figures and the widest bracket's midpoint are registered, and a division or a probe
   starts one or two words later;
 - the CDR's enables come from registers, and each step's count is compared with its limit a word
-  ahead.
+  ahead;
+- the CDR keeps the early and late steps of its rate in registers beside the rate;
+- the lock detector counts each vote a word after the CDR has used it.
 
 ## Run
 
