@@ -318,3 +318,36 @@ pp for 36.9 mVpp on vddc (0.96 ps/mV) and the 3.2 Gb/s lane 41.9 for 36.7 (1.14)
 than ckdb at every corner, and the clock buffer's true path has four inverters where the complement
 has a pass gate and three. At ss_cold the clock path moves five to six times the 0.26 ps/mV budgeted
 in the design review (L20).
+
+### Ripple lane at the model's worst frequency
+
+One `signoff sim signoff/quelor.toml lane --corner ss` on the working tree of 2026-12-21 after
+commit 0ed66a4, TIA extracted, every other block on its schematic. The model bench's block runs gave
+clock_ps_per_mv = -0.986, and the logic on the model found DAC 62, interpolator code 2 and trims 37
+and 38. The AC runs at those codes put vddc's gain from both boards at 1.656 at 398 MHz and the
+front end's most sensitive frequency at 354.8 MHz (0.115 uA/mV from vdda). The model's eye at the
+four candidates, with the figures it was given:
+
+| candidate (MHz) | vddc gain from vboardc | phase (deg) | vdda input-referred (uA/mV) | phase (deg) | model eye (mV) |
+|---|---|---|---|---|---|
+| 281.8 | 1.425 | -18.5 | 0.111 | 46.0 | 146.88 |
+| 354.8 | 1.582 | -33.7 | 0.115 | 39.1 | 147.49 |
+| 398.1 | 1.611 | -44.7 | 0.114 | 36.9 | 146.06 |
+| 501.2 | 1.426 | -70.4 | 0.111 | 35.2 | 150.13 |
+
+The geometric mean of the two named frequencies fell on 354.8 MHz, so four candidates were run,
+and the eye was smallest at vddc's peak. The ripple lane then ran there:
+
+| figure | quiet board | 20 mVpp at 398.1 MHz |
+|---|---|---|
+| errors, bits | 0, 262 | 0, 262 |
+| inner eye, lane (mV) | 192.68 | 139.16 |
+| inner eye, model (mV) | 204.52 | 146.06 |
+| eye difference (%) | 6.15 | 4.96 (ripple_eye_agreement, at most 20) |
+| on-chip ripple, vdda and vddc (mVpp) | 0.80, 4.67 | 15.05, 36.97 |
+| data clock jitter (ps pp) | 2.56 | 35.73 |
+
+The bench took 2826 CPU seconds in all. The model's eyes differ by at most 4 mV between the
+candidates, because the input-referred term moves the eye more than the clock's movement does and
+that term is nearly flat from 280 to 500 MHz. The data clock's 35.7 ps pp is five times the 7 ps pp
+budgeted for 20 mVpp of board ripple (L20). The ripple lane at 3.2 Gb/s was not run.
