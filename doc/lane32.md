@@ -108,8 +108,17 @@ edges, and 150 m of fibre as a Gaussian low-pass with 0.5 dB of loss at 1 GHz. T
 four 800 MHz phases 45 degrees apart, 0 to vdd with 80 ps edges, through 50 Ohm a side. At ss the
 ripple lane runs beside the quiet one, as at 2 Gb/s.
 
-Until the logic and the model run at the quarter rate, the codes come from block runs at the
-corner (`python/quelor/coderuns.py`), in this order:
+The codes come from the logic on the model at the corner, as at 2 Gb/s. The bench first repeats
+the model bench's block runs (below) and writes the corner's parameter file, then runs the model's
+`codes` mode, in which the quarter-rate logic trains from reset on the lane's own stimulus. The lane
+takes the DAC code and the four trims the logic holds at the end, and the interpolator code is the
+mean of the unwrapped phase over the last 256 words, wrapped once. The model then runs again with
+those codes held and its noise and jitter off, because the lane is noiseless and holds its codes,
+and its inner eye is compared with the lane's (row eye_agreement). The bench also prints the margin
+that the model predicts at the handed codes.
+
+With `--block-codes` (`make lane32-blockcodes`) the lane takes its codes from block runs alone
+(`python/quelor/coderuns.py`), as the first lane did:
 
 1. The DAC code is the one that balances the slicer input at the 10 uA average, with the front
    end loaded as in the lane (every sixteenth code, then every code of the bracket).
@@ -139,8 +148,12 @@ crossings plus the model's delays after each clock.
 | clock_jitter_ps | peak-to-peak deviation of ckd's and of ckdb's rising crossings from the ideal 1.25 ns grid fitted to them, the worse of the two |
 | spacing_ps | largest error of the eight slicer clocks' mean rising crossings from places 156.25 ps apart, less their common offset, as pi.spacing_ps takes it at one code |
 | cpu_s_per_bit | CPU seconds of the lane transient over the bits it simulated |
+| eye_model_mv, margin_mv | the model's inner eye with the codes held and noise and jitter off, and its predicted margin |
+| eye_error_pct | difference of the model's eye from the lane's, in percent of the lane's |
+| phase_error_ps, phase_error_max_ps | mean and largest difference of the lane's D0 and D2 instants from the model's |
+| replay_bits, replay_errors, replay_edge_errors | rx_bits replayed through the Verilated quarter-rate deserialiser |
 | ripple_errors, ripple_bits, ripple_eye_mv, ripple_clock_jitter_ps | the same in the ripple lane at ss |
-| pulse_centre_ps, decision_after_clock_rise_ps, decision_after_clock_fall_ps, code_runs_cpu_s | from the code search |
+| pulse_centre_ps, decision_after_clock_rise_ps, decision_after_clock_fall_ps, code_runs_cpu_s | from the code search, with `--block-codes` |
 
 The supply bench (`benches/supply.py --rate 3.2`) runs the variant's lane with held clocks on
 nominal codes, as at 2 Gb/s (doc/supply.md).
@@ -149,7 +162,90 @@ nominal codes, as at 2 Gb/s (doc/supply.md).
 (`tests/standins/`), at tt with given codes and with the code search, and at ss with the ripple
 lane. The measurements are tested in `tests/test_lanemeas.py` and `tests/test_coderuns.py`.
 
-## Results
+## Model block runs
+
+The model bench (`benches/model.py --rate 3.2`, bench model of signoff/quelor32.toml) measures the
+model's parameters at the corner with the lane's own front end, that is the last postamplifier
+stage at `drive={pa_drive}`, 124 fF a side on the slicer inputs, and 150 m of fibre. Then it runs
+the model at 20 uApp with 0.3 UIpp of sinusoidal jitter at 3.2 MHz and 100 ppm over 10^6 bits, and
+the BER estimate at 16 uApp. `make params32` writes the committed sets in `model/params32/`.
+
+The front end's runs are those of 2 Gb/s with two changes. The pulse is kept on a 2.5 ps grid,
+because 5 ps does not divide the 312.5 ps UI. The front-end noise is the output noise at the slicer
+input over the whole band (to 50 GHz), referred to the input by the gain at 1 MHz, because most of
+the power of the input-referred figure to 3.2 GHz lies above the front end's corner, where the
+decision never sees it.
+
+The data interpolator's instants are measured at every one of its 128 codes, so the model does
+not assume that code c + 64 runs half a period after code c. Four transients, one a quadrant and
+each from its own operating point, step pi32 through its 32 codes with both data interpolators,
+cml2cmos, the clock buffer, D0 and D2 and the rest of the data clock's load as lumped capacitors
+(200 fF on ckd, 188 fF on ckdb), and take each code's rising and falling crossing at the clock
+buffer's input. A search of stepped inputs at one code then finds where the decision of D0 (on
+ckd) and of D2 (on ckdb) flips after those crossings, which adds the clock buffer and the slicer's
+aperture. `instant_rise_ps` holds D0's instants and `instant_fall_ps` D2's, as times after a bit
+boundary of the stimulus modulo the 1.25 ns period.
+
+The sweep loads the data clock with D0's and D2's clock pins as 25 fF each, because their latches
+force short time steps at every decision. An earlier run at tt with both slicers in the sweep
+(`build/blockrun-tt1`) took 725 CPU seconds for the clock runs against 450, and its instants lie
+within 1.4 ps of those below at every code (0.2 ps on average). Every code is simulated because
+code c + 64 does not run exactly half a period after code c. In the tt run below it is between
+0.9 ps early and 4.8 ps late on the rising sense, and between 6.3 ps early and 0.9 ps late on the
+falling one.
+
+The slicer runs give the trim step from codes 0 and 63, the offset at mid-code from a fine ramp,
+and the kickback that the neighbour sees. The neighbour decides half a UI after the kicking
+slicer, so the kick is read half a UI after the decision instant that follows each clock edge,
+on a steady 5 mV. The larger of the evaluation's and the reset's kick is kept with its sign,
+positive where it pushes the neighbour towards the kicking slicer's decision. Without mismatch
+every slicer carries the same offset. The 2 Gb/s bench writes the offsets and the kick the same
+way.
+
+The other three interpolators' skews (`slicer_skew_ps`) come from `python/quelor/spacingruns.py`
+at two codes with lane32's clock loads. Until that module has its `skews` function, the parameter
+file holds zeros and says so. `clock_ps_per_mv` comes from `quelor.supplyruns.clock_ps_per_mv`
+and is left out until that function exists. The bench prints `block_cpu_s`, the CPU seconds of
+every block run of the corner.
+
+### Block-run results
+
+The tt figures come from the block runs of the lane bench, `signoff sim signoff/quelor32.toml lane
+--corner tt --out build/blockrun-lane-tt3` on the tree of commit 9e7eddb, and the ss figures from
+the model bench, `signoff sim signoff/quelor32.toml model --corner ss --out build/blockrun-model-ss`
+on the tree of commit 6062970. The two trees differ only in the decision search's window, which
+opens 40 ps earlier in the second. Every block is on its schematic and the TIA is extracted. The
+model figures are the model's on each run's parameter file.
+
+| figure | tt | ss |
+|---|---|---|
+| zt (Ohm) | 885.0 | 968.6 |
+| last stage's pole (ps) | 71.7 | 81.1 |
+| front-end noise, whole band, referred to the input (uA rms) | 0.431 | 0.422 |
+| DAC code at balance | 62 | 62 |
+| decision after its own clock's crossing, D0 and D2 (ps) | 38.1, 36.8 | 56.7, 58.7 |
+| smallest and largest instant step, D0 (ps) | 5.31, 12.51 | 3.59, 16.54 |
+| instant INL, D0 and D2 (ps) | 9.89, 7.46 | 7.49, 9.63 |
+| D2 after D0 over the codes (ps) | 621.9 to 633.1 | 625.9 to 637.9 |
+| trim step (mV a code) | 1.029 | 0.902 |
+| slicer offset at mid-code (mV) | 0.089 | -0.133 |
+| kickback at the neighbour's decision (mV) | 1.385 | -0.480 |
+| largest slicer skew (ps) | 2.25 (E2) | 0.86 (E1) |
+| clock path's delay per mV of vddc (ps/mV) | -0.677 | -1.085 |
+| CPU seconds: front end, clock runs, all block runs | 156, 450, 986 | 122, 336, 744 |
+| model errors in 10^6 bits, 20 uApp, 0.3 UIpp at 3.2 MHz, 100 ppm | 0 | 0 |
+| model BER estimate at 16 uApp | 6.8e-25 | 6.8e-20 |
+| model lock from reset (us) | 12.3 | 12.2 |
+| codes from the logic at 16 uApp: DAC, interpolator, trims D0 to D3 | 62, 14, 36 38 36 38 | 62, 126, 36 35 36 36 |
+| model's eye and margin at those codes, noise and jitter off (mV) | 264.8, 127.0 | 212.2, 105.4 |
+
+The offset is resolved to about 0.2 mV, half the fine ramp's step, so both corners' offsets are
+zero within the measurement. The trims land three to six codes above mid-code. A DAC code moves the
+slicer input by about 11 mV at tt (0.42 mV at the TIA output times the gain of 8.65 and the last
+stage's 3.2), and the trims take up what the DAC's rounding leaves. The kick at the neighbour's
+decision changes sign between the two corners, and its size stays well below the 5 mV budget.
+
+## Results on block-run codes
 
 One run at tt, `signoff sim signoff/quelor32.toml lane --corner tt --out build/sim-lane32-tt` on the
 working tree of 2026-12-21, with every cell on transistors, the TIA extracted and every other cell
