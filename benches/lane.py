@@ -224,6 +224,7 @@ def ripple_frequency(lane, codes, params):
 
     resonance = supplyruns.peak(frequency, abs(gains["both"]))[1]
     hold = ",".join(f"{name}={value}" for name, value in codes.items())
+    swing = ["--amplitude-ua", f"{SWINGS[lane.rate.name] * 1e6:g}"]
     candidates = supplyruns.ripple_candidates(frequency, [sensitive, resonance])
 
     def eye(hertz, transfer):
@@ -236,7 +237,7 @@ def ripple_frequency(lane, codes, params):
             print(f"candidate{number}_psr_{name}_ua_per_mv = {abs(sensitivity[name][index]):.4f}")
             print(f"candidate{number}_psr_{name}_deg = {supplyruns.phase_deg(sensitivity[name][index]):.1f}")
         options = supplyruns.ripple_options(2e3 * RIPPLE_AMPLITUDE, hertz, transfer)
-        value = modelrun.run("eye", ["--params", params, "--hold", hold, "--noise", "off", "--jitter", "off",
+        value = modelrun.run("eye", ["--params", params, *swing, "--hold", hold, "--noise", "off", "--jitter", "off",
                                      *options], ["eye_mv"])["eye_mv"]
         print(f"candidate{number}_eye_model_mv = {value:.2f}")
         return value
