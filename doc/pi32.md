@@ -148,23 +148,25 @@ and the variant's model must fail the row model_jitter_tolerance.
 Schematic, each corner run alone. The runs with lane32's clock section (named `clock-*`) were
 made with the bench and cells of commit 7f1204f, by
 `signoff sim signoff/quelor32.toml pi --corner CORNER --out build/clock-pi-CORNER`. The earlier
-runs (named `sim-pi32-*`) had equal ideal capacitors on the four buffers and are kept for the
-corners not rerun. The machine carried a load of 9 to 12 on its 8 cores during the `clock-*` runs,
+runs (named `sim-pi32-*`) had equal ideal capacitors on the four buffers and are kept for
+comparison. The machine carried a load of 9 to 12 on its 8 cores during the `clock-*` runs,
 which inflated their CPU seconds by about 1.6 against the earlier runs.
 
 | corner (run) | clock loads | INL (deg) | reversals | steps (ps) | spacing (ps, code) | ck duty (%) | skew (ps) | 0 deg to ck at code 0 (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt (clock-pi-tt) | lane32's | 2.46 | 0 | 6.9 to 14.1 | 5.96 (48) | 49.1 to 50.1 | 10.3 | 642 | 1028 |
 | ss (clock-pi-ss) | lane32's | 2.58 | 0 | 7.8 to 16.6 | 6.07 (32) | 48.7 to 49.8 | 14.2 | 817 | 955 |
+| ss_cold (clock-pi-ss_cold) | lane32's | 3.19 | 0 | 6.9 to 17.4 | 5.50 (112) | 48.2 to 49.4 | 11.2 | 836 | 787 |
+| ff (clock-pi-ff) | lane32's | 5.20 | 0 | 6.2 to 13.5 | 6.68 (48) | 49.4 to 50.6 | 5.6 | 515 | 820 |
 | tt (sim-pi32-tt-d) | ideal | 2.46 | 0 | 6.9 to 14.1 | 4.6 (48) | 49.1 to 50.1 | 7.8 | 642 | 628 |
 | ss (sim-pi32-ss-b) | ideal | 2.58 | 0 | 7.8 to 16.6 | 4.0 (32) | 48.6 to 49.8 | 10.9 | 817 | 620 |
 | ss_cold (sim-pi32-ss_cold-b) | ideal | 3.19 | 0 | 6.9 to 17.4 | 7.4 (16) | 48.2 to 49.4 | 7.7 | 836 | 648 |
 | ff (sim-pi32-ff-b) | ideal | 5.20 | 0 | 6.2 to 13.5 | 5.8 (48) | 49.5 to 50.6 | 3.6 | 515 | 615 |
 
 The code sweep is the same in both sets, so its figures repeat exactly. With lane32's clock section
-the spacing error grows by 1.4 ps at tt and 2.1 ps at ss and stays well inside 16 ps. ss_cold and ff
-were not rerun on the new clock section. Of the 1028 CPU seconds at tt, the code sweep took about
-300 and the spacing runs about 720.
+the spacing error grows by 0.9 to 2.1 ps at tt, ss and ff, falls by 1.9 ps at ss_cold, and stays
+within 6.7 ps at every corner against 16 ps. Of the 1028 CPU seconds at tt, the code sweep took
+about 300 and the spacing runs about 720.
 
 All three rows are met at every corner run. The largest step is a quadrant boundary step, which the
 one-period sweep reads up to 6 ps too large, so the 15 ps budget is exceeded by the bench figure at
@@ -226,8 +228,9 @@ copy), D1 and D3 read -312.5 ps at both codes, exactly one UI early, and the oth
 quarter rate and was not run here.
 
 The 2 Gb/s rows through `benches/pi.py --rate 2` (`signoff sim signoff/quelor.toml pi`, runs
-`build/sim-pi32-pi2g-tt` and `build/sim-pi32-pi2g-corners`, same tree) repeat the figures of
-doc/clock.md:
+`build/sim-pi32-pi2g-tt` and `build/sim-pi32-pi2g-corners`, same tree as the earlier runs) repeat
+the figures of doc/clock.md. After the split, run `clock-pi2g-tt` gave 1.79 degrees, no reversal
+and steps of 14.68 to 16.64 ps at tt in 173 CPU seconds, with all four rows of that bench met.
 
 | corner | INL (deg) | reversals | steps (ps) | CPU (s) |
 |---|---|---|---|---|
