@@ -163,7 +163,8 @@ above the higher, each moved to the sweep's nearest point. At each candidate the
 each board supply's gain to vddc and its input-referred transfer, both with phase
 (`candidate1_mhz`, `candidate1_gain_vddc`, `candidate1_gain_vddc_deg`,
 `candidate1_psr_vdda_ua_per_mv`, `candidate1_psr_vdda_deg` and so on), and runs one model `eye`
-with the quiet lane's codes held, noise and jitter off, and these options:
+at the lane's photocurrent swing with the quiet lane's codes held, noise and jitter off, and these
+options:
 
 | option | value |
 |---|---|
