@@ -30,10 +30,10 @@ SWITCH_AT = 50e-12
 # decision search, every slicer at once on its own stepped input
 PROBES = 4
 ROUNDS = 3
-# The decisions came 35 ps after their clocks at tt and 56 to 59 ps at ss. A window of 100 ps
-# leaves a bracket of 1.3 ps after three rounds, where 160 ps left 2.1 ps and moved a slicer's
-# delay by 2 ps from one run to the next.
-APERTURE = (0.0, 100e-12)
+# Offsets of the input step against the predicted clock crossing. The step reaches the slicer
+# input some 20 ps later, so at ff the flip lies below an offset of 0, while at ss_cold the
+# decisions come about 70 ps after their clocks. 140 ps leaves a bracket of 1.9 ps in three rounds.
+APERTURE = (-40e-12, 100e-12)
 EARLIEST = 1.25e-9
 READ_AFTER = 0.9e-9
 COMMON_DROP = 0.29
