@@ -83,36 +83,38 @@ The clk125 port is not buffered by the flow. A port buffer there sits on the wor
 where the clock-tree builder takes it for a finished tree and builds none, which left 635 flops on
 one unbuffered net (notes/flow-word-clock-tree.md).
 
-## Results
+## Results, 2 Gb/s build
 
-From `make flow` on the RTL of this commit (build/flow), which the CI run of the `flow` bench
-repeats. The slacks are the flow's final report after routing, with parasitics from OpenRCX, at
-both Liberty corners with the 5 % derate.
+From `flow/flow.sh build/flow config.mk` on one thread, on the RTL of commit 7d1178e, which the CI
+run of the `flow` bench of `signoff/quelor.toml` repeats (`benches/flow.py --read-only` printed
+the figures). The slacks are the flow's final report after routing, with parasitics from OpenRCX,
+at both Liberty corners with the 5 % derate.
 
 | figure | value | row |
 |---|---|---|
-| worst setup slack | +0.56 ns (slow corner, clk125, `u_deser.data_word` to `u_prbs.errors`) | flow_setup, at least 0 |
-| worst hold slack | +0.07 ns (fast corner, the reset synchronisers of clk125 and clk500) | flow_hold, at least 0 |
+| worst setup slack | +0.58 ns (slow corner, clk500, the divider's count into the `pair` enables) | flow_setup, at least 0 |
+| worst hold slack | +0.06 ns (fast corner, the clk500 reset synchroniser) | flow_hold, at least 0 |
 | violations after detailed routing | 0 | flow_routing, 0 |
 | derate applied | 5 % early and late, read back from the flow's final SDC | flow_derate, at least 5 |
-| cells, fill left out | 6908 | |
-| standard-cell area | 103606 um2 | |
-| utilisation | 48.6 % of a 213167 um2 core | |
+| cells, fill left out | 6915 | |
+| standard-cell area | 103323 um2 | |
+| utilisation | 49 % | |
 | flops | 721 | |
-| clock buffers and inverters | 213 and 64 | |
-| timing-repair buffers | 619 | |
+| clock buffers and inverters | 212 and 61 | |
+| timing-repair buffers | 589 | |
+| CPU time | 2688 s (48 minutes on one thread) | |
 
-| clock | fmax in the flow's report (MHz) | latencies of the worst-skew pair of flops (ns) |
-|---|---|---|
-| clk500 | 710 | 0.34 and 0.31 |
-| clk250 | 518 | 1.58 and 0.74 |
-| clk125 | 134 | 2.15 and 1.14 |
+| clock | fmax in the flow's report (MHz) |
+|---|---|
+| clk500 | 706 |
+| clk250 | 513 |
+| clk125 | 138 |
 
-The clk125 figure is the word clock's own paths, 7.44 ns against its 8 ns period. The tightest
-path runs from `data_word` through the PRBS checker's bit count into its error counter. The
-calibration's final sums were tighter still before they got a word clock of their own
-(notes/logic-compute-timing.md). The flow takes about 13 minutes on four threads, of which
-detailed routing is 9 (2347 violations after the first of its seven iterations, none after the last).
+The clk125 figure is the word clock's own paths, 7.26 ns against its 8 ns period, and its
+tightest path runs from `data_word` through the vote and the lock detector into the step count.
+The calibration's final sums were tighter still before they got a word clock of their own
+(notes/logic-compute-timing.md). Detailed routing took 35 of the 48 minutes in five iterations
+(2301 violations after the first, none after the last).
 
 ![Routed logic block](flow_routed.png)
 

@@ -309,9 +309,10 @@ Icarus beside the RTL before it, for 80000 clk500 cycles of a simple slicer mode
 bracketing, calibration, lock and random register writes, and every output bit matched on every
 cycle.
 
-The quarter-rate build was run through `make logic-bench32` on the logic of commit ea096b2, with
-the provisional parameter sets in `model/params32/` (made from the 2 Gb/s sets by
-`tools/params32_provisional.py`, not from block runs of the variant). 33 of its 34 cases passed,
+The quarter-rate build was run through `make logic-bench32` on the logic of commits ea096b2 and
+7d1178e, which gave the same figures, with the provisional parameter sets in `model/params32/`
+(made from the 2 Gb/s sets by `tools/params32_provisional.py`, not from block runs of the
+variant). 33 of its 34 cases passed,
 the time-out was flagged in all 8 cases that must raise it, the loop delay was 1.5 word clocks and
 the reset test printed `reset_unknowns = 0`. The case that failed is the ss corner with the slicer
 offsets of +15, -15, +10 and -10 mV, which locked in 12.3 us with every residual within 0.15 mV

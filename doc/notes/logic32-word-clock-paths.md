@@ -33,7 +33,9 @@ All in the quarter-rate build only, so the 2 Gb/s build stays cycle for cycle as
   starts one or two words later;
 - the CDR's enables come from registers, and each step's count is compared with its limit a word
   ahead;
-- the CDR keeps the early and late steps of its rate in registers beside the rate;
+- the CDR keeps the early and late steps of its rate in registers beside the rate, adds only the
+  10-bit fractions, and picks among the pin images of the present code and its two neighbours,
+  because no step moves the code by more than one;
 - the lock detector counts each vote a word after the CDR has used it.
 
 ## Run
