@@ -297,7 +297,7 @@ The same run on lane32 with the gate dummies, `signoff sim signoff/quelor32.toml
 lane_case=--block-codes --out build/clock-lane-tt` on a clean copy of commit 5183fbb, took the same
 codes and again made no error in 268 bits (eye 212.6 mV, 9.17 pJ/bit). It took 2133 CPU seconds
 against the earlier 1478, on a machine that carried a load of 9 to 12 on its 8 cores. Its eight clocks place as below, and the lane's spacing_ps is 3.80 ps,
-against 5.96 ps from bench pi and 5.55 ps from the spacing bench at tt (doc/pi32.md).
+against 5.96 ps from bench pi and 4.92 ps from the spacing bench at tt (doc/pi32.md).
 
 | clock | mean rising crossing after ckd (ps) | place (ps) |
 |---|---|---|

@@ -200,26 +200,31 @@ seconds, a quarter of bench pi's 1028 at the same load. The planted fault
 `clock-fault-pi32-tt` in that copy) gives 4 reversals, one a quadrant, with the smallest step at
 -10.8 ps and INL at 7.3 degrees in 250 CPU seconds, so the row interpolator_monotonic_codes fails.
 
-The spacing bench with the search as committed in 3f9a71a (`signoff sim signoff/quelor32.toml
-spacing --corner CORNER --out build/clock-spacing-CORNER3`) gives each slicer's skew in ps:
+The spacing bench with the search as committed in 20817f6 (`signoff sim signoff/quelor32.toml
+spacing --corner CORNER --out build/clock-spacing-CORNER4`) gives each slicer's skew in ps:
 
 | corner (run) | code | D1 | D3 | E0 | E1 | E2 | E3 | spacing (ps) | decision after clock (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (clock-spacing-tt3) | 18 | 2.94 | -2.38 | 3.91 | 5.41 | -0.15 | -4.25 | 5.55 | 35.7 to 39.7 | 167 |
-| | 82 | -1.19 | 1.59 | 3.89 | -3.25 | 0.47 | 3.41 | 4.52 | | |
-| ss (clock-spacing-ss3) | 18 | 2.48 | -2.45 | 0.82 | 4.80 | -0.12 | -4.21 | 5.38 | 55.9 to 57.6 | 202 |
-| | 82 | -3.25 | 1.37 | -0.23 | -3.08 | 0.17 | 3.84 | 4.24 | | |
+| tt (clock-spacing-tt4) | 18 | 3.02 | -1.80 | -0.12 | 4.10 | 1.69 | -1.46 | 4.80 | 35.8 to 37.5 | 217 |
+| | 82 | -0.84 | 1.42 | 0.10 | -4.65 | 1.11 | 4.92 | 4.92 | | |
+| ss (clock-spacing-ss4) | 18 | 1.06 | -3.91 | -0.35 | 4.12 | -0.10 | -5.34 | 5.06 | 55.7 to 57.4 | 213 |
+| | 82 | -4.33 | 0.44 | -1.09 | -3.31 | 0.24 | 3.10 | 3.29 | | |
+| ss_cold (clock-spacing-ss_cold4) | 18 | 2.15 | 0.24 | 0.39 | 3.14 | -0.10 | -4.66 | 5.93 | 66.4 to 70.7 | 232 |
+| | 82 | -3.15 | 4.43 | -0.15 | -6.75 | -0.80 | 4.16 | 7.43 | | |
+| ff (clock-spacing-ff4) | 18 | 3.58 | -1.72 | -1.56 | 4.58 | -2.62 | -3.12 | 5.84 | 22.0 to 25.8 | 287 |
+| | 82 | 0.12 | 2.52 | -1.32 | -1.94 | -2.62 | 5.56 | 5.47 | | |
 
-The decision instants give a spacing of 5.5 ps at tt and 5.4 ps at ss at the worse of the two
-codes, against 6.0 and 6.1 ps from the clock crossings of bench pi over eight codes. The
-skews of D1, D3, E1 and E3 change sign between codes 18 and 82, which are the same units with both
-signs inverted, so they come from the duty error of each path rather than from its load, and their
-mean over the two codes stays within 1.1 ps. The decision delays repeat within about 3 ps from one
-run to the next (E0 at tt read 36.6 ps in an earlier run of the same deck with a 160 ps window, run
-`clock-spacing-tt2`). The probes fall in successive periods, and the clocks move by a few
-picoseconds from one period to the next, which the search cannot tell from a later decision. Its
-first version, with a crossing run at each code and every run solving its own operating point,
-took 306 CPU seconds at tt and 428 at ss.
+The decision instants give a spacing of 4.9 to 7.4 ps at the worse of the two codes, against 5.5 to
+6.7 ps from the clock crossings of bench pi over eight codes. The skews of D1, D3, E1 and E3 change
+sign between codes 18 and 82, which are the same units with both signs inverted, so they come from
+the duty error of each path rather than from its load. The mean over the two codes, which `skews`
+returns, stays within 2.7 ps of zero for every slicer at every corner. The decision delays repeat
+within about 3 ps from one run to the next (E0 at tt read 39.7 ps in run `clock-spacing-tt3` and
+36.5 ps here). The probes fall in successive periods, and the clocks move by a few picoseconds from
+one period to the next, which the search cannot tell from a later decision. A first version of the
+search, with a crossing run at each code and every run solving its own operating point, took 306
+CPU seconds at tt and 428 at ss, and a window starting at 0 ps missed the flip at ff (run
+`clock-spacing-ff3`).
 
 With the quadrature fault applied to a copy of the tree (commit 17fa7f4 and
 `clocks32_quadrature_not_rotated.patch`, same command at tt, run `clock-fault-quad-tt` in that
