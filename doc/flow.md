@@ -116,6 +116,31 @@ The calibration's final sums were tighter still before they got a word clock of 
 (notes/logic-compute-timing.md). Detailed routing took 35 of the 48 minutes in five iterations
 (2301 violations after the first, none after the last).
 
+## Results, quarter-rate build
+
+From `flow/flow.sh build/flow32 config32.mk` on the RTL of commit 7d1178e, on one thread up to
+global routing and two for detailed routing. The run did not finish in time for this document,
+so the figures below are the flow's report after global routing, with parasitics estimated from
+the global routes, at both Liberty corners with the 5 % derate. The CI run of the `flow` bench of
+`signoff/quelor32.toml` gives the routed figures.
+
+| figure | value (after global routing) | row |
+|---|---|---|
+| worst setup slack | +0.06 ns (slow corner, the group marks into the counts at the word register) | flow_setup, at least 0 |
+| worst hold slack | +0.05 ns (slow corner, the forced-trim registers) | flow_hold, at least 0 |
+| standard-cell area | 182719 um2, 54 % utilisation | |
+
+| clock | fmax in the flow's report (MHz) | budget |
+|---|---|---|
+| clk400 | 456 | 426 (2.35 ns) |
+| clk200 | 208 | 213 (4.7 ns) |
+
+The clk200 figure is set by the counts of the group votes, which are launched on clk400 where
+clk200 falls and taken by the word register half a word clock later, so OpenSTA scales that
+2.5 ns path to the word clock's period. The word clock's own paths had more slack, at least
+0.3 ns against 5 ns after the clock tree. The count path misses its 2.35 ns budget by about
+0.08 ns, while every other clk400 path meets it.
+
 ![Routed logic block](flow_routed.png)
 
 The picture is the flow's `6_final.gds`, drawn by `tools/plot_layout.py` (`make flow-plot`). The
