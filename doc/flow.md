@@ -137,9 +137,9 @@ the global routes, at both Liberty corners with the 5 % derate. The CI run of th
 
 The clk200 figure is set by the counts of the group votes, which are launched on clk400 where
 clk200 falls and taken by the word register half a word clock later, so OpenSTA scales that
-2.5 ns path to the word clock's period. The word clock's own paths had more slack, at least
-0.3 ns against 5 ns after the clock tree. The count path misses its 2.35 ns budget by about
-0.08 ns, while every other clk400 path meets it.
+2.5 ns path to the word clock's period. After the clock tree every path still had at least
+0.30 ns of slack, and global routing took the count path down to 0.06 ns, so it misses its
+2.35 ns budget by about 0.1 ns.
 
 ![Routed logic block](flow_routed.png)
 
