@@ -44,6 +44,15 @@ lane32-blockcodes: setup layout model
 pi32: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG32) pi --corner $$corner || exit 1; done
 
+# the eight slicers' skews at two codes on lane32's clock section, outside CI because the model
+# bench's block runs measure the same skews
+SPACING32 := build/spacing32/quelor32_spacing.toml
+spacing32: setup layout
+	mkdir -p $(dir $(SPACING32))
+	printf '%s\n' 'include = "signoff/quelor32.toml"' '[[bench]]' 'name = "spacing"' \
+	  'command = "python3 benches/spacing.py"' 'cell = ["bias", "pi32", "c2c", "clkbuf", "slicer", "decap"]' >$(SPACING32)
+	for corner in $(CORNERS); do signoff sim $(SPACING32) spacing --corner $$corner --out build/spacing32/$$corner || exit 1; done
+
 .PHONY: supply supply-plot
 
 # input-referred supply rejection and on-chip impedance at every corner
