@@ -111,7 +111,8 @@ errors, so a delay common to all eight does not count.
 Bench picodes prints the same step figures as picodes.*, and its row interpolator_monotonic_codes
 allows no reversal at tt.
 
-The spacing bench (`benches/spacing.py`, bench spacing) takes the decision instants themselves, at
+The spacing bench (`benches/spacing.py`, run by `make spacing32` outside the sign-off, because the
+model bench's block runs measure the same skews) takes the decision instants themselves, at
 codes 18 and 82, with `python/quelor/spacingruns.py`. It runs the same clock section and loads on
 the package and the on-chip supply network, as the lane does, and gives each slicer its own stepped
 input. A search of three rounds with four probes each finds, for all eight slicers at once, where
