@@ -119,8 +119,9 @@ The calibration's final sums were tighter still before they got a word clock of 
 ## Results, quarter-rate build
 
 From `flow/flow.sh build/flow32 config32.mk` on the RTL of commit 7d1178e, on one thread up to
-global routing and two for detailed routing. The run did not finish in time for this document,
-so the figures below are the flow's report after global routing, with parasitics estimated from
+global routing and two for detailed routing. Detailed routing was stopped in its third iteration
+(4099 violations after the first, 1914 after the second), so the figures below are the flow's
+report after global routing, with parasitics estimated from
 the global routes, at both Liberty corners with the 5 % derate. The CI run of the `flow` bench of
 `signoff/quelor32.toml` gives the routed figures.
 
@@ -128,7 +129,9 @@ the global routes, at both Liberty corners with the 5 % derate. The CI run of th
 |---|---|---|
 | worst setup slack | +0.06 ns (slow corner, the group marks into the counts at the word register) | flow_setup, at least 0 |
 | worst hold slack | +0.05 ns (slow corner, the forced-trim registers) | flow_hold, at least 0 |
+| cells after synthesis | 10724 | |
 | standard-cell area | 182719 um2, 54 % utilisation | |
+| CPU time to the end of global routing | 796 s | |
 
 | clock | fmax in the flow's report (MHz) | budget |
 |---|---|---|
