@@ -245,6 +245,35 @@ slicer input by about 11 mV at tt (0.42 mV at the TIA output times the gain of 8
 stage's 3.2), and the trims take up what the DAC's rounding leaves. The kick at the neighbour's
 decision changes sign between the two corners, and its size stays well below the 5 mV budget.
 
+### Lane on the model's codes
+
+At tt the logic found DAC 62, interpolator 14 and trims 36, 38, 36 and 38 on the model. The lane's
+operating point did not converge with those trims. Dynamic gmin, true gmin and source stepping
+failed, and the transient operating point ran for over 20 CPU minutes before it was stopped
+(`build/blockrun-lane-tt3`). The same deck with every trim at 32 converged by source stepping, so
+the lane ran on the model's DAC and interpolator codes with the trims at mid-code,
+`signoff sim signoff/quelor32.toml lane --corner tt --out build/blockrun-lane-tt6
+-D lane_case="--codes=dac=62,pi=14,trim0=32,trim1=32,trim2=32,trim3=32"` on the tree of commit
+97fcdae. With given codes the bench reads the eye at the clock crossings, so the eye at the
+decision instants below was taken from that run's waveforms with the decision delays of the tt
+block runs (38.1 ps on ckd, 36.8 ps on ckdb).
+
+| figure | tt |
+|---|---|
+| errors, bits | 0, 268 |
+| replay_errors, replay_edge_errors, replay_bits | 0, 0, 272 |
+| lane's eye at the decision instants (mV) | 213.5 |
+| model's eye at the same codes, 16 uApp, noise and jitter off (mV) | 264.8 |
+| eye error, model against lane (%) | 24.0 |
+| lane's D0 and D2 instants against the model's, mean and largest (ps) | -0.9, 3.6 |
+| energy_pj_per_bit | 9.17 |
+| clock_jitter_ps, spacing_ps | 3.57, 3.80 |
+| cpu_s_per_bit, whole bench cpu_s | 4.74, 1624 |
+
+The instants agree within 3.6 ps, but the model's eye is 24 % larger than the lane's, beyond the
+20 % of the row eye_agreement. The model keeps the front end linear up to the last stage, and at
+16 uApp its eye lies above the lane's by more than it does at 10 uApp on the 2 Gb/s lane.
+
 ## Results on block-run codes
 
 One run at tt, `signoff sim signoff/quelor32.toml lane --corner tt --out build/sim-lane32-tt` on the
