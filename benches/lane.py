@@ -32,6 +32,31 @@ COMPARED = 254
 CODE_FIGURES = ["dac_code", "pi_data_code", "margin_mv"]
 
 
+# trims step from mid-code to their codes here, long before the photocurrent starts
+TRIM_STEP = 1e-9
+TRIM_EDGE = 100e-12
+TRIM_LINE = re.compile(r"^(vtd(\d+)_(\d+) td\2_\3 0) (\S+)$", re.MULTILINE)
+
+
+def trims_from_mid(block, vdd, step=TRIM_STEP, edge=TRIM_EDGE):
+    """Trim sources that hold mid-code at t = 0 and step to their codes at `step`.
+
+    The quarter-rate lane's operating point fails with unequal trims on its eight slicers, and
+    converges with every trim at mid-code, so the operating point is solved there.
+    """
+    mid = {bit: (vdd if bit == 5 else 0.0) for bit in range(6)}
+
+    def source(match):
+        name, bit, level = match.group(1), int(match.group(3)), float(match.group(4))
+        if abs(level - mid[bit]) < 1e-9:
+            return match.group(0)
+        return f"{name} pwl(0 {mid[bit]:g} {step:.4g} {mid[bit]:g} {step + edge:.4g} {level:g})"
+
+    if not TRIM_LINE.search(block):
+        raise BenchError("no trim sources in the lane's code block")
+    return TRIM_LINE.sub(source, block)
+
+
 class Layout:
     """Word clock, rx_bits and data clocks of one rate.
 
@@ -350,7 +375,7 @@ def main():
     bits = stimulus.prbs7(count)
     stop = START + count * ui
     if quarter:
-        block = lane.lane_codes(codes) + lane.instance()
+        block = trims_from_mid(lane.lane_codes(codes), lane.vdd) + lane.instance()
     else:
         block = lane.codes(data_code, edge_code, codes["dac"], [codes["trim0"], codes["trim1"]]) + lane.instance()
 
