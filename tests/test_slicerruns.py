@@ -81,7 +81,7 @@ def test_trim_figures_reject_reversed_trim_and_missing_code():
 def test_windows_hold_the_plausible_thresholds():
     for code in (0, 32, 63):
         low, high = slicerruns.window(code)
-        for step in (0.4e-3, 0.65e-3, 1.2e-3):
+        for step in (0.4e-3, 0.65e-3, 1.2e-3, 1.5e-3):
             assert low < step * (code - 32) < high
 
 

@@ -18,12 +18,13 @@ ANALYSIS = "tran 1p {stop:.4e} 0 5p"
 
 # One decision a clock period, so a ramp of 2 mV a period finds a threshold to +-1 mV, and
 # the mean step from codes 0 and 63 to +-0.03 mV. Each window covers every step from 0.4 to
-# 1.2 mV a code, the range of the bench's row. The bench follows with a finer ramp.
+# 1.6 mV a code, past the 1.2 of the bench's row, because the quarter-rate slicer's step at ff
+# lies above 1.2. The bench follows with a finer ramp.
 RAMP_RATE = 2e-3
 FINE_RATE = 0.4e-3
 FINE_SPAN = 4.4e-3
 FINE_TRIES = 3
-STEP_RANGE = (0.4e-3, 1.2e-3)
+STEP_RANGE = (0.4e-3, 1.6e-3)
 MID_WINDOW = 4e-3
 
 # kick at the neighbour's decision, from a steady input
