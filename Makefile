@@ -6,7 +6,7 @@ CORNERS := tt ss ss_cold ff
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup test lane lane-edge lane32 lane32-blockcodes timing tia pi pi32 signoff params params32 plots clean layout layout-plot tia-compare
+.PHONY: setup test lane lane-edge lane32 lane32-blockcodes timing tia pi pi32 spacing32 signoff params params32 plots clean layout layout-plot tia-compare
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -126,11 +126,17 @@ phases 45 degrees apart, and 1:2 demuxes on our own flop to rx_bits[15:0] at 400
 configuration includes (`benches/rate2g.spice`, `benches/rate3g2.spice`), and
 `signoff/quelor32.toml` signs the variant off against `signoff/quelor32.limits.toml`.
 
-The variant's logic and model are not built yet, so its lane takes its codes from block runs at
-the corner (`python/quelor/coderuns.py`): the DAC code that balances the slicer input at the 10 uA
-average, and the interpolator code whose decision instant lies nearest the centre of the front
-end's pulse response, with the trims at mid-code. The eye agreement, residual offset, model, logic
-and flow rows of the variant stand in `signoff/pending` as not built.
+The variant's lane takes its codes from the logic on the model at the corner, as the 2 Gb/s lane
+does. The model bench's block runs (`benches/model.py --rate 3.2`) measure the front end with the
+variant's last stage and eight slicer loads, the slicer's trim step, offset and the kick its
+neighbour sees, the data interpolator's decision instants at all 128 codes, the other three
+interpolators' skews on lane32's clock section and the clock path's delay per mV of vddc. The
+quarter-rate logic (`quelor_logic32`, `doc/logic.md`) then trains on the model at 16 uApp, and the
+lane runs on its DAC code, its four trims and the mean interpolator code of the last 256 words.
+The lane solves its operating point with the trims at mid-code and steps them to their codes 1 ns
+into the run (`doc/notes/lane32-trim-operating-point.md`). Codes from block runs alone remain an
+option (`make lane32-blockcodes`). The variant's residual offset is not built yet and stands in
+`signoff/pending`.
 
 The lane figures below come from the same clean-clone CI run of commit 097c21c (`signoff run
 signoff/quelor32.toml`), with the TIA extracted and every other block on its schematic. Every row
@@ -172,20 +178,21 @@ Debian's packages.
 | command | what it does |
 |---|---|
 | `make test` | installs the Python packages, builds the model around the Verilated logic, runs its C++ tests and the pytest tests (measurements, block runs on stand-ins, the lane bench on stand-ins) |
-| `make lint` | Verilator -Wall on the logic and on the deserialiser alone, and Yosys to a latch-free netlist |
+| `make lint` | Verilator -Wall on both builds of the logic and of the deserialiser, and Yosys to a latch-free netlist of both builds |
 | `make model` | builds `build/model/quelor_model` and `build/model/logic_bench` |
-| `make logic-bench` | the logic's self-checking bench around the model with every corner's parameter set, then the Icarus reset test |
+| `make logic-bench`, `make logic-bench32` | the logic's self-checking bench around the model with every corner's parameter set of its rate, then the Icarus reset test of its build |
 | `make lane` | the whole transistor lane at tt, with its block runs and the codes the logic found on the model (about 20 CPU minutes) |
-| `make lane32` | the 3.2 Gb/s variant's transistor lane at tt, on codes from block runs (about 25 CPU minutes) |
-| `make pi32` | the variant's interpolator bench at the four corners, INL, steps and the spacing of the eight decision instants (about 11 CPU minutes a corner) |
+| `make lane32` | the 3.2 Gb/s variant's transistor lane at tt, with its block runs and the codes the quarter-rate logic found on the model (about 45 CPU minutes) |
+| `make pi32` | the variant's interpolator bench at the four corners, INL, steps and the spacing of the eight decision instants on lane32's clock section (about 11 CPU minutes a corner) |
 | `make layout` | draws the TIA and its replica with `layout/tia.py` into `build/gds/tia.gds`, which signoff extracts |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow`, and its slacks, routing violations, derate, cells and area (about 13 minutes on four threads, `doc/flow.md`) |
 | `make signoff` | the whole sign-off of the lane, as CI runs it |
 
-Other targets: `make params` (the model's parameter sets in `model/params/` from block runs at the
-four corners, about six minutes on two cores, to be run again whenever a cell changes, which
+Other targets: `make params` and `make params32` (the model's parameter sets in `model/params/` and
+`model/params32/` from block runs at the four corners, about six minutes on two cores, to be run again whenever a cell changes, which
 `tests/test_provenance.py` checks by a hash of the netlists and the layout script),
-`make logic-reset`, `make model-test`, `make lane-edge` (the lane with the edge code equal to the
+`make logic-reset`, `make logic-reset32`, `make flow32`, `make spacing32` (the eight slicers' skews
+on lane32's clock section), `make lane32-blockcodes`, `make model-test`, `make lane-edge` (the lane with the edge code equal to the
 data code, where every E bit must equal its D bit), `make timing`, `make tia`, `make pi`,
 `make slicer`, `make supply` (each at the four corners), `make supply-plot` (the lane at ss and
 `doc/supply_ss.png`), `make offset` (eight mismatch samples at one corner),
