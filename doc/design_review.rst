@@ -10,9 +10,10 @@ designer reads it and its sign-off audited against the specification (L7 to L12)
 sections on the supply and package, the simulation cost and the quarter-rate variant at 3.2 Gb/s
 were reviewed after that (R15 to R19). The lane on its supply and package was then read as a
 designer reads it (L13 to L17), and the plan's own retime flop, step reference, the variant's
-retiming and its locked rows were reviewed (R20 to R22). The plan was changed as each fix says and
-no requirement was eased. The last column names the test or run that covers the finding. L10, L11,
-L15, R18 and R20 are open until the quarter-rate variant's model and logic are built.
+retiming and its locked rows were reviewed (R20 to R22). The variant's first lane was read as a
+designer reads it (L18 to L20), and the plan's quarter-rate logic, supply term, spacing on real
+clock loads and the cost of both rates were reviewed (R23 to R27). The plan was changed as each fix
+says and no requirement was eased. The last column names the test or run that covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -241,15 +242,19 @@ L15, R18 and R20 are open until the quarter-rate variant's model and logic are b
      - minor
      - Slicer offsets come from a slicer run in the model bench. The half period is checked at the
        slicer's decision for one code in each quadrant, or every code is simulated.
-     - Open. The model bench covers it once the quarter-rate variant's model and clock path are
-       built.
+     - The model bench of both rates runs a slicer ramp at mid-code for the offset
+       (``slicer_offset_mv``, 0.09 mV at tt at 2 Gb/s), and at 3.2 Gb/s it simulates the data
+       interpolator's decision instants at all 128 codes in both senses, because code c + 64 lands
+       up to 6 ps off half a period after code c.
    * - L11
      - The model leaves out the slicers' kickback, the clock path's supply sensitivity and the
        edge slicers' metastability, so its BER and jitter-tolerance curves are optimistic.
      - minor
      - Each is taken into the model from a block run, or stated with its figure in the datasheet's
        list of assumptions.
-     - Open, as L10. The model bench and the datasheet's list of assumptions.
+     - The model bench measures the neighbour's kick (``kickback_mv``) and the clock path's delay
+       per mV of vddc (``clock_ps_per_mv``) at the corner, and the model applies both
+       (``doc/model.md``). The edge slicers' metastability is stated as an assumption there.
    * - L12
      - Two documents carried machine paths, several row descriptions said schematic where the
        bench simulates the extracted TIA, the offset results were stale, and the README named its
@@ -294,7 +299,8 @@ L15, R18 and R20 are open until the quarter-rate variant's model and logic are b
        steps make 45 ps (0.14 UI), not 30 ps.
      - minor
      - The dither is budgeted at 45 ps in the variant's timing.
-     - Open. The model's margin at the handed code, once the variant's model is built.
+     - The variant's lane bench prints the model's margin at the handed code, with the model's
+       dither over the last 256 words in its code mean.
    * - R19
      - The model was to take the vddc ripple that the lane bench measures, but the model runs
        first in that bench because the lane needs its codes, and benches share no results.
@@ -329,7 +335,8 @@ L15, R18 and R20 are open until the quarter-rate variant's model and logic are b
      - minor
      - The term is built with the model's kickback and metastability (L11). Until then
        ``signoff/pending`` says that it is missing.
-     - Open. ``signoff/pending``.
+     - The model carries the term (L20). The ss lane bench of both rates compares the model's eye
+       under board ripple with the ripple lane's, as the project row ripple_eye_agreement.
    * - L16
      - The parameter sets' provenance hashed the cells, the package and the layout script but not
        the scripts that write and measure the block-run decks, so a changed slicer load in the
@@ -351,7 +358,8 @@ L15, R18 and R20 are open until the quarter-rate variant's model and logic are b
      - The quarter-rate build registers each word's mismatch count before the checker adds it and
        splits the calibration's compute step again. Budget 4.7 ns at the slow Liberty corner with
        the derate.
-     - Open. The flow bench of the quarter-rate build, once the build is written.
+     - The quarter-rate build's flow bench prints setup and hold slack and each clock's fmax
+       (``doc/flow.md``). The 2 Gb/s build's rows stay met on the parameterised RTL.
    * - R21
      - The last postamplifier stage with eight slicer loads was estimated to drop the front end
        to about 1.1 GHz at ss, and the model would add the 3.2 GHz input-referred noise, most of
@@ -369,3 +377,73 @@ L15, R18 and R20 are open until the quarter-rate variant's model and logic are b
      - .ci/run starts the sign-off of every configuration at once and waits for all of them. The
        CI figure stays in ``signoff/pending`` until a run reaches 45 minutes.
      - CI's wall time, printed by .ci/run.
+   * - L18
+     - sampling_spacing was judged on loads the lane does not have. The pi bench loaded the four
+       clock buffers with equal ideal capacitors, while in lane32 the data clock drives 43 flop
+       clock pins and div2 and the other three carried cap_cmim dummies, which follow the
+       capacitor corner. The lane's spacing error at ss was 13.9 ps against the bench's 4.0.
+     - major
+     - The clock section is its own level (``cells/clocks32.spice``), and each dummy is one NMOS and
+       one PMOS gate per net sized to the flops' clock pins. The pi bench's spacing runs and the
+       model's skew runs use that section. Lane32 holds 2805 MOS devices (2793 before, counted
+       over the flattened deck with the extracted TIA).
+     - pi bench at four corners (spacing 5.5 to 6.7 ps) and the lane's own spacing_ps (3.80 ps at
+       tt), printed beside it.
+   * - L19
+     - The variant's ripple lane ran at the front end's most sensitive frequency, while its extra
+       decap moved vddc's resonance to about 290 to 330 MHz.
+     - minor
+     - The ss lane bench's AC run prints each board supply's gain to vddc, and the ripple lane runs
+       at the frequency where the model, with those transfers and the clock path's delay per mV,
+       finds the eye closed most.
+     - ss lane bench of both rates: candidates and their model eyes, the chosen frequency (398 MHz
+       at 2 Gb/s in the supply bench's run of ``doc/supply.md``).
+   * - L20
+     - The plan took the clock path to move 0.3 ps per mV of vddc. The lanes measure about 1 ps per
+       mV at ss, and the model carried no supply term.
+     - major
+     - The model takes the clock path's delay per mV from a block run at the corner and the supply
+       transfers, and its eye under ripple is compared with the ripple lane's. The clock path
+       itself is not changed yet, so the 7 ps pp budget under board ripple is not met.
+     - Model bench (clock_ps_per_mv -0.61 at tt to -1.39 at ss_cold at 2 Gb/s) and the ss lane's
+       ripple_eye_agreement (4.96 % at 2 Gb/s). The ripple lane's clock jitter stays near 36 ps pp.
+   * - R23
+     - CI with both rates whole did not fit 90 minutes at the last run's packing.
+     - major
+     - Cost budgeted per configuration from the benches' printed CPU seconds (``doc/ci_budget.md``),
+       one ripple lane only, the interpolator faults on a short code-sweep bench and a clock-path
+       fault on the model's errors at tt. .ci/run gives each configuration its cores.
+     - CI's wall time and each configuration's CPU seconds against ``doc/ci_budget.md``.
+   * - R24
+     - The quarter-rate CDR's path from the word register through the vote to the select registers
+       did not fit one 200 MHz word clock, and a registered vote would make the loop three word
+       clocks.
+     - major
+     - Each clk400 group's early and late marks are counted in the 400 MHz stage, and the word
+       clock adds the two counts, takes the sign and selects among the pin images of the present
+       code and its neighbours.
+     - Logic bench: loop delay 1.5 word clocks at both rates. Flow bench of the quarter-rate build:
+       fmax of clk400 and clk200.
+   * - R25
+     - A gain of 1.2 from the board to vddc cannot be reached by damping today's 150 pF.
+     - major
+     - Gain budgeted at 1.4 with the damping re-tuned, or a filtered clock supply, with the clock
+       path at 0.26 ps per mV.
+     - Supply bench prints vddc's gain from the board at every corner (1.61 to 1.62 at 2 Gb/s,
+       1.82 to 1.85 at 3.2 Gb/s). The clock path and the damping are not changed yet.
+   * - R26
+     - The variant model's block runs could not stay within five CPU minutes, and whole flops as
+       dummies would double the lane's cost.
+     - major
+     - Dummies are one lumped gate pair per clock net, and the other three interpolators' skews come
+       from two codes. The block runs are budgeted at what they measure.
+     - Model bench's block_cpu_s at each corner (744 to 986 CPU s at 3.2 Gb/s in the block-run
+       commits' runs) and lane32's MOS count.
+   * - R27
+     - With four trims the quarter-rate compute time-out of 64 words fired in the fourth division,
+       and the 2 Gb/s register map had no room for two more trims.
+     - minor
+     - The quarter-rate build counts 128 words, and its reg_addr is 5 bits with trims 2 and 3 and
+       their centres at addresses 14 to 17.
+     - Logic bench's nominal case locks at every corner with four trims; the reset test of the
+       quarter-rate build covers the added registers.
