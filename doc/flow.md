@@ -150,3 +150,10 @@ The picture is the flow's `6_final.gds`, drawn by `tools/plot_layout.py` (`make 
 flow's own LVS target fails as installed, so no LVS of the routed block was run, and the kit's
 KLayout DRC was not run on it either. The routing violations above are the detailed router's own
 count.
+
+A second run of the quarter-rate build (`FLOW_CORES=2 python3 benches/flow.py --build 32` on a clean
+worktree of e8357b2, niced beside CI) reached detailed routing after about 17 minutes and was
+stopped after three iterations of it, with 4099, 1914 and 1897 violations. Its routing is not
+converging at the present 45 % core utilisation and 0.60 placement density, so the quarter-rate
+flow stays out of CI (`doc/ci_budget.md`) and its rows stand in `signoff/pending` until a routed run
+closes. A lower utilisation is the next thing to try.
