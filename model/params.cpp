@@ -236,7 +236,10 @@ void check_params(const Params& params) {
     double place = params.slicer_place_ui[slicer];
     require(place >= 0 && place < params.data_slicers(), "slicer_place_ui must lie within one data-clock period");
     require(params.slicer_lag[slicer] == 0 || params.slicer_lag[slicer] == 1, "slicer_lag takes 0 or 1");
-    require(std::fabs(params.slicer_skew_ps[slicer]) < params.ui_ps, "slicer_skew_ps must stay within one UI");
+    // A slicer a whole UI off its place is a wrong clock path, not a garbled file, and the model
+    // must run it, so the bound is half the data-clock period.
+    require(std::fabs(params.slicer_skew_ps[slicer]) < 0.5 * params.data_slicers() * params.ui_ps,
+            "slicer_skew_ps must stay within half a data-clock period");
   }
 
   const size_t codes = static_cast<size_t>(params.pi_codes);
