@@ -247,6 +247,14 @@ decision changes sign between the two corners, and its size stays well below the
 
 ### Lane on the model's codes
 
+The lane now solves its operating point with every trim at mid-code and steps the trims to the
+logic's codes 1 ns into the run (`doc/notes/lane32-trim-operating-point.md`). In the clean-clone
+CI run of a0d5389 it carried PRBS7 with no error in 268 bits on the logic's own codes at tt
+(DAC 62, interpolator 13, trims 34 33 32 34), ss_cold (69, 122, trims 37 43 36 40) and ff (62, 118,
+trims 30 31 31 31), and the replay compared 272 bits with no error at each. The eye agreement was
+27.5 % at tt, 37.9 % at ss_cold and 2.5 % at ff, so the row eye_agreement is missed at the first
+two. The runs below came first and show where the difference lies.
+
 At tt the logic found DAC 62, interpolator 14 and trims 36, 38, 36 and 38 on the model. The lane's
 operating point did not converge with those trims. Dynamic gmin, true gmin and source stepping
 failed, and the transient operating point ran for over 20 CPU minutes before it was stopped
