@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Quelor lane bench: PRBS7 from the fibre to rx_bits on transistors, at one corner and rate.
 
-The codes come from the logic on the model at the corner, or at 3.2 Gb/s from block runs alone
-with --block-codes.
+The codes come from the logic on the model with the corner's committed parameter set, or at
+3.2 Gb/s from block runs alone with --block-codes.
 """
 
 import argparse
@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from quelor import coderuns, frontend, lanemeas, modelrun, picode, spicerun, stimulus, supplyruns  # noqa: E402
+from quelor import coderuns, lanemeas, modelrun, picode, provenance, spicerun, stimulus, supplyruns  # noqa: E402
 from quelor.spicerun import BenchError, environment  # noqa: E402
 
 UI = stimulus.UI
@@ -125,14 +125,6 @@ def quarter_guesses(lane):
     return guesses + f".nodeset {clocks}\n"
 
 
-def reported(lines, name):
-    """The value of `name = value` among the block runs' report lines."""
-    found = [line.split("=", 1)[1] for line in lines if re.fullmatch(rf"{name} = \S+", line)]
-    if len(found) != 1:
-        raise BenchError(f"the block runs reported {len(found)} values of {name}")
-    return float(found[0])
-
-
 def parse_codes(text, trims=2):
     """DAC, interpolator and trim codes from dac=D,pi=C,trim0=T0,trim1=T1 (and trim2, trim3 with four trims)."""
     names = ["dac", "pi"] + [f"trim{slicer}" for slicer in range(trims)]
@@ -147,18 +139,22 @@ def parse_codes(text, trims=2):
     return values
 
 
-def model_codes(runner, trims=2):
-    """Block runs at the corner, then the logic on the model finds the codes and predicts the eye."""
-    lines = []
+def committed_parameters(rate, corner):
+    """The committed parameter set of the rate at the corner, which must match the present sources."""
+    path = ROOT / "model" / ("params" if rate.name == "2" else "params32") / f"{corner}.txt"
+    try:
+        stale = provenance.staleness(path)
+    except provenance.ProvenanceError as error:
+        raise BenchError(str(error)) from error
+    if stale:
+        raise BenchError(stale)
+    return path
 
-    def report(line):
-        print(line)
-        lines.append(line)
 
-    items, notes = frontend.model_parameters(runner, report=report, rate=runner.rate)
-    params = modelrun.write_parameters(items, [runner.folder / "params.txt"], runner.source, runner.rate.name, notes)
+def model_codes(params, rate, trims=2):
+    """The logic on the model at the corner's parameter set finds the codes and predicts the eye."""
     # the lane's own swing, 16 uApp at 3.2 Gb/s where the model's default is 10
-    stimulus_options = ["--amplitude-ua", f"{SWINGS[runner.rate.name] * 1e6:g}"]
+    stimulus_options = ["--amplitude-ua", f"{SWINGS[rate.name] * 1e6:g}"]
     found = modelrun.run("codes", ["--params", params, *stimulus_options],
                          CODE_FIGURES + [f"trim_d{slicer}" for slicer in range(trims)])
     codes = {"dac": int(found["dac_code"]), "pi": int(found["pi_data_code"])}
@@ -166,15 +162,18 @@ def model_codes(runner, trims=2):
     hold = ",".join(f"{name}={value}" for name, value in codes.items())
     eye = modelrun.run("eye", ["--params", params, *stimulus_options, "--hold", hold, "--noise", "off", "--jitter", "off"],
                        ["eye_mv"])
-    prediction = {
+    items = modelrun.read_parameters(params, ["instant_rise_ps", "instant_fall_ps", "decision_rise_ps",
+                                              "decision_fall_ps"])
+    if not 0 <= codes["pi"] < len(items["instant_rise_ps"]) == len(items["instant_fall_ps"]):
+        raise BenchError(f"interpolator code {codes['pi']} lies outside the parameter set's instants")
+    return codes, {
         "margin_mv": found["margin_mv"],
         "eye_mv": eye["eye_mv"],
         "instant_rise": items["instant_rise_ps"][codes["pi"]] * 1e-12,
         "instant_fall": items["instant_fall_ps"][codes["pi"]] * 1e-12,
-        "delay_rise": reported(lines, "decision_after_clock_rise_ps") * 1e-12,
-        "delay_fall": reported(lines, "decision_after_clock_fall_ps") * 1e-12,
+        "delay_rise": items["decision_rise_ps"][0] * 1e-12,
+        "delay_fall": items["decision_fall_ps"][0] * 1e-12,
     }
-    return codes, prediction
 
 
 def replay(lane, words, sent):
@@ -329,8 +328,8 @@ def main():
                         help="at 3.2 Gb/s take the codes from block runs alone (DAC at balance, interpolator "
                              "at the pulse's centre, trims at mid-code) instead of the logic on the model")
     parser.add_argument("--params", type=pathlib.Path,
-                        help="model parameter file for the choice of the ripple frequency at ss, where --codes leaves "
-                             "the bench without one")
+                        help="model parameter file of the corner (default: the committed set of the rate, which must "
+                             "match the present sources)")
     parser.add_argument("--time-step", type=float, default=spicerun.TIME_STEP, metavar="SECONDS",
                         help="step cap of the lane transients (default %(default)g)")
     args = parser.parse_args()
@@ -353,13 +352,14 @@ def main():
 
     delays = (0.0, 0.0)
     prediction = None
+    params = args.params
     if args.codes:
         codes = parse_codes(args.codes, len(layout.data))
     elif args.block_codes:
         codes, delays = coderuns.search(spicerun.Runner(env, standins, rate))
     else:
-        # block runs carry the on-chip supply network themselves
-        codes, prediction = model_codes(spicerun.Runner(env, standins, rate), len(layout.data))
+        params = params or committed_parameters(rate, lane.corner)
+        codes, prediction = model_codes(params, rate, len(layout.data))
         delays = (prediction["delay_rise"], prediction["delay_fall"])
     data_code = codes["pi"]
     edge_code = data_code if args.edge_equals_data or quarter else (data_code + 16) % picode.CODES
@@ -382,7 +382,6 @@ def main():
     # at ss the ripple lane runs beside the quiet one, at the frequency where the model finds the eye smallest
     rippled = None
     if lane.corner == "ss":
-        params = args.params or (lane.folder / "params.txt" if prediction else None)
         frequency, ripple_model = ripple_frequency(lane, codes, params)
         rippled = Lane(env, standins, rate)
         rippled.time_step = args.time_step

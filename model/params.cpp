@@ -36,6 +36,8 @@ const std::map<std::string, Item>& items() {
       {"slicer_offset_mv", {Kind::vector, 0}},
       {"instant_rise_ps", {Kind::vector, 0}},
       {"instant_fall_ps", {Kind::vector, 0}},
+      {"decision_rise_ps", {Kind::scalar, 1, true}},
+      {"decision_fall_ps", {Kind::scalar, 1, true}},
       {"noise_input_ua", {Kind::scalar, 1}},
       {"noise_slicer_mv", {Kind::scalar, 1}},
       {"jitter_rms_ps", {Kind::scalar, 1}},
@@ -106,6 +108,8 @@ void store(Params& params, const std::string& key, const std::vector<std::string
   else if (key == "slicer_offset_mv") params.slicer_offset_mv = numbers;
   else if (key == "instant_rise_ps") params.instant_rise_ps = numbers;
   else if (key == "instant_fall_ps") params.instant_fall_ps = numbers;
+  else if (key == "decision_rise_ps") params.decision_rise_ps = first;
+  else if (key == "decision_fall_ps") params.decision_fall_ps = first;
   else if (key == "noise_input_ua") params.noise_input_ua = first;
   else if (key == "noise_slicer_mv") params.noise_slicer_mv = first;
   else if (key == "jitter_rms_ps") params.jitter_rms_ps = first;

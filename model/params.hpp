@@ -48,6 +48,11 @@ struct Params {
   double clock_ps_per_mv = 0;
   double vddc_ripple_mvpp = 10;
 
+  // a data slicer's decision after its clock's crossing, rising and falling sense; the lane bench
+  // reads them to place its eye, and the model's instants already hold them
+  double decision_rise_ps = 0;
+  double decision_fall_ps = 0;
+
   int slicers() const { return static_cast<int>(slicer_names.size()); }
   int data_slicers() const { return slicers() / 2; }
   bool is_data(int slicer) const { return slicer_names.at(slicer)[0] == 'D'; }

@@ -223,7 +223,7 @@ def parameter_items():
         "gain_pre": 8.67, "limit_in_mv": [-300, 0, 300], "limit_out_mv": [-690, 0, 690], "pole_ps": 58.4,
         "dac_mv": np.linspace(-17.6, 95.1, 256), "trim_step_mv": 0.65, "slicer_offset_mv": [0, 0, 0, 0],
         "kickback_mv": 0.4, "instant_rise_ps": np.arange(64) * 15.625, "instant_fall_ps": np.arange(64) * 15.625 + 500,
-        "noise_input_ua": 0.507, "noise_slicer_mv": 0.5, "jitter_rms_ps": 2.0,
+        "decision_rise_ps": 38.0, "decision_fall_ps": 41.5, "noise_input_ua": 0.507, "noise_slicer_mv": 0.5, "jitter_rms_ps": 2.0,
     }
 
 

@@ -79,3 +79,13 @@ TEST(params_set_overrides) {
   CHECK_THROWS(set_param(params, "gain_pre="));
   CHECK_THROWS(set_param(params, "gain_pre"));
 }
+
+TEST(params_decision_delays_read_and_optional) {
+  std::string text = fixtures::text_of(fixtures::rounded());
+  Params without = parse_params(text, "test");
+  CHECK_NEAR(without.decision_rise_ps, 0, 0);
+  Params with = parse_params(text + "decision_rise_ps 38.5\ndecision_fall_ps 41\n", "test");
+  CHECK_NEAR(with.decision_rise_ps, 38.5, 0);
+  CHECK_NEAR(with.decision_fall_ps, 41, 0);
+  CHECK_THROWS(parse_params(text + "decision_rise_ps 38.5 39\n", "test"));
+}

@@ -545,7 +545,8 @@ JITTER_RMS_PS = 2.0
 VDDC_RIPPLE_MVPP = 10.0
 ORDER = ["corner", "ui_ps", "grid_ps", "zt_ohm", "pulse_mv", "gain_pre", "limit_in_mv", "limit_out_mv",
          "pole_ps", "dac_mv", "trim_step_mv", "slicer_offset_mv", "kickback_mv", "instant_rise_ps",
-         "instant_fall_ps", "clock_ps_per_mv", "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps"]
+         "instant_fall_ps", "decision_rise_ps", "decision_fall_ps", "clock_ps_per_mv", "noise_input_ua",
+         "noise_slicer_mv", "jitter_rms_ps"]
 LENGTHS = {"dac_mv": CODES, "slicer_offset_mv": 4, "instant_rise_ps": 64, "instant_fall_ps": 64}
 
 # quarter rate: eight slicers, their places in UI after the data clock's rising edge and their lags
@@ -555,8 +556,9 @@ SLICER_LAG_32 = [0, 0, 0, 1, 0, 0, 1, 1]
 PI_CODES_32 = 128
 ORDER_32 = ["corner", "ui_ps", "grid_ps", "zt_ohm", "pulse_mv", "gain_pre", "limit_in_mv", "limit_out_mv",
             "pole_ps", "dac_mv", "trim_step_mv", "slicer_names", "slicer_place_ui", "slicer_lag",
-            "slicer_offset_mv", "kickback_mv", "pi_codes", "instant_rise_ps", "instant_fall_ps", "slicer_skew_ps",
-            "clock_ps_per_mv", "noise_input_ua", "noise_slicer_mv", "jitter_rms_ps", "vddc_ripple_mvpp"]
+            "slicer_offset_mv", "kickback_mv", "pi_codes", "instant_rise_ps", "instant_fall_ps", "decision_rise_ps",
+            "decision_fall_ps", "slicer_skew_ps", "clock_ps_per_mv", "noise_input_ua", "noise_slicer_mv",
+            "jitter_rms_ps", "vddc_ripple_mvpp"]
 LENGTHS_32 = {"dac_mv": CODES, "slicer_names": 8, "slicer_place_ui": 8, "slicer_lag": 8, "slicer_offset_mv": 8,
               "instant_rise_ps": PI_CODES_32, "instant_fall_ps": PI_CODES_32, "slicer_skew_ps": 8}
 # keys that may be left out, and the comment written above a key
@@ -674,6 +676,8 @@ def model_parameters(runner, report=print, rate=stimulus.RATES["2"]):
         "kickback_mv": kick,
         "instant_rise_ps": rise_ps,
         "instant_fall_ps": fall_ps,
+        "decision_rise_ps": aperture * 1e12,
+        "decision_fall_ps": reported(lines, "decision_after_clock_fall_ps"),
         "noise_slicer_mv": NOISE_SLICER_MV,
         "jitter_rms_ps": JITTER_RMS_PS,
     })

@@ -67,3 +67,28 @@ def write_parameters(items, paths, source="schematic", rate="2", notes=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     return pathlib.Path(paths[0])
+
+
+def read_parameters(path, keys):
+    """The numbers of each key in a parameter file, as lists; every key must be there once."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from error
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words or words[0] not in keys:
+            continue
+        if words[0] in found:
+            raise BenchError(f"{path}:{number}: {words[0]} given twice")
+        try:
+            found[words[0]] = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise BenchError(f"{path}:{number}: {words[0]}: {error}") from error
+        if not found[words[0]]:
+            raise BenchError(f"{path}:{number}: {words[0]} has no value")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return found

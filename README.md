@@ -8,7 +8,8 @@ two phase interpolators, and 1:2 demuxes with a divide-by-two hand the bits to t
 SystemVerilog logic deserialises them to 16-bit words at 125 MHz, calibrates the postamplifier DAC
 and the data-slicer trims on live data, recovers the clock with a bang-bang CDR on the interpolator
 codes and checks PRBS7. A C++ model around the Verilated logic trains the lane on parameters from
-block runs at each corner, and the transistor lane runs on the codes that the logic found there.
+block runs at each corner (the committed sets in `model/params/` and `model/params32/`), and the
+transistor lane runs on the codes that the logic found there.
 A quarter-rate variant at 3.2 Gb/s is built from the same cells, with eight slicers and four
 interpolators, and every bench takes the rate as a parameter (see "The 3.2 Gb/s variant" below).
 
@@ -181,8 +182,8 @@ Debian's packages.
 | `make lint` | Verilator -Wall on both builds of the logic and of the deserialiser, and Yosys to a latch-free netlist of both builds |
 | `make model` | builds `build/model/quelor_model` and `build/model/logic_bench` |
 | `make logic-bench`, `make logic-bench32` | the logic's self-checking bench around the model with every corner's parameter set of its rate, then the Icarus reset test of its build |
-| `make lane` | the whole transistor lane at tt, with its block runs and the codes the logic found on the model (about 20 CPU minutes) |
-| `make lane32` | the 3.2 Gb/s variant's transistor lane at tt, with its block runs and the codes the quarter-rate logic found on the model (about 45 CPU minutes) |
+| `make lane` | the whole transistor lane at tt, on the codes the logic found on the model with the committed tt parameter set (about 20 CPU minutes) |
+| `make lane32` | the 3.2 Gb/s variant's transistor lane at tt, on the codes the quarter-rate logic found on the model with the committed tt set (about 30 CPU minutes) |
 | `make pi32` | the variant's interpolator bench at the four corners, INL, steps and the spacing of the eight decision instants on lane32's clock section (about 11 CPU minutes a corner) |
 | `make layout` | draws the TIA and its replica with `layout/tia.py` into `build/gds/tia.gds`, which signoff extracts |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow`, and its slacks, routing violations, derate, cells and area (about 13 minutes on four threads, `doc/flow.md`) |

@@ -10,8 +10,9 @@ the run folder with its log, and so do the parameter file and the replay's input
 
 A run has four steps:
 
-1. The block runs of the model bench (below) measure the model's parameters at the corner and
-   write `params.txt`.
+1. The committed parameter set of the corner (`model/params/CORNER.txt`, or `model/params32/` at
+   3.2 Gb/s) gives the model's parameters. The bench refuses a set whose recorded source hash no
+   longer matches the cells and block-run scripts, so a changed cell needs `make params` first.
 2. `quelor_model codes` trains the logic on the model with the lane's own stimulus and nominal
    offsets, and hands over the DAC code, both trims and the data interpolator code. The
    interpolator code is the mean of the unwrapped phase over the last 256 words, wrapped once,
@@ -47,8 +48,10 @@ and codes.
 
 ## Model parameters
 
-The model bench (`benches/model.py`) and the lane bench both run the same block runs, because
-benches share no results. Every run is biased from the bias cell and loaded as in the lane. The
+The model bench (`benches/model.py`) runs the block runs at its corner in every sign-off, and
+`make params` writes the same runs' results into the committed sets that the lane bench and the
+logic bench read. The lane once ran the block runs itself, which cost 360 CPU seconds a corner at
+2 Gb/s and about 1,000 at 3.2 Gb/s beside the model bench's own. Every run is biased from the bias cell and loaded as in the lane. The
 front-end runs are in `python/quelor/frontend.py`, the decision instants in
 `python/quelor/clockruns.py` and the trim step in `python/quelor/slicerruns.py`.
 
