@@ -6,7 +6,7 @@
 // so the interpolator moves by one unit cell at most. The new code goes straight into the
 // select and sign registers, one word clock after the word register. At 2 Gb/s the vote is
 // summed here from the word, and in the quarter-rate build the deserialiser hands over the
-// counts of its two groups.
+// early and late counts of its two groups.
 module quelor_cdr #(
   parameter bit QUARTER_RATE = 1'b0,
   parameter int KI           = 8,
@@ -20,7 +20,7 @@ module quelor_cdr #(
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [15:0]          data_word,
   input  logic [15:0]          edge_word,
-  input  logic [9:0]           group_votes,
+  input  logic [15:0]          group_votes,
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic                 prop_enable,
   input  logic                 int_enable,
@@ -87,7 +87,12 @@ module quelor_cdr #(
 
   end else begin : g_group_vote
 
-    assign vote_sum = 6'($signed(group_votes[9:5])) + 6'($signed(group_votes[4:0]));
+    // early and late counts of the older group, then the newer
+    logic [4:0] early_total, late_total;
+
+    assign early_total = 5'(group_votes[3:0]) + 5'(group_votes[11:8]);
+    assign late_total  = 5'(group_votes[7:4]) + 5'(group_votes[15:12]);
+    assign vote_sum    = 6'(early_total) - 6'(late_total);
 
   end
 

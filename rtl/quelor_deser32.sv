@@ -10,7 +10,7 @@ module quelor_deser32 (
 );
 
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [9:0] group_votes;
+  logic [15:0] group_votes;
   /* verilator lint_on UNUSEDSIGNAL */
 
   quelor_deser_core #(.QUARTER_RATE(1'b1)) u_deser (

@@ -2,11 +2,12 @@
 //
 // At 2 Gb/s two clk500 groups are paired, two pairs make a word on clk250, and clk125 takes it.
 // In the quarter-rate build two clk400 groups are paired and clk200 takes the pair, together with
-// each group's early-minus-late count, which the 400 MHz stage forms so that the CDR only has to
-// add two numbers on the word clock. Each group's early and late transitions are marked as it is
-// captured, and its count is formed in the clk400 period before the word register takes it. Every clock is divided from the input clock here, so the
-// latency is fixed and there is no elastic buffer. Bit 0 of data_word is the oldest bit, and
-// edge_word bit i is the edge sample taken half a UI after data_word bit i.
+// each group's counts of early and late transitions, so that the CDR only has to add four small
+// numbers on the word clock. Each group's early and late transitions are marked as it is
+// captured, and they are counted in the clk400 period before the word register takes them.
+// Every clock is divided from the input clock here, so the latency is fixed and there is no
+// elastic buffer. Bit 0 of data_word is the oldest bit, and edge_word bit i is the edge sample
+// taken half a UI after data_word bit i.
 module quelor_deser_core #(
   parameter bit QUARTER_RATE = 1'b0,
   parameter int GROUP_BITS   = QUARTER_RATE ? 16 : 8
@@ -17,7 +18,7 @@ module quelor_deser_core #(
   output logic                  clk_word,
   output logic [15:0]           data_word,
   output logic [15:0]           edge_word,
-  output logic [9:0]            group_votes,
+  output logic [15:0]           group_votes,
   output logic                  word_valid
 );
 
@@ -44,7 +45,7 @@ module quelor_deser_core #(
   );
 
   logic [15:0] data_serial, edge_serial;
-  logic [9:0]  votes_next;
+  logic [15:0] votes_next;
 
   if (!QUARTER_RATE) begin : g_full
 
@@ -159,7 +160,9 @@ module quelor_deser_core #(
                                      pair[16*group + 10], pair[16*group + 8], pair[16*group + 14], pair[16*group + 12]};
       end
 
-    // Each group's early-minus-late count, from two carry-save ones counters
+    // Each group's early and late counts, from carry-save ones counters
+    // The CDR takes the difference on the word clock, because the counts and their difference
+    // together missed the half clk200 period from group_marks to the word register.
     function automatic logic [3:0] ones8(input logic [7:0] b);
       logic s1, c1, s2, c2, s3, c3, s5, c5;
       {c1, s1} = 2'(b[0]) + 2'(b[1]) + 2'(b[2]);
@@ -169,8 +172,8 @@ module quelor_deser_core #(
       ones8 = {3'd0, s3} + {3'd0, b[7]} + {2'd0, s5, 1'b0} + {1'b0, c5, 2'b0};
     endfunction
 
-    assign votes_next = {5'(ones8(group_marks[23:16])) - 5'(ones8(group_marks[31:24])),
-                         5'(ones8(group_marks[7:0])) - 5'(ones8(group_marks[15:8]))};
+    assign votes_next = {ones8(group_marks[31:24]), ones8(group_marks[23:16]),
+                         ones8(group_marks[15:8]), ones8(group_marks[7:0])};
 
   end
 

@@ -39,7 +39,7 @@ module quelor_logic_core #(
 
   // Deserialiser and word clock
   logic [15:0] data_word, edge_word;
-  logic [9:0]  group_votes;
+  logic [15:0] group_votes;
   logic        deser_valid;
   logic        rst_word_n;
 

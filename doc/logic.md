@@ -138,10 +138,12 @@ In the quarter-rate build the code has 7 bits (128 codes) and one set of pins dr
 interpolators. The 16-transition vote and the selection do not fit one 5 ns word clock together,
 so the vote is split by group. Each group's transitions are marked early or late as the group is
 captured on clk400, from rx_bits and the last data and edge bits of the group before. In the clk400
-period before the word register, two carry-save ones counters form each group's early-minus-late
-count (-8 to +8), and the word register takes both counts with the word. On clk200 the CDR only
-adds the two counts, takes the sign and selects, so the loop delay from the capture of a word's
-last group to the new code at the pins is 7.5 ns, one and a half word clocks. The rate steps and
+period before the word register, carry-save ones counters count each group's early and late marks
+(0 to 8 each), and the word register takes the four counts with the word. On clk200 the CDR adds
+the early and the late counts of both groups, compares the two totals and selects, so the loop
+delay from the capture of a word's last group to the new code at the pins is 7.5 ns, one and a
+half word clocks. The difference was taken in the clk400 period at first, which missed the word
+clock's 4.7 ns budget on the slow corner (`doc/notes/logic32-group-count-path.md`). The rate steps and
 limit are the same numbers as at 2 Gb/s. At 9.8 ps a code and 5 ns a word, 100 ppm again needs
 about 51/1024 of a code a word, and the limit is about 1500 ppm.
 
