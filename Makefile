@@ -185,10 +185,11 @@ flow-plot:
 slicer: setup layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) slicer --corner $$corner || exit 1; done
 
-# the offset bench's eight mismatch samples at one corner (OFFSET_CORNER=tt by default)
+# the offset bench's eight mismatch samples at one corner (OFFSET_CORNER=tt, OFFSET_RATE=2 or 3.2)
 OFFSET_CORNER ?= tt
+OFFSET_RATE ?= 2
 offset: setup layout model
-	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNER) --samples 8 -j 2
+	signoff sim $(if $(filter 3.2,$(OFFSET_RATE)),$(CONFIG32),$(CONFIG)) offset --corner $(OFFSET_CORNER) --samples 8 -j 2
 
 # drawn blocks, written under build/gds for signoff
 PYTHON_EXE ?= python3

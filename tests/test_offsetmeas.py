@@ -149,3 +149,74 @@ def test_residuals_pick_the_worst_in_both_orders():
     assert worst == pytest.approx(0.6)
     with pytest.raises(MeasurementError):
         offsetmeas.residuals([], 9.2)
+
+
+# a slicer's threshold from the postamplifier's sweep
+def test_crossing_finds_a_level_on_either_side_of_zero():
+    current = np.linspace(2e-6, 18e-6, 81)
+    output = 27.0 * (current - 9.87e-6) * 1e6
+    assert offsetmeas.crossing(current, output, 13.5) == pytest.approx(10.37e-6)
+    assert offsetmeas.crossing(current, output, -13.5) == pytest.approx(9.37e-6)
+
+
+# the same mismatch in every run
+DRAW = "@n.xd0.xinp.nsg13_lv_nmos[delvto]"
+OTHER = "@n.xd1.xinn.nsg13_lv_nmos[delvto]"
+
+
+def test_read_draws_takes_printed_device_quantities():
+    text = f"Circuit: offset\n{DRAW} = -3.85711999771e-03\n{OTHER} = 4.673499e-03\ncheck_mv = 12.5\n"
+    assert offsetmeas.read_draws(text) == {DRAW: pytest.approx(-3.85712e-3), OTHER: pytest.approx(4.673499e-3)}
+
+
+@pytest.mark.parametrize("text", [f"{DRAW} = nan-ish\n", f"{DRAW} = 1e-3\n{DRAW} = 1e-3\n"])
+def test_read_draws_rejects_garbled_and_repeated(text):
+    with pytest.raises(MeasurementError):
+        offsetmeas.read_draws(text)
+
+
+def test_same_draws_passes_equal_runs_and_catches_any_difference():
+    equal = {"sweep": {DRAW: -3.857e-3, OTHER: 4.67e-3}, "slicers": {DRAW: -3.857e-3, OTHER: 4.67e-3}}
+    offsetmeas.same_draws(equal, [DRAW, OTHER])
+    for first, second in (("sweep", "slicers"), ("slicers", "sweep")):
+        runs = {first: {DRAW: -3.857e-3, OTHER: 4.67e-3}, second: {DRAW: -3.857e-3, OTHER: 4.68e-3}}
+        with pytest.raises(MeasurementError):
+            offsetmeas.same_draws(runs, [DRAW, OTHER])
+
+
+@pytest.mark.parametrize("runs", [{}, {"sweep": {DRAW: -3.857e-3}}])
+def test_same_draws_rejects_missing_runs_and_quantities(runs):
+    with pytest.raises(MeasurementError):
+        offsetmeas.same_draws(runs, [DRAW, OTHER])
+
+
+# start levels for later operating points
+def test_start_levels_balance_postamplifier_pairs_and_drop_code_nodes():
+    values = {"xpa.o1p": 0.94, "xpa.o1n": 0.92, "sp": 0.90, "sn": 1.00, "xtia.tail": 0.2,
+              "xd0.outp": 1.1, "xd0.outn": 1.0, "xpa.xdac.dn3": 1.1, "xpa.xdac.casg": 0.7,
+              "xd1.trimp4": 0.6, "xd3.t5b": 0.0, "dac5": 1.2, "td2_4": 0.0}
+    levels = offsetmeas.start_levels(values)
+    assert levels["xpa.o1p"] == pytest.approx(0.93)
+    assert levels["xpa.o1n"] == pytest.approx(0.93)
+    assert levels["sp"] == pytest.approx(0.95)
+    assert levels["sn"] == pytest.approx(0.95)
+    # the slicers' own pairs and nodes outside the postamplifier keep their levels
+    assert levels["xd0.outp"] == 1.1
+    assert levels["xtia.tail"] == 0.2
+    assert levels["xpa.xdac.casg"] == 0.7
+    for node in ("xpa.xdac.dn3", "xd1.trimp4", "xd3.t5b", "dac5", "td2_4"):
+        assert node not in levels
+
+
+@pytest.mark.parametrize("values", [{}, {"sp": float("nan")}])
+def test_start_levels_reject_a_missing_operating_point(values):
+    with pytest.raises(MeasurementError):
+        offsetmeas.start_levels(values)
+
+
+def test_read_nodeset_reads_levels_and_rejects_garbled_lines():
+    text = ".nodeset v(vdda) = 1.19882\n.nodeset v(xd0.xneutralp.1) = 0.92\n\n"
+    assert offsetmeas.read_nodeset(text) == {"vdda": 1.19882, "xd0.xneutralp.1": 0.92}
+    for bad in (".nodeset v(vdda) = high\n", ".ic v(vdda) = 1.2\n", ".nodeset v(vdda)\n"):
+        with pytest.raises(MeasurementError):
+            offsetmeas.read_nodeset(bad)

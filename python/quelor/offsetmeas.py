@@ -53,14 +53,19 @@ def nearest_code(dac_mv, level_mv):
 
 def zero_crossing(x, y):
     """x at which y rises through zero, by linear interpolation; y must cross exactly once."""
+    return crossing(x, y, 0.0)
+
+
+def crossing(x, y, level):
+    """x at which y rises through level, by linear interpolation; y must cross it exactly once."""
     x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
+    y = np.asarray(y, dtype=float) - level
     if len(x) != len(y) or len(x) < 2 or not np.all(np.isfinite(y)) or np.any(np.diff(x) <= 0):
         raise MeasurementError("the sweep needs two rising series of one length")
     signs = np.sign(y)
     changes = np.nonzero(signs[:-1] != signs[1:])[0]
     if len(changes) != 1 or y[changes[0]] >= y[changes[0] + 1]:
-        raise MeasurementError(f"the output rises through zero {len(changes)} times, not once")
+        raise MeasurementError(f"the output rises through {level:g} {len(changes)} times, not once")
     k = changes[0]
     return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
@@ -85,6 +90,73 @@ def zero_estimate(level, output, points=8):
 def flip_current(currents, bits):
     """Photocurrent at which a slicer's decision flips on a rising ramp (more light, a one)."""
     return slicerruns.flip_level(currents, bits)
+
+
+def read_draws(text):
+    """The mismatch-dependent device quantities that a run printed, by name."""
+    draws = {}
+    for match in re.finditer(r"^(@\S+\[\w+\])\s*=\s*(\S+)", text, re.M):
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"{match.group(1)}: {error}") from error
+        if match.group(1) in draws:
+            raise MeasurementError(f"{match.group(1)} printed twice")
+        draws[match.group(1)] = value
+    return draws
+
+
+def same_draws(runs, wanted):
+    """Every run printed every wanted quantity, and each the same value in every run."""
+    if not runs:
+        raise MeasurementError("no runs to compare")
+    for name, draws in runs.items():
+        missing = [quantity for quantity in wanted if quantity not in draws]
+        if missing:
+            raise MeasurementError(f"{name} printed no {missing[0]}")
+    first = next(iter(runs))
+    for name, draws in runs.items():
+        for quantity in wanted:
+            if draws[quantity] != runs[first][quantity]:
+                raise MeasurementError(f"{name} and {first} drew different mismatch: {quantity} is "
+                                       f"{draws[quantity]:.6g} and {runs[first][quantity]:.6g}")
+
+
+def start_levels(values):
+    """Node voltages of the reference operating point that serve as a start at any code.
+
+    With the reference code's own levels on the DAC's bit nodes and the postamplifier's
+    outputs, the operating point at another code went through gmin stepping. So the bit
+    nodes of the DAC and the trims are left out, and each pair of postamplifier nodes
+    starts balanced at the pair's mean.
+    """
+    if not values or not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("no operating point to start from")
+    chosen = {}
+    for name, value in values.items():
+        if re.fullmatch(r"dac\d|td\d_\d|xpa\.xdac\.(dn|cas|src)\d|xd\d\.(trim[np]\d|t5b)", name):
+            continue
+        partner = name[:-1] + {"p": "n", "n": "p"}.get(name[-1:], "")
+        if (name.startswith("xpa.") or name in ("sp", "sn")) and partner != name and partner in values:
+            value = (value + values[partner]) / 2
+        chosen[name] = value
+    return chosen
+
+
+def read_nodeset(text):
+    """Node voltages of `.nodeset v(NODE) = VALUE` lines."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\.nodeset v\(([^)]+)\)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise MeasurementError(f"garbled nodeset line {line!r}")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"{match.group(1)}: {error}") from error
+    return values
 
 
 def model_offsets(params, flips_mv, pa_zero_mv):
