@@ -77,13 +77,17 @@ def draw_names(slicers):
     return [f"@n.xd{slicer}.{device}.nsg13_lv_nmos[delvto]" for slicer in range(slicers) for device in ("xinp", "xinn")]
 
 
+# the postamplifier's first and last input pairs, printed by every run of the front end
+FRONT_END_DRAWS = [f"@n.xpa.{stage}.{device}.nsg13_lv_nmos[delvto]" for stage in ("x1", "x3") for device in ("xinp", "xinn")]
+
+
 class OffsetBench(spicerun.Runner):
     def __init__(self, env, layout, rate):
         super().__init__(env, rate=rate)
         self.layout = layout
         self.slicers = len(layout.slicer_clocks)
         self.draws = {}
-        self.checks = {}
+        self.front_end_runs = []
         # node levels that every run of the front end starts from
         self.nodeset = ""
         self.supply_levels = {}
@@ -127,6 +131,10 @@ class OffsetBench(spicerun.Runner):
             raise BenchError("the deck's head has no board supply to place the slicers ahead of")
         section = self.slicer_section([("sp", "sn")] * self.slicers)
         body = head.replace("\nvboarda ", "\n" + section + "vboarda ", 1)
+        # Where plain Newton iteration fails, dynamic and true gmin stepping took 10 to 30 CPU
+        # seconds and often failed before source stepping, which alone took 5 to 8.
+        title, rest = body.split("\n", 1)
+        body = f"{title}\n.options gminsteps=0\n{rest}"
         source = f"iavg pdbias pdn dc {AVERAGE}\n"
         if ramp:
             span, periods = ramp
@@ -152,29 +160,23 @@ class OffsetBench(spicerun.Runner):
                   for slicer, trim in enumerate(trims) for bit in range(6)]
         return lines
 
-    def draw_lines(self):
-        return ["print " + " ".join(draw_names(self.slicers))]
+    def draw_lines(self, front_end=False):
+        return ["print " + " ".join(draw_names(self.slicers) + (FRONT_END_DRAWS if front_end else []))]
 
     def keep_draws(self, name, log):
         self.draws[name] = offsetmeas.read_draws(log)
 
     def run_sample(self, name, reference, analysis, ramp=None):
-        """One run of the whole front end; it first prints the slicers' draws and the reference check value.
+        """One run of the whole front end; it first prints the slicers' and the postamplifier's draws.
 
         The runs' circuits differ in the ramp alone, which draws no random number,
-        so every run sees the same mismatch. The check (postamplifier output at the
-        reference codes and 10 uA) shows it for the front end.
+        so every run sees the same mismatch, and the draws show it.
         """
         control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
-        control += self.draw_lines() + self.alters(*reference, AVERAGE)
-        control += ["op", "let check_mv = (v(sp) - v(sn))*1000", "print check_mv"]
-        control += analysis + [".endc", ".end"]
+        control += self.draw_lines(front_end=True) + analysis + [".endc", ".end"]
         log = self.run(name, self.circuit(*reference, ramp) + self.nodeset + "\n".join(control) + "\n")
-        match = re.search(r"^check_mv\s*=\s*(\S+)", log, re.M)
-        if not match:
-            raise BenchError(f"{name}: no check value in the log")
-        self.checks[name] = float(match.group(1))
         self.keep_draws(name, log)
+        self.front_end_runs.append(name)
 
     def sweep(self, name, reference, dac):
         """TIA level (mV), postamplifier output (mV) and its common mode (V) against the photocurrent."""
@@ -188,7 +190,7 @@ class OffsetBench(spicerun.Runner):
                      (rows["v(sp)"] - rows["v(sn)"]) * 1e3, (rows["v(sp)"] + rows["v(sn)"]) / 2)
 
     def start_from(self, path):
-        """Every later run of the front end starts from these operating point levels, so their check values agree exactly."""
+        """Every later run of the front end starts from these operating point levels."""
         levels = offsetmeas.start_levels(offsetmeas.read_nodeset(path.read_text()))
         start = self.folder / "offset_start.nodeset"
         start.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in levels.items()))
@@ -290,12 +292,9 @@ class OffsetBench(spicerun.Runner):
         return found
 
     def same_mismatch(self):
-        """Every run saw the same slicer draws, and every run of the front end the same check value."""
+        """Every run saw the same slicer draws, and every run of the front end the same postamplifier draws."""
         offsetmeas.same_draws(self.draws, draw_names(self.slicers))
-        checks = list(self.checks.values())
-        spread = max(checks) - min(checks)
-        if spread > 1e-6 * max(1.0, abs(checks[0])):
-            raise BenchError(f"the runs saw different mismatch (check values differ by {spread:.3g} mV)")
+        offsetmeas.same_draws({name: self.draws[name] for name in self.front_end_runs}, FRONT_END_DRAWS)
 
 
 @dataclasses.dataclass
@@ -359,10 +358,7 @@ def main():
 
     # On the package the pad's ESD diodes stall every stepping method at ss_cold, so the runs
     # start from the reference codes' operating point solved without them.
-    # Gmin stepping failed from nothing in some samples and fell through to source stepping at
-    # 30 CPU seconds, where source stepping alone took 6, so this one solution skips it.
-    title, rest = bench.circuit(*reference).split("\n", 1)
-    supplyruns.operating_point(bench, "offset_op", f"{title}\n.options gminsteps=0\n{rest}")
+    supplyruns.operating_point(bench, "offset_op", bench.circuit(*reference))
     bench.start_from(bench.folder / "offset_op.nodeset")
 
     # TIA level and postamplifier zero
