@@ -20,6 +20,11 @@ at 21:45 (same cells as a0d5389), driven by the lane's own PRBS7 photocurrent (2
 10 uA, 150 m of fibre). Model figures come from the model program on the committed sets, or from its
 front-end equations in numpy where a waveform was needed.
 
+**Instants.** Both sides take the lowest one less the highest zero at the four data slicers'
+decision instants, over two periods of PRBS7. The model's eye read at the lane's own instants (the
+tt lane of `build/blockrun-lane-tt6`, interpolator code 14) is 266.6 mV against the lane's 213.5, so
+the instants, which agree within 3.6 ps, are not the cause.
+
 **Front end alone.** The block runs' front end with its 124 fF loads matches the model's prediction
 of the same nodes. Best inner eye over the sampling phase (mV):
 
