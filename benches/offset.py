@@ -88,8 +88,9 @@ class OffsetBench(spicerun.Runner):
         self.slicers = len(layout.slicer_clocks)
         self.draws = {}
         self.front_end_runs = []
-        # node levels that every run of the front end starts from
+        # node levels that the front end's runs start from, at other codes and at the reference codes
         self.nodeset = ""
+        self.reference_nodeset = ""
         self.supply_levels = {}
 
     def slicer_section(self, inputs, flops=True):
@@ -166,7 +167,7 @@ class OffsetBench(spicerun.Runner):
     def keep_draws(self, name, log):
         self.draws[name] = offsetmeas.read_draws(log)
 
-    def run_sample(self, name, reference, analysis, ramp=None):
+    def run_sample(self, name, reference, analysis, ramp=None, at_reference=False):
         """One run of the whole front end; it first prints the slicers' and the postamplifier's draws.
 
         The runs' circuits differ in the ramp alone, which draws no random number,
@@ -174,7 +175,8 @@ class OffsetBench(spicerun.Runner):
         """
         control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
         control += self.draw_lines(front_end=True) + analysis + [".endc", ".end"]
-        log = self.run(name, self.circuit(*reference, ramp) + self.nodeset + "\n".join(control) + "\n")
+        nodeset = self.reference_nodeset if at_reference else self.nodeset
+        log = self.run(name, self.circuit(*reference, ramp) + nodeset + "\n".join(control) + "\n")
         self.keep_draws(name, log)
         self.front_end_runs.append(name)
 
@@ -184,13 +186,20 @@ class OffsetBench(spicerun.Runner):
         analysis = self.alters(dac, [TRIM_MID] * self.slicers, AVERAGE)
         analysis += [f"dc iavg {SWEEP[0]:.4e} {SWEEP[1]:.4e} {SWEEP[2]:.4e}",
                      f"wrdata {table} v(tia_ref) v(tia_out) v(sp) v(sn)"]
-        self.run_sample(name, reference, analysis)
+        self.run_sample(name, reference, analysis, at_reference=dac == reference[0])
         rows = lanemeas.read_table(table, ["i-sweep", "v(tia_ref)", "v(tia_out)", "v(sp)", "v(sn)"])
         return Sweep(rows["i-sweep"], (rows["v(tia_ref)"] - rows["v(tia_out)"]) * 1e3,
                      (rows["v(sp)"] - rows["v(sn)"]) * 1e3, (rows["v(sp)"] + rows["v(sn)"]) / 2)
 
     def start_from(self, path):
-        """Every later run of the front end starts from these operating point levels."""
+        """Later runs of the front end start from the operating point, as it is at the reference codes.
+
+        At any other DAC code they start from it with the DAC bit and trim nodes left out and every
+        postamplifier pair balanced. A sweep at a code 19 codes away then took 7 CPU seconds, and
+        from the plain operating point 22 in gmin stepping. At the reference code itself the
+        balanced levels sent one sample's sweep to source stepping.
+        """
+        self.reference_nodeset = f".include {path}\n"
         levels = offsetmeas.start_levels(offsetmeas.read_nodeset(path.read_text()))
         start = self.folder / "offset_start.nodeset"
         start.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in levels.items()))
