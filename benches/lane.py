@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from quelor import coderuns, lanemeas, modelrun, picode, provenance, spicerun, stimulus, supplyruns  # noqa: E402
+from quelor import coderuns, lanemeas, modelrun, paramsets, picode, spicerun, stimulus, supplyruns  # noqa: E402
 from quelor.spicerun import BenchError, environment  # noqa: E402
 
 UI = stimulus.UI
@@ -137,18 +137,6 @@ def parse_codes(text, trims=2):
     if codes:
         raise BenchError(f"--codes has unknown items {', '.join(codes)}")
     return values
-
-
-def committed_parameters(rate, corner):
-    """The committed parameter set of the rate at the corner, which must match the present sources."""
-    path = ROOT / "model" / ("params" if rate.name == "2" else "params32") / f"{corner}.txt"
-    try:
-        stale = provenance.staleness(path)
-    except provenance.ProvenanceError as error:
-        raise BenchError(str(error)) from error
-    if stale:
-        raise BenchError(stale)
-    return path
 
 
 def model_codes(params, rate, trims=2):
@@ -358,7 +346,7 @@ def main():
     elif args.block_codes:
         codes, delays = coderuns.search(spicerun.Runner(env, standins, rate))
     else:
-        params = params or committed_parameters(rate, lane.corner)
+        params = params or paramsets.committed(rate, lane.corner)
         codes, prediction = model_codes(params, rate, len(layout.data))
         delays = (prediction["delay_rise"], prediction["delay_fall"])
     data_code = codes["pi"]

@@ -128,7 +128,8 @@ configuration includes (`benches/rate2g.spice`, `benches/rate3g2.spice`), and
 `signoff/quelor32.toml` signs the variant off against `signoff/quelor32.limits.toml`.
 
 The variant's lane takes its codes from the logic on the model at the corner, as the 2 Gb/s lane
-does. The model bench's block runs (`benches/model.py --rate 3.2`) measure the front end with the
+does. The model bench's block runs (`benches/model.py --rate 3.2`, committed as
+`model/params32/` by `make params32`) measure the front end with the
 variant's last stage and eight slicer loads, the slicer's trim step, offset and the kick its
 neighbour sees, the data interpolator's decision instants at all 128 codes, the other three
 interpolators' skews on lane32's clock section and the clock path's delay per mV of vddc. The
@@ -190,8 +191,9 @@ Debian's packages.
 | `make signoff` | the whole sign-off of the lane, as CI runs it |
 
 Other targets: `make params` and `make params32` (the model's parameter sets in `model/params/` and
-`model/params32/` from block runs at the four corners, about six minutes on two cores, to be run again whenever a cell changes, which
-`tests/test_provenance.py` checks by a hash of the netlists and the layout script),
+`model/params32/` from block runs at the four corners, about 6 and 18 minutes on eight cores, to be
+run again whenever a cell or a block-run script changes, which `tests/test_provenance.py` checks by
+a hash of the netlists, the scripts and the layout script),
 `make logic-reset`, `make logic-reset32`, `make flow32`, `make spacing32` (the eight slicers' skews
 on lane32's clock section), `make lane32-blockcodes`, `make model-test`, `make lane-edge` (the lane with the edge code equal to the
 data code, where every E bit must equal its D bit), `make timing`, `make tia`, `make pi`,

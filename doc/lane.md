@@ -50,10 +50,13 @@ and codes.
 
 The model bench (`benches/model.py`) runs the block runs at its corner in every sign-off, and
 `make params` writes the same runs' results into the committed sets that the lane bench and the
-logic bench read. The lane once ran the block runs itself, which cost 360 CPU seconds a corner at
-2 Gb/s and about 1,000 at 3.2 Gb/s beside the model bench's own. Every run is biased from the bias cell and loaded as in the lane. The
-front-end runs are in `python/quelor/frontend.py`, the decision instants in
-`python/quelor/clockruns.py` and the trim step in `python/quelor/slicerruns.py`.
+logic bench read, which the tests tie to the present cells and scripts by a hash of their sources.
+The lane once ran the block runs itself, which cost 360 CPU seconds a corner at 2 Gb/s and about
+1,000 at 3.2 Gb/s beside the model bench's own.
+
+Every block run is biased from the bias cell and loaded as in the lane. The front-end runs are in
+`python/quelor/frontend.py`, the decision instants in `python/quelor/clockruns.py` and the trim
+step in `python/quelor/slicerruns.py`.
 
 | item | how it is measured |
 |---|---|
