@@ -98,3 +98,105 @@ in a worktree). A DC step inside the transient leaves the front end too little t
 before the next probe, we think, now that the TIA sits behind its supply filter and the replica's
 low-pass capacitor is tied to that filtered node. The bench is back on its ramps, and the offset
 bench's cost stays over its limit.
+
+## Slicers alone on the front end's DC sweep
+The front end under mismatch is linear near its balance, so the bench now takes the front end from
+DC sweeps and runs a transient on the slicers alone. A sample runs these decks:
+
+| run | what it gives |
+|---|---|
+| operating point of the whole front end, ESD diodes left out | start levels of every later front-end run, supply levels of the slicer runs |
+| DC sweep of the photocurrent, 2 to 18 uA in 0.4 uA steps, at the reference code (again at a moved code if the zero lies within 3.4 uA of an end) | TIA level, postamplifier output and its common mode, the postamplifier's zero |
+| DC sweep at the second code | the sample's DAC step |
+| ramp before trim on the slicers alone | each data slicer's flip photocurrent at mid-code trims |
+| DC sweep at the logic's DAC code, unless swept already | postamplifier output at that code |
+| ramp after trim on the slicers alone | each data slicer's flip photocurrent at the logic's codes |
+
+The slicers alone are the clock buffers and the data slicers of the whole front end, on ideal
+supplies at the operating point's levels, with their shared input fed through one rppd a side and 46
+fF (92 fF at 3.2 Gb/s). The source follows the photocurrent ramp of the old bench, 0.05 uA a clock
+period over the same windows, carried through the DC sweep at the codes of that ramp, one point a
+period. A flip is read as a photocurrent exactly as on the old ramp, and the DC sweep turns it into
+a level at the TIA output. Each slicer's first flop is replaced by 11 fF, which moved no flip by
+more than 0.0001 mV and takes a quarter of the devices out. The slicers come first in every deck, so
+they see the same mismatch on their own as in the whole front end (offset-draw-order.md), and every
+run prints the threshold shifts of all data slicers' input transistors, which must agree across the
+sample's runs.
+
+Three more changes brought the DC part down. Every run of the front end skips gmin stepping. In tt
+sample 4 and ss_cold sample 1, dynamic and true gmin stepping both failed on the first operating
+point and source stepping then finished, 30 and 32 CPU seconds in all, where source stepping alone
+took 6.8 s at ss_cold and 5.5 s at tt. A sweep at another DAC code starts from the operating point
+with the DAC bit and trim nodes left out and every postamplifier pair balanced at its mean, as the
+withdrawn bisection did. From the plain operating point, a sweep 19 codes away went through gmin
+stepping and took 21.7 CPU seconds, and from the balanced levels it took 7.0. A sweep at the
+reference code starts from the plain operating point, because in tt sample 7 the balanced levels
+sent it to source stepping (13.3 s against 4.9). The front-end runs no longer solve the reference
+codes' operating point as a check value, and print the threshold shifts of the postamplifier's first
+and last input pairs instead. These changes took tt sample 7 from 95.7 to 58.7 CPU seconds with the
+same codes and residuals.
+
+A bisection of each slicer's own input, with a source for every slicer, was tried first and
+withdrawn, because it left out the neighbour's kick that the ramps see (offset-neighbour-kick.md).
+
+## Slicers alone against the ramps
+Four mismatch samples at tt and four at ss_cold, each run by the new bench and by the ramps through
+the whole front end (`--method front-end`) on the same netlist, parameter sets and draws. Figures
+are the new bench's against the ramps'. Levels are at the TIA output, D0 and D1 before trim from the
+postamplifier's zero.
+
+| sample | D0, D1 before trim (mV) | trims | residual D0, D1 (mV) | residual difference (mV) | CPU a sample (s) |
+|---|---|---|---|---|---|
+| tt 1 | -0.3997, -0.3774 against -0.4438, -0.2889 | 37, 36 against 37, 34 | 0.1747, 0.1528 against 0.1748, 0.1970 | 0.0223 | 53.4 against 187.5 |
+| tt 2 | -0.0020, 0.0203 against -0.0462, -0.0240 | 40, 41 against 25, 25 | 0.0424, 0.1090 against 0.0019, 0.0684 | 0.0406 | 45.7 against 203.8 |
+| tt 3 | 0.1310, 0.1091 against 0.1311, 0.1092 | 31, 31 against 31, 31 | 0.0867, 0.0204 against 0.1754, 0.0648 | 0.0887 | 39.8 against 184.8 |
+| tt 4 | -0.3573, -0.3795 against -0.3573, -0.4238 | 30, 31 against 30, 32 | 0.1312, 0.1090 against 0.0868, 0.0685 | 0.0444 | 39.5 against 200.8 |
+| ss_cold 1 | -0.2409, -0.2166 against -0.2408, -0.2164 | 24, 25 against 24, 25 | 0.0490, 0.0734 against 0.0491, 0.0736 | 0.0002 | 45.6 against 184.9 |
+| ss_cold 2 | 0.0008, 0.0251 against 0.0495, 0.0738 | 38, 33 against 36, 33 | 0.0493, 0.0736 against 0.0009, 0.0253 | 0.0483 | 44.1 against 187.6 |
+| ss_cold 3 | 0.0976, 0.0736 against 0.0977, 0.0738 | 29, 29 against 29, 29 | 0.0492, 0.0252 against 0.0493, 0.0254 | 0.0001 | 34.6 against 178.1 |
+| ss_cold 4 | -0.2422, -0.2663 against -0.1935, -0.2661 | 26, 26 against 23, 26 | 0.0492, 0.0235 against 0.0492, 0.0719 | 0.0227 | 47.4 against 177.1 |
+
+The new bench took 39.5 to 53.4 CPU seconds a sample at tt and 34.6 to 47.4 at ss_cold in these
+runs, against 177 to 204 for the ramps, with two or three other ngspice runs alongside on the 8
+cores. In the later runs of eight samples, three at a time beside other jobs, it took 43.7 to 55.1
+at tt, with tt sample 7 at 58.7 after the last change, and 44.2 to 55.1 at ss_cold, with the same
+residuals at both corners. At ss four samples took 35.2 to 41.5. At ff four samples took 57.9 to
+67.0, three of them over 60. There the slicer ramps took about 31 s, and the sweeps at codes other
+than the reference code went to source stepping (10 to 12 s each) in three samples, from the
+balanced levels and also when a sweep was started at 10 uA. In tt sample 1 the runs took 4.6 s for
+the operating point, 5.6 to 6.1 s for each of three sweeps, 19.2 s for the ramp before trim and 10.8
+s for the one after. A sample that needs a moved sweep, a second code and a sweep at the logic's
+code, and whose slicer misses its window, would still run past 60 s, because the wider ramp and its
+fine ramp add about 25 s.
+
+Every flip of the new bench lies on the same 0.05 uA grid as the ramps' (0.044 mV at the TIA output
+at tt, 0.049 at ss_cold). The two agreed exactly in 8 of the 16 flips before trim, differed by one
+step in 7 and by two in one (D1 of tt sample 1). The residuals differed by at most one step, except
+D0 of tt sample 3, where they differ by two steps, 0.089 mV. The ramps read a flip late. In the ramp
+after trim of tt sample 3 the TIA level at each decision lay 0.025 to 0.041 mV below the DC sweep's
+level at the same photocurrent, and the slicer input about 1.3 mV below, growing along the ramp.
+Read from the postamplifier's own output 150 ps before each clock edge and carried through the DC
+sweep, the ramp put D0 and D1 at 0.123 and 0.026 mV from the intended level, and the new bench at
+0.087 and 0.020, so the two agree to 0.036 mV once that lag is taken out. The new bench measures the
+flip of a steady photocurrent, which is what the residual means, so its residuals are measured
+correctly. It misses the target of agreement to 0.05 mV with the ramps in that one sample by 0.039
+mV.
+
+At 3.2 Gb/s (`--rate 3.2`, four data slicers on ckd, ckq, ckdb and ckqb from two clock buffers a
+quarter period apart), tt sample 1 took 152 CPU seconds, 89.6 of them without the wider ramp that D0
+and D2 needed after trim, and the ramp before trim alone took 41 s. Before trim it put the flips of
+D0 to D2 within one step of the ramps through the whole front end and D3 two steps off, and the
+logic returned other codes (DAC 65 against 64, trims 35, 26, 35 and 13 against 43, 35, 42 and 21).
+The residuals came out 0.31, 0.01, 0.35 and 0.01 mV on the slicers alone and 0.27, 0.15, 0.25 and
+0.10 mV on the ramps (327 CPU seconds). Rerun on the last version beside other jobs, sample 1 took
+177 s with the same codes and residuals, and tt sample 2 took 105 s with residuals of 0.05, 0.03,
+0.11 and 0.08 mV. The variant's offset bench is therefore still over its cost limit.
+
+## Runs of the slicers alone
+signoff sim of the offset bench with four samples at tt and at ss_cold (build/offset-sr-tt,
+build/offset-sr-ssc) and with eight (build/offset-final2-tt, build/offset-final2-ssc, and tt sample
+7 again by hand in build/offset-h-tt7), the same samples through the whole front end by hand with
+`--method front-end` (build/offset-ramps-tt1 to tt4 and ssc1 to ssc4), the ramp after trim of tt
+sample 3 rerun with the front end's levels written, four samples at ff (build/offset-final2-ff), and
+tt samples 1 and 2 at 3.2 Gb/s by hand on the tt headers with benches/rate3g2.spice
+(build/offset32-tt1, build/offset32-fe-tt1, build/offset32-final-tt1, build/offset32-final-tt2).
