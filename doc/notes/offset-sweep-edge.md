@@ -6,8 +6,8 @@ thresholds were carried through the front end's DC sweep.
 
 ## Cause
 The sweep from 2 to 18 uA held the postamplifier's zero, but so near its lower end that D0's
-threshold, 9 mV below zero at the slicer input, lay below the sweep's first point. The DAC was
-moved only when the sweep held no zero at all.
+threshold, 9 mV below zero at the slicer input, lay below the sweep's first point. The DAC was moved
+only when the sweep held no zero at all.
 
 ## Fix
 A zero within 3.4 uA of either end of the sweep is treated as outside it, and the sweep is repeated
