@@ -189,7 +189,7 @@ slicer: setup layout
 OFFSET_CORNER ?= tt
 OFFSET_RATE ?= 2
 offset: setup layout model
-	signoff sim $(if $(filter 3.2,$(OFFSET_RATE)),$(CONFIG32),$(CONFIG)) offset --corner $(OFFSET_CORNER) --samples 8 -j 2
+	signoff sim $(if $(filter 3.2,$(OFFSET_RATE)),signoff/sweeps/offset32.toml,$(CONFIG)) offset --corner $(OFFSET_CORNER) --samples 8 -j 2
 
 # drawn blocks, written under build/gds for signoff
 PYTHON_EXE ?= python3

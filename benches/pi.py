@@ -281,11 +281,28 @@ def spacing_circuit(vdd):
     return "\n".join(lines) + "\n"
 
 
-def control(commands):
-    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                      "* Plain Newton iteration never finds the operating point of the cross-coupled",
-                      "* inverters, so go straight to gmin stepping.",
-                      "option noopiter", *commands, ".endc", ".end"]) + "\n"
+def control(commands, newton=False):
+    """The control section; without newton the operating point goes straight to gmin stepping.
+
+    Plain Newton iteration never finds the operating point of the cross-coupled inverters from
+    nothing, but it does from nodesets, and gmin stepping from nodesets can fail.
+    """
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += [] if newton else ["option noopiter"]
+    return "\n".join([*lines, *commands, ".endc", ".end"]) + "\n"
+
+
+def nodesets(runner, name, body):
+    """.nodeset lines from the operating point of body, for the runs after it to start from."""
+    path = runner.folder / f"{name}.ic"
+    runner.run(name, body + control(["op", f"wrnodev {path}"]))
+    try:
+        voltages = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
+    except OSError as error:
+        raise MeasurementError(f"{name}: no operating point ({error})") from error
+    if not voltages:
+        raise MeasurementError(f"{name}: {path.name} holds no node voltage")
+    return "".join(".nodeset" + line[3:] + "\n" for line in voltages)
 
 
 def static_pins(code, vdd):
@@ -381,6 +398,9 @@ def spacing_runs(runner):
 
     Every code starts from its own operating point. Stepping the codes in one transient instead
     leaves the instants several picoseconds from their settled places a period after the change.
+    Solved from nothing, every code's operating point went through failed gmin stepping to source
+    stepping, about 50 CPU seconds a code at tt. From code 0's levels with plain Newton iteration and
+    source stepping alone, the other codes take about 7.
     """
     nets = spacingruns.CLOCK_NETS
     vectors = ["i(vpi)", "i(vc2c)", "i(vbuf)"] + [f"v({net})" for net in nets.values()]
@@ -389,14 +409,15 @@ def spacing_runs(runner):
     body += ("* The operating point of the four paths and the slicers fails at ss_cold without a shunt.\n"
              "* 1 TOhm from every node to ground draws at most about a picoampere.\n"
              ".options rshunt=1e12\n")
-    commands = []
+    body += nodesets(runner, "pi32_spacing_op", body)
+    commands = ["option gminsteps=0"]
     for code in SPACING_CODES:
         for pin, level in picode.pins(code, UNITS_3G2).items():
             commands.append(f"alter vp{pin} dc = {runner.vdd if level else 0}")
         commands += [f"tran {TIME_STEP:g} {STOP_3G2:g} 0 {TIME_STEP:g}",
                      f"wrdata {runner.folder / f'pi32_spacing_{code}.txt'} " + " ".join(vectors),
                      "destroy all"]
-    runner.run("pi32_spacing", body + control(commands))
+    runner.run("pi32_spacing", body + control(commands, newton=True))
 
     # each buffer's true and complement clock
     pairs = [("ckd", "ckdb"), ("ckq", "ckqb"), ("cke", "ckeb"), ("ckeq", "ckeqb")]
