@@ -412,7 +412,11 @@ says and no requirement was eased. The last column names the test or run that co
      - major
      - Cost budgeted per configuration from the benches' printed CPU seconds (``doc/ci_budget.md``),
        one ripple lane only, the interpolator faults on a short code-sweep bench and a clock-path
-       fault on the model's errors at tt. .ci/run gives each configuration its cores.
+       fault on the model's errors at tt. .ci/run gives each configuration its cores. After the CI
+       run of eab173b ran past 120 minutes, the lanes read the committed parameter sets instead of
+       running the block runs again, the offset bench ramps only the slicers on the front end's DC
+       sweeps, the variant's spacing runs skip the gmin stepping that failed at every code, and the
+       tests run beside the sign-off.
      - CI's wall time and each configuration's CPU seconds against ``doc/ci_budget.md``.
    * - R24
      - The quarter-rate CDR's path from the word register through the vote to the select registers
@@ -420,8 +424,10 @@ says and no requirement was eased. The last column names the test or run that co
        clocks.
      - major
      - Each clk400 group's early and late marks are counted in the 400 MHz stage, and the word
-       clock adds the two counts, takes the sign and selects among the pin images of the present
-       code and its neighbours.
+       clock adds the counts, takes the sign and selects among the pin images of the present code
+       and its neighbours. The 400 MHz stage hands over each group's early and late counts rather
+       than their difference, because the difference did not fit the half word clock from the
+       group marks (``doc/notes/logic32-group-count-path.md``).
      - Logic bench: loop delay 1.5 word clocks at both rates. Flow bench of the quarter-rate build:
        fmax of clk400 and clk200.
    * - R25

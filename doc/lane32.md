@@ -279,8 +279,10 @@ block runs (38.1 ps on ckd, 36.8 ps on ckdb).
 | cpu_s_per_bit, whole bench cpu_s | 4.74, 1624 |
 
 The instants agree within 3.6 ps, but the model's eye is 24 % larger than the lane's, beyond the
-20 % of the row eye_agreement. The model keeps the front end linear up to the last stage, and at
-16 uApp its eye lies above the lane's by more than it does at 10 uApp on the 2 Gb/s lane.
+20 % of the row eye_agreement. The cause was the last stage's pole. Its block run loaded sp and sn
+with about 8 fF a slicer, while the eight real slicers load them far more, so the measured pole was
+a third too short (71.7 ps at tt against about 110). The pole is now measured with the lane's wire
+and its own slicers on sp/sn (`doc/notes/lane32-eye-agreement.md`).
 
 ## Results on block-run codes
 
