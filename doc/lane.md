@@ -115,10 +115,6 @@ README's release run (TIA and replica extracted, every other block on its schema
 | CPU of the front-end runs (s) | 120 | 69 | 146 | 304 |
 | CPU of the clock runs (s) | 50 | 47 | 48 | 47 |
 
-Since then the pole is measured on the lane's own slicers instead of lumped loads, and the
-committed sets of fa8dfe4 hold 82.8, 92.2, 95.3 and 74.9 ps at 2 Gb/s and 110.3, 122.5, 126.6
-and 100.8 ps at 3.2 Gb/s (tt, ss, ss_cold, ff). No other item of the sets moved with that change.
-
 On these sets, `quelor_model codes` (model, lane stimulus, nominal offsets) hands over:
 
 | code or figure | tt | ss | ss_cold | ff |
