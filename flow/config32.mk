@@ -12,7 +12,10 @@ export SYNTH_ARGS = -noabc
 
 # repair and time both Liberty corners
 export CORNERS        = slow fast
-export HOLD_SLACK_MARGIN = 0.05
+
+# The register ports' hold at the slow corner, against clk200's long tree there, lost a 0.05 ns
+# margin in detailed routing.
+export HOLD_SLACK_MARGIN = 0.15
 
 # Inputs only: a port buffer on clk200 would sit on the word clock's net, where the clock-tree
 # builder takes it for a finished tree and builds none.
@@ -22,8 +25,12 @@ export BUFFER_PORTS_ARGS = -inputs
 export MAKE_TRACKS   = $(DESIGN_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# Detailed routing stalled near 1900 violations on Metal2 at 45 % and 0.60, so the cells get
+# more room and a free site on each side for the router's pin access.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.58
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export TNS_END_PERCENT  = 100
 
 # the Liberty fanout limit of 8 binds the clock tree too
@@ -35,11 +42,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL   = 1
 
 export OR_SEED = 1
-
-# Timing-driven global placement aborts in OpenSTA's required-time search on this build
-# (notes/flow-placement-sta-abort.md), so global placement is wirelength-driven here and
-# timing is repaired after it as usual.
-export GPL_TIMING_DRIVEN = 0
 
 # Repair to the word clock's budget of 4.7 ns at the slow corner, 0.3 ns under its period.
 # clk400's budget of 2.35 ns needs only half of that margin.

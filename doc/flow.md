@@ -30,11 +30,19 @@ Routing tracks follow the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to M
 platform's tracks miss it, and global routing keeps back 30 % of each layer, so detailed routing
 converges in a few iterations. Fill uses sg13g2_fill_1 and _2 only, because the decap cells break
 rule M1.b. Only inputs get port buffers (`BUFFER_PORTS_ARGS = -inputs`), as explained under
-clocks. OR_SEED is 1. The quarter-rate build has the same settings with two exceptions. Its
-timing repair aims at 0.3 ns of setup slack (`SETUP_SLACK_MARGIN = 0.3`), because every clk200
-path has a budget of 4.7 ns at the slow corner, and its global placement is not timing-driven
-(`GPL_TIMING_DRIVEN = 0`), because OpenSTA aborts inside the timing-driven placement of that
-netlist (notes/flow-placement-sta-abort.md).
+clocks. OR_SEED is 1. The quarter-rate build differs in the settings below.
+
+| setting | 2 Gb/s | quarter rate | reason |
+|---|---|---|---|
+| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | 40 %, 0.58 | detailed routing stalled on Metal2 at 45 % (notes/flow32-routing-stall.md) |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 0, 0 | 1, 1 | the same |
+| SETUP_SLACK_MARGIN | 0 | 0.3 ns | every clk200 path has a budget of 4.7 ns at the slow corner |
+| HOLD_SLACK_MARGIN | 0.05 ns | 0.15 ns | the register ports' hold at the slow corner dropped below 0 in routing with 0.05 ns |
+
+Global placement is timing-driven in both builds, as the flow's default. OpenSTA aborted inside the
+timing-driven placement of the quarter-rate netlist of commit 7d1178e
+(notes/flow-placement-sta-abort.md), so the early quarter-rate runs placed by wirelength alone.
+The netlist of commit 4a8f4af places without the abort.
 
 ## Clocks and constraints
 
@@ -118,31 +126,55 @@ The calibration's final sums were tighter still before they got a word clock of 
 
 ## Results, quarter-rate build
 
-From `flow/flow.sh build/flow32 config32.mk` on the RTL of commit 7d1178e, on one thread up to
-global routing and two for detailed routing. Detailed routing was stopped in its third iteration
-(4099 violations after the first, 1914 after the second), so the figures below are the flow's
-report after global routing, with parasitics estimated from
-the global routes, at both Liberty corners with the 5 % derate. The CI run of the `flow` bench of
-`signoff/quelor32.toml` gives the routed figures.
+From `FLOW_CORES=2 python3 benches/flow.py --build 32 --work build/flow32-a2` (the same command as
+`make flow32`) on the RTL of commit 4a8f4af with the settings above, run `flow32-a2`. The figures
+are the flow's final report after routing, with parasitics from OpenRCX, at both Liberty corners
+with the 5 % derate. The slacks at each corner come from OpenSTA on the run's `6_final.odb`,
+`6_final.sdc` and `6_final.spef`.
 
-| figure | value (after global routing) | row |
+| figure | value | row |
 |---|---|---|
-| worst setup slack | +0.06 ns (slow corner, the group marks into the counts at the word register) | flow_setup, at least 0 |
-| worst hold slack | +0.05 ns (slow corner, the forced-trim registers) | flow_hold, at least 0 |
-| cells after synthesis | 10724 | |
-| standard-cell area | 182719 um2, 54 % utilisation | |
-| CPU time to the end of global routing | 796 s | |
+| worst setup slack | +0.29 ns (slow corner, the group marks into the counts at the word register) | flow_setup, at least 0 |
+| worst hold slack | +0.14 ns (fast corner, the compute step's held shift on clk200 and the group marks on clk400) | flow_hold, at least 0 |
+| violations after detailed routing | 0 | flow_routing, 0 |
+| derate applied | 5 % early and late | flow_derate, at least 5 |
+| cells, fill left out | 11072 | |
+| standard-cell area | 173847 um2, 46 % utilisation | |
+| CPU time | 4173 s (39 minutes on two threads) | |
+
+| corner | setup clk400 | setup clk200 | hold clk400 | hold clk200 |
+|---|---|---|---|---|
+| slow | +0.35 ns | +0.29 ns | +0.41 ns | +0.41 ns |
+| fast | +0.80 ns | +2.05 ns | +0.14 ns | +0.14 ns |
 
 | clock | fmax in the flow's report (MHz) | budget |
 |---|---|---|
-| clk400 | 456 | 426 (2.35 ns) |
-| clk200 | 208 | 213 (4.7 ns) |
+| clk400 | 464 | 426 (2.35 ns) |
+| clk200 | 224 | 213 (4.7 ns) |
 
-The clk200 figure is set by the counts of the group votes, which are launched on clk400 where
-clk200 falls and taken by the word register half a word clock later, so OpenSTA scales that
-2.5 ns path to the word clock's period. After the clock tree every path still had at least
-0.30 ns of slack, and global routing took the count path down to 0.06 ns, so it misses its
-2.35 ns budget by about 0.1 ns.
+The clk200 figure is still set by the counts of the group votes, which are launched on clk400
+where clk200 falls and taken by the word register half a word clock later, so OpenSTA scales that
+2.5 ns path to the word clock's period. The deserialiser now hands the word register the early and
+late counts of each group and the CDR takes their difference on clk200, so only the ones counters
+sit on that path (notes/logic32-group-count-path.md). Detailed routing took 29 of the 39 minutes.
+
+### Runs
+
+Every run is `benches/flow.py --build 32` with `FLOW_CORES=2`. Violations are the detailed
+router's count after each iteration. The antenna repair after routing adds diodes and reroutes
+around them, and the counts after those reroutes follow a slash.
+
+| run | RTL | settings | routing violations | setup (slow, fast) | hold (slow, fast) | fmax clk400, clk200 (MHz) | CPU, wall |
+|---|---|---|---|---|---|---|---|
+| flow32 | 7d1178e | 45 %, 0.60, no padding, wirelength-driven placement, hold margin 0.05 ns | 4099, 1914, 1897, then stopped | +0.06 ns slow after global routing | +0.05 ns slow after global routing | 456, 208 after global routing | 796 s to the end of global routing |
+| flow32-a1 | 7d1178e | 35 %, 0.50, one site of padding, wirelength-driven placement, hold margin 0.05 ns | 3552, 1024, 811, 8, then 1 until 0 in the 17th / 9, 2, 3, 0 / 7, 0 | +0.15, +0.80 ns | -0.02, +0.06 ns | 465, 206 | 5765 s, 57 minutes |
+| flow32-a2 | 4a8f4af | 40 %, 0.58, one site of padding, timing-driven placement, hold margin 0.15 ns | 2974, 864, 660, 10, 3, 3, then 1 until 0 in the 11th / 4, 0 | +0.29, +0.80 ns | +0.41, +0.14 ns | 464, 224 | 4173 s, 39 minutes |
+
+In flow32-a1 the word clock was set by the calibration's paths from the step count (+0.15 ns at
+5 ns), which the wider placement had stretched, and the hold of port `reg_wdata[7]` into
+`forced_dac[7]` missed by 0.02 ns at the slow corner. Its global routing stage alone took 15
+minutes, most of it in timing repair. The group-count path had +0.34 ns there, so the two routed
+runs do not separate the RTL change from the change in placement.
 
 ![Routed logic block](flow_routed.png)
 
@@ -150,10 +182,3 @@ The picture is the flow's `6_final.gds`, drawn by `tools/plot_layout.py` (`make 
 flow's own LVS target fails as installed, so no LVS of the routed block was run, and the kit's
 KLayout DRC was not run on it either. The routing violations above are the detailed router's own
 count.
-
-A second run of the quarter-rate build (`FLOW_CORES=2 python3 benches/flow.py --build 32` on a clean
-worktree of e8357b2, niced beside CI) reached detailed routing after about 17 minutes and was
-stopped after three iterations of it, with 4099, 1914 and 1897 violations. Its routing is not
-converging at the present 45 % core utilisation and 0.60 placement density, so the quarter-rate
-flow stays out of CI (`doc/ci_budget.md`) and its rows stand in `signoff/pending` until a routed run
-closes. A lower utilisation is the next thing to try.

@@ -11,3 +11,6 @@ OpenSTA issue 398, which is still open. We did not find which part of our netlis
 Fix: the quarter-rate flow sets `GPL_TIMING_DRIVEN = 0` in `flow/config32.mk`, so global
 placement is driven by wirelength alone. Timing is still repaired after placement, after the clock
 tree and after global routing, as in the 2 Gb/s flow. Placement then finished in 40 s.
+
+The netlist of commit 4a8f4af passed timing-driven placement, so the quarter-rate flow uses the
+flow's default again. The setting goes back to 0 if the abort returns.

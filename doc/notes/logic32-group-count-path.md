@@ -25,5 +25,8 @@ build does not use the counts, and its Yosys netlist is unchanged.
 
 OpenSTA on the globally routed database of the 45 % run, with parasitics estimated from placement,
 for the paths out of `group_votes`, then `make lint`, `make logic-reset`, `make logic-reset32`, `make logic-bench` (34 of 34) and
-`make logic-bench32` (34 of 34, loop_delay_words 1.5) on the changed RTL. The flow figures with the
-change are in `doc/flow.md`.
+`make logic-bench32` (34 of 34, loop_delay_words 1.5) on the changed RTL. Routed at 40 % with
+timing-driven placement (run `flow32-a2`), the path has +0.29 ns at the slow corner and clk200
+reaches 224 MHz. The run at 35 % on the old RTL (`flow32-a1`) had already brought the old path to
++0.34 ns, with a placement of its own, so the routed runs do not measure the gain of the change
+alone. The runs are listed in `doc/flow.md`.
