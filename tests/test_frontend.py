@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from quelor import frontend, spicerun, stimulus
+from quelor import frontend
 from quelor.lanemeas import MeasurementError
 
 
@@ -327,36 +327,3 @@ def test_quarter_rate_parameter_text_rejects_missing_or_garbled(change):
 def test_two_gigabit_items_are_refused_at_the_quarter_rate():
     with pytest.raises(MeasurementError):
         frontend.parameter_text(parameter_items(), rate="3.2")
-
-
-class BlockRunner:
-    def frontend_block(self, dac_pins, load, postamp):
-        return f"xpa tia_ref tia_out sp sn {postamp}\ncsp sp vssa {load}\ncsn sn vssa {load}\n"
-
-
-@pytest.mark.parametrize("rate, cell", [("2", "lane.spice"), ("3.2", "lane32.spice")])
-def test_slicer_loads_are_the_lanes_own(rate, cell):
-    lane = (spicerun.ROOT / "cells" / cell).read_text()
-    names = re.findall(r"^x(\w+) sp sn \S+ (?:\S+ ){6}\S+ \S+ vddc vssc slicer", lane, re.M)
-    assert sorted(names) == sorted(frontend.SLICERS[rate])
-    assert re.search(rf"^csp sp vssa {frontend.SLICER_WIRE[rate]}$", lane, re.M)
-
-    text = frontend.frontend_block(BlockRunner(), stimulus.RATES[rate], slicers=True)
-    instances = re.findall(r"^x(\w+) sp sn vddc (vssc ){5}vddc \S+ \S+ vddc vssc slicer$", text, re.M)
-    assert sorted(name for name, _ in instances) == sorted(frontend.SLICERS[rate])
-    assert f"csp sp vssa {frontend.SLICER_WIRE[rate]}" in text
-    latched = re.search(r"^\.nodeset (.*)$", text, re.M).group(1)
-    assert sorted(re.findall(r"v\(x(\w+)\.outp\)=\{vdd\}", latched)) == sorted(frontend.SLICERS[rate])
-    assert sorted(re.findall(r"v\(x(\w+)\.outn\)=0", latched)) == sorted(frontend.SLICERS[rate])
-
-
-def test_frontend_block_keeps_the_lumped_load_without_slicers():
-    for rate in stimulus.RATES.values():
-        text = frontend.frontend_block(BlockRunner(), rate)
-        assert f"csp sp vssa {frontend.FRONTEND_LOADS[rate.name][0]}" in text
-        assert "slicer" not in text
-
-
-def test_slicer_loads_refuse_an_unknown_rate():
-    with pytest.raises(KeyError):
-        frontend.slicer_loads(stimulus.Rate("5", 200e-12, 1.0, 2, 2))

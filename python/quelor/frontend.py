@@ -333,28 +333,9 @@ def hold_sources(hold):
     return "\n".join(lines) + "\n"
 
 
-# the lane's wire on sp/sn and its slicers (cells/lane.spice, cells/lane32.spice)
-SLICER_WIRE = {"2": "30f", "3.2": "60f"}
-SLICERS = {"2": ("d0", "d1", "e0", "e1"), "3.2": ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3")}
-
-
-def frontend_block(runner, rate, dac_pins=None, slicers=False):
+def frontend_block(runner, rate, dac_pins=None):
     load, postamp = FRONTEND_LOADS[rate.name]
-    if slicers:
-        return runner.frontend_block(dac_pins, SLICER_WIRE[rate.name], postamp) + slicer_loads(rate)
     return runner.frontend_block(dac_pins, load, postamp)
-
-
-def slicer_loads(rate):
-    """The lane's slicers on sp/sn at mid-code, each with its clock held high and its latch set.
-
-    We hold them evaluating, where the input pairs and trim units sit in triode and load sp/sn the
-    most. A transient with the slicers clocked at the lane's rate gives a pole within 10 % of this.
-    """
-    lines = [f"x{name} sp sn vddc vssc vssc vssc vssc vssc vddc q{name} qb{name} vddc vssc slicer"
-             for name in SLICERS[rate.name]]
-    latched = " ".join(f"v(x{name}.outp)={{vdd}} v(x{name}.outn)=0" for name in SLICERS[rate.name])
-    return "\n".join(lines) + f"\n.nodeset {latched}\n"
 
 
 def dac_deck(runner, title, offset_source, rate=stimulus.RATES["2"]):
@@ -438,13 +419,14 @@ def dac_table(runner, rate=stimulus.RATES["2"]):
 
 
 def linear_run(runner, code, rate=stimulus.RATES["2"]):
-    """DC gain to stage 2, the last stage's static curve, and the input noise.
+    """DC gain to stage 2, the last stage's static curve and pole, and the input noise.
 
     At 3.2 Gb/s the input noise is the whole band's output noise over the gain at 1 MHz.
     """
     quarter = rate.name != "2"
     gain_table = runner.folder / "frontend_gain.txt"
     curve_table = runner.folder / "frontend_curve.txt"
+    pole_table = runner.folder / "frontend_pole.txt"
     body = runner.head("front end, gain, limiter and noise") + GUESSES
     body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE} ac 1\n")
     body += runner.codes(0, 16, code, [32, 32]) + frontend_block(runner, rate)
@@ -460,6 +442,10 @@ def linear_run(runner, code, rate=stimulus.RATES["2"]):
         f"wrdata {gain_table} v(tia_ref) v(tia_out) v(xpa.o2p) v(xpa.o2n)",
         f"dc ipd {sweep_text(CURVE_SWEEP)}",
         f"wrdata {curve_table} v(xpa.o2p) v(xpa.o2n) v(sp) v(sn)",
+        "ac dec 50 1e7 4e10",
+        "let ratio = mag((v(sp) - v(sn))/(v(xpa.o2p) - v(xpa.o2n)))",
+        "let hertz = real(frequency)",
+        f"wrdata {pole_table} hertz ratio",
     ])
     body += runner.control(analysis, [], None)
     log = runner.run("frontend_linear", body)
@@ -469,6 +455,7 @@ def linear_run(runner, code, rate=stimulus.RATES["2"]):
     curve = lanemeas.read_table(curve_table, ["i-sweep", "v(xpa.o2p)", "v(xpa.o2n)", "v(sp)", "v(sn)"])
     limit_in, limit_out = limiter_curve(1e3 * (curve["v(xpa.o2p)"] - curve["v(xpa.o2n)"]),
                                         1e3 * (curve["v(sp)"] - curve["v(sn)"]))
+    pole = lanemeas.read_table(pole_table, ["hertz", "ratio"])
     if quarter:
         noise = referred_noise(printed(log, "onoise_total"), printed(log, "low_gain"))
     else:
@@ -477,30 +464,9 @@ def linear_run(runner, code, rate=stimulus.RATES["2"]):
         "gain_pre": gain_pre,
         "limit_in_mv": limit_in,
         "limit_out_mv": limit_out,
+        "pole_ps": pole_time(pole["hertz"], pole["ratio"]) * 1e12,
         "noise_input_ua": noise * 1e6,
     }
-
-
-def pole_run(runner, code, rate=stimulus.RATES["2"]):
-    """The last stage's pole in ps, from the AC ratio of the slicer input to stage 2's output.
-
-    Here the slicer inputs carry the lane's own slicers, where the other front-end runs have
-    lumped capacitors.
-    """
-    table = runner.folder / "frontend_pole.txt"
-    body = runner.head("front end, pole on the slicers") + GUESSES
-    body += runner.frontend(f"ipd pdbias pdn dc {AVERAGE} ac 1\n")
-    body += runner.codes(0, 16, code, [32, 32]) + frontend_block(runner, rate, slicers=True)
-    analysis = "\n".join([
-        "ac dec 50 1e7 4e10",
-        "let ratio = mag((v(sp) - v(sn))/(v(xpa.o2p) - v(xpa.o2n)))",
-        "let hertz = real(frequency)",
-        f"wrdata {table} hertz ratio",
-    ])
-    body += runner.control(analysis, [], None)
-    runner.run("frontend_pole", body)
-    pole = lanemeas.read_table(table, ["hertz", "ratio"])
-    return pole_time(pole["hertz"], pole["ratio"]) * 1e12
 
 
 def referred_noise(output_rms, gain):
@@ -543,7 +509,6 @@ def measure(runner, rate=stimulus.RATES["2"]):
 
     items = {"zt_ohm": zt}
     items.update(linear_run(runner, code, rate))
-    items["pole_ps"] = pole_run(runner, code, rate)
     t, stage2 = step_run(runner, code, rate)
     grid = GRIDS[rate.name]
     pulse, precursor = pulse_from_step(t, stage2, STEP_START, STEP_CURRENT * 1e6, grid, rate.ui)
