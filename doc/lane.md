@@ -64,7 +64,7 @@ step in `python/quelor/slicerruns.py`.
 | gain_pre | DC slope of stage 2's output (o2p - o2n) against tia_ref - tia_out |
 | pulse_mv | stage 2's response to a 1 uA light step (laser edge and fibre included), differenced one UI apart and divided by gain_pre |
 | limit_in_mv, limit_out_mv | stage 2's output against the slicer input over a DC sweep of the photocurrent from -40 to 60 uA |
-| pole_ps | the -3 dB point of the slicer input over stage 2's output, in an ac run with the lane's wire and its own slicers on sp/sn, each held evaluating |
+| pole_ps | the -3 dB point of the slicer input over stage 2's output, in an ac run |
 | dac_mv | zt times the photocurrent at which each code flips the output |
 | noise_input_ua | .noise from the photocurrent to the slicer input, input-referred and integrated to 2 GHz |
 | instant_rise_ps, instant_fall_ps | each code's cml2cmos crossing plus one measured delay to the decision for each edge |

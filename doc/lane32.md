@@ -279,10 +279,13 @@ block runs (38.1 ps on ckd, 36.8 ps on ckdb).
 | cpu_s_per_bit, whole bench cpu_s | 4.74, 1624 |
 
 The instants agree within 3.6 ps, but the model's eye is 24 % larger than the lane's, beyond the
-20 % of the row eye_agreement. The cause was the last stage's pole. Its block run loaded sp and sn
-with about 8 fF a slicer, while the eight real slicers load them far more, so the measured pole was
-a third too short (71.7 ps at tt against about 110). The pole is now measured with the lane's wire
-and its own slicers on sp/sn (`doc/notes/lane32-eye-agreement.md`).
+20 % of the row eye_agreement. The cause is the last stage's pole. Its block run loads sp and sn
+with about 8 fF a slicer, while the eight real slicers load them far more, so the measured pole is
+a third too short (71.7 ps at tt against about 110). Measured on the lane's own slicers, the pole
+brings the model within 10 % of the lane at every corner in hand runs, but the model then misses
+its jitter-tolerance row at ss and ss_cold. The parameter sets keep the lumped pole until the
+variant's last stage or CDR holds that row on the slicers' pole
+(`doc/notes/lane32-eye-agreement.md`).
 
 ## Results on block-run codes
 

@@ -163,7 +163,7 @@ The keys from pi_codes down may be left out, and then take the 2 Gb/s value in b
 | pulse_mv | mV | response to a 1 uA one-UI pulse at the last stage's input, divided by gain_pre, with laser edges and fibre | front-end transient |
 | gain_pre | | DC gain from the TIA output to the last stage's input | front-end DC run |
 | limit_in_mv, limit_out_mv | mV | last stage's static curve, input rising | DC sweep of the last stage |
-| pole_ps | ps | last stage's time constant | last stage's ac run on the lane's own slicers |
+| pole_ps | ps | last stage's time constant | last stage's ac run |
 | dac_mv | mV | threshold of each DAC code at the TIA output | postamp bench's input sweep at each code |
 | trim_step_mv | mV | slicer threshold per trim code | slicer trim run |
 | slicer_offset_mv | mV | offset of every slicer at the slicer input, in the order of slicer_names | slicer run |

@@ -106,3 +106,28 @@ ss_cold stays the worst corner. Its clocked run fits a pole 9 % longer than the 
 model's eye stays 8 to 10 % above the lane's. At ss_cold the trims that the logic finds on the new
 pole spread from 11 to 26, against 36 to 43 now, in a margin of 160 mV where the calibration has little
 to choose from.
+
+## Held back: the model's jitter tolerance on the slicers' pole
+
+The pole on the real slicers went into both rates' sets once (commit fa8dfe4, `make params` and
+`make params32` on that tree), and the model rows were then run on them with the model program at
+every corner, as the model bench runs them (20 uApp, 0.3 UIpp at 3.2 MHz, 100 ppm, 10^6 bits at
+3.2 Gb/s; 12 uApp, 0.3 UIpp at 2 MHz at 2 Gb/s; BER estimate at 16 uApp).
+
+| rate, corner | errors | lock (us) | BER estimate at 16 uApp |
+|---|---|---|---|
+| 3.2 tt | 0 | 11.80 | 2.2e-23 |
+| 3.2 ss | 41 | 11.80 | 6.4e-16 |
+| 3.2 ss_cold | 42 | 14.05 | 1.0e-25 |
+| 2 tt | 0 | 14.51 | 3.8e-32 |
+| 2 ss | 0 | 16.58 | 1.6e-21 |
+| 2 ss_cold | 0 | 14.51 | 2.7e-40 |
+
+The ff runs and the transistor lanes on those sets were stopped unfinished to free the cores for CI.
+At 3.2 Gb/s ss the errors stay with the noise and the random jitter off (14 in 10^6) and vanish
+without the sinusoidal jitter (0), so the slower slicer input leaves too little horizontal eye for
+0.3 UIpp at the slow corners, which is a design shortfall and not the model's. The variant's
+locked row model_jitter_tolerance was met on the lumped pole, so the sets keep that pole (commit
+f68b4d9 reverts fa8dfe4) until the variant's last stage is made faster into the eight slicers or
+its CDR tracks closer, and the model rows at 3.2 Gb/s stand on a front end that we know to be
+optimistic. `signoff/pending` says so.
