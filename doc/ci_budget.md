@@ -64,5 +64,7 @@ benches are the variant's ss lane (its quiet and ripple lanes side by side, abou
 wall time) and the 2 Gb/s flow, which starts late in its configuration.
 
 Two costs stay out of CI, and their rows stand in `signoff/pending`: the quarter-rate build's routed
-flow (about 4,500 CPU seconds on two threads, `make flow32`) and the variant's offset bench (105 to
-177 CPU seconds a sample at tt, so about 4,500 for its 32 samples; `make offset OFFSET_RATE=3.2`).
+flow (about 4,200 CPU seconds and 39 minutes on two threads, `make flow32`, which now routes and
+meets both clock budgets) and the variant's offset bench (105 to 177 CPU seconds a sample at tt, so
+about 4,500 for its 32 samples, `make offset OFFSET_RATE=3.2`). Either one would take CI past
+80 minutes at full packing.
