@@ -112,9 +112,9 @@ to 41 and tia 4 to 5. The flow took 1949 and the logic bench 23. The offset benc
 a sample.
 
 `signoff/pending` lists what is not met: the lane's simulation cost (about 3 CPU seconds a bit
-against 2), the offset bench's (92 to 217 a sample against 60) and CI's wall time, each with its
-attempts in `doc/notes/`, the model's missing term for the clock path's delay on vddc, and the
-variant's rows and parts that are not built yet. CI prints that list.
+against 2), the offset bench's (35 to 67 a sample at 2 Gb/s and 105 to 177 at 3.2 Gb/s, against 60)
+and CI's wall time, each with its attempts in `doc/notes/`, the clock path's sensitivity to vddc,
+and the variant's rows that are unmet or kept out of CI for their cost. CI prints that list.
 
 ## The 3.2 Gb/s variant
 
@@ -137,8 +137,9 @@ quarter-rate logic (`quelor_logic32`, `doc/logic.md`) then trains on the model a
 lane runs on its DAC code, its four trims and the mean interpolator code of the last 256 words.
 The lane solves its operating point with the trims at mid-code and steps them to their codes 1 ns
 into the run (`doc/notes/lane32-trim-operating-point.md`). Codes from block runs alone remain an
-option (`make lane32-blockcodes`). The variant's residual offset is not built yet and stands in
-`signoff/pending`.
+option (`make lane32-blockcodes`). The variant's offset bench on its four data slicers
+(`make offset OFFSET_RATE=3.2`) and its routed flow (`make flow32`) run outside CI for their cost,
+and their rows stand in `signoff/pending`.
 
 The lane figures below come from the same clean-clone CI run of commit 097c21c (`signoff run
 signoff/quelor32.toml`), with the TIA extracted and every other block on its schematic. Every row
