@@ -6,6 +6,7 @@ The codes come from the logic on the model with the corner's committed parameter
 """
 
 import argparse
+import importlib.util
 import pathlib
 import re
 import sys
@@ -16,7 +17,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from quelor import coderuns, lanemeas, modelrun, paramsets, picode, spicerun, stimulus, supplyruns  # noqa: E402
+from quelor import coderuns, lanemeas, modelrun, paramsets, picode, slicerruns, spicerun, stimulus, supplyruns  # noqa: E402
 from quelor.spicerun import BenchError, environment  # noqa: E402
 
 UI = stimulus.UI
@@ -210,7 +211,7 @@ def ripple_mvpp(waves, start, stop):
             for name, ground in supplyruns.GROUNDS.items()}
 
 
-def ripple_frequency(lane, codes, params):
+def ripple_frequency(lane, codes, params, standins=()):
     """The ripple lane's frequency and the model's eye there.
 
     The AC runs at the lane's codes give each board supply's gain to vddc and its transfer to the
@@ -219,7 +220,17 @@ def ripple_frequency(lane, codes, params):
     frequency with the smallest eye is taken. Without a parameter file the front end's most
     sensitive frequency is taken and no eye comes back.
     """
-    _, transfers = supplyruns.ac_runs(lane, RIPPLE_PER_DECADE, impedance=False, codes=codes)
+    held = dict(codes)
+    runner = lane
+    if lane.rate.name != "2":
+        # The quarter-rate lane's held-clock operating point fails at unequal trims, as its
+        # transient's does, and at the logic's interpolator code at ss it fell through every
+        # stepping method. So the AC runs hold the trims at mid-code, which act inside the slicers
+        # and move nothing on the supplies or on sp and sn, and start from the supply bench's short
+        # run that brings the held clocks up.
+        held.update({name: slicerruns.TRIM_MID for name in held if name.startswith("trim")})
+        runner = supply_bench().QuarterRunner(lane.env, standins, rate=lane.rate)
+    _, transfers = supplyruns.ac_runs(runner, RIPPLE_PER_DECADE, impedance=False, codes=held)
     frequency, sensitivity = supplyruns.sensitivities(transfers, complex_values=True)
     _, gains = supplyruns.vddc_gains(transfers)
     peaks = {name: supplyruns.peak(frequency, abs(values)) for name, values in sensitivity.items()}
@@ -255,6 +266,13 @@ def ripple_frequency(lane, codes, params):
         return value
 
     return supplyruns.choose_ripple(frequency, gains, sensitivity, candidates, eye)
+
+
+def supply_bench():
+    spec = importlib.util.spec_from_file_location("supply_bench", ROOT / "benches" / "supply.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def settled(times, stop):
@@ -370,7 +388,7 @@ def main():
     # at ss the ripple lane runs beside the quiet one, at the frequency where the model finds the eye smallest
     rippled = None
     if lane.corner == "ss":
-        frequency, ripple_model = ripple_frequency(lane, codes, params)
+        frequency, ripple_model = ripple_frequency(lane, codes, params, standins)
         rippled = Lane(env, standins, rate)
         rippled.time_step = args.time_step
         ripple = f"sin({{vdd}} {RIPPLE_AMPLITUDE:g} {frequency:.6e})"
