@@ -141,31 +141,52 @@ option (`make lane32-blockcodes`). The variant's offset bench on its four data s
 (`make offset OFFSET_RATE=3.2`) and its routed flow (`make flow32`) run outside CI for their cost,
 and their rows stand in `signoff/pending`.
 
-The lane figures below come from the same clean-clone CI run of commit 097c21c (`signoff run
-signoff/quelor32.toml`), with the TIA extracted and every other block on its schematic. Every row
-of the variant that a built bench measures passed there. The lane holds 2085 MOS devices, 478 of them in
-the extracted TIA. The bit counts are what one noiseless run compares and prove no low error rate.
+The lane figures below come from the clean-clone CI run of commit 5c67548 (`signoff run
+signoff/quelor32.toml`), with the TIA extracted and every other block on its schematic, on the
+codes that the quarter-rate logic found on the model with the committed parameter set of each
+corner. The lane holds 2805 MOS devices, 478 of them in the extracted TIA. The bit counts are what
+one noiseless run compares and prove no low error rate. The model's eye lies above the lane's by
+more than the row eye_agreement allows at tt, ss and ss_cold, because the last stage's pole in the
+parameter sets is measured on lumped loads (`doc/notes/lane32-eye-agreement.md`), and the row stands
+in `signoff/pending`.
 
 | row | limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | PRBS7 errors on transistors (bits) | 0 | 0 | 0 | 0 | 0 |
 | bits compared after settling | at least 254 | 268 | 268 | 268 | 268 |
-| PRBS7 errors with 20 mVpp of ripple on both board supplies (bits) | 0 at ss | | 0 (268 bits) | | |
-| inner eye at the slicer input (mV) | | 213.5 | 160.2 | 261.6 | 249.4 |
-| lane energy, both supplies (pJ/bit) | at most 12 at tt | 9.19 | 7.91 | 7.61 | 10.59 |
-| on-chip ripple of vdda, vddc, quiet board (mVpp) | | 0.81, 4.76 | 0.54, 3.95 | 0.60, 4.25 | 1.09, 6.12 |
-| data clock jitter, quiet board (ps pp) | | 3.49 | 4.56 | 4.60 | 2.28 |
-| data clock jitter and vddc ripple with board ripple (ps pp, mVpp) | | | 41.9, 36.7 | | |
-| codes from block runs: DAC, interpolator | | 62, 14 | 62, 31 | 69, 25 | 62, 22 |
-| lane transient (CPU s a bit) | at most 2 (project) | 3.84 | 3.66 | 3.76 | 4.02 |
+| replayed through the quarter-rate deserialiser: errors, edge errors, bits | 0, 0, at least 200 | 0, 0, 272 | 0, 0, 272 | 0, 0, 272 | 0, 0, 272 |
+| codes from the logic on the model: DAC, interpolator, trims D0 to D3 | | 62, 13, 34 33 32 34 | 62, 126, 39 39 37 38 | 69, 122, 37 43 36 40 | 62, 118, 30 31 31 31 |
+| inner eye at the decision instants, lane and model (mV) | | 203.5, 259.4 | 149.8, 212.2 | 277.1, 382.0 | 251.9, 258.2 |
+| eye agreement, model against lane (%) | at most 20 | 27.5 | 41.7 | 37.9 | 2.5 |
+| PRBS7 errors with 20 mVpp of ripple on both board supplies (bits) | 0 at ss | | 0 (268 bits, 316.2 MHz) | | |
+| eye under that ripple, lane and model (mV) | | | 98.0, 153.8 | | |
+| lane energy, both supplies (pJ/bit) | at most 12 at tt | 9.17 | 7.86 | 7.55 | 10.64 |
+| on-chip ripple of vdda, vddc, quiet board (mVpp) | | 0.78, 4.55 | 0.52, 3.92 | 0.59, 4.03 | 1.16, 5.76 |
+| data clock jitter, quiet board (ps pp) | | 3.60 | 4.29 | 3.91 | 1.79 |
+| data clock jitter and vddc ripple with board ripple (ps pp, mVpp) | | | 47.0, 41.5 | | |
+| spacing of the eight decision instants in the lane (ps) | | 3.95 | 5.50 | 1.72 | 2.31 |
+| lane transient (CPU s a bit) | at most 2 (project) | 6.26 | 6.03 | 6.09 | 6.60 |
 
-The block rows of the variant, from the same run (`doc/pi32.md`, `doc/postamp.md`, `doc/lane32.md`):
+The model rows of the variant from the same run (model bench, block runs at the corner, 10^6 bits
+at 20 uApp with 0.3 UIpp at 3.2 MHz and 100 ppm; the BER estimate at 16 uApp holds only under the
+noise and jitter that `doc/model.md` states):
+
+| row | limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| errors in 10^6 bits | 0 | 0 | 0 | 0 | 0 |
+| lock time (us) | at most 20 | 12.29 | 12.24 | 11.85 | 12.29 |
+| BER estimate at 16 uApp | | 1.7e-30 | 1.1e-20 | 2.6e-30 | 7.2e-29 |
+
+That run ended SIGNOFF FAIL for the variant on one item outside `signoff/pending`: the supply bench
+at ss did not finish in its 30 minutes (`doc/ci_budget.md`). The block rows of the variant
+(`doc/pi32.md`, `doc/postamp.md`, `doc/lane32.md`) come from the CI run of 097c21c, except the
+interpolator's, which come from the run of 5c67548:
 
 | row | limit | tt | ss | ss_cold | ff | from |
 |---|---|---|---|---|---|---|
 | interpolator INL (deg) | at most 10 | 2.46 | 2.58 | 3.19 | 5.20 | schematic |
 | interpolator reversals | 0 | 0 | 0 | 0 | 0 | schematic |
-| spacing of the eight decision instants (ps) | at most 16 | 4.6 | 4.0 | 7.4 | 5.8 | schematic |
+| spacing of the eight decision instants, pi bench on lane32's clock section (ps) | at most 16 | 5.97 | 6.06 | 5.50 | 6.68 | schematic |
 | input noise to 3.2 GHz, eight slicer loads (uA rms) | at most 1.6 | 1.110 | 1.458 | 1.024 | 0.858 | extracted TIA |
 | whole-band slicer noise referred by the front end's gain (uA rms) | | 0.436 | 0.426 | 0.382 | 0.434 | extracted TIA |
 | front end, photocurrent to slicer input (GHz) | 1.2 at ss (budget) | 1.546 | 1.327 | 1.585 | 1.785 | extracted TIA |

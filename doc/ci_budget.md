@@ -25,6 +25,34 @@ benches' runs), the offset bench's ramps (7,300 for 32 samples) and the variant'
   (`doc/notes/pi32-spacing-operating-point.md`).
 - `.ci/run` runs the tests beside the sign-off instead of before it.
 
+## The clean-clone CI run of 5c67548
+
+It took 6,160 seconds (103 minutes) and about 40,900 CPU seconds, against the 90 minutes allowed.
+quelor and tia signed off (SIGNOFF PASS). quelor32 failed on one item outside `signoff/pending`: the
+supply bench at ss did not finish in its 30 minutes, in the short transient that brings its held
+clocks up (1 ps steps over 2 ns on the whole lane). That transient now steps at most 10 ps and the
+bench has 60 minutes; a single-bench run of it at ss follows, and CI was not run again. The spec
+checks took 88 minutes in both configurations, because the 2 Gb/s flow started after the offset,
+pi and model benches and the variant's model benches ran their block runs late, and the planted
+faults added 7 and 12 minutes after them.
+
+| configuration | bench | runs | CPU s |
+|---|---|---|---|
+| quelor | lane (ss with its ripple lane) | 4 | 7,267 |
+| quelor | flow | 1 | 3,311 |
+| quelor | offset | 32 | 1,914 |
+| quelor | model | 4 | 1,712 |
+| quelor | pi | 4 | 1,159 |
+| quelor | slicer, supply | 8 | 985 |
+| quelor32 | lane (ss with its ripple lane) | 4 | 10,806 |
+| quelor32 | model | 4 | 4,402 |
+| quelor32 | pi | 4 | 2,784 |
+| quelor32 | supply (ss timed out) | 3 | 1,507 |
+| quelor32 | picodes, logic | 2 | 432 |
+
+The lane transients cost 4.7 to 5.3 CPU seconds a bit at 2 Gb/s and 6.0 to 6.6 at 3.2 Gb/s in this
+run, against 3.1 to 4.1 on a quieter machine, so the estimate below ran about 15 % low.
+
 ## Estimate for this tree
 
 The figures are CPU seconds a corner. The lanes at tt, the pi bench at tt and ss_cold, the offset
