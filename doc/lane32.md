@@ -255,6 +255,13 @@ trims 30 31 31 31), and the replay compared 272 bits with no error at each. The 
 27.5 % at tt, 37.9 % at ss_cold and 2.5 % at ff, so the row eye_agreement is missed at the first
 two. The runs below came first and show where the difference lies.
 
+The clean-clone CI run of 5c67548 ran all four corners on the same codes, ss included (DAC 62,
+interpolator 126, trims 39 39 37 38): no error in 268 bits at any corner, replay 0 and 0 in 272
+bits, eye agreement 27.5, 41.7, 37.9 and 2.5 % (tt, ss, ss_cold, ff). At ss the AC runs, with the
+trims held at mid-code, led the model to 316.2 MHz for the ripple lane, which carried 268 bits with
+no error, with an eye of 98.0 mV against the model's 153.8, data clock jitter of 47.0 ps pp and
+41.5 mVpp on vddc. README has the full table.
+
 At tt the logic found DAC 62, interpolator 14 and trims 36, 38, 36 and 38 on the model. The lane's
 operating point did not converge with those trims. Dynamic gmin, true gmin and source stepping
 failed, and the transient operating point ran for over 20 CPU minutes before it was stopped
