@@ -20,7 +20,9 @@ class QuarterRunner(supplyruns.LaneRunner):
     and sat in ngspice's transient operating point for over half an hour, while the lane bench,
     whose clock inputs start balanced at half the supply, converges. So one short transient starts
     there, ramps the bench phases to their held levels in 100 ps and runs 2 ns, and its last node
-    voltages are the held-clock deck's starting guesses.
+    voltages are the held-clock deck's starting guesses. It steps at most 10 ps, because at 1 ps
+    the run at ss took longer than the bench's 30 minutes on a loaded machine, and its levels are
+    only guesses.
     """
 
     started = None
@@ -43,7 +45,7 @@ class QuarterRunner(supplyruns.LaneRunner):
         deck = body.replace(held, ramped)
         deck = "".join(line for line in deck.splitlines(keepends=True) if not line.startswith("xesd"))
         path = self.folder / "clock_start.ic"
-        self.run("clock_start", deck + self.control(f"tran 1p 2n\nwrnodev {path}", [], None))
+        self.run("clock_start", deck + self.control(f"tran 10p 2n\nwrnodev {path}", [], None))
         try:
             voltages = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
         except OSError as error:
