@@ -31,7 +31,8 @@ It took 6,160 seconds (103 minutes) and about 40,900 CPU seconds, against the 90
 quelor and tia signed off (SIGNOFF PASS). quelor32 failed on one item outside `signoff/pending`: the
 supply bench at ss did not finish in its 30 minutes, in the short transient that brings its held
 clocks up (1 ps steps over 2 ns on the whole lane). That transient now steps at most 10 ps and the
-bench has 60 minutes; a single-bench run of it at ss follows, and CI was not run again. The spec
+bench has 60 minutes. A single-bench run of it at ss on a quiet machine then took 516 CPU seconds
+and met supply_rejection at 0.115 uA/mV (build/fix-supply32-ss), and CI was not run again. The spec
 checks took 88 minutes in both configurations, because the 2 Gb/s flow started after the offset,
 pi and model benches and the variant's model benches ran their block runs late, and the planted
 faults added 7 and 12 minutes after them.
