@@ -341,6 +341,14 @@ def check_rate_file(header, rate):
             raise BenchError(f"the header includes {rate_file}, and the bench runs at {rate} Gb/s")
 
 
+def ramp_of(bench, method, reference, code, sweep, trims):
+    """The ramp that finds the flips at these codes: the whole front end's, or the slicers' alone
+    through the front end's DC sweep at the DAC code."""
+    if method == "front-end":
+        return lambda name, low, span, periods: bench.frontend_ramp(name, reference, code, trims, low, span, periods)
+    return lambda name, low, span, periods: bench.slicer_ramp(name, sweep, trims, low, span, periods)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rate", default="2", choices=list(LAYOUTS), help="bit rate in Gb/s")
@@ -391,12 +399,7 @@ def main():
     first = sweeps[code]
 
     # offsets at that code
-    if options.method == "front-end":
-        def ramp(name, low, span, periods):
-            return bench.frontend_ramp(name, reference, code, mid, low, span, periods)
-    else:
-        def ramp(name, low, span, periods):
-            return bench.slicer_ramp(name, first, mid, low, span, periods)
+    ramp = ramp_of(bench, options.method, reference, code, first, mid)
     before = bench.flips(ramp, "offset_before", pa_zero, SPAN_BEFORE)
 
     # The model sees levels as zt_ohm times the photocurrent. The zero at a second code, the
@@ -418,12 +421,7 @@ def main():
     if dac not in sweeps:
         sweeps[dac] = bench.sweep("offset_sweep_after", reference, dac)
     final = sweeps[dac]
-    if options.method == "front-end":
-        def ramp(name, low, span, periods):
-            return bench.frontend_ramp(name, reference, dac, trims, low, span, periods)
-    else:
-        def ramp(name, low, span, periods):
-            return bench.slicer_ramp(name, final, trims, low, span, periods)
+    ramp = ramp_of(bench, options.method, reference, dac, final, trims)
     after = bench.flips(ramp, "offset_after", AVERAGE, SPAN_AFTER)
     bench.same_mismatch()
 
