@@ -453,3 +453,9 @@ says and no requirement was eased. The last column names the test or run that co
        their centres at addresses 14 to 17.
      - Logic bench's nominal case locks at every corner with four trims; the reset test of the
        quarter-rate build covers the added registers.
+   * - D1
+     - Documents called the slicer trim binary and monotonic (t0 and t1 weigh about as much as t2)
+       and never said calibration codes hold only near their temperature.
+     - minor
+     - ``doc/slicer.md``, ``doc/logic.md`` and the datasheet corrected.
+     - None; no row binds either.

@@ -4,8 +4,12 @@ Quelor's analog lane turns the photocurrent of a 2 Gb/s NRZ signal into rx_bits,
 500 MHz, and the recovered clock clk500. It runs from two 1.2 V supplies (1.14 to 1.26 V, -40 to
 85 C), an analog one and a clock one with pads of their own, and one 50 uA bias reference, and it
 takes 1 GHz I and Q clocks from the bench. The logic
-(`doc/logic.md`) trains it: it calibrates the DAC and both data-slicer trims on live data and runs a
-second-order bang-bang CDR on the interpolator codes. The TIA and its replica are drawn, and every
+(`doc/logic.md`) trains it: it calibrates the DAC and both data-slicer trims on live data once
+after reset, and runs a second-order bang-bang CDR on the interpolator codes. The calibration's
+codes hold only near the temperature and supply at which it ran (the DAC code that the logic finds
+on the model is 69 at ss_cold and 62 at ss, in the README's CI run of commit 097c21c), so after
+the die temperature has moved, a restart (control bit 15) must run it again before the data is
+used. The TIA and its replica are drawn, and every
 figure that involves them is from their extracted layout (capacitance only). The other blocks are
 schematics with estimated wire loads. Model figures say so.
 

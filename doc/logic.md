@@ -167,7 +167,12 @@ between the last two counts to 1/16 of a code.
 A third pass repeats the 25 % search with trim_d0 at 56 and trim_d1 at 8. The shift of the two
 crossings, of opposite sign, gives the worth of 48 trim steps in DAC codes, sign included. The DAC
 is set to the mean of the four crossings, rounded, and each trim to 32 + 48 (D - m) / shift, where
-m is that slicer's midpoint. This trims out the DAC's rounding too.
+m is that slicer's midpoint. This trims out most of the DAC's rounding, to within the trim's own
+steps, which are not monotonic within four codes (`doc/slicer.md`).
+
+The calibration runs once after reset, and its codes hold only near the temperature and supply
+at which it ran, so after the die temperature has moved a restart (control bit 15) must run it
+again before the data is used (`doc/datasheet.md`).
 
 The quarter-rate build runs the same sequence on four slicers. Each slicer has 4 bits of a word,
 so a 64-word count holds 256 of its bits and the crossings are 64 and 192 ones. Every probe of a

@@ -8,7 +8,7 @@ the next decision, one nanosecond later.
 |---|---|
 | inp, inn | postamplifier outputs, common mode 0.84 to 0.99 V over the corners |
 | clk | ck or ckb of a clock buffer |
-| t0 to t5 | trim code, t0 the LSB, code 32 is zero offset, a larger code raises the threshold |
+| t0 to t5 | trim code, t0 the LSB, code 32 is zero offset; the threshold rises with the code over steps of four codes but not within them (Trim) |
 | q, qb | decision, q = 1 when inp exceeds inn by more than the trim offset |
 
 ## Latch
@@ -23,19 +23,26 @@ common mode, which halves the differential kick seen through the postamplifier's
 ## Trim
 
 A trim step of under a millivolt at the input would need fractions of a femtofarad of imbalance
-on the drains, so the trim adds width to one side of the input pair instead. Binary units from
-0.15 um (the LSB made by length) to 2.4 um sit beside the inn device and are switched on the tail
-side, so both drains see the same junctions at every code. t0 to t4 add width on the inn side and
-raise the threshold. The inp side carries a copy of every unit for symmetry, and only its largest
-one is switched, by t5 low, which lowers the threshold by 32 steps. Code 32 leaves every unit off.
+on the drains, so the trim adds width to one side of the input pair instead. Units drawn binary,
+from 0.15 um (the LSB made by length) to 2.4 um, sit beside the inn device and are switched on the
+tail side, so both drains see the same junctions at every code. t0 to t4 add width on the inn side
+and each raises the threshold. The inp side carries a copy of every unit for symmetry, and only its
+largest one is switched, by t5 low, which lowers the threshold by the drawn width of 32 LSB units.
+Code 32 leaves every unit off.
 
-The step follows the pair's overdrive, so it moves with the corner: 0.68 mV a code at ss_cold and
-1.05 mV at ff, against the 0.65 mV that the sizes were first drawn for. We kept the sizes. The
-smallest span (-21.6 to +21.2 mV at ss_cold) still covers three sigma of half the difference of
-two slicers' offsets (13 mV) plus the half DAC code that the trims take out, and the largest step
-is still under a tenth of one DAC code at the slicer input (12 mV at ff). The model takes the
-step of its own corner from `python/quelor/slicerruns.py`, and the logic measures a trim's worth
-on live data anyway.
+The two narrowest units are not binary in weight: in the kit's models the 0.15 um units of t0 and
+t1 do not scale with their drawn width, and each carries about as much current as t2. So the
+threshold is not monotonic in the code. It rises over steps of four codes, but falls at each step
+into a multiple of four, and code 31 sits above code 32. The units from t2 up weigh about as
+drawn.
+
+The mean step over the 63 codes follows the pair's overdrive, so it moves with the corner: 0.68 mV
+a code at ss_cold and 1.05 mV at ff, against the 0.65 mV that the sizes were first drawn for. We
+kept the sizes. The smallest span (-21.6 to +21.2 mV at ss_cold) still covers three sigma of half
+the difference of two slicers' offsets (13 mV) plus the half DAC code that the trims take out, and
+the largest mean step is still under a tenth of one DAC code at the slicer input (12 mV at ff).
+The model takes the mean step of its own corner from `python/quelor/slicerruns.py`, and the logic
+measures a trim's worth on live data anyway.
 
 ## SR latch
 
@@ -61,6 +68,9 @@ operating point of TIA and postamplifier at 10 uA gives at the start of every ru
 | decision_ps, decision_min_ps | clk to q at vdd/2, with 5 mV at the input that changes sign every period, worst and best of five decisions after the first two periods |
 | kickback_mv | largest departure of sp - sn from the source's constant 5 mV, over three and a half periods after the first two |
 | input_cm_v | the common mode used |
+
+The bench runs codes 0, 32 and 63 alone, so it gives the ends and the mean step, not the weight of
+each bit.
 
 A threshold is found on a differential ramp with the clock running. Each decision is paired with
 the source's value at its clock edge, and the threshold is taken halfway between the last input
