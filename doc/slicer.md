@@ -27,8 +27,8 @@ on the drains, so the trim adds width to one side of the input pair instead. Uni
 from 0.15 um (the LSB made by length) to 2.4 um, sit beside the inn device and are switched on the
 tail side, so both drains see the same junctions at every code. t0 to t4 add width on the inn side
 and each raises the threshold. The inp side carries a copy of every unit for symmetry, and only its
-largest one is switched, by t5 low, which lowers the threshold by the drawn width of 32 LSB units.
-Code 32 leaves every unit off.
+largest one, drawn as 32 LSB units, is switched, by t5 low, which lowers the threshold. Code 32
+leaves every unit off.
 
 The two narrowest units are not binary in weight: in the kit's models the 0.15 um units of t0 and
 t1 do not scale with their drawn width, and each carries about as much current as t2. So the
@@ -40,7 +40,8 @@ The mean step over the 63 codes follows the pair's overdrive, so it moves with t
 a code at ss_cold and 1.05 mV at ff, against the 0.65 mV that the sizes were first drawn for. We
 kept the sizes. The smallest span (-21.6 to +21.2 mV at ss_cold) still covers three sigma of half
 the difference of two slicers' offsets (13 mV) plus the half DAC code that the trims take out, and
-the largest mean step is still under a tenth of one DAC code at the slicer input (12 mV at ff).
+the mean step at its largest (ff) is still under a tenth of one DAC code at the slicer input (12 mV
+at ff).
 The model takes the mean step of its own corner from `python/quelor/slicerruns.py`, and the logic
 measures a trim's worth on live data anyway.
 
