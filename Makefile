@@ -11,8 +11,9 @@ export PYTHONPATH := $(CURDIR)/python
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# the lane's stand-in test replays through the model program, so the model is built first
-test: setup model model-test
+# the lane's stand-in test replays through the model program, so the model is built first, and
+# the wide-metal spacing test reads the drawn TIA, so the layout is too
+test: setup model model-test layout
 	$(PYTHON) -m pytest -q tests
 
 # Every bench simulates the extracted TIA, so every bench target builds the layout first, and the

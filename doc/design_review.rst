@@ -459,3 +459,12 @@ says and no requirement was eased. The last column names the test or run that co
      - minor
      - ``doc/slicer.md``, ``doc/logic.md`` and the datasheet corrected.
      - None; no row binds either.
+   * - D2
+     - Two Metal5 plates wider than 10 um, closer than the 0.6 um of M5.f over more than 10 um,
+       pass the kit's KLayout deck that signoff runs: its wide-metal rules report no pair of wide
+       shapes. CLP_A's and CLP_B's plates face each other over 18.3 um.
+     - major
+     - CLP_A's plate sits 0.65 um from CLP_B's. ``python/quelor/widespace.py`` measures M1.e, M1.f,
+       Mn.e and Mn.f on the drawn TIA.
+     - ``tests/test_widespace.py`` on ``build/gds/tia.gds`` and on the planted
+       ``tests/faults/tia_layout_clp_space.patch`` (0.55 um, found).

@@ -258,7 +258,9 @@ capacitor(8.8, 5.0, 67.2)
 capacitor(4.4, 87.0, 72.0)
 capacitor(12, 72.0, 86.5)
 capacitor(32.25, 1.6, 1.6)
-capacitor(17.1, 35.6, 1.6)
+# CLP_A's bottom plate 0.65 from CLP_B's: both are wider than 10 um and face each other over
+# 18 um, where Metal5 needs 0.6 (M5.f)
+capacitor(17.1, 35.7, 1.6)
 
 # ptap rings around the input pairs (the row buses close them below, the sink rows above)
 place_tap('ptap1', 16.5, 58.52, 17.56, 64.9)

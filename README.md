@@ -201,7 +201,7 @@ Debian's packages.
 
 | command | what it does |
 |---|---|
-| `make test` | installs the Python packages, builds the model around the Verilated logic, runs its C++ tests and the pytest tests (measurements, block runs on stand-ins, the lane bench on stand-ins) |
+| `make test` | installs the Python packages, builds the model around the Verilated logic, draws the TIA, runs the model's C++ tests and the pytest tests (measurements, block runs on stand-ins, the lane bench on stand-ins, the space beside wide metal in the drawn TIA) |
 | `make lint` | Verilator -Wall on both builds of the logic and of the deserialiser, and Yosys to a latch-free netlist of both builds |
 | `make model` | builds `build/model/quelor_model` and `build/model/logic_bench` |
 | `make logic-bench`, `make logic-bench32` | the logic's self-checking bench around the model with every corner's parameter set of its rate, then the Icarus reset test of its build |
@@ -236,6 +236,11 @@ corners and rows. `signoff/quelor.toml` adds the cells, benches and project rows
 `signoff/tia.toml` signs the drawn TIA off as a block of its own, and `signoff/pending` lists every
 row and part that is not met or not built yet, each with its reason. CI starts the sign-off of every
 configuration at once and waits for all of them.
+
+The kit's KLayout deck, which signoff runs on the drawn TIA, reports no pair of shapes closer than
+the rules for the space beside wide metal (M1.e, M1.f, Mn.e and Mn.f) when both facing shapes are
+wider than the rule's width. `make test` measures those rules on `build/gds/tia.gds` with
+`python/quelor/widespace.py`, which finds no miss in the present layout.
 
 ## Layout of the repository
 

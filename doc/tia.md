@@ -174,8 +174,9 @@ on vss surrounds MIN and MIN_R, and an ntap ring on vdd surrounds the one NWell 
 PMOS device. The decaps sit along the bottom edge beside the ends of the bias lines they
 decouple, and the low-pass capacitors are stacked over them, CLP_B on the left and CLP_A beside
 it. CLP_B's Metal5 bottom plate lands on the vss column. CLP_A's lands on a vdd Metal3 column that
-comes down from the vdd strip above the follower rows. The two top plates are joined on TopMetal1
-and reach RLP on Metal4.
+comes down from the vdd strip above the follower rows. The two bottom plates are 0.65 um apart,
+above the 0.6 um that M5.f asks beside Metal5 wider than 10 um. The two top plates are joined on
+TopMetal1 and reach RLP on Metal4.
 
 The input node is short. It joins the MIN gate bar, RF's lower head and CF's top plate on Metal2
 and TopMetal1 and stays away from the supply rails. CF sits beside RF and RSHIFT with its
@@ -195,6 +196,12 @@ and the bench's transimpedance on the extracted netlist at the four corners. The
 `tests/faults/tia_layout_cf_top_open.patch` leaves out the TopMetal1 strap from CF to `in`, and
 LVS finds the floating plate. In `signoff/quelor.toml` the TIA has its layout key, so every row
 that uses it, the lane included, simulates the extracted netlist.
+
+The kit's deck reports no miss of the rules for the space beside wide metal (M1.e, M1.f, Mn.e and
+Mn.f) where both facing shapes are wider than the rule's width, as the two low-pass plates are.
+`make test` therefore measures those rules on `build/gds/tia.gds` with `python/quelor/widespace.py`
+(`tests/test_widespace.py`). It finds no miss in the present layout, and it finds the planted fault
+`tests/faults/tia_layout_clp_space.patch`, which draws CLP_A's plate 0.55 um from CLP_B's.
 
 ## Schematic against extracted layout
 
