@@ -46,6 +46,15 @@ xpa ref out sp sn d0 d1 d2 d3 d4 d5 d6 d7 ib_pa1 ib_pa2 ib_pa3 ib_dac vdda vssa 
 csp sp vssa {slicer_loads*8f + slicer_wire}
 csn sn vssa {slicer_loads*8f + slicer_wire}
 
+* starting guesses for the bias lines, the PMOS gate lines below vdd, as in the postamp bench
+* Without them the solve from scratch at ss_cold needed source stepping or the transient fallback,
+* and which of them served, or whether either did, moved with the order of the extracted TIA's
+* devices. The solution does not depend on them.
+.nodeset v(iref)=0.44 v(ib_tia)=0.44 v(ib_pa1)=0.39 v(ib_pa2)=0.39 v(ib_pa3)=0.39 v(ib_dac)=0.39
++ v(xbias.pg)={vdd - 0.6} v(xpa.x1.pg)={vdd - 0.63} v(xpa.x2.pg)={vdd - 0.63} v(xpa.x3.pg)={vdd - 0.63}
++ v(xpa.xdac.casg)=0.69 v(xpa.xdac.pg)={vdd - 0.67}
++ v(xtia.pbias)={vdd - 0.6} v(xtia.vcas)=0.94 v(xtia.vcg)={vdd - 0.4} v(xtia.vsink)=0.67
+
 * DAC at code 66, within 2 mV of balance at 10 uA on every corner, so no stage is limiting
 vd0 d0 0 0
 vd1 d1 0 {vdd}
