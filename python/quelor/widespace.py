@@ -58,8 +58,8 @@ def kit_rules(path=None):
     return rules
 
 
-def read_cell(gds, cell=None):
-    """The layout and its top cell (or the named one); a missing or unreadable file fails."""
+def read_cell(gds):
+    """The layout and its one top cell; a missing or unreadable file fails."""
     gds = pathlib.Path(gds)
     if not gds.is_file():
         raise SpaceError(f"no layout at {gds}")
@@ -68,15 +68,10 @@ def read_cell(gds, cell=None):
         layout.read(str(gds))
     except RuntimeError as error:
         raise SpaceError(f"{gds}: not a readable layout ({error})") from error
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise SpaceError(f"{gds}: {len(tops)} top cells, name the one to measure")
-        return layout, tops[0]
-    found = layout.cell(cell)
-    if found is None:
-        raise SpaceError(f"{gds}: no cell {cell}")
-    return layout, found
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SpaceError(f"{gds}: {len(tops)} top cells, not one")
+    return layout, tops[0]
 
 
 def misses(layout, cell, rules):
@@ -96,7 +91,8 @@ def misses(layout, cell, rules):
             half = round(width / 2 / dbu)
             # the parts wider than the rule's width, as the kit's deck takes them
             wide = shapes.sized(-half).sized(half)
-            for polygon in shapes.each():
+            # only the shapes that hold a wide part
+            for polygon in shapes.interacting(wide).each():
                 own = db.Region(polygon)
                 wide_part = wide & own
                 if wide_part.is_empty():
@@ -113,11 +109,12 @@ def misses(layout, cell, rules):
                                   round(centre.x * dbu, 4), round(centre.y * dbu, 4)))
     if drawn == 0:
         raise SpaceError(f"cell {cell.name} has no shape on Metal1 to Metal5")
+    # two wide shapes report their pair once from each side, so the pair is kept once
     return sorted(set(found))
 
 
-def check(gds, cell=None, rules_path=None):
-    layout, top = read_cell(gds, cell)
+def check(gds, rules_path=None):
+    layout, top = read_cell(gds)
     return misses(layout, top, kit_rules(rules_path))
 
 
